@@ -1,0 +1,47 @@
+# HIPQ: quadrature receive-clock PLL, SKY130, 1.8 V.
+#   make cells   netlist every xschem leaf cell into build/cells/
+#   make lock    run the transistor loop at typical and print its figures
+#   make test    the project's tests, then `signoff run` on each configuration
+#   make plots   redraw the committed plots in docs/plots/ from fresh runs
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := hipq_bias hipq_pfd hipq_cp hipq_lf hipq_ring hipq_qbuf hipq_div
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all deps cells lock test pytest signoff plots clean
+all: cells
+
+cells: $(NETLISTS)
+
+# xschem wants a ~/.xschem; give it one of its own so that an empty HOME serves.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells build/xhome/.xschem
+	HOME=$(CURDIR)/build/xhome xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/cells -N $*.spice $< >build/cells/$*.log 2>&1
+	$(PYTHON) scripts/check_netlist.py $@ $*
+
+lock: deps cells
+	signoff sim signoff/hipq.toml loop --corner tt
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+test: deps cells pytest signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+plots: cells
+	$(PYTHON) scripts/plots.py
+
+clean:
+	rm -rf build
