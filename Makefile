@@ -35,12 +35,18 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; t0=$$(date +%s); \
+	  signoff run $$c || exit 1; \
+	  echo "== $$c took $$(( $$(date +%s) - t0 )) s"; \
+	done
 
 test: deps cells pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
-plots: cells
+plots: deps cells
+	signoff sim signoff/hipq.toml ring --corner tt
+	signoff sim signoff/hipq.toml loop --corner tt
 	$(PYTHON) scripts/plots.py
 
 clean:

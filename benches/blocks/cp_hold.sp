@@ -1,0 +1,109 @@
+* hipq_cp into hipq_lf: the CMFB's hold of the common mode, then en hold.
+* Run 1 (en high, pump idle): the outputs start at vctl = +0.8 V with their
+*   common mode 0.15 V low; the CMFB brings (vcp + vcn)/2 back to vdda/2.
+*   Printed: the common mode's error after 6 and 10 us, the time to come
+*   within 10 mV, and vctl's drift (the sense divider's 0.2 uA at 0.8 V).
+* Run 2 (en low for 10 us, up and dn pulsing 2 ns every 20 ns as a worst
+*   case, though the PFD holds them low then): every switch must stay open;
+*   printed: vctl's and the common mode's change over the 10 us.
+* up, upb, dn, dnb come from pulse sources (100 ps edges) through two kit
+* inverters each; en, pre and trim through two kit inverters from levels.
+* Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
+* parameter files, for ff_cold ff, 1.89 V, -40 C and the low ones.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include /work/main/build/cells/hipq_cp.spice
+.include /work/main/build/cells/hipq_lf.spice
+.temp 25
+.param vsup=1.8
+.param enl=1
+.param pul=0
+.csparam vsupc={vsup}
+.option method=trap
+
+* stand-in for hipq_bias: 10 uA into ib_cp and ib_cmfb from a kit pfet
+* mirror referenced on a kit poly resistor, on its own supply
+.subckt stubbias vdd vss ib_cp ib_cmfb
+xrb g vss vss sky130_fd_pr__res_xhigh_po_0p69 L=35 mult=1
+xpd g g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
+xp1 ib_cp g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
+xp2 ib_cmfb g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
+.ends
+* two kit inverters: a logic driver with real edges and source impedance
+.subckt drv vdd vss a y
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+.ends
+
+vdda vdda 0 {vsup}
+vddd vddd 0 {vsup}
+vddb vddb 0 {vsup}
+xb vddb 0 ib_cp ib_cmfb stubbias
+
+* up and dn: 2 ns pulses every 20 ns, dn 1 ns after up (pul = 1), else low
+vup sup 0 pulse(0 {pul*vsup} 5n 100p 100p 2n 20n)
+vupb supb 0 pulse({vsup} {vsup-pul*vsup} 5n 100p 100p 2n 20n)
+vdn sdn 0 pulse(0 {pul*vsup} 6n 100p 100p 2n 20n)
+vdnb sdnb 0 pulse({vsup} {vsup-pul*vsup} 6n 100p 100p 2n 20n)
+xd1 vddd 0 sup up drv
+xd2 vddd 0 supb upb drv
+xd3 vddd 0 sdn dn drv
+xd4 vddd 0 sdnb dnb drv
+ven sen 0 {enl*vsup}
+vp1 sp1 0 0
+vp0 sp0 0 0
+vt2 st2 0 0
+vt1 st1 0 {vsup}
+vt0 st0 0 0
+xd5 vddd 0 sen en drv
+xd6 vddd 0 sp1 p1 drv
+xd7 vddd 0 sp0 p0 drv
+xd8 vddd 0 st2 t2 drv
+xd9 vddd 0 st1 t1 drv
+xd10 vddd 0 st0 t0 drv
+
+xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb vcp vcn hipq_cp
+xlf vcp vcn 0 hipq_lf
+.ic v(vcp)={vsup/2+0.4-0.15} v(vcn)={vsup/2-0.4-0.15} v(xlf.zp)={vsup/2+0.4-0.15} v(xlf.zn)={vsup/2-0.4-0.15}
+
+.control
+set num_threads=1
+* run 1: CMFB
+tran 1n 10u 0 2n
+let cm = (v(vcp) + v(vcn))/2
+let vctl = v(vcp) - v(vcn)
+let cmerr = cm - vsupc/2
+meas tran cm6 find cmerr at=6u
+meas tran cm10 find cmerr at=10u
+meas tran tcm when cmerr=-10m cross=1
+meas tran v0 find vctl at=10n
+meas tran v10 find vctl at=10u
+let cm6mv = cm6*1e3
+let cm10mv = cm10*1e3
+let tcmus = tcm*1e6
+let drift = (v10 - v0)*1e3
+echo "cp_cm_err_6us_mv = $&cm6mv"
+echo "cp_cm_err_10us_mv = $&cm10mv"
+echo "cp_cm_settle_us = $&tcmus"
+echo "cp_vctl_drift_en_10us_mv = $&drift"
+* run 2: en low, up and dn pulsing
+alterparam enl=0
+alterparam pul=1
+reset
+tran 0.1n 10u 0 0.5n
+let cm = (v(vcp) + v(vcn))/2
+let vctl = v(vcp) - v(vcn)
+meas tran h0 find vctl at=10n
+meas tran h1 find vctl at=10u
+meas tran c0 find cm at=10n
+meas tran c1 find cm at=10u
+let hold = (h1 - h0)*1e3
+let holdcm = (c1 - c0)*1e3
+echo "cp_hold_vctl_start_v = $&h0"
+echo "cp_hold_vctl_drift_10us_mv = $&hold"
+echo "cp_hold_cm_drift_10us_mv = $&holdcm"
+.endc
+.end

@@ -1,0 +1,105 @@
+* hipq_cp into hipq_lf: the preset ties. en low, pump idle, filter empty at
+* the start (power-up). pre steps 01, 10, 11, 00, 6 us each (4 us for 00):
+*   01: vcp = vcn = vdda/2       (vctl 0)
+*   10: vcp, vcn = vdda/2 +- 0.4 V at 1.8 V (vctl +0.8 V, ratiometric)
+*   11: the reverse             (vctl -0.8 V)
+*   00: ties open: vctl must stay where 11 left it.
+* Printed: vcp, vcn and vctl at the end of each step, the time vctl takes
+* to come within 1% of its 1.6 V step from 10 to 11, and the supply power
+* with the ladder on and off.
+* pre comes through two kit inverters from levels (pwl with 100 ps edges).
+* Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
+* parameter files, for ff_cold ff, 1.89 V, -40 C and the low ones.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include /work/main/build/cells/hipq_cp.spice
+.include /work/main/build/cells/hipq_lf.spice
+.temp 25
+.param vsup=1.8
+.csparam vsupc={vsup}
+.option method=trap
+
+* stand-in for hipq_bias: 10 uA into ib_cp and ib_cmfb from a kit pfet
+* mirror referenced on a kit poly resistor, on its own supply
+.subckt stubbias vdd vss ib_cp ib_cmfb
+xrb g vss vss sky130_fd_pr__res_xhigh_po_0p69 L=35 mult=1
+xpd g g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
+xp1 ib_cp g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
+xp2 ib_cmfb g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
+.ends
+* two kit inverters: a logic driver with real edges and source impedance
+.subckt drv vdd vss a y
+xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
+xn1 m a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
+xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
+xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+.ends
+
+vdda vdda 0 {vsup}
+vddd vddd 0 {vsup}
+vddb vddb 0 {vsup}
+xb vddb 0 ib_cp ib_cmfb stubbias
+vup sup 0 0
+vupb supb 0 {vsup}
+vdn sdn 0 0
+vdnb sdnb 0 {vsup}
+xd1 vddd 0 sup up drv
+xd2 vddd 0 supb upb drv
+xd3 vddd 0 sdn dn drv
+xd4 vddd 0 sdnb dnb drv
+ven sen 0 0
+* pre[1:0]: 01 from 0.1 us, 10 from 6 us, 11 from 12 us, 00 from 18 us
+vp1 sp1 0 pwl(0 0 6u 0 6.0001u {vsup} 18u {vsup} 18.0001u 0)
+vp0 sp0 0 pwl(0 0 0.1u 0 0.1001u {vsup} 6u {vsup} 6.0001u 0 12u 0 12.0001u {vsup} 18u {vsup} 18.0001u 0)
+vt2 st2 0 0
+vt1 st1 0 {vsup}
+vt0 st0 0 0
+xd5 vddd 0 sen en drv
+xd6 vddd 0 sp1 p1 drv
+xd7 vddd 0 sp0 p0 drv
+xd8 vddd 0 st2 t2 drv
+xd9 vddd 0 st1 t1 drv
+xd10 vddd 0 st0 t0 drv
+
+xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb vcp vcn hipq_cp
+xlf vcp vcn 0 hipq_lf
+.ic v(vcp)=0 v(vcn)=0 v(xlf.zp)=0 v(xlf.zn)=0
+
+.control
+set num_threads=1
+tran 2n 22u 0 5n
+let vctl = v(vcp) - v(vcn)
+meas tran p01 find v(vcp) at=5.9u
+meas tran n01 find v(vcn) at=5.9u
+meas tran p10 find v(vcp) at=11.9u
+meas tran n10 find v(vcn) at=11.9u
+meas tran p11 find v(vcp) at=17.9u
+meas tran n11 find v(vcn) at=17.9u
+meas tran p00 find v(vcp) at=21.9u
+meas tran n00 find v(vcn) at=21.9u
+let v01 = p01 - n01
+let v10 = p10 - n10
+let v11 = p11 - n11
+let v00 = p00 - n00
+let tgt = v11 + 0.01*(v10 - v11)
+meas tran t11 when vctl=tgt fall=1 from=12u
+let ts = (t11 - 12u)*1e6
+meas tran ion avg i(vdda) from=11u to=11.9u
+meas tran ioff avg i(vdda) from=21u to=21.9u
+let pon = -ion*vsupc*1e3
+let poff = -ioff*vsupc*1e3
+let hold = (v00 - v11)*1e3
+echo "pre 01: vcp $&p01 vcn $&n01 vctl $&v01"
+echo "pre 10: vcp $&p10 vcn $&n10 vctl $&v10"
+echo "pre 11: vcp $&p11 vcn $&n11 vctl $&v11"
+echo "pre 00 after 11: vcp $&p00 vcn $&n00 vctl $&v00"
+echo "cp_pre_vctl_0_mv = $&v01"
+echo "cp_pre_vctl_pos_v = $&v10"
+echo "cp_pre_vctl_neg_v = $&v11"
+echo "cp_pre_settle_1pct_us = $&ts"
+echo "cp_pre_release_drift_mv = $&hold"
+echo "cp_power_ladder_on_mw = $&pon"
+echo "cp_power_ladder_off_mw = $&poff"
+.endc
+.end

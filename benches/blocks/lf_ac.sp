@@ -1,0 +1,24 @@
+* hipq_lf: capacitances and resistance from the admittance seen at vcp (vcn alike).
+* Y = s C2 + s C1 / (1 + s R C1): at 1 kHz Im(Y)/w = C1 + C2; at 1 GHz Re(Y) = 1/R
+* and Im(Y)/w = C2 (the C1 branch adds 1/(w^2 R^2 C1), under 0.01 fF there).
+* Design values a side: R 29.5 kOhm, C1 26 pF, C2 0.87 pF (+ 20 fF wire estimate).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /work/main/build/cells/hipq_lf.spice
+.temp 25
+xlf vcp vcn 0 hipq_lf
+vp vcp 0 dc 0.9 ac 1
+vn vcn 0 dc 0.9
+.control
+set num_threads=1
+ac dec 1 1e3 1e9
+let y = -i(vp)
+let w = 2*pi*frequency
+let c = imag(y)/w
+let ctot = c[0]*1e12
+let c2 = c[6]*1e12
+let rk = 1e-3/real(y[6])
+echo "lf_ctot_pf = $&ctot"
+echo "lf_c2_pf = $&c2"
+echo "lf_r_kohm = $&rk"
+.endc
+.end

@@ -1,0 +1,143 @@
+* hipq_ring: a held band across the supply and temperature swing (tt process)
+*
+* The band search (five binary steps from code 16, as the sequencer does,
+* keeping a bit while the frequency at vctl = 0 stays below 800 MHz) runs at
+* one end of the swing; the kept band is then run at the other end with the
+* control at the edge of the window that the drift calls for:
+*   search at 1.89 V, -40 C; hold at 1.71 V, 125 C, vctl = +0.8 V
+*   search at 1.71 V, 125 C; hold at 1.89 V, -40 C, vctl = -0.8 V
+* Lock at 800 MHz stays inside the window when the first held frequency is
+* at least 800 MHz and the second at most 800 MHz.
+* Run from the project's root after `make cells`:
+*   ngspice -b benches/blocks/ring_drift.sp
+* ring, hipq_qbuf and the lane loads as on the ring bench; vcp and vcn through
+* 5 kOhm of kit poly onto 2 pF of kit MIM, band pins through 1 kOhm.
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/cells/hipq_ring.spice
+.include build/cells/hipq_qbuf.spice
+.option method=trap
+
+vdd vdda 0 1.8
+vvcp vcp_s 0 0.9
+xrvcp vcp_s vcp 0 sky130_fd_pr__res_high_po_0p35 l=1.75 mult=1
+xcvcp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
+vvcn vcn_s 0 0.9
+xrvcn vcn_s vcn 0 sky130_fd_pr__res_high_po_0p35 l=1.75 mult=1
+xcvcn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
+vband4 b4_s 0 0
+xrb4 b4_s b4 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
+vband3 b3_s 0 0
+xrb3 b3_s b3 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
+vband2 b2_s 0 0
+xrb2 b2_s b2 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
+vband1 b1_s 0 0
+xrb1 b1_s b1 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
+vband0 b0_s 0 0
+xrb0 b0_s b0 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
+
+xring vdda 0 vcp vcn b4 b3 b2 b1 b0 ip in qp qn hipq_ring
+xqbuf vdda 0 ip in qp qn ck0 ck90 ck180 ck270 cdiv hipq_qbuf
+* the divider's clock input: a kit inverter, 1/2 um
+xdn cdl cdiv 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp cdl cdiv vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ccdl cdl 0 3f
+* lane loads: 20 fF of wire, then 4 x 200 fF of kit MIM on every phase
+cw0 ck0 0 20f
+xl00 ck0 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=4
+cw1 ck90 0 20f
+xl10 ck90 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=4
+cw2 ck180 0 20f
+xl20 ck180 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=4
+cw3 ck270 0 20f
+xl30 ck270 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=4
+* start from a differential state
+.ic v(xring.n1p)=1.8 v(xring.n1n)=0 v(xring.n2p)=1.8 v(xring.n2n)=0
+.save v(ck0)
+
+.control
+set num_threads=1
+option noinit
+* two passes: 1 searches cold and fast, holds hot and slow; 2 the reverse
+foreach pass 1 2
+  if $pass = 1
+    let vs = 1.89
+    let ts = -40
+    let vh = 1.71
+    let th = 125
+    let vctl = 0.8
+  else
+    let vs = 1.71
+    let ts = 125
+    let vh = 1.89
+    let th = -40
+    let vctl = -0.8
+  end
+  * the search
+  alter vdd dc = $&vs
+  option temp = $&ts
+  let vc = vs / 2
+  alter vvcp dc = $&vc
+  alter vvcn dc = $&vc
+  let code = 0
+  foreach bit 16 8 4 2 1
+    let trial = code + $bit
+    let l0 = vs * (trial - 2 * floor(trial / 2))
+    let l1 = vs * (floor(trial / 2) - 2 * floor(trial / 4))
+    let l2 = vs * (floor(trial / 4) - 2 * floor(trial / 8))
+    let l3 = vs * (floor(trial / 8) - 2 * floor(trial / 16))
+    let l4 = vs * floor(trial / 16)
+    alter vband0 dc = $&l0
+    alter vband1 dc = $&l1
+    alter vband2 dc = $&l2
+    alter vband3 dc = $&l3
+    alter vband4 dc = $&l4
+    tran 12p 40n 0 12p
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ck0)=$&vc rise=8
+    meas tran tb when v(ck0)=$&vc rise=24
+    let f = 16 / (tb - ta)
+    if ta < 0
+      echo "search: no oscillation at code $&trial"
+      let f = 0
+    end
+    echo "search pass $pass: code $&trial at $&vs V, $&ts C, vctl = 0: $&f Hz"
+    if f < 800e6
+      if f > 0
+        let code = trial
+      end
+    end
+    destroy all
+  end
+  echo "pass $pass: kept band $&code"
+  * the hold at the other end
+  alter vdd dc = $&vh
+  option temp = $&th
+  let vp = vh / 2 + vctl / 2
+  let vn = vh / 2 - vctl / 2
+  alter vvcp dc = $&vp
+  alter vvcn dc = $&vn
+  let l0 = vh * (code - 2 * floor(code / 2))
+  let l1 = vh * (floor(code / 2) - 2 * floor(code / 4))
+  let l2 = vh * (floor(code / 4) - 2 * floor(code / 8))
+  let l3 = vh * (floor(code / 8) - 2 * floor(code / 16))
+  let l4 = vh * floor(code / 16)
+  alter vband0 dc = $&l0
+  alter vband1 dc = $&l1
+  alter vband2 dc = $&l2
+  alter vband3 dc = $&l3
+  alter vband4 dc = $&l4
+  let vc = vh / 2
+  tran 12p 40n 0 12p
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ck0)=$&vc rise=8
+  meas tran tb when v(ck0)=$&vc rise=24
+  let f = 16 / (tb - ta)
+  echo "hold pass $pass: band $&code at $&vh V, $&th C, vctl = $&vctl: $&f Hz"
+  destroy all
+end
+quit
+.endc
+.end

@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {hipq_lf: second-order loop filter, one R-C1 branch and C2 a side} 0 -260 0 0 0.4 0.4 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vcp}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vcn}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=vss}
+T {side p: R in series with C1, C2 beside them} -20 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 0 0 0 {name=Rp L=9.357 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vcp}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=zp}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
+T {29.5 kOhm: 2 I R = 1.69 V gives the 1.3 MHz crossover with C2 beside R; same poly type and width as the pump's reference resistor, so I x R holds over corners} 60 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 210 0 0 {name=C1p model=cap_mim_m3_1 W=31.47 L=31.47 MF=13 spiceprefix=X}
+C {lab_pin.sym} 0 180 0 0 {name=l4 lab=zp}
+C {lab_pin.sym} 0 240 0 0 {name=l5 lab=vss}
+T {C1 = 26 pF: zero at crossover / 6; 13 units of 2.0 pF (31.5 um square, bottom plate to vss)} 60 165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 420 0 0 {name=C2p model=cap_mim_m3_1 W=20.71 L=20.71 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 390 0 0 {name=l6 lab=vcp}
+C {lab_pin.sym} 0 450 0 0 {name=l7 lab=vss}
+T {C2 = 0.87 pF = C1 / 30: pole near 5 x crossover, smooths the reset-pulse ripple} 60 375 0 0 0.2 0.2 {}
+C {capa.sym} 0 630 0 0 {name=Cwp m=1 value=20f}
+C {lab_pin.sym} 0 600 0 0 {name=l8 lab=vcp}
+C {lab_pin.sym} 0 660 0 0 {name=l9 lab=vss}
+T {wire estimate: port between blocks} 60 585 0 0 0.2 0.2 {}
+C {capa.sym} 0 840 0 0 {name=Czp m=1 value=3f}
+C {lab_pin.sym} 0 810 0 0 {name=l10 lab=zp}
+C {lab_pin.sym} 0 870 0 0 {name=l11 lab=vss}
+T {wire estimate: inner net} 60 795 0 0 0.2 0.2 {}
+T {side n: R in series with C1, C2 beside them} 440 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 460 0 0 0 {name=Rn L=9.357 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 -30 0 0 {name=l12 lab=vcn}
+C {lab_pin.sym} 460 30 0 0 {name=l13 lab=zn}
+C {lab_pin.sym} 440 0 0 0 {name=l14 lab=vss}
+T {29.5 kOhm: 2 I R = 1.69 V gives the 1.3 MHz crossover with C2 beside R; same poly type and width as the pump's reference resistor, so I x R holds over corners} 520 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 210 0 0 {name=C1n model=cap_mim_m3_1 W=31.47 L=31.47 MF=13 spiceprefix=X}
+C {lab_pin.sym} 460 180 0 0 {name=l15 lab=zn}
+C {lab_pin.sym} 460 240 0 0 {name=l16 lab=vss}
+T {C1 = 26 pF: zero at crossover / 6; 13 units of 2.0 pF (31.5 um square, bottom plate to vss)} 520 165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 420 0 0 {name=C2n model=cap_mim_m3_1 W=20.71 L=20.71 MF=1 spiceprefix=X}
+C {lab_pin.sym} 460 390 0 0 {name=l17 lab=vcn}
+C {lab_pin.sym} 460 450 0 0 {name=l18 lab=vss}
+T {C2 = 0.87 pF = C1 / 30: pole near 5 x crossover, smooths the reset-pulse ripple} 520 375 0 0 0.2 0.2 {}
+C {capa.sym} 460 630 0 0 {name=Cwn m=1 value=20f}
+C {lab_pin.sym} 460 600 0 0 {name=l19 lab=vcn}
+C {lab_pin.sym} 460 660 0 0 {name=l20 lab=vss}
+T {wire estimate: port between blocks} 520 585 0 0 0.2 0.2 {}
+C {capa.sym} 460 840 0 0 {name=Czn m=1 value=3f}
+C {lab_pin.sym} 460 810 0 0 {name=l21 lab=zn}
+C {lab_pin.sym} 460 870 0 0 {name=l22 lab=vss}
+T {wire estimate: inner net} 520 795 0 0 0.2 0.2 {}

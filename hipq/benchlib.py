@@ -1,0 +1,102 @@
+"""Pieces shared by HIPQ's command benches: the corner from signoff's
+environment, the lane loads, the control drive, a clock driver of kit
+transistors, and the deck frame (header, cells, ngspice options).
+
+Nothing here is ideal inside or between the IP's blocks: control voltages
+reach the ring through kit poly resistors onto kit MIM capacitors, clocks come
+through two kit-transistor inverters, and each phase carries its lane loads
+(20 fF of estimated wire, then 4 x 200 fF kit MIM).
+"""
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# 200 fF of kit MIM: C = 2 fF/um2 x (w + 0.15)(l + 0.15) at nominal.
+LANE_MIM_UM = 9.85
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot run: a missing input, a failed simulation."""
+
+
+def corner():
+    """The corner signoff runs this bench at, from its environment."""
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+            "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError("not run by signoff: missing " + ", ".join(missing))
+    c = {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+    for key in ("header", "netlist"):
+        if not Path(c[key]).is_file():
+            raise BenchError(f"{key} file {c[key]} is missing")
+    return c
+
+
+def frame(c, title, *includes):
+    """Title, models and corner, the cells, and the levels above them."""
+    lines = [f"* {title}", f".include {c['header']}", f".include {c['netlist']}"]
+    lines += [f".include {ROOT / inc}" for inc in includes]
+    lines.append(".option method=trap")
+    return "\n".join(lines) + "\n"
+
+
+def lane_loads(node, tag):
+    """One phase's load: 20 fF of wire, then four lanes of 200 fF kit MIM."""
+    out = [f"cw_{tag} {node} 0 20f"]
+    for lane in range(4):
+        out.append(f"xcl_{tag}_{lane} {node} 0 sky130_fd_pr__cap_mim_m3_1 "
+                   f"w={LANE_MIM_UM} l={LANE_MIM_UM} mult=1")
+    return "\n".join(out) + "\n"
+
+
+def clock_driver():
+    """Two kit inverters: a clock source's real output impedance and edges."""
+    return """\
+.subckt tb_clkdrv vdd vss in out
+* 1 um / 2 um first stage, 2 um / 4 um second: about 40 ps edges into 50 fF
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=6.0
+cmid mid vss 3f
+.ends tb_clkdrv
+"""
+
+
+def level_pin(name, node, high, vdd, t_rise=None, edge=100e-12):
+    """A logic pin from a source with real edges through 1 kOhm of kit poly.
+
+    high: the level (True/False) it ends at; t_rise: when a low pin rises
+    (None: held at its level from the start).
+    """
+    v1 = vdd if high else 0.0
+    if t_rise is None:
+        src = f"v{name} {node}_s 0 {v1}"
+    else:
+        src = (f"v{name} {node}_s 0 pwl(0 0 {t_rise:.6g} 0 "
+               f"{t_rise + edge:.6g} {vdd})")
+    # res_high_po_0p35: about 1 kOhm/sq less end effects; 0.35 x 0.35 um = 1 kOhm
+    res = (f"xr{name} {node}_s {node} 0 sky130_fd_pr__res_high_po_0p35 "
+           f"l=0.35 mult=1")
+    return src + "\n" + res + "\n" + f"c{name} {node} 0 5f\n"
+
+
+# The ring's four nodes: cell 1 (n1p, n1n) and cell 2 (n2p, n2n).
+RING_NODES = ("n1p", "n1n", "n2p", "n2n")
+
+
+def ring_kick(inst, vdd):
+    """Start the ring from a differential state: the operating point of a
+    symmetric ring is its metastable middle, which a noiseless transient
+    never leaves. Cell 1 is set high on one side and low on the other."""
+    return (f".ic v({inst}.n1p)={vdd:.4f} v({inst}.n1n)=0\n")

@@ -1,0 +1,332 @@
+"""Measurements on ngspice transient results.
+
+Every function here either returns a figure or raises MeasureError: a
+missing file, a garbled line, a NaN or a record too short for the figure
+asked for never turns into a number.
+
+Units are SI throughout: seconds, hertz, volts, amperes, watts; phase errors
+are in degrees where the name says so.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure could not be measured from the data given."""
+
+
+# ---------------------------------------------------------------------------
+# Reading ngspice output
+
+
+def read_wrdata(path) -> dict[str, np.ndarray]:
+    """Read a file written by ngspice `wrdata` under `set wr_singlescale`
+    and `set wr_vecnames`.
+
+    The first line holds the column names, the first of them `time`; every
+    other line holds one number a column. Returns {name: array}, names as
+    ngspice wrote them (`v(out)`, `i(V1)`, ...).
+    """
+    path = os.fspath(path)
+    try:
+        with open(path, encoding="ascii", errors="strict") as fh:
+            lines = fh.read().splitlines()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot read: {exc}") from exc
+    lines = [(n + 1, ln) for n, ln in enumerate(lines) if ln.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    names = lines[0][1].split()
+    if names[0] != "time":
+        raise MeasureError(
+            f"{path}: first column is {names[0]!r}, not 'time' "
+            "(wrdata needs wr_singlescale and wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a column name appears twice: {names}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    rows = np.empty((len(lines) - 1, len(names)))
+    for r, (lineno, text) in enumerate(lines[1:]):
+        fields = text.split()
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{lineno}: {len(fields)} columns, expected {len(names)}")
+        try:
+            rows[r] = [float(f) for f in fields]
+        except ValueError as exc:
+            raise MeasureError(f"{path}:{lineno}: not a number: {exc}") from exc
+    if not np.all(np.isfinite(rows)):
+        bad = int(np.argwhere(~np.isfinite(rows))[0][0])
+        raise MeasureError(f"{path}:{lines[bad + 1][0]}: NaN or infinity")
+    t = rows[:, 0]
+    if not np.all(np.diff(t) > 0):
+        bad = int(np.argmax(np.diff(t) <= 0))
+        raise MeasureError(
+            f"{path}:{lines[bad + 2][0]}: time not strictly increasing")
+    return {name: rows[:, c].copy() for c, name in enumerate(names)}
+
+
+# ---------------------------------------------------------------------------
+# Edges and frequency
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise MeasureError("time and signal must be one-dimensional")
+    if t.shape != v.shape:
+        raise MeasureError(f"time has {t.size} samples, signal {v.size}")
+    if t.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("NaN or infinity in the waveform")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("time not strictly increasing")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise") -> np.ndarray:
+    """Times where v crosses `level` going up (edge='rise') or down
+    (edge='fall'), linearly interpolated between samples.
+
+    A sample exactly at the level counts as high, so rises and falls always
+    alternate, and a signal that only touches the level from below gives a
+    rise at the touch and a fall just after it.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _waveform(t, v)
+    level = float(level)
+    if not math.isfinite(level):
+        raise MeasureError("level is not finite")
+    high = v >= level
+    if edge == "rise":
+        i = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        i = np.flatnonzero(high[:-1] & ~high[1:])
+    v0, v1 = v[i], v[i + 1]
+    return t[i] + (level - v0) / (v1 - v0) * (t[i + 1] - t[i])
+
+
+def frequency(t, v, level, t_start=None, t_stop=None, min_cycles=4) -> float:
+    """Frequency (Hz) from the rising crossings of `level` inside
+    [t_start, t_stop]: (n - 1) / (last - first). Needs at least
+    min_cycles + 1 crossings in the window."""
+    if int(min_cycles) != min_cycles or min_cycles < 1:
+        raise MeasureError(f"min_cycles must be a whole number >= 1, not {min_cycles}")
+    tc = crossings(t, v, level, "rise")
+    if t_start is not None:
+        tc = tc[tc >= t_start]
+    if t_stop is not None:
+        tc = tc[tc <= t_stop]
+    if tc.size < min_cycles + 1:
+        raise MeasureError(
+            f"{tc.size} rising crossings of {level} in the window, "
+            f"need {int(min_cycles) + 1}")
+    return (tc.size - 1) / (tc[-1] - tc[0])
+
+
+def _edges(name, e):
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1:
+        raise MeasureError(f"{name}: edge times must be one-dimensional")
+    if not np.all(np.isfinite(e)):
+        raise MeasureError(f"{name}: NaN or infinity in the edge times")
+    if not np.all(np.diff(e) > 0):
+        raise MeasureError(f"{name}: edge times not strictly increasing")
+    return e
+
+
+def _positive(name, x):
+    x = float(x)
+    if not (math.isfinite(x) and x > 0):
+        raise MeasureError(f"{name} must be a positive number, not {x}")
+    return x
+
+
+# ---------------------------------------------------------------------------
+# Lock
+
+
+def lock_error(edges, f_out, t_end, n_ref=20, f_ref=50e6) -> float:
+    """Largest timing error (s) of the output's rising edges over the last
+    n_ref reference cycles before t_end, against an ideal clock at exactly
+    f_out aligned on their mean.
+
+    Each edge in [t_end - n_ref/f_ref, t_end] gets the index
+    k = round((t_k - t_first) f_out); with offset = mean(t_k - k/f_out) the
+    error is max |t_k - k/f_out - offset|. A loop on the wrong count drifts
+    by a period every f_out/|f - f_out| cycles and a phase still settling
+    moves; both show here. Fewer edges than 90 % of n_ref f_out/f_ref, or
+    two edges on one index, raise MeasureError.
+    """
+    f_out = _positive("f_out", f_out)
+    f_ref = _positive("f_ref", f_ref)
+    n_ref = _positive("n_ref", n_ref)
+    e = _edges("edges", edges)
+    t_end = float(t_end)
+    e = e[(e >= t_end - n_ref / f_ref) & (e <= t_end)]
+    expected = n_ref * f_out / f_ref
+    if e.size < max(0.9 * expected, 2):
+        raise MeasureError(
+            f"{e.size} edges in the last {n_ref:g} reference cycles, "
+            f"expected {expected:.0f}")
+    k = np.round((e - e[0]) * f_out)
+    if np.any(np.diff(k) < 1):
+        raise MeasureError("two edges fall on one period of f_out: "
+                           "the output runs faster than f_out")
+    dev = e - k / f_out
+    return float(np.max(np.abs(dev - dev.mean())))
+
+
+# ---------------------------------------------------------------------------
+# Reference spur
+
+
+def _square_coefficients(rise, fall, freqs, t0, t1):
+    """Complex Fourier coefficients (peak amplitude, 2/T of the integral)
+    at `freqs` of the +-1 square wave that goes to +1 at each rise and to -1
+    at each fall, over the window [t0, t1]."""
+    rise = _edges("rise", rise)
+    fall = _edges("fall", fall)
+    t = np.concatenate([rise, fall])
+    s = np.concatenate([np.ones(rise.size), -np.ones(fall.size)])
+    order = np.argsort(t, kind="stable")
+    t, s = t[order], s[order]
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("a rise and a fall at the same time")
+    if np.any(s[1:] == s[:-1]):
+        raise MeasureError("rises and falls do not alternate")
+    before = t < t0
+    inside = (t >= t0) & (t < t1)
+    if np.any(before):
+        level0 = s[before][-1]
+    elif np.any(inside):
+        level0 = -s[inside][0]
+    else:
+        raise MeasureError("no edge inside the window")
+    # segment j runs from bounds[j] to bounds[j+1] at levels[j]
+    bounds = np.concatenate([[t0], t[inside], [t1]]) - t0
+    levels = np.concatenate([[level0], s[inside]])
+    out = []
+    for f in freqs:
+        w = 2 * np.pi * f
+        ph = np.exp(-1j * w * bounds)
+        integral = np.sum(levels * (ph[:-1] - ph[1:])) / (1j * w)
+        out.append(2 * integral / (t1 - t0))
+    return np.array(out)
+
+
+def ref_sidebands_dbc(rise, fall, f_out, f_ref, t_end, n_ref=40):
+    """(lower, upper): the output's sidebands at f_out - f_ref and
+    f_out + f_ref in dBc, from its rising and falling edge times over the
+    window [t_end - n_ref/f_ref, t_end] (see ref_spur_dbc)."""
+    f_out = _positive("f_out", f_out)
+    f_ref = _positive("f_ref", f_ref)
+    n_ref = _positive("n_ref", n_ref)
+    if f_ref >= f_out:
+        raise MeasureError("f_ref must lie below f_out")
+    t1 = float(t_end)
+    t0 = t1 - n_ref / f_ref
+    lo, c, hi = np.abs(_square_coefficients(
+        rise, fall, (f_out - f_ref, f_out, f_out + f_ref), t0, t1))
+    ideal = 4 / np.pi
+    if c < 0.5 * ideal:
+        raise MeasureError(
+            f"carrier at {f_out:g} Hz is {c / ideal:.3f} of an ideal square "
+            "wave's: the output is not at f_out in this window")
+    if lo == 0 or hi == 0:
+        raise MeasureError("a sideband is exactly zero: no edges to measure")
+    return 20 * math.log10(lo / c), 20 * math.log10(hi / c)
+
+
+def ref_spur_dbc(rise, fall, f_out, f_ref, t_end, n_ref=40) -> float:
+    """Larger reference sideband of the output, in dBc.
+
+    The output is taken as a +-1 square wave that switches at its rising
+    and falling edge times; its Fourier coefficients at f_out and
+    f_out +- f_ref are the exact integrals over the last n_ref reference
+    cycles before t_end (a whole number of output cycles when locked, so an
+    ideal clock leaves nothing in the sidebands). Phase modulation of beta
+    radians at f_ref reads 20 log10(beta/2). Pass f_out = N f_ref, the
+    frequency the loop locks to, not a measured one. A carrier below half
+    an ideal square wave's (output not at f_out) raises MeasureError.
+    """
+    return max(ref_sidebands_dbc(rise, fall, f_out, f_ref, t_end, n_ref))
+
+
+# ---------------------------------------------------------------------------
+# Quadrature
+
+
+def quad_error_deg(e0, e90, e180, e270, f) -> float:
+    """Largest deviation (degrees) from 90 of the spacings between the
+    rising edges of ck0, ck90, ck180, ck270 and the next ck0, over every
+    whole cycle.
+
+    The cycles start at the first ck0 edge; each later phase starts at its
+    first edge after the one before it, and edges are then paired by index,
+    so a phase that leads instead of lags, or runs at another rate, gives a
+    spacing far from 90 (or negative) rather than being reordered.
+    """
+    f = _positive("f", f)
+    phases = [_edges(n, e) for n, e in
+              (("ck0", e0), ("ck90", e90), ("ck180", e180), ("ck270", e270))]
+    if phases[0].size == 0:
+        raise MeasureError("ck0 has no edges")
+    starts = [0]
+    t = phases[0][0]
+    for p, e in enumerate(phases[1:], 1):
+        j = int(np.searchsorted(e, t, side="right"))
+        if j >= e.size:
+            raise MeasureError(f"no ck{90 * p} edge after the first ck0 edge")
+        starts.append(j)
+        t = e[j]
+    n = min(phases[0].size - 1, *(e.size - j for e, j in zip(phases[1:], starts[1:])))
+    if n < 1:
+        raise MeasureError("not one whole cycle of all four phases")
+    seq = [e[j:j + n] for e, j in zip(phases, starts)] + [phases[0][1:n + 1]]
+    spacing = np.diff(np.vstack(seq), axis=0) * f * 360.0
+    return float(np.max(np.abs(spacing - 90.0)))
+
+
+# ---------------------------------------------------------------------------
+# Power
+
+
+def average_power(t, v, i, t0, t1) -> float:
+    """Mean power (W) drawn from a supply over [t0, t1], trapezoid rule.
+
+    v is the supply voltage (array or constant), i the current DRAWN from
+    the supply (positive when it delivers power). ngspice reports a voltage
+    source's current flowing into its + terminal, so pass
+    i = -i(Vsupply). A clearly negative mean (a swapped sign) raises
+    MeasureError.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if v.ndim == 0:
+        v = np.full(t.shape, float(v))
+    t, i = _waveform(t, i)
+    t, v = _waveform(t, v)
+    t0, t1 = float(t0), float(t1)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(
+            f"window [{t0:g}, {t1:g}] not inside the record [{t[0]:g}, {t[-1]:g}]")
+    p = v * i
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    pp = np.concatenate([[np.interp(t0, t, p)], p[inside], [np.interp(t1, t, p)]])
+    mean = float(np.sum(0.5 * (pp[1:] + pp[:-1]) * np.diff(tt)) / (t1 - t0))
+    scale = float(np.sum(0.5 * np.abs(pp[1:] + pp[:-1]) * np.diff(tt)) / (t1 - t0))
+    if mean < 0 and -mean > 1e-6 * scale:
+        raise MeasureError(
+            f"mean power drawn is negative ({mean:g} W): pass the current "
+            "drawn, -i(Vsupply)")
+    return mean

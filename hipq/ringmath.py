@@ -1,0 +1,119 @@
+"""Figures of the ring bench from measured band frequencies.
+
+A band is measured at the control points of the window (vctl = -0.8, -0.4,
+0, +0.4, +0.8 V) and out at both rails (vctl = -1.8 and +1.8 V). Frequencies
+are in any one unit (the bench uses MHz); a point where the ring did not
+oscillate is None. Every function raises RingMathError on a missing,
+non-numeric, non-finite or non-positive input: a hole in the data never
+becomes a figure.
+"""
+
+from __future__ import annotations
+
+import math
+
+WINDOW = (-0.8, -0.4, 0.0, 0.4, 0.8)
+RAIL_SWEEP = (-1.8, -0.8, -0.4, 0.0, 0.4, 0.8, 1.8)
+
+
+class RingMathError(ValueError):
+    """The figures cannot be formed from the data given."""
+
+
+def _freq(x, what):
+    if x is None or isinstance(x, bool):
+        raise RingMathError(f"{what}: no frequency")
+    try:
+        f = float(x)
+    except (TypeError, ValueError) as exc:
+        raise RingMathError(f"{what}: not a number: {x!r}") from exc
+    if not math.isfinite(f) or f <= 0:
+        raise RingMathError(f"{what}: not a positive finite frequency: {x!r}")
+    return f
+
+
+def band_span(freqs):
+    """(bottom, top) of one band over the window: the least and the greatest
+    of its frequencies at the window's control points."""
+    fs = [_freq(f, f"window point {i}") for i, f in enumerate(freqs)]
+    if len(fs) < 2:
+        raise RingMathError("a band needs at least two window points")
+    return min(fs), max(fs)
+
+
+def overlap_pct(spans):
+    """Least overlap, in percent, of adjacent codes over a list of
+    (bottom, top) spans in code order (band 0 first).
+
+    For codes b and b+1 the overlap is 100 x (top(b) - bottom(b+1)) /
+    bottom(b+1). A code whose band does not lie wholly above its
+    predecessor's (its bottom or its top not above the predecessor's) counts
+    as -100.
+    """
+    spans = list(spans)
+    if len(spans) < 2:
+        raise RingMathError("overlap needs at least two bands")
+    clean = []
+    for b, s in enumerate(spans):
+        try:
+            lo, hi = s
+        except (TypeError, ValueError) as exc:
+            raise RingMathError(f"band {b}: not a (bottom, top) pair: {s!r}") from exc
+        lo, hi = _freq(lo, f"band {b} bottom"), _freq(hi, f"band {b} top")
+        if hi < lo:
+            raise RingMathError(f"band {b}: top {hi} below bottom {lo}")
+        clean.append((lo, hi))
+    worst = None
+    for (lo0, hi0), (lo1, hi1) in zip(clean, clean[1:]):
+        if lo1 <= lo0 or hi1 <= hi0:
+            ov = -100.0
+        else:
+            ov = 100.0 * (hi0 - lo1) / lo1
+        worst = ov if worst is None else min(worst, ov)
+    return worst
+
+
+def stalls(sweep):
+    """True if a band stalls or folds back over the rail sweep: a point with
+    no oscillation (None), or a frequency that does not rise strictly from
+    each control point to the next (vctl = -1.8 ... +1.8 V in order).
+    Any other missing or garbled value raises RingMathError."""
+    sweep = list(sweep)
+    if len(sweep) != len(RAIL_SWEEP):
+        raise RingMathError(f"{len(sweep)} points, expected {len(RAIL_SWEEP)}")
+    if any(f is None for f in sweep):
+        for i, f in enumerate(sweep):
+            if f is not None:
+                _freq(f, f"point {i}")
+        return True
+    fs = [_freq(f, f"point {i}") for i, f in enumerate(sweep)]
+    return any(b <= a for a, b in zip(fs, fs[1:]))
+
+
+def rail_stalls(sweeps):
+    """Number of bands that stall or fold back, over a list of rail sweeps."""
+    sweeps = list(sweeps)
+    if not sweeps:
+        raise RingMathError("no bands")
+    return sum(1 for s in sweeps if stalls(s))
+
+
+def kvco_per_volt(f_minus, f_zero, f_plus, dv=0.8):
+    """Kvco/f per volt at vctl = 0, from the points at -dv/2 and +dv/2:
+    (f(+dv/2) - f(-dv/2)) / dv / f(0). Negative when the frequency falls as
+    vctl rises."""
+    fm = _freq(f_minus, "f at -dv/2")
+    f0 = _freq(f_zero, "f at 0")
+    fp = _freq(f_plus, "f at +dv/2")
+    if not (math.isfinite(dv) and dv > 0):
+        raise RingMathError(f"dv must be positive, not {dv}")
+    return (fp - fm) / dv / f0
+
+
+def kvco_range(triples, dv=0.8):
+    """(least, greatest) Kvco/f per volt over (f(-dv/2), f(0), f(+dv/2))
+    triples, one a band."""
+    ks = [kvco_per_volt(*t, dv=dv) for t in triples]
+    if not ks:
+        raise RingMathError("no bands")
+    return min(ks), max(ks)

@@ -1,0 +1,312 @@
+"""Known-answer tests for hipq.measure."""
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from hipq.measure import (MeasureError, average_power, crossings, frequency,
+                          lock_error, quad_error_deg, read_wrdata,
+                          ref_sidebands_dbc, ref_spur_dbc)
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+RC = CASES / "rc_step.txt"   # written by tests/cases/rc_step.cir
+
+
+# --- read_wrdata -----------------------------------------------------------
+
+def test_read_wrdata_ngspice_record():
+    d = read_wrdata(RC)
+    assert list(d) == ["time", "v(in)", "v(out)", "i(V1)", "v(vdd)", "i(V2)"]
+    assert d["time"][0] == 0.0 and d["time"][-1] == pytest.approx(60e-9)
+    assert np.all(d["v(vdd)"] == 1.8)
+    assert np.all(d["i(V2)"] == pytest.approx(-1e-3))   # into V2's + terminal
+    assert d["v(in)"].max() == pytest.approx(1.8)
+
+
+def _write(tmp_path, text):
+    p = tmp_path / "w.txt"
+    p.write_text(text)
+    return p
+
+
+GOOD = " time v(a)\n 0 0\n 1e-9 1\n 2e-9 0\n"
+
+
+@pytest.mark.parametrize("text", [
+    "",                                         # empty
+    " v(a) time\n 0 0\n 1e-9 1\n",              # time not first
+    " time v(a)\n 0 0\n",                       # one row only
+    " time v(a)\n 0 0\n 1e-9 1 2\n",            # extra column
+    " time v(a)\n 0 0\n 1e-9\n",                # missing column
+    " time v(a)\n 0 0\n 1e-9 x\n",              # not a number
+    " time v(a)\n 0 0\n 1e-9 nan\n",            # NaN
+    " time v(a)\n 0 0\n 1e-9 1\n 1e-9 2\n",     # time repeats
+    " time v(a)\n 0 0\n 2e-9 1\n 1e-9 2\n",     # time goes back
+    " time v(a) v(a)\n 0 0 0\n 1e-9 1 1\n",     # name twice
+    GOOD + " time v(a)\n 0 0\n 1e-9 1\n",       # a second appended block
+])
+def test_read_wrdata_rejects(tmp_path, text):
+    with pytest.raises(MeasureError):
+        read_wrdata(_write(tmp_path, text))
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.txt")
+
+
+def test_read_wrdata_small(tmp_path):
+    d = read_wrdata(_write(tmp_path, GOOD))
+    assert d["v(a)"].tolist() == [0.0, 1.0, 0.0]
+
+
+# --- crossings, frequency --------------------------------------------------
+
+def test_crossings_ngspice_pulse():
+    d = read_wrdata(RC)
+    # pulse 1 ns delay, 0.1 ns edges, 4 ns high, 10 ns period: mid-level at
+    # 1.05 ns + k 10 ns going up, 5.15 ns + k 10 ns going down
+    r = crossings(d["time"], d["v(in)"], 0.9, "rise")
+    f = crossings(d["time"], d["v(in)"], 0.9, "fall")
+    k = np.arange(6)
+    assert r == pytest.approx(1.05e-9 + 10e-9 * k, abs=1e-13)
+    assert f == pytest.approx(5.15e-9 + 10e-9 * k, abs=1e-13)
+
+
+def test_crossings_interpolates_and_orders_edges():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 2.0, 0.0, 1.0])
+    assert crossings(t, v, 0.5, "rise").tolist() == [0.25, 3.5]
+    assert crossings(t, v, 0.5, "fall").tolist() == [2.75]
+    # touching the level from below: a rise then a fall, never a lone edge
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert crossings(t, v, 1.0, "rise").tolist() == [1.0, 3.0]
+    assert crossings(t, v, 1.0, "fall").tolist() == [1.0, 3.0]
+
+
+@pytest.mark.parametrize("args", [
+    ([0, 1, 2], [0, 1, 0], 0.5, "up"),            # bad edge name
+    ([0, 1, 2], [0, 1], 0.5, "rise"),             # lengths differ
+    ([0, 1, 2], [0, np.nan, 0], 0.5, "rise"),     # NaN
+    ([0, 2, 1], [0, 1, 0], 0.5, "rise"),          # time goes back
+    ([0, 1, 2], [0, 1, 0], np.nan, "rise"),       # level NaN
+])
+def test_crossings_rejects(args):
+    with pytest.raises(MeasureError):
+        crossings(*args)
+
+
+def test_frequency_ngspice_pulse():
+    d = read_wrdata(RC)
+    assert frequency(d["time"], d["v(in)"], 0.9) == pytest.approx(100e6, rel=1e-5)
+    # five rising edges in [0, 45 ns]: min_cycles 4 passes, 5 fails
+    assert frequency(d["time"], d["v(in)"], 0.9, t_stop=45e-9) == \
+        pytest.approx(100e6, rel=1e-5)
+    with pytest.raises(MeasureError):
+        frequency(d["time"], d["v(in)"], 0.9, t_stop=45e-9, min_cycles=5)
+    with pytest.raises(MeasureError):
+        frequency(d["time"], d["v(in)"], 0.9, t_start=20e-9)
+
+
+def test_frequency_window():
+    # 1 GHz for 10 ns, then 500 MHz: the window picks either
+    t = np.linspace(0, 30e-9, 30001)
+    ph = np.where(t < 10e-9, 1e9 * t, 10 + 0.5e9 * (t - 10e-9))
+    v = np.sin(2 * np.pi * ph)
+    assert frequency(t, v, 0.0, t_stop=9.9e-9) == pytest.approx(1e9, rel=1e-4)
+    assert frequency(t, v, 0.0, t_start=10.5e-9) == pytest.approx(0.5e9, rel=1e-4)
+
+
+# --- lock_error ------------------------------------------------------------
+
+F_OUT, F_REF = 600e6, 50e6          # N = 12
+T_END = 2e-6
+
+
+def _clock(f, t0=0.3e-9, t_end=T_END):
+    return t0 + np.arange(int((t_end - t0) * f) + 1) / f
+
+
+def test_lock_error_ideal():
+    assert lock_error(_clock(F_OUT), F_OUT, T_END) < 1e-15
+
+
+def test_lock_error_frequency_off():
+    # 0.1 % fast: a linear drift across 240 edges, half its span each side
+    e = _clock(F_OUT * 1.001)
+    w = e[e >= T_END - 20 / F_REF]
+    span = (w.size - 1) * (1 / F_OUT - 1 / (F_OUT * 1.001))
+    assert lock_error(e, F_OUT, T_END) == pytest.approx(span / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("late, early", [(3e-12, 5e-12), (5e-12, 3e-12)])
+def test_lock_error_picks_the_worst_edge(late, early):
+    e = _clock(F_OUT)
+    e[-50] += late
+    e[-100] -= early
+    n = np.count_nonzero(e >= T_END - 20 / F_REF)
+    mean = (late - early) / n
+    worst = max(late - mean, early + mean)
+    assert lock_error(e, F_OUT, T_END) == pytest.approx(worst, rel=1e-6)
+
+
+def test_lock_error_rejects():
+    with pytest.raises(MeasureError):          # half the count
+        lock_error(_clock(F_OUT / 2), F_OUT, T_END)
+    with pytest.raises(MeasureError):          # twice the count
+        lock_error(_clock(F_OUT * 2), F_OUT, T_END)
+    with pytest.raises(MeasureError):          # record ends early
+        lock_error(_clock(F_OUT, t_end=1.8e-6), F_OUT, T_END)
+    with pytest.raises(MeasureError):          # NaN
+        lock_error(np.append(_clock(F_OUT), np.nan), F_OUT, T_END)
+    with pytest.raises(MeasureError):          # unsorted
+        lock_error(_clock(F_OUT)[::-1], F_OUT, T_END)
+
+
+# --- ref_spur_dbc ----------------------------------------------------------
+
+def _pm_edges(beta, f=F_OUT, fm=F_REF, duty=0.5, t_end=T_END):
+    """Rise and fall times of a square wave whose phase is
+    2 pi f t + beta sin(2 pi fm t), solved to machine precision."""
+    def solve(target):
+        t = target / f
+        for _ in range(50):
+            t = (target - beta * np.sin(2 * np.pi * fm * t) / (2 * np.pi)) / f
+        return t
+    k = np.arange(int(t_end * f) + 2)
+    return solve(k + 0.1), solve(k + 0.1 + duty)
+
+
+def test_ref_spur_ideal_square():
+    r, f = _pm_edges(0.0)
+    assert ref_spur_dbc(r, f, F_OUT, F_REF, T_END) < -100
+
+
+@pytest.mark.parametrize("beta, dbc", [(0.01, -46.02), (0.001, -66.02)])
+def test_ref_spur_phase_modulation(beta, dbc):
+    r, f = _pm_edges(beta)
+    assert ref_spur_dbc(r, f, F_OUT, F_REF, T_END) == pytest.approx(dbc, abs=0.2)
+    lo, hi = ref_sidebands_dbc(r, f, F_OUT, F_REF, T_END)
+    assert lo == pytest.approx(hi, abs=0.05)
+
+
+def _ssb_edges(sign):
+    """A one-third-duty clock with a tone eps at f +- fm added before the
+    slicer: amplitude and phase modulation together leave one sideband
+    well above the other."""
+    t = np.arange(0, T_END + 2e-9, 1 / (F_OUT * 400))
+    x = np.cos(2 * np.pi * F_OUT * t) + 0.02 * np.cos(
+        2 * np.pi * (F_OUT + sign * F_REF) * t) - 0.5
+    return crossings(t, x, 0.0, "rise"), crossings(t, x, 0.0, "fall")
+
+
+def test_ref_spur_picks_the_larger_sideband():
+    lo_u, hi_u = ref_sidebands_dbc(*_ssb_edges(+1), F_OUT, F_REF, T_END)
+    lo_l, hi_l = ref_sidebands_dbc(*_ssb_edges(-1), F_OUT, F_REF, T_END)
+    assert hi_u > lo_u + 5 and lo_l > hi_l + 5
+    assert hi_u == pytest.approx(lo_l, abs=0.1)
+    assert ref_spur_dbc(*_ssb_edges(+1), F_OUT, F_REF, T_END) == hi_u
+    assert ref_spur_dbc(*_ssb_edges(-1), F_OUT, F_REF, T_END) == lo_l
+
+
+def test_ref_spur_rejects():
+    for f in (F_OUT / 2, F_OUT * 2):           # carrier elsewhere
+        r, fl = _pm_edges(0.0, f=f)
+        with pytest.raises(MeasureError):
+            ref_spur_dbc(r, fl, F_OUT, F_REF, T_END)
+    r, f = _pm_edges(0.0)
+    with pytest.raises(MeasureError):          # two rises in a row
+        ref_spur_dbc(r, np.delete(f, -20), F_OUT, F_REF, T_END)
+    with pytest.raises(MeasureError):          # a rise and a fall at once
+        ref_spur_dbc(r, r, F_OUT, F_REF, T_END)
+    with pytest.raises(MeasureError):          # 1 fs pulses: no carrier
+        ref_spur_dbc(r, r + 1e-15, F_OUT, F_REF, T_END)
+    with pytest.raises(MeasureError):          # nothing in the window
+        ref_spur_dbc(r[r < 1e-6], f[f < 1e-6], F_OUT, F_REF, T_END)
+    with pytest.raises(MeasureError):
+        ref_spur_dbc(r, np.append(f, np.nan), F_OUT, F_REF, T_END)
+
+
+# --- quad_error_deg --------------------------------------------------------
+
+def _quad(f=F_OUT, n=20, shift=(0, 0, 0, 0)):
+    T = 1 / f
+    base = 1e-9 + np.arange(n) * T
+    return [base + (q / 4 + s / 360) * T for q, s in enumerate(shift)]
+
+
+def test_quad_ideal():
+    assert quad_error_deg(*_quad(), F_OUT) < 1e-9
+
+
+@pytest.mark.parametrize("shift", [5.0, -5.0])
+def test_quad_one_phase_off(shift):
+    assert quad_error_deg(*_quad(shift=(0, shift, 0, 0)), F_OUT) == \
+        pytest.approx(5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("a, b", [(7.0, -3.0), (-3.0, 7.0)])
+def test_quad_worst_cycle(a, b):
+    e = _quad()
+    e[2][4] += a / 360 / F_OUT       # one ck180 edge late by a
+    e[3][9] += b / 360 / F_OUT       # one ck270 edge late by b
+    assert quad_error_deg(*e, F_OUT) == pytest.approx(7.0, abs=1e-6)
+
+
+def test_quad_order_errors_are_large():
+    e = _quad()
+    assert quad_error_deg(e[0], e[3], e[2], e[1], F_OUT) > 80   # 90, 270 swapped
+    assert quad_error_deg(e[1], e[0], e[2], e[3], F_OUT) > 80   # 0, 90 swapped
+    assert quad_error_deg(*e, 2 * F_OUT) > 80                   # wrong frequency
+    fast = 1e-9 + np.arange(40) / (2 * F_OUT) + 0.25 / F_OUT    # ck90 doubled
+    assert quad_error_deg(e[0], fast, e[2], e[3], F_OUT) > 80
+
+
+def test_quad_rejects():
+    e = _quad()
+    with pytest.raises(MeasureError):
+        quad_error_deg(e[0], [], e[2], e[3], F_OUT)
+    with pytest.raises(MeasureError):
+        quad_error_deg(e[0][:1], e[1], e[2], e[3], F_OUT)    # no whole cycle
+    with pytest.raises(MeasureError):
+        quad_error_deg(e[0], e[1][::-1], e[2], e[3], F_OUT)
+    with pytest.raises(MeasureError):
+        quad_error_deg(*e, float("nan"))
+
+
+# --- average_power ---------------------------------------------------------
+
+def test_average_power_ngspice_resistor():
+    d = read_wrdata(RC)
+    # 1.8 V across 1.8 kOhm; ngspice gives i(V2) = -1 mA (into the + end)
+    assert average_power(d["time"], d["v(vdd)"], -d["i(V2)"], 0, 60e-9) == \
+        pytest.approx(1.8e-3, rel=1e-9)
+    assert average_power(d["time"], 1.8, -d["i(V2)"], 12.3e-9, 17.1e-9) == \
+        pytest.approx(1.8e-3, rel=1e-9)
+    with pytest.raises(MeasureError):      # the sign ngspice reports
+        average_power(d["time"], d["v(vdd)"], d["i(V2)"], 0, 60e-9)
+
+
+def test_average_power_ngspice_rc():
+    # C V^2 f for a pulse charging 1 pF to (1 - e^-4) of 1.8 V at 100 MHz
+    d = read_wrdata(RC)
+    p = average_power(d["time"], d["v(in)"], -d["i(V1)"], 10e-9, 60e-9)
+    assert p == pytest.approx(1e-12 * 1.8 ** 2 * 100e6 * (1 - math.exp(-4)),
+                              rel=0.05)
+
+
+def test_average_power_window_and_input():
+    t = np.array([0.0, 1.0, 2.0])
+    i = np.array([0.0, 2.0, 0.0])
+    assert average_power(t, 1.0, i, 0.0, 2.0) == pytest.approx(1.0)
+    assert average_power(t, 1.0, i, 0.5, 1.5) == pytest.approx(1.5)
+    t = np.linspace(0, 1e-6, 1001)        # a pure AC current draws nothing
+    assert abs(average_power(t, 1.8, np.sin(2e7 * np.pi * t), 0, 1e-6)) < 1e-12
+    for args in [(0.0, 3.0), (1.0, 1.0), (-1.0, 1.0)]:
+        with pytest.raises(MeasureError):
+            average_power([0.0, 1.0, 2.0], 1.0, [1.0, 1.0, 1.0], *args)
+    with pytest.raises(MeasureError):
+        average_power([0.0, 1.0, 2.0], 1.0, [1.0, np.nan, 1.0], 0, 2)
+    with pytest.raises(MeasureError):
+        average_power([0.0, 1.0, 2.0], [1.0, 1.0], [1.0, 1.0, 1.0], 0, 2)

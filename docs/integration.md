@@ -50,10 +50,15 @@ Kvco/f = 0.10 per volt of vctl at the band in use, so Kvco = 80 MHz/V at
 800 MHz and Kvco/N = 5 MHz/V. Each side's pump current I drives its own
 filter (R in series with C1, C2 beside them, all to vss), so vctl moves by
 2 x I x Z: the loop gain is 2 I R Kvco / N. For a 1.3 MHz crossover,
-2 I R = 2 pi x 1.3 MHz / (5 MHz/V) = 1.63 V. With I = 28.6 uA (trim 2):
+2 I R = 2 pi x 1.3 MHz / (5 MHz/V) = 1.63 V at first sight; with C2 beside R
+the filter's impedance at crossover is only 0.96 R, so scripts/loopcalc.py puts
+R at 29.5 kOhm (2 I R = 1.69 V): 1.29 MHz crossover, 69.5 deg, 1.83 MHz
+bandwidth, 1.0 dB peaking at nominal; 1.20 to 2.98 MHz and at most 1.36 dB over
+gains 0.66 to 1.58 (docs/failures/behav-loop-values-bandwidth.md). With
+I = 28.6 uA (trim 2):
 
 | part | value a side | kit device |
 |---|---|---|
-| R | 28.5 kOhm | poly resistor, the pump's reference resistor's type |
+| R | 29.5 kOhm | poly resistor, the pump's reference resistor's type |
 | C1 | 26 pF (zero at 1.3 MHz / 6) | MIM |
 | C2 | 0.87 pF (C1 / 30, pole near 5 x crossover) | MIM |

@@ -1,0 +1,83 @@
+# hipq_div: the feedback divider
+
+Ports, in order: `vddd vss clk p[1:0] s rstn fb`.
+
+N = 2P + S with P = 5..8 coded as p[1:0] = P - 5 and S on s: N = 10..17
+(the logic refuses N = 17; the divider counts it). Transistor level, kit
+01v8 FETs only, positive-edge TSPC flops throughout. 168 devices, and 94
+wire estimates (3 fF on every inner net, 20 fF on fb).
+
+## How it counts
+
+Every flop's first stage is a gate with a clocked pull-up, x = !g(inputs)
+while its clock is low; on the clock's rising edge q takes x, so q = !g.
+
+- **2/3 prescaler, on clk** (flops a and bn): a <= !(a | b & m3), b <= a.
+  With m3 low it toggles (divide by 2); with m3 high it passes through
+  (a, b) = (0, 0) once (divide by 3). a rises once a prescaler cycle.
+- **Program counter, on ac** (a through two inverters): c counts P - 1 down
+  to 0, one step a prescaler cycle. ptc marks the second-last cycle of a count
+  (ptc <= !tc & c == 2), tc the last (tc <= ptc). On the rising a that ends a
+  tc cycle the counter reloads c = P - 1 = {1, p1, p0} and m3 = s: P and S are
+  taken only there, so a change of p or s mid-count acts at the next count.
+- **Swallow bit**: m3 is high for the first prescaler cycle of each count,
+  which therefore divides by 2 + S: N = (2 + S) + 2(P - 1) = 2P + S.
+- **fb, retimed on clk**: t2 <= ptc and f <= a & t2, both on clk; fb is f
+  through two inverters. ptc settles a whole prescaler cycle before t2 takes
+  it, so the only path that must close in one clock period is
+  clk -> a -> an -> f. fb rises one clk edge after the last prescaler cycle
+  of a count starts and stays high for one clk period.
+- **Reset**: rstn low holds a = b = f = 0, tc = 1, ptc = 0, m3 = 0 and c = 0,
+  each flop's output by one reset device (a through bm, which rstn drives
+  straight from the pin). The first clk edge after rstn rises is a rising a
+  that ends a tc cycle, so the first count starts there and fb rises on clk
+  edge N, exactly as every later fb edge follows the one before by N. rstn
+  needs about 175 ps of setup before a clk edge at tt; a release closer to
+  the edge starts the count one edge later.
+
+The logic was checked first in a cycle model (every N from 10 to 17: first
+fb on clock edge N, then every N), then in transistors.
+
+## Sizes
+
+| part | devices | why |
+|---|---|---|
+| a, bn, t2, f flops (on clk) | stage 1: each nfet 0.84 um x its stack's depth, each pfet (the clock device too) 1.5 um x its stack's depth; stage 2: pfet 1.0, nfets 1.5 um; stage 3: pfet 1.5, nfets 1.5 um | sized for 2.2 GHz at tt with margin; a's output stage 3.0/2.4 um drives bn, an, ac and itself |
+| counter flops (on ac) | stage 1: 0.42 (n) and 0.6 um (p) x stack depth; stages 2 and 3: 0.42-0.84 um | two clock periods a step: small, to keep a's load and the power down |
+| gates | 0.42-2 um | bm, an and ac sized for the one-period path; fb's driver 2/4 um for 20 fF of wire and the PFD's and the logic's inputs |
+
+clk sees 32 um of gate (about 40 fF with its 20 fF of wire in qbuf), driven
+by qbuf's cdiv branch.
+
+## Results (schematic, with wire estimates)
+
+Design decks: `benches/blocks/div_tran.sp` (one N, one frequency; the clock
+is a pulse with edges 15 % of its period through qbuf's cdiv branch, tap and
+driver; rstn a quarter period after a clock edge), `benches/blocks/div_load.sp`
+(N changed mid-count, reset mid-count). The sweeps over frequency and corner
+ran these decks at each corner's models, supply and temperature.
+
+| corner | counts right at (N = 10 and 16) | first wrong | clk -> fb | power at 800 MHz |
+|---|---|---|---|---|
+| tt, 1.80 V, 25 C | 3.2 GHz | 3.4 GHz | 229 ps | 0.36 mW (N = 10), 0.34 mW (N = 16), 0.33 mW (N = 17) |
+| ss, 1.71 V, 125 C | 2.4 GHz (N = 10 also at 2.7) | 2.7 GHz (N = 16) | 293 ps | 0.32 mW (N = 16) |
+| ff, 1.89 V, -40 C | 3.6 GHz | 4.0 GHz | 182 ps | 0.37 mW (N = 16) |
+
+At 2.2 GHz, tt, every N from 10 to 15 counted right (0.9 mW). At 200 MHz
+(ss, 125 C, the leakiest case for the dynamic nodes) and 300 MHz (ff, -40 C),
+N = 11 and 16 and N = 10 counted right. In `div_load.sp` (2.2 GHz, tt) a change
+from N = 11 to 16 in mid-count left that count at 11 and the next ones at 16,
+and a reset in mid-count held fb low until release, after which fb rose on
+clock edge 16.
+
+## Divider bench (benches/div.py)
+
+The signoff bench finds the ring's top frequency (band 31, control at the
+top), clocks four dividers (N = 10, 11, 15, 16) at 1.3 x that frequency,
+and counts wrong or missing fb periods and first edges (hipq.divmath).
+
+| corner | ring_fastest_mhz | div_clk_mhz | count_errors | run time |
+|---|---|---|---|---|
+| tt | 1561.1 | 2029.4 | 0 | 85 s |
+| ss_hot | 1164.0 | 1513.2 | 0 | 67 s |
+| ff_cold | 2069.1 | 2689.8 | 0 | 71 s |
