@@ -193,7 +193,7 @@ def main():
             k = int(np.searchsorted(ck[ck > rel[0]], after[0]))
             lat = (f"; first fb edge after clock edge {k} since the release, "
                    f"{(after[0] - ck[ck > rel[0]][k - 1]) * 1e12:.0f} ps behind it")
-        log(f"N = {n}: {after.size} fb edges, {e} errors{lat}")
+        log(f"divide by {n}: {after.size} fb edges, {e} errors{lat}")
         total += e
     print(f"count_errors = {total}")
     print(f"div_clk_mhz = {f_clk / 1e6:.1f}")

@@ -3,9 +3,12 @@
 
 A signoff command bench, run once a corner. It takes its starting point from a
 short ring run of its own at that corner (benches share no results and write
-no cache): the band that the band search keeps for 800 MHz (five binary steps
-from code 16 at vctl = 0, keeping a bit while the frequency stays below the
-target) and the control voltage that gives 800 MHz in that band. It then runs
+no cache): the band that calibration keeps for 800 MHz (the search: five
+binary steps from code 16 at vctl = 0, keeping a bit while the frequency stays
+below the target; the check: the code must bracket the target between
+vctl = -0.8 V and +0.8 V with 2 % to spare, else one code toward it) and the
+control voltage that gives 800 MHz in that band, refined on the whole deck
+held open. It then runs
 hipq_analog (bias, PFD, pump, filter, ring, quadrature buffers, divider, all
 transistors) with the lane loads on every phase, the filter preset to that
 control voltage, and a phase error of about 2 ns at the start: the pump is
@@ -39,8 +42,9 @@ TRIM_BITS = (0, 1, 0)    # trim = 2: 28.6 uA a side
 VCM_SHARE = 0.5          # the pump's CMFB holds (vcp + vcn)/2 at vdda/2
 T_CLOSE = 101e-9         # the reference edge on which the loop closes
 T_LOGIC = 0.3e-9         # the logic's clock-to-output after that edge
-PHASE_ERR = 2.4e-9       # divider released this much after the pump: the first
-                         # fb edge then comes about 2 ns after its ref edge
+PHASE_ERR = 2e-9         # divider released this much after the pump: the first
+                         # fb edge comes 1.5 to 3 ns after its ref edge, as the
+                         # ring's phase falls against the release (logged)
 T_LOOP = 2.5e-6          # loop run after closing
 T_STEP = 25e-12          # 50 steps of an 800 MHz cycle
 SUPPLIES = ("bias", "cp", "ring", "qbuf", "pfd", "div")
@@ -120,6 +124,21 @@ def find_start(c):
         log(f"search: band {trial} at vctl 0 V: {f / 1e6:.1f} MHz")
         if f < F_OUT:
             code = trial
+    # the check: the code must bracket the target across the window with 2 %
+    # to spare on each side, else it moves one code toward the target, once
+    for attempt in range(2):
+        lo = ring_freq(c, code, -0.8, f"check{code}_lo")
+        hi = ring_freq(c, code, +0.8, f"check{code}_hi")
+        log(f"check: band {code} spans {lo / 1e6:.1f} to {hi / 1e6:.1f} MHz")
+        move = (+1 if hi < 1.02 * F_OUT and code < 31 else
+                -1 if lo > 0.98 * F_OUT and code > 0 else 0)
+        if move == 0:
+            break
+        if attempt == 1:
+            log(f"check: band {code} fails twice (calibration would fail); "
+                "the bench goes on with it")
+            break
+        code += move
     pts = {}
     for v in (-0.4, 0.0, 0.4):
         pts[v] = ring_freq(c, code, v, f"b{code}_v{v:+.2f}")
@@ -133,22 +152,48 @@ def find_start(c):
         # outside +-0.4 V: extend linearly from the nearer pair
         slope = (fs[-1] - fs[0]) / (vs[-1] - vs[0])
         vctl = float(vs[1] + (F_OUT - fs[1]) / slope)
+    slope = (fs[-1] - fs[0]) / (vs[-1] - vs[0])
     for it in range(2):
         f = ring_freq(c, code, vctl, f"b{code}_fit{it}")
-        slope = (fs[-1] - fs[0]) / (vs[-1] - vs[0])
         log(f"band {code} at vctl {vctl:+.4f} V: {f / 1e6:.2f} MHz")
+        vctl += (F_OUT - f) / slope
+    # The ring alone runs a little slower than inside the loop (the filter's
+    # C2 against the driven control node, the CMFB's common mode, the running
+    # divider): finish on the whole deck held open (en low, divider running).
+    prev = None
+    for it in range(2):
+        f = held_freq(c, code, vctl, it)
+        log(f"band {code} at vctl {vctl:+.4f} V, whole loop held: {f / 1e6:.3f} MHz")
+        if prev is not None and abs(vctl - prev[0]) > 1e-4:
+            slope = (f - prev[1]) / (vctl - prev[0])
+        prev = (vctl, f)
         vctl += (F_OUT - f) / slope
     if abs(vctl) > 0.8:
         log(f"band {code}: 800 MHz needs vctl {vctl:+.3f} V, outside the window")
     return code, vctl
 
 
-def loop_deck(c, code, vctl):
+def held_freq(c, code, vctl, it):
+    """ck0's frequency with the whole deck held open at vctl."""
+    deck, t_stop = loop_deck(c, code, vctl, held=True)
+    path = c["dir"] / f"held{it}.sp"
+    path.write_text(deck.replace("/loop.txt", f"/held{it}.txt"))
+    spice.run(path, c["dir"] / f"held{it}.log")
+    w = ms.read_wrdata(c["dir"] / f"held{it}.txt")
+    return ms.frequency(w["time"], w["v(ck0)"], c["vdd"] / 2, t_start=30e-9,
+                        min_cycles=20)
+
+
+def loop_deck(c, code, vctl, held=False):
+    """The transistor loop; held: the pump never enabled, the divider
+    released at once, 80 ns (the start point's last refinement)."""
     vdd = c["vdd"]
     vcm = VCM_SHARE * vdd
     t_en = T_CLOSE + T_LOGIC
     t_rst = t_en + PHASE_ERR
     t_stop = T_CLOSE + T_LOOP
+    if held:
+        t_en, t_rst, t_stop = None, 5e-9, 80e-9
     d = bl.frame(c, "loop bench: HIPQ transistor loop at N = 16",
                  "cells/hipq_analog.spice")
     d += bl.clock_driver()

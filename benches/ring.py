@@ -18,11 +18,14 @@ kit poly. The window points sit on the supply's midpoint (the pump's CMFB
 holds vdda/2): vcp = vdd/2 + vctl/2, vcn = vdd/2 - vctl/2; the rail points
 put vcp and vcn at 0 and the supply.
 
-The frequency is measured at ck0 over at least 8 cycles after 3 cycles of
-settling, with at most 1/50 of a cycle a step (trap). Each point's step and
-length come from a schedule (an estimate of the band's frequency, widened
-by SAFE both ways); a point that runs faster than the schedule allows for
-50 steps a cycle stops the bench.
+The frequency is measured at ck0 over at least 8 cycles after at least 2
+cycles of settling, with at most 1/50 of a cycle a step (trap). Each
+point's step and length come from a schedule (an estimate of the band's
+frequency, widened by SAFE_UP up and SAFE down); a point that runs faster than the
+schedule allows for 50 steps a cycle, or oscillates too slowly for 8 cycles
+in its window, stops the bench (exit 1), and so does a band with no
+oscillation inside the window, where no span can be formed. Fewer than 3
+rising edges at ck0 after the settling time reads as no oscillation.
 
 Figures (hipq.ringmath does the arithmetic):
   fmin_mhz      band 0's lowest frequency in the window
@@ -35,7 +38,6 @@ Figures (hipq.ringmath does the arithmetic):
                 (from the -0.4 and +0.4 V points)
 It writes ring_table.csv (band, vctl, MHz) and a summary to stderr.
 """
-import math
 import os
 import sys
 import time
@@ -52,11 +54,12 @@ from hipq import spice  # noqa: E402
 BANDS = range(32)
 VCTL = rm.RAIL_SWEEP                  # -1.8 ... +1.8 V; the rails are the ends
 STEPS = 50                            # steps a cycle, at the fastest the schedule allows
-SAFE = 1.3                            # the schedule holds for 1/SAFE to SAFE x its estimate
+SAFE = 1.5                            # the schedule holds down to 1/SAFE of its estimate
+SAFE_UP = 1.6                         # and up to SAFE_UP x it (a slipped bank runs off by 30 %)
 SETTLE = 2                            # cycles before the window, at the slowest the schedule allows
 CYCLES = 9                            # cycles in the window, at the slowest the schedule allows
 MIN_CYCLES = 8
-START_CYCLES = 16                     # cycles run after a common-mode start (it starts within 2)
+START_CYCLES = 12                     # cycles run after a common-mode start (it starts within 2)
 START_TOL = 0.05                      # a started ring within 5 % of its swept frequency
 RAMP = 1e-6                           # supply ramp
 RAMP_DELAY = 5e-9
@@ -68,11 +71,12 @@ RAMP_BANDS = (0, 8, 15, 16, 24, 31)
 RAMP_STEP = RAMP / 2000                # the ramp's longest step: the steps follow the edges
 
 # The schedule's estimate: band 0 near 305 MHz at vctl = 0 on tt, 4.9 % a
-# code, Kvco/f 0.1 per volt; the slow and fast processes near 0.72 and 1.3.
+# code, Kvco/f 0.1 per volt; ss_hot and ff_cold run near 0.66 and 1.5 of tt
+# (keyed by process; SAFE covers the supply and temperature around them).
 F0 = 305e6
 STEP = 1.049
 KVCO = 0.1
-PROCESS = {"tt": 1.0, "ss": 0.72, "ff": 1.3, "sf": 1.0, "fs": 1.0}
+PROCESS = {"tt": 1.0, "ss": 0.66, "ff": 1.5}
 
 
 def log(msg):
@@ -86,9 +90,9 @@ def f_estimate(band, vctl, process):
 
 
 def schedule(f_est, cycles):
-    """(tmax, tstop, tfrom): 50 steps a cycle up to SAFE x f_est, and
+    """(tmax, tstop, tfrom): 50 steps a cycle up to SAFE_UP x f_est, and
     SETTLE + cycles cycles down to f_est / SAFE."""
-    tmax = 1.0 / (STEPS * SAFE * f_est)
+    tmax = 1.0 / (STEPS * SAFE_UP * f_est)
     tfrom = SETTLE * SAFE / f_est
     tstop = tfrom + cycles * SAFE / f_est
     return tmax, tstop, tfrom
@@ -237,9 +241,9 @@ def measure_point(c, tag, tmax, tfrom):
 def main():
     t0 = time.time()
     c = bl.corner()
-    c["process"] = os.environ.get("SIGNOFF_PROCESS", "tt")
+    c["process"] = os.environ.get("SIGNOFF_PROCESS", "")
     if c["process"] not in PROCESS:
-        raise bl.BenchError(f"unknown process {c['process']}")
+        raise bl.BenchError(f"SIGNOFF_PROCESS {c['process']!r} is not one of {sorted(PROCESS)}")
     vdd = c["vdd"]
     log(f"ring bench at {c['name']}: process {c['process']}, {vdd} V, {c['temp']} C")
     deck, plan = build(c)
@@ -260,13 +264,6 @@ def main():
 
     sweeps = [[mhz[("sweep", b, v)] for v in VCTL] for b in BANDS]
     stalls = rm.rail_stalls(sweeps)
-    win = [[mhz[("sweep", b, v)] for v in rm.WINDOW] for b in BANDS]
-    # a band with a hole in its window cannot give a span: that is a stall too,
-    # and no range or overlap figure is formed from it
-    spans = [rm.band_span(w) for w in win]
-    overlap = rm.overlap_pct(spans)
-    kv = [(mhz[("sweep", b, -0.4)], mhz[("sweep", b, 0.0)], mhz[("sweep", b, 0.4)]) for b in BANDS]
-    kmin, kmax = rm.kvco_range(kv)
     fails = 0
     for b in BANDS:
         ref = mhz[("sweep", b, 0.0)]
@@ -274,10 +271,21 @@ def main():
             if (kind, b, 0.0) not in mhz:
                 continue
             x = mhz[(kind, b, 0.0)]
-            if x is None or abs(x / ref - 1) > START_TOL:
+            if x is None or ref is None or abs(x / ref - 1) > START_TOL:
                 fails += 1
-                log(f"band {b}: no start from {kind} ({x} MHz against {ref:.1f})")
+                log(f"band {b}: no start from {kind} ({x} MHz against {ref} MHz swept)")
                 break
+
+    # a band with a hole in its window cannot give a span (it is a stall
+    # too): no range, overlap or gain figure is formed, and the bench fails
+    for b in BANDS:
+        log(f"band {b:2d}: " + " ".join("---" if x is None else f"{x:.1f}" for x in sweeps[b]))
+    log(f"rail_stalls {stalls}, start_fails {fails}")
+    win = [[mhz[("sweep", b, v)] for v in rm.WINDOW] for b in BANDS]
+    spans = [rm.band_span(w) for w in win]
+    overlap = rm.overlap_pct(spans)
+    kv = [(mhz[("sweep", b, -0.4)], mhz[("sweep", b, 0.0)], mhz[("sweep", b, 0.4)]) for b in BANDS]
+    kmin, kmax = rm.kvco_range(kv)
 
     log("band   -1.8   -0.8   -0.4      0   +0.4   +0.8   +1.8   Kvco/f   step%  overlap%")
     for b in BANDS:

@@ -26,7 +26,6 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xn2 out mid vdd_0 vdd_0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 vgnd vdd_0 0 0
 .ends
-vena ena 0 dc 0
 xdra vsup vsup en_a endrv
 venb enb_src 0 pwl(0 0 2u 0 2.00015u {vdd} 4u {vdd} 4.00015u 0 5u 0 5.00015u {vdd})
 xdrb vsup enb_src en_b endrv
@@ -55,17 +54,17 @@ let icm_b = i(vcm_b)
 let idd_a = -i(vdda_a)
 let idd_b = -i(vdda_b)
 let hv = v(vsup)/2
-* trap rings on branch currents step by step: every current is read as an average
-meas tran ib_cp_ua avg icp_a from=2.5u to=3.5u
-meas tran ib_cmfb_ua avg icm_a from=2.5u to=3.5u
-meas tran idd_ua avg idd_a from=2.5u to=3.5u
-meas tran ib_cp_b_ua avg icp_b from=3.5u to=3.95u
-meas tran ib_cp_off_na avg icp_b from=4.5u to=4.95u
-meas tran idd_off_na avg idd_b from=4.5u to=4.95u
-meas tran ib_cp_re_ua avg icp_b from=6.5u to=6.95u
+* trap rings on branch currents step by step: every current is read as an average (amperes)
+meas tran ib_cp avg icp_a from=2.5u to=3.5u
+meas tran ib_cmfb avg icm_a from=2.5u to=3.5u
+meas tran idd avg idd_a from=2.5u to=3.5u
+meas tran ib_cp_b avg icp_b from=3.5u to=3.95u
+meas tran ib_cp_off avg icp_b from=4.5u to=4.95u
+meas tran idd_off avg idd_b from=4.5u to=4.95u
+meas tran ib_cp_re avg icp_b from=6.5u to=6.95u
 meas tran t_ok_ramp when v(ok_a)=hv rise=1 td=0.1u
 meas tran ok_a_max_early max v(ok_a) from=0 to=0.5u
-meas tran ok_a_low_after min v(ok_a) from=1.2u to=7u
+meas tran ok_a_min_after min v(ok_a) from=1.2u to=7u
 meas tran t_en_b1 when v(en_b)=hv rise=1 td=1u
 meas tran t_en_b0 when v(en_b)=hv fall=1 td=3u
 meas tran t_en_b2 when v(en_b)=hv rise=1 td=4.5u
@@ -74,8 +73,8 @@ meas tran t_ok_b0 when v(ok_b)=hv fall=1 td=3u
 meas tran t_ok_b2 when v(ok_b)=hv rise=1 td=4.5u
 meas tran ok_b_max_while_off max v(ok_b) from=0 to=1.99u
 meas tran ok_b_max_while_off2 max v(ok_b) from=4.01u to=4.99u
-meas tran icp_pk_b1_ua max icp_b from=2u to=2.5u
-meas tran icp_pk_b2_ua max icp_b from=5u to=5.5u
+meas tran icp_pk_b1 max icp_b from=2u to=2.5u
+meas tran icp_pk_b2 max icp_b from=5u to=5.5u
 wrdata bias_start.txt v(vsup) v(en_a) v(ok_a) icp_a icm_a idd_a v(en_b) v(ok_b) icp_b idd_b
 .endc
 .end

@@ -3,7 +3,8 @@
 * The outputs are held near window voltages by 40 pF of kit MIM a side;
 * I = C dV/dt over 30 ns of a 40 ns pulse, less the idle slope just after it.
 * up, upb, dn, dnb come from pulse sources (100 ps edges) through two kit
-* inverters each; en and trim through two kit inverters from levels.
+* inverters each; en and trim through two kit inverters from levels;
+* hipq_bias supplies ib_cp and ib_cmfb.
 * Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
 * parameter files (the two lines after .lib), for ff_cold ff, 1.89 V, -40 C
 * and the low ones.
@@ -11,20 +12,13 @@
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
 .include /work/main/build/cells/hipq_cp.spice
+.include /work/main/build/cells/hipq_bias.spice
 .temp 25
 .param vsup=1.8
 .param dd=0
 .csparam vsupc={vsup}
 .option method=trap
 
-* stand-in for hipq_bias: 10 uA into ib_cp and ib_cmfb from a kit pfet
-* mirror referenced on a kit poly resistor, on its own supply
-.subckt stubbias vdd vss ib_cp ib_cmfb
-xrb g vss vss sky130_fd_pr__res_xhigh_po_0p69 L=35 mult=1
-xpd g g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-xp1 ib_cp g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-xp2 ib_cmfb g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-.ends
 * two kit inverters: a logic driver with real edges and source impedance
 .subckt drv vdd vss a y
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
@@ -36,7 +30,10 @@ xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
 vdda vdda 0 {vsup}
 vddd vddd 0 {vsup}
 vddb vddb 0 {vsup}
-xb vddb 0 ib_cp ib_cmfb stubbias
+* hipq_bias feeds ib_cp and ib_cmfb from its own supply, enabled throughout
+vbe sbe 0 {vsup}
+xd11 vddd 0 sbe benb drv
+xb vddb 0 benb ib_cp ib_cmfb bok hipq_bias
 
 * up: 200-240 ns, both 440-480 ns; dn: 320-360 ns, both 440-480 ns
 vup sup 0 pwl(0 0 200n 0 200.1n {vsup} 240n {vsup} 240.1n 0 440n 0 440.1n {vsup} 480n {vsup} 480.1n 0)

@@ -7,13 +7,15 @@
 *   case, though the PFD holds them low then): every switch must stay open;
 *   printed: vctl's and the common mode's change over the 10 us.
 * up, upb, dn, dnb come from pulse sources (100 ps edges) through two kit
-* inverters each; en, pre and trim through two kit inverters from levels.
+* inverters each; en, pre and trim through two kit inverters from levels;
+* hipq_bias supplies ib_cp and ib_cmfb.
 * Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
 * parameter files, for ff_cold ff, 1.89 V, -40 C and the low ones.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
 .include /work/main/build/cells/hipq_cp.spice
+.include /work/main/build/cells/hipq_bias.spice
 .include /work/main/build/cells/hipq_lf.spice
 .temp 25
 .param vsup=1.8
@@ -22,14 +24,6 @@
 .csparam vsupc={vsup}
 .option method=trap
 
-* stand-in for hipq_bias: 10 uA into ib_cp and ib_cmfb from a kit pfet
-* mirror referenced on a kit poly resistor, on its own supply
-.subckt stubbias vdd vss ib_cp ib_cmfb
-xrb g vss vss sky130_fd_pr__res_xhigh_po_0p69 L=35 mult=1
-xpd g g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-xp1 ib_cp g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-xp2 ib_cmfb g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-.ends
 * two kit inverters: a logic driver with real edges and source impedance
 .subckt drv vdd vss a y
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
@@ -41,7 +35,10 @@ xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
 vdda vdda 0 {vsup}
 vddd vddd 0 {vsup}
 vddb vddb 0 {vsup}
-xb vddb 0 ib_cp ib_cmfb stubbias
+* hipq_bias feeds ib_cp and ib_cmfb from its own supply, enabled throughout
+vbe sbe 0 {vsup}
+xd11 vddd 0 sbe benb drv
+xb vddb 0 benb ib_cp ib_cmfb bok hipq_bias
 
 * up and dn: 2 ns pulses every 20 ns, dn 1 ns after up (pul = 1), else low
 vup sup 0 pulse(0 {pul*vsup} 5n 100p 100p 2n 20n)

@@ -4,11 +4,13 @@
 * 200 ps (the PFD's reset overlap in lock), or up alone or dn alone for 1 ns.
 * The outputs sit on 40 pF of kit MIM a side; the differential charge per
 * cycle is C x (change of vctl) / 2 / 20, less that of an idle run, and is
-* printed as a time at the nominal current (charge / I):
+* printed in fC and as a time at 28.57 uA (charge / 28.57 uA; at another
+* corner divide by that corner's current instead):
 *   both: the static phase offset the loop needs to cancel it (ps);
 *   up, dn: the pulse's effective width, against 1000 ps.
 * up, upb, dn, dnb come from pulse sources (100 ps edges) through two kit
-* inverters each; en and trim through two kit inverters from levels.
+* inverters each; en and trim through two kit inverters from levels;
+* hipq_bias supplies ib_cp and ib_cmfb.
 * Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
 * parameter files (the two lines after .lib), for ff_cold ff, 1.89 V, -40 C
 * and the low ones.
@@ -16,6 +18,7 @@
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
 .include /work/main/build/cells/hipq_cp.spice
+.include /work/main/build/cells/hipq_bias.spice
 .temp 25
 .param vsup=1.8
 .param dd=0
@@ -23,14 +26,6 @@
 .csparam vsupc={vsup}
 .option method=trap
 
-* stand-in for hipq_bias: 10 uA into ib_cp and ib_cmfb from a kit pfet
-* mirror referenced on a kit poly resistor, on its own supply
-.subckt stubbias vdd vss ib_cp ib_cmfb
-xrb g vss vss sky130_fd_pr__res_xhigh_po_0p69 L=35 mult=1
-xpd g g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-xp1 ib_cp g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-xp2 ib_cmfb g vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 m=1
-.ends
 * two kit inverters: a logic driver with real edges and source impedance
 .subckt drv vdd vss a y
 xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
@@ -42,7 +37,10 @@ xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
 vdda vdda 0 {vsup}
 vddd vddd 0 {vsup}
 vddb vddb 0 {vsup}
-xb vddb 0 ib_cp ib_cmfb stubbias
+* hipq_bias feeds ib_cp and ib_cmfb from its own supply, enabled throughout
+vbe sbe 0 {vsup}
+xd11 vddd 0 sbe benb drv
+xb vddb 0 benb ib_cp ib_cmfb bok hipq_bias
 
 * width is measured at half swing: 100 ps edges around pw
 vup sup 0 pulse(0 {au*vsup} 20n 100p 100p {wu-100p} 20n)
@@ -120,12 +118,13 @@ foreach dv -0.4 -0.2 0
   let qu = ($q2 - $q0)/$inom*1e12
   let qd = -($q3 - $q0)/$inom*1e12
   let qi = $q0/20n*1e9
-  echo "vctl $vstart V: both 200 ps -> $&qb ps; up 1 ns -> $&qu ps; dn 1 ns -> $&qd ps; idle $&qi nA"
+  let qbf = ($q1 - $q0)*1e15
+  echo "vctl $vstart V: both 200 ps -> $&qbf fC, $&qb ps; up 1 ns -> $&qu ps; dn 1 ns -> $&qd ps; idle $&qi nA"
   let ab = abs(qb)
   if ab > $bmax
     set bmax = $&ab
   end
 end
-echo "cp_reset_offset_max_ps = $bmax"
+echo "cp_reset_charge_max_ps = $bmax"
 .endc
 .end

@@ -2,7 +2,11 @@
 * Y = s C2 + s C1 / (1 + s R C1): at 1 kHz Im(Y)/w = C1 + C2; at 1 GHz Re(Y) = 1/R
 * and Im(Y)/w = C2 (the C1 branch adds 1/(w^2 R^2 C1), under 0.01 fF there).
 * Design values a side: R 29.5 kOhm, C1 26 pF, C2 0.87 pF (+ 20 fF wire estimate).
+* Corner: tt here; for ss_hot put ss, 125 C and the high R/C parameter files
+* (the two lines after .lib), for ff_cold ff, -40 C and the low ones.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
 .include /work/main/build/cells/hipq_lf.spice
 .temp 25
 xlf vcp vcn 0 hipq_lf

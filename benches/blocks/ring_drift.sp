@@ -10,6 +10,7 @@
 * at least 800 MHz and the second at most 800 MHz.
 * Run from the project's root after `make cells`:
 *   ngspice -b benches/blocks/ring_drift.sp
+* Frequencies from 16 cycles after 5 (50 steps a cycle up to 1.6 GHz).
 * ring, hipq_qbuf and the lane loads as on the ring bench; vcp and vcn through
 * 5 kOhm of kit poly onto 2 pF of kit MIM, band pins through 1 kOhm.
 
@@ -92,14 +93,14 @@ foreach pass 1 2
     alter vband2 dc = $&l2
     alter vband3 dc = $&l3
     alter vband4 dc = $&l4
-    tran 12p 40n 0 12p
+    tran 12p 60n 0 12p
     let ta = -1
     let tb = -1
-    meas tran ta when v(ck0)=$&vc rise=8
-    meas tran tb when v(ck0)=$&vc rise=24
+    meas tran ta when v(ck0)=$&vc rise=6
+    meas tran tb when v(ck0)=$&vc rise=22
     let f = 16 / (tb - ta)
-    if ta < 0
-      echo "search: no oscillation at code $&trial"
+    if ta < 0 | tb < 0
+      echo "search: fewer than 22 cycles at code $&trial"
       let f = 0
     end
     echo "search pass $pass: code $&trial at $&vs V, $&ts C, vctl = 0: $&f Hz"
@@ -129,11 +130,11 @@ foreach pass 1 2
   alter vband3 dc = $&l3
   alter vband4 dc = $&l4
   let vc = vh / 2
-  tran 12p 40n 0 12p
+  tran 12p 60n 0 12p
   let ta = -1
   let tb = -1
-  meas tran ta when v(ck0)=$&vc rise=8
-  meas tran tb when v(ck0)=$&vc rise=24
+  meas tran ta when v(ck0)=$&vc rise=6
+  meas tran tb when v(ck0)=$&vc rise=22
   let f = 16 / (tb - ta)
   echo "hold pass $pass: band $&code at $&vh V, $&th C, vctl = $&vctl: $&f Hz"
   destroy all

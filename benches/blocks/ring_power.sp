@@ -60,7 +60,7 @@ let p_ring_mw = -i_ring * 1.8 * 1e3
 let p_qbuf_mw = -i_qbuf * 1.8 * 1e3
 * phase order: ck90's rise lags ck0's by a quarter period
 meas tran t90 when v(ck90)=0.9 rise=9
-let lag_deg = (t90 - t1) * f_mhz * 1e6 * 360 - 360
+let lag_deg = (t90 - t1) * f_mhz * 1e6 * 360
 print f_mhz p_ring_mw p_qbuf_mw lag_deg
 quit
 .endc

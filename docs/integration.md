@@ -62,3 +62,18 @@ I = 28.6 uA (trim 2):
 | R | 29.5 kOhm | poly resistor, the pump's reference resistor's type |
 | C1 | 26 pF (zero at 1.3 MHz / 6) | MIM |
 | C2 | 0.87 pF (C1 / 30, pole near 5 x crossover) | MIM |
+
+## Logic, when it is built
+
+Rules that the control logic must keep, from the reviews of the plan, so that
+they are not lost before it exists:
+
+- The loss-of-reference watch: the ref-clocked toggle that crosses into the
+  fb domain flips every second ref edge (a 12.5 MHz square wave), not every
+  edge, so an fb clock near 25 MHz cannot alias with it; the watch still
+  flags loss after 8 fb cycles with no change. The logic bench drives the
+  watch with a healthy reference and fb swept from 20 to 170 MHz and expects
+  no flag, and with the reference stopped at every fb rate and expects one.
+- A held band does not survive the full supply and temperature swing (the
+  ring moves about 14 % at a fixed band and control, docs/ring.md): loss of
+  lock in service must lead back to a new search.
