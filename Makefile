@@ -28,7 +28,7 @@ build/cells/%.spice: cells/%.sch
 
 # Leaf schematics written by a generator (each says so in its first note).
 # They stay committed, so `cells` does not depend on this.
-GENERATED := hipq_ring hipq_qbuf hipq_div hipq_bias hipq_pfd
+GENERATED := hipq_ring hipq_qbuf hipq_div hipq_bias hipq_pfd hipq_cp hipq_lf
 schematics:
 	@for c in $(GENERATED); do \
 	  echo "$(PYTHON) scripts/schgen/$$c.py"; \

@@ -16,6 +16,7 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
+import matplotlib.ticker  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -46,6 +47,9 @@ def tuning(ring_dir):
     ax.set_xlabel("vctl = vcp - vcn (V)")
     ax.set_ylabel("frequency at ck0 (MHz)")
     ax.set_yscale("log")
+    ax.set_yticks([300, 400, 500, 600, 800, 1000, 1400])
+    ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.set_title("HIPQ ring, 32 bands, tt, schematic (ring bench)")
     fig.tight_layout()
     fig.savefig(OUT / "tuning_tt.png")

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-GENERATED = ["hipq_ring", "hipq_qbuf", "hipq_div", "hipq_bias", "hipq_pfd"]
+GENERATED = ["hipq_ring", "hipq_qbuf", "hipq_div", "hipq_bias", "hipq_pfd", "hipq_cp", "hipq_lf"]
 
 
 def _generate(cell, *args):

@@ -10,7 +10,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 25
-.include /work/main/build/cells/hipq_bias.spice
+.include build/cells/hipq_bias.spice
 .option method=trap
 
 vsup vsup 0 pwl(0 0 1u {vdd})

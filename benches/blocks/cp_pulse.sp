@@ -14,11 +14,12 @@
 * Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
 * parameter files (the two lines after .lib), for ff_cold ff, 1.89 V, -40 C
 * and the low ones.
+* Run from the project's root: the cells are included by paths from there.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include /work/main/build/cells/hipq_cp.spice
-.include /work/main/build/cells/hipq_bias.spice
+.include build/cells/hipq_cp.spice
+.include build/cells/hipq_bias.spice
 .temp 25
 .param vsup=1.8
 .param dd=0

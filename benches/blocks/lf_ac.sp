@@ -4,10 +4,11 @@
 * Design values a side: R 29.5 kOhm, C1 26 pF, C2 0.87 pF (+ 20 fF wire estimate).
 * Corner: tt here; for ss_hot put ss, 125 C and the high R/C parameter files
 * (the two lines after .lib), for ff_cold ff, -40 C and the low ones.
+* Run from the project's root: the cells are included by paths from there.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
 *.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include /work/main/build/cells/hipq_lf.spice
+.include build/cells/hipq_lf.spice
 .temp 25
 xlf vcp vcn 0 hipq_lf
 vp vcp 0 dc 0.9 ac 1

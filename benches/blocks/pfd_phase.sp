@@ -17,7 +17,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 25
-.include /work/main/build/cells/hipq_pfd.spice
+.include build/cells/hipq_pfd.spice
 .option method=trap
 
 vdd_drv vdrv 0 {vdd}

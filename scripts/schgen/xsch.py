@@ -8,6 +8,7 @@ Two ways to place devices, both on one Sch:
   by coordinates   fet(), mim(), res(), cap(), pin(), ports(), text()
   in columns       section() opens a column under a heading, dev() stacks a
                    device with its comment, wirecaps() adds wire estimates;
+                   grid() sets the columns' spacing and length;
                    Logic builds static CMOS gates out of dev().
 
 Every sheet starts with a note naming its generator. run() is the command
@@ -51,9 +52,12 @@ class Sch:
         self.typed = typed
         self.lines = []
         self.count = {}
+        self.nets = []      # every device pin's net, in order of first use
         self.col = 0        # column cursor of section() / dev()
         self.x = 0
         self.y = 0
+        self.row = 0
+        self.grid(700, 130)
 
     def _next(self, kind):
         self.count[kind] = self.count.get(kind, 0) + 1
@@ -75,6 +79,7 @@ class Sch:
         pins = PINS[shape]
         if len(nets) != len(pins):
             raise ValueError(f"{sym}: {len(nets)} nets for {len(pins)} pins")
+        self.nets += [net for net in dict.fromkeys(nets) if net not in self.nets]
         for (_, dx, dy), net in zip(pins, nets):
             self.lab(x + dx, y + dy, net, 1 if dx > 0 else 0)
 
@@ -119,21 +124,34 @@ class Sch:
         return name
 
     # -- placement in columns ----------------------------------------------
+    def grid(self, dx, dy, rows=None, note_dy=-15):
+        """Columns dx apart, devices dy apart in a column, each comment
+        note_dy from its device's origin; with rows, a section that outgrows
+        a column of that many devices runs on into the next."""
+        self.dx, self.dy, self.rows, self.note_dy = dx, dy, rows, note_dy
+
+    def _column(self):
+        self.x = self.col * self.dx
+        self.y = 0
+        self.row = 0
+        self.col += 1
+
     def section(self, heading):
         """Start a new column of devices headed by a note."""
-        self.x = self.col * 700
-        self.y = 0
-        self.col += 1
+        self._column()
         self.text(self.x - 20, -120, heading, 0.3)
 
     def dev(self, model, name, pins, comment, **p):
         """Next device of the column: pins is its nets in symbol pin order,
-        p its sizes (W, L, m; value for a wire capacitor)."""
+        p its sizes (W, L, nf, m; value for a wire capacitor). An empty
+        comment writes no text: the device shares the one above it."""
+        if self.rows and self.row == self.rows:
+            self._column()
         nets = pins.split()
         x, y = self.x, self.y
         m = p.get("m", 1)
         if model.startswith(("nfet", "pfet")):
-            self.fet(model, x, y, *nets, W=p["W"], L=p["L"], mult=m, name=name)
+            self.fet(model, x, y, *nets, W=p["W"], L=p["L"], nf=p.get("nf", 1), mult=m, name=name)
         elif model.startswith("res_"):
             self.res(model, x, y, *nets, L=p["L"], mult=m, name=name)
         elif model == "cap_mim_m3_1":
@@ -142,8 +160,10 @@ class Sch:
             self.cap(x, y, nets[0], p["value"], name=name, gnd=nets[1])
         else:
             raise ValueError(f"{name}: no symbol for model {model!r}")
-        self.text(x + 60, y - 15, comment, 0.2)
-        self.y += 130
+        if comment:
+            self.text(x + 60, y + self.note_dy, comment, 0.2)
+        self.y += self.dy
+        self.row += 1
 
     def wirecaps(self, nets, value, why):
         for net in nets:

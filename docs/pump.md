@@ -42,7 +42,7 @@ ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
   so that vdda/2 sits across Rref = 157.5 kOhm of the filter's own resistor
   model: Iref = vdda / (2 Rref) = 5.71 uA at 1.8 V. 2 pF on the gate is the
   loop's dominant pole; a minimum nfet clamp on vfb, off in use, leaves the
-  loop one operating point (docs/failures/cp-reference-false-op.md).
+  loop one operating point (failure note "cp: the V/R reference found a false operating point at ss_hot").
 - **Trim.** Legs of the same pfet unit (Iref/16 each) sum into the sink bias
   diode: 14 units always, and 3, 6 and 12 units through nfet switches on
   trim[0], trim[1], trim[2]. The diode carries I/4 = (14 + 3 trim) Iref/16;
@@ -65,11 +65,11 @@ ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
 - **CMFB.** Two 2 MOhm poly resistors sense (vcp + vcn)/2; an lvt nfet pair
   (6/1 um) compares it with vdda/2, and its pfet diode sets two controlled
   pfet sources (8/4 um, 2.5 uA at balance) against two fixed nfet sinks
-  (2.5 uA). The diode load keeps the common-mode transconductance near
-  13 uS a side, below 1/R, so the common-mode loop closes on C1 + C2 and not
-  on C2 alone. In hold (en low) transmission gates open the sense and the
+  (2.5 uA). The diode load keeps the common-mode transconductance a side
+  below 1/R (34 uS), so the common-mode loop closes on C1 + C2 and not on C2
+  alone. In hold (en low) transmission gates open the sense and the
   controlled sources and fixed sinks are switched off at their gates; the
-  amplifier keeps running (docs/failures/cp-hold-divider-leak.md).
+  amplifier keeps running (failure note "cp: the running CMFB drained the filter in hold").
 - **Presets.** A ladder of four poly resistors (11.1, 8.9, 8.9, 11.1 kOhm),
   powered by a pfet switch only while pre is not 00, gives vdda/2 and
   vdda/2 +- 0.222 vdda (+-0.4 V at 1.8 V). Six transmission gates tie the
@@ -84,27 +84,49 @@ resistors, 5 MIM capacitors (3.3 pF in all); 53 wire estimates.
 
 Design decks in `benches/blocks/`, tt as written, ss_hot and ff_cold by the
 two commented lines at each deck's head (plus model section, supply and
-temperature). hipq_bias feeds ib_cp and ib_cmfb; up, upb, dn, dnb, en, pre
-and trim reach the pump through two kit inverters from sources with 100 ps
-edges.
+temperature), run from the project's root. hipq_bias feeds ib_cp and
+ib_cmfb; up, upb, dn, dnb, en, pre and trim reach the pump through two kit
+inverters from sources with 100 ps edges. The vfb clamp went in after the tt
+hold and lock-cycle runs and the ff_cold current run; it is off in use, and
+those rows were not run again.
 
-RESULTS_TABLE
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| I at trim 2, vctl = 0 | 28.82 uA | 23.87 uA | 35.69 uA |
+| I over the window, least / most | 27.92 / 29.16 uA | 22.99 / 24.26 uA | 34.56 / 36.11 uA |
+| the same against nominal | -3.1% / +1.2% | -3.7% / +1.6% | -3.2% / +1.2% |
+| up/dn mismatch, worst in the window | 2.7% | 3.2% | 2.7% |
+| filter R (hipq_lf) | 29.50 kOhm | 33.89 kOhm | 25.08 kOhm |
+| I x R | 0.850 V | 0.809 V (-4.9%) | 0.895 V (+5.3%) |
+| up and dn both on, net differential current, vctl = 0 | 0.020 uA | 0.013 uA | 0.033 uA |
+| charge per lock cycle at vctl = -0.8 / -0.4 V (toward 0; mirror image above 0) | 3.61 / 1.32 fC | 3.47 / 1.31 fC | 3.87 / 1.53 fC |
+| the same as time at the corner's current | 125 / 46 ps | 145 / 55 ps | 109 / 43 ps |
+| idle leak at vctl = +-0.8 V, en high | 307 nA | 276 nA | 362 nA |
+| CMFB: time to within 10 mV, from 150 mV low | 4.9 us | 6.7 us | 3.7 us |
+| CMFB: error after 10 us | -3.7 mV | -5.8 mV | -3.0 mV |
+| hold: vctl's change over 10 us, en low | -4.6 uV | -31 uV | -3.6 uV |
+| presets: vctl at pre 10 / 11 | +0.797 / -0.796 V | +0.756 / -0.755 V | +0.837 / -0.837 V |
+| presets: target (0.444 vdda) | +-0.800 V | +-0.760 V | +-0.840 V |
+| presets: settling to 1% of the 10 -> 11 step | 2.7 us | 3.3 us | 2.0 us |
+| power, pump's own vdda | 0.184 mW | 0.153 mW | 0.230 mW |
+| power with the preset ladder on (en low) | 0.257 mW | 0.208 mW | 0.326 mW |
 
 - **Current**: I = C dV/dt on 40 pF of MIM a side, over 30 ns inside a 40 ns
   pulse, less the idle slope (cp_current.sp). The window's edges are
   vctl = +-0.8 V about vdda/2. "Nominal" is trim 2 at vctl = 0.
 - **Mismatch**: differential up current against differential dn current,
   (I_up - I_dn) / mean, the largest over five points of the window; zero at
-  vctl = 0, with the sign of -vctl. A 10-sample mismatch run at tt (tt_mm,
-  static currents at vctl = 0, an earlier bias stand-in) gave a random part
-  of 0.85% (sigma).
+  vctl = 0, with the sign of -vctl. Ten mismatch samples at tt (tt_mm, seeds
+  1 to 10, operating points with the outputs held at vdda/2) gave a random
+  part of 0.87% (sigma) and an idle differential current of 38 nA (sigma,
+  the CMFB's output devices: about 27 ps of static phase offset in lock).
 - **I x R**: trim 2's current times the filter's R at the same corner; it
   follows vdda (+-5%), and everything else adds under 0.5%.
 - **Charge per lock cycle**: 20 cycles at 50 MHz of up and dn together for
   200 ps (the PFD's reset overlap), cp_pulse.sp. It pushes vctl toward 0 and
-  grows toward the window's edges (docs/failures/cp-steering-charge-sharing.md).
+  grows toward the window's edges (failure note "cp: steering switches share charge at the window's edges").
   It lands inside the pulse, so the loop cancels it with a static phase
-  offset (the time column) rather than a ripple.
+  offset (the next row) rather than a ripple.
 - **Idle leak**: the sense divider and the CMFB's output devices draw vctl
   toward 0 while en is high; in lock this is a static phase offset of
   I_leak / I x 20 ns (about 210 ps at the window's edge at tt).
@@ -125,19 +147,20 @@ RESULTS_TABLE
 | measured, uA | 20.36 | 24.60 | 28.82 | 33.03 | 37.22 | 41.39 | 45.55 | 49.69 |
 
 At ss_hot and ff_cold the whole table scales with vdda / R (trim 0 to 7:
-TRIM_SS uA at ss_hot, 25.22 to 61.56 uA at ff_cold).
+16.86 to 41.09 uA at ss_hot, 25.22 to 61.56 uA at ff_cold).
 
 ### Known limits
 
-- The charge per lock cycle grows toward the window's edges (127 ps of
+- The charge per lock cycle grows toward the window's edges (125 ps of
   current at |vctl| = 0.8 V, 46 ps at 0.4 V, tt). Per-side dump nodes driven
   from each output would remove it but need a rail-to-rail buffer input; it
   is left unless the loop bench's reference spur asks for it.
-- The common-mode loop is slow by design (13 uS a side against 27 pF):
-  a 150 mV error takes about 5 us to come within 10 mV. Presets set the common
+- The common-mode loop is slow by design (under 34 uS a side against 27 pF):
+  a 150 mV error takes 3.7 to 6.7 us to come within 10 mV. Presets set the common
   mode exactly, so only start-up without presets waits for it.
 - Presets settle through the filter's R: 2.0 to 3.3 us to 1% over corners for
   a 1.6 V step; the band check must wait that long after changing pre.
-- The up/dn mismatch is 2.7 to SS_MIS% systematic at the window's edges, plus
-  about 0.85% (sigma) random.
+- The up/dn mismatch is 2.7 to 3.2% systematic at the window's edges, plus
+  about 0.87% (sigma) random: at 3 sigma the worst corner's edge reaches
+  about 5.8%.
 - No .noise run yet (the jitter bench's pump and filter share).

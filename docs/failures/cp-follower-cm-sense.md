@@ -18,4 +18,4 @@ falls toward the window's edges.
 between vcp and vcn, as in the thesis "1.0 - 2.0 GHz Wideband PLL CMOS
 Frequency Synthesizer", section 3.3.2, with resistors large enough that the
 differential load is 0.2 uA at |vctl| = 0.8 V (0.7% of the pump). Its cost in
-hold is removed separately (cp-hold-divider-leak.md).
+hold is removed separately (failure note "cp: the running CMFB drained the filter in hold").
