@@ -106,6 +106,9 @@ Not measured yet, each on signoff/pending: cold start, relock, bandwidth and
 peaking (model), jitter (estimate), quadrature (mismatch bench), the model's
 agreement, the logic's bench and the flow's slack.
 
+The two plots below were drawn by scripts/plots.py from the tt run folders
+of that same CI run (ring bench and loop bench, schematic).
+
 ![tuning curves](docs/plots/tuning_tt.png)
 ![lock transient](docs/plots/lock_tt.png)
 
