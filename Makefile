@@ -3,7 +3,6 @@
 #   make lock    run the transistor loop at typical and print its figures
 #   make test    the project's tests, then `signoff run` on each configuration
 #   make plots   redraw the committed plots in docs/plots/ from fresh runs
-#   make schematics  rewrite the generated cells/*.sch from scripts/schgen/
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
@@ -13,7 +12,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cells schematics lock test pytest signoff plots clean
+.PHONY: all deps cells lock test pytest signoff plots clean
 all: cells
 
 cells: $(NETLISTS)
@@ -25,15 +24,6 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells -N $*.spice $< >build/cells/$*.log 2>&1
 	$(PYTHON) scripts/check_netlist.py $@ $*
-
-# Leaf schematics written by a generator (each says so in its first note).
-# They stay committed, so `cells` does not depend on this.
-GENERATED := hipq_ring hipq_qbuf hipq_div hipq_bias hipq_pfd hipq_cp hipq_lf
-schematics:
-	@for c in $(GENERATED); do \
-	  echo "$(PYTHON) scripts/schgen/$$c.py"; \
-	  $(PYTHON) scripts/schgen/$$c.py || exit 1; \
-	done
 
 lock: deps cells
 	signoff sim signoff/hipq.toml loop --corner tt

@@ -63,6 +63,69 @@ I = 28.6 uA (trim 2):
 | C1 | 26 pF (zero at 1.3 MHz / 6) | MIM |
 | C2 | 0.87 pF (C1 / 30, pole near 5 x crossover) | MIM |
 
+## hipq_ctrl (the logic)
+
+SystemVerilog in rtl/, one module a file, synthesised to sky130_fd_sc_hd.
+Its pins meet hipq_analog's logic pins by name (ref_clk is hipq_analog's
+`ref`, since `ref` is a SystemVerilog keyword; por_n is the chip's
+power-on reset).
+
+| pin | dir | to / from | meaning |
+|---|---|---|---|
+| ref_clk | in | reference | 50 MHz; clocks the sequencer and the registers |
+| fb | in | hipq_div | divided ring; clocks the window counter and the reference watch |
+| por_n | in | chip | asynchronous reset, active low |
+| ok | in | hipq_bias | bias core current within 20 % of final |
+| wide | in | hipq_pfd | the last up-dn difference (XOR) outlasted 0.4 ns |
+| stuck | in | hipq_pfd | with arm high, up or dn outlasted 3 ns |
+| bias_en | out | hipq_bias | bias on |
+| en | out | hipq_pfd, hipq_cp | pump and PFD enabled; falls at once (asynchronously) on stuck or the watch's flag |
+| arm | out | hipq_pfd | stuck detection armed (LOCKED) |
+| pre[1:0] | out | hipq_cp | 00 run, 01 vctl = 0, 10 vctl = +0.8 V, 11 vctl = -0.8 V |
+| trim[2:0] | out | hipq_cp | pump current trim |
+| band[4:0] | out | hipq_ring | band code (0 slowest) |
+| p[1:0], s | out | hipq_div | N = 2P + S, p = P - 5 |
+| rstn | out | hipq_div | divider runs while high; fb rises N clocks after its release |
+| reg_we, reg_addr[2:0], reg_wdata[7:0] | in | chip | register write, synchronous to ref_clk |
+| reg_rdata[7:0] | out | chip | read-back of the addressed register |
+| locked, lor, cal_fail | out | chip | status |
+
+Registers (8 bits, written on a rising ref_clk edge with reg_we high):
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | NDIV | [4:0] N | 16 | N = 10 to 16; any other value is refused (NDIV unchanged) and sets n_err. Shadowed: a write while running takes en low, holds the divider, loads P and S, and restarts at SEARCH (or CLOSE under the override) |
+| 1 | BANDOVR | [5] ovr, [4:0] code | 0 | band override: with ovr set the search is skipped and the code used. Shadowed as NDIV |
+| 2 | TRIM | [2:0] | 2 | pump trim, applied at once |
+| 3 | STATUS | [3:0] state, [4] locked, [5] lor, [6] cal_fail, [7] n_err | - | read only; a write with bit 7 set clears n_err |
+| 4 | BAND | [4:0] | - | read only: the band code in use |
+
+State codes (STATUS[3:0]): RESET 0, BIAS 1, SEARCH 2, CHECK 3, CLOSE 4,
+LOCKING 5, LOCKED 6, FREEZE 7, RESTART 8, CAL_FAIL 9, APPLY 10 (a shadowed
+write being applied).
+
+## The model's fit file
+
+The model bench measures the blocks at its corner and writes one text file
+that the real-number model reads at time 0 (model/, `+fit=PATH`). One entry
+a line, `#` starts a comment, SI units:
+
+    corner tt
+    vdd 1.8
+    r_ohm 29500            # filter R a side
+    c1_f 26e-12            # filter C1 a side
+    c2_f 0.87e-12          # filter C2 a side
+    icp 2 28.6e-6 28.4e-6  # trim, up current, dn current (A a side), one line a measured trim
+    leak -0.8 -3e-9        # vctl (V), net current that drifts vctl with the pump held (A, + raises vctl)
+    leak 0.8 2e-9
+    pfd_reset_s 2.2e-10    # PFD reset pulse (both outputs high)
+    pfd_wide_s 4.0e-10     # wide threshold on the XOR of up and dn
+    pfd_stuck_s 3.0e-9     # stuck threshold
+    div_delay_s 3.5e-10    # divider: clock edge to fb edge
+    bias_start_s 1.1e-7    # bias: en to ok
+    pre_tau_s 2.0e-8       # pre: time constant with which the ties pull vctl
+    ring 21 -0.8 7.31e8    # band, vctl (V), frequency (Hz): each band's window points, vctl rising
+
 ## Logic, when it is built
 
 Rules that the control logic must keep, from the reviews of the plan, so that
