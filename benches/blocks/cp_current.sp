@@ -1,23 +1,15 @@
 * hipq_cp: pump current into each output over the control window, up/dn
-* mismatch, the net current with both on, every trim code, and power.
+* mismatch, the net current with both on, every trim code, power, and the
+* filter's R at the same corner for I x R (hipq_lf).
 * The outputs are held near window voltages by 40 pF of kit MIM a side;
 * I = C dV/dt over 30 ns of a 40 ns pulse, less the idle slope just after it.
 * up, upb, dn, dnb come from pulse sources (100 ps edges) through two kit
 * inverters each; en and trim through two kit inverters from levels;
 * hipq_bias supplies ib_cp and ib_cmfb.
-* Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
-* parameter files (the two lines after .lib), for ff_cold ff, 1.89 V, -40 C
-* and the low ones.
-* Run from the project's root: the cells are included by paths from there.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include build/cells/hipq_cp.spice
-.include build/cells/hipq_bias.spice
-.temp 25
-.param vsup=1.8
+* A design deck: `signoff sim` supplies the models, corner, temperature and
+* the cells (hipq_cp, hipq_bias, hipq_lf by name); the supply is {vdd}.
 .param dd=0
-.csparam vsupc={vsup}
+.csparam vsupc={vdd}
 .option method=trap
 
 * two kit inverters: a logic driver with real edges and source impedance
@@ -28,28 +20,28 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
 xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
 .ends
 
-vdda vdda 0 {vsup}
-vddd vddd 0 {vsup}
-vddb vddb 0 {vsup}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
 * hipq_bias feeds ib_cp and ib_cmfb from its own supply, enabled throughout
-vbe sbe 0 {vsup}
+vbe sbe 0 {vdd}
 xd11 vddd 0 sbe benb drv
 xb vddb 0 benb ib_cp ib_cmfb bok hipq_bias
 
 * up: 200-240 ns, both 440-480 ns; dn: 320-360 ns, both 440-480 ns
-vup sup 0 pwl(0 0 200n 0 200.1n {vsup} 240n {vsup} 240.1n 0 440n 0 440.1n {vsup} 480n {vsup} 480.1n 0)
-vupb supb 0 pwl(0 {vsup} 200n {vsup} 200.1n 0 240n 0 240.1n {vsup} 440n {vsup} 440.1n 0 480n 0 480.1n {vsup})
-vdn sdn 0 pwl(0 0 320n 0 320.1n {vsup} 360n {vsup} 360.1n 0 440n 0 440.1n {vsup} 480n {vsup} 480.1n 0)
-vdnb sdnb 0 pwl(0 {vsup} 320n {vsup} 320.1n 0 360n 0 360.1n {vsup} 440n {vsup} 440.1n 0 480n 0 480.1n {vsup})
+vup sup 0 pwl(0 0 200n 0 200.1n {vdd} 240n {vdd} 240.1n 0 440n 0 440.1n {vdd} 480n {vdd} 480.1n 0)
+vupb supb 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 240n 0 240.1n {vdd} 440n {vdd} 440.1n 0 480n 0 480.1n {vdd})
+vdn sdn 0 pwl(0 0 320n 0 320.1n {vdd} 360n {vdd} 360.1n 0 440n 0 440.1n {vdd} 480n {vdd} 480.1n 0)
+vdnb sdnb 0 pwl(0 {vdd} 320n {vdd} 320.1n 0 360n 0 360.1n {vdd} 440n {vdd} 440.1n 0 480n 0 480.1n {vdd})
 xd1 vddd 0 sup up drv
 xd2 vddd 0 supb upb drv
 xd3 vddd 0 sdn dn drv
 xd4 vddd 0 sdnb dnb drv
-ven sen 0 {vsup}
+ven sen 0 {vdd}
 vp1 sp1 0 0
 vp0 sp0 0 0
 vt2 st2 0 0
-vt1 st1 0 {vsup}
+vt1 st1 0 {vdd}
 vt0 st0 0 0
 xd5 vddd 0 sen en drv
 xd6 vddd 0 sp1 p1 drv
@@ -65,15 +57,22 @@ xln vcn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
 * the same capacitor alone, for its value at this corner
 vcm cm 0 dc 0 ac 1
 xlm cm 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
-.ic v(vcp)={vsup/2+dd} v(vcn)={vsup/2-dd}
+* the filter at this corner, for I x R: at 1 GHz C1 is a short and C2 pure
+* susceptance, so the real part of the admittance at vcp is 1/R
+vrl rl 0 dc {vdd/2} ac 1
+vrn rn 0 dc {vdd/2}
+xlr rl rn 0 hipq_lf
+.ic v(vcp)={vdd/2+dd} v(vcn)={vdd/2-dd}
 
 .control
 set num_threads=1
 ac lin 1 1e6 1e6
 let cl = imag(-i(vcm))/(2*pi*1e6)
 set cload = $&cl
-let clp = cl*1e12
-echo "cload_pf = $&clp"
+destroy all
+ac lin 1 1e9 1e9
+let rlf = 1/real(-i(vrl))
+set rfilt = $&rlf
 destroy all
 * each run: slopes of vcp and vcn over idle, up, dn and both windows
 * (30 ns inside each 40 ns pulse, 40 ns of idle between pulses)
@@ -147,20 +146,39 @@ foreach dv -0.4 -0.2 0 0.2 0.4 0 0 0 0 0 0 0 0
     end
     if $kk = 2
       set inom = $&ia
+      set iupn = $&iup
+      set idnn = $&idn
       set pnom = $&pw
       set bnom = $&ibd
     end
   else
     echo "trim $code: $&ia uA a side (up $&iup, dn $&idn)"
+    set itr$code = $&ia
   end
   let kn = $kk + 1
   set kk = $&kn
 end
-echo "cp_i_nom_ua = $inom"
-echo "cp_i_window_min_ua = $imin"
-echo "cp_i_window_max_ua = $imax"
-echo "cp_mismatch_max_pct = $mmax"
-echo "cp_both_on_ua = $bnom"
-echo "cp_power_mw = $pnom"
+let lo = 100*($imin - $inom)/$inom
+let hi = 100*($imax - $inom)/$inom
+let rk = $rfilt/1e3
+let ixr = $inom*1e-6*$rfilt
+echo "icp_ua = $inom"
+echo "icp_up_ua = $iupn"
+echo "icp_dn_ua = $idnn"
+echo "icp_window_min_pct = $&lo"
+echo "icp_window_max_pct = $&hi"
+echo "mismatch_pct = $mmax"
+echo "both_on_ua = $bnom"
+echo "r_lf_kohm = $&rk"
+echo "ixr_v = $&ixr"
+echo "icp_trim0_ua = $itr0"
+echo "icp_trim1_ua = $itr1"
+echo "icp_trim2_ua = $itr2"
+echo "icp_trim3_ua = $itr3"
+echo "icp_trim4_ua = $itr4"
+echo "icp_trim5_ua = $itr5"
+echo "icp_trim6_ua = $itr6"
+echo "icp_trim7_ua = $itr7"
+echo "power_mw = $pnom"
 .endc
 .end

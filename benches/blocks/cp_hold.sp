@@ -9,20 +9,11 @@
 * up, upb, dn, dnb come from pulse sources (100 ps edges) through two kit
 * inverters each; en, pre and trim through two kit inverters from levels;
 * hipq_bias supplies ib_cp and ib_cmfb.
-* Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
-* parameter files, for ff_cold ff, 1.89 V, -40 C and the low ones.
-* Run from the project's root: the cells are included by paths from there.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include build/cells/hipq_cp.spice
-.include build/cells/hipq_bias.spice
-.include build/cells/hipq_lf.spice
-.temp 25
-.param vsup=1.8
+* A design deck: `signoff sim` supplies the models, corner, temperature and
+* the cells (hipq_cp, hipq_bias, hipq_lf by name); the supply is {vdd}.
 .param enl=1
 .param pul=0
-.csparam vsupc={vsup}
+.csparam vsupc={vdd}
 .option method=trap
 
 * two kit inverters: a logic driver with real edges and source impedance
@@ -33,28 +24,28 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
 xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
 .ends
 
-vdda vdda 0 {vsup}
-vddd vddd 0 {vsup}
-vddb vddb 0 {vsup}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
 * hipq_bias feeds ib_cp and ib_cmfb from its own supply, enabled throughout
-vbe sbe 0 {vsup}
+vbe sbe 0 {vdd}
 xd11 vddd 0 sbe benb drv
 xb vddb 0 benb ib_cp ib_cmfb bok hipq_bias
 
 * up and dn: 2 ns pulses every 20 ns, dn 1 ns after up (pul = 1), else low
-vup sup 0 pulse(0 {pul*vsup} 5n 100p 100p 2n 20n)
-vupb supb 0 pulse({vsup} {vsup-pul*vsup} 5n 100p 100p 2n 20n)
-vdn sdn 0 pulse(0 {pul*vsup} 6n 100p 100p 2n 20n)
-vdnb sdnb 0 pulse({vsup} {vsup-pul*vsup} 6n 100p 100p 2n 20n)
+vup sup 0 pulse(0 {pul*vdd} 5n 100p 100p 2n 20n)
+vupb supb 0 pulse({vdd} {vdd-pul*vdd} 5n 100p 100p 2n 20n)
+vdn sdn 0 pulse(0 {pul*vdd} 6n 100p 100p 2n 20n)
+vdnb sdnb 0 pulse({vdd} {vdd-pul*vdd} 6n 100p 100p 2n 20n)
 xd1 vddd 0 sup up drv
 xd2 vddd 0 supb upb drv
 xd3 vddd 0 sdn dn drv
 xd4 vddd 0 sdnb dnb drv
-ven sen 0 {enl*vsup}
+ven sen 0 {enl*vdd}
 vp1 sp1 0 0
 vp0 sp0 0 0
 vt2 st2 0 0
-vt1 st1 0 {vsup}
+vt1 st1 0 {vdd}
 vt0 st0 0 0
 xd5 vddd 0 sen en drv
 xd6 vddd 0 sp1 p1 drv
@@ -65,7 +56,7 @@ xd10 vddd 0 st0 t0 drv
 
 xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb vcp vcn hipq_cp
 xlf vcp vcn 0 hipq_lf
-.ic v(vcp)={vsup/2+0.4-0.15} v(vcn)={vsup/2-0.4-0.15} v(xlf.zp)={vsup/2+0.4-0.15} v(xlf.zn)={vsup/2-0.4-0.15}
+.ic v(vcp)={vdd/2+0.4-0.15} v(vcn)={vdd/2-0.4-0.15} v(xlf.zp)={vdd/2+0.4-0.15} v(xlf.zn)={vdd/2-0.4-0.15}
 
 .control
 set num_threads=1

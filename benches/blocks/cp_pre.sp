@@ -9,18 +9,9 @@
 * with the ladder on and off.
 * pre comes through two kit inverters from levels (pwl with 100 ps edges);
 * hipq_bias supplies ib_cp and ib_cmfb.
-* Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
-* parameter files, for ff_cold ff, 1.89 V, -40 C and the low ones.
-* Run from the project's root: the cells are included by paths from there.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include build/cells/hipq_cp.spice
-.include build/cells/hipq_bias.spice
-.include build/cells/hipq_lf.spice
-.temp 25
-.param vsup=1.8
-.csparam vsupc={vsup}
+* A design deck: `signoff sim` supplies the models, corner, temperature and
+* the cells (hipq_cp, hipq_bias, hipq_lf by name); the supply is {vdd}.
+.csparam vsupc={vdd}
 .option method=trap
 
 * two kit inverters: a logic driver with real edges and source impedance
@@ -31,27 +22,27 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
 xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
 .ends
 
-vdda vdda 0 {vsup}
-vddd vddd 0 {vsup}
-vddb vddb 0 {vsup}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
 * hipq_bias feeds ib_cp and ib_cmfb from its own supply, enabled throughout
-vbe sbe 0 {vsup}
+vbe sbe 0 {vdd}
 xd11 vddd 0 sbe benb drv
 xb vddb 0 benb ib_cp ib_cmfb bok hipq_bias
 vup sup 0 0
-vupb supb 0 {vsup}
+vupb supb 0 {vdd}
 vdn sdn 0 0
-vdnb sdnb 0 {vsup}
+vdnb sdnb 0 {vdd}
 xd1 vddd 0 sup up drv
 xd2 vddd 0 supb upb drv
 xd3 vddd 0 sdn dn drv
 xd4 vddd 0 sdnb dnb drv
 ven sen 0 0
 * pre[1:0]: 01 from 0.1 us, 10 from 6 us, 11 from 12 us, 00 from 18 us
-vp1 sp1 0 pwl(0 0 6u 0 6.0001u {vsup} 18u {vsup} 18.0001u 0)
-vp0 sp0 0 pwl(0 0 0.1u 0 0.1001u {vsup} 6u {vsup} 6.0001u 0 12u 0 12.0001u {vsup} 18u {vsup} 18.0001u 0)
+vp1 sp1 0 pwl(0 0 6u 0 6.0001u {vdd} 18u {vdd} 18.0001u 0)
+vp0 sp0 0 pwl(0 0 0.1u 0 0.1001u {vdd} 6u {vdd} 6.0001u 0 12u 0 12.0001u {vdd} 18u {vdd} 18.0001u 0)
 vt2 st2 0 0
-vt1 st1 0 {vsup}
+vt1 st1 0 {vdd}
 vt0 st0 0 0
 xd5 vddd 0 sen en drv
 xd6 vddd 0 sp1 p1 drv

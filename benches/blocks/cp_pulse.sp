@@ -11,20 +11,11 @@
 * up, upb, dn, dnb come from pulse sources (100 ps edges) through two kit
 * inverters each; en and trim through two kit inverters from levels;
 * hipq_bias supplies ib_cp and ib_cmfb.
-* Corner: tt here; for ss_hot put ss, 1.71 V, 125 C and the high R/C
-* parameter files (the two lines after .lib), for ff_cold ff, 1.89 V, -40 C
-* and the low ones.
-* Run from the project's root: the cells are included by paths from there.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include build/cells/hipq_cp.spice
-.include build/cells/hipq_bias.spice
-.temp 25
-.param vsup=1.8
+* A design deck: `signoff sim` supplies the models, corner, temperature and
+* the cells (hipq_cp, hipq_bias, hipq_lf by name); the supply is {vdd}.
 .param dd=0
 .param au=0 ad=0 wu=1n wd=1n
-.csparam vsupc={vsup}
+.csparam vsupc={vdd}
 .option method=trap
 
 * two kit inverters: a logic driver with real edges and source impedance
@@ -35,28 +26,28 @@ xp2 y m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
 xn2 y m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
 .ends
 
-vdda vdda 0 {vsup}
-vddd vddd 0 {vsup}
-vddb vddb 0 {vsup}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
 * hipq_bias feeds ib_cp and ib_cmfb from its own supply, enabled throughout
-vbe sbe 0 {vsup}
+vbe sbe 0 {vdd}
 xd11 vddd 0 sbe benb drv
 xb vddb 0 benb ib_cp ib_cmfb bok hipq_bias
 
 * width is measured at half swing: 100 ps edges around pw
-vup sup 0 pulse(0 {au*vsup} 20n 100p 100p {wu-100p} 20n)
-vupb supb 0 pulse({vsup} {vsup-au*vsup} 20n 100p 100p {wu-100p} 20n)
-vdn sdn 0 pulse(0 {ad*vsup} 20n 100p 100p {wd-100p} 20n)
-vdnb sdnb 0 pulse({vsup} {vsup-ad*vsup} 20n 100p 100p {wd-100p} 20n)
+vup sup 0 pulse(0 {au*vdd} 20n 100p 100p {wu-100p} 20n)
+vupb supb 0 pulse({vdd} {vdd-au*vdd} 20n 100p 100p {wu-100p} 20n)
+vdn sdn 0 pulse(0 {ad*vdd} 20n 100p 100p {wd-100p} 20n)
+vdnb sdnb 0 pulse({vdd} {vdd-ad*vdd} 20n 100p 100p {wd-100p} 20n)
 xd1 vddd 0 sup up drv
 xd2 vddd 0 supb upb drv
 xd3 vddd 0 sdn dn drv
 xd4 vddd 0 sdnb dnb drv
-ven sen 0 {vsup}
+ven sen 0 {vdd}
 vp1 sp1 0 0
 vp0 sp0 0 0
 vt2 st2 0 0
-vt1 st1 0 {vsup}
+vt1 st1 0 {vdd}
 vt0 st0 0 0
 xd5 vddd 0 sen en drv
 xd6 vddd 0 sp1 p1 drv
@@ -70,7 +61,7 @@ xlp vcp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
 xln vcn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
 vcm cm 0 dc 0 ac 1
 xlm cm 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
-.ic v(vcp)={vsup/2+dd} v(vcn)={vsup/2-dd}
+.ic v(vcp)={vdd/2+dd} v(vcn)={vdd/2-dd}
 
 .control
 set num_threads=1

@@ -49,8 +49,10 @@ ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
   the pump's sinks are four of it, so I = (14 + 3 trim) vdda / (8 Rref), that
   is 20 uA + trim x 30/7 uA at 1.8 V. A 1:1 nfet copy feeds the source bias
   diode, and the pump's sources are four of that.
-- **Pump.** Each side has one pfet source (lvt, 4 x 10/2 um, two fingers) and
-  one nfet sink (4 x 3/2 um, two fingers) that never turn off.
+- **Pump.** Each side has one pfet source (lvt, 4 x 20/4 um, four fingers) and
+  one nfet sink (4 x 6/4 um, four fingers) that never turn off; L = 4 (was
+  2, W doubled for the same overdrive) raises their output resistance at the
+  window's edges and quarters the random part of the up/dn mismatch.
   Minimum-length switches steer each into its output or into a common dump
   node: up sends side p's source into vcp and side n's sink out of vcn, dn
   the reverse. The dump always receives a matched source and sink (idle: all
@@ -62,14 +64,24 @@ ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
 - **Switch drive.** NAND(up, en) and NOR(upb, enb) drive the up path's
   switches, NAND(dn, en) and NOR(dnb, enb) the dn path's: one gate delay from
   either input. en low steers all four currents into the dump.
-- **CMFB.** Two 2 MOhm poly resistors sense (vcp + vcn)/2; an lvt nfet pair
-  (6/1 um) compares it with vdda/2, and its pfet diode sets two controlled
-  pfet sources (8/4 um, 2.5 uA at balance) against two fixed nfet sinks
-  (2.5 uA). The diode load keeps the common-mode transconductance a side
-  below 1/R (34 uS), so the common-mode loop closes on C1 + C2 and not on C2
-  alone. In hold (en low) transmission gates open the sense and the
-  controlled sources and fixed sinks are switched off at their gates; the
-  amplifier keeps running (failure note "cp: the running CMFB drained the filter in hold").
+- **CMFB, sensed at gates.** No resistive path touches vcp or vcn. Each
+  output drives the gates of one lvt inverter (nfet 0.42/10 um, pfet
+  1.2/10 um) whose output is the node xs; with kn = kp an inverter's nfet
+  current less its pfet current is linear in its input, so the two inverters
+  together read vcp + vcn however vctl is split. A self-biased inverter of
+  half a unit (L = 20) loads xs (gain about 3 from the common mode to xs). A
+  replica, two units with their gates on vdda/2 (vrf) and the same load,
+  makes ys: xs = ys exactly when (vcp + vcn)/2 = vdda/2. A pfet-lvt pair
+  (8/2 um) compares xs and ys on a 2.5 uA tail; its xs side feeds a
+  6-unit nfet diode (vcne) whose one-unit copies are the controlled sinks on
+  vcp and vcn (0.21 uA at balance, 0 to 0.42 uA). The fixed sources on vcp
+  and vcn are single units of the L = 20 pfet that also makes the tail
+  (12 units) and the bias diode (12 units, fed by one ib_cmfb unit): sources,
+  sinks and tail are ratios of one reference. The standing 0.21 uA is small
+  so that the output devices' finite output resistance leaks under 5 nA at
+  the window's edge (failure note "cp: the CMFB's own output devices leaked
+  30 nA across vctl at ss_hot"). In hold (en low) one pfet pulls vbpc to
+  vdda (sources and tail off) and one nfet pulls vcne to vss (sinks off).
 - **Presets.** A ladder of four poly resistors (11.1, 8.9, 8.9, 11.1 kOhm),
   powered by a pfet switch only while pre is not 00, gives vdda/2 and
   vdda/2 +- 0.222 vdda (+-0.4 V at 1.8 V). Six transmission gates tie the
@@ -77,90 +89,72 @@ ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
   decoder of kit gates drives them.
 - **Wire estimates.** 20 fF on vcp and vcn, 3 fF on every inner net.
 
-126 kit devices: 112 FETs (181 unit transistors counting multipliers), 9 poly
-resistors, 5 MIM capacitors (3.3 pF in all); 53 wire estimates.
+127 kit devices: 115 FETs (212 unit transistors counting multipliers), 7 poly
+resistors, 5 MIM capacitors (3.3 pF in all); 50 wire estimates. The first cut
+had 126 (112 FETs, 181 units, 9 resistors, 5 MIM): the gate sense costs three
+FETs more than the divider sense, and its two 2 MOhm resistors are gone.
 
 ### Results (schematic with wire estimates)
 
-Design decks in `benches/blocks/`, tt as written, ss_hot and ff_cold by the
-two commented lines at each deck's head (plus model section, supply and
-temperature), run from the project's root. hipq_bias feeds ib_cp and
-ib_cmfb; up, upb, dn, dnb, en, pre and trim reach the pump through two kit
-inverters from sources with 100 ps edges. The vfb clamp went in after the tt
-hold and lock-cycle runs and the ff_cold current run; it is off in use, and
-those rows were not run again.
+Design decks in `benches/blocks/`, run by `signoff sim` at any corner (no
+kit paths, no .temp; supply {vdd}; hipq_cp, hipq_bias and hipq_lf by name),
+e.g. `signoff sim CONFIG cp_leak --corner ss_hot` with the [[bench]] entries
+below. hipq_bias feeds ib_cp and ib_cmfb; up, upb, dn, dnb, en, pre and trim
+reach the pump through two kit inverters. Figures of this revision (gate-sense
+CMFB, L = 4 pump devices), schematic:
 
-| figure | tt | ss_hot | ff_cold |
+| figure (deck) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| I at trim 2, vctl = 0 | 28.82 uA | 23.87 uA | 35.69 uA |
-| I over the window, least / most | 27.92 / 29.16 uA | 22.99 / 24.26 uA | 34.56 / 36.11 uA |
-| the same against nominal | -3.1% / +1.2% | -3.7% / +1.6% | -3.2% / +1.2% |
-| up/dn mismatch, worst in the window | 2.7% | 3.2% | 2.7% |
-| filter R (hipq_lf) | 29.50 kOhm | 33.89 kOhm | 25.08 kOhm |
-| I x R | 0.850 V | 0.809 V (-4.9%) | 0.895 V (+5.3%) |
-| up and dn both on, net differential current, vctl = 0 | 0.020 uA | 0.013 uA | 0.033 uA |
-| charge per lock cycle at vctl = -0.8 / -0.4 V (toward 0; mirror image above 0) | 3.61 / 1.32 fC | 3.47 / 1.31 fC | 3.87 / 1.53 fC |
-| the same as time at the corner's current | 125 / 46 ps | 145 / 55 ps | 109 / 43 ps |
-| idle leak at vctl = +-0.8 V, en high | 307 nA | 276 nA | 362 nA |
-| CMFB: time to within 10 mV, from 150 mV low | 4.9 us | 6.7 us | 3.7 us |
-| CMFB: error after 10 us | -3.7 mV | -5.8 mV | -3.0 mV |
-| hold: vctl's change over 10 us, en low | -4.6 uV | -31 uV | -3.6 uV |
-| presets: vctl at pre 10 / 11 | +0.797 / -0.796 V | +0.756 / -0.755 V | +0.837 / -0.837 V |
-| presets: target (0.444 vdda) | +-0.800 V | +-0.760 V | +-0.840 V |
-| presets: settling to 1% of the 10 -> 11 step | 2.7 us | 3.3 us | 2.0 us |
-| power, pump's own vdda | 0.184 mW | 0.153 mW | 0.230 mW |
-| power with the preset ladder on (en low) | 0.257 mW | 0.208 mW | 0.326 mW |
+| leak across vctl, en high, idle, vctl = +0.8 / -0.8 V (cp_leak: leak_p08_na, leak_m08_na) | -3.08 / +3.08 nA | -3.10 / +3.10 nA | -3.55 / +3.55 nA |
+| leak across vctl, en low (hold), +0.8 / -0.8 V (hold_leak_p08_na, hold_leak_m08_na) | -0.005 / +0.005 nA | -0.031 / +0.031 nA | -0.004 / +0.004 nA |
+| common-mode error at vctl = +-0.8 V after 4 us (cm_err_p08_mv) | +2.5 mV | +8.4 mV | +2.9 mV |
+| I at trim 2, vctl = 0, up / dn (cp_current: icp_up_ua, icp_dn_ua) | 28.72 / 28.74 uA | 23.76 / 23.76 uA | not run |
+| I over the window against nominal, least / most (icp_window_min_pct, icp_window_max_pct) | -2.4 / +0.8 % | -2.9 / +1.0 % | not run |
+| up/dn mismatch, worst in the window (mismatch_pct) | 2.06 % | 2.53 % | not run |
+| filter R (r_lf_kohm) | 29.50 kOhm | 33.89 kOhm | not run |
+| I x R (ixr_v) | 0.848 V | 0.805 V (-5.0 %) | not run |
 
-- **Current**: I = C dV/dt on 40 pF of MIM a side, over 30 ns inside a 40 ns
-  pulse, less the idle slope (cp_current.sp). The window's edges are
-  vctl = +-0.8 V about vdda/2. "Nominal" is trim 2 at vctl = 0.
-- **Mismatch**: differential up current against differential dn current,
-  (I_up - I_dn) / mean, the largest over five points of the window; zero at
-  vctl = 0, with the sign of -vctl. Ten mismatch samples at tt (tt_mm, seeds
-  1 to 10, operating points with the outputs held at vdda/2) gave a random
-  part of 0.87% (sigma) and an idle differential current of 38 nA (sigma,
-  the CMFB's output devices: about 27 ps of static phase offset in lock).
-- **I x R**: trim 2's current times the filter's R at the same corner; it
-  follows vdda (+-5%), and everything else adds under 0.5%.
-- **Charge per lock cycle**: 20 cycles at 50 MHz of up and dn together for
-  200 ps (the PFD's reset overlap), cp_pulse.sp. It pushes vctl toward 0 and
-  grows toward the window's edges (failure note "cp: steering switches share charge at the window's edges").
-  It lands inside the pulse, so the loop cancels it with a static phase
-  offset (the next row) rather than a ripple.
-- **Idle leak**: the sense divider and the CMFB's output devices draw vctl
-  toward 0 while en is high; in lock this is a static phase offset of
-  I_leak / I x 20 ns (about 210 ps at the window's edge at tt).
-- **CMFB**: cp_hold.sp run 1, from vctl = +0.8 V with the common mode 150 mV
-  low, pump idle, hipq_lf as load.
-- **Hold**: cp_hold.sp run 2, en low for 10 us from vctl = +0.8 V with up and
-  dn pulsing (2 ns every 20 ns).
-- **Presets**: cp_pre.sp from an empty filter, en low; settling is 1% of the
-  1.6 V step from pre 10 to 11 and is set by the filter (R C1).
-- **Power**: the pump's own vdda, idle, en high, presets off. The bias's
-  20 uA into ib_cp and ib_cmfb are counted in hipq_bias.
+The leak is positive when it raises vctl: both ends draw vctl toward 0, as
+the CMFB's output devices do (their output resistance). In lock it is a
+static phase offset of I_leak / I x 20 ns: about 2 ps at the window's edge
+(the first cut: about 210 ps). cp_leak reads it with zero-volt ammeters
+between the pump and hipq_lf, averaged over 2 to 4 us.
+
+Measured wall time (machine shared): cp_leak 4 s at each corner, cp_current 166 s at tt and 178 s at ss_hot. cp_current at ff_cold was stopped unfinished.
+
+Not run again on this revision: cp_hold, cp_pre and cp_pulse at every corner
+(converted to design decks; runs started but not finished when this page was
+written), and mismatch samples. The first cut's figures for them (CMFB
+settling 3.7 to 6.7 us, hold drift, presets, charge per lock cycle, 10
+mismatch samples at tt: 0.87 % sigma) no longer describe this CMFB or the
+L = 4 devices. The scratch runs (not committed) gave: common mode from
+150 mV low to within 10 mV in about 20 us at tt (class-A slew of 0.21 uA;
+no overshoot), and a static common-mode error of +2 to +18 mV over tt,
+ss_hot and ff_cold at vctl = 0 and +-0.8 V after 60 us.
 
 ### Trim (tt, vctl = 0)
 
 | trim | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | target, uA | 20.00 | 24.29 | 28.57 | 32.86 | 37.14 | 41.43 | 45.71 | 50.00 |
-| measured, uA | 20.36 | 24.60 | 28.82 | 33.03 | 37.22 | 41.39 | 45.55 | 49.69 |
+| measured, uA (cp_current, tt, this revision) | 20.23 | 24.49 | 28.73 | 32.96 | 37.18 | 41.39 | 45.58 | 49.77 |
 
-At ss_hot and ff_cold the whole table scales with vdda / R (trim 0 to 7:
+In the first cut, at ss_hot and ff_cold the whole table scaled with vdda / R (trim 0 to 7:
 16.86 to 41.09 uA at ss_hot, 25.22 to 61.56 uA at ff_cold).
 
 ### Known limits
 
-- The charge per lock cycle grows toward the window's edges (125 ps of
-  current at |vctl| = 0.8 V, 46 ps at 0.4 V, tt). Per-side dump nodes driven
-  from each output would remove it but need a rail-to-rail buffer input; it
-  is left unless the loop bench's reference spur asks for it.
-- The common-mode loop is slow by design (under 34 uS a side against 27 pF):
-  a 150 mV error takes 3.7 to 6.7 us to come within 10 mV. Presets set the common
-  mode exactly, so only start-up without presets waits for it.
-- Presets settle through the filter's R: 2.0 to 3.3 us to 1% over corners for
-  a 1.6 V step; the band check must wait that long after changing pre.
-- The up/dn mismatch is 2.7 to 3.2% systematic at the window's edges, plus
-  about 0.87% (sigma) random: at 3 sigma the worst corner's edge reaches
-  about 5.8%.
+- The CMFB is class A with 0.21 uA a side: the common mode slews at most
+  0.21 uA / 27 pF, so a 150 mV error takes about 20 us (the first cut, 2.5 uA
+  and a 4 MOhm sense, 5 to 7 us). Presets set the common mode exactly.
+- The sense's linearity rests on kn = kp of the lvt inverters; the corners'
+  n/p skew leaves +3 to +18 mV of common-mode error at vctl = +-0.8 V
+  (largest at ss_hot). sf and fs were not run.
+- The up/dn mismatch is 2.06 % (tt) and 2.53 % (ss_hot) systematic at the
+  window's edge (was 2.7 and 3.2 %); L = 4 quarters the devices' random part, which was 0.87 % sigma at
+  L = 2, so 3 sigma is estimated at about 1.3 % (estimate, not a mismatch
+  run): about 3.4 to 3.9 % in all against the 5 % budget. Not yet confirmed by
+  mismatch samples.
+- The charge per lock cycle (steering switches) was not run again; the
+  L = 4 devices double the drain junctions at the steering node.
 - No .noise run yet (the jitter bench's pump and filter share).
