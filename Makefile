@@ -3,6 +3,8 @@
 #   make lock    run the transistor loop at typical and print its figures
 #   make test    the project's tests, then `signoff run` on each configuration
 #   make plots   redraw the committed plots in docs/plots/ from fresh runs
+#   make synth   synthesise the logic (rtl/) to sky130_fd_sc_hd with Yosys
+#   make reset-test, make seq-test   the logic's reset test and unit bench
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
@@ -12,7 +14,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cells lock test pytest signoff plots clean
+.PHONY: all deps cells lock test pytest signoff plots clean synth reset-test seq-test
 all: cells
 
 cells: $(NETLISTS)
@@ -24,6 +26,19 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells -N $*.spice $< >build/cells/$*.log 2>&1
 	$(PYTHON) scripts/check_netlist.py $@ $*
+
+RTL_SV := $(wildcard rtl/*.sv)
+synth: build/rtl/hipq_ctrl.syn.v
+build/rtl/hipq_ctrl.syn.v: $(RTL_SV) rtl/synth.tcl rtl/check_synth_log.py
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl -l build/rtl/synth.log || { rm -f $@; exit 1; }
+	$(PYTHON) rtl/check_synth_log.py build/rtl/synth.log build/rtl/hipq_ctrl.stat || { rm -f $@; exit 1; }
+
+reset-test:
+	$(PYTHON) benches/reset/run.py
+
+seq-test:
+	$(PYTHON) rtl/tb/run.py
 
 lock: deps cells
 	signoff sim signoff/hipq.toml loop --corner tt
@@ -41,7 +56,7 @@ signoff: cells
 	  echo "== $$c took $$(( $$(date +%s) - t0 )) s"; \
 	done
 
-test: deps cells pytest signoff
+test: deps cells synth pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 plots: deps cells

@@ -1,0 +1,269 @@
+# hipq_ctrl: the control logic
+
+Synthesisable SystemVerilog in rtl/, one module a file, synthesised to
+sky130_fd_sc_hd. It follows HIPQ architecture, Logic, the design review's
+findings R1 to R5 and L2, and the watch rule of the second review ("Logic,
+when it is built" in docs/integration.md). Its pins and registers are those
+of docs/integration.md, "hipq_ctrl (the logic)", unchanged.
+
+| file | module | what it is |
+|---|---|---|
+| rtl/hipq_ctrl.sv | hipq_ctrl | top: resets, synchronisers, the blocks below |
+| rtl/hipq_seq.sv | hipq_seq | the sequencer (ref domain), with the count handshake's ref side, lock and loss-of-lock detection |
+| rtl/hipq_regs.sv | hipq_regs | registers NDIV, BANDOVR, TRIM, STATUS, BAND |
+| rtl/hipq_fbcount.sv | hipq_fbcount | the window counter (fb domain) and the handshake's fb side |
+| rtl/hipq_refwatch.sv | hipq_refwatch | the loss-of-reference watch: ref-side toggle, fb-side counter |
+| rtl/hipq_freeze.sv | hipq_freeze | the asynchronous freeze: the gate after en and arm, the hold flop |
+| rtl/hipq_sync2.sv | hipq_sync2 | two-flop synchroniser, asynchronous reset |
+| rtl/hipq_rstsync.sv | hipq_rstsync | reset: asserted at once, released on the domain's clock |
+| rtl/synth.tcl | | Yosys synthesis (read_slang) to sky130_fd_sc_hd |
+| rtl/check_synth_log.py | | reads the synthesis log and cell statistics; fails on a latch or an unexplained warning |
+| benches/reset/ | | the reset test in Icarus (bench logic, figure reset_unknowns) |
+| rtl/tb/ | | a unit bench of the sequence around a trivial behavioural ring |
+
+## States
+
+STATUS[3:0] holds the state code. Every output is a flop, except en and arm,
+which pass through the freeze gate after their flops.
+
+| code | state | outputs | leaves to |
+|---|---|---|---|
+| 0 | RESET | all off, band 16, N from NDIV (16) | BIAS on the next ref edge |
+| 1 | BIAS | bias_en, pre = 01, divider held | ok (synchronised) seen: SEARCH, or CLOSE under the override. No ok within 64 ref cycles (1.28 us; the bias starts in about 0.11 us): CAL_FAIL, since with no bias current there is nothing to calibrate |
+| 2 | SEARCH | pre = 01 (vctl = 0), divider running, en low | five binary steps from code 16, then CHECK |
+| 3 | CHECK | pre = 11, then 10 | pass: CLOSE; else one move and a second check; else CAL_FAIL |
+| 4 | CLOSE | divider held (rstn low), en low; pre = 01 for 8 cycles after a search or an override, pre = 00 (filter held) for 2 cycles after a RESTART | on one ref edge rstn and en rise and pre goes to 00: LOCKING |
+| 5 | LOCKING | en, rstn; pre = 00 | wide low 32 ref cycles in a row: LOCKED. 400 ref cycles without it: the one extra SEARCH (CLOSE under the override), else CAL_FAIL |
+| 6 | LOCKED | en, rstn, arm, locked | wide high in 4 of the last 8 ref cycles: RESTART |
+| 7 | FREEZE | en, arm low (they fell at once, asynchronously); band held, pre = 00 (filter held), divider running | once lor and stuck are both low the hold is cleared; 4 ref edges in a row with both low: RESTART if the loop had closed since the last search, else SEARCH (CLOSE under the override) |
+| 8 | RESTART | rstn low 2 cycles, en low, pre = 00 | CLOSE |
+| 9 | CAL_FAIL | cal_fail; en low, divider held, pre = 01, bias on | only a write of NDIV or BANDOVR (APPLY), or por_n |
+| 10 | APPLY | en low, divider held, pre = 01; P and S load | after 2 cycles: SEARCH, or CLOSE under the override |
+
+From any state but RESET, BIAS and APPLY, an accepted write of NDIV or
+BANDOVR goes to APPLY on the first ref edge after the write edge. From any
+state but RESET, BIAS, FREEZE, CAL_FAIL and APPLY, the freeze hold (seen
+through its synchroniser) goes to FREEZE. Unused state codes go to RESET.
+
+**Search.** Each step sets the trial code (the bits decided so far, the bit
+under test set), waits 8 ref cycles with pre = 01 (the tie's 20 ns time
+constant, 8 of them), counts fb over W ref cycles (W = 32 for bits 4 to 1, 64
+for bit 0) and keeps the bit if the count is below W. At the target the ring
+runs at N x 50 MHz and fb, the ring divided by N, at 50 MHz, so the count is
+W; band codes rise with frequency, so a count below W is a band too slow and
+the search goes up by keeping the bit. The search ends on the highest code
+whose count at vctl = 0 is below W, to within one count (1.6 % at W = 64).
+
+**Check (R1).** The chosen code is counted at pre = 11 (vctl = -0.8 V) and
+pre = 10 (+0.8 V), W = 64 each. It passes if the low count is at most 62
+(floor of 0.98 x 64) and the high count at least 66 (ceil of 1.02 x 64): the
+band's reach brackets the target with 2 % to spare on each side. Otherwise
+the code moves by one toward the target, up if the two counts add to less
+than 2W, down if not, and is checked once more. A second failure, or a move
+past code 0 or 31, is CAL_FAIL. The counts are quantised to one count in 64,
+so a band whose end lies within 1.6 % of the 2 % line may pass or fail.
+
+**The count at the target is W, not N x W.** fb is the ring divided by N, so
+over W ref cycles the count at the target is W (64 at most). The counter is
+11 bits and saturates: at the fastest fb the flow times (200 MHz) a 64-cycle
+window counts 256, and a count can only read "too fast" when it overflows,
+never wrap to "too slow".
+
+**A count with no acknowledge reads as 0.** If fb is stopped (a stalled
+ring, R5) the fb domain never answers; after 32 ref cycles the sequencer
+takes the count as 0, a band too slow, so the search goes up and the check
+fails into CAL_FAIL rather than hang.
+
+**Lock (R5, L2).** wide is synchronised into the ref domain. LOCKED needs 32
+ref cycles of wide low in a row; arm rises with LOCKED. LOCKING gives up
+after 400 ref cycles (8 us): the first time to one more search, the next time
+to CAL_FAIL. Reaching LOCKED, or a write (APPLY), grants the extra search
+again, so that a loss of lock in service on a drifted band (L8) can end in a
+new search: LOCKED -> RESTART -> CLOSE -> LOCKING, which times out on a band
+that no longer reaches the target, then SEARCH.
+
+**Freeze (R2).** stuck (from the PFD, with arm high) or the watch's flag
+sets the hold flop in hipq_freeze asynchronously, and the hold takes en and
+arm low through a gate after their registers (`en = en_q & ~hold`), one
+set-to-output delay after the event, with no ref edge needed. The gate reads
+the hold, not stuck: the PFD clears stuck as soon as en falls, and a gate on
+stuck would let en rise again before the hold is set
+(docs/failures/logic-freeze-en-glitch.md). The sequencer sees the hold on
+its synchroniser and enters FREEZE, where band and filter are held and the
+divider keeps running, so the watch keeps its clock. With the reference
+present (a stuck, or the reference back), it clears the hold and after 4 ref
+edges with lor and stuck low restarts: RESTART (rstn low), then CLOSE, where
+rstn and en rise on one ref edge (R3). A freeze before LOCKING returns to
+SEARCH, since a window counted across it is wrong. A stuck with the reference
+present takes the same path at once: it is a loss of lock.
+
+## Timing of the sequence
+
+Cycle counts of this logic, at fref = 50 MHz; a count's handshake adds about
+4 to 6 ref cycles at fb near 50 MHz (two fb and two ref synchroniser stages
+and the acknowledge flop) on top of the plan's settle and window.
+
+| part | this logic | plan (HIPQ architecture, budgets: cold start) |
+|---|---|---|
+| bias | ok after the bias start (about 0.11 us) + 3 cycles; at most 64 cycles | 1 us |
+| search | 4 x (8 + 32 + ~5) + (8 + 64 + ~5) = about 257 cycles, 5.1 us | 4 x 0.8 + 1.44 = 4.6 us |
+| check | 2 x (8 + 64 + ~5) = about 154 cycles, 3.1 us; 6.2 us with the move | 2.9 us (5.8 with the retry) |
+| close | 8 cycles, 0.16 us | (in lock) |
+| lock | the loop's settling; LOCKED 32 cycles after wide stays low | 4 us |
+| sum | about 12.6 us, 15.7 us with the check's move | 12.5 us, 15.4 at worst |
+
+The handshakes cost about 0.7 us over the plan's search and check, made up
+by a bias that answers well inside its 1 us; the sum stays within the 20 us
+row with 4 us to spare at worst.
+In the unit bench (behavioural ring, N = 16, rtl/tb/seq_tb.sv) the sequence
+entered SEARCH at 0.23 us after por_n rose, CHECK at 5.39, CLOSE at 8.49,
+LOCKING at 8.65 and LOCKED at 10.41 us; those are the logic's own times
+around a toy loop, not the cold-start row, which the model bench measures.
+
+After a reference loss the pump is enabled again about 12 ref cycles after
+the reference returns (lor clears once the watch sees the toggle move, then
+2 synchroniser stages, 4 clean edges, RESTART 2 and CLOSE 2): 242 to 250 ns in
+the unit bench at four return phases.
+
+## Registers
+
+As docs/integration.md gives them; synchronous to ref_clk, written on a
+rising edge with reg_we high. Where the table leaves a choice:
+
+- NDIV: the whole byte must be 10 to 16; any other byte (17, 9, or 0x2A) is
+  refused, NDIV unchanged, n_err set. Reads return N.
+- BANDOVR: bits 7:6 are ignored and read 0.
+- Every accepted write of NDIV or BANDOVR is applied, also one that repeats
+  the present value: a write is a command to recalibrate. A write during RESET
+  or BIAS is taken when BIAS ends.
+- P and S (p = P - 5, s = N mod 2) load only while the divider is held
+  (rstn low), never into a running divider (R4).
+- STATUS[5] is lor synchronised into the ref domain; the pin `lor` is the
+  watch's own flag in the fb domain, live while the reference is gone.
+- BAND reads the band code in use (the override's code under the override).
+- Addresses 5 to 7 read 0; a write there does nothing.
+
+## Clock domains and crossings
+
+| crossing | how | why it is safe |
+|---|---|---|
+| por_n -> each domain | hipq_rstsync: asserted at once, released on the second edge of the domain's own clock | no flop sees its reset removed near its clock edge; a domain with no clock stays in reset, a known state |
+| rstn -> fb domain | fb's reset request is por_n AND rstn | while the divider is held fb does not run; the watch and the counter start from reset each time it is released, so a stale quiet count cannot flag a false loss on restart |
+| count gate, request: ref -> fb | hipq_sync2 each; levels held for at least 32 ref cycles | both ends of the window pass the same synchroniser, so the window is W ref periods to within one fb period |
+| acknowledge: fb -> ref | hipq_sync2 | four-phase handshake; the fb side raises ack only with the request seen and the gate low |
+| count value: fb -> ref (11 bits) | not synchronised | it only changes while the gate is high, and the ref side reads it only once ack has passed its synchroniser: stable for at least two ref edges when taken, and not changed again until the next gate, which the ref side raises only after ack has fallen. A window whose ack never fell or never rose reads 0 |
+| watch toggle: ref -> fb | hipq_sync2 | one bit; flips every second ref edge (12.5 MHz): at fb from 20 to 170 MHz a healthy reference moves it every 1 to 7 fb cycles, under the 8-cycle limit; a toggle on every edge (25 MHz) aliases with fb near 25 MHz |
+| lor: fb -> ref | hipq_sync2 | level; the sequencer acts on the hold, which lor sets asynchronously, so a short lor is not lost |
+| ok, wide, stuck: analog -> ref | hipq_sync2 | levels; wide is the PFD's per-cycle flag, read 2 cycles late |
+| stuck, lor -> en, arm | the hold flop's asynchronous set, then a gate after the registers | no clock needed; en falls only once the hold is set, and stuck (cleared by en) lasts until then, so the set always takes and en falls once; the hold's D input holds 1, so the release of the set cannot upset it |
+
+The fb domain (counter, watch and its reset synchroniser, 27 flops) runs at up to 200 MHz in the
+flow's timing; its longest path is the 11-bit saturating increment.
+
+## Synthesis
+
+    TMPDIR=/tmp yosys -q -c rtl/synth.tcl -l build/rtl/synth.log
+    python3 rtl/check_synth_log.py build/rtl/synth.log build/rtl/hipq_ctrl.stat
+
+read_slang, `synth -flatten`, dfflegalize to flops with asynchronous reset
+or set (and one with both), dfflibmap and abc on the typical Liberty file
+(sky130_fd_sc_hd__tt_025C_1v80), no lpflow isolation or probe cells, tie
+cells for constants, then `check -assert`. The script stops on a latch
+(generic or a kit latch cell), an unmapped cell or a problem that `check`
+finds. Writes build/rtl/hipq_ctrl.syn.v and hipq_ctrl.stat.
+
+Run here (Yosys 0.69): 725 cells, 127 flops (118 dfrtp_1, 8 dfstp_1, 1 dfbbp_1,
+the freeze hold), 0 latches, area 6769 um2 of cells (47 % in flops), about 2 s.
+
+Warnings the log keeps, both from ABC and both harmless, listed in
+rtl/check_synth_log.py; any other warning fails the check:
+
+- `ABC: Warning: Detected 9 multi-output cells (for example,
+  "sky130_fd_sc_hd__fa_1")`: ABC reads the whole Liberty file and notes the
+  adder cells with two outputs that its mapper cannot use. No logic is lost;
+  the adders are built of single-output cells.
+- `ABC: Warning: The network is combinational (run "fraig" or
+  "fraig_sweep")` (twice): ABC's default script runs sequential clean-up
+  (scorr) on the logic Yosys hands it, which has no flops (Yosys keeps them).
+
+The SystemVerilog frontend reports 0 warnings.
+
+## What was run
+
+All in Icarus 13 (`iverilog -g2012`) and Yosys 0.69 on this machine; none of
+it is a corner: the logic has no analog corner, and the flow's timing at the
+slow and fast Liberty corners is not run yet.
+
+- **Reset test** (`python3 benches/reset/run.py`, about 2 s): por_n low 5 ref
+  cycles (from 1 ns), ref at 50 MHz, fb at 47 MHz and stopped, every input
+  low, no write. Counts the output bits X or Z, reg_rdata at every address,
+  in reset and 3 cycles after it: 168 bits a run, on the RTL and on a fresh
+  netlist with the kit's cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`).
+  Result: `reset_unknowns = 0` (0 of 672 bits). The same netlist run with
+  por_n never asserted counts 94 unknown bits.
+- **Sequence bench** (`python3 rtl/tb/run.py`, about 21 s with the comparison), around a trivial
+  behavioural ring (rtl/tb/seq_tb.sv: f = 330 MHz x 1.0452^band x (1 + 0.1
+  vctl), a toy loop, wide from the frequency error): 152 checks, 0 failed on
+  the RTL and 0 on the netlist (unit delays). stuck is modelled as a PFD
+  that clears it in the same instant en falls. Its cases: cold start at N = 16
+  (the search's direction and the band bracketing 800 MHz over the window; one
+  CHECK, one CLOSE; rstn and en on one edge at every close); N written while
+  locked, 16 -> 10 -> 16, 15 -> 16 (APPLY one edge after the write, p and s);
+  N = 17 refused (NDIV unchanged, n_err set, no APPLY), N = 9 refused
+  (NDIV unchanged, n_err set), n_err kept by a STATUS write without bit 7 and cleared by one with it; TRIM at once; STATUS and BAND
+  reads; the override on (no SEARCH, no CHECK) and off; the reference stopped
+  10 us while locked at four return phases (en low within 300 ns of the last
+  ref edge, lor, divider running, band held, FREEZE -> RESTART -> LOCKED, no
+  search); stuck while locked (en low within a few gate delays, FREEZE ->
+  RESTART, band held); wide in 3 of 8 cycles (kept) and 4 of 8 (loss of lock);
+  the reference stopped during SEARCH (the search starts again at 16); a loop
+  that cannot settle (two searches, then CAL_FAIL, and a write leaves it); a
+  ring too slow and a ring too fast for the target (CAL_FAIL from CHECK at
+  band 31 and band 0); a ring that stalls while locked (counts with no
+  acknowledge read 0: CAL_FAIL, no hang); no ok from the bias (CAL_FAIL); the
+  watch alone with fb at 20, 23, 25, 27, 33, 40, 50, 66, 80, 100, 133 and
+  170 MHz, no flag with a healthy reference, and a flag within 12.5 fb cycles plus
+  60 ns once it stops.
+- **RTL against netlist** (part of `python3 rtl/tb/run.py`, rtl/tb/seq_cmp.sv):
+  the netlist beside the RTL on the same inputs through the whole sequence
+  bench, every output compared at every falling ref edge (10,626
+  cycles): 0 mismatches with zero cell delays. With unit delays the two
+  differ by a cycle or a count at some crossings, which the crossings allow
+  (docs/failures/logic-stale-netlist.md). A netlist of the RTL before the fix
+  in docs/failures/logic-apply-two-cycles.md shows mismatches from the first
+  shadowed write.
+- **Around the model, once** (not a bench run): the harness in benches/sv
+  with this RTL and a synthetic tt fit written here (the toy ring's bands,
+  the fit file's example values): case coldstart at N = 16 locked in
+  12.5 us on band 19; case logic passed its first cases and showed the en
+  glitch of docs/failures/logic-freeze-en-glitch.md, now fixed. The logic
+  bench proper (its own tt fit) was not run here.
+- **Tests**: tests/test_logic.py (pytest): the log checker's and the two
+  result readers' known answers and garbled inputs, the reset test on RTL and
+  netlist, a missing and a garbled netlist (must fail with no figure), the
+  synthesis check, the sequence bench on the RTL, and the planted fault.
+- **Lint**: `verilator --lint-only -Wall` on rtl/*.sv: no warning (one
+  waived in hipq_freeze.sv: rst_n is both the hold's load and its value).
+
+Not run here: the logic around the project's real-number model (the logic
+bench and the model bench), the OpenROAD flow (timing, routing, power), and
+any timing of the netlist.
+
+## The planted fault
+
+tests/faults/logic_watch_toggle_every_edge.patch makes the watch's toggle
+flip on every ref edge (25 MHz). With fb near 25 MHz it aliases and flags a
+false loss of reference with the reference healthy. In the sequence bench it
+fails the watch's cases at fb = 23 and 25 MHz (2 failures); the logic bench's
+watch case (fb swept from 20 to 170 MHz with a healthy reference) must catch
+it, with points within about 2 MHz of 25 MHz and at least 2 us at each.
+
+## Open
+
+- The pump trim from the check's two counts (HIPQ architecture, Loop) is not
+  built: TRIM is the register's value. The counts are in the sequencer
+  (c_lo and the high count) if the model shows the gain spread needs it.
+- ok is read only in BIAS; a bias that drops later is not watched.
+- With the divider held (BIAS, CLOSE, RESTART, APPLY, CAL_FAIL) fb does not
+  run, so a reference lost then is not flagged; the sequencer simply waits for
+  ref edges and goes on when they return.
