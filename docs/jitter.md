@@ -1,0 +1,184 @@
+# Jitter: the random-jitter estimate (bench `jitter`)
+
+HIPQ specification, Readings: Jitter. Random jitter integrated from 10 kHz
+to 25 MHz at 800 MHz, held at ss_hot: at most 12 ps (stretch 9 ps). Budget
+(HIPQ architecture, Budgets): ring 9 ps, pump, filter resistor and bias
+4 ps, divider and PFD 2 ps, 10 ps rss; the ring needs L(1 MHz) <= -94 dBc/Hz
+at ss_hot.
+
+**Every figure here is an estimate.** ngspice has no periodic noise analysis
+and its devices are silent in a transient, so the bench builds the phase
+noise from simulated impulse sensitivities, .noise of the devices at the
+cycle's bias points, and the loop's transfer. The reference clock is taken
+as ideal. The PFD's and the divider's own noise are not in the estimate
+(their 2 ps of budget stand apart). The circuits are the schematic netlists
+(xschem cells with junction areas and wire estimates); no layout exists.
+
+Files: `benches/jitter.py` (the bench), `hipq/jitter.py` (the arithmetic),
+`tests/test_jitter.py`, `scripts/plot_pn.py` and
+`docs/plots/phase_noise_ss_hot.png`.
+
+## Results
+
+Two runs of the bench by `signoff sim` on 2026-12-20 (a private
+configuration holding signoff/hipq.toml and this bench's entry), one at
+ss_hot and one at tt, on the cells' schematic netlists of that day (the
+pump with its common-mode sense at MOS gates).
+
+| | ss_hot (1.71 V, 125 C) | tt (1.8 V, 25 C) |
+|---|---|---|
+| band, vctl at 800 MHz | 28, -0.112 V | 21, +0.347 V |
+| local Kvco (secant over +-0.05 V) | 80.4 MHz/V (0.100 per V) | 73.5 MHz/V (0.092 per V) |
+| pump current a side (trim 2, measured) | 23.8 uA | 28.8 uA |
+| unity gain (R 29.5 kOhm, C1 26 pF, C2 0.87 pF) | 1.09 MHz | 1.20 MHz |
+| ISF of a ring node: mean, rms (rad/fC) | +0.00067, 0.00838 | +0.00065, 0.00645 |
+| ring alone, L(1 MHz) | **-93.2 dBc/Hz** (budget -94) | -94.2 dBc/Hz |
+| rj from the ring | 8.43 ps | 6.97 ps |
+| rj from the pump | 0.51 ps | 0.44 ps |
+| rj from the filter's resistors | 0.71 ps | 0.51 ps |
+| rj from the bias | under 0.01 ps | under 0.01 ps |
+| **rj_ps** (10 kHz to 25 MHz) | **8.47 ps** | 7.00 ps |
+| rj with the filter as the corner's AC analysis gives it (cross-check) | 7.97 ps | 6.98 ps |
+| wall time (`signoff sim`, machine shared) | 4 min 58 s | 5 min 34 s |
+
+Shares of rj^2 at ss_hot: ring 98.9 %, pump 0.4 %, filter resistors 0.7 %,
+bias under 0.1 %. The row (12 ps) and the stretch row (9 ps) are met by the
+estimate; the ring's own L(1 MHz) misses its -94 dBc/Hz budget by 0.8 dB at
+ss_hot.
+
+Where the noise comes from: at 1 MHz the ring's phase noise is 88 %
+flicker at ss_hot (91 % at tt), and 83 % of it comes from the four nfet
+input devices of the delay cells (XMIN1p, XMIN1n, XMIN2p, XMIN2n, each
+about 21 %, 97 % of that flicker); the latch nfets (XMLN*) give about 2 %
+each. Their channel is the minimum 0.15 um. The ring's redesign has the
+lever (HIPQ known-here, ngspice: flicker sets a ring's phase noise; twice
+the minimum length where speed allows). The filter's resistors and the
+pump follow far behind: the pump's differential noise into the filter is
+5.6 pA/rtHz at 1 MHz with up and dn both on, but only 0.45 pA/rtHz idle,
+which it is for 98.5 % of each reference cycle. (An earlier run on the
+pump before its common-mode sense moved to MOS gates gave 2.0 pA/rtHz
+idle, 1.5 ps from the pump and 8.57 ps in all.)
+
+![phase noise by source, ss_hot](plots/phase_noise_ss_hot.png)
+
+The plot is scripts/plot_pn.py on the ss_hot run's phase_noise.csv: each
+source open loop (dashed: the free-running ring, or the ring modulated by
+that control noise with no loop) and closed loop (solid), and the closed
+loop's total.
+
+## Method
+
+1. **Start point**, as calibration finds it: the search (five binary steps
+   from code 16 at vctl = 0, a bit kept while the ring stays below 800 MHz)
+   and the check at vctl = -0.8 and +0.8 V (2 % to spare each side, else
+   one code toward the target), then vctl for 800 MHz by interpolation and
+   two secants across it (+-0.05 V), whose slope is the local Kvco. The
+   ring is loaded as in the loop: hipq_qbuf, 4 x 200 fF of kit MIM behind
+   20 fF on every phase, hipq_div (held in reset) on cdiv. The control
+   reaches vcp and vcn through 1 kOhm of kit poly onto 2 pF of MIM. No held
+   runs of the whole loop.
+2. **Impulse sensitivity.** One transient at the lock point with 40 charge
+   kicks of 2 fC (kit-free test current sources, 10 ps trapezoids: they are
+   the noise being modelled), 4 cycles apart: 32 on n1p at phases sliding
+   by 1/32 of a cycle, 8 on n2p. A kick-free twin of the same deck is run
+   beside it; each ring crossing's delay (kicked minus twin) is a step
+   function, read over the settled cycles between kicks (failure note
+   "Jitter bench: one kicked run could not give the impulse sensitivity").
+   h(x) = dphi / dq in rad per coulomb against the phase x after n1p's
+   rising crossing, fitted with 8 harmonics. The four ring nodes are alike
+   by symmetry (two identical cells, complementary pairs, loads matched on
+   all four phases): n1n, n2p and n2n take n1p's h shifted by their
+   measured lag (178.9, 268.8 and 89.7 degrees at ss_hot; 179.6, 269.5 and 90.0 at tt). The 8 kicks on
+   n2p check that shift: 2.3 % of the peak rms at ss_hot, 1.1 % at tt.
+   Hajimiri's Gamma is h times the node's q_max; only h enters the sums.
+   The bench stops if the n2p check passes 10 % of the peak, or if the
+   delays between kicks spread by more than 5 % of the rms step (an
+   unsettled ring). The kicks are small enough to be linear: at ss_hot,
+   two scratch runs of the bench's kick transients with 1 and 4 fC kicks
+   gave a mean h of +0.00069 and +0.00066 rad/fC and an rms of 0.00837 and
+   0.00838 rad/fC, against +0.00067 and 0.00838 with the bench's 2 fC.
+3. **Device noise.** .noise of hipq_ring alone at 32 bias points over one
+   cycle of the twin run: the four ring nodes held at their voltages by
+   sources, vcp and vcn at the lock point, the band bits at their levels;
+   the noise current into each held node read through a current-controlled
+   voltage source, each device's generators apart (`pts_per_summary`),
+   flicker (`1overf`) apart from white. Then hipq_bias + hipq_cp + hipq_lf
+   with vcp and vcn held at the lock point: the differential noise current
+   into the filter, i(vcp) - i(vcn), with the pump idle and with up and dn
+   both on, and the pump's current from the DC steps of up and dn alone.
+   No KLU, one thread. The bench stops if a noise deck's cells hold an
+   nfet_g5v0d10v5 (the kit gives a fully-on one negative thermal noise).
+4. **The ring's phase noise.** A device's channel current leaves its drain
+   and enters its source; with the ring nodes held, it reaches every node
+   at once, with signs known from where its terminals are (the node at its
+   own terminal one way, the nodes reached through the free tail nodes the
+   other). For each device, with g(x) = sum over nodes of sign h_node(x)
+   sqrt(S_node(x)):
+   S_phi(f) = [mean over x of g_white(x)^2 + (mean over x of g_flicker(x))^2] / (2 pi f)^2,
+   the white part through the rms of the sensitivity (Gamma_rms) and the
+   flicker part through its mean (Gamma_dc, upconversion), each weighted by
+   the noise's own modulation over the cycle (Hajimiri and Lee, "A general
+   theory of phase noise in electrical oscillators", IEEE JSSC, 1998).
+   Devices add as independent. L(f) = S_phi / 2.
+   For comparison the log also gives Hajimiri's per-node form, each node's
+   own total noise through its own h as if independent: -101.8 dBc/Hz a
+   node at 1 MHz at ss_hot, -95.8 for the four together (-97.7 at tt),
+   against -93.2 (-94.2 at tt) from the device form. The device form is
+   the one used: an input nfet's
+   flicker pulls charge from its own node and pushes it into the node whose
+   nfet shares the tail, and the two effects add where the per-node form
+   lets them cancel in the mean.
+5. **Pump, filter and bias.** The pump's noise is averaged over the
+   reference cycle: both on for 300 ps (the top of the PFD reset pulse's
+   150 to 300 ps budget; 1.5 %), idle otherwise. Its Norton current times
+   the filter's impedance Z is the control noise. The kit's poly bodies are
+   silent in .noise (failure note "Jitter bench: the filter's resistor made
+   almost no noise in .noise"), so the filter's resistors give 4 k T Re(Z)
+   a side from an AC analysis of the filter at the corner, the two sides
+   independent. The bias's share is its devices' part of the same .noise.
+6. **The loop.** G(f) = 2 Icp Z(f) Kvco / (N s), each side's pump current
+   into its own filter, N = 16, Icp and Kvco as measured, Z from R = 29.5
+   kOhm, C1 = 26 pF, C2 = 0.87 pF a side (the loop values of the
+   integration notes). The ring's noise is shaped by |1/(1 + G)|^2, the
+   control noise by |2 pi Kvco / s|^2 / |1 + G|^2 (in band that is the
+   pump's current noise times (2 pi N / (2 Icp))^2). The rms jitter is
+   sqrt(integral of S_phi from 10 kHz to 25 MHz) / (2 pi f0). As a
+   cross-check the log repeats the sum with the filter's impedance as the
+   corner's AC analysis gives it (at ss_hot |Z| at 1 MHz is 32.6 kOhm
+   against 28.8 kOhm nominal, and the loop's unity gain moves from 1.09 to
+   1.22 MHz): 7.97 ps.
+
+## What the estimate leaves out or assumes
+
+- The reference is ideal; the PFD's and divider's noise are not included.
+- Quasi-static bias points: each .noise sees the ring frozen at one
+  instant, its tail nodes at their DC values for the held ring nodes.
+- Noise at the harmonics is taken as the low-frequency white density (the
+  ring nodes are held, so only the tail nodes' capacitance would shape it).
+- Poly bodies are silent in ngspice: the filter's resistors are added by
+  Nyquist; the pump's V/R reference (its reference resistor and vdda/2
+  divider: their noise moves up and dn together, so it cancels while both
+  are on, and the idle currents go to the dump) and the unpowered preset
+  ladder are left out.
+- The PFD's both-on time is the budget's 300 ps, not a measured pulse
+  (the PFD's block deck gave 250 to 284 ps at ss_hot in the first landing).
+- Supply noise and the divider's loading noise are not modelled.
+
+## Tests
+
+`tests/test_jitter.py`: the impulse sensitivity read back from synthetic
+twin runs with a drifting period (phase within 2 mrad, shift within 0.1 %,
+a swapped pair of runs reads the opposite sign); the Fourier mean and rms;
+a flat L(f) of -100 dBc/Hz integrating to its closed form (14.1 ps at
+800 MHz) and a 1/f^2 spectrum to its own; white and flicker noise through a
+flat and a zero-mean sensitivity; a device between two alike nodes
+cancelling; the open-loop gain by hand; the pump's noise low-passed to
+(2 pi N / (2 Icp))^2 S_i in band; the ring's high-passed; Nyquist's 4kTR;
+rawfiles read, and garbled, cut, NaN or missing ones refused.
+
+## Reference
+
+The ring and pump follow "1.0 - 2.0 GHz Wideband PLL CMOS Frequency
+Synthesizer" (MS thesis, University of California, Santa Barbara, 2004),
+sections 2.3 (phase noise and timing jitter) and 3.2 (the two-stage
+latched ring); it gives no phase-noise figures of its own.
