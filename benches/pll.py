@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""HIPQ's model and loop benches: one script, two signoff command benches.
+
+    python3 benches/pll.py model
+    python3 benches/pll.py loop
+
+Both measure the blocks at signoff's corner through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST (hipq.fit: ring bands, pump and leak, bias start, pre ties,
+filter, PFD, divider; schematic), write the model's fit file in $SIGNOFF_DIR
+(HIPQ integration notes, "The model's fit file"), and compile the
+SystemVerilog model with the real logic once (Icarus).
+
+model  The ring at every band that calibration can reach for N = 10 to 16
+       (the search's path at vctl = 0 and the check's points decide which
+       bands it can choose; their neighbours too) at the window's points.
+       Then the model around the logic:
+         coldstart_us   worst over N = 10 to 16 (case coldstart)
+         relock_us      worst over N = 10 and 16 and 16 return phases spread
+                        over one reference period (case relock)
+         bw_min_mhz, bw_max_mhz, peaking_db
+                        the linear loop (hipq.loopgain) for every N and every
+                        band calibration can choose for it: the fitted Icp
+                        (mean of up and dn), R, C1, C2, the band's local Kvco
+                        at its lock point, N
+         logic_failures the corner case's failures, and every FAIL line and
+                        assertion failure of the other cases
+         icp_ua         the fitted up current a side at trim 2
+loop   The same measurements for N = 16 alone, then the transistor loop
+       (hipq.tloop) from the calibrated band and the fitted vctl for 800 MHz
+       with a 1 ns phase error, and the model's step case from the same phase
+       and frequency error:
+         lock_err_ps, ref_spur_dbc, power_mw   the transistor run (tloop)
+         start_ferr_pct  the ring's frequency before the loop closes, in the
+                         same transistor run, against 800 MHz
+         fit_ferr_pct    |fitted ring at the band and the loop's settled vctl
+                         / the transistors' locked frequency - 1|
+         agree_err_pct   the largest difference of the model's and the
+                         transistors' fb - ref at the PFD, a reference cycle,
+                         over the transistor run, as a share of the step
+Each figure is printed once as `name = number`; the fit and each case's
+figure go to stderr. Any failed simulation, missing tool or figure, or
+garbled output ends the bench with exit 1.
+"""
+import math
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hipq import benchlib as bl  # noqa: E402
+from hipq import fit as ft  # noqa: E402
+from hipq import loopgain as lg  # noqa: E402
+from hipq import measure as ms  # noqa: E402
+from hipq import modelrun as mr  # noqa: E402
+from hipq import spice  # noqa: E402
+
+NS = range(10, 17)
+RELOCK_NS = (10, 16)
+RELOCK_PHASES = 16
+F_REF = lg.F_REF
+PHASE_ERR = 1e-9
+# the loop's nominal 2 I R Kvco / N (HIPQ integration notes, "Loop values"):
+# 28.6 uA, 29.5 kOhm, 80 MHz/V, N = 16
+NOMINAL_GAIN = 2 * 28.6e-6 * 29.5e3 * 80e6 / 16
+# The schedule's first guess for code 16 at vctl = 0 (Hz); every later point
+# is estimated from measured ones. The process only sets the guess (any
+# process runs).
+GUESS16 = {"ss": 450e6, "ff": 820e6}
+T0 = time.monotonic()
+
+
+def log(msg):
+    print(f"[{time.monotonic() - T0:6.1f} s] {msg}", file=sys.stderr, flush=True)
+
+
+def measure_blocks(c, ns, whole_bank, divider):
+    """Every block the fit needs, the ring for the targets N in ns (and with
+    whole_bank every other band at the points calibration reads; with
+    divider the ring's runs carry the whole divider running at N = 16 on
+    cdiv, else its clock input alone).
+    Returns (Fit, {n: (chosen codes, can_fail)}, RingTable)."""
+    import os
+    fit = ft.Fit(corner=c["name"], vdd=c["vdd"])
+    fit.r_ohm, fit.c1_f, fit.c2_f = ft.measure_filter(c)
+    log(f"filter: R {fit.r_ohm / 1e3:.3f} kOhm, C1 {fit.c1_f * 1e12:.3f} pF, "
+        f"C2 {fit.c2_f * 1e12:.4f} pF a side")
+    p = ft.measure_pump(c)
+    fit.icp[ft.TRIM] = (p["up"], p["dn"])
+    fit.leak = p["leak"]
+    fit.hold_leak = max(p["hold"].values(), key=abs)
+    fit.bias_start_s = p["bias_start"]
+    fit.pre_tau_s = p["pre_tau"]
+    fit.pre_v = 0.5 * (p["pre_hi"] - p["pre_lo"])
+    log(f"pump at trim {ft.TRIM}: up {p['up'] * 1e6:.3f} uA, dn {p['dn'] * 1e6:.3f} uA a side; "
+        f"idle at vctl -0.8/0/+0.8 V (en high) " +
+        "/".join(f"{p['leak'][v] * 1e9:+.3f}" for v in (-0.8, 0.0, 0.8)) + " nA; "
+        f"hold (en low) at -0.8/+0.8 V {p['hold'][-0.8] * 1e9:+.4f}/{p['hold'][0.8] * 1e9:+.4f} nA")
+    log(f"bias: en to ok {p['bias_start'] * 1e9:.1f} ns")
+    t = p["pre_times"]
+    log(f"pre ties: vctl {p['pre_lo']:+.4f} / {p['pre_hi']:+.4f} V; step to 63 % in "
+        f"{t[0.632] * 1e9:.1f} ns, 90 % in {t[0.9] * 1e9:.0f} ns, slow tail {t['slow'] * 1e9:.0f} ns; "
+        f"single-pole equivalent (area) {p['pre_tau'] * 1e9:.1f} ns")
+    guess = GUESS16.get(os.environ.get("SIGNOFF_PROCESS", ""), 600e6)
+    # the loop bench's few points settle 40 cycles: its fit must hold the
+    # transistor loop's frequency within 0.1 %
+    table = ft.RingTable(c, guess, divider, ft.SETTLE_LONG if divider else ft.SETTLE)
+    choices, full = ft.reachable_bands(table, ns, fit.pre_v)
+    if whole_bank:
+        ft.other_bands(table, full)
+    log(f"ring: {table.runs} points in {table.batches} ngspice runs")
+    for band in sorted({b for b, _ in table.f}):
+        pts = {v: f for (b, v), f in table.f.items() if b == band}
+        if all(v in pts for v in ft.WINDOW):
+            fit.ring[band] = {v: table.get(band, v) for v in ft.WINDOW}
+        elif all(v in pts for v in ft.CAL_POINTS):
+            fit.ring[band] = {v: table.get(band, v) for v in ft.CAL_POINTS}
+        log(f"band {band:2d}: " + "  ".join(
+            f"{v:+.1f} V {'---' if pts.get(v) is None else f'{pts[v] / 1e6:.2f}'}"
+            for v in sorted(pts)) + ("" if band in fit.ring else "  (not in the fit)"))
+    for n in ns:
+        chosen, can_fail = choices[n]
+        log(f"N = {n}: calibration can choose {sorted(chosen) or 'no band'}"
+            + ("; some counts end in calibration failure" if can_fail else ""))
+    q = ft.measure_pfd(c)
+    fit.pfd_reset_s, fit.pfd_wide_s, fit.pfd_stuck_s = q["reset"], q["wide"], q["stuck"]
+    log(f"pfd: reset {q['reset'] * 1e12:.1f} ps; wide at {q['wide_late'] * 1e12:.1f} ps "
+        f"(fb late) / {q['wide_early'] * 1e12:.1f} ps (fb early); stuck {q['stuck'] * 1e9:.3f} ns")
+    # the divider at N = 16's band and lock point (the loop bench's start)
+    n_div = 16 if 16 in ns else max(ns)
+    if not choices[n_div][0]:
+        raise bl.BenchError(f"N = {n_div}: calibration can choose no band")
+    band = min(choices[n_div][0])
+    vctl, _ = lg.lock_point(fit.table(band), n_div * F_REF)
+    delay, f_div, per = ft.measure_div(c, band, vctl)
+    fit.div_delay_s = delay
+    f_fit = lg.freq_at(fit.table(band), vctl)
+    log(f"divider: clock edge to fb edge {delay * 1e12:.1f} ps (band {band}, vctl {vctl:+.4f} V; "
+        f"with the divider on cdiv the ring ran {f_div / 1e6:.3f} MHz, the fit says "
+        f"{f_fit / 1e6:.3f} MHz: {100 * (f_div / f_fit - 1):+.3f} %)")
+    return fit, choices, table
+
+
+def write(c, fit, label):
+    path = c["dir"] / "hipq_fit.txt"
+    ft.write_fit(fit, path, f"{label} bench at {c['name']}: {c['vdd']} V, {c['temp']} C")
+    log(f"fit file {path}")
+    for line in path.read_text().splitlines():
+        print("  fit: " + line, file=sys.stderr)
+    return path
+
+
+def bandwidths(fit, choices):
+    """(bw_min, bw_max, peaking) in MHz, MHz, dB over every N and band."""
+    up, dn = fit.icp[ft.TRIM]
+    icp = 0.5 * (up + dn)
+    rows = []
+    for n, (chosen, _) in sorted(choices.items()):
+        if not chosen:
+            raise bl.BenchError(f"N = {n}: calibration can choose no band")
+        for band in sorted(chosen):
+            vctl, kvco = lg.lock_point(fit.table(band), n * F_REF)
+            loop = lg.Loop(icp=icp, r=fit.r_ohm, c1=fit.c1_f, c2=fit.c2_f, kvco=kvco, n=n)
+            fig = lg.figures(loop)
+            gain = 2 * icp * fit.r_ohm * kvco / n
+            log(f"N = {n} band {band:2d}: lock at {vctl:+.3f} V, Kvco {kvco / 1e6:.2f} MHz/V "
+                f"(Kvco/f {kvco / (n * F_REF):.4f} /V), 2 I R Kvco / N {gain / 1e6:.3f} MHz "
+                f"({gain / NOMINAL_GAIN:.3f} of nominal); "
+                f"bw {fig['bandwidth_mhz']:.3f} MHz, peaking {fig['peaking_db']:.2f} dB, "
+                f"margin {fig['margin_deg']:.1f} deg")
+            rows.append(fig)
+    w = lg.spread(rows)
+    return w["bandwidth_min_mhz"], w["bandwidth_max_mhz"], w["peaking_max_db"]
+
+
+def model_bench(c):
+    fit, choices, _ = measure_blocks(c, NS, True, False)
+    path = write(c, fit, "model")
+    bw_min, bw_max, peak = bandwidths(fit, choices)
+    vvp = mr.compile_model(c["dir"])
+    log("model compiled")
+    failures = 0
+    cold = []
+    for n in NS:
+        r = mr.run_case(vvp, path, "coldstart", c["dir"], n=n)
+        x = r.figure("coldstart_us")
+        failures += r.failures
+        log(f"coldstart N = {n}: {x:.3f} us; " + ", ".join(
+            f"{k} {v}" for k, v in r.figures.items() if k != "coldstart_us")
+            + "".join(f"\n    FAIL: {f}" for f in r.fails))
+        cold.append(x)
+    rel = []
+    for n in RELOCK_NS:
+        for k in range(RELOCK_PHASES):
+            phase = k / RELOCK_PHASES
+            r = mr.run_case(vvp, path, "relock", c["dir"], n=n, phase=f"{phase:.4f}")
+            x = r.figure("relock_us")
+            failures += r.failures
+            log(f"relock N = {n} phase {phase:.4f}: {x:.3f} us; " + ", ".join(
+                f"{k2} {v}" for k2, v in r.figures.items() if k2 != "relock_us")
+                + "".join(f"\n    FAIL: {f}" for f in r.fails))
+            rel.append(x)
+    r = mr.run_case(vvp, path, "corner", c["dir"])
+    lf = r.figure("logic_failures")
+    if lf != int(lf) or lf < 0:
+        raise mr.ModelError(f"logic_failures = {lf} is not a count")
+    corner_fail = max(int(lf), r.failures)
+    log(f"corner case: logic_failures {int(lf)}, FAIL lines {len(r.fails)}, "
+        f"assert_failures {r.assert_failures}"
+        + "".join(f"\n    FAIL: {f}" for f in r.fails))
+    failures += corner_fail
+    up, _ = fit.icp[ft.TRIM]
+    print(f"coldstart_us = {max(cold):.3f}")
+    print(f"relock_us = {max(rel):.3f}")
+    print(f"bw_min_mhz = {bw_min:.4f}")
+    print(f"bw_max_mhz = {bw_max:.4f}")
+    print(f"peaking_db = {peak:.3f}")
+    print(f"logic_failures = {failures}")
+    print(f"icp_ua = {up * 1e6:.3f}")
+
+
+def loop_bench(c):
+    from hipq import tloop
+    fit, choices, table = measure_blocks(c, (16,), False, True)
+    path = write(c, fit, "loop")
+    chosen, can_fail = choices[16]
+    band = min(chosen)
+    vctl, kvco = lg.lock_point(fit.table(band), 16 * F_REF)
+    log(f"start: band {band} (calibration can choose {sorted(chosen)}), vctl {vctl:+.4f} V "
+        f"for 800 MHz, Kvco {kvco / 1e6:.1f} MHz/V")
+    vvp = mr.compile_model(c["dir"])
+    log("model compiled; transistor loop starts")
+    r = tloop.run_transistor_loop(c, band, vctl, PHASE_ERR)
+    tloop.report(r)
+    f_out = 16 * F_REF
+    start_ferr = (r["f_open_hz"] / f_out - 1) * 100
+    # the transistors' locked frequency, from the drift of fb - ref over the
+    # last 20 reference cycles (19 periods)
+    f_locked = f_out / (1 + r["drift_s"] * F_REF / 19)
+    f_fit = lg.freq_at(fit.table(band), r["vctl_settled"], extrapolate=True)
+    fit_ferr = abs(f_fit / f_locked - 1) * 100
+    log(f"locked: {f_locked / 1e6:.5f} MHz at vctl {r['vctl_settled']:+.4f} V; the fit gives "
+        f"{f_fit / 1e6:.5f} MHz there ({100 * (f_fit / f_locked - 1):+.4f} %)")
+    # the model from the same phase and frequency error
+    f_preset = lg.freq_at(fit.table(band), vctl, extrapolate=True)
+    df_ppm = (r["f_open_hz"] / f_preset - 1) * 1e6
+    step = r["first_pe_s"]
+    m = mr.run_case(vvp, path, "step", c["dir"], trace=True, band=band,
+                    vctl=f"{vctl:.6f}", pe_ns=f"{step * 1e9:.6f}", df_ppm=f"{df_ppm:.3f}")
+    if m.failures:
+        raise bl.BenchError("the model's step case failed: " + "; ".join(m.fails))
+    agree, at = mr.agreement(r["trace"], m.trace, step)
+    log(f"model step: band {band}, vctl {vctl:+.4f} V, first fb - ref {step * 1e12:+.1f} ps, "
+        f"ring {df_ppm:+.1f} ppm from the fit at the preset; largest difference at cycle {at}")
+    for k, t, e in r["trace"][::5]:
+        mo = next((x for kk, _, x in m.trace if kk == k), math.nan)
+        log(f"  cycle {k:3d} {t * 1e6:7.3f} us  transistors {e * 1e12:+9.1f} ps  "
+            f"model {mo * 1e12:+9.1f} ps")
+    print(f"lock_err_ps = {r['lock_err_ps']:.3f}")
+    print(f"ref_spur_dbc = {r['ref_spur_dbc']:.2f}")
+    print(f"power_mw = {r['power_mw']:.3f}")
+    print(f"start_ferr_pct = {start_ferr:.4f}")
+    print(f"fit_ferr_pct = {fit_ferr:.4f}")
+    print(f"agree_err_pct = {agree:.2f}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "loop"):
+        print("usage: python3 benches/pll.py model|loop", file=sys.stderr)
+        return 2
+    try:
+        c = bl.corner()
+        log(f"{argv[1]} bench at {c['name']}: {c['vdd']} V, {c['temp']} C")
+        if argv[1] == "model":
+            model_bench(c)
+        else:
+            loop_bench(c)
+    except (bl.BenchError, ft.FitError, lg.LoopError, mr.ModelError, ms.MeasureError,
+            spice.SpiceError) as exc:
+        log(f"{argv[1]} bench failed: {exc}")
+        return 1
+    log(f"{argv[1]} bench done")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

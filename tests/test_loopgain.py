@@ -1,0 +1,188 @@
+"""Known answers for hipq.loopgain: the linear loop, local Kvco, and the bands
+calibration can choose."""
+import math
+
+import pytest
+
+from hipq import loopgain as lg
+
+# --- the linear loop --------------------------------------------------------
+
+# A second-order loop (C2 = 0) worked by hand: I = 25 uA, Kvco = 80 MHz/V,
+# N = 16, so 2 I Kvco / N = 250 A/(V s). For zeta = 1/sqrt(2) and
+# fn = 1 MHz: C1 = 250 / (2 pi 1e6)^2 = 6.3326 pF, R = 2 zeta wn / 250 =
+# 35.543 kOhm. Closed form: -3 dB at fn sqrt(2 + sqrt(5)) = 2.0582 MHz,
+# peak |H|^2 = golden ratio: 2.0899 dB.
+HAND = dict(icp=25e-6, r=35543.0, c1=6.3326e-12, c2=0.0, kvco=80e6, n=16)
+
+
+def test_second_order_by_hand():
+    loop = lg.Loop(**HAND)
+    assert lg.bandwidth(loop) == pytest.approx(2.0582e6, rel=2e-4)
+    assert lg.peaking(loop) == pytest.approx(2.0899, abs=2e-3)
+
+
+@pytest.mark.parametrize("change", [{"icp": 50e-6}, {"kvco": 160e6}, {"n": 8},
+                                    {"icp": 12.5e-6}, {"kvco": 40e6}])
+def test_a_factor_of_two_moves_the_bandwidth(change):
+    # a factor of 2 in Icp, Kvco or N must not pass for the hand answer
+    bw = lg.bandwidth(lg.Loop(**{**HAND, **change}))
+    assert abs(bw / 2.0582e6 - 1) > 0.2
+
+
+def test_nominal_loop_values():
+    # the integration notes' loop: 28.6 uA, 29.5 kOhm, 26 pF, 0.87 pF,
+    # 80 MHz/V, N = 16: 1.83 MHz and 1.0 dB (scripts/loopcalc.py, same code)
+    loop = lg.Loop(icp=28.6e-6, r=29.5e3, c1=26e-12, c2=0.87e-12, kvco=80e6, n=16)
+    assert lg.bandwidth(loop) / 1e6 == pytest.approx(1.825, abs=0.005)
+    assert lg.peaking(loop) == pytest.approx(1.01, abs=0.02)
+    assert loop.loop_gain_v == pytest.approx(2 * 28.6e-6 * 29.5e3 * 80e6 / 16, rel=1e-12)
+
+
+def test_spread_picks_worst_in_both_orders():
+    lo = lg.figures(lg.Loop(icp=28.6e-6, r=29.5e3, c1=26e-12, c2=0.87e-12, kvco=55e6, n=16))
+    hi = lg.figures(lg.Loop(icp=28.6e-6, r=29.5e3, c1=26e-12, c2=0.87e-12, kvco=110e6, n=16))
+    assert lo["bandwidth_mhz"] < hi["bandwidth_mhz"]
+    for rows in ([lo, hi], [hi, lo]):
+        w = lg.spread(rows)
+        assert w["bandwidth_min_mhz"] == lo["bandwidth_mhz"]
+        assert w["bandwidth_max_mhz"] == hi["bandwidth_mhz"]
+        assert w["peaking_max_db"] == max(lo["peaking_db"], hi["peaking_db"])
+
+
+# --- local Kvco ----------------------------------------------------------------
+
+TABLE = [(-0.8, 700e6), (-0.4, 740e6), (0.0, 780e6), (0.4, 810e6), (0.8, 830e6)]
+
+
+def test_local_kvco_is_the_segment_holding_the_target():
+    vctl, kvco = lg.lock_point(TABLE, 800e6)
+    assert kvco == pytest.approx(30e6 / 0.4)             # 75 MHz/V, the 0..0.4 V segment
+    assert vctl == pytest.approx(20e6 / 75e6)
+    assert lg.local_kvco(TABLE, 735e6) == pytest.approx(100e6)   # -0.8..-0.4 V
+    assert lg.local_kvco(TABLE, 825e6) == pytest.approx(50e6)    # 0.4..0.8 V
+    # the order the points come in does not matter
+    assert lg.lock_point(TABLE[::-1], 800e6) == lg.lock_point(TABLE, 800e6)
+
+
+def test_local_kvco_outside_or_folded_fails():
+    with pytest.raises(lg.LoopError):
+        lg.local_kvco(TABLE, 690e6)
+    with pytest.raises(lg.LoopError):
+        lg.local_kvco(TABLE, 831e6)
+    folded = [(-0.8, 700e6), (0.0, 780e6), (0.8, 770e6)]
+    with pytest.raises(lg.LoopError):
+        lg.local_kvco(folded, 775e6)
+    with pytest.raises(lg.LoopError):
+        lg.local_kvco([(0.0, 780e6)], 780e6)
+    with pytest.raises(lg.LoopError):
+        lg.local_kvco([(0.0, 780e6), (0.0, 790e6)], 785e6)
+    with pytest.raises(lg.LoopError):
+        lg.local_kvco([(0.0, 780e6), (0.4, float("nan"))], 785e6)
+
+
+def test_freq_at_and_extrapolation():
+    assert lg.freq_at(TABLE, 0.2) == pytest.approx(795e6)
+    with pytest.raises(lg.LoopError):
+        lg.freq_at(TABLE, 0.84)
+    # beyond the window, the end segment continues (as the model does)
+    assert lg.freq_at(TABLE, 0.84, extrapolate=True) == pytest.approx(832e6)
+    assert lg.freq_at(TABLE, -0.84, extrapolate=True) == pytest.approx(696e6)
+
+
+# --- calibration ---------------------------------------------------------------
+
+def test_counts():
+    assert lg.counts(800e6, 16, 32) == [32]
+    assert lg.counts(799e6, 16, 32) == [31, 32]
+    assert lg.counts(500e6, 10, 64) == [64]
+    assert lg.counts(400e6, 16, 32) == [16]
+
+
+def geometric(step=1.06, f0=400e6, kvco=0.1):
+    """Band b at vctl v: f0 step^b (1 + kvco v)."""
+    return {(b, v): f0 * step ** b * (1 + kvco * v) for b in range(32) for v in (-0.8, 0.0, 0.8)}
+
+
+def funcs(table):
+    return (lambda b: table[(b, 0.0)], lambda b: (table[(b, -0.8)], table[(b, 0.8)]))
+
+
+def test_search_and_check_plain():
+    # 400 MHz x 1.06^b: band 11 is 759.3 MHz (5 % below 800), band 12 804.9
+    # (0.6 % above): the search ends on 11. Its top at +0.8 V, 820.1 MHz,
+    # counts 65 or 66 over 64 cycles against 66 needed: the check passes on
+    # 11, or moves to 12 (740.5 to 869.3 MHz), which passes.
+    t = geometric()
+    finals, visited = lg.search_results(funcs(t)[0], 16)
+    assert finals == {11}
+    assert visited == {16, 8, 12, 10, 11}
+    chosen, can_fail, needed = lg.calibration_choices(*funcs(t), 16)
+    assert chosen == {11, 12}
+    assert not can_fail
+    assert needed == {16, 8, 12, 10, 11}
+
+
+def test_check_moves_down_on_a_band_with_little_reach_below():
+    # 3 % steps, band 11 at 796 MHz at vctl = 0 but only 788 MHz at -0.8 V:
+    # counted over 64 cycles that is 63 or 64, above the 62 allowed, so the
+    # check moves down to band 10 (711 to 835 MHz), which passes. Band 11's
+    # count at vctl = 0 (63.7 of 64) leaves the last search bit open, so the
+    # search may also end on 10 directly: either way 10 is chosen.
+    t = geometric(step=1.03, f0=796e6 / 1.03 ** 11)
+    t[(11, -0.8)] = 0.99 * 796e6
+    f_zero, f_end = funcs(t)
+    finals, _ = lg.search_results(f_zero, 16)
+    assert finals == {10, 11}
+    c, fail, checked = lg.check_results(f_end, 11, 16)
+    assert (c, fail, checked) == ({10}, False, {10, 11})
+    chosen, can_fail, _ = lg.calibration_choices(f_zero, f_end, 16)
+    assert chosen == {10}
+    assert not can_fail
+
+
+def test_unequal_tables_in_both_orders():
+    # two tables that differ only in which band of a pair is wide: the
+    # choice follows the band, not the order bands are looked at
+    base = geometric()
+    narrow_up = dict(base)
+    narrow_up[(11, 0.8)] = 1.01 * base[(11, 0.0)]          # 11 cannot reach 1.02 x 800
+    chosen, _, _ = lg.calibration_choices(*funcs(narrow_up), 16)
+    assert chosen == {12}
+    rev = {k: narrow_up[k] for k in sorted(narrow_up, reverse=True)}
+    assert lg.calibration_choices(*funcs(rev), 16)[0] == {12}
+
+
+def test_check_can_fail():
+    # every band reaches only +-1 %: no band brackets the target with 2 % spare
+    t = {(b, v): 400e6 * 1.06 ** b * (1 + 0.0125 * v) for b in range(32) for v in (-0.8, 0.0, 0.8)}
+    chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 16)
+    assert chosen == set()
+    assert can_fail
+
+
+def test_search_ambiguity_gives_both_codes():
+    # band 12 at 0.99 x 800 MHz: over 32 cycles it counts 31 or 32, so its
+    # bit may go either way; band 13 is well above
+    t = geometric()
+    for v in (-0.8, 0.0, 0.8):
+        t[(12, v)] = 0.99 * 800e6 * (1 + 0.1 * v)
+    f_zero, _ = funcs(t)
+    finals, _ = lg.search_results(f_zero, 16)
+    # counted 31 at bit 2 the search keeps 12 and ends there; counted 32 it
+    # drops it and ends on 11 (10 and 11 both below)
+    assert finals == {11, 12}
+
+
+def test_search_needs_a_missing_code():
+    t = geometric()
+    del t[(8, 0.0)]
+    with pytest.raises(KeyError):
+        lg.search_results(funcs(t)[0], 16)
+
+
+def test_bad_frequency_fails():
+    with pytest.raises(lg.LoopError):
+        lg.counts(0.0, 16, 32)
+    with pytest.raises(lg.LoopError):
+        lg.counts(float("nan"), 16, 32)
