@@ -2,30 +2,55 @@
 """Ring bench: hipq_ring's 32 bands over the control window and out to both
 rails, and its start-up, with hipq_qbuf and the lane loads on every phase.
 
-A signoff command bench, one ngspice process a corner. The process runs
-three circuits in turn, the same cells in each:
-  sweep  every band at vctl = -1.8, -0.8, -0.4, 0, +0.4, +0.8, +1.8 V,
-         started from a differential state (cell 1 high on one side);
-  cm     every band at vctl = 0, started from the common-mode state that a
-         two-stage ring can hold (cell 1's outputs both high, cell 2's both
-         low; 1 mV apart, as noise would leave them), then released;
-  ramp   bands 0, 8, 15, 16, 24 and 31 at vctl = 0, the supplies, the band
-         pins and the control rising together from 0 over 1 us (steps
-         follow the edges; then the frequency is checked).
-vcp and vcn come from sources through 5 kOhm of kit poly onto 2 pF of kit
-MIM each (the pump and filter in the loop), the band bits through 1 kOhm of
-kit poly. The window points sit on the supply's midpoint (the pump's CMFB
-holds vdda/2): vcp = vdd/2 + vctl/2, vcn = vdd/2 - vctl/2; the rail points
-put vcp and vcn at 0 and the supply.
+A signoff command bench; it runs three ngspice processes a corner, one
+after the other, the same cells in each:
 
-The frequency is measured at ck0 over at least 8 cycles after at least 2
-cycles of settling, with at most 1/50 of a cycle a step (trap). Each
-point's step and length come from a schedule (an estimate of the band's
-frequency, widened by SAFE_UP up and SAFE down); a point that runs faster than the
-schedule allows for 50 steps a cycle, or oscillates too slowly for 8 cycles
-in its window, stops the bench (exit 1), and so does a band with no
-oscillation inside the window, where no span can be formed. Fewer than 3
-rising edges at ck0 after the settling time reads as no oscillation.
+  calibration  bands 0 and 31 at vctl = 0, on a wide schedule that holds
+               at any process corner; their frequencies are the bands'
+               centre points and set the schedule of the sweep.
+  sweep        every band in one transient each, started from a
+               differential state (cell 1 high on one side) at vctl = 0,
+               then the control stepped through -0.4, -0.8, +0.4, +0.8 and
+               out to the rails, +1.8 and then -1.8 V (the rails last, so
+               that a band that stops there loses no window point). Each
+               point is held for a settling time and then measured. The
+               band's first point waits DRIFT first: the switch nodes of
+               the band capacitors that are off float, and the ring pumps
+               them to their running level with a time constant of about
+               6 ns (band 31, tt); a fresh start at every point would read
+               the top bands up to 0.4 % slow.
+  starts       cm: every band at vctl = 0, started from the common-mode
+               state that a two-stage ring can hold (cell 1's outputs both
+               high, cell 2's both low; 1 mV apart, as noise would leave
+               them), then released; ramp: bands 0, 8, 15, 16, 24 and 31 at
+               vctl = 0, the supplies, the band pins and the control rising
+               together from 0 over RAMP. Each is scheduled from its band's
+               swept frequency at vctl = 0.
+vcp and vcn come from sources through 0.14 kOhm of kit poly onto 2 pF of kit
+MIM each (the pump and filter's capacitance; the low resistance settles a
+control step within 1 ns, where the 2.7 kOhm of the previous drive (a 5.4 ns
+time constant) would take tens of ns a point), the band bits through 1 kOhm
+of kit poly. The window points sit on the supply's midpoint (the pump's CMFB
+holds vdda/2): vcp = vdd/2 + vctl/2, vcn = vdd/2 - vctl/2; the rail points
+put vcp and vcn at 0 and the supply. A control step is a ramp of RAMP_PER_V
+a volt.
+
+The frequency is measured at ck0 over at least MIN_CYCLES cycles, with at
+most 1/50 of a cycle a step (trap). Each point's length and the run's
+longest step come from a schedule: an estimate of the point's frequency,
+widened by SAFE_UP up and SAFE_DN down. The calibration's estimate is the
+bank's nominal shape at tt, widened by CAL_UP and CAL_DN (0.55 to 1.8 x tt
+covers every process corner of the kit); the sweep's is the geometric line
+between the two calibrated bands, bowed as the bank is, times the
+control's nominal gain. A swept point faster than its schedule allows for
+50 steps a cycle, or too slow for MIN_CYCLES cycles in its window, has its
+band's whole transient run once more, in a fourth ngspice process (only
+then) on the calibration's wide margins, whose readings replace the first;
+a point still outside them stops the bench (exit 1), and so does a band
+with no oscillation at vctl = 0 or anywhere inside the window, where no
+span can be formed. A window in which ck0 does not cross vdd/2 reads as no
+oscillation. A start check whose window does not hold MIN_CYCLES cycles
+reads as no start.
 
 Figures (hipq.ringmath does the arithmetic):
   fmin_mhz      band 0's lowest frequency in the window
@@ -33,12 +58,18 @@ Figures (hipq.ringmath does the arithmetic):
   overlap_pct   least overlap of adjacent codes, in percent
   rail_stalls   bands that stall or fold back anywhere out to the rails
   start_fails   bands that do not oscillate after the common-mode start or
-                the supply ramp (within 5 % of their swept frequency)
+                the supply ramp (within 5 % of their swept frequency at
+                vctl = 0, measured within START_ALLOW of the release)
   kvco_min, kvco_max  least and greatest Kvco/f per volt at vctl = 0
-                (from the -0.4 and +0.4 V points)
+                (from the -0.4 and +0.4 V points: (f(+0.4) - f(-0.4)) /
+                0.8 V / f(0))
+  kvco_slope_min, kvco_slope_max  least and greatest LOCAL Kvco/f per volt
+                over the whole window, every band: on each segment between
+                adjacent window points (-0.8, -0.4, 0, +0.4, +0.8 V),
+                (f2 - f1) / (v2 - v1) divided by the segment's mean
+                frequency (f1 + f2) / 2
 It writes ring_table.csv (band, vctl, MHz) and a summary to stderr.
 """
-import os
 import sys
 import time
 from pathlib import Path
@@ -53,62 +84,115 @@ from hipq import spice  # noqa: E402
 
 BANDS = range(32)
 VCTL = rm.RAIL_SWEEP                  # -1.8 ... +1.8 V; the rails are the ends
+# the order in which one band's transient visits its points: the window
+# first, the rails last
+ORDER = (0.0, -0.4, -0.8, 0.4, 0.8, 1.8, -1.8)
 STEPS = 50                            # steps a cycle, at the fastest the schedule allows
-SAFE = 1.5                            # the schedule holds down to 1/SAFE of its estimate
-SAFE_UP = 1.6                         # and up to SAFE_UP x it (a slipped bank runs off by 30 %)
-SETTLE = 2                            # cycles before the window, at the slowest the schedule allows
-CYCLES = 9                            # cycles in the window, at the slowest the schedule allows
-MIN_CYCLES = 8
-START_CYCLES = 12                     # cycles run after a common-mode start (it starts within 2)
+SAFE_UP = 1.1                         # main run: holds up to SAFE_UP x its estimate
+SAFE_DN = 1.1                         # and down to 1/SAFE_DN of it
+CAL_UP = 1.8                          # calibration and bank: 0.55 to 1.8 x tt
+CAL_DN = 1.8
+CYCLES = 4                            # a window's length, in cycles at the slowest allowed
+MIN_CYCLES = 3                        # cycles measured at least
+SETTLE = 1.0                          # cycles after a control step, at the slowest allowed
+T_CTL = 1.0e-9                        # and the control's own settling (about 5 time constants)
+RAMP_PER_V = 0.5e-9                   # a control step's ramp, a volt of vctl
+DRIFT = 14e-9                         # before the first point: the off switch nodes settle
+START_ALLOW = 2.5                     # a start within 2.5 cycles of band 0 (8 ns at tt; it takes 5)
 START_TOL = 0.05                      # a started ring within 5 % of its swept frequency
-RAMP = 1e-6                           # supply ramp
+RAMP = 250e-9                         # supply ramp (see docs/ring.md: a start, not a slew)
 RAMP_DELAY = 5e-9
 # The ramp runs at the bands where the inverters are weakest and strongest
-# against the latch (0, 31), at the carry (15, 16) and between them: each
-# ramp costs as much as 20 swept points. The common-mode start, the state
-# a ramp could leave behind, runs at every band.
+# against the latch (0, 31), at the carry (15, 16) and between them. The
+# common-mode start, the state a ramp could leave behind, runs at every band.
 RAMP_BANDS = (0, 8, 15, 16, 24, 31)
-RAMP_STEP = RAMP / 2000                # the ramp's longest step: the steps follow the edges
+RAMP_STEP = RAMP / 2000               # the ramp's longest step: the steps follow the edges
 
-# The schedule's estimate: band 0 near 305 MHz at vctl = 0 on tt, 4.9 % a
-# code, Kvco/f 0.1 per volt; ss_hot and ff_cold run near 0.66 and 1.5 of tt
-# (keyed by process; SAFE covers the supply and temperature around them).
-F0 = 305e6
-STEP = 1.049
-KVCO = 0.1
-PROCESS = {"tt": 1.0, "ss": 0.66, "ff": 1.5}
+# Nominal shape at tt (the first cut, vctl = 0): band 0 near 305 MHz, band 31
+# near 1330 MHz; between them the bank bows below the geometric line, by 6 %
+# at its middle; the control's gain, f(vctl)/f(0), at each point. Only the
+# schedule uses them, with its margins.
+F_NOM = {0: 305e6, 31: 1330e6}
+BOW = 0.06
+GAIN = {-1.8: 0.925, -0.8: 0.933, -0.4: 0.96, 0.0: 1.0, 0.4: 1.04, 0.8: 1.077, 1.8: 1.135}
+CAL_BANDS = (0, 31)
 
 
 def log(msg):
     print(msg, file=sys.stderr, flush=True)
 
 
-def f_estimate(band, vctl, process):
-    v = max(-0.8, min(0.8, vctl))
-    rail = 1.0 if abs(vctl) < 1.0 else (1.04 if vctl > 0 else 0.99)
-    return F0 * STEP ** band * (1 + KVCO * v) * rail * PROCESS[process]
+def geometric(band, f0, f31):
+    """The schedule's estimate at vctl = 0: the geometric line through band
+    0 and band 31, bowed down by BOW at its middle."""
+    x = band / 31
+    return f0 * (f31 / f0) ** x * (1 - BOW * 4 * x * (1 - x))
 
 
-def schedule(f_est, cycles):
-    """(tmax, tstop, tfrom): 50 steps a cycle up to SAFE_UP x f_est, and
-    SETTLE + cycles cycles down to f_est / SAFE."""
-    tmax = 1.0 / (STEPS * SAFE_UP * f_est)
-    tfrom = SETTLE * SAFE / f_est
-    tstop = tfrom + cycles * SAFE / f_est
-    return tmax, tstop, tfrom
+def vc_pair(vctl, vdd):
+    """(vcp, vcn) for a window point, or the rails for +-1.8 V."""
+    if vctl <= VCTL[0]:
+        return 0.0, vdd
+    if vctl >= VCTL[-1]:
+        return vdd, 0.0
+    return vdd / 2 + vctl / 2, vdd / 2 - vctl / 2
 
 
-def control_pins(vdd, ramp):
-    """vcp, vcn: a source through 5 kOhm of kit poly (res_high_po 0.35 um
-    wide, 5 squares) onto 2 pF of kit MIM; with ramp, the sources rise with
-    the supply."""
+def timeline(f0, vdd, points, up, dn, skip_first=False):
+    """One band's transient, its control stepped through `points` (vctl),
+    for a band whose estimated frequency at vctl = 0 is f0.
+
+    Returns (tmax, tstop, windows, pwl_p, pwl_n): the longest step (50 a
+    cycle at up x the fastest point's estimate), the run's length, one
+    (vctl, t_from, t_to) a point, and the (time, volts) corners of vcp and
+    vcn. A point is held for SETTLE cycles and T_CTL after its step (DRIFT
+    for the first), then measured over CYCLES cycles, both at 1/dn of its
+    estimate."""
+    tmax = 1.0 / (STEPS * up * f0 * max(GAIN[v] for v in points))
+    t = 0.0
+    p0, n0 = vc_pair(points[0], vdd)
+    pwl_p, pwl_n = [(0.0, p0)], [(0.0, n0)]
+    windows = []
+    prev = points[0]
+    for i, v in enumerate(points):
+        f_lo = f0 * GAIN[v] / dn
+        if i == 0:
+            t += DRIFT
+            if skip_first:
+                continue
+        else:
+            a, b = vc_pair(prev, vdd), vc_pair(v, vdd)
+            t_ramp = RAMP_PER_V * abs((a[0] - a[1]) - (b[0] - b[1]))
+            pwl_p += [(t, a[0]), (t + t_ramp, b[0])]
+            pwl_n += [(t, a[1]), (t + t_ramp, b[1])]
+            t += t_ramp + SETTLE / f_lo + T_CTL
+        windows.append((v, t, t + CYCLES / f_lo))
+        t += CYCLES / f_lo
+        prev = v
+    return tmax, t, windows, pwl_p, pwl_n
+
+
+def pwl_text(pts):
+    return " ".join(f"{t:.5g} {v:.4f}" for t, v in pts)
+
+
+def control_pins(vdd, kind, pwl=None):
+    """vcp, vcn: a source through 0.14 kOhm of kit poly (res_high_po
+    5.73 um wide, 0.2 squares) onto 2 pF of kit MIM. sweep: PWL sources
+    (altered a band at a time; pwl gives their first shape, which fixes the
+    number of corners); cm: dc at the midpoint; ramp: rising with the
+    supply."""
     out = []
-    for node in ("vcp", "vcn"):
+    for k, node in enumerate(("vcp", "vcn")):
         v = vdd / 2
-        src = (f"pwl(0 0 {RAMP_DELAY:.4g} 0 {RAMP_DELAY + RAMP:.4g} {v:.4f})" if ramp
-               else f"dc {v:.4f}")
+        if kind == "ramp":
+            src = f"pwl(0 0 {RAMP_DELAY:.4g} 0 {RAMP_DELAY + RAMP:.4g} {v:.4f})"
+        elif kind == "sweep":
+            src = f"pwl({pwl_text(pwl[k])})"
+        else:
+            src = f"dc {v:.4f}"
         out.append(f"v{node} {node}_s 0 {src}")
-        out.append(f"xr{node} {node}_s {node} 0 sky130_fd_pr__res_high_po_0p35 l=1.75 mult=1")
+        out.append(f"xr{node} {node}_s {node} 0 sky130_fd_pr__res_high_po_5p73 l=1.15 mult=1")
         out.append(f"xc{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1")
     return "\n".join(out) + "\n"
 
@@ -127,14 +211,16 @@ def band_pins(vdd, ramp):
     return "\n".join(out) + "\n"
 
 
-def circuit(c, kind):
+def circuit(c, kind, pwl=None):
+    """The ring, hipq_qbuf, the divider's clock input and the lane loads,
+    with its control and band pins; kind is sweep, cm or ramp."""
     vdd = c["vdd"]
     d = bl.frame(c, f"ring bench ({kind}) at {c['name']}")
     if kind == "ramp":
         d += (f"vdd vdda 0 pwl(0 0 {RAMP_DELAY:.4g} 0 {RAMP_DELAY + RAMP:.4g} {vdd:.4f})\n")
     else:
         d += f"vdd vdda 0 {vdd:.4f}\n"
-    d += control_pins(vdd, kind == "ramp")
+    d += control_pins(vdd, kind, pwl)
     d += band_pins(vdd, kind == "ramp")
     d += ("xring vdda 0 vcp vcn band[4] band[3] band[2] band[1] band[0] ip in qp qn hipq_ring\n"
           "xqbuf vdda 0 ip in qp qn ck0 ck90 ck180 ck270 cdiv hipq_qbuf\n"
@@ -165,94 +251,173 @@ def band_alters(band, vdd, ramp):
     return out
 
 
-def control_alters(vctl, vdd):
-    if vctl == VCTL[0]:
-        vcp, vcn = 0.0, vdd
-    elif vctl == VCTL[-1]:
-        vcp, vcn = vdd, 0.0
-    else:
-        vcp, vcn = vdd / 2 + vctl / 2, vdd / 2 - vctl / 2
-    return [f"alter vvcp dc={vcp:.4f}", f"alter vvcn dc={vcn:.4f}"]
-
-
 def run_lines(tag, tmax, tstop, outdir):
-    return [f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
+    return [f"tran {tmax:.4g} {tstop * 1.001:.6g} 0 {tmax:.4g}",
             f"wrdata {outdir}/{tag}.txt v(ck0)",
             "destroy all"]
 
 
-def build(c):
-    """The three circuits and the control script; returns (main deck text,
-    {point: (file tag, tmax, tfrom)} for every measured point)."""
-    vdd, proc, out = c["vdd"], c["process"], c["dir"]
-    plan = {}
-    ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
-    for band in BANDS:
+def header():
+    return ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
+
+
+def sweep_runs(c, bands, estimate, points, up, dn, plan, measured=(), prefix=""):
+    """Control lines for one transient a band; fills plan with
+    {("sweep", band, vctl): (tag, tmax, t_from, t_to)} for every point.
+    A band whose first point is in `measured` only settles there."""
+    vdd, out = c["vdd"], c["dir"]
+    ctl, first = [], None
+    for band in bands:
+        skip = (band, points[0]) in measured
+        tmax, tstop, windows, pp, pn = timeline(estimate(band), vdd, points, up, dn, skip)
+        first = first or (pp, pn)
+        tag = f"{prefix}sw_{band}"
+        for v, t1, t2 in windows:
+            plan[("sweep", band, v)] = (tag, tmax, t1, t2)
         ctl += band_alters(band, vdd, False)
-        for k, v in enumerate(VCTL):
-            tmax, tstop, tfrom = schedule(f_estimate(band, v, proc), CYCLES)
-            tag = f"sw_{band}_{k}"
-            plan[("sweep", band, v)] = (tag, tmax, tfrom)
-            ctl += control_alters(v, vdd) + run_lines(tag, tmax, tstop, out)
-    (out / "ring_cm.cir").write_text(circuit(c, "cm") + ".end\n")
-    ctl.append(f"source {out}/ring_cm.cir")
+        ctl += [f"alter @vvcp[pwl] = [ {pwl_text(pp)} ]",
+                f"alter @vvcn[pwl] = [ {pwl_text(pn)} ]"]
+        ctl += run_lines(tag, tmax, tstop, out)
+    return ctl, first
+
+
+def build_calibration(c):
+    """Bands 0 and 31 at vctl = 0 alone, on the wide schedule."""
+    plan = {}
+    ctl, first = sweep_runs(c, CAL_BANDS, lambda b: F_NOM[b], (0.0,), CAL_UP, CAL_DN, plan)
+    deck = circuit(c, "sweep", first) + ".control\n" + "\n".join(header() + ctl + ["quit"])
+    return deck + "\n.endc\n.end\n", plan
+
+
+def build_sweep(c, f0, f31, bands=BANDS, up=SAFE_UP, dn=SAFE_DN, prefix=""):
+    """The sweep of every band not yet measured, on the schedule from the
+    calibrated bands (margins up and dn); the retry runs the bands given on
+    the calibration's margins, with a tag prefix."""
+    est = lambda b: geometric(b, f0, f31)   # noqa: E731
+    plan = {}
+    measured = {(b, 0.0) for b in CAL_BANDS}
+    ctl, first = sweep_runs(c, bands, est, ORDER, up, dn, plan, measured, prefix)
+    deck = circuit(c, "sweep", first) + ".control\n" + "\n".join(header() + ctl + ["quit"])
+    return deck + "\n.endc\n.end\n", plan
+
+
+def build_starts(c, centre):
+    """The common-mode start of every band and the supply ramps, each
+    scheduled from the band's swept frequency at vctl = 0 (centre, Hz by
+    band): a start within START_ALLOW cycles of band 0, a cycle to settle,
+    CYCLES cycles measured."""
+    vdd, out = c["vdd"], c["dir"]
+    allow = START_ALLOW / centre[0]
+    plan, ctl = {}, []
     for band in BANDS:
-        f = f_estimate(band, 0.0, proc)
-        tmax, tstop, _ = schedule(f, START_CYCLES)
-        tfrom = tstop - CYCLES * SAFE / f             # the last cycles of the run
+        f_lo = centre[band] / SAFE_DN
+        tmax = 1.0 / (STEPS * SAFE_UP * centre[band])
+        t1 = allow + SETTLE / f_lo
+        t2 = t1 + CYCLES / f_lo
         tag = f"cm_{band}"
-        plan[("cm", band, 0.0)] = (tag, tmax, tfrom)
-        ctl += band_alters(band, vdd, False) + run_lines(tag, tmax, tstop, out)
+        plan[("cm", band, 0.0)] = (tag, tmax, t1, t2, True)
+        ctl += band_alters(band, vdd, False) + run_lines(tag, tmax, t2, out)
     (out / "ring_ramp.cir").write_text(circuit(c, "ramp") + ".end\n")
     ctl.append(f"source {out}/ring_ramp.cir")
     for band in RAMP_BANDS:
-        f = f_estimate(band, 0.0, proc)
-        tstop = RAMP_DELAY + RAMP + (SETTLE + CYCLES) * SAFE / f
-        tfrom = RAMP_DELAY + RAMP + SETTLE * SAFE / f
+        f_lo = centre[band] / SAFE_DN
+        t1 = RAMP_DELAY + RAMP + allow + SETTLE / f_lo
+        t2 = t1 + CYCLES / f_lo
         tag = f"ramp_{band}"
-        plan[("ramp", band, 0.0)] = (tag, None, tfrom)
-        ctl += band_alters(band, vdd, True) + run_lines(tag, RAMP_STEP, tstop, out)
-    ctl.append("quit")
-    deck = circuit(c, "sweep") + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
-    return deck, plan
+        plan[("ramp", band, 0.0)] = (tag, None, t1, t2, True)
+        ctl += band_alters(band, vdd, True) + run_lines(tag, RAMP_STEP, t2, out)
+    deck = circuit(c, "cm") + ".control\n" + "\n".join(header() + ctl + ["quit"])
+    return deck + "\n.endc\n.end\n", plan
 
 
-def measure_point(c, tag, tmax, tfrom):
-    """Frequency at ck0 in Hz, or None where the ring did not oscillate
-    (fewer than MIN_CYCLES cycles after tfrom). A missing or garbled file
-    raises, and so does a frequency above 1/(50 tmax). tmax None: a start
-    check, whose steps follow the edges (no step limit to check)."""
+class OffSchedule(bl.BenchError):
+    """A point outside its schedule: too fast for 50 steps a cycle, or too
+    slow for MIN_CYCLES cycles in its window."""
+
+
+def measure_point(c, tag, tmax, t1, t2, start=False):
+    """Frequency at ck0 in Hz over [t1, t2], or None where the ring does not
+    oscillate there (ck0 crosses vdd/2 neither up nor down). A missing or
+    garbled file raises, and so does a run that ends before t2. A swept
+    point above 1/(50 tmax), or with fewer than MIN_CYCLES cycles in its
+    window, raises OffSchedule. A start check (start) reads a shortfall of
+    cycles as no start (None): its window is sized from the band's swept
+    frequency, so a ring that started in time fills it; one that runs too
+    fast for its steps is returned as measured (it fails the start's 5 %
+    anyway). tmax None: no step limit to check (the ramp's steps follow the
+    edges)."""
     w = ms.read_wrdata(c["dir"] / f"{tag}.txt")
     t, v = w["time"], w["v(ck0)"]
-    rises = ms.crossings(t, v, c["vdd"] / 2, "rise")
-    if (rises >= tfrom).sum() < 3:
+    if t[-1] < t2 * (1 - 1e-6):
+        raise bl.BenchError(f"{tag}: the run ends at {t[-1]:.4g} s, before its window's "
+                            f"end at {t2:.4g} s")
+    half = c["vdd"] / 2
+    rises = ms.crossings(t, v, half, "rise")
+    falls = ms.crossings(t, v, half, "fall")
+    inside = lambda e: int(((e >= t1) & (e <= t2)).sum())   # noqa: E731
+    if inside(rises) + inside(falls) == 0:
         return None                   # no oscillation
-    try:
-        f = ms.frequency(t, v, c["vdd"] / 2, t_start=tfrom, min_cycles=MIN_CYCLES)
-    except ms.MeasureError as exc:
-        raise bl.BenchError(f"{tag}: oscillates, but slower than the schedule allows "
-                            f"for {MIN_CYCLES} cycles: {exc}") from exc
-    if tmax is not None and f * tmax * STEPS > 1.0 + 1e-9:
-        raise bl.BenchError(f"{tag}: {f / 1e6:.1f} MHz is above the schedule's "
-                            f"{1 / (tmax * STEPS) / 1e6:.1f} MHz for 50 steps a cycle")
+    if inside(rises) < MIN_CYCLES + 1:
+        if start:
+            return None               # no start in time
+        raise OffSchedule(f"{tag} ({t1:.4g} to {t2:.4g} s): oscillates, but slower than "
+                          f"the schedule allows for {MIN_CYCLES} cycles "
+                          f"({inside(rises)} rising edges)")
+    f = ms.frequency(t, v, half, t_start=t1, t_stop=t2, min_cycles=MIN_CYCLES)
+    if tmax is not None and f * tmax * STEPS > 1.0 + 1e-9 and not start:
+        raise OffSchedule(f"{tag} ({t1:.4g} to {t2:.4g} s): {f / 1e6:.1f} MHz is above "
+                          f"the schedule's {1 / (tmax * STEPS) / 1e6:.1f} MHz for 50 "
+                          f"steps a cycle")
     return f
+
+
+def run_plan(c, name, deck, plan, off=None):
+    """Runs the deck and measures every point of plan. With off (a list),
+    swept points outside their schedule are added to it and left out of the
+    result; without, they stop the bench."""
+    path = c["dir"] / f"{name}.sp"
+    path.write_text(deck)
+    t0 = time.time()
+    spice.run(path, c["dir"] / f"{name}.log")
+    log(f"ngspice {name}: {time.time() - t0:.0f} s for {len(plan)} points")
+    out = {}
+    for key, val in plan.items():
+        try:
+            out[key] = measure_point(c, *val)
+        except OffSchedule as exc:
+            if off is None:
+                raise
+            log(f"off its schedule, to run again: {exc}")
+            off.append(key)
+    return out
 
 
 def main():
     t0 = time.time()
     c = bl.corner()
-    c["process"] = os.environ.get("SIGNOFF_PROCESS", "")
-    if c["process"] not in PROCESS:
-        raise bl.BenchError(f"SIGNOFF_PROCESS {c['process']!r} is not one of {sorted(PROCESS)}")
     vdd = c["vdd"]
-    log(f"ring bench at {c['name']}: process {c['process']}, {vdd} V, {c['temp']} C")
-    deck, plan = build(c)
-    path = c["dir"] / "ring.sp"
-    path.write_text(deck)
-    spice.run(path, c["dir"] / "ring.log")
-    log(f"ngspice: {time.time() - t0:.0f} s for {len(plan)} runs")
-
-    f = {key: measure_point(c, *val) for key, val in plan.items()}
+    log(f"ring bench at {c['name']}: {vdd} V, {c['temp']} C")
+    f = run_plan(c, "ring_cal", *build_calibration(c))
+    f0, f31 = f[("sweep", 0, 0.0)], f[("sweep", 31, 0.0)]
+    if f0 is None or f31 is None or f31 <= f0:
+        raise bl.BenchError(f"calibration: band 0 {f0} Hz, band 31 {f31} Hz at vctl = 0: "
+                            "no schedule can be formed")
+    log(f"calibration: band 0 {f0 / 1e6:.1f} MHz, band 31 {f31 / 1e6:.1f} MHz "
+        f"({f0 / F_NOM[0]:.3f} and {f31 / F_NOM[31]:.3f} of the nominal)")
+    off = []
+    f.update(run_plan(c, "ring", *build_sweep(c, f0, f31), off))
+    if off:
+        # a bank far from the schedule's shape (a slipped bit, another
+        # design): the bands concerned run once more, on the calibration's
+        # wide margins, and replace every reading of theirs
+        again = sorted({b for (_, b, _) in off})
+        log(f"bands run again on wide margins: {again}")
+        f.update(run_plan(c, "ring_retry", *build_sweep(c, f0, f31, again, CAL_UP, CAL_DN, "re_")))
+    centre = {b: f[("sweep", b, 0.0)] for b in BANDS}
+    if any(x is None for x in centre.values()):
+        raise bl.BenchError("bands with no oscillation at vctl = 0: "
+                            f"{[b for b, x in centre.items() if x is None]}")
+    f.update(run_plan(c, "ring_start", *build_starts(c, centre)))
     mhz = {k: (None if v is None else v / 1e6) for k, v in f.items()}
 
     rows = ["band,vctl,mhz"]
@@ -263,6 +428,9 @@ def main():
     (c["dir"] / "ring_table.csv").write_text("\n".join(rows) + "\n")
 
     sweeps = [[mhz[("sweep", b, v)] for v in VCTL] for b in BANDS]
+    for b in BANDS:
+        log(f"band {b:2d}: " + " ".join("---" if x is None else f"{x:.1f}" for x in sweeps[b])
+            + f"  (schedule {geometric(b, f0, f31) / 1e6:.1f} MHz at 0)")
     stalls = rm.rail_stalls(sweeps)
     fails = 0
     for b in BANDS:
@@ -275,29 +443,29 @@ def main():
                 fails += 1
                 log(f"band {b}: no start from {kind} ({x} MHz against {ref} MHz swept)")
                 break
+    log(f"rail_stalls {stalls}, start_fails {fails}")
 
     # a band with a hole in its window cannot give a span (it is a stall
     # too): no range, overlap or gain figure is formed, and the bench fails
-    for b in BANDS:
-        log(f"band {b:2d}: " + " ".join("---" if x is None else f"{x:.1f}" for x in sweeps[b]))
-    log(f"rail_stalls {stalls}, start_fails {fails}")
     win = [[mhz[("sweep", b, v)] for v in rm.WINDOW] for b in BANDS]
     spans = [rm.band_span(w) for w in win]
     overlap = rm.overlap_pct(spans)
     kv = [(mhz[("sweep", b, -0.4)], mhz[("sweep", b, 0.0)], mhz[("sweep", b, 0.4)]) for b in BANDS]
     kmin, kmax = rm.kvco_range(kv)
+    smin, smax = rm.slope_range(win)
 
-    log("band   -1.8   -0.8   -0.4      0   +0.4   +0.8   +1.8   Kvco/f   step%  overlap%")
+    log("band   -1.8   -0.8   -0.4      0   +0.4   +0.8   +1.8   Kvco/f  local slopes"
+        "                  step%  overlap%")
     for b in BANDS:
-        s = sweeps[b]
-        cells = " ".join("   --- " if x is None else f"{x:7.1f}" for x in s)
+        cells = " ".join("   --- " if x is None else f"{x:7.1f}" for x in sweeps[b])
         k = rm.kvco_per_volt(*kv[b])
+        sl = " ".join(f"{x:5.3f}" for x in rm.local_slopes(win[b]))
         extra = ""
         if b:
             extra = (f"  {100 * (mhz[('sweep', b, 0.0)] / mhz[('sweep', b - 1, 0.0)] - 1):5.2f}"
                      f"  {rm.overlap_pct(spans[b - 1:b + 1]):7.2f}")
-        log(f"{b:4d} {cells}  {k:6.3f}{extra}")
-    log(f"start (cm, ramp) at vctl = 0: " + ", ".join(
+        log(f"{b:4d} {cells}  {k:6.3f}  {sl}{extra}")
+    log("start (cm, ramp) at vctl = 0: " + ", ".join(
         f"{b}:{mhz[('cm', b, 0.0)] or 0:.0f}/{mhz.get(('ramp', b, 0.0)) or 0:.0f}" for b in BANDS))
     log(f"total {time.time() - t0:.0f} s")
 
@@ -308,6 +476,8 @@ def main():
     print(f"start_fails = {fails}")
     print(f"kvco_min = {kmin:.4f}")
     print(f"kvco_max = {kmax:.4f}")
+    print(f"kvco_slope_min = {smin:.4f}")
+    print(f"kvco_slope_max = {smax:.4f}")
 
 
 if __name__ == "__main__":

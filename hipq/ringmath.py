@@ -1,4 +1,4 @@
-"""Figures of the ring bench from measured band frequencies.
+"""Figures of the ring and bank benches from measured band frequencies.
 
 A band is measured at the control points of the window (vctl = -0.8, -0.4,
 0, +0.4, +0.8 V) and out at both rails (vctl = -1.8 and +1.8 V). Frequencies
@@ -117,3 +117,77 @@ def kvco_range(triples, dv=0.8):
     if not ks:
         raise RingMathError("no bands")
     return min(ks), max(ks)
+
+
+def local_slopes(freqs, vctl=WINDOW):
+    """Kvco/f per volt on each segment between adjacent window points of one
+    band: for points (v1, f1) and (v2, f2), (f2 - f1) / (v2 - v1) divided by
+    the segment's mean frequency (f1 + f2) / 2. The points are taken in the
+    order given, which must be strictly rising in vctl. Negative where the
+    frequency falls as vctl rises."""
+    fs = [_freq(f, f"window point {i}") for i, f in enumerate(freqs)]
+    vs = []
+    for i, v in enumerate(vctl):
+        try:
+            x = float(v)
+        except (TypeError, ValueError) as exc:
+            raise RingMathError(f"vctl {i}: not a number: {v!r}") from exc
+        if not math.isfinite(x):
+            raise RingMathError(f"vctl {i}: not finite: {v!r}")
+        vs.append(x)
+    if len(fs) != len(vs):
+        raise RingMathError(f"{len(fs)} frequencies for {len(vs)} control points")
+    if len(fs) < 2:
+        raise RingMathError("a slope needs at least two points")
+    if any(b <= a for a, b in zip(vs, vs[1:])):
+        raise RingMathError(f"control points not strictly rising: {vs}")
+    return [(f2 - f1) / (v2 - v1) / ((f1 + f2) / 2)
+            for (v1, f1), (v2, f2) in zip(zip(vs, fs), zip(vs[1:], fs[1:]))]
+
+
+def slope_range(bands, vctl=WINDOW):
+    """(least, greatest) local Kvco/f per volt over every segment of every
+    band: bands is a list of window sweeps, one a band, each at the points
+    vctl (see local_slopes)."""
+    bands = list(bands)
+    if not bands:
+        raise RingMathError("no bands")
+    ks = [k for b in bands for k in local_slopes(b, vctl)]
+    return min(ks), max(ks)
+
+
+BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
+
+
+def bit_steps(freqs):
+    """{bit k: deviation in percent} of each band bit's frequency step from
+    its binary share of the whole span.
+
+    freqs maps band codes to frequencies at one control voltage and must hold
+    codes 0, 1, 2, 4, 8, 16 and 31 (BANK_CODES). Bit k's step is
+    log(f(2^k) / f(0)); its share of the span is 2^k / 31 x log(f(31) / f(0));
+    the deviation is 100 x (step - share) / share, positive where the bit
+    steps too far. A bit that does not step reads -100, one that steps the
+    wrong way below -100."""
+    try:
+        keys = set(freqs)
+    except TypeError as exc:
+        raise RingMathError(f"not a mapping of band codes: {freqs!r}") from exc
+    missing = [b for b in BANK_CODES if b not in keys]
+    if missing:
+        raise RingMathError(f"bands missing: {missing}")
+    f = {b: _freq(freqs[b], f"band {b}") for b in BANK_CODES}
+    span = math.log(f[31] / f[0])
+    if span <= 0:
+        raise RingMathError(f"band 31 ({f[31]}) not above band 0 ({f[0]}): no span")
+    out = {}
+    for k in range(5):
+        share = (2 ** k) / 31 * span
+        out[k] = 100.0 * (math.log(f[2 ** k] / f[0]) - share) / share
+    return out
+
+
+def bit_weight_err_pct(freqs):
+    """The largest deviation, in percent, of a band bit's step from its
+    share of the span, either way (see bit_steps)."""
+    return max(abs(e) for e in bit_steps(freqs).values())

@@ -1,17 +1,16 @@
-* hipq_qbuf mismatch deck: quadrature error that qbuf adds, over 20 fixed
-* seeds at tt_mm. Each spacing error is the difference of two phases' delays
-* from their own input crossing, so the stand-in sources' own mismatch drops out.
-* Run from the project root: ngspice -b benches/blocks/qbuf_mm.sp
+* hipq_qbuf mismatch deck: the quadrature error that qbuf adds, one
+* mismatch sample a run. `signoff sim benches/blocks/qbuf_mm.toml qbuf_mm
+* --corner tt --samples 20` (signoff draws the samples with fixed seeds and
+* forms mean + 3 sigma from the row qbuf_mm_err in that file). Each spacing
+* error is the difference of two phases' delays from their own input
+* crossing, so the stand-in sources' own mismatch drops out.
 * Each phase comes from a 100 ps-edge pulse through two kit inverters and a
 * stand-in for the ring's first buffer (1/2 um inverter with its 20 fF of
 * inter-block wire), so qbuf sees the edges and source impedance it gets in
 * the loop. Each output carries 4 lanes x 200 fF of MIM; cdiv drives hipq_div
 * itself (running at N = 16 on the source's supply, so qbuf's power is its own).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.include build/cells/hipq_qbuf.spice
-.include build/cells/hipq_div.spice
-.param vdd=1.8 f=800e6 tp={1/f}
-.temp 25
+* Figure: err_deg, the largest of the four spacing errors in this sample.
+.param f=800e6 tp={1/f}
 
 .subckt inv a y vdd vss wn=1 wp=2
 xn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -27,6 +26,8 @@ c1 s1 vss 3f
 c2 s2 vss 3f
 c3 out vss 20f
 .ends
+* one phase's lane load: four lanes of 200 fF kit MIM, four instances (the
+* kit's MIM ignores mult); the 20 fF of wire is inside hipq_qbuf, on its port
 .subckt lanes a vss
 xl1 a vss sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xl2 a vss sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
@@ -52,38 +53,23 @@ xdiv vs 0 cdiv vs vs 0 vs fb hipq_div
 .option method=trap
 .control
 set num_threads=1
-let errs = vector(20)
-let k = 0
-while k < 20
-  setseed $&k
-  if k > 0
-    mc_source
-  end
-  tran 25p 16n
-  meas tran a0 when v(ck0)=0.9 rise=9
-  meas tran a90 when v(ck90)=0.9 rise=9
-  meas tran a180 when v(ck180)=0.9 rise=9
-  meas tran a270 when v(ck270)=0.9 rise=9
-  meas tran a360 when v(ck0)=0.9 rise=10
-  meas tran b0 when v(ip)=0.9 rise=9
-  meas tran b90 when v(qp)=0.9 rise=9
-  meas tran b180 when v(in)=0.9 rise=9
-  meas tran b270 when v(qn)=0.9 rise=9
-  meas tran b360 when v(ip)=0.9 rise=10
-  let e1 = abs(((a90-b90)-(a0-b0))/(a360-a0)*360)
-  let e2 = abs(((a180-b180)-(a90-b90))/(a360-a0)*360)
-  let e3 = abs(((a270-b270)-(a180-b180))/(a360-a0)*360)
-  let e4 = abs(((a360-b360)-(a270-b270))/(a360-a0)*360)
-  let e = max(vecmax(e1),vecmax(e2))
-  let e = max(e, vecmax(e3))
-  let e = max(e, vecmax(e4))
-  let errs[k] = e
-  let k = k + 1
-end
-print errs
-let m = mean(errs)
-let sd = sqrt(mean((errs-m)^2))
-let m3s = m + 3*sd
-print m sd m3s
+let v50 = @vq[dc] * 0.5
+tran 25p 16n
+meas tran a0 when v(ck0)=$&v50 rise=9
+meas tran a90 when v(ck90)=$&v50 rise=9
+meas tran a180 when v(ck180)=$&v50 rise=9
+meas tran a270 when v(ck270)=$&v50 rise=9
+meas tran a360 when v(ck0)=$&v50 rise=10
+meas tran b0 when v(ip)=$&v50 rise=9
+meas tran b90 when v(qp)=$&v50 rise=9
+meas tran b180 when v(in)=$&v50 rise=9
+meas tran b270 when v(qn)=$&v50 rise=9
+meas tran b360 when v(ip)=$&v50 rise=10
+let e1 = abs(((a90-b90)-(a0-b0))/(a360-a0)*360)
+let e2 = abs(((a180-b180)-(a90-b90))/(a360-a0)*360)
+let e3 = abs(((a270-b270)-(a180-b180))/(a360-a0)*360)
+let e4 = abs(((a360-b360)-(a270-b270))/(a360-a0)*360)
+let err_deg = max(max(e1, e2), max(e3, e4))
+echo "err_deg = $&err_deg"
 .endc
 .end

@@ -1,29 +1,32 @@
-* hipq_ring: a held band across the supply and temperature swing (tt process)
+* hipq_ring: a held band across the supply and temperature swing
+*
+* A design deck: `signoff sim signoff/hipq.toml ring_drift
+* --corner tt` (any corner: the process is the corner's; signoff supplies
+* models, {vdd} and the cells). The deck swings the supply by -5 % and +5 %
+* around the corner's {vdd} and the temperature between the ends of the
+* junction range, -40 and 125 C, itself: that swing is its subject.
 *
 * The band search (five binary steps from code 16, as the sequencer does,
 * keeping a bit while the frequency at vctl = 0 stays below 800 MHz) runs at
 * one end of the swing; the kept band is then run at the other end with the
 * control at the edge of the window that the drift calls for:
-*   search at 1.89 V, -40 C; hold at 1.71 V, 125 C, vctl = +0.8 V
-*   search at 1.71 V, 125 C; hold at 1.89 V, -40 C, vctl = -0.8 V
+*   search at vdd + 5 %, -40 C; hold at vdd - 5 %, 125 C, vctl = +0.8 V
+*   search at vdd - 5 %, 125 C; hold at vdd + 5 %, -40 C, vctl = -0.8 V
 * Lock at 800 MHz stays inside the window when the first held frequency is
 * at least 800 MHz and the second at most 800 MHz.
-* Run from the project's root after `make cells`:
-*   ngspice -b benches/blocks/ring_drift.sp
-* Frequencies from 16 cycles after 5 (50 steps a cycle up to 1.6 GHz).
-* ring, hipq_qbuf and the lane loads as on the ring bench; vcp and vcn through
-* 5 kOhm of kit poly onto 2 pF of kit MIM, band pins through 1 kOhm.
+* Frequencies from 16 cycles after 5 (10 ps steps: 50 a cycle up to 2 GHz).
+* Loads as on the ring bench: hipq_qbuf, the divider's clock input, and on
+* every phase 20 fF of wire and four lanes of 200 fF kit MIM, four
+* instances (the kit's MIM ignores mult). vcp and vcn through kit poly onto
+* 2 pF of kit MIM, band pins through 1 kOhm.
+* Figures: cold_band and hot_hold_mhz (pass 1), hot_band and cold_hold_mhz
+* (pass 2); the search's steps are echoed as text.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/cells/hipq_ring.spice
-.include build/cells/hipq_qbuf.spice
-.option method=trap
-
-vdd vdda 0 1.8
-vvcp vcp_s 0 0.9
+vsup vdda 0 {vdd}
+vvcp vcp_s 0 {vdd/2}
 xrvcp vcp_s vcp 0 sky130_fd_pr__res_high_po_0p35 l=1.75 mult=1
 xcvcp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
-vvcn vcn_s 0 0.9
+vvcn vcn_s 0 {vdd/2}
 xrvcn vcn_s vcn 0 sky130_fd_pr__res_high_po_0p35 l=1.75 mult=1
 xcvcn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
 vband4 b4_s 0 0
@@ -43,39 +46,56 @@ xqbuf vdda 0 ip in qp qn ck0 ck90 ck180 ck270 cdiv hipq_qbuf
 xdn cdl cdiv 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp cdl cdiv vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ccdl cdl 0 3f
-* lane loads: 20 fF of wire, then 4 x 200 fF of kit MIM on every phase
+* lane loads: 20 fF of wire, then four lanes of 200 fF kit MIM on every phase
 cw0 ck0 0 20f
-xl00 ck0 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=4
+xl00 ck0 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl01 ck0 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl02 ck0 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl03 ck0 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 cw1 ck90 0 20f
-xl10 ck90 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=4
+xl10 ck90 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl11 ck90 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl12 ck90 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl13 ck90 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 cw2 ck180 0 20f
-xl20 ck180 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=4
+xl20 ck180 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl21 ck180 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl22 ck180 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl23 ck180 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 cw3 ck270 0 20f
-xl30 ck270 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=4
-* start from a differential state
-.ic v(xring.n1p)=1.8 v(xring.n1n)=0 v(xring.n2p)=1.8 v(xring.n2n)=0
+xl30 ck270 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl31 ck270 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl32 ck270 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xl33 ck270 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+.ic v(xring.n1p)={vdd} v(xring.n1n)=0 v(xring.n2p)={vdd} v(xring.n2n)=0
+.option method=trap
 .save v(ck0)
 
 .control
 set num_threads=1
 option noinit
+let vnom = @vsup[dc]
+let cold_band = -1
+let hot_band = -1
+let hot_hold_mhz = 0
+let cold_hold_mhz = 0
 * two passes: 1 searches cold and fast, holds hot and slow; 2 the reverse
 foreach pass 1 2
   if $pass = 1
-    let vs = 1.89
+    let vs = 1.05 * vnom
     let ts = -40
-    let vh = 1.71
+    let vh = 0.95 * vnom
     let th = 125
     let vctl = 0.8
   else
-    let vs = 1.71
+    let vs = 0.95 * vnom
     let ts = 125
-    let vh = 1.89
+    let vh = 1.05 * vnom
     let th = -40
     let vctl = -0.8
   end
   * the search
-  alter vdd dc = $&vs
+  alter vsup dc = $&vs
   option temp = $&ts
   let vc = vs / 2
   alter vvcp dc = $&vc
@@ -93,7 +113,7 @@ foreach pass 1 2
     alter vband2 dc = $&l2
     alter vband3 dc = $&l3
     alter vband4 dc = $&l4
-    tran 12p 60n 0 12p
+    tran 10p 60n 0 10p
     let ta = -1
     let tb = -1
     meas tran ta when v(ck0)=$&vc rise=6
@@ -112,8 +132,13 @@ foreach pass 1 2
     destroy all
   end
   echo "pass $pass: kept band $&code"
+  if $pass = 1
+    let cold_band = code
+  else
+    let hot_band = code
+  end
   * the hold at the other end
-  alter vdd dc = $&vh
+  alter vsup dc = $&vh
   option temp = $&th
   let vp = vh / 2 + vctl / 2
   let vn = vh / 2 - vctl / 2
@@ -130,15 +155,23 @@ foreach pass 1 2
   alter vband3 dc = $&l3
   alter vband4 dc = $&l4
   let vc = vh / 2
-  tran 12p 60n 0 12p
+  tran 10p 60n 0 10p
   let ta = -1
   let tb = -1
   meas tran ta when v(ck0)=$&vc rise=6
   meas tran tb when v(ck0)=$&vc rise=22
   let f = 16 / (tb - ta)
   echo "hold pass $pass: band $&code at $&vh V, $&th C, vctl = $&vctl: $&f Hz"
+  if $pass = 1
+    let hot_hold_mhz = f / 1e6
+  else
+    let cold_hold_mhz = f / 1e6
+  end
   destroy all
 end
-quit
+echo "cold_band = $&cold_band"
+echo "hot_hold_mhz = $&hot_hold_mhz"
+echo "hot_band = $&hot_band"
+echo "cold_hold_mhz = $&cold_hold_mhz"
 .endc
 .end

@@ -29,27 +29,47 @@ stage buys 100 ps edges for 0.4 mW more, inside the 14 mW budget.
 
 ## Design-deck results (schematic, with wire estimates)
 
+The decks run by `signoff sim signoff/hipq.toml BENCH --corner C` (signoff supplies the models, the corner's supply and temperature, and
+the cells), runs of this revision.
+
 `benches/blocks/qbuf_tran.sp`: four phases at 800 MHz, each from a 100 ps
 pulse through two kit inverters and a 1/2 um inverter with 20 fF of wire, the
-same as the ring's first buffer; 4 x 200 fF MIM on each output; cdiv drives
-hipq_div itself, running at N = 16 on its own supply.
+same as the ring's first buffer; on each output four lanes of 200 fF kit MIM,
+four instances (a subcircuit `lanes`); cdiv drives hipq_div itself, running
+at N = 16 on its own supply.
 
 | corner | qbuf power, 800 MHz, all loads | delay ip -> ck0 | edges at the loads, 10-90 % rise / fall | 20-80 % rise / fall | cdiv edges, 10-90 % |
 |---|---|---|---|---|---|
-| tt, 1.80 V, 25 C | 13.5 mW | 271 ps | 103 / 95 ps | 68 / 64 ps | 108 / 88 ps |
-| ss, 1.71 V, 125 C | 12.4 mW | 338 ps | 122 / 122 ps | 78 / 82 ps | 128 / 120 ps |
-| ff, 1.89 V, -40 C | 14.8 mW | 213 ps | 86 / 68 ps | 56 / 47 ps | 92 / 70 ps |
+| tt, 1.80 V, 25 C | 13.5 mW | 273 ps | 103 / 94 ps | 67 / 64 ps | 110 / 88 ps |
+| ss_hot, 1.71 V, 125 C, high R and C | 13.4 mW | 349 ps | 133 / 133 ps | 86 / 91 ps | 132 / 120 ps |
+| ff_cold, 1.89 V, -40 C, low R and C | 13.6 mW | 215 ps | 79 / 64 ps | 51 / 45 ps | 95 / 69 ps |
+
+These decks always placed four MIM instances on each phase, so no figure
+here came from a short lane load (the ring's decks had, see
+docs/failures/ring-lane-load-mult.md). The earlier table ran the slow and
+fast processes with nominal capacitors (12.4 and 14.8 mW); the corners
+above carry the MIM's own corner (2.23 and 1.78 fF/um2 against 2.0, with
+its edge term), which makes each 200 fF lane 227 fF at ss_hot and 175 fF at
+ff_cold.
 
 The loads' CV^2f alone is 8.5 mW at tt; the chains' own capacitance and
 crowbar current make up the rest. Systematic quadrature error at the loads,
-tt: under 0.1 degree.
+tt: under 0.1 degree (89.95, 179.92 and 269.92 degrees after ck0).
 
-`benches/blocks/qbuf_mm.sp`: mismatch (tt_mm), 20 fixed seeds. Per sample, the
-largest of the four spacing errors that qbuf adds (each phase's delay taken
-from its own input crossing, so the sources' mismatch drops out): mean 1.17
-degrees, sigma 0.46, mean + 3 sigma 2.5 degrees, inside the 3.5 degree share
-of the quadrature budget (architecture, budgets of the binding rows). The
-row itself is measured by the quad bench on the ring and buffers together.
+The ring driving qbuf (`benches/blocks/ring_power.sp`, tt, band 21,
+vctl = +0.35 V, 800.5 MHz): qbuf with the lane loads 13.65 mW from its
+own supply, the ring 1.27 mW (docs/ring.md has the other corners).
+
+`benches/blocks/qbuf_mm.sp`: one mismatch sample a run; `signoff sim
+benches/blocks/qbuf_mm.toml qbuf_mm --corner tt --samples 20` draws 20
+samples with signoff's fixed seeds. Per sample, the largest of the four
+spacing errors that qbuf adds (each phase's delay taken from its own input
+crossing, so the sources' mismatch drops out): 0.33 to 2.46 degrees, sigma
+0.52, mean + 3 sigma 2.81 degrees, inside the 3.5 degree share of the
+quadrature budget (HIPQ architecture, budgets of the binding rows). The
+earlier run of the same circuit with ngspice's own seeds 0 to 19 gave mean
+1.17, sigma 0.46, mean + 3 sigma 2.5 degrees. The row itself is measured by
+the quad bench on the ring and buffers together.
 
 In the divider bench (benches/div.py) the ring at band 31 with the control at
 its top drives qbuf at 1.56 GHz (tt), 1.16 GHz (ss_hot) and 2.07 GHz
