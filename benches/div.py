@@ -23,6 +23,9 @@ Figures:
                     N (hipq.divmath; 0 is right)
   div_clk_mhz       the divider's clock frequency
   ring_fastest_mhz  the ring's frequency at band 31 and the top of the control
+  div_delay_ps      the divider's delay, cdiv's rising edge to fb's (both at
+                    half the supply), median over every fb edge of the four N
+                    (hipq.divmath.edge_delays); div_delay_max_ps the largest
 """
 import sys
 from pathlib import Path
@@ -176,6 +179,7 @@ def main():
     w = ms.read_wrdata(c["dir"] / "div.txt")
     t = w["time"]
     total = 0
+    delays = []
     for n in N_VALUES:
         ck = ms.crossings(t, w[f"v(clk{n})"], vdd / 2, "rise")
         fb = ms.crossings(t, w[f"v(fb{n})"], vdd / 2, "rise")
@@ -187,6 +191,8 @@ def main():
         if before.size == 0 or not 0.05 < (rel[0] - before[-1]) / tp < 0.6:
             raise bl.BenchError(f"N = {n}: rstn does not rise 0.05 to 0.6 of a period after a clock edge")
         e = divmath.count_errors(ck, fb, rel[0], n, t[-1])
+        if fb[fb > rel[0]].size:
+            delays.append(divmath.edge_delays(ck, fb[fb > rel[0]]))
         after = fb[fb > rel[0]]
         lat = ""
         if after.size and after[0] > ck[ck > rel[0]][0]:
@@ -198,6 +204,11 @@ def main():
     print(f"count_errors = {total}")
     print(f"div_clk_mhz = {f_clk / 1e6:.1f}")
     print(f"ring_fastest_mhz = {f_ring / 1e6:.1f}")
+    if not delays:
+        raise bl.BenchError("no fb edge after the release in any divider")
+    d = np.concatenate(delays)
+    print(f"div_delay_ps = {np.median(d) * 1e12:.1f}")
+    print(f"div_delay_max_ps = {d.max() * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -99,3 +99,20 @@ def count_errors(clk_rise, fb_rise, t_release, n, t_end, tol=0.25):
     expected = int(math.floor((t_end - first - tol * t) / (n * t)))
     errors += max(0, expected - periods.size)
     return errors
+
+
+def edge_delays(clk_rise, fb_rise):
+    """The divider's delay at each fb edge (s): the time from the latest
+    clock edge at or before it to the fb edge, both rising crossings at half
+    the supply. A delay longer than one clock period reads as its remainder,
+    so it is judged together with count_errors' latency check. Raises
+    DivMathError for garbled edge lists, an fb edge before the first clock
+    edge, or no fb edge at all."""
+    ck = _edges("clock", clk_rise)
+    fb = _edges("fb", fb_rise)
+    if fb.size == 0:
+        raise DivMathError("no fb edge")
+    if ck.size == 0 or fb[0] < ck[0]:
+        raise DivMathError("an fb edge comes before the first clock edge")
+    k = np.searchsorted(ck, fb, side="right") - 1
+    return fb - ck[k]

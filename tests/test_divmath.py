@@ -98,3 +98,39 @@ def test_clock_period_known_answer():
 def test_garbled_input_fails(args):
     with pytest.raises(DivMathError):
         count_errors(*args)
+
+
+def test_edge_delays_known_answer():
+    from hipq.divmath import edge_delays
+    fb = fb_edges(16, delay=0.3 * T)
+    d = edge_delays(CLK, fb)
+    assert d.size == fb.size
+    assert np.allclose(d, 0.3 * T)
+    # twice the delay reads twice as long, not the same
+    assert np.allclose(edge_delays(CLK, fb_edges(16, delay=0.6 * T)), 0.6 * T)
+
+
+def test_edge_delays_pick_each_edge_and_the_worst_in_both_orders():
+    from hipq.divmath import edge_delays
+    fb = fb_edges(10, delay=0.2 * T)
+    fb2 = fb.copy()
+    fb2[1] += 0.5 * T          # one late edge: 0.7 T
+    d = edge_delays(CLK, fb2)
+    assert d.max() == pytest.approx(0.7 * T)
+    assert np.argmax(d) == 1
+    fb3 = fb.copy()
+    fb3[-1] += 0.5 * T         # the late edge last
+    assert np.argmax(edge_delays(CLK, fb3)) == fb3.size - 1
+
+
+@pytest.mark.parametrize("clk, fb", [
+    (CLK, []),                         # no fb edge
+    (CLK, [CLK[0] - 1e-12]),           # fb before the first clock edge
+    (CLK, [1e-9, np.nan]),             # NaN
+    (CLK[::-1], fb_edges(10)),         # clock reversed
+    ("garbled", fb_edges(10)),         # not numbers
+])
+def test_edge_delays_garbled_input_fails(clk, fb):
+    from hipq.divmath import edge_delays
+    with pytest.raises(DivMathError):
+        edge_delays(clk, fb)

@@ -1,16 +1,20 @@
 * hipq_bias design deck: start-up from a 1 us supply ramp and from en, shut-down, currents, ok
 *
-* Corner: tt as written. For ss_hot (ff_cold) replace the three corner lines with the kit
-* section ss (ff) with its passive files swapped to res_high__cap_high (res_low__cap_low),
-* as signoff's corner header does, .param vdd=1.71 (1.89) and .temp 125 (-40).
+* A plain deck: signoff sim supplies the kit's models, the corner (.temp, vdd) and the cells,
+*   signoff sim signoff/hipq.toml bias_start --corner ss_hot
+*
+* Figures (transistors at the corner signoff runs):
+*   bias_start_ns   from en rising (XB, 2 us) to ib_cp within 20 % of its final value
+*   ok_ns           from en rising to ok rising: the start-up time the model uses
+*   ib_cp_ua, ib_cmfb_ua   the two outputs, en high (XA)
+*   power_uw        supply power of XA, en high
+*   off_na          supply current of XB with en low after it ran
+*   ok_ramp_ns      from the start of the 1 us supply ramp to ok rising (XA)
 *
 * XA: en tied high through the driver, so it rises with the supply (1 us ramp).
 * XB: en held low through the ramp, high at 2 us, low at 4 us, high again at 5 us.
 * Each output sources into a diode-connected nfet of W/L = 2/1, as the pump's.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 25
-.include build/cells/hipq_bias.spice
+.csparam vdd_c={vdd}
 .option method=trap
 
 vsup vsup 0 pwl(0 0 1u {vdd})
@@ -75,6 +79,21 @@ meas tran ok_b_max_while_off max v(ok_b) from=0 to=1.99u
 meas tran ok_b_max_while_off2 max v(ok_b) from=4.01u to=4.99u
 meas tran icp_pk_b1 max icp_b from=2u to=2.5u
 meas tran icp_pk_b2 max icp_b from=5u to=5.5u
-wrdata bias_start.txt v(vsup) v(en_a) v(ok_a) icp_a icm_a idd_a v(en_b) v(ok_b) icp_b idd_b
+let i80 = 0.8*ib_cp_b
+meas tran t_cur_b1 when icp_b=$&i80 rise=1 td=t_en_b1
+let bias_start_ns = (t_cur_b1 - t_en_b1)*1e9
+let ok_ns = (t_ok_b1 - t_en_b1)*1e9
+let ib_cp_ua = ib_cp*1e6
+let ib_cmfb_ua = ib_cmfb*1e6
+let power_uw = idd*vdd_c*1e6
+let off_na = idd_off*1e9
+let ok_ramp_ns = t_ok_ramp*1e9
+echo "bias_start_ns = $&bias_start_ns"
+echo "ok_ns = $&ok_ns"
+echo "ib_cp_ua = $&ib_cp_ua"
+echo "ib_cmfb_ua = $&ib_cmfb_ua"
+echo "power_uw = $&power_uw"
+echo "off_na = $&off_na"
+echo "ok_ramp_ns = $&ok_ramp_ns"
 .endc
 .end

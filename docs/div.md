@@ -4,8 +4,16 @@ Ports, in order: `vddd vss clk p[1:0] s rstn fb`.
 
 N = 2P + S with P = 5..8 coded as p[1:0] = P - 5 and S on s: N = 10..17
 (the logic refuses N = 17; the divider counts it). Transistor level, kit
-01v8 FETs only, positive-edge TSPC flops throughout. 168 devices, and 94
-wire estimates (3 fF on every inner net, 20 fF on fb).
+01v8 FETs only, positive-edge TSPC flops throughout. 162 devices (168 in the
+first cut), and 91 wire estimates (3 fF on every inner net, 20 fF on fb).
+
+**Second cut.** Two parts carried more than their job: the two inverters
+after the fb flop (its own output stage, widened to a 3 um pfet and 2.4 um
+nfets, now drives fb's 20 fF and the PFD's and the logic's inputs), and the
+buffered copy of rstn for the reset pfets (they take rstn from the pin; rst =
+!rstn still drives the reset nfets). The delay from cdiv to fb fell from
+294 to 179 ps at ss_hot. The counting core (prescaler, retimed terminal count,
+counter) is unchanged; a leaner counter was not tried in this revision.
 
 ## How it counts
 
@@ -22,8 +30,8 @@ while its clock is low; on the clock's rising edge q takes x, so q = !g.
   taken only there, so a change of p or s mid-count acts at the next count.
 - **Swallow bit**: m3 is high for the first prescaler cycle of each count,
   which therefore divides by 2 + S: N = (2 + S) + 2(P - 1) = 2P + S.
-- **fb, retimed on clk**: t2 <= ptc and f <= a & t2, both on clk; fb is f
-  through two inverters. ptc settles a whole prescaler cycle before t2 takes
+- **fb, retimed on clk**: t2 <= ptc and fb <= a & t2, both on clk; the fb
+  flop's output stage drives the port. ptc settles a whole prescaler cycle before t2 takes
   it, so the only path that must close in one clock period is
   clk -> a -> an -> f. fb rises one clk edge after the last prescaler cycle
   of a count starts and stays high for one clk period.
@@ -44,7 +52,8 @@ fb on clock edge N, then every N), then in transistors.
 |---|---|---|
 | a, bn, t2, f flops (on clk) | stage 1: each nfet 0.84 um x its stack's depth, each pfet (the clock device too) 1.5 um x its stack's depth; stage 2: pfet 1.0, nfets 1.5 um; stage 3: pfet 1.5, nfets 1.5 um | sized for 2.2 GHz at tt with margin; a's output stage 3.0/2.4 um drives bn, an, ac and itself |
 | counter flops (on ac) | stage 1: 0.42 (n) and 0.6 um (p) x stack depth; stages 2 and 3: 0.42-0.84 um | two clock periods a step: small, to keep a's load and the power down |
-| gates | 0.42-2 um | bm, an and ac sized for the one-period path; fb's driver 2/4 um for 20 fF of wire and the PFD's and the logic's inputs |
+| gates | 0.42-2 um | bm, an and ac sized for the one-period path |
+| fb flop's output stage | pfet 3.0, nfets 2.4 um | drives fb's 20 fF of wire and the PFD's and the logic's inputs itself |
 
 clk sees 32 um of gate (about 40 fF with its 20 fF of wire in qbuf), driven
 by qbuf's cdiv branch.
@@ -70,14 +79,39 @@ from N = 11 to 16 in mid-count left that count at 11 and the next ones at 16,
 and a reset in mid-count held fb low until release, after which fb rose on
 clock edge 16.
 
-## Divider bench (benches/div.py)
+## Divider bench (benches/div.py), second cut
 
 The signoff bench finds the ring's top frequency (band 31, control at the
 top), clocks four dividers (N = 10, 11, 15, 16) at 1.3 x that frequency,
-and counts wrong or missing fb periods and first edges (hipq.divmath).
+and counts wrong or missing fb periods and first edges (hipq.divmath); it
+prints the divider's delay, cdiv's rising edge to fb's, as div_delay_ps
+(median over every fb edge of the four dividers, hipq.divmath.edge_delays)
+and div_delay_max_ps. One ngspice process at a time, one thread; nothing in
+it depends on the process corner's name.
 
-| corner | ring_fastest_mhz | div_clk_mhz | count_errors | run time |
-|---|---|---|---|---|
-| tt | 1561.1 | 2029.4 | 0 | 85 s |
-| ss_hot | 1164.0 | 1513.2 | 0 | 67 s |
-| ff_cold | 2069.1 | 2689.8 | 0 | 71 s |
+| corner | ring_fastest_mhz | div_clk_mhz | count_errors | div_delay_ps | wall time | run |
+|---|---|---|---|---|---|---|
+| tt | 1476.3 | 1919.2 | 0 | 141.8 | 64 s | benches/div.py on the second cut's netlist (scratch run before the cell was saved) |
+| ss_hot | 1109.6 | 1442.5 | 0 | 179 | 47 s | as tt |
+| ff_cold | 1943.9 | 2527.0 | 0 | 115.4 | 66 s | `signoff sim ... div --corner ff_cold`, cells/hipq_div.sch |
+
+The first cut, in the same bench at ss_hot (`signoff sim`), also counted
+right at 1442.6 MHz, 294 ps behind its clock edge. All figures are from the
+schematic. The sf and fs corners were not run.
+
+## Design decks
+
+`benches/blocks/div_tran.sp` (N = 16 at 800 MHz, the loop's case: first
+edge, three periods, delay, fb's width, power) and
+`benches/blocks/div_load.sp` (N changed from 11 to 16 mid-count, then a
+reset mid-count, at 1.5 GHz) are plain decks that `signoff sim` runs at any
+corner (benches div_tran and div_load).
+
+| figure (schematic; `signoff sim` per corner) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| div_tran: div_first_edge, div_period1..3_clk (N = 16) | 16; 16 16 16 | 16; 16 16 16 | 16; 16 16 16 |
+| div_tran: div_delay_ps at 800 MHz (cdiv to fb) | 144.9 | 182.4 | 119.0 |
+| div_tran: fb high for (clock periods) / power_uw | 0.94 / 341 | 0.93 / 320 | 0.95 / 367 |
+| div_load: load_first_edge; load_count1..5 (11; 11 11 16 16 16 right) | 11; 11 11 16 16 16 | 11; 11 11 16 16 16 | 11; 11 11 16 16 16 |
+| div_load: fb while held in reset (V) / reset_first_edge | 0.018 / 16 | 0.016 / 16 | 0.019 / 16 |
+| deck wall time, div_tran / div_load | 7 / 16 s | 7 / 15 s | 7 / 16 s |
