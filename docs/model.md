@@ -1,0 +1,264 @@
+# The real-number model and its SystemVerilog benches
+
+The model closes HIPQ's loop around the real logic (`rtl/`, hipq_ctrl) in
+Icarus: one SystemVerilog module an analog block, with real ports, each
+reading like its equations, tied as `cells/hipq_analog.spice` ties the cells.
+It takes every parameter from the fit file that the model bench writes at its
+corner (HIPQ integration notes, "The model's fit file"). No fitted numbers
+are committed. It serves the specification's model rows (cold start, relock,
+the logic's bench, the model's agreement with the transistor loop) and the
+design review's R1 to R5, L2, L10, P2 and P3.
+
+## Files
+
+| file | what |
+|---|---|
+| `model/hipq_fit.sv` | `hipq_fit_pkg`: the fit reader and the fitted curves (`ring_freq`, `ring_kvco`, `leak_at`, `icp_at`) |
+| `model/hipq_bias_m.sv` | hipq_bias: start-up time to ok |
+| `model/hipq_pfd_m.sv` | hipq_pfd: tri-state PFD with its reset pulse, `wide`, `stuck` |
+| `model/hipq_cp_m.sv` | hipq_cp: current per trim, up/dn mismatch, leak, hold, pre ties, headroom |
+| `model/hipq_lf_m.sv` | hipq_lf: the second-order filter a side, solved exactly between events |
+| `model/hipq_ring_m.sv` | hipq_ring: per-band frequency table, phase integral, four phases |
+| `model/hipq_div_m.sv` | hipq_div: N = 2P + S, load at the end of a count, rstn, fitted delay |
+| `model/hipq_analog_m.sv` | the analog top |
+| `model/model.f` | the file list |
+| `benches/sv/hipq_tb.sv` | the harness: reference, supplies, logic, monitors, assertions |
+| `benches/sv/hipq_cases.svh` | cases coldstart, relock, step, corner (included by the harness) |
+| `benches/sv/hipq_logic.svh` | the logic's self-checking bench, case logic (included by the harness) |
+| `tests/test_model_fit.py` | the step case's known answer; missing and garbled fits must stop the run |
+
+## Commands
+
+From the project's root (the harness includes its two case files by their
+paths from there):
+
+    iverilog -g2012 -o sim.vvp -f model/model.f rtl/*.sv benches/sv/hipq_tb.sv
+    vvp -n sim.vvp +fit=PATH +case=NAME [+n=N] [+phase=F] [+band=B] [+vctl=V]
+        [+pe_ns=P] [+df_ppm=D] [+fref_hz=F] [+trace=PATH]
+
+Defaults: n 16, phase 0, band 16, vctl 0, pe_ns 1, df_ppm 0, fref_hz 50e6.
+Each run prints `name = value` lines, `FAIL: text` for each failed assertion
+or check, `assert_failures = K`, and ends with `$finish` (exit 0). A fit that
+is missing or garbled stops the run with `$fatal` (exit 1) before time
+advances. Lines starting with `#` are for people. Two debugging aids:
+`+states` prints each state entered, `+only=PREFIX` runs only the logic
+bench's checks whose names start with PREFIX.
+
+## The blocks' equations
+
+**Bias.** `ok` and the two 10 uA references come `bias_start_s` after en
+rises with the supply up (or after the supply, with en already high); en low
+or no supply takes them away at once.
+
+**PFD.** A rising ref sets up, a rising fb sets dn; once both are high they
+clear together `pfd_reset_s` later (both high for that long). `wide` is
+decided each time p = up | dn falls: the XOR of up and dn in that pulse
+lasted longer than `pfd_wide_s`. `stuck`: with arm high, p lasted longer than
+`pfd_stuck_s`; it holds the reset (up = dn = 0) until en falls. en low clears
+everything. No dead zone and unit gain: the circuit's gain of 1.2 to 1.4
+within +-0.1 ns of zero (docs/pfd-bias.md) is not modelled.
+
+**Pump.** A side's current I drives its filter: up only +I_up(trim) into vcp
+and out of vcn, dn only -I_dn(trim), both I_up - I_dn (the mismatch over the
+reset overlap). Idle with en high it is the fitted leak at the present vctl
+(`leak` lines, a side, + raises vctl, linear between points, held beyond);
+with en low (hold) it is `hold_leak`. No current without both bias
+references. A side's source or sink stops within 0.15 V of its rail and
+starts again 10 mV back. A trim without an `icp` line takes the nearest
+measured trim scaled by the design ratio (20 + 30 t/7) uA. pre != 00 ties the
+outputs to vdda/2 +- pre_v/2 (01: vctl = 0, 10: +pre_v, 11: -pre_v),
+pre_v following vdda.
+
+**Filter.** Each side: R in series with C1, C2 beside them, to vss. With a
+constant current I into the output, Q = C1 v1 + C2 v2 grows as I t and
+d = v2 - v1 relaxes to I R C1/(C1 + C2) with tau = R C1 C2/(C1 + C2): exact.
+Under a tie, with `pre_r_ohm` the output is tied to its target through R_t
+and the side's two nodes follow x' = A (x - x_inf), solved exactly (Sylvester's
+formula); without it both nodes follow the target with the single time
+constant `pre_tau_s`. The pump's currents are equal and opposite, so the
+common mode stays at vdd/2, where the CMFB holds it; the CMFB's own dynamics
+are not modelled. The state is solved at each change of the pump's outputs
+and published at steps in which vctl moves by 0.4 mV at most, each at the
+value of its step's middle.
+
+**Ring.** f = F_band(vctl) (1 + df_ppm 1e-6), F_band linear between the
+band's fitted window points and extrapolated from the end segments; the
+local slope is `ring_kvco`. The phase is the integral of f, exact for f held
+between events; an edge falls at each quarter cycle (ip at phi = k, qp at
+k + 1/4, in at k + 1/2, qn at k + 3/4), scheduled from an unrounded phase
+reference so the simulator's 1 fs rounding never accumulates. The ring stops
+without supply, where F <= 0, and beyond |vctl| > `ring_stall_v` when the fit
+gives one. A band code missing from the fit stops the run (`$fatal`).
+
+**Divider.** N = 2P + S counted on rising clock edges; P and S are taken at
+the first edge of each count; fb rises on the N-th edge and falls on the
+next, each `div_delay_s` after its clock edge; rstn low holds the count at
+its start and fb low, and fb rises on clock edge N after the release. The
+circuit's 175 ps of rstn setup is not modelled.
+
+**Analog top.** hipq_qbuf is not modelled: ck0..ck270 are the ring's phases
+and cdiv is ck0 (the buffer's delay is inside the fitted clock-to-fb delay).
+`ref` is `ref_clk` (a SystemVerilog keyword).
+
+## The fit file
+
+The format of the integration notes, read as given there: one entry a line,
+`#` starts a comment. Required: `corner`, `vdd`, `r_ohm`, `c1_f`, `c2_f`,
+`pfd_reset_s`, `pfd_wide_s`, `pfd_stuck_s`, `div_delay_s`, `bias_start_s`,
+`pre_tau_s`, at least one `icp`, at least one `leak`, at least one band with
+two or more `ring` points. `$fatal` for: no file, an unknown key, a line that
+does not parse in full (a value too many or too few, a unit suffix), a scalar
+given twice, a trim given twice, a required key missing, a band with one
+point, vctl not rising within a band or the leak table, a value that must be
+positive and is not.
+
+Keys this model adds, all optional (the model bench writes the first two):
+
+| key | meaning | default |
+|---|---|---|
+| `pre_v V` | \|vctl\| of the pre 10 and 11 ties at the fit's vdd | 0.444 vdd (the ladder) |
+| `hold_leak A` | net current a side that drifts vctl with en low | 0 |
+| `pre_r_ohm R` | the ties' source resistance at each output; when given, the tie is modelled as that source at the output node and `pre_tau_s` is not used | none: the single time constant |
+| `ring_stall_v V` | the ring stops beyond \|vctl\| > V | none |
+
+Readings of the format: `icp` and `leak` are currents a side (vctl moves by
+2 I Z); the `leak` lines apply with en high (the idle pump in lock, the
+static offset of HIPQ design review L2), `hold_leak` with en low.
+
+## Cases and their figures
+
+The phase error at the PFD: each rising ref edge is paired with the rising fb
+edge within half a reference period of it, on either side, e = t_fb - t_ref;
+a ref edge with no such fb edge is unpaired. The settled value is the mean of
+the last 20 cycles of the run (none if any of them is unpaired). The final
+stretch, from a time t0, is the run of cycles, ending with the run's last,
+in which every cycle is paired and within +-30 ps of the settled value;
+it counts only with 20 cycles or more.
+
+- **coldstart** (+n): supplies on at t_pu with bias off and the logic in
+  reset, por_n released 20 ns later, NDIV written once the state reads BIAS
+  (before the search); the run lasts 30 us from t_pu. `coldstart_us` is the
+  time from t_pu of the **20th** cycle of the final stretch (the stricter
+  reading: lock is the moment the error has been held for 20 cycles, and it
+  must hold from there to the end of the run), 999 without a final stretch.
+  Also `coldstart_band`, `_final_state` (STATUS code), `_locked`, `_vctl_v`,
+  `_f_ring_mhz`, `_offset_ps` (settled value), `_drift_ps` (last minus first
+  of the last 20 cycles, HIPQ design review L10).
+- **relock** (+n, +phase): a cold start to LOCKED (1500 reference cycles at
+  most, else `relock_us = 999` and a FAIL), 3 us more, the reference stopped
+  after an edge, back after 10 us at phase F of its old grid (first returning
+  edge at t_last + (500 + F) T), 10 us more. `relock_us`: from the first
+  returning edge to the **first** cycle of the final stretch.
+  `first_pulse_ns`: the first pulse of up or dn with en high after the
+  return, from the earlier rise to the moment both are low (its longer
+  output); a FAIL when it is not under two ring periods, 1/(N fref) each
+  (HIPQ design review R3). Also `relock_*` as for coldstart.
+- **step** (+n, +band, +vctl, +pe_ns, +df_ppm, +trace): the bench drives the
+  analog pins (no logic): trim 2, bias on at t_pu, the filter settled at
+  vctl, the ring df_ppm off its table. With the ring's constant start
+  frequency f0 it picks the ring edge m0 near 1.5 us, releases the divider
+  half a ring period before edge m0 - N + 1 (so fb rises on edge m0), places
+  the reference's grid so that an edge comes pe_ns before that fb edge, and
+  raises en 0.1 ns before the earlier of the two. The trace has one line a
+  reference cycle from that edge (k = 0) for 2 us: `k t_ref_s fb_minus_ref_s`,
+  t_ref_s from that edge, `nan` for an unpaired cycle. Also `step_f0_hz`,
+  `step_pe_first_ps` (the first pair as measured: the pump's first
+  nanosecond already moves it, about 1.6 ps for 1 ns at tt), `step_cycles`,
+  `step_pe_last_ps`, `step_vctl_end_v`.
+- **corner** (+n optional): calibration runs, each a power-up at target ft
+  with fref = ft/N: LOCKED within 1500 reference cycles, then 150 cycles
+  more, in which the phase error must hold a final stretch and the ring sit
+  within 0.1 % of N fref. With +n: a cold start at N x fref_hz and the
+  targets at N; without: cold starts at every N from 10 to 16 and the targets
+  at N = 10 and 16. Targets: between bands lo+2/lo+3, mid/mid+1 and
+  hi-3/hi-2 (midway between the centres, and 0.3 % under the upper centre,
+  where the search keeps the lower band, HIPQ design review R1); band lo's
+  bottom and band hi's top, 2.5 % inside (the check's 2 % and 0.5 %); the
+  leak (L2): the band override holds the band nearest N x fref_hz while the
+  target sits at +0.7 and -0.7 V in it. `logic_failures` counts the failed
+  checks and assertions.
+- **logic**: the logic's bench (below); `failures` counts failed checks and
+  assertions.
+
+## Assertions (every case; counted in assert_failures)
+
+- legal state transitions only (STATUS[3:0] read continuously): the
+  sequencer's arcs of HIPQ architecture, Logic (RESET-BIAS; BIAS-SEARCH,
+  CLOSE under the override, CAL_FAIL; SEARCH-CHECK; CHECK-CLOSE, CAL_FAIL;
+  CLOSE-LOCKING; LOCKING-LOCKED, SEARCH or CLOSE after a time-out, CAL_FAIL;
+  LOCKED-RESTART; FREEZE-RESTART, SEARCH, CLOSE; RESTART-CLOSE;
+  CAL_FAIL-APPLY; APPLY-SEARCH, CLOSE; FREEZE from SEARCH to RESTART, APPLY
+  from every running state);
+- en and rstn rise on one ref edge: each rise of en must come on the ref edge
+  on which rstn last rose;
+- no pump activity (up or dn reaching the switches with en high) in FREEZE;
+- through a reference loss: the band code does not change; en is low before
+  the reference returns; with pre = 00 the filter's charge,
+  (C1 v1 + C2 v2)/(C1 + C2) across the two sides, moves by less than 0.5 mV
+  from en's fall to the return; with a tie on, pre does not change.
+
+## The logic's bench (case logic)
+
+Around a short tt fit of its own (the model bench writes it), at N = 16 and
+50 MHz unless said:
+
+| check | what must hold |
+|---|---|
+| cal_fail_above_band_top | target 8 % above the top band's top: CAL_FAIL within 2000 cycles, cal_fail high, never LOCKED |
+| cal_fail_below_band_bottom | N = 10, target 8 % under band 0's bottom: the same |
+| ref_loss_S, for S in BIAS, SEARCH, CHECK, CLOSE, LOCKING, LOCKED, FREEZE, RESTART, APPLY, CAL_FAIL | 16 losses of 2 us in S, returning at phases k/16; the watch flags every loss in which the divider ran; after a loss in LOCKED, FREEZE within 20 cycles and LOCKED within 300 more; CAL_FAIL held after a loss in CAL_FAIL; LOCKED within 1500 cycles after the last return; no assertion fails |
+| locked_100us_no_false_loss | 100 us in LOCKED: no state change, no lor, locked and en high (R2) |
+| watch_healthy_ref_fb_20_170mhz | fb forced to 20, 25, ... 170 MHz in SEARCH: 1 us of healthy reference raises no lor and no FREEZE |
+| watch_stopped_ref_fb_20_170mhz | then 1 us with the reference stopped raises lor at every rate |
+| n_write_10_to_16, n_write_16_to_10, n_write_15_to_16 | N rewritten in LOCKED: APPLY, SEARCH, no FREEZE or CAL_FAIL, LOCKED at the new N within 1500 cycles with the ring at N fref and the phase held (R4) |
+| override_on, override_off | override to a neighbouring band that holds the target with 2 % to spare (or the same band): APPLY, CLOSE, no SEARCH, LOCKED on that band; off: APPLY, SEARCH, LOCKED |
+| n17_refused | NDIV = 17 in LOCKED: NDIV still 16, n_err set, no state change; a STATUS write with bit 7 clears n_err |
+| ring_stall | the ring stops beyond 0.9 V; the override holds a band four codes too slow: the ring stalls, no LOCKING lasts over 410 cycles, CAL_FAIL within 1500 cycles (R5) |
+
+## Results on the test fit
+
+All figures here are **model** figures on a **test fit**, not a corner's
+fit: tt values typed from docs/ (no block bench was run for them, and the
+file is not committed): R 29.5 kOhm, C1 26.0 pF, C2 0.891 pF; trim table of
+docs/pump.md, 0.020 uA up/dn mismatch at trim 2; an idle leak of 307 nA a
+side toward vctl = 0 at the window's edges, linear between (docs/pump.md,
+the first cut's resistive sense); reset pulse 220 ps, wide 410 ps, stuck
+2.7 ns (docs/pfd-bias.md); divider delay 229 ps (docs/div.md); bias 107 ns;
+ring bands f_b(v) = c_b (1 + 0.095 v + 0.004 v^2) at five window points,
+band 0 at -0.8 V 285.3 MHz, band 21 at 0 V 772.7 MHz, band 31 at +0.8 V
+1412.9 MHz, steps 4.2 to 6.2 % (docs/ring.md); the ties as a 10 kOhm source
+(`pre_r_ohm`: the ladder's tap), so that a 1.6 V preset step settles to 1 %
+in about 3.4 us, as docs/pump.md's 2.7 us. Runs of 2026-12-20 with the
+logic in rtl/ as it stood then; wall times on one core of the shared
+machine.
+
+| case | result | wall time |
+|---|---|---|
+| compile | iverilog, model + rtl + harness | under 1 s |
+| coldstart, N = 10 ... 16 | 12.00, 11.74, 11.94, 12.12, 10.56, 12.02, 15.70 us; bands 11, 13, 15, 17, 18, 20, 22; LOCKED; static offset +52, +71, +63, +33, +113, +47, -33 ps | 2.4 to 4.1 s each |
+| relock, N = 10, 16 phases | 1.04 to 2.20 us; first pump pulse 0.29 to 1.90 ns (two ring periods: 4.0 ns) | 2.1 to 4.3 s each |
+| relock, N = 16, 16 phases | 1.50 us at every phase; first pump pulse 0.58 to 0.59 ns (two ring periods: 2.5 ns) | 2.1 to 4.3 s each |
+| step, band 21, vctl 0.356 V, 1 ns, 0 ppm | first fb - ref 998.4 ps; 99 ps at 0.38 us; 75 ps at 0.98 us; 93 ps at 2 us (the leak's static offset) | 0.3 s |
+| corner (no +n) | logic_failures = 5 of 27 checks: CAL_FAIL at band 0's bottom and band 31's top (2.5 % inside) at N = 10 and 16, and between bands 28 and 29 (midway) at N = 10 | 48 s |
+| logic | failures = 1 of 22 checks: ring_stall | 97 s |
+| tests/test_model_fit.py | 10 passed | 1.3 s |
+
+The corner case's five misses come from the check counting before the
+presets settle (docs/failures/model-found-check-preset-settling.md): with
+the ties as one 20 ns pole (settled at once) the same case gives
+logic_failures = 0 (57 s); with one 0.587 us pole (docs/pump.md's 1 % time
+over 4.6) it gives 17, and cold starts end in CAL_FAIL at N = 10, 11, 12,
+13 and 15. The logic bench's miss, ring_stall, is a false LOCKED with the
+ring stopped (docs/failures/model-found-stall-false-lock.md). Both are
+listed misses of the logic and stay in their benches.
+
+The coldstart and relock figures meet the rows (20 us, 4 us; relock also
+the 2.5 us stretch) on this test fit only; the rows are judged on the
+model bench's fit at each corner.
+
+## Not modelled
+
+The CMFB's dynamics (the common mode is held ideally), hipq_qbuf (straight
+through), the PFD's gain near zero phase, the divider's rstn setup time,
+supply and temperature drift during a run, noise. Each omission is a
+simplification of a block the loop bench runs in transistors.
