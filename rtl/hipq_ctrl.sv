@@ -8,7 +8,9 @@
 //               the watch's toggle (every second ref edge).
 //   fb -> ref   the counter's acknowledge (the count itself is held stable
 //               while ack is high, and read only once ack is synchronised);
-//               lor, for the sequencer and STATUS.
+//               lor, for the sequencer and STATUS; fb's heartbeat (a flop
+//               that flips every fourth fb edge), which the sequencer watches
+//               for a dead fb.
 //   async -> ref  ok, wide, stuck, and the freeze hold.
 // stuck and lor also act without any clock: a gate after the registers takes
 // en and arm low at once (hipq_freeze).
@@ -53,18 +55,18 @@ module hipq_ctrl (
   // ---- fb domain ----------------------------------------------------------------
   logic          cnt_gate, cnt_req, cnt_ack;
   logic [CW-1:0] cnt_val;
-  logic          lor_fb;
+  logic          lor_fb, beat;
 
   hipq_fbcount #(.CW(CW)) u_count (
     .fb(fb), .rst_n(fb_rst_n), .gate(cnt_gate), .req(cnt_req),
-    .ack(cnt_ack), .cnt(cnt_val));
+    .ack(cnt_ack), .cnt(cnt_val), .beat(beat));
 
   hipq_refwatch u_watch (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .fb(fb), .fb_rst_n(fb_rst_n),
     .lor(lor_fb));
 
   // ---- into the ref domain ------------------------------------------------------------
-  logic ok_s, wide_s, stuck_s, lor_s, hold, hold_s, ack_s;
+  logic ok_s, wide_s, stuck_s, lor_s, hold, hold_s, ack_s, beat_s;
 
   hipq_sync2 u_ok_sync    (.clk(ref_clk), .rst_n(ref_rst_n), .d(ok),      .q(ok_s));
   hipq_sync2 u_wide_sync  (.clk(ref_clk), .rst_n(ref_rst_n), .d(wide),    .q(wide_s));
@@ -72,6 +74,7 @@ module hipq_ctrl (
   hipq_sync2 u_lor_sync   (.clk(ref_clk), .rst_n(ref_rst_n), .d(lor_fb),  .q(lor_s));
   hipq_sync2 u_hold_sync  (.clk(ref_clk), .rst_n(ref_rst_n), .d(hold),    .q(hold_s));
   hipq_sync2 u_ack_sync   (.clk(ref_clk), .rst_n(ref_rst_n), .d(cnt_ack), .q(ack_s));
+  hipq_sync2 u_beat_sync  (.clk(ref_clk), .rst_n(ref_rst_n), .d(beat),    .q(beat_s));
 
   // ---- registers and sequencer --------------------------------------------------------
   logic [4:0] ndiv, ovr_code;
@@ -90,6 +93,7 @@ module hipq_ctrl (
     .ok_s(ok_s), .wide_s(wide_s), .stuck_s(stuck_s), .lor_s(lor_s), .hold_s(hold_s),
     .ndiv(ndiv), .ovr(ovr), .ovr_code(ovr_code), .apply(apply),
     .cnt_gate(cnt_gate), .cnt_req(cnt_req), .ack_s(ack_s), .cnt_val(cnt_val),
+    .beat_s(beat_s),
     .bias_en(bias_en), .en_q(en_q), .arm_q(arm_q), .rstn(rstn), .pre(pre),
     .band(band), .p(p), .s(s), .state(state), .locked(locked),
     .cal_fail(cal_fail), .hold_clr(hold_clr));

@@ -3,26 +3,36 @@
 //   RESET -> BIAS      bias_en; wait for ok, at most T_BIAS ref cycles; no ok
 //                      by then is CAL_FAIL (no current, nothing to calibrate).
 //   SEARCH             five binary steps from code 16, pre = 01 (vctl = 0):
-//                      settle T_SETTLE, count fb over W ref cycles (W_STEP for
+//                      settle (T_PRESET before the first step, which starts
+//                      from wherever the filter was; T_SETTLE before the
+//                      others, where pre stays 01), count fb over W ref cycles (W_STEP for
 //                      bits 4..1, W_LAST for bit 0), keep the bit if the count
 //                      is below W. Band codes rise with frequency and at the
 //                      target f_fb = f_ref, so a count below W is a band too
 //                      slow: the bit stays set and the search goes up.
 //   CHECK              count the chosen code at pre = 11 (-0.8 V) and 10
-//                      (+0.8 V), W_LAST each; pass if lo <= CHK_LO and
+//                      (+0.8 V), W_LAST each, each after T_PRESET cycles for
+//                      the filter's C1 to follow the tie; pass if lo <= CHK_LO and
 //                      hi >= CHK_HI (W_LAST within 2 % on each side); else one
 //                      code toward the target (up if lo + hi < 2 W) and check
 //                      once more; else (or no code left that way) CAL_FAIL.
 //   CLOSE              rstn low (divider held) with vctl tied to 0 for
 //                      T_SETTLE, or for 2 cycles with the filter held after a
 //                      RESTART; then on one ref edge rstn and en rise, pre off.
-//   LOCKING -> LOCKED  wide low for N_LOW ref cycles in a row; then arm.
-//                      T_LOCK ref cycles without lock: SEARCH once more (CLOSE
-//                      under the override), then CAL_FAIL. Reaching LOCKED
-//                      grants the one extra search again.
-//   LOCKED             wide high in 4 of the last 8 cycles is loss of lock:
-//                      RESTART, then CLOSE (a wrong band then times out in
-//                      LOCKING and leads back to a search).
+//   LOCKING -> LOCKED  wide low and fb live for N_LOW ref cycles in a row;
+//                      then arm. fb live: its heartbeat (hipq_fbcount) moved
+//                      within T_DEAD ref cycles; with fb stopped no PFD pulse
+//                      ends and wide is never raised, so wide low alone is no
+//                      lock. T_LOCK ref cycles in LOCKING without lock: SEARCH
+//                      once more (CLOSE under the override), then CAL_FAIL.
+//                      The LOCKING cycles add up across restarts after a loss
+//                      of lock; they start from 0 after a search or an
+//                      override's close, after a reference loss (FREEZE with
+//                      lor), and once a lock has held T_PROVEN cycles, which
+//                      also grants the one extra search again.
+//   LOCKED             wide high in 4 of the last 8 cycles, or fb dead, is
+//                      loss of lock: RESTART, then CLOSE (a wrong band then
+//                      times out in LOCKING and leads back to a search).
 //   FREEZE             entered when the freeze hold is seen (stuck or the
 //                      reference watch; en and arm fell at once, in
 //                      hipq_freeze). Band and filter held, divider running.
@@ -41,10 +51,15 @@
 module hipq_seq #(
   parameter int unsigned W_STEP   = 32,   // search window, bits 4..1 (ref cycles)
   parameter int unsigned W_LAST   = 64,   // search window, bit 0, and each check window
-  parameter int unsigned T_SETTLE = 8,    // pre tie settling: 8 x 20 ns = 8 time constants of the tie
+  parameter int unsigned T_SETTLE = 8,    // search steps 2..5, pre stays 01: 8 x 20 ns for the tie's fast part
+  parameter int unsigned T_PRESET = 32,   // after a change of pre, and before the first search step:
+                                          // 0.64 us for C1 to follow through R (tau about 0.8 to 1.2 us);
+                                          // costs 72 cycles (1.44 us) a cold start, 120 with the check's move
   parameter int unsigned T_BIAS   = 64,   // longest wait for ok (1.28 us; the bias starts in ~0.11 us)
   parameter int unsigned T_ACK    = 32,   // longest wait for ack: 3 fb cycles at 11 MHz plus the ref synchroniser
-  parameter int unsigned T_LOCK   = 400,  // LOCKING time-out (8 us)
+  parameter int unsigned T_LOCK   = 400,  // LOCKING time-out (8 us), summed over restarts
+  parameter int unsigned T_PROVEN = 400,  // a lock held this long re-grants the extra search
+  parameter int unsigned T_DEAD   = 8,    // no move of fb's heartbeat (every 4 fb edges) for this long: fb dead
   parameter int unsigned N_LOW    = 32,   // wide low this many cycles in a row: LOCKED
   parameter int unsigned CHK_LO   = 62,   // floor(0.98 x 64): count at -0.8 V at most this
   parameter int unsigned CHK_HI   = 66,   // ceil(1.02 x 64): count at +0.8 V at least this
@@ -68,6 +83,7 @@ module hipq_seq #(
   output logic          cnt_req,
   input  wire           ack_s,
   input  wire  [CW-1:0] cnt_val,
+  input  wire           beat_s,     // fb's heartbeat (hipq_fbcount), synchronised
   // outputs, registered
   output logic          bias_en,
   output logic          en_q,
@@ -96,6 +112,7 @@ module hipq_seq #(
   // ---- state ----------------------------------------------------------------
   logic [3:0]    state_n;
   logic [8:0]    tmr, tmr_n;             // every wait; 400 at most
+  logic [8:0]    tl, tl_n;               // LOCKING cycles without lock, summed over restarts
   logic [1:0]    ph, ph_n;
   logic [2:0]    bitidx, bitidx_n;       // search bit being decided, 4..0
   logic          stale, stale_n;         // ack never fell before this window
@@ -129,12 +146,39 @@ module hipq_seq #(
   logic [7:0]    hist_new;
 
   assign win      = (state == S_SEARCH && bitidx != 3'd0) ? 7'(W_STEP) : 7'(W_LAST);
+  // the wait before a count: long after a change of pre (every CHECK count)
+  // and before the first search step (the filter was anywhere), short
+  // between search steps (pre stays 01, vctl does not move)
+  logic [5:0]    tset;
+  assign tset     = (state == S_CHECK || bitidx == 3'd4) ? 6'(T_PRESET) : 6'(T_SETTLE);
   assign hist_new = {hist[6:0], wide_s};
   assign hold_clr = (state == S_FREEZE) && !lor_s && !stuck_s;
 
+  // ---- fb's heartbeat, watched from the ref domain ---------------------------
+  // fb_live: the synchronised heartbeat moved within the last T_DEAD ref
+  // cycles. Held dead while the divider is held (rstn low: fb does not run,
+  // and the fb domain's reset moves the heartbeat once), so after a release
+  // fb reads live only from its first real move. It ends when the heartbeat
+  // moves again. Only the sequencer reads it; it never sets lor or the freeze
+  // hold: the reference watch runs on fb and cannot see fb stop, and this one
+  // runs on ref and cannot see ref stop.
+  logic       beat_d, fb_live;
+  logic [3:0] quiet;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      beat_d <= 1'b0;
+      quiet  <= 4'(T_DEAD);
+    end else begin
+      beat_d <= beat_s;
+      if (!rstn)                 quiet <= 4'(T_DEAD);
+      else if (beat_s != beat_d) quiet <= 4'd0;
+      else if (quiet != 4'(T_DEAD)) quiet <= quiet + 4'd1;
+    end
+  assign fb_live = (quiet != 4'(T_DEAD));
+
   always_comb begin
     // hold everything by default
-    state_n = state;   tmr_n = tmr;   ph_n = ph;   bitidx_n = bitidx;
+    state_n = state;   tmr_n = tmr;   tl_n = tl;   ph_n = ph;   bitidx_n = bitidx;
     stale_n = stale;   chk_hi_n = chk_hi;   tried_n = tried;   c_lo_n = c_lo;
     settle_n = settle; was_locking_n = was_locking;   researched_n = researched;
     lowrun_n = lowrun; hist_n = hist;
@@ -153,7 +197,7 @@ module hipq_seq #(
     if (state == S_SEARCH || state == S_CHECK) begin
       case (ph)
         PH_SETTLE:  // the tie settles; the last acknowledge must have fallen
-          if (tmr >= 9'(T_SETTLE - 1) && (!ack_s || tmr == 9'(T_SETTLE - 1 + T_ACK))) begin
+          if (tmr >= 9'(tset) - 9'd1 && (!ack_s || tmr == 9'(tset) - 9'd1 + 9'(T_ACK))) begin
             stale_n = ack_s;   // ack still high: fb stopped mid-handshake, count reads 0
             gate_n  = 1'b1;
             ph_n    = PH_GATE;
@@ -258,18 +302,20 @@ module hipq_seq #(
             state_n = S_LOCKING;   tmr_n = '0;   lowrun_n = '0;
             rstn_n = 1'b1;   en_n = 1'b1;   pre_n = PRE_RUN;
             was_locking_n = 1'b1;
+            if (settle) tl_n = '0;   // a new band (search or override): a new LOCKING budget
           end else begin
             rstn_n = 1'b0;   en_n = 1'b0;   pre_n = settle ? PRE_MID : PRE_RUN;
             tmr_n = tmr + 9'd1;
           end
 
         S_LOCKING: begin
-          lowrun_n = wide_s ? 6'd0 : lowrun + 6'd1;
-          if (!wide_s && lowrun == 6'(N_LOW - 1)) begin
+          // a dead fb is no lock: with fb stopped wide is never raised
+          lowrun_n = (wide_s || !fb_live) ? 6'd0 : lowrun + 6'd1;
+          if (!wide_s && fb_live && lowrun == 6'(N_LOW - 1)) begin
             state_n = S_LOCKED;   arm_n = 1'b1;   locked_n = 1'b1;
-            researched_n = 1'b0;   hist_n = '0;
-          end else if (tmr == 9'(T_LOCK - 1)) begin
-            en_n = 1'b0;   tmr_n = '0;   ph_n = PH_SETTLE;
+            tmr_n = '0;   hist_n = '0;
+          end else if (tl >= 9'(T_LOCK - 1)) begin
+            en_n = 1'b0;   tmr_n = '0;   tl_n = '0;   ph_n = PH_SETTLE;
             if (researched) begin
               state_n = S_CAL_FAIL;   cal_fail_n = 1'b1;   rstn_n = 1'b0;   pre_n = PRE_MID;
             end else begin
@@ -282,21 +328,30 @@ module hipq_seq #(
               end
             end
           end else begin
-            tmr_n = tmr + 9'd1;
+            tl_n = tl + 9'd1;
           end
         end
 
         S_LOCKED: begin
           hist_n = hist_new;
-          if (ones8(hist_new) >= 4'd4) begin
+          if (ones8(hist_new) >= 4'd4 || !fb_live) begin
+            // loss of lock; a dead fb is one too (never a loss of reference:
+            // lor stays the watch's own flag)
             state_n = S_RESTART;   tmr_n = '0;
             en_n = 1'b0;   arm_n = 1'b0;   rstn_n = 1'b0;   locked_n = 1'b0;
+          end else if (tmr == 9'(T_PROVEN - 1)) begin
+            // the lock has held: the extra search is granted again, and a
+            // later loss of lock starts a new LOCKING budget
+            researched_n = 1'b0;   tl_n = '0;
+          end else begin
+            tmr_n = tmr + 9'd1;
           end
         end
 
         S_FREEZE:
           if (lor_s || stuck_s) begin
             tmr_n = '0;
+            if (lor_s) tl_n = '0;   // a reference loss: the relock gets a new LOCKING budget
           end else if (tmr == 9'd3) begin   // four ref edges back
             tmr_n = '0;   ph_n = PH_SETTLE;
             if (was_locking) begin
@@ -347,6 +402,7 @@ module hipq_seq #(
     if (!rst_n) begin
       state       <= S_RESET;
       tmr         <= '0;
+      tl          <= '0;
       ph          <= PH_SETTLE;
       bitidx      <= 3'd4;
       stale       <= 1'b0;
@@ -374,6 +430,7 @@ module hipq_seq #(
     end else begin
       state       <= state_n;
       tmr         <= tmr_n;
+      tl          <= tl_n;
       ph          <= ph_n;
       bitidx      <= bitidx_n;
       stale       <= stale_n;

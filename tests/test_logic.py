@@ -126,10 +126,10 @@ def test_reset_result_wrong_case_raises():
 
 
 def test_seq_result_known_answer():
-    assert seq_run.parse_result('FAIL at 1 ns: x\nSEQ_TEST checks=149 failures=1\n') == (149, 1)
+    assert seq_run.parse_result('FAIL at 1 ns: x\nSEQ_TEST checks=179 failures=1\n') == (179, 1)
 
 
-@pytest.mark.parametrize('out', ['', 'SEQ_TEST checks=12 failures=0',
+@pytest.mark.parametrize('out', ['', 'SEQ_TEST checks=12 failures=0', 'SEQ_TEST checks=169 failures=0',
                                  'SEQ_TEST timeout', 'SEQ_TEST checks=149 failures=0\n' * 2])
 def test_seq_result_garbled_raises(out):
     with pytest.raises(seq_run.SeqBenchError):
@@ -210,3 +210,45 @@ def test_watch_fault_is_caught(tmp_path):
     assert p.returncode != 0
     assert 'ref healthy' in p.stderr
     assert p.stdout.strip().startswith('seq_failures = ') and p.stdout.strip() != 'seq_failures = 0'
+
+
+def bench_on_edited_copy(tmp_path, file, old, new):
+    """Run the sequence bench (RTL only) on a copy of rtl/ with one edit."""
+    tools('iverilog', 'vvp')
+    shutil.copytree(ROOT / 'rtl', tmp_path / 'rtl')
+    f = tmp_path / 'rtl' / file
+    text = f.read_text()
+    assert text.count(old) == 1, f'{old!r} not found once in {file}'
+    f.write_text(text.replace(old, new))
+    work = tmp_path / 'work'
+    work.mkdir()
+    return run(['rtl/tb/run.py', '--rtl-only', '--rtl', str(tmp_path / 'rtl')],
+               env={**os.environ, 'SIGNOFF_DIR': str(work)})
+
+
+def test_bench_catches_a_short_preset_wait(tmp_path):
+    """With the check's wait back at 8 cycles the bench must fail the wait check."""
+    p = bench_on_edited_copy(tmp_path, 'hipq_seq.sv', 'T_PRESET = 32,', 'T_PRESET = 8, ')
+    assert p.returncode != 0
+    assert 'CHECK counts wait 32 ref cycles' in p.stderr
+    assert 'first search steps wait 32 ref cycles' in p.stderr
+    assert p.stdout.strip() != 'seq_failures = 0'
+
+
+def test_bench_catches_a_lock_on_a_dead_fb(tmp_path):
+    """With fb always read as live, a stalled ring with wide low is declared
+    LOCKED: the bench must fail the stall cases."""
+    p = bench_on_edited_copy(tmp_path, 'hipq_seq.sv', "assign fb_live = (quiet != 4'(T_DEAD));",
+                             "assign fb_live = 1'b1;")
+    assert p.returncode != 0
+    assert 'stall in LOCKING, wide low: never LOCKED' in p.stderr
+    assert 'stall in LOCKED, no stuck: RESTART' in p.stderr
+
+
+def test_bench_catches_an_extra_search_regranted_at_once(tmp_path):
+    """With the extra search granted again on reaching LOCKED (the LOCKING
+    cycles no longer summed), a lock lost at once loops: the bench must fail."""
+    p = bench_on_edited_copy(tmp_path, 'hipq_seq.sv', "tmr_n = '0;   hist_n = '0;",
+                             "tmr_n = '0;   hist_n = '0;   researched_n = 1'b0;   tl_n = '0;")
+    assert p.returncode != 0
+    assert 'a lock lost at once' in p.stderr

@@ -28,7 +28,7 @@ LINE = re.compile(r'^SEQ_TEST checks=(\d+) failures=(\d+)$')
 CMP = re.compile(r'^SEQ_COMPARE compared=(\d+) mismatches=(\d+)$')
 CMP_TB = os.path.join(ROOT, 'rtl', 'tb', 'seq_cmp.sv')
 MIN_COMPARED = 10000
-MIN_CHECKS = 140
+MIN_CHECKS = 170
 TIMEOUT_S = 600
 
 

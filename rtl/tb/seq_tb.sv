@@ -14,7 +14,10 @@
 // time constant (clamped at +-1 V: a band that cannot reach it never locks),
 // and wide is high while f is more than 0.3 % off. The divider holds fb low
 // while rstn is low and gives its first rising edge N ring cycles after rstn
-// rises, then one every N, high for one ring cycle.
+// rises, then one every N, high for one ring cycle. With wide_blind set, a
+// stopped ring leaves wide low, as the PFD does (with fb stopped no pulse
+// ends, so wide is never decided); with flaky set, the bench raises stuck on
+// the first ref edge of every LOCKED (a lock that is lost again at once).
 `timescale 1ns / 1ps
 `default_nettype none
 module seq_tb;
@@ -119,10 +122,12 @@ module seq_tb;
 
   // the PFD's wide: the frequency 0.3 % off while the pump runs
   bit force_wide = 1'b0;
+  bit wide_blind = 1'b0;
   always @(posedge ref_clk) begin
     #1;
     if (force_wide) wide = 1'b1;
     else if (en !== 1'b1) wide = 1'b0;
+    else if (wide_blind && !ring_alive) wide = 1'b0;
     else wide = !ring_alive || no_lock ||
                 (f_ring / (n_of(p, s) * 50.0e6) - 1.0 > 0.003) ||
                 (f_ring / (n_of(p, s) * 50.0e6) - 1.0 < -0.003);
@@ -139,6 +144,8 @@ module seq_tb;
   // ref edge, so that the bench runs on the RTL and on the netlist alike
   logic [3:0] st = 4'd0;
   always @(negedge ref_clk) if (reg_addr == 3'd3 && !reg_we) st <= reg_rdata[3:0];
+  bit flaky = 1'b0;   // stuck on the first ref edge of every LOCKED
+  always @(posedge ref_clk) if (flaky) stuck_inj <= (st == S_LOCKED);
   int  visits [0:15];
   real t_rstn_rise = -1.0;
   int  en_rstn_apart = 0;
@@ -151,9 +158,60 @@ module seq_tb;
     if (($realtime - t_rstn_rise) > 5.0) en_rstn_apart++;
   end
 
+  // the longest stay in LOCKING (ns), and rises of lor, since clear_visits
+  logic [3:0] st_prev = 4'd0;
+  real t_st = 0.0, lk_max = 0.0;
+  int  lor_rose = 0;
+  bit show_states = 1'b0;
+  initial show_states = $test$plusargs("states");
+  always @(st) begin
+    if (show_states) $display("# %0.1f ns: state %0d", $realtime, st);
+    if (st_prev == S_LOCKING && $realtime - t_st > lk_max) lk_max = $realtime - t_st;
+    st_prev = st;   t_st = $realtime;
+  end
+  always @(posedge lor) lor_rose++;
+
   task automatic clear_visits();
     for (int i = 0; i < 16; i++) visits[i] = 0;
+    lk_max = 0.0;   lor_rose = 0;
   endtask
+
+  // ---- the wait before each count (the presets' settling) ------------------------
+  // From the last change of pre to the rise of the count gate (dut.cnt_gate, a
+  // net of the RTL and of the netlist alike): every CHECK count at least
+  // 32 ref cycles; the first step of each search at least 32 cycles after
+  // SEARCH was entered (st is read half a cycle late: 31.5 cycles); the other
+  // search steps keep the short wait, 8 cycles after the last count's
+  // handshake: 8 to 24 cycles after the previous gate fell (counted where
+  // ring and reference ran since that fall: a count with no acknowledge
+  // waits T_ACK more, and a stopped reference stops every wait).
+  real t_pre_chg = 0.0, t_srch = 0.0, t_gfall = 0.0;
+  bit  srch_first = 1'b0;
+  int  g_chk = 0, g_chk_bad = 0, g_first = 0, g_first_bad = 0, g_step = 0, g_step_bad = 0;
+  real g_chk_min = 1.0e9, g_first_min = 1.0e9, g_step_max = 0.0;
+  always @(pre) t_pre_chg = $realtime;
+  always @(st) if (st == S_SEARCH) begin t_srch = $realtime; srch_first = 1'b1; end
+  bit  g_clean = 1'b0;   // ring and reference ran since the gate fell
+  always @(negedge dut.cnt_gate) begin t_gfall = $realtime; g_clean = ring_alive && ref_on; end
+  always @(negedge ref_on or negedge ring_alive) g_clean = 1'b0;
+  always @(posedge dut.cnt_gate) begin
+    if (st == S_CHECK) begin
+      g_chk++;
+      if ($realtime - t_pre_chg < 32 * 20.0 - 1.0) g_chk_bad++;
+      if ($realtime - t_pre_chg < g_chk_min) g_chk_min = $realtime - t_pre_chg;
+    end else if (st == S_SEARCH && srch_first) begin
+      g_first++;   srch_first = 1'b0;
+      if ($realtime - t_srch < 31.5 * 20.0 - 1.0) g_first_bad++;
+      if ($realtime - t_srch < g_first_min) g_first_min = $realtime - t_srch;
+    end else if (st == S_SEARCH && g_clean) begin
+      g_step++;
+      if ($realtime - t_gfall < 8 * 20.0 || $realtime - t_gfall > 24 * 20.0) begin
+        g_step_bad++;
+        $display("# step gap %0.0f ns at %0.1f ns", $realtime - t_gfall, $realtime);
+      end
+      if ($realtime - t_gfall > g_step_max) g_step_max = $realtime - t_gfall;
+    end
+  end
 
   // wait for a state, at most us microseconds; false on time-out
   task automatic wait_state(input logic [3:0] want, input real us, output bit hit);
@@ -416,6 +474,88 @@ module seq_tb;
     expect_true(band == 5'd31, "stalled ring: counts of 0 read as too slow, search went up");
     ring_alive = 1'b1;
 
+    // ==== 11b. the ring stalls in LOCKING and wide stays low (as the PFD) ================
+    // A dead fb is no lock: the override's band times out in LOCKING twice
+    // (400 cycles each), then CAL_FAIL; never LOCKED, and no loss of reference.
+    wide_blind = 1'b1;
+    reg_apply(3'd0, 8'd16);
+    wait_state(S_LOCKED, 25.0, hit); expect_true(hit, "before the blind stalls: LOCKED");
+    b0 = band;
+    reg_apply(3'd1, 8'h20 | 8'(b0));
+    clear_visits();
+    wait_state(S_LOCKING, 2.0, hit); expect_true(hit, "override: LOCKING");
+    ring_alive = 1'b0;
+    wait_state(S_CAL_FAIL, 30.0, hit);
+    expect_true(hit, "stall in LOCKING, wide low: CAL_FAIL");
+    expect_true(visits[S_LOCKED] == 0, "stall in LOCKING, wide low: never LOCKED");
+    expect_true(visits[S_LOCKING] == 2 && visits[S_SEARCH] == 0,
+                $sformatf("stall in LOCKING: two LOCKING time-outs under the override (%0d LOCKING, %0d SEARCH)",
+                          visits[S_LOCKING], visits[S_SEARCH]));
+    expect_true(lk_max < 410 * 20.0, $sformatf("stall in LOCKING: longest LOCKING %0.0f ns, under 410 cycles", lk_max));
+    expect_true(lor_rose == 0 && visits[S_FREEZE] == 0, "stall in LOCKING: a dead fb raises no lor, no FREEZE");
+    reg_read(3'd3, d);  expect_true(d[5] == 1'b0 && d[6] == 1'b1, "stall in LOCKING: STATUS lor 0, cal_fail 1");
+
+    // ==== 11c. the ring stalls in LOCKED with no stuck and wide low ======================
+    // fb dead in LOCKED is loss of lock (RESTART), not a loss of reference.
+    ring_alive = 1'b1;
+    reg_apply(3'd1, 8'h20 | 8'(b0));
+    wait_state(S_LOCKED, 10.0, hit); expect_true(hit, "override again: LOCKED");
+    clear_visits();
+    @(posedge ref_clk) #3 ring_alive = 1'b0;
+    t0 = $realtime;
+    wait_state(S_RESTART, 1.0, hit);
+    expect_true(hit && $realtime - t0 < 400.0, $sformatf(
+      "stall in LOCKED, no stuck: RESTART %0.0f ns after the stall (within 20 ref cycles)", $realtime - t0));
+    expect_true(lor === 1'b0 && lor_rose == 0 && visits[S_FREEZE] == 0,
+                "stall in LOCKED: no lor, no FREEZE (fb dead is not a loss of reference)");
+    wait_state(S_CAL_FAIL, 30.0, hit);
+    expect_true(hit && visits[S_LOCKED] == 0 && visits[S_SEARCH] == 0,
+                "stall in LOCKED: CAL_FAIL after the LOCKING time-outs, never LOCKED again");
+    expect_true(lk_max < 410 * 20.0, $sformatf("stall in LOCKED: longest LOCKING %0.0f ns, under 410 cycles", lk_max));
+    ring_alive = 1'b1;
+    wide_blind = 1'b0;
+    reg_apply(3'd1, 8'h00);
+    wait_state(S_LOCKED, 25.0, hit); expect_true(hit, "override off: LOCKED");
+
+    // ==== 11d. a lock lost again at once, over and over ================================
+    // stuck on the first edge of every LOCKED: the LOCKING cycles add up over
+    // the restarts, one extra search, then CAL_FAIL (no endless loop).
+    clear_visits();
+    reg_apply(3'd0, 8'd16);
+    flaky = 1'b1;
+    wait_state(S_CAL_FAIL, 80.0, hit);
+    expect_true(hit, "a lock lost at once, again and again: CAL_FAIL");
+    expect_true(visits[S_SEARCH] == 2 && visits[S_LOCKED] >= 4,
+                $sformatf("a lock lost at once: the extra search once (%0d SEARCH, %0d LOCKED)",
+                          visits[S_SEARCH], visits[S_LOCKED]));
+    flaky = 1'b0;
+    stuck_inj = 1'b0;
+
+    // ==== 11e. a lock that has held grants the extra search again =====================
+    // one time-out spends the extra search; its lock holds 10 us (over 400
+    // cycles); a loss of lock then may end in a new search before CAL_FAIL.
+    no_lock = 1'b1;
+    reg_apply(3'd0, 8'd16);
+    wait_state(S_LOCKING, 25.0, hit);
+    wait_state(S_SEARCH, 10.0, hit); expect_true(hit, "no lock: the extra search");
+    no_lock = 1'b0;
+    wait_state(S_LOCKED, 25.0, hit); expect_true(hit, "after the extra search: LOCKED");
+    #10000;
+    clear_visits();
+    no_lock = 1'b1;
+    wait_state(S_CAL_FAIL, 40.0, hit);
+    expect_true(hit && visits[S_RESTART] >= 1 && visits[S_SEARCH] == 1,
+                $sformatf("a lock held 10 us, then lost: one new search, then CAL_FAIL (%0d SEARCH)", visits[S_SEARCH]));
+    no_lock = 1'b0;
+
+    // the waits before the counts, over every search and check above
+    expect_true(g_chk > 0 && g_chk_bad == 0, $sformatf(
+      "CHECK counts wait 32 ref cycles after pre changes: %0d of %0d short, shortest %0.0f ns", g_chk_bad, g_chk, g_chk_min));
+    expect_true(g_first > 0 && g_first_bad == 0, $sformatf(
+      "first search steps wait 32 ref cycles: %0d of %0d short, shortest %0.0f ns", g_first_bad, g_first, g_first_min));
+    expect_true(g_step > 0 && g_step_bad == 0, $sformatf(
+      "later search steps keep the short wait: %0d of %0d outside 8 to 24 cycles, longest %0.0f ns", g_step_bad, g_step, g_step_max));
+
     // ==== 12. no ok from the bias: CAL_FAIL after 64 ref cycles ========================
     bias_dead = 1'b1;
     clear_visits();
@@ -450,12 +590,13 @@ module seq_tb;
                   $sformatf("watch: flagged within 12 fb cycles of the last change (fb %0.0f MHz)", fbs[k]));
     end
 
+    $display("# seq_tb: ended at %0.1f us", $realtime / 1000.0);
     $display("SEQ_TEST checks=%0d failures=%0d", checks, failures);
     $finish;
   end
 
   initial begin
-    #600000;
+    #1500000;
     $display("SEQ_TEST timeout");
     $fatal(1, "seq_tb: time-out");
   end

@@ -9,9 +9,9 @@ of docs/integration.md, "hipq_ctrl (the logic)", unchanged.
 | file | module | what it is |
 |---|---|---|
 | rtl/hipq_ctrl.sv | hipq_ctrl | top: resets, synchronisers, the blocks below |
-| rtl/hipq_seq.sv | hipq_seq | the sequencer (ref domain), with the count handshake's ref side, lock and loss-of-lock detection |
+| rtl/hipq_seq.sv | hipq_seq | the sequencer (ref domain), with the count handshake's ref side, the fb watch's ref side, lock and loss-of-lock detection |
 | rtl/hipq_regs.sv | hipq_regs | registers NDIV, BANDOVR, TRIM, STATUS, BAND |
-| rtl/hipq_fbcount.sv | hipq_fbcount | the window counter (fb domain) and the handshake's fb side |
+| rtl/hipq_fbcount.sv | hipq_fbcount | the window counter (fb domain), the handshake's fb side, and fb's heartbeat |
 | rtl/hipq_refwatch.sv | hipq_refwatch | the loss-of-reference watch: ref-side toggle, fb-side counter |
 | rtl/hipq_freeze.sv | hipq_freeze | the asynchronous freeze: the gate after en and arm, the hold flop |
 | rtl/hipq_sync2.sv | hipq_sync2 | two-flop synchroniser, asynchronous reset |
@@ -30,11 +30,11 @@ which pass through the freeze gate after their flops.
 |---|---|---|---|
 | 0 | RESET | all off, band 16, N from NDIV (16) | BIAS on the next ref edge |
 | 1 | BIAS | bias_en, pre = 01, divider held | ok (synchronised) seen: SEARCH, or CLOSE under the override. No ok within 64 ref cycles (1.28 us; the bias starts in about 0.11 us): CAL_FAIL, since with no bias current there is nothing to calibrate |
-| 2 | SEARCH | pre = 01 (vctl = 0), divider running, en low | five binary steps from code 16, then CHECK |
-| 3 | CHECK | pre = 11, then 10 | pass: CLOSE; else one move and a second check; else CAL_FAIL |
+| 2 | SEARCH | pre = 01 (vctl = 0), divider running, en low | five binary steps from code 16 (32 cycles' wait before the first, 8 before the others), then CHECK |
+| 3 | CHECK | pre = 11, then 10; 32 cycles' wait before each count | pass: CLOSE; else one move and a second check; else CAL_FAIL |
 | 4 | CLOSE | divider held (rstn low), en low; pre = 01 for 8 cycles after a search or an override, pre = 00 (filter held) for 2 cycles after a RESTART | on one ref edge rstn and en rise and pre goes to 00: LOCKING |
-| 5 | LOCKING | en, rstn; pre = 00 | wide low 32 ref cycles in a row: LOCKED. 400 ref cycles without it: the one extra SEARCH (CLOSE under the override), else CAL_FAIL |
-| 6 | LOCKED | en, rstn, arm, locked | wide high in 4 of the last 8 ref cycles: RESTART |
+| 5 | LOCKING | en, rstn; pre = 00 | wide low and fb live 32 ref cycles in a row: LOCKED. 400 ref cycles of LOCKING without it (summed over restarts, see Lock): the one extra SEARCH (CLOSE under the override), else CAL_FAIL |
+| 6 | LOCKED | en, rstn, arm, locked | wide high in 4 of the last 8 ref cycles, or fb dead: RESTART. Held 400 cycles: the extra search is granted again |
 | 7 | FREEZE | en, arm low (they fell at once, asynchronously); band held, pre = 00 (filter held), divider running | once lor and stuck are both low the hold is cleared; 4 ref edges in a row with both low: RESTART if the loop had closed since the last search, else SEARCH (CLOSE under the override) |
 | 8 | RESTART | rstn low 2 cycles, en low, pre = 00 | CLOSE |
 | 9 | CAL_FAIL | cal_fail; en low, divider held, pre = 01, bias on | only a write of NDIV or BANDOVR (APPLY), or por_n |
@@ -46,13 +46,26 @@ state but RESET, BIAS, FREEZE, CAL_FAIL and APPLY, the freeze hold (seen
 through its synchroniser) goes to FREEZE. Unused state codes go to RESET.
 
 **Search.** Each step sets the trial code (the bits decided so far, the bit
-under test set), waits 8 ref cycles with pre = 01 (the tie's 20 ns time
-constant, 8 of them), counts fb over W ref cycles (W = 32 for bits 4 to 1, 64
+under test set), waits with pre = 01, counts fb over W ref cycles (W = 32 for bits 4 to 1, 64
 for bit 0) and keeps the bit if the count is below W. At the target the ring
 runs at N x 50 MHz and fb, the ring divided by N, at 50 MHz, so the count is
 W; band codes rise with frequency, so a count below W is a band too slow and
 the search goes up by keeping the bit. The search ends on the highest code
 whose count at vctl = 0 is below W, to within one count (1.6 % at W = 64).
+The wait is 32 ref cycles (T_PRESET) before the first step, which starts from
+wherever the filter was (power-up, a write in LOCKED, a time-out, a freeze),
+and 8 (T_SETTLE) before the others, where pre stays 01 and vctl does not move.
+
+**The wait after a change of pre.** The pump's ties pull the filter's output
+at once, but C1 follows only through R, with (R + R_tie) C1 of about 0.8 to
+1.2 us; after 8 cycles (160 ns) the check counted a band at about +-0.6 V, not
++-0.8 V (docs/failures/model-found-check-preset-settling.md). Every CHECK
+count now waits 32 ref cycles (0.64 us) after pre changes. It is the logic's
+half: 0.64 us is under one time constant of C1, and a count still reads the
+band short of +-0.8 V unless the ties are stiff enough that the output sits
+near its target while C1 follows. It costs 24 cycles in the search and 48 in
+the check (96 with the check's move): 1.44 us a cold start, 2.4 us with the
+move, within the 20 us row (Timing, below).
 
 **Check (R1).** The chosen code is counted at pre = 11 (vctl = -0.8 V) and
 pre = 10 (+0.8 V), W = 64 each. It passes if the low count is at most 62
@@ -75,12 +88,41 @@ takes the count as 0, a band too slow, so the search goes up and the check
 fails into CAL_FAIL rather than hang.
 
 **Lock (R5, L2).** wide is synchronised into the ref domain. LOCKED needs 32
-ref cycles of wide low in a row; arm rises with LOCKED. LOCKING gives up
-after 400 ref cycles (8 us): the first time to one more search, the next time
-to CAL_FAIL. Reaching LOCKED, or a write (APPLY), grants the extra search
-again, so that a loss of lock in service on a drifted band (L8) can end in a
-new search: LOCKED -> RESTART -> CLOSE -> LOCKING, which times out on a band
-that no longer reaches the target, then SEARCH.
+ref cycles in a row of wide low with fb live; arm rises with LOCKED. wide
+alone is no proof: with fb stopped (a stalled ring) up stays high, no pulse
+ends, wide is never decided and reads low
+(docs/failures/model-found-stall-false-lock.md).
+
+*fb live.* hipq_fbcount's heartbeat, the top bit of a free-running 3-bit
+counter on fb, flips every fourth fb edge; it crosses into the ref domain
+through hipq_sync2, and the sequencer calls fb dead when it has not moved for
+8 ref cycles (T_DEAD). At the target it moves every 4 ref cycles; it reads
+live down to fb of about 0.57 fref, and its f_fb/8 square wave cannot alias to
+a standstill below fb = 4 fref (200 MHz). While the divider is held (rstn low)
+fb reads dead, so after each release it reads live only from its first real
+move (about 10 ref cycles into LOCKING). In LOCKING a dead fb resets the run
+of good cycles; in LOCKED it is loss of lock (RESTART).
+
+*Two flags, kept apart.* lor is the reference watch's flag, in the fb domain:
+it runs on fb and cannot see fb stop, so a dead fb leaves lor where it was
+(low) and raises no freeze. fb dead is the sequencer's, in the ref domain: it
+runs on ref and cannot see ref stop. lor ends when the watch sees the ref
+toggle move again (or the fb domain is reset with the divider held); fb dead
+ends when the heartbeat moves again. fb dead sets neither lor, STATUS[5] nor
+the freeze hold; it is not visible in a register.
+
+*Time-out.* LOCKING gives up after 400 ref cycles (8 us) spent in LOCKING: the
+first time to one more search, the next time to CAL_FAIL. The cycles add up
+across restarts after a loss of lock (wide, fb dead, or a stuck with the
+reference present); they start again from 0 after a search or an override's
+CLOSE, after a reference loss (FREEZE with lor seen: the band is not at
+fault), and once a lock has held 400 cycles (T_PROVEN). A lock that has held
+400 cycles, or a write (APPLY), also grants the extra search again, so that a
+loss of lock in service on a drifted band (L8) can end in a new search:
+LOCKED -> RESTART -> CLOSE -> LOCKING, which times out on a band that no
+longer reaches the target, then SEARCH. A LOCKED that is lost again at once
+grants nothing and does not reset the count: a loop that locks and loses it
+over and over reaches the time-out, one more search, then CAL_FAIL.
 
 **Freeze (R2).** stuck (from the PFD, with arm high) or the watch's flag
 sets the hold flop in hipq_freeze asynchronously, and the hold takes en and
@@ -106,19 +148,23 @@ and the acknowledge flop) on top of the plan's settle and window.
 | part | this logic | plan (HIPQ architecture, budgets: cold start) |
 |---|---|---|
 | bias | ok after the bias start (about 0.11 us) + 3 cycles; at most 64 cycles | 1 us |
-| search | 4 x (8 + 32 + ~5) + (8 + 64 + ~5) = about 257 cycles, 5.1 us | 4 x 0.8 + 1.44 = 4.6 us |
-| check | 2 x (8 + 64 + ~5) = about 154 cycles, 3.1 us; 6.2 us with the move | 2.9 us (5.8 with the retry) |
+| search | (32 + 32 + ~5) + 3 x (8 + 32 + ~5) + (8 + 64 + ~5) = about 281 cycles, 5.6 us | 4 x 0.8 + 1.44 = 4.6 us |
+| check | 2 x (32 + 64 + ~5) = about 202 cycles, 4.0 us; 8.1 us with the move | 2.9 us (5.8 with the retry) |
 | close | 8 cycles, 0.16 us | (in lock) |
-| lock | the loop's settling; LOCKED 32 cycles after wide stays low | 4 us |
-| sum | about 12.6 us, 15.7 us with the check's move | 12.5 us, 15.4 at worst |
+| lock | the loop's settling; LOCKED 32 cycles after wide stays low with fb live (fb reads live about 10 cycles after the release) | 4 us |
+| sum | about 14.0 us, 18.1 us with the check's move | 12.5 us, 15.4 at worst |
 
-The handshakes cost about 0.7 us over the plan's search and check, made up
-by a bias that answers well inside its 1 us; the sum stays within the 20 us
-row with 4 us to spare at worst.
+The handshakes and the longer waits before the counts cost about 2.1 us over
+the plan's search and check (4.1 us with the move), partly made up by a bias
+that answers well inside its 1 us. Around the model on the model bench's tt
+fit (below) the cold start took 12.2 to 13.3 us, and 17.4 us at N = 15 with
+the check's move: within the 20 us row, with 2.6 us to spare at the worst N
+at tt. The other corners are not run here.
 In the unit bench (behavioural ring, N = 16, rtl/tb/seq_tb.sv) the sequence
-entered SEARCH at 0.23 us after por_n rose, CHECK at 5.39, CLOSE at 8.49,
-LOCKING at 8.65 and LOCKED at 10.41 us; those are the logic's own times
-around a toy loop, not the cold-start row, which the model bench measures.
+entered SEARCH at 0.23 us after por_n rose, CHECK at 5.85, CLOSE at 9.89,
+LOCKING at 10.05 and LOCKED at 11.81 us (before the longer waits: CHECK 5.39,
+LOCKED 10.41); those are the logic's own times around a toy loop, not the
+cold-start row, which the model bench measures.
 
 After a reference loss the pump is enabled again about 12 ref cycles after
 the reference returns (lor clears once the watch sees the toggle move, then
@@ -155,9 +201,10 @@ rising edge with reg_we high. Where the table leaves a choice:
 | watch toggle: ref -> fb | hipq_sync2 | one bit; flips every second ref edge (12.5 MHz): at fb from 20 to 170 MHz a healthy reference moves it every 1 to 7 fb cycles, under the 8-cycle limit; a toggle on every edge (25 MHz) aliases with fb near 25 MHz |
 | lor: fb -> ref | hipq_sync2 | level; the sequencer acts on the hold, which lor sets asynchronously, so a short lor is not lost |
 | ok, wide, stuck: analog -> ref | hipq_sync2 | levels; wide is the PFD's per-cycle flag, read 2 cycles late |
+| heartbeat: fb -> ref | hipq_sync2 | one bit, a flop output (the top bit of a 3-bit counter), flipping every 4th fb edge: under half of fref up to fb = 4 fref, so the samples see it move; the sequencer acts only on 8 cycles without a move |
 | stuck, lor -> en, arm | the hold flop's asynchronous set, then a gate after the registers | no clock needed; en falls only once the hold is set, and stuck (cleared by en) lasts until then, so the set always takes and en falls once; the hold's D input holds 1, so the release of the set cannot upset it |
 
-The fb domain (counter, watch and its reset synchroniser, 27 flops) runs at up to 200 MHz in the
+The fb domain (counter, heartbeat, watch and its reset synchroniser, 30 flops) runs at up to 200 MHz in the
 flow's timing; its longest path is the 11-bit saturating increment.
 
 ## Synthesis
@@ -172,8 +219,10 @@ cells for constants, then `check -assert`. The script stops on a latch
 (generic or a kit latch cell), an unmapped cell or a problem that `check`
 finds. Writes build/rtl/hipq_ctrl.syn.v and hipq_ctrl.stat.
 
-Run here (Yosys 0.69): 725 cells, 127 flops (118 dfrtp_1, 8 dfstp_1, 1 dfbbp_1,
-the freeze hold), 0 latches, area 6769 um2 of cells (47 % in flops), about 2 s.
+Run here (Yosys 0.69): 806 cells, 146 flops (136 dfrtp_1, 9 dfstp_1, 1 dfbbp_1,
+the freeze hold), 0 latches, area 7472 um2 of cells (49 % in flops), about 2 s
+(before the fixes of model-found-stall-false-lock and
+model-found-check-preset-settling: 725 cells, 127 flops, 6769 um2).
 
 Warnings the log keeps, both from ABC and both harmless, listed in
 rtl/check_synth_log.py; any other warning fails the check:
@@ -201,9 +250,9 @@ slow and fast Liberty corners is not run yet.
   netlist with the kit's cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`).
   Result: `reset_unknowns = 0` (0 of 672 bits). The same netlist run with
   por_n never asserted counts 94 unknown bits.
-- **Sequence bench** (`python3 rtl/tb/run.py`, about 21 s with the comparison), around a trivial
+- **Sequence bench** (`python3 rtl/tb/run.py`, about 38 s with the comparison), around a trivial
   behavioural ring (rtl/tb/seq_tb.sv: f = 330 MHz x 1.0452^band x (1 + 0.1
-  vctl), a toy loop, wide from the frequency error): 152 checks, 0 failed on
+  vctl), a toy loop, wide from the frequency error): 180 checks, 0 failed on
   the RTL and 0 on the netlist (unit delays). stuck is modelled as a PFD
   that clears it in the same instant en falls. Its cases: cold start at N = 16
   (the search's direction and the band bracketing 800 MHz over the window; one
@@ -223,10 +272,22 @@ slow and fast Liberty corners is not run yet.
   acknowledge read 0: CAL_FAIL, no hang); no ok from the bias (CAL_FAIL); the
   watch alone with fb at 20, 23, 25, 27, 33, 40, 50, 66, 80, 100, 133 and
   170 MHz, no flag with a healthy reference, and a flag within 12.5 fb cycles plus
-  60 ns once it stops.
+  60 ns once it stops. Added with the fixes of the two model-found faults: a
+  ring that stalls in LOCKING with wide held low, as the PFD leaves it (under
+  the override: never LOCKED, two LOCKING time-outs, each under 410 cycles,
+  CAL_FAIL, no lor, no FREEZE); a ring that stalls in LOCKED with no stuck and
+  wide low (RESTART within 20 ref cycles, no lor, no FREEZE, then CAL_FAIL);
+  a lock lost again on the first edge of every LOCKED (the extra search once,
+  then CAL_FAIL); a lock held 10 us, then lost (the extra search granted
+  again, then CAL_FAIL); and the wait before every count through the whole
+  bench, read from the count gate (a net of both RTL and netlist): every
+  CHECK count at least 32 ref cycles after pre changed, every first search
+  step 32 cycles after SEARCH began, every later step 8 to 24 cycles after
+  the last window (where ring and reference ran). On the RTL before the fixes
+  this bench fails 10 of its 180 checks, all of them new ones.
 - **RTL against netlist** (part of `python3 rtl/tb/run.py`, rtl/tb/seq_cmp.sv):
   the netlist beside the RTL on the same inputs through the whole sequence
-  bench, every output compared at every falling ref edge (10,626
+  bench, every output compared at every falling ref edge (19,692
   cycles): 0 mismatches with zero cell delays. With unit delays the two
   differ by a cycle or a count at some crossings, which the crossings allow
   (docs/failures/logic-stale-netlist.md). A netlist of the RTL before the fix
@@ -238,16 +299,42 @@ slow and fast Liberty corners is not run yet.
   12.5 us on band 19; case logic passed its first cases and showed the en
   glitch of docs/failures/logic-freeze-en-glitch.md, now fixed. The logic
   bench proper (its own tt fit) was not run here.
+- **Around the model, after the fixes of the two model-found faults** (model
+  figures):
+  - the logic bench, `signoff sim` of `python3 benches/logic.py` at tt (its
+    own short tt fit, schematic netlists; 3 min 27 s): `failures = 0` of 22
+    checks, ring_stall passing; `reset_unknowns = 0`. Before: 1 failure,
+    ring_stall (docs/model.md, test fit).
+  - the corner case (`+case=corner`) on the model bench's tt fit (a single
+    175 ns tie pole, `pre_tau_s`; pre_v 0.797 V): `logic_failures` 3 before
+    (the model bench's own run of this fit with the earlier RTL), 2 after;
+    the target midway between bands 28 and 29 at N = 10 now locks; band 31's
+    top, 2.5 % inside, at N = 10 and 16 still ends in CAL_FAIL, with its
+    settled high count 65 against the check's 66
+    (docs/failures/logic-check-band-end-quantised.md). Cold starts in that
+    case, N = 10 to 16: 10.6, 9.9, 9.5, 10.5, 9.8, 13.7, 9.3 us before (LOCKED
+    state reached), 12.0, 11.2, 10.9, 12.3, 11.4, 16.1, 11.3 us after.
+  - case coldstart (`coldstart_us`, 20 cycles of held phase) on the same fit,
+    N = 10 to 16: 11.9, 10.9, 10.4, 11.8, 11.3, 15.0, 11.1 us before (the
+    model bench's run), 13.3, 12.5, 12.2, 13.2, 12.5, 17.4, 12.5 us after; the
+    same bands. N = 15 takes the check's move in both.
+  - the corner case on the test fit of docs/model.md (ties as a 10 kOhm
+    source, C1 following in about 1 us): `logic_failures` 5 before, 4 after
+    (the 28/29 target locks; band 0's bottom and band 31's top at N = 10 and
+    16 still fail: 32 cycles are under one time constant of that tie, and the
+    stiffer ties are the circuit's half of the fix).
 - **Tests**: tests/test_logic.py (pytest): the log checker's and the two
   result readers' known answers and garbled inputs, the reset test on RTL and
   netlist, a missing and a garbled netlist (must fail with no figure), the
-  synthesis check, the sequence bench on the RTL, and the planted fault.
+  synthesis check, the sequence bench on the RTL, and the planted fault;
+  and three edited copies of the sequencer that the sequence bench must
+  fail: the check's wait back at 8 cycles, fb always read live, and the
+  extra search granted again on reaching LOCKED (38 passed, 71 s).
 - **Lint**: `verilator --lint-only -Wall` on rtl/*.sv: no warning (one
   waived in hipq_freeze.sv: rst_n is both the hold's load and its value).
 
-Not run here: the logic around the project's real-number model (the logic
-bench and the model bench), the OpenROAD flow (timing, routing, power), and
-any timing of the netlist.
+Not run here: the model bench itself and the corners other than tt, the
+OpenROAD flow (timing, routing, power), and any timing of the netlist.
 
 ## The planted fault
 
@@ -257,6 +344,9 @@ false loss of reference with the reference healthy. In the sequence bench it
 fails the watch's cases at fb = 23 and 25 MHz (2 failures); the logic bench's
 watch case (fb swept from 20 to 170 MHz with a healthy reference) must catch
 it, with points within about 2 MHz of 25 MHz and at least 2 us at each.
+After the fixes above it still applies (`patch -p1`, no offset) and, on a
+patched copy of the project with its cells netlisted, the logic bench at tt
+gives `failures = 2` (watch_healthy and watch_stopped at fb = 25 MHz).
 
 ## Open
 
@@ -264,6 +354,11 @@ it, with points within about 2 MHz of 25 MHz and at least 2 us at each.
   built: TRIM is the register's value. The counts are in the sequencer
   (c_lo and the high count) if the model shows the gain spread needs it.
 - ok is read only in BIAS; a bias that drops later is not watched.
+- The check's thresholds (62 and 66 of 64) guarantee only about 1.6 % of
+  reach past the target on each side and fail a band whose end lies 2.5 %
+  past it when its count rounds down (docs/failures/logic-check-band-end-quantised.md).
+- fb dead is not readable in a register; a ring that stalls shows as
+  LOCKING time-outs and CAL_FAIL.
 - With the divider held (BIAS, CLOSE, RESTART, APPLY, CAL_FAIL) fb does not
   run, so a reference lost then is not flagged; the sequencer simply waits for
   ref edges and goes on when they return.

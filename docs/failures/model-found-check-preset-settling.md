@@ -23,3 +23,5 @@ cover the tie's slow part (about 3 us, or a count that starts once vctl has
 settled), or the tie has to charge C1 directly. The model keeps the tie's
 two time constants when the fit gives `pre_r_ohm`; the model bench fits only
 `pre_tau_s` (the single pole with the same integrated error) today.
+
+Fixed (the logic's half): rtl/hipq_seq.sv waits 32 ref cycles (T_PRESET, 0.64 us) before every CHECK count and before the first step of every search; the later search steps keep 8. Corner case on the model bench's tt fit: logic_failures 3 -> 2 (28/29 at N = 10 locks); on the 10 kOhm test fit 5 -> 4. Band 31's top still fails on the check's count quantisation (docs/failures/logic-check-band-end-quantised.md), and with a 10 kOhm tie 0.64 us is under one time constant of C1: the stiffer ties remain the circuit's half (model, not a corner run).

@@ -20,3 +20,5 @@ search, so the time-out never comes again.
 pulses (fb counted in the window, or `wide` also raised when up or dn stays
 high past its threshold), and a loss of lock after a restart should count
 toward the time-out. The case stays in the logic bench as a listed miss.
+
+Fixed: in rtl/hipq_seq.sv and rtl/hipq_fbcount.sv (docs/logic.md, Lock): LOCKED needs fb live (a heartbeat flipping every 4th fb edge, watched from the ref domain; no move for 8 ref cycles is fb dead), fb dead in LOCKED is loss of lock and never sets lor; LOCKING cycles add up across restarts after a loss of lock, and only a lock held 400 cycles grants the extra search again. The logic bench at tt then gave failures = 0 with ring_stall passing (model, its own short tt fit).
