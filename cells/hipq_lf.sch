@@ -22,10 +22,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 420 0 0 {name=C2p model=cap_mim_m3_1 W=20.71
 C {lab_pin.sym} 0 390 0 0 {name=l6 lab=vcp}
 C {lab_pin.sym} 0 450 0 0 {name=l7 lab=vss}
 T {C2 = 0.87 pF = C1 / 30: pole near 5 x crossover, smooths the reset-pulse ripple} 60 375 0 0 0.2 0.2 {}
-C {capa.sym} 0 630 0 0 {name=Cwp m=1 value=20f}
-C {lab_pin.sym} 0 600 0 0 {name=l8 lab=vcp}
-C {lab_pin.sym} 0 660 0 0 {name=l9 lab=vss}
-T {wire estimate: port between blocks} 60 585 0 0 0.2 0.2 {}
+T {no wire estimate on vcp here: the 20 fF between blocks sits once, in the driving cell (hipq_cp, Cw_vcp)} 60 585 0 0 0.2 0.2 {}
 C {capa.sym} 0 840 0 0 {name=Czp m=1 value=3f}
 C {lab_pin.sym} 0 810 0 0 {name=l10 lab=zp}
 C {lab_pin.sym} 0 870 0 0 {name=l11 lab=vss}
@@ -44,10 +41,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 460 420 0 0 {name=C2n model=cap_mim_m3_1 W=20.
 C {lab_pin.sym} 460 390 0 0 {name=l17 lab=vcn}
 C {lab_pin.sym} 460 450 0 0 {name=l18 lab=vss}
 T {C2 = 0.87 pF = C1 / 30: pole near 5 x crossover, smooths the reset-pulse ripple} 520 375 0 0 0.2 0.2 {}
-C {capa.sym} 460 630 0 0 {name=Cwn m=1 value=20f}
-C {lab_pin.sym} 460 600 0 0 {name=l19 lab=vcn}
-C {lab_pin.sym} 460 660 0 0 {name=l20 lab=vss}
-T {wire estimate: port between blocks} 520 585 0 0 0.2 0.2 {}
+T {no wire estimate on vcn here: the 20 fF between blocks sits once, in the driving cell (hipq_cp, Cw_vcn)} 520 585 0 0 0.2 0.2 {}
 C {capa.sym} 460 840 0 0 {name=Czn m=1 value=3f}
 C {lab_pin.sym} 460 810 0 0 {name=l21 lab=zn}
 C {lab_pin.sym} 460 870 0 0 {name=l22 lab=vss}

@@ -1,8 +1,11 @@
 * hipq_cp into hipq_lf: the CMFB's hold of the common mode, then en hold.
-* Run 1 (en high, pump idle): the outputs start at vctl = +0.8 V with their
-*   common mode 0.15 V low; the CMFB brings (vcp + vcn)/2 back to vdda/2.
-*   Printed: the common mode's error after 6 and 10 us, the time to come
-*   within 10 mV, and vctl's drift (the sense divider's 0.2 uA at 0.8 V).
+* Run 1 (en high, pump idle, 80 us): the outputs start at vctl = +0.8 V with
+*   their common mode 0.15 V low; the CMFB brings (vcp + vcn)/2 back to
+*   vdda/2. It is class A with 0.21 uA a side, so it slews at about
+*   0.2 uA / 27 pF: about 20 us for the 150 mV. Printed: the common mode's
+*   error after 20, 40 and 80 us, its largest value after 1 us (+ is high),
+*   the time to come within 10 mV, and vctl's drift over the first 40 us (the
+*   CMFB's output devices' leak, 3 nA a side, moves it about 0.2 mV/us).
 * Run 2 (en low for 10 us, up and dn pulsing 2 ns every 20 ns as a worst
 *   case, though the PFD holds them low then): every switch must stay open;
 *   printed: vctl's and the common mode's change over the 10 us.
@@ -60,24 +63,30 @@ xlf vcp vcn 0 hipq_lf
 
 .control
 set num_threads=1
-* run 1: CMFB
-tran 1n 10u 0 2n
+* run 1: CMFB (nothing switches: 20 ns steps at most)
+tran 5n 80u 0 20n
 let cm = (v(vcp) + v(vcn))/2
 let vctl = v(vcp) - v(vcn)
 let cmerr = cm - vsupc/2
-meas tran cm6 find cmerr at=6u
-meas tran cm10 find cmerr at=10u
+meas tran cm20 find cmerr at=20u
+meas tran cm40 find cmerr at=40u
+meas tran cm80 find cmerr at=80u
+meas tran cmpk max cmerr from=1u to=80u
 meas tran tcm when cmerr=-10m cross=1
 meas tran v0 find vctl at=10n
-meas tran v10 find vctl at=10u
-let cm6mv = cm6*1e3
-let cm10mv = cm10*1e3
+meas tran v40 find vctl at=40u
+let cm20mv = cm20*1e3
+let cm40mv = cm40*1e3
+let cm80mv = cm80*1e3
+let cmpkmv = cmpk*1e3
 let tcmus = tcm*1e6
-let drift = (v10 - v0)*1e3
-echo "cp_cm_err_6us_mv = $&cm6mv"
-echo "cp_cm_err_10us_mv = $&cm10mv"
+let drift = (v40 - v0)*1e3
+echo "cp_cm_err_20us_mv = $&cm20mv"
+echo "cp_cm_err_40us_mv = $&cm40mv"
+echo "cp_cm_err_80us_mv = $&cm80mv"
+echo "cp_cm_err_max_mv = $&cmpkmv"
 echo "cp_cm_settle_us = $&tcmus"
-echo "cp_vctl_drift_en_10us_mv = $&drift"
+echo "cp_vctl_drift_en_40us_mv = $&drift"
 * run 2: en low, up and dn pulsing
 alterparam enl=0
 alterparam pul=1

@@ -4,9 +4,12 @@
 *   10: vcp, vcn = vdda/2 +- 0.4 V at 1.8 V (vctl +0.8 V, ratiometric)
 *   11: the reverse             (vctl -0.8 V)
 *   00: ties open: vctl must stay where 11 left it.
-* Printed: vcp, vcn and vctl at the end of each step, the time vctl takes
-* to come within 1% of its 1.6 V step from 10 to 11, and the supply power
-* with the ladder on and off.
+* Printed: vcp, vcn and vctl at the end of each step, the common mode's
+* error under 01, the time vctl takes to come within 1% of its 1.6 V step
+* from 10 to 11, how far the C1 nodes (xlf.zp - xlf.zn) still lag vctl at
+* the end of 11 (the ties drive vcp and vcn; C1 follows through R, so on
+* release vctl moves toward it), and the supply power with the ladder on
+* and off.
 * pre comes through two kit inverters from levels (pwl with 100 ps edges);
 * hipq_bias supplies ib_cp and ib_cmfb.
 * A design deck: `signoff sim` supplies the models, corner, temperature and
@@ -65,12 +68,16 @@ meas tran p10 find v(vcp) at=11.9u
 meas tran n10 find v(vcn) at=11.9u
 meas tran p11 find v(vcp) at=17.9u
 meas tran n11 find v(vcn) at=17.9u
+meas tran z11p find v(xlf.zp) at=17.9u
+meas tran z11n find v(xlf.zn) at=17.9u
 meas tran p00 find v(vcp) at=21.9u
 meas tran n00 find v(vcn) at=21.9u
 let v01 = p01 - n01
 let v10 = p10 - n10
 let v11 = p11 - n11
 let v00 = p00 - n00
+let cm01 = ((p01 + n01)/2 - vsupc/2)*1e3
+let lag = ((z11p - z11n) - v11)*1e3
 let tgt = v11 + 0.01*(v10 - v11)
 meas tran t11 when vctl=tgt fall=1 from=12u
 let ts = (t11 - 12u)*1e6
@@ -86,7 +93,9 @@ echo "pre 00 after 11: vcp $&p00 vcn $&n00 vctl $&v00"
 echo "cp_pre_vctl_0_mv = $&v01"
 echo "cp_pre_vctl_pos_v = $&v10"
 echo "cp_pre_vctl_neg_v = $&v11"
+echo "cp_pre_cm_01_mv = $&cm01"
 echo "cp_pre_settle_1pct_us = $&ts"
+echo "cp_pre_c1_lag_mv = $&lag"
 echo "cp_pre_release_drift_mv = $&hold"
 echo "cp_power_ladder_on_mw = $&pon"
 echo "cp_power_ladder_off_mw = $&poff"

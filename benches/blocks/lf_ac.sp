@@ -1,18 +1,15 @@
 * hipq_lf: capacitances and resistance from the admittance seen at vcp (vcn alike).
 * Y = s C2 + s C1 / (1 + s R C1): at 1 kHz Im(Y)/w = C1 + C2; at 1 GHz Re(Y) = 1/R
 * and Im(Y)/w = C2 (the C1 branch adds 1/(w^2 R^2 C1), under 0.01 fF there).
-* Design values a side: R 29.5 kOhm, C1 26 pF, C2 0.87 pF (+ 20 fF wire estimate).
-* Corner: tt here; for ss_hot put ss, 125 C and the high R/C parameter files
-* (the two lines after .lib), for ff_cold ff, -40 C and the low ones.
-* Run from the project's root: the cells are included by paths from there.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
-*.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
-.include build/cells/hipq_lf.spice
-.temp 25
+* Design values a side: R 29.5 kOhm, C1 26 pF, C2 0.87 pF. The 20 fF wire
+* estimate on vcp and vcn sits in the driving cell (hipq_cp), not here; the
+* 3 fF on the inner node zp is part of C1 + C2 as read.
+* Both ports sit at vdda/2, the common mode that the pump's CMFB holds.
+* A design deck: `signoff sim` supplies the models, corner, temperature and
+* hipq_lf by name; the supply is {vdd}.
 xlf vcp vcn 0 hipq_lf
-vp vcp 0 dc 0.9 ac 1
-vn vcn 0 dc 0.9
+vp vcp 0 dc {vdd/2} ac 1
+vn vcn 0 dc {vdd/2}
 .control
 set num_threads=1
 ac dec 1 1e3 1e9

@@ -14,16 +14,25 @@ to vss, with the values of the loop-values table in the integration notes.
 | R | res_xhigh_po_0p69, L 9.357 um | 29.5 kOhm at tt; the pump's reference resistor is the same model and width |
 | C1 | cap_mim_m3_1, 13 units of 31.47 x 31.47 um, bottom plate to vss | 26.0 pF (the model gives 2 fF/um2 on (W + 0.15)(L + 0.15)) |
 | C2 | cap_mim_m3_1, 20.71 x 20.71 um | 0.87 pF |
-| wire | ideal C to vss | 20 fF on vcp and vcn, 3 fF on the C1 node |
+| wire | ideal C to vss | 3 fF on the C1 node (zp, zn); none on vcp and vcn: the 20 fF between blocks sits once, in the driving cell (hipq_cp) |
 
-`benches/blocks/lf_ac.sp` reads the admittance at vcp: C1 + C2 from its
-imaginary part at 1 kHz, R and C2 at 1 GHz.
+`benches/blocks/lf_ac.sp`, a design deck (`signoff sim CONFIG lf_ac --corner
+C`), reads the admittance at vcp with both ports at vdda/2: C1 + C2 from its
+imaginary part at 1 kHz, R and C2 at 1 GHz. Schematic, this revision (no wire
+estimate on vcp in hipq_lf):
 
-| corner | R | C1 + C2 (+ wire) | C2 (+ wire) |
+| corner | R (lf_r_kohm) | C1 + C2 (lf_ctot_pf) | C2 (lf_c2_pf) |
 |---|---|---|---|
-| tt, 25 C | 29.50 kOhm | 26.89 pF | 0.891 pF |
-| ss_hot: ss, 125 C, high R and C | 33.89 kOhm | 30.16 pF | 1.000 pF |
-| ff_cold: ff, -40 C, low R and C | 25.08 kOhm | 23.79 pF | 0.788 pF |
+| tt, 25 C | 29.50 kOhm | 26.869 pF | 0.871 pF |
+| ss_hot: ss, 125 C, high R and C | 33.89 kOhm | 30.141 pF | 0.980 pF |
+| ff_cold: ff, -40 C, low R and C | 25.08 kOhm | 23.768 pF | 0.768 pF |
+
+The previous netlist, with 20 fF on vcp in hipq_lf as well as in hipq_cp,
+read 26.89 / 0.891 pF at tt, 30.16 / 1.000 pF at ss_hot and 23.79 /
+0.788 pF at ff_cold with the same R (the earlier form of lf_ac, with the
+kit's library named in the deck): every capacitance fell by 19 to 22 fF,
+the estimate removed, and nothing else moved. Each output now carries one
+20 fF estimate (in hipq_cp) instead of two.
 
 The kit moves R and C together, so the filter's zero (R C1) moves by +29% at
 ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
@@ -34,9 +43,9 @@ ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
 ### Topology
 
 - **Bias inputs.** ib_cp and ib_cmfb (10 uA each from hipq_bias) enter
-  diode-connected nfets of four 1/2 um units; mirrors give the reference
-  amplifier's tail (5 uA), the dump buffer's tail (10 uA), the CMFB
-  amplifier's tail (5 uA) and the CMFB's two fixed sinks (2.5 uA each).
+  diode-connected nfets of four 1/2 um units; mirrors of ib_cp give the
+  reference amplifier's tail (5 uA) and the dump buffer's tail (10 uA); one
+  unit of ib_cmfb (2.5 uA) feeds the CMFB's L = 20 pfet bias diode.
 - **V/R reference.** A 2 x 0.5 MOhm poly divider makes vdda/2; a five-device
   amplifier (lvt nfet pair, lvt pfet mirror) drives the gate of 16 pfet units
   so that vdda/2 sits across Rref = 157.5 kOhm of the filter's own resistor
@@ -52,7 +61,8 @@ ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
 - **Pump.** Each side has one pfet source (lvt, 4 x 20/4 um, four fingers) and
   one nfet sink (4 x 6/4 um, four fingers) that never turn off; L = 4 (was
   2, W doubled for the same overdrive) raises their output resistance at the
-  window's edges and quarters the random part of the up/dn mismatch.
+  window's edges and, with four times the area, halves the random part of
+  the up/dn mismatch (0.87 % sigma at L = 2, 0.40 % now: cp_mm below).
   Minimum-length switches steer each into its output or into a common dump
   node: up sends side p's source into vcp and side n's sink out of vcn, dn
   the reverse. The dump always receives a matched source and sink (idle: all
@@ -87,7 +97,8 @@ ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
   vdda/2 +- 0.222 vdda (+-0.4 V at 1.8 V). Six transmission gates tie the
   outputs: 01 both to vdda/2, 10 vcp high and vcn low, 11 the reverse. A
   decoder of kit gates drives them.
-- **Wire estimates.** 20 fF on vcp and vcn, 3 fF on every inner net.
+- **Wire estimates.** 20 fF on vcp and vcn (the only estimate on those
+  nets: hipq_lf carries none there), 3 fF on every inner net.
 
 127 kit devices: 115 FETs (212 unit transistors counting multipliers), 7 poly
 resistors, 5 MIM capacitors (3.3 pF in all); 50 wire estimates. The first cut
@@ -98,63 +109,153 @@ FETs more than the divider sense, and its two 2 MOhm resistors are gone.
 
 Design decks in `benches/blocks/`, run by `signoff sim` at any corner (no
 kit paths, no .temp; supply {vdd}; hipq_cp, hipq_bias and hipq_lf by name),
-e.g. `signoff sim CONFIG cp_leak --corner ss_hot` with the [[bench]] entries
-below. hipq_bias feeds ib_cp and ib_cmfb; up, upb, dn, dnb, en, pre and trim
-reach the pump through two kit inverters. Figures of this revision (gate-sense
-CMFB, L = 4 pump devices), schematic:
+e.g. `signoff sim signoff/hipq.toml cp_leak --corner ss_hot`; lf_ac and cp_mm
+need the [[bench]] entries at the end of this section. hipq_bias feeds ib_cp
+and ib_cmfb; up, upb, dn, dnb, en, pre and trim reach the pump through two
+kit inverters. Every figure below is from the schematic of this revision
+(gate-sense CMFB, L = 4 pump devices, the vcp and vcn wire estimates in
+hipq_cp only), one `signoff sim` run per deck and corner; tt is 1.80 V and
+25 C, ss_hot 1.71 V and 125 C, ff_cold 1.89 V and -40 C. cp_current at tt
+and ss_hot ran before the 20 fF estimate left hipq_lf; that deck uses
+hipq_lf only for R, from the real part of its admittance, which the estimate
+does not touch.
 
-| figure (deck) | tt | ss_hot | ff_cold |
+| figure (deck: printed name) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | leak across vctl, en high, idle, vctl = +0.8 / -0.8 V (cp_leak: leak_p08_na, leak_m08_na) | -3.08 / +3.08 nA | -3.10 / +3.10 nA | -3.55 / +3.55 nA |
-| leak across vctl, en low (hold), +0.8 / -0.8 V (hold_leak_p08_na, hold_leak_m08_na) | -0.005 / +0.005 nA | -0.031 / +0.031 nA | -0.004 / +0.004 nA |
-| common-mode error at vctl = +-0.8 V after 4 us (cm_err_p08_mv) | +2.5 mV | +8.4 mV | +2.9 mV |
-| I at trim 2, vctl = 0, up / dn (cp_current: icp_up_ua, icp_dn_ua) | 28.72 / 28.74 uA | 23.76 / 23.76 uA | not run |
-| I over the window against nominal, least / most (icp_window_min_pct, icp_window_max_pct) | -2.4 / +0.8 % | -2.9 / +1.0 % | not run |
-| up/dn mismatch, worst in the window (mismatch_pct) | 2.06 % | 2.53 % | not run |
-| filter R (r_lf_kohm) | 29.50 kOhm | 33.89 kOhm | not run |
-| I x R (ixr_v) | 0.848 V | 0.805 V (-5.0 %) | not run |
+| leak across vctl, en low (hold), +0.8 / -0.8 V (cp_leak: hold_leak_p08_na, hold_leak_m08_na) | -0.005 / +0.005 nA | -0.031 / +0.031 nA | -0.004 / +0.004 nA |
+| common-mode error at vctl = +-0.8 V after 4 us from the right common mode (cp_leak: cm_err_p08_mv) | +2.5 mV | +8.4 mV | +2.9 mV |
+| I at trim 2, vctl = 0, up / dn (cp_current: icp_up_ua, icp_dn_ua) | 28.72 / 28.74 uA | 23.76 / 23.76 uA | 35.54 / 35.56 uA |
+| I over the window against nominal, least / most (cp_current: icp_window_min_pct, icp_window_max_pct) | -2.4 / +0.8 % | -2.9 / +1.0 % | -2.5 / +0.8 % |
+| up/dn mismatch, worst in the window, no mismatch (cp_current: mismatch_pct) | 2.06 % | 2.53 % | 2.06 % |
+| filter R (cp_current: r_lf_kohm) | 29.50 kOhm | 33.89 kOhm | 25.08 kOhm |
+| I x R (cp_current: ixr_v) | 0.848 V | 0.805 V (-5.0 %) | 0.891 V (+5.1 %) |
+| pump power, idle, vctl = 0 (cp_current: power_mw) | 0.184 mW | 0.150 mW | 0.234 mW |
+| common mode from 150 mV low at vctl = +0.8 V: error at 20 / 40 / 80 us (cp_hold: cp_cm_err_20us_mv, _40us_mv, _80us_mv) | -14.8 / +3.8 / +5.0 mV | -15.3 / +14.8 / +16.9 mV | -9.6 / +4.9 / +5.5 mV |
+| time to come within 10 mV (cp_hold: cp_cm_settle_us) | 21.96 us | 21.42 us | 19.80 us |
+| largest common-mode error after 1 us, + high (cp_hold: cp_cm_err_max_mv) | +5.0 mV | +16.9 mV | +5.7 mV |
+| vctl drift with en high over those first 40 us (cp_hold: cp_vctl_drift_en_40us_mv) | -6.75 mV | -6.21 mV | -9.10 mV |
+| hold: vctl / common-mode drift over 10 us, en low, up and dn pulsing (cp_hold: cp_hold_vctl_drift_10us_mv, cp_hold_cm_drift_10us_mv) | -0.004 / +0.000 mV | -0.022 / -0.004 mV | -0.003 / +0.000 mV |
+| preset 01: vctl, and common-mode error after 5.8 us from an empty filter (cp_pre: cp_pre_vctl_0_mv, cp_pre_cm_01_mv) | 0 mV, -9.8 mV | 0 mV, -18.2 mV | 0 mV, -5.5 mV |
+| preset 10 / 11: vctl (cp_pre: cp_pre_vctl_pos_v, cp_pre_vctl_neg_v); target +-0.444 vdda | +0.797 / -0.796 V (target 0.800) | +0.756 / -0.755 V (0.760) | +0.837 / -0.837 V (0.840) |
+| preset 10 to 11: vctl within 1 % of the step (cp_pre: cp_pre_settle_1pct_us) | 2.66 us | 3.33 us | 2.00 us |
+| C1 nodes' lag behind vctl at the end of 6 us of 11 (cp_pre: cp_pre_c1_lag_mv) | 2.4 mV | 9.3 mV | 0.3 mV |
+| vctl's move in the 4 us after the ties open (cp_pre: cp_pre_release_drift_mv) | 1.9 mV | 8.0 mV | 0.2 mV |
+| supply power with the preset ladder on / off (cp_pre: cp_power_ladder_on_mw, _off_mw) | 0.262 / 0.181 mW | 0.210 / 0.146 mW | 0.337 / 0.232 mW |
+| charge of the PFD's reset overlap (up and dn together 200 ps), vctl = -0.8 / -0.4 / 0 V, as a time at the corner's own trim-2 current (cp_pulse: both; cp_reset_charge_max_ps is printed at 28.57 uA) | 183 / 62 / 0 ps (5.23 / 1.78 / 0 fC) | 192 / 68 / 0 ps (4.57 / 1.61 / 0 fC) | 167 / 61 / 0 ps (5.95 / 2.18 / 0 fC) |
+| a 1 ns up / dn pulse counted as, vctl = -0.8 V, at the corner's own current (cp_pulse) | 1042 / 758 ps | 1056 / 657 ps | 1033 / 813 ps |
+| the same at vctl = -0.4 V / 0 V | 1023 / 907 ps; 995 / 995 ps | 1035 / 866 ps; 991 / 991 ps | 1016 / 923 ps; 991 / 991 ps |
 
-The leak is positive when it raises vctl: both ends draw vctl toward 0, as
-the CMFB's output devices do (their output resistance). In lock it is a
-static phase offset of I_leak / I x 20 ns: about 2 ps at the window's edge
-(the first cut: about 210 ps). cp_leak reads it with zero-volt ammeters
-between the pump and hipq_lf, averaged over 2 to 4 us.
+cp_pulse prints its times at 28.57 uA (the deck does not know the corner's
+current); the table divides its charge by cp_current's trim-2 current at
+that corner (23.76 uA at ss_hot, 35.55 uA at ff_cold).
 
-Measured wall time (machine shared): cp_leak 4 s at each corner, cp_current 166 s at tt and 178 s at ss_hot. cp_current at ff_cold was stopped unfinished.
+**Leak.** Positive when it raises vctl: both ends draw vctl toward 0, as the
+CMFB's output devices do (their output resistance). In lock it is a static
+phase offset of I_leak / I x 20 ns: about 2 ps at the window's edge (the
+first cut: about 210 ps). cp_leak reads it with zero-volt ammeters between
+the pump and hipq_lf, averaged over 2 to 4 us.
 
-Not run again on this revision: cp_hold, cp_pre and cp_pulse at every corner
-(converted to design decks; runs started but not finished when this page was
-written), and mismatch samples. The first cut's figures for them (CMFB
-settling 3.7 to 6.7 us, hold drift, presets, charge per lock cycle, 10
-mismatch samples at tt: 0.87 % sigma) no longer describe this CMFB or the
-L = 4 devices. The scratch runs (not committed) gave: common mode from
-150 mV low to within 10 mV in about 20 us at tt (class-A slew of 0.21 uA;
-no overshoot), and a static common-mode error of +2 to +18 mV over tt,
-ss_hot and ff_cold at vctl = 0 and +-0.8 V after 60 us.
+**Common mode.** From 150 mV low the class-A CMFB slews (about 7 mV/us) and
+comes within 10 mV after 20 to 22 us at every corner; it then rises slowly,
+overshooting by under 0.2 mV, to its static error at vctl = +0.8 V: about
++5 mV at tt and ff_cold and +17 mV at ss_hot after 80 us (cp_leak's 4 us
+figures start from the right common mode and had not settled). At ss_hot
+that puts vcp 0.44 V below vdda at vctl = +0.8 V, 10 mV inside the window's
+0.45 V headroom; cp_current's window edges are taken at the ideal common
+mode.
 
-### Trim (tt, vctl = 0)
+**Presets.** The ties set vctl to exactly 0 under 01 (both outputs on one
+node) and within 0.5 % of +-0.444 vdda under 10 and 11. They drive vcp and
+vcn; C1 follows through R, so when the ties open vctl moves toward the C1
+nodes: the lag left after 6 us of 11 (2.4, 9.3 and 0.3 mV) is the move seen
+after the release (1.9, 8.0 and 0.2 mV). A shorter hold before the ties
+open (the logic's check windows) leaves a larger lag; the model's fit
+measures the ties' time constant (pre_tau_s). Under 01 from an empty filter
+the common mode is still 5 to 18 mV low after 5.8 us; under 10 and 11 it is
+about 4 mV low at every corner.
+
+**Charge per lock cycle.** With up and dn together for 200 ps, the steering
+switches' shared charge moves vctl toward 0 at the window's edges, as
+183 ps (tt), 192 ps (ss_hot) and 167 ps (ff_cold) of pump current would at
+vctl = -0.8 V (the first cut after its fix: 127 ps at tt; failure note "cp:
+steering switches share charge at the window's edges"). In lock the loop
+cancels it with a static phase offset of that size inside the same pulse;
+it stays under half of `wide`'s 0.4 ns threshold on the XOR of up and dn.
+A lone 1 ns dn pulse at vctl = -0.8 V counts as 657 to 813 ps, a lone up
+pulse as 1033 to 1056 ps; at vctl = 0 both count as 991 to 995 ps. By the
+pump's symmetry +vctl mirrors -vctl (cp_pulse runs -0.8, -0.4 and 0 V).
+
+**Mismatch samples** (cp_mm, tt, the kit's mismatch on: 20 samples, seeds 1
+to 20, `signoff sim CONFIG cp_mm --corner tt --samples 20` with a private row
+of `samples = 20`, `statistic = "3sigma"` on cp_mm.mm_pct). Each sample reads
+up and dn at trim 2 at vctl = +0.8 and -0.8 V through zero-volt ammeters and
+prints |up - dn| / mean at the worse edge (mm_pct):
+
+| | nominal (no mismatch) | mean | sigma | mean + 3 sigma | least / greatest sample |
+|---|---|---|---|---|---|
+| mm_pct, the worse edge | 2.06 % | 2.27 % | 0.25 % | 3.03 % | 1.95 / 2.68 % |
+| mm_p08_pct, vctl = +0.8 V (signed) | -2.06 % | -2.09 % | 0.40 % | 3.29 % (magnitude: 2.09 + 3 x 0.40) | -2.68 / -1.38 % |
+| mm_m08_pct, vctl = -0.8 V (signed) | +1.77 % | +1.75 % | 0.41 % | 2.98 % | 1.16 / 2.49 % |
+| icp_ua, mean of up and dn at vctl = +0.8 V | 28.53 uA | 28.70 uA | 0.73 uA | | 27.64 / 30.17 uA |
+
+The budget (HIPQ architecture, "Budgets of the binding rows", reference
+spur: pump mismatch under 5 %) is met on the schematic at tt: 3.03 % for the
+worse edge, 3.29 % taking the +0.8 V edge alone (the stricter reading). The random part is 0.40 % sigma at each edge
+(0.87 % at L = 2). ss_hot's systematic 2.53 % with the same random part
+would reach about 3.7 % (estimate: samples run at tt only). Wall time: 334 s
+for the 20 samples (17 s each).
+
+**Wall time** (one run each, machine shared, `-j 1`): cp_leak 3 to 4 s a
+corner; cp_current 166 s (tt), 178 s (ss_hot), 158 s (ff_cold); cp_hold
+268 s (tt), 254 s (ss_hot), 282 s (ff_cold); cp_pre 7 to 8 s a corner;
+cp_pulse 483 s (tt), 447 s (ss_hot), 465 s (ff_cold); cp_mm 17 s a sample;
+lf_ac under 2 s a corner.
+
+[[bench]] entries for signoff/hipq.toml (cp_leak, cp_current, cp_hold,
+cp_pre and cp_pulse are there already):
+
+    [[bench]]
+    name = "lf_ac"
+    deck = "benches/blocks/lf_ac.sp"
+
+    [[bench]]
+    name = "cp_mm"
+    deck = "benches/blocks/cp_mm.sp"
+    minutes = 30
+
+Not run on this revision: the kit's sf and fs corners (benches/corners.toml)
+for any pump deck; mismatch samples at ss_hot or ff_cold (signoff runs
+samples at the typical corner); .noise of the pump and filter (the jitter
+bench's share).
+
+### Trim (vctl = 0, cp_current, schematic)
 
 | trim | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| target, uA | 20.00 | 24.29 | 28.57 | 32.86 | 37.14 | 41.43 | 45.71 | 50.00 |
-| measured, uA (cp_current, tt, this revision) | 20.23 | 24.49 | 28.73 | 32.96 | 37.18 | 41.39 | 45.58 | 49.77 |
+| target at 1.8 V, uA | 20.00 | 24.29 | 28.57 | 32.86 | 37.14 | 41.43 | 45.71 | 50.00 |
+| tt, uA | 20.23 | 24.49 | 28.73 | 32.96 | 37.18 | 41.39 | 45.58 | 49.77 |
+| ss_hot, uA | 16.73 | 20.25 | 23.76 | 27.26 | 30.74 | 34.21 | 37.67 | 41.12 |
+| ff_cold, uA | 25.03 | 30.30 | 35.55 | 40.78 | 46.00 | 51.21 | 56.41 | 61.59 |
 
-In the first cut, at ss_hot and ff_cold the whole table scaled with vdda / R (trim 0 to 7:
-16.86 to 41.09 uA at ss_hot, 25.22 to 61.56 uA at ff_cold).
+At ss_hot and ff_cold the whole table scales with vdda / R, as the filter's
+R moves the other way (I x R above).
 
 ### Known limits
 
 - The CMFB is class A with 0.21 uA a side: the common mode slews at most
-  0.21 uA / 27 pF, so a 150 mV error takes about 20 us (the first cut, 2.5 uA
-  and a 4 MOhm sense, 5 to 7 us). Presets set the common mode exactly.
+  0.21 uA / 27 pF, so a 150 mV error takes 20 to 22 us (cp_hold; the first
+  cut, 2.5 uA and a 4 MOhm sense, 3.7 to 6.7 us). The presets set vctl
+  (0 exactly under 01, within 0.5 % under 10 and 11) and leave the common
+  mode about 4 mV low once the filter has charged (cp_pre).
 - The sense's linearity rests on kn = kp of the lvt inverters; the corners'
-  n/p skew leaves +3 to +18 mV of common-mode error at vctl = +-0.8 V
-  (largest at ss_hot). sf and fs were not run.
-- The up/dn mismatch is 2.06 % (tt) and 2.53 % (ss_hot) systematic at the
-  window's edge (was 2.7 and 3.2 %); L = 4 quarters the devices' random part, which was 0.87 % sigma at
-  L = 2, so 3 sigma is estimated at about 1.3 % (estimate, not a mismatch
-  run): about 3.4 to 3.9 % in all against the 5 % budget. Not yet confirmed by
-  mismatch samples.
-- The charge per lock cycle (steering switches) was not run again; the
-  L = 4 devices double the drain junctions at the steering node.
+  n/p skew leaves a static common-mode error at vctl = +-0.8 V, largest at
+  ss_hot (cp_hold, cp_leak above). sf and fs were not run.
+- The up/dn mismatch is 2.06 % (tt, ff_cold) and 2.53 % (ss_hot)
+  systematic at the window's edge; with the random part measured at tt
+  (0.40 % sigma, 20 samples) it reaches 3.0 to 3.3 % at tt against the 5 %
+  budget, about 3.7 % at ss_hot (estimate).
+- The steering switches' shared charge (167 to 192 ps of pump current a
+  cycle at vctl = -0.8 V) sets a static phase offset of that size in lock at
+  the window's edges; per-side dump nodes would remove it.
 - No .noise run yet (the jitter bench's pump and filter share).

@@ -19,3 +19,5 @@ between vcp and vcn, as in the thesis "1.0 - 2.0 GHz Wideband PLL CMOS
 Frequency Synthesizer", section 3.3.2, with resistors large enough that the
 differential load is 0.2 uA at |vctl| = 0.8 V (0.7% of the pump). Its cost in
 hold is removed separately (failure note "cp: the running CMFB drained the filter in hold").
+
+**Since replaced:** the divider sense described here is gone; hipq_cp now senses the common mode at MOS gates (docs/pump.md, "CMFB, sensed at gates"; note "cp: the first gate-sensing CMFB held the common mode 15 to 40 mV off").

@@ -15,3 +15,5 @@ and its 2 MOhm), cuts the CMFB outputs' gates from the amplifier and ties them
 off (pfet sources to vdda, nfet sinks to vss). The amplifier keeps running, so
 it restarts from its operating point when en rises. cp_hold.sp, run 2 (en
 low, up and dn pulsing): vctl moves 5 uV in 10 us at tt.
+
+**Since replaced:** the divider and its transmission gates went with the gate sense (docs/pump.md, "CMFB, sensed at gates"); in hold one pfet pulls vbpc to vdda and one nfet pulls vcne to vss, turning the CMFB's sources, tail and sinks off.

@@ -27,3 +27,5 @@ adds little ripple. Per-side dump nodes driven from each output would remove
 it, but a buffer whose input spans 0.5 to 1.3 V on a 1.71 V supply needs a
 rail-to-rail input stage; that is left as an option if the loop bench's spur
 asks for it.
+
+**Since then:** with the L = 4 pump devices (twice the width at the steering nodes) the charge rose again: cp_pulse gives 183 ps at tt, 192 ps at ss_hot and 167 ps at ff_cold at vctl = -0.8 V, each at that corner's own current (docs/pump.md, cp_pulse); the per-side dump nodes remain the fix, not yet made.
