@@ -231,22 +231,14 @@ def measure_ring(c, pre_v):
 
 def block_entries(c, fit):
     """Filter, pump at trim 2, leak, hold leak, bias start, pre ties and PFD
-    into the fit, as the model bench (benches/pll.py, measure_blocks) enters
-    them."""
-    fit.r_ohm, fit.c1_f, fit.c2_f = ft.measure_filter(c)
-    p = ft.measure_pump(c)
-    fit.icp[ft.TRIM] = (p["up"], p["dn"])
-    fit.leak = p["leak"]
-    fit.hold_leak = max(p["hold"].values(), key=abs)
-    fit.bias_start_s = p["bias_start"]
-    fit.pre_tau_s = p["pre_tau"]
-    fit.pre_v = 0.5 * (p["pre_hi"] - p["pre_lo"])
+    into the fit (hipq.fit's pump_entries and pfd_entries, as the model
+    bench enters them)."""
+    p = ft.pump_entries(c, fit)
     log(f"filter R {fit.r_ohm / 1e3:.3f} kOhm, C1 {fit.c1_f * 1e12:.3f} pF, "
         f"C2 {fit.c2_f * 1e12:.4f} pF; pump up/dn {p['up'] * 1e6:.3f}/{p['dn'] * 1e6:.3f} uA; "
         f"bias start {p['bias_start'] * 1e9:.1f} ns; pre ties +-{fit.pre_v:.4f} V, "
         f"tau {p['pre_tau'] * 1e9:.1f} ns")
-    q = ft.measure_pfd(c)
-    fit.pfd_reset_s, fit.pfd_wide_s, fit.pfd_stuck_s = q["reset"], q["wide"], q["stuck"]
+    q = ft.pfd_entries(c, fit)
     log(f"pfd: reset {q['reset'] * 1e12:.1f} ps, wide {q['wide'] * 1e12:.1f} ps, "
         f"stuck {q['stuck'] * 1e9:.3f} ns")
 

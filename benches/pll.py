@@ -82,16 +82,9 @@ def measure_blocks(c, ns, whole_bank, divider):
     Returns (Fit, {n: (chosen codes, can_fail)}, RingTable)."""
     import os
     fit = ft.Fit(corner=c["name"], vdd=c["vdd"])
-    fit.r_ohm, fit.c1_f, fit.c2_f = ft.measure_filter(c)
+    p = ft.pump_entries(c, fit)
     log(f"filter: R {fit.r_ohm / 1e3:.3f} kOhm, C1 {fit.c1_f * 1e12:.3f} pF, "
         f"C2 {fit.c2_f * 1e12:.4f} pF a side")
-    p = ft.measure_pump(c)
-    fit.icp[ft.TRIM] = (p["up"], p["dn"])
-    fit.leak = p["leak"]
-    fit.hold_leak = max(p["hold"].values(), key=abs)
-    fit.bias_start_s = p["bias_start"]
-    fit.pre_tau_s = p["pre_tau"]
-    fit.pre_v = 0.5 * (p["pre_hi"] - p["pre_lo"])
     log(f"pump at trim {ft.TRIM}: up {p['up'] * 1e6:.3f} uA, dn {p['dn'] * 1e6:.3f} uA a side; "
         f"idle at vctl -0.8/0/+0.8 V (en high) " +
         "/".join(f"{p['leak'][v] * 1e9:+.3f}" for v in (-0.8, 0.0, 0.8)) + " nA; "
@@ -102,13 +95,29 @@ def measure_blocks(c, ns, whole_bank, divider):
         f"{t[0.632] * 1e9:.1f} ns, 90 % in {t[0.9] * 1e9:.0f} ns, slow tail {t['slow'] * 1e9:.0f} ns; "
         f"single-pole equivalent (area) {p['pre_tau'] * 1e9:.1f} ns")
     guess = GUESS16.get(os.environ.get("SIGNOFF_PROCESS", ""), 600e6)
-    # the loop bench's few points settle 40 cycles: its fit must hold the
-    # transistor loop's frequency within 0.1 %
-    table = ft.RingTable(c, guess, divider, ft.SETTLE_LONG if divider else ft.SETTLE)
+    # calibration's choice from short runs (3 settling cycles); with divider
+    # (the loop bench) the chosen bands' window points are then run again
+    # for 40 cycles with the whole divider running on cdiv, since the fit
+    # must hold the transistor loop's frequency within 0.1 % and the ring
+    # still speeds up by about 0.1 % between 3 and 40 cycles
+    table = ft.RingTable(c, guess, False, ft.SETTLE)
     choices, full = ft.reachable_bands(table, ns, fit.pre_v)
     if whole_bank:
         ft.other_bands(table, full)
     log(f"ring: {table.runs} points in {table.batches} ngspice runs")
+    if divider:
+        chosen = sorted({b for codes, _ in choices.values() for b in codes})
+        long = ft.RingTable(c, guess, True, ft.SETTLE_LONG)
+        long.estimate = table.estimate          # the short runs are the estimates
+        long.measure([(b, v) for b in chosen for v in ft.WINDOW])
+        log(f"ring, chosen bands {chosen} with the divider running, 40 cycles: "
+            f"{long.runs} points in {long.batches} ngspice runs")
+        for (b, v), f in long.f.items():
+            short = table.f.get((b, v))
+            if f and short:
+                log(f"  band {b:2d} at {v:+.1f} V: {f / 1e6:.3f} MHz "
+                    f"({100 * (f / short - 1):+.3f} % from the short run)")
+        table.f.update(long.f)
     for band in sorted({b for b, _ in table.f}):
         pts = {v: f for (b, v), f in table.f.items() if b == band}
         if all(v in pts for v in ft.WINDOW):
@@ -122,8 +131,7 @@ def measure_blocks(c, ns, whole_bank, divider):
         chosen, can_fail = choices[n]
         log(f"N = {n}: calibration can choose {sorted(chosen) or 'no band'}"
             + ("; some counts end in calibration failure" if can_fail else ""))
-    q = ft.measure_pfd(c)
-    fit.pfd_reset_s, fit.pfd_wide_s, fit.pfd_stuck_s = q["reset"], q["wide"], q["stuck"]
+    q = ft.pfd_entries(c, fit)
     log(f"pfd: reset {q['reset'] * 1e12:.1f} ps; wide at {q['wide_late'] * 1e12:.1f} ps "
         f"(fb late) / {q['wide_early'] * 1e12:.1f} ps (fb early); stuck {q['stuck'] * 1e9:.3f} ns")
     # the divider at N = 16's band and lock point (the loop bench's start)

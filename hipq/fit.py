@@ -897,3 +897,26 @@ def measure_div(c, band, vctl, n=16):
     if any(k != n for k in counted):
         raise FitError(f"divider: fb periods of {counted} clocks, not {n}")
     return float(np.mean(delays)), f_ring, per
+
+
+def pump_entries(c, fit):
+    """The filter, the pump at trim TRIM with its leak and hold leak, the
+    bias's start and the pre ties, entered into `fit` as the model reads
+    them. Returns the pump's measurement (measure_pump) for the log."""
+    fit.r_ohm, fit.c1_f, fit.c2_f = measure_filter(c)
+    p = measure_pump(c)
+    fit.icp[TRIM] = (p["up"], p["dn"])
+    fit.leak = p["leak"]
+    fit.hold_leak = max(p["hold"].values(), key=abs)
+    fit.bias_start_s = p["bias_start"]
+    fit.pre_tau_s = p["pre_tau"]
+    fit.pre_v = 0.5 * (p["pre_hi"] - p["pre_lo"])
+    return p
+
+
+def pfd_entries(c, fit):
+    """The PFD's reset pulse, wide threshold and stuck time, entered into
+    `fit`. Returns the measurement (measure_pfd) for the log."""
+    q = measure_pfd(c)
+    fit.pfd_reset_s, fit.pfd_wide_s, fit.pfd_stuck_s = q["reset"], q["wide"], q["stuck"]
+    return q

@@ -330,3 +330,140 @@ def average_power(t, v, i, t0, t1) -> float:
             f"mean power drawn is negative ({mean:g} W): pass the current "
             "drawn, -i(Vsupply)")
     return mean
+
+
+# ---------------------------------------------------------------------------
+# The closed loop's trace (transistor loop run)
+
+
+def edge_frequency(edges, t0, t1, min_cycles=8) -> float:
+    """Frequency (Hz) of a clock from its rising edge times inside
+    [t0, t1]: the least-squares slope of edge time against cycle count.
+
+    Consecutive edges must be consecutive cycles: a period more than 25 %
+    away from the median (a missed or doubled edge) raises MeasureError, as
+    do fewer than min_cycles + 1 edges.
+    """
+    e = _edges("edges", edges)
+    t0, t1 = float(t0), float(t1)
+    if not t1 > t0:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is empty")
+    e = e[(e >= t0) & (e <= t1)]
+    if e.size < int(min_cycles) + 1:
+        raise MeasureError(f"{e.size} edges in [{t0:g}, {t1:g}], "
+                           f"need {int(min_cycles) + 1}")
+    per = np.diff(e)
+    med = float(np.median(per))
+    if np.any(np.abs(per - med) > 0.25 * med):
+        raise MeasureError("edge spacing varies by more than 25 %: "
+                           "a missed or doubled edge")
+    k = np.arange(e.size, dtype=float)
+    slope = np.polyfit(k, e, 1)[0]
+    return float(1.0 / slope)
+
+
+def phase_error_trace(ref_edges, fb_edges, t_close, f_ref=50e6):
+    """(k, t_ref, fb - ref) at the PFD, one value a reference cycle from
+    closing on: the k-th ref rising edge after t_close paired with the k-th
+    fb rising edge after t_close, in order, as a tri-state PFD pairs them.
+    Positive: fb lags ref.
+
+    Raises MeasureError when fewer than two pairs exist, when the counts of
+    ref and fb edges after t_close differ by more than one (a slipped or
+    stopped loop has no phase trace), or when any pair lies a reference
+    period or more apart.
+    """
+    f_ref = _positive("f_ref", f_ref)
+    r = _edges("ref", ref_edges)
+    f = _edges("fb", fb_edges)
+    t_close = float(t_close)
+    r = r[r > t_close]
+    f = f[f > t_close]
+    if abs(r.size - f.size) > 1:
+        raise MeasureError(f"{r.size} ref edges and {f.size} fb edges after "
+                           "closing: the loop slipped or stopped")
+    m = min(r.size, f.size)
+    if m < 2:
+        raise MeasureError(f"{m} ref-fb pairs after closing, need 2")
+    r, f = r[:m], f[:m]
+    pe = f - r
+    if np.any(np.abs(pe) >= 1 / f_ref):
+        bad = int(np.argmax(np.abs(pe) >= 1 / f_ref))
+        raise MeasureError(f"pair {bad}: fb - ref = {pe[bad]:g} s, a "
+                           "reference period or more")
+    return np.arange(m), r, pe
+
+
+def phase_drift(t, pe) -> float:
+    """Drift (s) of a phase-error trace over its span: the least-squares
+    slope of pe against t times (t[-1] - t[0]). Positive: fb falls
+    further behind."""
+    t = _edges("t", t)
+    pe = np.asarray(pe, dtype=float)
+    if pe.shape != t.shape or t.size < 3 or not np.all(np.isfinite(pe)):
+        raise MeasureError("phase drift needs at least three finite points, "
+                           "one a time")
+    return float(np.polyfit(t - t[0], pe, 1)[0] * (t[-1] - t[0]))
+
+
+def settle_time(edges, f_out, t_from, t_end, limit, n_ref=20, f_ref=50e6):
+    """When the loop settled: the earliest end t_w of an n_ref-cycle window
+    (stepped one reference cycle at a time from t_from + n_ref/f_ref to
+    t_end) from which lock_error over the window stays below `limit` in
+    every later window. None if the last window is not below it.
+
+    A window whose edges cannot be matched to an ideal clock at f_out (too
+    few, or two in one period) counts as not settled.
+    """
+    e = _edges("edges", edges)
+    f_out = _positive("f_out", f_out)
+    f_ref = _positive("f_ref", f_ref)
+    limit = _positive("limit", limit)
+    t_from, t_end = float(t_from), float(t_end)
+    n_win = int(np.floor((t_end - t_from) * f_ref - n_ref + 1e-9))
+    if n_win < 0:
+        raise MeasureError(f"record after {t_from:g} s is shorter than "
+                           f"{n_ref:g} reference cycles")
+    ends = t_end - np.arange(n_win + 1)[::-1] / f_ref   # last one is t_end
+    ok = np.zeros(ends.size, dtype=bool)
+    for i, te in enumerate(ends):
+        try:
+            ok[i] = lock_error(e, f_out, te, n_ref, f_ref) < limit
+        except MeasureError:
+            ok[i] = False
+    if not ok[-1]:
+        return None
+    bad = np.flatnonzero(~ok)
+    return float(ends[0] if bad.size == 0 else ends[bad[-1] + 1])
+
+
+def pulse_widths(t, v, level, t0, t1) -> np.ndarray:
+    """Widths (s) of the high pulses of v (above `level`) that rise and
+    fall inside [t0, t1]."""
+    r = crossings(t, v, level, "rise")
+    f = crossings(t, v, level, "fall")
+    t0, t1 = float(t0), float(t1)
+    if not t1 > t0:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is empty")
+    r = r[(r >= t0) & (r <= t1)]
+    out = []
+    for tr in r:
+        j = int(np.searchsorted(f, tr, side="right"))
+        if j < f.size and f[j] <= t1:
+            out.append(f[j] - tr)
+    return np.array(out)
+
+
+def time_average(t, v, t0, t1) -> float:
+    """Time average of v over [t0, t1] (trapezoid rule on the record's own
+    steps, interpolated at the ends): a sample mean would weight the short
+    steps that ngspice takes at edges."""
+    t, v = _waveform(t, v)
+    t0, t1 = float(t0), float(t1)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(
+            f"window [{t0:g}, {t1:g}] not inside the record [{t[0]:g}, {t[-1]:g}]")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    vv = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t1 - t0))

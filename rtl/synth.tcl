@@ -5,7 +5,8 @@
 # or an unmapped cell; rtl/check_synth_log.py reads the log for warnings.
 yosys -import
 
-set pdk  [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set: the kit's Liberty is needed" }
+set pdk  $::env(PDK_ROOT)
 set lib  $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set srcs [list hipq_sync2 hipq_rstsync hipq_fbcount hipq_refwatch hipq_freeze \
               hipq_regs hipq_seq hipq_ctrl]

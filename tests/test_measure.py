@@ -310,3 +310,35 @@ def test_average_power_window_and_input():
         average_power([0.0, 1.0, 2.0], 1.0, [1.0, np.nan, 1.0], 0, 2)
     with pytest.raises(MeasureError):
         average_power([0.0, 1.0, 2.0], [1.0, 1.0], [1.0, 1.0, 1.0], 0, 2)
+
+
+# --- time_average --------------------------------------------------------------
+
+def test_time_average_weights_time_not_samples():
+    from hipq.measure import time_average
+    # 1 V for 9 ns on one sample step, 0 V for 1 ns on a hundred steps:
+    # the time average is 0.9 V, a sample mean would be near 0.02 V
+    t = np.r_[0.0, 9e-9 - 1e-15, np.linspace(9e-9, 10e-9, 100)]
+    v = np.r_[1.0, 1.0, np.zeros(100)]
+    assert time_average(t, v, 0, 10e-9) == pytest.approx(0.9, abs=1e-5)
+    # a window inside the record, interpolated at its ends
+    t2 = np.linspace(0, 10e-9, 11)
+    assert time_average(t2, t2 * 1e9, 2.5e-9, 7.5e-9) == pytest.approx(5.0)
+    assert time_average(t2, -t2 * 1e9, 2.5e-9, 7.5e-9) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("t0,t1", [(-1e-9, 5e-9), (5e-9, 11e-9), (5e-9, 5e-9)])
+def test_time_average_rejects_window(t0, t1):
+    from hipq.measure import time_average
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        time_average(t, np.zeros(11), t0, t1)
+
+
+def test_time_average_rejects_garbled():
+    from hipq.measure import time_average
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        time_average(t, np.r_[np.zeros(10), np.nan], 0, 10e-9)
+    with pytest.raises(MeasureError):
+        time_average(t[::-1], np.zeros(11), 0, 10e-9)

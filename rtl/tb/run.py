@@ -91,7 +91,9 @@ def main(argv=None):
     ap.add_argument('--rtl', default=os.path.join(ROOT, 'rtl'),
                     help='folder of the RTL to run (a patched copy, for the fault)')
     args = ap.parse_args(argv)
-    pdk = os.environ.get('PDK_ROOT', '/opt/pdk')
+    pdk = os.environ.get('PDK_ROOT')
+    if not pdk:
+        sys.exit('PDK_ROOT is not set: the kit\'s cell models are needed')
     cells = os.path.join(pdk, 'sky130A', 'libs.ref', 'sky130_fd_sc_hd', 'verilog')
     tmp = None if os.environ.get('SIGNOFF_DIR') else tempfile.TemporaryDirectory(prefix='hipq_seq_')
     work = os.environ.get('SIGNOFF_DIR') or tmp.name

@@ -33,12 +33,7 @@ module seq_tb;
   wire  [4:0] band;
   wire  [7:0] reg_rdata;
 
-  hipq_ctrl dut (
-    .ref_clk(ref_clk), .fb(fb), .por_n(por_n), .ok(ok), .wide(wide), .stuck(stuck),
-    .bias_en(bias_en), .en(en), .arm(arm), .pre(pre), .trim(trim), .band(band),
-    .p(p), .s(s), .rstn(rstn), .reg_we(reg_we), .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .locked(locked), .lor(lor),
-    .cal_fail(cal_fail));
+  hipq_ctrl dut (.*);   // every pin on the bench's signal of its name
 
   localparam logic [3:0] S_RESET = 4'd0, S_BIAS = 4'd1, S_SEARCH = 4'd2,
                          S_CHECK = 4'd3, S_CLOSE = 4'd4, S_LOCKING = 4'd5,

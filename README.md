@@ -9,9 +9,13 @@ quadrature comes straight from the oscillator. A five-bit band bank covers the
 range at every corner with Kvco/f held near 0.10 per volt, so one pump and one
 filter serve every band.
 
-This first landing is the whole loop in first-cut transistors, locking at
-typical. The logic, the behavioural model, the drawn ring and the flow are not
-built yet; signoff/pending lists them with every row not met.
+The whole loop runs in transistors and locks at every corner; the control
+logic (hipq_ctrl, SystemVerilog) calibrates and watches it; a real-number
+model of each block, fitted per band at each corner from block simulations,
+closes the loop around that logic for cold start, relock and the logic's own
+bench; a jitter estimate comes from the ring's impulse sensitivity and device
+noise. The quadrature bench, the drawn ring and the logic's OpenROAD flow
+are not built yet; signoff/pending lists them with every row not met.
 
 ```
               +------+ up,upb +---------+ vcp,vcn +------------------+ ip in  +--------+ ck0 ck90
@@ -37,10 +41,15 @@ built yet; signoff/pending lists them with every row not met.
 | hipq_qbuf | cells/hipq_qbuf.sch | four tapered buffers into the lane loads, matched divider tap |
 | hipq_div | cells/hipq_div.sch | TSPC 2/3 prescaler, program counter P = 5..8, swallow S |
 | hipq_analog | cells/hipq_analog.spice | hand SPICE over the cells; the logic's pins are its ports |
+| hipq_ctrl | rtl/hipq_ctrl.sv and rtl/ | sequencer, registers, lock, loss of lock, loss of reference (docs/logic.md) |
+| model | model/ | real-number SystemVerilog model of each analog block, read from a fit file (docs/model.md) |
 
-docs/integration.md gives the ports, conventions and loop values;
-docs/review.md maps each finding of the design review to its test or run;
-docs/failures/ keeps a note for each design failure met.
+docs/integration.md gives the ports, the logic's pins and registers, the
+model's fit file and the loop values; docs/review.md maps each finding of
+the design reviews (R1 to R10, L1 to L10) to its test or run;
+docs/failures/ keeps a note for each design failure met. Each block has its
+page: docs/pump.md, docs/pfd-bias.md, docs/ring.md, docs/qbuf.md, docs/div.md,
+docs/logic.md, docs/model.md, docs/loop.md, docs/jitter.md.
 
 ## Results
 

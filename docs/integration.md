@@ -116,8 +116,10 @@ a line, `#` starts a comment, SI units:
     c1_f 26e-12            # filter C1 a side
     c2_f 0.87e-12          # filter C2 a side
     icp 2 28.6e-6 28.4e-6  # trim, up current, dn current (A a side), one line a measured trim
-    leak -0.8 -3e-9        # vctl (V), net current that drifts vctl with the pump held (A, + raises vctl)
+    leak -0.8 -3e-9        # vctl (V), net current that drifts vctl with the pump enabled and idle (A a side, + raises vctl)
     leak 0.8 2e-9
+    hold_leak 1e-11        # the same with en low (hold)
+    pre_v 0.797            # the level the pre ties give vctl (10: +pre_v, 11: -pre_v)
     pfd_reset_s 2.2e-10    # PFD reset pulse (both outputs high)
     pfd_wide_s 4.0e-10     # wide threshold on the XOR of up and dn
     pfd_stuck_s 3.0e-9     # stuck threshold
@@ -125,6 +127,11 @@ a line, `#` starts a comment, SI units:
     bias_start_s 1.1e-7    # bias: en to ok
     pre_tau_s 2.0e-8       # pre: time constant with which the ties pull vctl
     ring 21 -0.8 7.31e8    # band, vctl (V), frequency (Hz): each band's window points, vctl rising
+
+Two keys are optional: `pre_r_ohm` (the ties' source resistance; the model
+then solves the filter's two nodes under a tie) and `ring_stall_v` (the
+ring stops beyond that |vctl|, for the logic's stall case). docs/model.md
+gives each key's use in the model.
 
 ## Logic, when it is built
 

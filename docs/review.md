@@ -1,19 +1,31 @@
 # HIPQ review table
 
 Each finding of the design review of the plan (HIPQ design review, the table
-of findings R1 to R10), the test or run of this project that covers it, and
-its result now. A finding whose part is not built yet names the part it comes
-with; that part is on signoff/pending.
+of findings R1 to R10) and of its review of the first loop (L1 to L10), the
+test or run of this project that covers it, and its result now. A finding
+whose part is not built yet names the part it comes with; that part is on
+signoff/pending. Figures name their run; "CI" is the clean-clone run that
+README's results come from.
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| R1 | the band check rejected good bands | logic bench cases with the target between bands, at band 0 and band 31, at every corner's fit; cold_start row | comes with the logic and the model (pending: cell_hipq_ctrl, bench_model) |
-| R2 | the loss-of-reference watch was blind in lock and lost its clock | logic bench: 100 us locked with no false loss, reference loss in every state at 16 return phases; relock row | comes with the logic (pending: cell_hipq_ctrl) |
-| R3 | restart and pump enable a cycle apart mis-paired the PFD's first edges | the loop bench closes the loop with en and the divider's release on one reference edge (the divider 2 ns later, the bench's phase error); the model's relock run asserts the first pump pulse after a restart is shorter than two ring periods | loop bench: the first pair of edges at the PFD belongs together at every corner, the loop locks (README results); the model's assertion comes with the model (pending: bench_model) |
-| R4 | writing N or the band override while locked hung the loop | logic bench cases: N 10 -> 16, 16 -> 10, 15 -> 16 while locked, override on and off, N = 17 refused | comes with the logic (pending: cell_hipq_ctrl) |
-| R5 | LOCKING had no exit; the ring was checked only inside the window | ring bench row rail_stalls (every band out to both rails, at most 0), every corner; logic bench case with a ring that stalls in the model | ring bench: 0 stalls at tt, ss_hot and ff_cold (schematic, README results); logic case pending (cell_hipq_ctrl) |
-| R6 | the loop gain spread too far for bandwidth and peaking | pump design deck: I x R over corners (benches/blocks); model rows bandwidth_min, bandwidth_max, peaking at every corner and band | pump deck (benches/blocks/cp_current.sp, schematic): I x R 0.850 V at tt, -4.9 % at ss_hot, +5.3 % at ff_cold, inside the 7 % budget; model rows pending (bench_model) |
-| R7 | the band span was too narrow for the kit's corners and for layout | ring bench rows range_low, range_high, band_overlap at every corner on the schematic; the extracted ring later | schematic: 285.5 to 1413.9 MHz at tt, 185.6 to 1063.6 at ss_hot, 442.3 to 1868.6 at ff_cold, least overlap 6.14 % (README results); extracted ring pending (cell_hipq_ring_layout) |
-| R8 | the divider and the fb clock had to follow the wider span | divider bench row divider_top: right counts at N = 10 and 16 at 1.3 x the ring's fastest frequency, every corner; flow slack rows with fb at 200 MHz | divider bench: 0 wrong counts at 1919, 1443 and 2527 MHz (tt, ss_hot, ff_cold; README results); flow rows pending (flow_hipq_ctrl) |
-| R9 | the quadrature buffers were under-budgeted | power row at tt from the loop bench, with each block's power in its log | see README results |
-| R10 | CI could not meet 30 minutes | one transistor run a corner (the loop bench), bands batched in one ngspice process a corner, minutes budgets, faults aimed at the ring bench; .ci/run prints each configuration's time | missed: CI's clean-clone run took 3299 s (spec 2434 s, dominated by the loop bench at about 40 minutes a corner; the fault 856 s); the split run that the specification allows is the next step if it must come under 30 minutes |
+| R1 | the band check rejected good bands | CHECK counts at both ends of the window with 2 % to spare and one move (rtl/hipq_seq.sv); the model bench's corner case at every corner's fit: cold start at N = 10 to 16, targets between bands, at band 0's low end and band 31's top; cold_start row | CI: cold start met at every corner (RESULTS_COLD); targets between bands lock; the targets 2.5 % inside band 0's low end and band 31's top end in CAL_FAIL at some corners (logic_corner, listed: the check's count of 64 resolves 1.6 %, docs/failures/logic-check-band-end-quantised.md) |
+| R2 | the loss-of-reference watch was blind in lock and lost its clock | the watch: a ref toggle flipping every second ref edge, 8 fb cycles without change (rtl/hipq_refwatch.sv); logic bench checks ref_loss_* (every state, 16 return phases), locked_100us_no_false_loss, watch_healthy_ref_fb_20_170mhz, watch_stopped_ref_fb_20_170mhz; relock row | CI: logic bench RESULTS_LOGIC; relock RESULTS_RELOCK |
+| R3 | restart and pump enable a cycle apart mis-paired the PFD's first edges | rstn and en rise on one ref edge (rtl/hipq_seq.sv); the harness asserts it in every case, and the relock case prints the first pump pulse after a restart against two ring periods | CI: no assertion failed in any case at any corner (model bench logs); first pulse 0.3 to 1.9 ns against 2.5 to 4 ns |
+| R4 | writing N or the band override while locked hung the loop | NDIV and BANDOVR shadowed and applied by the sequencer (rtl/hipq_regs.sv); logic bench checks n_write_10_to_16, n_write_16_to_10, n_write_15_to_16, override_on, override_off, n17_refused | CI: logic bench RESULTS_LOGIC |
+| R5 | LOCKING had no exit; the ring was checked only inside the window | ring bench row rail_stalls (every band out to both rails); LOCKING's time-out and one more search; lock needs a live fb (rtl/hipq_fbcount.sv heartbeat); logic bench check ring_stall | CI: 0 stalls at every corner; ring_stall passes (it failed before the heartbeat: docs/failures/model-found-stall-false-lock.md) |
+| R6 | the loop gain spread too far for bandwidth and peaking | pump deck cp_current (I x R over corners); model rows bandwidth_min, bandwidth_max, peaking at every band calibration can choose for every N, at the local slope of its lock point | cp_current (schematic): I x R 0.848 V at tt, -5.0 % at ss_hot, +5.1 % at ff_cold (docs/pump.md); CI: RESULTS_BW |
+| R7 | the band span was too narrow for the kit's corners and for layout | ring bench rows range_low, range_high, band_overlap at every corner on the schematic; the extracted ring later | CI: RESULTS_RANGE; the extracted ring comes with the layout (pending: cell_hipq_ring_layout) |
+| R8 | the divider and the fb clock had to follow the wider span | divider bench row divider_top at 1.3 x the ring's fastest frequency, every corner; the flow's slack rows with fb at 200 MHz | CI: RESULTS_DIV; flow rows pending (flow_hipq_ctrl) |
+| R9 | the quadrature buffers were under-budgeted | power row at tt from the loop bench, each block's power in its log | CI: RESULTS_POWER |
+| R10 | CI could not meet 30 minutes | bands batched in one ngspice process, minutes budgets at least twice each bench's time, faults aimed at short rows; .ci/run prints each configuration's time | CI: RESULTS_CI |
+| L1 | quadrature misses its row | quad bench, 30 samples at tt | not built here: it comes with the ring's redesign (pending: bench_quad, hipq:spec:quadrature); qbuf alone 2.81 deg at mean + 3 sigma of 20 samples (benches/blocks/qbuf_mm.sp, docs/qbuf.md) |
+| L2 | lock detection fails in part of the window | pump: common mode sensed at MOS gates (cells/hipq_cp.sch); cp_leak deck at both window ends at every corner; PFD: wide on the XOR of up and dn against 0.4 ns (cells/hipq_pfd.sch), pfd_phase deck; the loop bench's log (static offset, up and dn widths); the model bench's corner case with the fitted leak reaching LOCKED | cp_leak (schematic): 3.08 / 3.10 / 3.55 nA at tt / ss_hot / ff_cold against 20 nA; pfd_phase (schematic): reset pulse 203-227 / 255-288 / 158-178 ps, wide threshold 0.387 / 0.469 / 0.306 ns on the XOR, no dead zone; CI: RESULTS_OFFSET; the leak case reaches LOCKED at every corner |
+| L3 | the ring has 480 devices as extraction counts them | a project row on the device count from the simulated netlist, then the drawn ring's row | comes with the ring's redesign and layout (pending: cell_hipq_ring_layout) |
+| L4 | the ring's range does not survive extraction | floorplan wire loads, the extraction ratio on a first placement, the drawn ring's range rows | comes with the ring's redesign and layout (pending: cell_hipq_ring_layout) |
+| L5 | Kvco/f collapses at the low end of the window | ring bench rows kvco_slope_low and kvco_slope_high (least and greatest local slope over the whole window, every band); the model's bandwidth and peaking at each lock point's local slope | CI: RESULTS_SLOPE; kvco_slope_low listed until the ring's redesign (its V-to-I stage) |
+| L6 | CI at 55 minutes, the loop not split | the loop in one run with a 1 ns phase error and its start frequency measured, no held runs; PFD in 77 devices (was 178); the ring bench in about 4 minutes a corner; the band fault on the bank bench's short row; every bench single-threaded with minutes at least twice its time | CI: RESULTS_CI |
+| L7 | a figure in the ring's notes was untrue (one MIM of mult = 4 a phase) | four MIM instances a phase in every deck; tests/test_lane_loads.py reads every deck in the tree | qbuf with the lane loads at tt 13.65 mW (ring_power.sp, schematic; was 7.26); the test passes and fails on the old decks |
+| L8 | a held band does not survive the supply and temperature swing | listed (held_band_drift); the logic bench's loss of lock in LOCKED restarts | open: comes after the flow (pending: held_band_drift) |
+| L9 | circuits lived in generators | the generators and `make schematics` are gone; the .sch files are the sources with their reasons beside the devices; design decks are plain decks run by `signoff sim` at any corner (benches/corners.toml adds ss, ff, sf, fs); one docs/ folder | done in this landing |
+| L10 | at ss_hot the loop was still creeping when the bench stopped | the loop bench measures the ring's frequency before closing in the same run, starts the model from the same phase and frequency error, prints the drift of fb - ref over its last 20 cycles; relock judged on the model's tail; model_agreement row | CI: RESULTS_L10 (docs/loop.md: the band bank's floating off-bit plates creep the ring's frequency up for microseconds after a start) |

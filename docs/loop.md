@@ -1,0 +1,228 @@
+# The transistor loop run (hipq/tloop.py)
+
+`hipq.tloop.run_transistor_loop(c, band, vctl, phase_err=1e-9, n=16)` runs
+the whole loop on transistors in one ngspice run and returns its figures.
+It answers the specification's lock, spur and power readings (HIPQ
+specification, Readings: lock on transistors, reference spur, power) and
+gives the model's agreement the transistor side of the comparison: the
+start's phase and frequency error and the phase error at the PFD, one value a
+reference cycle (HIPQ design review, L10 and P2). The loop bench's script
+calls it with the band and control that the fit gives; this page says what
+the run does, what it measured and what it costs.
+
+## The deck
+
+hipq_analog (bias, PFD, pump with CMFB, filter, ring, quadrature buffers,
+divider: every device a transistor or a kit R or C, from the cells that
+signoff assembles) with 20 fF of wire and 4 x 200 fF of kit MIM on every
+phase, the filter's control nodes preset to `vctl` about vdda/2, the logic's
+pins from sources through 1 kOhm of kit poly (benchlib.level_pin), and the
+50 MHz reference through two kit inverters (benchlib.clock_driver). The ring
+starts from benchlib.ring_kick. One transient, 25 ps steps, trapezoidal
+integration, ngspice's default tolerances:
+
+| time | what happens |
+|---|---|
+| 0 to 36 ns | open: en low, divider running |
+| 36 ns (pause 1) | ck0's period from its rising edges since 16 ns; the divider is reset at 37 ns and released half a ring period after a ck0 edge |
+| 66 ns (pause 2) | D, the release to the first fb edge, is read off; ck0's period again; the final release is put on the same ring phase, one reference period ahead, and the reference source's delay is moved by under half a ring period so that the first fb edge comes `phase_err` after its ref edge |
+| about 81 ns | the close: en rises 0.3 ns after a ref edge (the logic's CLOSE); the PFD's first pair is the next ref edge and the first fb edge |
+| to 81 ns + t_loop | closed, t_loop = 3.0 us by default (the runs below used 1.5, 2.0 and 2.4 us) |
+
+ngspice's control language does the placing (`stop when`, `meas`, `alter`
+of the pulse sources, `resume`); the reference's phase against a free ring
+is arbitrary before the close, so moving it once while the PFD is held is
+no change to the circuit. Nothing of the whole deck is run before this run.
+A run's log names each cell's version (md5 of its subcircuit in the
+netlist that signoff assembled).
+
+## What it returns
+
+From the waveform, by hipq.measure (tests in tests/test_tloop.py and
+tests/test_measure.py):
+
+| key | reading |
+|---|---|
+| lock_err_ps | lock_error of ck0's rising edges over the last 20 reference cycles |
+| ref_spur_dbc | the larger 50 MHz sideband of ck0, last 40 reference cycles |
+| power_mw, power_share_mw | the six analog supplies over the last 40 reference cycles, and each block's share |
+| f_open_hz, f_open_err_ppm | ck0's frequency over the 32 ns before the close (least-squares on its edges), and its error against N x 50 MHz; the two halves of the open part go to the log |
+| first_pe_s | the first fb - ref at the PFD after the close |
+| trace | (k, t_ref, fb - ref) for every reference cycle from the close to the end |
+| static_offset_s | mean fb - ref over the last 20 reference cycles |
+| drift_s | fb - ref's least-squares drift over the last 20 reference cycles |
+| up_width_s, dn_width_s | mean widths of the pulses at the pump's up and dn inputs, last 20 cycles |
+| settled_at_us, settled_in_time | the end of the first 20-cycle window from which every later window's lock error is under 30 ps, after the close; in time if that is at least 40 reference cycles before the end |
+| vctl_settled, vcm_settled, vctl_c1_settled, vctl_delta_mv | vcp - vcn, its common mode and C1's differential voltage (time averages, last 40 cycles), and the settled control against the preset |
+
+## Runs and figures
+
+Schematic runs on this machine, one ngspice process, `signoff sim` on a
+private command bench that finds the band and vctl as benches/loop.py's
+find_start does (search, check, three window points, two refinements on the
+ring alone; no held run of the whole deck) and then calls
+run_transistor_loop at N = 16 with phase_err = 1 ns. The cells changed
+under these runs (other blocks were being redesigned at the same time);
+each column names its cells by the md5 (first 10 hex digits) of their
+subcircuits in the assembled netlist:
+
+- run tt-1.5: bias 1dd228ba33, pfd b59f03ee75, cp c94309edf3, lf f5f7688c4e,
+  ring 27c7090aa6, qbuf f8bbb77156, div dcf0a6d9b8 (hipq_analog e9780e2179)
+- run ss_hot-2.0: as tt-1.5 but cp 333ac518c7
+- run ff_cold-2.4: as ss_hot-2.0 but pfd eb309f7c16 (74 FETs, against 174
+  before), lf 5a2b65bb9d, div cb91048156 (162 FETs, against 168)
+- run tt-2.4: as ff_cold-2.4
+
+| figure | tt-1.5 | ss_hot-2.0 | ff_cold-2.4 | tt-2.4 |
+|---|---|---|---|---|
+| band, preset vctl (ring alone) | 21, +0.3453 V | 28, -0.1155 V | 12, +0.2639 V | 21, +0.3451 V |
+| closed for | 1.5 us | 2.0 us | 2.4 us | 2.4 us |
+| f_open error, last 32 ns before the close | +274 ppm | +561 ppm | +205 ppm | +254 ppm |
+| first fb - ref | +978 ps | +967 ps | +1000 ps | +986 ps |
+| settled (lock error < 30 ps) after the close | 0.92 us | 1.36 us | 1.14 us | 1.24 us |
+| 40 cycles after settling in the run | no | no | yes | yes |
+| lock_err_ps, last 20 cycles (max 30) | 10.22 | 19.23 | 2.15 | 5.44 |
+| ref_spur_dbc, last 40 cycles (max -32) | -57.4 | -49.7 | -67.7 | -61.3 |
+| power_mw, last 40 cycles (max 20 at tt) | 15.76 | 15.25 | 16.24 | 15.70 |
+| static offset fb - ref, last 20 cycles | -14.0 ps | -103.5 ps | -9.5 ps | -23.0 ps |
+| drift of fb - ref over the last 20 cycles | +15.6 ps | +30.8 ps | +0.3 ps | +7.7 ps |
+| up / dn width at the pump, last 20 cycles | 246 / 237 ps | 263 / 372 ps | 176 / 163 ps | 219 / 215 ps |
+| vctl settled (vcp - vcn), against the preset | +0.3262 V, -19.1 mV | -0.1602 V, -44.7 mV | +0.2614 V, -2.5 mV | +0.3281 V, -17.0 mV |
+| C1's differential voltage at the end | +0.3365 V | -0.1437 V | +0.2623 V | +0.3322 V |
+| common mode, open / settled (vdda/2) | 0.8990 / 0.8975 (0.900) | 0.8547 / 0.8633 (0.855) | 0.9434 / 0.9485 (0.945) | 0.8990 / 0.9021 (0.900) |
+| wall time | 1096 s | 1015 s | 1197 s | 1001 s |
+
+Power by block, mW (last 40 cycles; qbuf with the lane loads): tt-2.4 qbuf
+13.739, ring 1.268, divider 0.340, pump 0.191, bias 0.116, PFD 0.046;
+ss_hot-2.0 13.579, 0.973, 0.322, 0.156, 0.115, 0.100; ff_cold-2.4 13.877,
+1.578, 0.368, 0.241, 0.124, 0.050.
+
+Run ss_hot-2.4 (cells as tt-2.4, closed for 2.4 us, 1005 s): f_open +561 ppm,
+first fb - ref +968 ps, settled only 1.98 us after the close (not 40 cycles
+before the end), lock_err_ps 22.00, ref_spur_dbc -50.98, power 15.19 mW,
+static offset -152.9 ps, drift +35.5 ps over the last 20 cycles, up 257 ps
+and dn 390 ps, vctl settled -0.1645 V (-49.0 mV from the preset; C1
+-0.1510 V), common mode 0.8547 V open and 0.8567 V settled.
+
+The wall times and the machine's load are in "Time, and the split loop".
+
+## Length, and whether it settled
+
+"Settled" is the end of the first 20-cycle window from which every later
+window's lock error is under 30 ps. The first runs were too short to show 40
+reference cycles after that: tt settled 0.92 us after the close in a 1.5 us
+run, ss_hot 1.36 us after it in a 2.0 us run. The run's length is therefore
+2.4 us after the close (ss_hot's 1.36 us + 0.8 us + 0.24 us to spare), about
+2.48 us in all with the open part. At that length tt settled at 1.24 us
+and ff_cold at 1.14 us after the close (runs tt-2.4, ff_cold-2.4), both
+with 40 cycles to spare, but ss_hot with the same cells (run ss_hot-2.4)
+settled only at 1.98 us: 2.4 us does not cover ss_hot. It needs about
+1.98 + 0.8 us and a margin, 3.0 us after the close, which was not run. The phase error's tail after 0.5 us fits
+a + b exp(-t/tau) within 3.4 ps (tt) and 7.3 ps (ss_hot): tau = 0.53 us at
+tt and 0.82 us at ss_hot, close to the filter's zero (R C1 = 29.5 kOhm x
+26 pF = 0.77 us), tending to +4 ps (tt) and -45 ps (ss_hot). Those two end
+values are extrapolations of the fit (runs tt-1.5 and ss_hot-2.0), not
+measured offsets.
+
+## Why the loop settles away from its preset (HIPQ design review, L10, P2)
+
+The first cut settled 21 mV (tt) and 46 mV (ss_hot) of vctl away from its
+preset; these runs settle 19.1 and 17.0 mV (tt), 44.7 mV (ss_hot) and
+2.5 mV (ff_cold) below it. Three things add up, measured here (schematic):
+
+1. **The ring keeps speeding up for microseconds after its start.** The band
+   bank's off-bit MIM plates float; the ring's swing pumps them up through
+   the off switches, so a band's frequency at fixed control rises: ring
+   alone at tt, band 21, +0.3453 V: -313 ppm at 16 ns, +485 ppm at 96 ns,
+   +1026 ppm at 336 ns, +1243 ppm at 576 ns, still rising. The start's vctl
+   comes from ring runs measured 30 to 60 ns after their start, so the loop
+   must take about 12 mV or more off it by the time it settles (failure
+   note loop-ring-plate-creep). In the loop's own open part the same creep
+   shows: the two halves of the open part differ by 377 ppm (tt) and
+   1129 ppm (ss_hot), and f_open, the last 32 ns before the close, is
+   already +274 ppm (tt) and +561 ppm (ss_hot). The creep rides on the
+   switches' leakage: it is largest at ss_hot (125 C) and small at ff_cold
+   (-40 C), where the loop settled only 2.5 mV from its preset.
+2. **The ring follows the common mode, and the CMFB's is not the ring
+   bench's.** Ring alone at tt, band 21: the control's common mode 10 mV
+   above vdda/2 slows it by about 730 ppm, 10 mV below speeds it by about
+   740 ppm: 74 ppm/mV, 0.74 of its differential gain (100 ppm/mV). The
+   ring's strength devices take vcn on a pfet and vcp on an nfet, with
+   unequal gains. The ring bench drives the
+   common mode at exactly vdda/2; the loop's CMFB held it at 0.8975 V at tt
+   with pump c94309edf3 (2.5 mV low: about +185 ppm, 1.9 mV of vctl),
+   0.9021 V with pump 333ac518c7 (2.1 mV high: about -155 ppm), and 0.8633 V at ss_hot
+   against 0.855 (8.3 mV high: about -600 ppm if the tt sensitivity holds
+   there, which was not measured).
+3. **C2 against the driven node.** The preset sets vcp, vcn and the C1 nodes
+   equal; at the start the ring's kick couples into the 0.87 pF C2 node
+   (vctl 2.5 mV low at 1 ns at tt) and it relaxes back through R with
+   R C2 = 26 ns. This is over before the close and leaves no offset.
+
+The leak across vctl is a fourth, separate effect: it flows through R from
+C1, so C1 sits 2 I_leak R above vctl in steady state, but it does not move
+the vctl that the ring needs. At the end of the runs C1 was still 10.3 mV
+(tt) and 16.5 mV (ss_hot) above vctl, the loop's tail still discharging it.
+
+What the loop bench should take from this: the start's frequency error
+must be measured in the run (f_open, as here) and handed to the model, not
+taken as zero; and the ring's creep, a ring fault, should be fixed in the
+ring (a defined level on off-bit plates), after which the start error at
+the close falls to the common-mode part.
+
+## Static offset, up and dn pulses, drift (HIPQ design review, L2, L10)
+
+Read at the pump's inputs and the PFD over the last 20 reference cycles.
+Both pulses carry the PFD's reset pulse; their difference is the phase
+error the pump sees. At tt (run tt-1.5) the loop ends at -14.0 ps with up
+246 ps and dn 237 ps, still moving +15.6 ps over the last 20 cycles; its
+tail fit tends to +4 ps. At ss_hot (run ss_hot-2.0) it ends at -103.5 ps
+(up 263 ps, dn 372 ps) and still moves +30.8 ps over the last 20 cycles;
+the fit tends to -45 ps (cp 333ac518c7), an estimated net current of about 28.6 uA x 45 ps / 20 ns =
+64 nA pushing vctl up that the pump must return each cycle, three times the
+plan's 20 nA (HIPQ architecture, the control window's leak). At ff_cold
+(run ff_cold-2.4) it ends at -9.5 ps, up 176 ps and dn 163 ps, drifting
++0.3 ps: settled. At tt with the leaner PFD (run tt-2.4) it ends at
+-23.0 ps, up 219 ps and dn 215 ps, drifting +7.7 ps. With that PFD
+(eb309f7c16) the pump's pulses disagree with the edges at the PFD's inputs:
+fb leads ref by 23.0 ps (tt) and 9.5 ps (ff_cold) while up is the wider
+pulse by 4 ps and 13 ps, so the PFD's fb path is about 22 to 27 ps slower
+than its ref path; with the earlier PFD (b59f03ee75) the two agreed within
+6 ps (ss_hot: -103.5 ps against dn wider by 109 ps). That skew is a fixed
+phase offset between ref and fb, not a leak. L10's creep is still there at ss_hot (the fit's tau is
+0.82 us, the first cut's about 0.9 us), and most of it is the start:
++561 ppm at the close, and the ring's creep after it.
+
+## ngspice options
+
+A 181 ns piece of the tt deck (bypass=1; vntol 1e-5 with abstol 1e-11 and
+reltol 2e-3) cut device-load time by 36 % (bypass) and Newton iterations by
+16 % (the tolerances). The whole tt run with bypass=1, vntol=1e-5 and
+abstol=1e-11 took 563 s against 1096 s with the defaults, but moved f_open
+from +274 to +739 ppm, the static offset from -14.0 to -405.2 ps and the
+spur from -57.4 to -46.4 dBc (lock error 10.22 against 11.07 ps): failure
+note loop-fast-options. The run keeps ngspice's defaults. KLU was not tried
+again (3 to 5 % on the first cut, HIPQ architecture, CI's time).
+
+## Time, and the split loop
+
+Measured wall time of the whole run (open part, 2.4 us closed), one
+ngspice thread, with other simulations on the machine:
+
+| run | simulated | wall | per 100 ns | load (8 cores) |
+|---|---|---|---|---|
+| tt-1.5 (PFD 174, divider 168 FETs) | 1.582 us | 1096 s | 69 s | about 7 |
+| ss_hot-2.0 (as tt-1.5) | 2.081 us | 1015 s | 49 s | about 7 |
+| ff_cold-2.4 (PFD 74, divider 162 FETs) | 2.482 us | 1197 s | 48 s | 3 to 5 |
+| tt-2.4 (as ff_cold-2.4) | 2.482 us | 1001 s | 40 s | 2 to 3 |
+| ss_hot-2.4 (as ff_cold-2.4) | 2.482 us | 1005 s | 40 s | about 3 |
+
+At these loads a 2.4 us corner takes 17 to 20 minutes, the architecture's
+target; the 3.0 us that ss_hot needs would take about 21 minutes at 40 s
+per 100 ns, still under 30, so the split loop of the specification ("A
+split loop") was not used. At the 80 to 130 s per 100 ns
+that the architecture gives for a busy CI machine (HIPQ architecture, CI's
+time), 2.48 us would take 33 to 54 minutes: if CI's own timing shows that,
+the split is the step. Less simulated time comes first from the ring: with
+its floating plates fixed, the start error at the close falls to the
+common-mode part and the slow tail with it.
