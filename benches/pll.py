@@ -253,8 +253,11 @@ def loop_bench(c):
     f_preset = lg.freq_at(fit.table(band), vctl, extrapolate=True)
     df_ppm = (r["f_open_hz"] / f_preset - 1) * 1e6
     step = r["first_pe_s"]
+    # the model runs as long after the step as the transistor trace does
+    t_us = (r["trace"][-1][1] - r["trace"][0][1]) * 1e6 + 0.1
     m = mr.run_case(vvp, path, "step", c["dir"], trace=True, band=band,
-                    vctl=f"{vctl:.6f}", pe_ns=f"{step * 1e9:.6f}", df_ppm=f"{df_ppm:.3f}")
+                    vctl=f"{vctl:.6f}", pe_ns=f"{step * 1e9:.6f}", df_ppm=f"{df_ppm:.3f}",
+                    t_us=f"{t_us:.3f}")
     if m.failures:
         raise bl.BenchError("the model's step case failed: " + "; ".join(m.fails))
     agree, at = mr.agreement(r["trace"], m.trace, step)

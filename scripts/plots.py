@@ -3,10 +3,13 @@
 
   docs/plots/tuning_tt.png  every band's frequency against vctl (ring bench, tt)
   docs/plots/lock_tt.png    the transistor loop's control voltage and the phase
-                            error at the PFD after closing (loop bench, tt)
+                            error at the PFD after closing, with the model's
+                            response to the same step (loop bench, tt)
 
-Both come from schematic runs. `make plots` runs the two benches at tt with
-`signoff sim` and then this script; give other run folders as arguments:
+The ring and the transistor loop are schematic runs; the model's trace is
+the real-number model's, fitted in the same loop bench run. `make plots`
+runs the two benches at tt with `signoff sim` and then this script; give
+other run folders as arguments:
   plots.py RING_RUN_DIR LOOP_RUN_DIR
 """
 import csv
@@ -23,6 +26,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from hipq import measure as ms  # noqa: E402
+from hipq import modelrun as mr  # noqa: E402
 
 RING_DIR = ROOT / "build/signoff/hipq.sim.ring/spec/ring/tt"
 LOOP_DIR = ROOT / "build/signoff/hipq.sim.loop/spec/loop/tt"
@@ -57,22 +61,33 @@ def tuning(ring_dir):
 
 
 def lock(loop_dir):
-    w = ms.read_wrdata(Path(loop_dir) / "loop.txt")
+    loop_dir = Path(loop_dir)
+    w = ms.read_wrdata(loop_dir / "tloop.txt")
+    traces = sorted(loop_dir.glob("trace_step_*.txt"))
+    if len(traces) != 1:
+        raise SystemExit(f"{loop_dir}: {len(traces)} model step traces, expected 1")
+    model = mr.read_trace(traces[0])
     t = w["time"]
     vdd = float(np.max(w["v(ref)"]))
-    ref = ms.crossings(t, w["v(ref)"], vdd / 2, "rise")
-    fb = ms.crossings(t, w["v(fb)"], vdd / 2, "rise")
-    pairs = [(r, fb[np.argmin(abs(fb - r))]) for r in ref if len(fb)]
-    pairs = [(r, f) for r, f in pairs if abs(f - r) < 10e-9 and f > 100e-9]
+    en = ms.crossings(t, w["v(en)"], vdd / 2, "rise")
+    if len(en) != 1:
+        raise SystemExit(f"{loop_dir}: en rose {len(en)} times, expected once")
+    t_close = en[0]
+    ks, _, pe = ms.phase_error_trace(ms.crossings(t, w["v(ref)"], vdd / 2, "rise"),
+                                     ms.crossings(t, w["v(fb)"], vdd / 2, "rise"), t_close)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    a1.plot(t * 1e6, w["v(xa.vcp)"] - w["v(xa.vcn)"], lw=0.8)
+    a1.plot((t - t_close) * 1e6, w["v(xa.vcp)"] - w["v(xa.vcn)"], lw=0.8)
     a1.set_ylabel("vctl (V)")
-    a1.set_title("HIPQ transistor loop, N = 16, tt, schematic (loop bench)")
-    a2.plot([r * 1e6 for r, _ in pairs], [(f - r) * 1e12 for r, f in pairs],
-            ".-", ms=3, lw=0.8)
+    a1.set_title("HIPQ loop, N = 16, tt: transistors (schematic) and model")
+    # both traces against their reference cycle from the step, k x 20 ns
+    a2.plot(ks * 0.02, pe * 1e12,
+            ".-", ms=3, lw=0.8, label="transistor loop")
+    a2.plot([k * 0.02 for k, _, _ in model], [e * 1e12 for _, _, e in model],
+            lw=0.8, label="model, same phase and frequency error")
     a2.axhspan(-30, 30, color="0.9", zorder=0)
     a2.set_ylabel("fb - ref at the PFD (ps)")
-    a2.set_xlabel("time (us)")
+    a2.set_xlabel("reference cycles after the step, x 20 ns (us)")
+    a2.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(OUT / "lock_tt.png")
     plt.close(fig)

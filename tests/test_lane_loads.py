@@ -210,15 +210,15 @@ def test_benchlib_helper():
     assert lane_load_problems(_helper_deck()) == []
 
 
-# the Python benches that drive the phases: those naming hipq_qbuf or
-# hipq_analog (which holds it)
-PY_BENCHES = sorted(p for p in (ROOT / "benches").glob("*.py")
+# the Python benches and deck builders that drive the phases: those naming
+# hipq_qbuf or hipq_analog (which holds it), in benches/ and hipq/
+PY_BENCHES = sorted(p for p in [*(ROOT / "benches").glob("*.py"), *(ROOT / "hipq").glob("*.py")]
                     if "hipq_qbuf" in p.read_text() or "hipq_analog" in p.read_text())
 
 
 def test_python_benches_found():
     names = {p.name for p in PY_BENCHES}
-    assert {"ring.py", "bank.py", "div.py", "loop.py"} <= names
+    assert {"ring.py", "bank.py", "div.py", "jitter.py", "fit.py", "tloop.py"} <= names
 
 
 @pytest.mark.parametrize("bench", PY_BENCHES, ids=[p.name for p in PY_BENCHES])

@@ -73,7 +73,8 @@
   // settled at vctl V, the ring D ppm off its table; the divider released so
   // that its first fb edge comes P ns after a ref edge (ring edges counted at
   // the ring's constant start frequency), the pump enabled 0.1 ns before the
-  // earlier of the two edges. Trace: one line a reference cycle for 2 us,
+  // earlier of the two edges. Trace: one line a reference cycle for +t_us
+  // (default 2 us),
   //   k  t_ref_s (from that ref edge)  fb_minus_ref_s
   task automatic case_step;
     real f0, t_e, t_fb, t_r0, t_rel, t_enable, tp;
@@ -104,7 +105,7 @@
     t_rstn = 1;
     #(t_enable - $realtime);
     t_en = 1;
-    #(t_r0 + 2.0 * US + tref_ps - $realtime);
+    #(t_r0 + t_us_arg * US + tref_ps - $realtime);
     $display("step_f0_hz = %.1f", f0);
     $display("step_band = %0d", band_arg);
     $display("step_vctl_v = %.4f", vctl_arg);
@@ -113,7 +114,7 @@
       fd = $fopen(trace_path, "w");
       if (fd == 0) $fatal(1, "cannot write %s", trace_path);
     end
-    for (i = 0; i < q_t.size(); i++) if (q_t[i] > t_r0 - 1.0 && q_t[i] <= t_r0 + 2.0 * US + 1.0) begin
+    for (i = 0; i < q_t.size(); i++) if (q_t[i] > t_r0 - 1.0 && q_t[i] <= t_r0 + t_us_arg * US + 1.0) begin
       if (k == 0) $display("step_pe_first_ps = %.2f", q_v[i] ? q_e[i] : 999999.0);
       if (trace_path != "") begin
         if (q_v[i]) $fdisplay(fd, "%0d %.6e %.6e", k, (q_t[i] - t_r0) * 1e-12, q_e[i] * 1e-12);

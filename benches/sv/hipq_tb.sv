@@ -28,6 +28,7 @@ module hipq_tb;
   string  fit_path, case_name, trace_path;
   integer n_arg = 16, band_arg = 16;
   real    phase_arg = 0.0, vctl_arg = 0.0, pe_ns = 1.0, df_ppm = 0.0, fref_hz = 50e6;
+  real    t_us_arg = 2.0;     // the step case's length after the step (us)
 
   // ---------------------------------------------------------------- pins
   real        vdd = 0.0, vss = 0.0;
@@ -398,6 +399,7 @@ module hipq_tb;
     void'($value$plusargs("pe_ns=%f", pe_ns));
     void'($value$plusargs("df_ppm=%f", df_ppm));
     void'($value$plusargs("fref_hz=%f", fref_hz));
+    void'($value$plusargs("t_us=%f", t_us_arg));
     if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
     show_states = $test$plusargs("states");
     fit_load(fit_path);

@@ -58,8 +58,8 @@ tests/test_measure.py):
 ## Runs and figures
 
 Schematic runs on this machine, one ngspice process, `signoff sim` on a
-private command bench that finds the band and vctl as benches/loop.py's
-find_start does (search, check, three window points, two refinements on the
+private command bench that finds the band and vctl as the first cut's loop bench's
+find_start did (search, check, three window points, two refinements on the
 ring alone; no held run of the whole deck) and then calls
 run_transistor_loop at N = 16 with phase_err = 1 ns. The cells changed
 under these runs (other blocks were being redesigned at the same time);

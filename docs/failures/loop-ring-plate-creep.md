@@ -18,7 +18,7 @@ onto the plate, which climbs slowly (c1p_0 at band 21: mean -0.115 V at the
 start, +0.057 V at 280 ns, minimum -0.69 V rising to -0.38 V). The charge a
 cycle falls as the plate rises, so the climb is slow and nearly logarithmic:
 each floating plate loads its node less and less, and the band's frequency
-rises for microseconds. The start's frequency (benches/loop.py's ring runs
+rises for microseconds. The start's frequency (the first cut's loop bench's ring runs
 measure 30 to 60 ns after the start) is therefore already about 1200 ppm (12 mV
 of vctl at 0.10 per volt) below the same ring at 576 ns, and still falling
 behind; and in the loop the creep is a slowly
