@@ -53,85 +53,144 @@ docs/logic.md, docs/model.md, docs/loop.md, docs/jitter.md.
 
 ## Results
 
-All figures below come from schematic runs (xschem cells with junction
-areas and wire estimates; no layout exists yet), made by `signoff run
-signoff/hipq.toml` in CI's clean-clone run of 2026-12-20 (`make test`), unless
-a row names another run. Nothing here comes from the model, which is not built
-yet.
+Unless a row names another run, every figure below comes from `signoff run
+signoff/hipq.toml` in CI's clean-clone run of 2026-12-21 (`.ci/run`, which
+calls `make test`), and says whether it is a schematic figure (xschem cells
+with junction areas and wire estimates; no layout exists yet), a model
+figure (the real-number model around the real logic, fitted at that corner
+in the same bench from schematic block runs) or an estimate.
 
-Ring bench (hipq_ring with hipq_qbuf and the lane loads, every band at five
-control points and both rails, one ngspice process a corner):
+Ring bench (schematic; hipq_ring with hipq_qbuf and the lane loads, every
+band at the window's ends, its centre, +-0.4 V and both rails, one ngspice
+process a corner):
 
-| corner | fmin_mhz (max 500) | fmax_mhz (min 800) | overlap_pct (min 5) | rail stalls | start fails | Kvco/f per V |
-|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | 285.5 | 1413.9 | 7.42 | 0 | 0 | 0.090 to 0.112 |
-| ss_hot (1.71 V, 125 C) | 185.6 | 1063.6 | 6.14 | 0 | 0 | 0.088 to 0.109 |
-| ff_cold (1.89 V, -40 C) | 442.3 | 1868.6 | 8.32 | 0 | 0 | 0.086 to 0.111 |
+| corner | fmin_mhz (max 500) | fmax_mhz (min 800) | overlap_pct (min 5) | rail stalls | start fails | Kvco/f at +-0.4 V (0.08 to 0.12) | local Kvco/f over the window (0.08 to 0.12) |
+|---|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | 285.6 | 1417.5 | 7.45 | 0 | 0 | 0.090 to 0.111 | **0.060** to 0.116 |
+| ss_hot (1.71 V, 125 C) | 185.8 | 1066.6 | 6.19 | 0 | 0 | 0.090 to 0.109 | **0.056** to 0.116 |
+| ff_cold (1.89 V, -40 C) | 442.8 | 1872.2 | 8.32 | 0 | 0 | 0.086 to 0.111 | **0.064** to 0.115 |
 
-Divider bench (N = 10, 11, 15, 16 at 1.3 x the ring's fastest frequency, band
-31 with the control at the top rail):
+The least local slope (kvco_slope_low) is not met: band 0 at -0.8 to
+-0.4 V and band 31 at +0.4 to +0.8 V, where the first cut's control gates
+fade (design review L5); listed until the ring's redesign. The bank bench's
+bit weights (each bit's step at vctl = 0 against its share of the span) are
+within 6.8 / 12.0 / 4.2 % (row at most 30 %).
 
-| corner | ring's fastest | divider clock | wrong counts |
-|---|---|---|---|
-| tt | 1476.3 MHz | 1919.2 MHz | 0 |
-| ss_hot | 1109.7 MHz | 1442.6 MHz | 0 |
-| ff_cold | 1943.9 MHz | 2527.0 MHz | 0 |
+Divider bench (schematic; N = 10, 11, 15, 16 at 1.3 x the ring's fastest
+frequency): 0 wrong counts at 1919.2 / 1442.6 / 2527.0 MHz (tt / ss_hot /
+ff_cold); clock edge to fb edge 142.5 / 179.5 / 115.4 ps.
 
-Loop bench (the whole transistor loop, N = 16, 800 MHz, from the band that
-calibration keeps and the control voltage found by the bench's own ring run,
-about 2 ns of phase error at the start, 2.5 us; figures from the last 20 and
-40 reference cycles):
+Model bench (model, fitted at each corner from schematic block runs:
+every band calibration can reach at its window points, the pump, the PFD,
+the divider, the bias), around the real hipq_ctrl in Icarus:
 
-| corner | band kept | vctl preset / at the end | first fb edge after its ref edge | lock_err_ps (max 30) | ref_spur_dbc (max -32) | power_mw (max 20, tt) |
-|---|---|---|---|---|---|---|
-| tt | 21 | +0.344 / +0.323 V | +1.64 ns | 6.32 | -68.7 | 15.76 |
-| ss_hot | 28 | -0.118 / -0.164 V | +1.91 ns | 13.94 | -50.3 | 15.25 |
-| ff_cold | 12 | +0.262 / +0.256 V | +1.45 ns | 1.81 | -67.1 | 16.31 |
+| corner | coldstart_us (max 20) | relock_us (max 4; stretch 2.5) | bw_min_mhz (min 1.2) | bw_max_mhz (max 3) | peaking_db (max 2) | logic_failures (project row, max 0) | icp_ua at trim 2 |
+|---|---|---|---|---|---|---|---|
+| tt | 17.42 | 2.18 | 1.603 | 1.956 | 1.10 | **2** | 28.81 |
+| ss_hot | 19.44 | 2.44 | 1.394 | 1.966 | 1.02 | **4** | 23.82 |
+| ff_cold | 12.50 | 1.78 | 1.750 | 2.042 | 1.27 | **2** | 35.66 |
 
-lock_typical and lock_corners are met at every corner, from the
-all-transistor loop. At ss_hot the search keeps band 27, which needs
-+0.78 V; the check (both ends of the window with 2 % to spare) moves it to
-band 28, as the logic will.
+Cold start is the worst over N = 10 to 16 (ss_hot has 0.56 us to spare:
+five of its seven N take the check's one move). Relock is the worst over
+N = 10 and 16 and 16 return phases. The logic's corner cases that fail are
+targets 2.5 % inside band 0's low end and band 31's top, which end in
+CAL_FAIL: the check's count of 64 resolves 1.6 %, so a band end 2.5 % away
+can round under its 2 % margin (listed; docs/failures/logic-check-band-end-quantised.md).
+Targets between bands, every cold start and the pump's leak reaching
+LOCKED pass at every corner.
 
-Power at tt by block (loop bench log, last 40 reference cycles): qbuf with the lane loads 13.74 mW, ring 1.27 mW, divider 0.34 mW, pump 0.19 mW, bias 0.12 mW, PFD 0.11 mW.
+Loop bench (schematic: the whole transistor loop, N = 16, 800 MHz, from the
+band that calibration keeps and the fitted control voltage, a 1 ns phase
+error, 3.0 us after the close; figures from the last 20 and 40 reference
+cycles) and the model's response to the same phase and frequency error:
+
+| corner | band, preset vctl | start's frequency error | first fb - ref | settled after the close | lock_err_ps (max 30) | ref_spur_dbc (max -32) | power_mw (max 20, tt) | static offset | up / dn in lock | drift, last 20 cycles | agree_err_pct (max 20) | fit_ferr_pct (project row, max 0.1) | wall time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 21, +0.344 V | +0.017 % | +987 ps | 1.24 us | 4.51 | -65.2 | 15.70 | -13 ps | 227 / 211 ps | +6.6 ps | 8.6 | **0.16** | 22.8 min |
+| ss_hot | 28, -0.122 V | -0.014 % | +968 ps | 1.36 us | 10.13 | -56.6 | 15.19 | -111 ps | 258 / 347 ps | +14.6 ps | **36.8** | **0.45** | 16.9 min |
+| ff_cold | 12, +0.266 V | +0.042 % | +998 ps | 1.14 us | 2.33 | -73.7 | 16.24 | -8 ps | 178 / 163 ps | +0.2 ps | 8.0 | 0.046 | 27.2 min |
+
+lock_typical, lock_corners, ref_spur and power are met at every corner on the
+all-transistor loop; no split run was needed. Power at tt by block (last 40
+reference cycles): qbuf with the lane loads 13.74 mW, ring 1.27, divider
+0.34, pump 0.19, bias 0.12, PFD 0.05 mW. The model's agreement is met at tt
+and ff_cold and missed at ss_hot, and the fitted ring's frequency at the
+settled control misses its 0.1 % at tt and ss_hot (both listed, never met
+before): the band bank's off-bit capacitor plates float and the ring keeps
+speeding up for microseconds after a start, most at 125 C (the open part's
+two halves differ by about 1100 ppm at ss_hot), so the transistor loop
+overshoots to -424 ps and holds a -111 ps static offset (dn 88 ps wider
+than up) while it pulls vctl down against the creep; the model's ring has
+no creep (docs/loop.md, docs/failures/loop-ring-plate-creep.md). The fix,
+defined plate levels, belongs to the ring's redesign.
+
+Jitter (estimate, ss_hot, 800 MHz; the ring's impulse sensitivity from 40
+charge kicks, .noise of the ring, pump, filter and bias, shaped by the loop;
+the reference taken as ideal, the PFD's and divider's noise not included):
+rj_ps = 8.47 (max 12, stretch 9), 98.9 % of it from the ring, whose
+L(1 MHz) is -93.2 dBc/Hz against its -94 dBc/Hz budget (listed); docs/jitter.md.
+
+Logic bench (model around a short fit of its own at tt; 22 named checks, a
+calibration that can't succeed among them): failures = 0; the reset test in
+Icarus (RTL and the synthesised netlist): reset_unknowns = 0. hipq_ctrl
+synthesises to 806 sky130_fd_sc_hd cells with 146 flops and no latch
+(`make synth`, docs/logic.md).
+
+Faults: three patches, each caught in that run: band bit 3's capacitor
+switches wired to bit 4 (bank_bit_weights), the pump's trim bits 1 and 2
+swapped at the leg switches (pump_current, model bench at tt), the
+reference watch's toggle flipping on every ref edge (logic_bench).
+
+That run ended `SIGNOFF OPEN` (exit 0): lock passed, the three faults
+caught, and every miss on signoff/pending. CI took 2352 s on 8 cores, under
+its 60-minute ceiling and over its 30-minute aim (listed as ci_time): the
+spec phase 1880 s, of which the loop bench is the longest, 16.9 to 27.2
+minutes a corner (2 to 3 of them its own block fits), against the
+architecture's 20-minute target; the faults 402 s. Each bench's wall time is
+in docs/review.md (L6).
 
 Other figures, from the blocks' design decks (benches/blocks/, schematic,
-design aids and no sign-off rows): pump current 28.8 uA a side at trim 2 and
-I x R within -4.9 % / +5.3 % over corners (docs/pump.md); PFD reset pulse
-209 to 233 ps at tt, 250 to 284 ps at ss_hot (over its 250 ps budget, listed
-in signoff/pending), 162 to 181 ps at ff_cold (docs/pfd-bias.md); bias
-currents 9.7 to 10.2 uA (docs/pfd-bias.md); a held band moves about 14 %
-across the supply and temperature swing (docs/ring.md; listed). The
-behavioural loop (benches/behavioural_loop.sp) settles a 2 ns step to 30 ps
-in 1.5 to 2.1 us over loop gains 0.66 to 1.58.
+design aids with no sign-off rows, run by `signoff sim` at each corner):
+pump leak across vctl 3.1 / 3.1 / 3.6 nA at the window's ends (budget
+20 nA), I x R within -5.0 % / +5.1 % of tt over corners, up/dn mismatch
+3.0 % at mean + 3 sigma of 20 samples at tt (docs/pump.md); PFD reset pulse
+203-227 / 255-288 / 158-178 ps, wide threshold on the XOR 0.387 / 0.469 /
+0.306 ns, no dead zone (docs/pfd-bias.md); qbuf with the lane loads
+13.65 mW at tt (docs/qbuf.md, ring_power.sp); a held band moves about 14 %
+across the supply and temperature swing (docs/ring.md; listed).
 
-That run ended `SIGNOFF OPEN`: lock, spec and goals as listed, the band-bank
-fault caught (band_overlap read -100 on the faulted copy), and every miss on
-signoff/pending. CI took 3299 s on 8 cores, over its 30-minute aim: the loop
-bench is about 40 minutes a corner (the three corners run side by side), and
-the fault reruns the ring bench for another 14 minutes.
+Not measured yet, each on signoff/pending: quadrature (its bench comes with
+the ring's redesign), the flow's slack and the logic's power.
 
-Not measured yet, each on signoff/pending: cold start, relock, bandwidth and
-peaking (model), jitter (estimate), quadrature (mismatch bench), the model's
-agreement, the logic's bench and the flow's slack.
-
-The two plots below were drawn by scripts/plots.py from the tt run folders
-of that same CI run (ring bench and loop bench, schematic).
+The plots: tuning curves and the lock transient drawn by scripts/plots.py
+from the tt run folders of the ring and loop benches of that CI run
+(schematic, with the model's step response beside the transistors'), and
+phase noise by source by scripts/plot_pn.py from the jitter bench's
+ss_hot run of 2026-12-20 (estimate; docs/jitter.md).
 
 ![tuning curves](docs/plots/tuning_tt.png)
 ![lock transient](docs/plots/lock_tt.png)
+![phase noise by source](docs/plots/phase_noise_ss_hot.png)
 
 ## Commands
 
 Both install what they need (Python packages from requirements.txt) and need
 ngspice, xschem, the SKY130 kit under PDK_ROOT and `signoff` on the machine.
 
-    make lock    # runs the transistor loop at typical and prints its figures
-    make test    # the tests, then `signoff run` on each configuration in signoff/
+    make lock    # runs the loop bench (fits and the transistor loop) at typical
+    make test    # cells, synthesis, the tests, then `signoff run` on each configuration in signoff/
 
+`make synth` synthesises the logic (Yosys with read_slang, sky130_fd_sc_hd)
+and fails on a latch or an unexplained warning; `make reset-test` and
+`make seq-test` run the logic's reset test and its unit bench in Icarus.
 `make plots` redraws docs/plots/ from fresh tt runs of the ring and loop
-benches (scripts/plots.py). `ngspice -b benches/behavioural_loop.sp` runs the
-behavioural loop, a design aid and no sign-off bench.
+benches (scripts/plots.py). A design deck of a block runs at any corner with
+`signoff sim signoff/hipq.toml DECK --corner ss_hot`; benches/corners.toml
+adds the kit's other process corners (`signoff sim benches/corners.toml
+ring --corner sf`). `ngspice -b benches/behavioural_loop.sp` runs the
+behavioural loop, a design aid and no sign-off bench. CI needs ngspice,
+xschem, Icarus (iverilog, vvp), Yosys with read_slang, the SKY130 kit under
+PDK_ROOT and `signoff`; .ci/run stops with a message where one is missing.
 
 ## Sign-off
 

@@ -9,23 +9,23 @@ README's results come from.
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| R1 | the band check rejected good bands | CHECK counts at both ends of the window with 2 % to spare and one move (rtl/hipq_seq.sv); the model bench's corner case at every corner's fit: cold start at N = 10 to 16, targets between bands, at band 0's low end and band 31's top; cold_start row | CI: cold start met at every corner (RESULTS_COLD); targets between bands lock; the targets 2.5 % inside band 0's low end and band 31's top end in CAL_FAIL at some corners (logic_corner, listed: the check's count of 64 resolves 1.6 %, docs/failures/logic-check-band-end-quantised.md) |
-| R2 | the loss-of-reference watch was blind in lock and lost its clock | the watch: a ref toggle flipping every second ref edge, 8 fb cycles without change (rtl/hipq_refwatch.sv); logic bench checks ref_loss_* (every state, 16 return phases), locked_100us_no_false_loss, watch_healthy_ref_fb_20_170mhz, watch_stopped_ref_fb_20_170mhz; relock row | CI: logic bench RESULTS_LOGIC; relock RESULTS_RELOCK |
+| R1 | the band check rejected good bands | CHECK counts at both ends of the window with 2 % to spare and one move (rtl/hipq_seq.sv); the model bench's corner case at every corner's fit: cold start at N = 10 to 16, targets between bands, at band 0's low end and band 31's top; cold_start row | CI: cold start met at every corner (17.42 / 19.44 / 12.50 us at tt / ss_hot / ff_cold, model); targets between bands lock; the targets 2.5 % inside band 0's low end and band 31's top end in CAL_FAIL at some corners (logic_corner, listed: the check's count of 64 resolves 1.6 %, docs/failures/logic-check-band-end-quantised.md) |
+| R2 | the loss-of-reference watch was blind in lock and lost its clock | the watch: a ref toggle flipping every second ref edge, 8 fb cycles without change (rtl/hipq_refwatch.sv); logic bench checks ref_loss_* (every state, 16 return phases), locked_100us_no_false_loss, watch_healthy_ref_fb_20_170mhz, watch_stopped_ref_fb_20_170mhz; relock row | CI: logic bench failures = 0 (22 checks pass, at tt); relock 2.18 / 2.44 / 1.78 us (model) |
 | R3 | restart and pump enable a cycle apart mis-paired the PFD's first edges | rstn and en rise on one ref edge (rtl/hipq_seq.sv); the harness asserts it in every case, and the relock case prints the first pump pulse after a restart against two ring periods | CI: no assertion failed in any case at any corner (model bench logs); first pulse 0.3 to 1.9 ns against 2.5 to 4 ns |
-| R4 | writing N or the band override while locked hung the loop | NDIV and BANDOVR shadowed and applied by the sequencer (rtl/hipq_regs.sv); logic bench checks n_write_10_to_16, n_write_16_to_10, n_write_15_to_16, override_on, override_off, n17_refused | CI: logic bench RESULTS_LOGIC |
+| R4 | writing N or the band override while locked hung the loop | NDIV and BANDOVR shadowed and applied by the sequencer (rtl/hipq_regs.sv); logic bench checks n_write_10_to_16, n_write_16_to_10, n_write_15_to_16, override_on, override_off, n17_refused | CI: logic bench failures = 0 (every named check passes, at tt) |
 | R5 | LOCKING had no exit; the ring was checked only inside the window | ring bench row rail_stalls (every band out to both rails); LOCKING's time-out and one more search; lock needs a live fb (rtl/hipq_fbcount.sv heartbeat); logic bench check ring_stall | CI: 0 stalls at every corner; ring_stall passes (it failed before the heartbeat: docs/failures/model-found-stall-false-lock.md) |
-| R6 | the loop gain spread too far for bandwidth and peaking | pump deck cp_current (I x R over corners); model rows bandwidth_min, bandwidth_max, peaking at every band calibration can choose for every N, at the local slope of its lock point | cp_current (schematic): I x R 0.848 V at tt, -5.0 % at ss_hot, +5.1 % at ff_cold (docs/pump.md); CI: RESULTS_BW |
-| R7 | the band span was too narrow for the kit's corners and for layout | ring bench rows range_low, range_high, band_overlap at every corner on the schematic; the extracted ring later | CI: RESULTS_RANGE; the extracted ring comes with the layout (pending: cell_hipq_ring_layout) |
-| R8 | the divider and the fb clock had to follow the wider span | divider bench row divider_top at 1.3 x the ring's fastest frequency, every corner; the flow's slack rows with fb at 200 MHz | CI: RESULTS_DIV; flow rows pending (flow_hipq_ctrl) |
-| R9 | the quadrature buffers were under-budgeted | power row at tt from the loop bench, each block's power in its log | CI: RESULTS_POWER |
-| R10 | CI could not meet 30 minutes | bands batched in one ngspice process, minutes budgets at least twice each bench's time, faults aimed at short rows; .ci/run prints each configuration's time | CI: RESULTS_CI |
+| R6 | the loop gain spread too far for bandwidth and peaking | pump deck cp_current (I x R over corners); model rows bandwidth_min, bandwidth_max, peaking at every band calibration can choose for every N, at the local slope of its lock point | cp_current (schematic): I x R 0.848 V at tt, -5.0 % at ss_hot, +5.1 % at ff_cold (docs/pump.md); CI (model): bandwidth 1.60-1.96 / 1.39-1.97 / 1.75-2.04 MHz, peaking at most 1.10 / 1.02 / 1.27 dB at tt / ss_hot / ff_cold |
+| R7 | the band span was too narrow for the kit's corners and for layout | ring bench rows range_low, range_high, band_overlap at every corner on the schematic; the extracted ring later | CI (schematic): 285.6 to 1417.5 MHz at tt, 185.8 to 1066.6 at ss_hot, 442.8 to 1872.2 at ff_cold, least overlap 6.19 %; the extracted ring comes with the layout (pending: cell_hipq_ring_layout) |
+| R8 | the divider and the fb clock had to follow the wider span | divider bench row divider_top at 1.3 x the ring's fastest frequency, every corner; the flow's slack rows with fb at 200 MHz | CI (schematic): 0 wrong counts at 1919.2, 1442.6 and 2527.0 MHz; flow rows pending (flow_hipq_ctrl) |
+| R9 | the quadrature buffers were under-budgeted | power row at tt from the loop bench, each block's power in its log | CI (schematic, loop bench at tt): 15.70 mW, of which qbuf with the lane loads 13.74, ring 1.27, divider 0.34, pump 0.19, bias 0.12, PFD 0.05 |
+| R10 | CI could not meet 30 minutes | bands batched in one ngspice process, minutes budgets at least twice each bench's time, faults aimed at short rows; .ci/run prints each configuration's time | CI took 2352 s (spec 1880 s, faults 402 s), under 60 minutes and over the 30-minute aim (ci_time, listed). Wall times a corner (tt / ss_hot / ff_cold): ring 245 / 225 / 276 s, bank 13 / 12 / 19 s, div 42 / 58 / 55 s, model 368 / 435 / 408 s, loop 1365 / 1015 / 1634 s (its fits 120 to 170 s of that); jitter 293 s at ss_hot; logic 208 s at tt; each bench's minutes at least twice these |
 | L1 | quadrature misses its row | quad bench, 30 samples at tt | not built here: it comes with the ring's redesign (pending: bench_quad, hipq:spec:quadrature); qbuf alone 2.81 deg at mean + 3 sigma of 20 samples (benches/blocks/qbuf_mm.sp, docs/qbuf.md) |
-| L2 | lock detection fails in part of the window | pump: common mode sensed at MOS gates (cells/hipq_cp.sch); cp_leak deck at both window ends at every corner; PFD: wide on the XOR of up and dn against 0.4 ns (cells/hipq_pfd.sch), pfd_phase deck; the loop bench's log (static offset, up and dn widths); the model bench's corner case with the fitted leak reaching LOCKED | cp_leak (schematic): 3.08 / 3.10 / 3.55 nA at tt / ss_hot / ff_cold against 20 nA; pfd_phase (schematic): reset pulse 203-227 / 255-288 / 158-178 ps, wide threshold 0.387 / 0.469 / 0.306 ns on the XOR, no dead zone; CI: RESULTS_OFFSET; the leak case reaches LOCKED at every corner |
+| L2 | lock detection fails in part of the window | pump: common mode sensed at MOS gates (cells/hipq_cp.sch); cp_leak deck at both window ends at every corner; PFD: wide on the XOR of up and dn against 0.4 ns (cells/hipq_pfd.sch), pfd_phase deck; the loop bench's log (static offset, up and dn widths); the model bench's corner case with the fitted leak reaching LOCKED | cp_leak (schematic): 3.08 / 3.10 / 3.55 nA at tt / ss_hot / ff_cold against 20 nA; pfd_phase (schematic): reset pulse 203-227 / 255-288 / 158-178 ps, wide threshold 0.387 / 0.469 / 0.306 ns on the XOR, no dead zone; CI (loop bench, last 20 cycles): static offset -13 / -111 / -8 ps, up / dn 227 / 211, 258 / 347, 178 / 163 ps at tt / ss_hot / ff_cold (ss_hot's offset is the loop pulling against the ring's creep, L10); the leak case reaches LOCKED at every corner |
 | L3 | the ring has 480 devices as extraction counts them | a project row on the device count from the simulated netlist, then the drawn ring's row | comes with the ring's redesign and layout (pending: cell_hipq_ring_layout) |
 | L4 | the ring's range does not survive extraction | floorplan wire loads, the extraction ratio on a first placement, the drawn ring's range rows | comes with the ring's redesign and layout (pending: cell_hipq_ring_layout) |
-| L5 | Kvco/f collapses at the low end of the window | ring bench rows kvco_slope_low and kvco_slope_high (least and greatest local slope over the whole window, every band); the model's bandwidth and peaking at each lock point's local slope | CI: RESULTS_SLOPE; kvco_slope_low listed until the ring's redesign (its V-to-I stage) |
-| L6 | CI at 55 minutes, the loop not split | the loop in one run with a 1 ns phase error and its start frequency measured, no held runs; PFD in 77 devices (was 178); the ring bench in about 4 minutes a corner; the band fault on the bank bench's short row; every bench single-threaded with minutes at least twice its time | CI: RESULTS_CI |
+| L5 | Kvco/f collapses at the low end of the window | ring bench rows kvco_slope_low and kvco_slope_high (least and greatest local slope over the whole window, every band); the model's bandwidth and peaking at each lock point's local slope | CI (schematic): least local slope 0.060 / 0.056 / 0.064, greatest 0.116 / 0.116 / 0.115 per V (tt / ss_hot / ff_cold); kvco_slope_low listed until the ring's redesign (its V-to-I stage) |
+| L6 | CI at 55 minutes, the loop not split | the loop in one run with a 1 ns phase error and its start frequency measured, no held runs; PFD in 77 devices (was 178); the ring bench in about 4 minutes a corner; the band fault on the bank bench's short row; every bench single-threaded with minutes at least twice its time | see R10: the loop bench, 17 to 27 minutes a corner, is over its 20-minute target and under 30, so no split run |
 | L7 | a figure in the ring's notes was untrue (one MIM of mult = 4 a phase) | four MIM instances a phase in every deck; tests/test_lane_loads.py reads every deck in the tree | qbuf with the lane loads at tt 13.65 mW (ring_power.sp, schematic; was 7.26); the test passes and fails on the old decks |
 | L8 | a held band does not survive the supply and temperature swing | listed (held_band_drift); the logic bench's loss of lock in LOCKED restarts | open: comes after the flow (pending: held_band_drift) |
 | L9 | circuits lived in generators | the generators and `make schematics` are gone; the .sch files are the sources with their reasons beside the devices; design decks are plain decks run by `signoff sim` at any corner (benches/corners.toml adds ss, ff, sf, fs); one docs/ folder | done in this landing |
-| L10 | at ss_hot the loop was still creeping when the bench stopped | the loop bench measures the ring's frequency before closing in the same run, starts the model from the same phase and frequency error, prints the drift of fb - ref over its last 20 cycles; relock judged on the model's tail; model_agreement row | CI: RESULTS_L10 (docs/loop.md: the band bank's floating off-bit plates creep the ring's frequency up for microseconds after a start) |
+| L10 | at ss_hot the loop was still creeping when the bench stopped | the loop bench measures the ring's frequency before closing in the same run, starts the model from the same phase and frequency error, prints the drift of fb - ref over its last 20 cycles; relock judged on the model's tail; model_agreement row | CI (loop bench): start's frequency error +0.017 / -0.014 / +0.042 %, settled 1.24 / 1.36 / 1.14 us after the close with 40 cycles to spare, drift of fb - ref over the last 20 cycles +6.6 / +14.6 / +0.2 ps; the model agrees within 8.6 / 36.8 / 8.0 % of the step (ss_hot missed, listed: model_agreement) and the fitted ring within 0.16 / 0.45 / 0.046 % (fit_freq, listed) (docs/loop.md: the band bank's floating off-bit plates creep the ring's frequency up for microseconds after a start) |
