@@ -14,12 +14,12 @@ and exits non-zero.
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
+sys.path.insert(0, ROOT)
+from hipq import hdl  # noqa: E402
 TB = os.path.join(ROOT, 'benches', 'reset', 'reset_tb.sv')
 RTL = ['hipq_sync2', 'hipq_rstsync', 'hipq_fbcount', 'hipq_refwatch',
        'hipq_freeze', 'hipq_regs', 'hipq_seq', 'hipq_ctrl']
@@ -29,7 +29,7 @@ LINE = re.compile(r'^RESET_TEST fb=(running|stopped) checked=(\d+) unknown=(\d+)
 TIMEOUT_S = 300
 
 
-class ResetTestError(Exception):
+class ResetTestError(hdl.HdlError):
     pass
 
 
@@ -49,25 +49,7 @@ def parse_result(text, fb):
 
 
 def run(cmd, cwd, env=None):
-    try:
-        p = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True,
-                           timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise ResetTestError(f'{cmd[0]}: {e}')
-    if p.returncode != 0:
-        raise ResetTestError(f'{" ".join(cmd[:2])} ... failed ({p.returncode}):\n'
-                             + p.stdout[-2000:] + p.stderr[-2000:])
-    return p.stdout
-
-
-def synthesise(work):
-    env = dict(os.environ, TMPDIR='/tmp', HIPQ_SYNTH_OUT=work)
-    run(['yosys', '-q', '-c', os.path.join('rtl', 'synth.tcl'),
-         '-l', os.path.join(work, 'synth.log')], cwd=ROOT, env=env)
-    net = os.path.join(work, 'hipq_ctrl.syn.v')
-    if not os.path.isfile(net):
-        raise ResetTestError('synthesis wrote no netlist')
-    return net
+    return hdl.run(cmd, cwd, env, TIMEOUT_S, ResetTestError)
 
 
 def simulate(sources, defines, fb, work, tag):
@@ -89,27 +71,20 @@ def main(argv=None):
     ap.add_argument('--netlist', help='a synthesised netlist to use instead of synthesising')
     args = ap.parse_args(argv)
 
-    pdk = os.environ.get('PDK_ROOT')
-    if not pdk:
-        sys.exit('PDK_ROOT is not set: the kit\'s cell models are needed')
-    cells = os.path.join(pdk, 'sky130A', 'libs.ref', 'sky130_fd_sc_hd', 'verilog')
     tmp = None if os.environ.get('SIGNOFF_DIR') else tempfile.TemporaryDirectory(prefix='hipq_reset_')
     work = os.environ.get('SIGNOFF_DIR') or tmp.name
     try:
-        tools = ['iverilog', 'vvp'] + ([] if args.rtl_only or args.netlist else ['yosys'])
-        for t in tools:
-            if shutil.which(t) is None:
-                raise ResetTestError(f'missing tool: {t}')
+        hdl.need_tools(['iverilog', 'vvp'] + ([] if args.rtl_only or args.netlist else ['yosys']),
+                       ResetTestError)
         total = 0
         rtl = [os.path.join(ROOT, 'rtl', m + '.sv') for m in RTL]
         for fb in ('running', 'stopped'):
             total += simulate(rtl, [], fb, work, 'rtl')
         if not args.rtl_only:
-            net = os.path.abspath(args.netlist) if args.netlist else synthesise(work)
-            lib = [os.path.join(cells, 'primitives.v'), os.path.join(cells, 'sky130_fd_sc_hd.v')]
-            for f in [net] + lib:
-                if not os.path.isfile(f):
-                    raise ResetTestError(f'missing file: {f}')
+            lib = hdl.kit_cells(ResetTestError)
+            net = (os.path.abspath(args.netlist) if args.netlist
+                   else hdl.synthesise(work, ResetTestError))
+            hdl.need_files([net], ResetTestError)
             for fb in ('running', 'stopped'):
                 total += simulate([net] + lib, ['FUNCTIONAL', 'UNIT_DELAY=#1'], fb, work,
                                   'netlist')

@@ -13,12 +13,12 @@ behavioural ring, not the project's model.
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
+sys.path.insert(0, ROOT)
+from hipq import hdl  # noqa: E402
 TB = os.path.join(ROOT, 'rtl', 'tb', 'seq_tb.sv')
 RTL = ['hipq_sync2', 'hipq_rstsync', 'hipq_fbcount', 'hipq_refwatch',
        'hipq_freeze', 'hipq_regs', 'hipq_seq', 'hipq_ctrl']
@@ -32,7 +32,7 @@ MIN_CHECKS = 170
 TIMEOUT_S = 600
 
 
-class SeqBenchError(Exception):
+class SeqBenchError(hdl.HdlError):
     pass
 
 
@@ -60,15 +60,7 @@ def parse_compare(text):
 
 
 def run(cmd, cwd, env=None):
-    try:
-        p = subprocess.run(cmd, cwd=cwd, env=env, capture_output=True, text=True,
-                           timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise SeqBenchError(f'{cmd[0]}: {e}')
-    if p.returncode != 0:
-        raise SeqBenchError(f'{" ".join(cmd[:2])} ... failed ({p.returncode}):\n'
-                            + p.stdout[-3000:] + p.stderr[-2000:])
-    return p.stdout
+    return hdl.run(cmd, cwd, env, TIMEOUT_S, SeqBenchError)
 
 
 def simulate(sources, defines, work, tag):
@@ -91,36 +83,24 @@ def main(argv=None):
     ap.add_argument('--rtl', default=os.path.join(ROOT, 'rtl'),
                     help='folder of the RTL to run (a patched copy, for the fault)')
     args = ap.parse_args(argv)
-    pdk = os.environ.get('PDK_ROOT')
-    if not pdk:
-        sys.exit('PDK_ROOT is not set: the kit\'s cell models are needed')
-    cells = os.path.join(pdk, 'sky130A', 'libs.ref', 'sky130_fd_sc_hd', 'verilog')
     tmp = None if os.environ.get('SIGNOFF_DIR') else tempfile.TemporaryDirectory(prefix='hipq_seq_')
     work = os.environ.get('SIGNOFF_DIR') or tmp.name
     try:
-        for t in ['iverilog', 'vvp'] + ([] if args.rtl_only or args.netlist else ['yosys']):
-            if shutil.which(t) is None:
-                raise SeqBenchError(f'missing tool: {t}')
+        hdl.need_tools(['iverilog', 'vvp'] + ([] if args.rtl_only or args.netlist else ['yosys']),
+                       SeqBenchError)
         rtl = [os.path.join(args.rtl, m + '.sv') for m in RTL]
-        for f in rtl:
-            if not os.path.isfile(f):
-                raise SeqBenchError(f'missing file: {f}')
+        hdl.need_files(rtl, SeqBenchError)
         total = simulate(rtl, [], work, 'rtl')
         if not args.rtl_only:
             if args.netlist:
                 net = os.path.abspath(args.netlist)
             else:
-                env = dict(os.environ, TMPDIR='/tmp', HIPQ_SYNTH_OUT=work)
                 if os.path.abspath(args.rtl) != os.path.join(ROOT, 'rtl'):
                     raise SeqBenchError('--rtl names another folder: give --rtl-only or --netlist')
-                run(['yosys', '-q', '-c', os.path.join('rtl', 'synth.tcl'),
-                     '-l', os.path.join(work, 'synth.log')], cwd=ROOT, env=env)
-                net = os.path.join(work, 'hipq_ctrl.syn.v')
+                net = hdl.synthesise(work, SeqBenchError)
             srcs = [net] + [os.path.join(args.rtl, m + '.sv') for m in WATCH] + \
-                   [os.path.join(cells, 'primitives.v'), os.path.join(cells, 'sky130_fd_sc_hd.v')]
-            for f in srcs:
-                if not os.path.isfile(f):
-                    raise SeqBenchError(f'missing file: {f}')
+                   hdl.kit_cells(SeqBenchError)
+            hdl.need_files(srcs, SeqBenchError)
             total += simulate(srcs, ['FUNCTIONAL', 'UNIT_DELAY=#1'], work, 'netlist')
             # the netlist beside the RTL: its module renamed hipq_ctrl_gl
             with open(net) as f:

@@ -20,6 +20,7 @@ of docs/integration.md, "hipq_ctrl (the logic)", unchanged.
 | rtl/check_synth_log.py | | reads the synthesis log and cell statistics; fails on a latch or an unexplained warning |
 | benches/reset/ | | the reset test in Icarus (bench logic, figure reset_unknowns) |
 | rtl/tb/ | | a unit bench of the sequence around a trivial behavioural ring |
+| hipq/hdl.py | | what the two runners share: tool and file checks, the kit's cell models, Icarus and Yosys runs |
 
 ## States
 

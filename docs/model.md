@@ -34,9 +34,10 @@ paths from there):
 
     iverilog -g2012 -o sim.vvp -f model/model.f rtl/*.sv benches/sv/hipq_tb.sv
     vvp -n sim.vvp +fit=PATH +case=NAME [+n=N] [+phase=F] [+band=B] [+vctl=V]
-        [+pe_ns=P] [+df_ppm=D] [+fref_hz=F] [+trace=PATH]
+        [+pe_ns=P] [+df_ppm=D] [+fref_hz=F] [+t_us=T] [+trace=PATH]
 
-Defaults: n 16, phase 0, band 16, vctl 0, pe_ns 1, df_ppm 0, fref_hz 50e6.
+Defaults: n 16, phase 0, band 16, vctl 0, pe_ns 1, df_ppm 0, fref_hz 50e6,
+t_us 2 (the step case's length after the step).
 Each run prints `name = value` lines, `FAIL: text` for each failed assertion
 or check, `assert_failures = K`, and ends with `$finish` (exit 0). A fit that
 is missing or garbled stops the run with `$fatal` (exit 1) before time
