@@ -106,6 +106,8 @@ def ring_fastest(c):
           "xqbuf vdd 0 ip in qp qn ck0 ck90 ck180 ck270 cdiv hipq_qbuf\n"
           "* the divider's clock input, held in reset\n"
           "xdiv vdd 0 cdiv 0 0 0 0 fb hipq_div\n")
+    d += bl.ring_out_wires()
+    d += bl.ring_wires("xring", c["netlist"])
     for ph in bl.PHASES:
         d += bl.lane_loads(ph, ph)
     d += f".ic v(vcp)={vdd:.4f} v(vcn)=0\n"

@@ -127,6 +127,8 @@ def ring_deck(c, code, vctl, title):
     d += control_drive(vdd, vctl)
     d += band_pins(code, vdd)
     d += RING_LOADED
+    d += bl.ring_out_wires()
+    d += bl.ring_wires("xring", c["netlist"])
     for ph in bl.PHASES:
         d += bl.lane_loads(ph, ph)
     d += bl.ring_kick("xring", vdd)
@@ -379,6 +381,8 @@ def ring_noise(c, code, vctl, xb, volts):
     for b in range(5):
         d += f"vband{b} band[{b}] 0 {vdd if (code >> b) & 1 else 0}\n"
     d += f"xring vdd 0 vcp vcn {BANDS} ip in qp qn hipq_ring\n"
+    d += bl.ring_out_wires()
+    d += bl.ring_wires("xring", c["netlist"])
     for n in HELD:
         d += f"vh_{n} xring.{n} 0 dc {volts[n][0]:.6f}\n"
         d += f"h_{n} o_{n} 0 vh_{n} 1\n"

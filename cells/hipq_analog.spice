@@ -2,7 +2,10 @@
 * The logic's pins are its ports. Each block has its own supply port so that
 * the ring's supply can be routed apart and each block's power is measured on
 * its own; the integration joins them to the 1.8 V supplies. The nets between
-* blocks carry their 20 fF wire estimates inside the driving cells.
+* blocks carry their 20 fF wire estimates inside the driving cells, except
+* the ring's: its four outputs' wires to hipq_qbuf are here, outside the
+* cell that is drawn and compared by LVS, since no layout of the ring
+* replaces them.
 *
 * ports:
 *   supplies   vdd_bias vdd_cp vdd_ring vdd_qbuf vdd_pfd vdd_div vss
@@ -22,5 +25,10 @@ xlf   vcp vcn vss hipq_lf
 xring vdd_ring vss vcp vcn band[4] band[3] band[2] band[1] band[0]
 +     ip in qp qn hipq_ring
 xqbuf vdd_qbuf vss ip in qp qn ck0 ck90 ck180 ck270 cdiv hipq_qbuf
+* 20 fF of estimated wire from each ring output to hipq_qbuf
+cwr_ip ip vss 20f
+cwr_in in vss 20f
+cwr_qp qp vss 20f
+cwr_qn qn vss 20f
 xdiv  vdd_div vss cdiv p[1] p[0] s rstn fb hipq_div
 .ends hipq_analog

@@ -100,3 +100,82 @@ def ring_kick(inst, vdd):
     symmetric ring is its metastable middle, which a noiseless transient
     never leaves. Cell 1 is set high on one side and low on the other."""
     return (f".ic v({inst}.n1p)={vdd:.4f} v({inst}.n1n)=0\n")
+
+
+# The ring's inner wire estimates (cells/hipq_ring_wires.spice), used while
+# the ring is simulated as a schematic, and the 20 fF wires between its
+# outputs and hipq_qbuf, which no layout of the ring replaces.
+RING_WIRES = ROOT / "cells" / "hipq_ring_wires.spice"
+RING_OUTPUTS = ("ip", "in", "qp", "qn")
+
+
+def subckt_body(netlist_text, name):
+    """The lines of subcircuit `name` in a SPICE text, continuation lines
+    joined ('+' lines appended to the line before), from its .subckt line to
+    its .ends. Raises BenchError when it is missing or never closed."""
+    joined = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1] += " " + raw[1:].strip()
+        else:
+            joined.append(raw.strip())
+    body = None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if body is None:
+            if key == ".subckt" and len(words) > 1 and words[1] == name:
+                body = [line]
+        else:
+            body.append(line)
+            if key == ".ends":
+                return body
+    if body is None:
+        raise BenchError(f"no subcircuit {name}")
+    raise BenchError(f"subcircuit {name} has no .ends")
+
+
+def ring_is_extracted(netlist_path):
+    """True when the netlist's hipq_ring carries capacitor elements: its
+    schematic holds none (no ideal element is drawn into it), and an
+    extraction of its layout carries its wiring as capacitors."""
+    try:
+        text = Path(netlist_path).read_text(errors="replace")
+    except OSError as exc:
+        raise BenchError(f"cannot read {netlist_path}: {exc}") from exc
+    body = subckt_body(text, "hipq_ring")
+    return any(line[:1] in ("c", "C") for line in body[1:-1])
+
+
+def wire_ports(path=RING_WIRES):
+    """The ports of hipq_ring_wires: vss, then the ring's inner nets."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise BenchError(f"cannot read {path}: {exc}") from exc
+    ports = subckt_body(text, "hipq_ring_wires")[0].split()[2:]
+    if not ports or ports[0] != "vss" or len(set(ports)) != len(ports):
+        raise BenchError(f"{path}: hipq_ring_wires must list vss first and each net once")
+    return ports
+
+
+def ring_wires(inst, netlist_path, vss="0", tag=None):
+    """The deck lines that put the ring's inner wire estimates on instance
+    `inst` (a hierarchical path such as 'xring' or 'xa.xring'), or nothing
+    when the netlist's ring is extracted. vss: the bench's node at the
+    ring's vss."""
+    if ring_is_extracted(netlist_path):
+        return ""
+    tag = tag or inst.replace(".", "_")
+    nodes = [vss] + [f"{inst}.{p}" for p in wire_ports()[1:]]
+    return (f".include {RING_WIRES}\n"
+            f"xwires_{tag} " + " ".join(nodes) + " hipq_ring_wires\n")
+
+
+def ring_out_wires(prefix="", vss="0"):
+    """20 fF of estimated wire from each ring output to hipq_qbuf's input
+    (HIPQ architecture, Blocks: 20 fF between blocks). prefix: the nets'
+    hierarchical prefix ('' at the bench's top)."""
+    return "".join(f"cwr_{p} {prefix}{p} {vss} 20f\n" for p in RING_OUTPUTS)

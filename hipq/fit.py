@@ -327,6 +327,8 @@ def ring_circuit(c, title, divider=False):
               "xdn cdl cdiv 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
               "xdp cdl cdiv vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
               "ccdl cdl 0 3f\n")
+    d += bl.ring_out_wires()
+    d += bl.ring_wires("xring", c["netlist"])
     for ph in bl.PHASES:
         d += bl.lane_loads(ph, ph)
     d += bl.ring_kick("xring", vdd)

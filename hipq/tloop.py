@@ -128,6 +128,7 @@ def loop_deck(c, band, vctl, phase_err, n, t_loop, options, wr):
     for ph in bl.PHASES:
         d += bl.lane_loads(ph, ph)
     d += f".ic v(xa.vcp)={vcm + vctl / 2:.6f} v(xa.vcn)={vcm - vctl / 2:.6f}\n"
+    d += bl.ring_wires("xa.xring", c["netlist"])
     d += bl.ring_kick("xa.xring", vdd)
     isup = " ".join(f"i(vdd_{x})" for x in SUPPLIES)
     vecs = ("v(ck0) v(ref) v(fb) v(en) v(rstn) v(xa.up) v(xa.dn) v(xa.vcp) "

@@ -210,10 +210,12 @@ def test_benchlib_helper():
     assert lane_load_problems(_helper_deck()) == []
 
 
-# the Python benches and deck builders that drive the phases: those naming
-# hipq_qbuf or hipq_analog (which holds it), in benches/ and hipq/
+# the Python benches and deck builders that drive the phases: those that
+# instantiate hipq_qbuf or hipq_analog (which holds it), in benches/ and
+# hipq/ (an instance line ends in the phases and the cell's name)
+_INSTANCE = re.compile(r"ck270 cdiv hipq_qbuf|ck270 hipq_analog")
 PY_BENCHES = sorted(p for p in [*(ROOT / "benches").glob("*.py"), *(ROOT / "hipq").glob("*.py")]
-                    if "hipq_qbuf" in p.read_text() or "hipq_analog" in p.read_text())
+                    if _INSTANCE.search(p.read_text()) or "ring.circuit(" in p.read_text())
 
 
 def test_python_benches_found():
