@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Draw a small PNG of the drawn ring (build/layout/hipq_ring.gds) with the
+kit's KLayout layer colours, for the ring's page.
+
+Run with the Python that carries KLayout's module:
+    $PYTHON_EXE scripts/layout_png.py [GDS] [PNG]
+defaults build/layout/hipq_ring.gds and docs/plots/ring_layout.png. It
+fails (exit 1) when the GDS, the kit's layer file or KLayout's module is
+missing, or the PNG comes out larger than MAX_BYTES.
+"""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "layout" / "hipq_ring.gds"
+PNG = ROOT / "docs" / "plots" / "ring_layout.png"
+WIDTH = 900                 # pixels across; the height follows the cell
+MAX_BYTES = 150_000
+# drawn layers only (GDS layer/datatype): diffusion, poly, li, metals,
+# MIM; wells, implants and labels would hide the wiring
+SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
+         (71, 20), (89, 44), (64, 20)}
+
+
+def main(argv):
+    gds = Path(argv[1]) if len(argv) > 1 else GDS
+    png = Path(argv[2]) if len(argv) > 2 else PNG
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        print("PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    lyp = Path(pdk) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    for f in (gds, lyp):
+        if not f.is_file():
+            print(f"{f} is missing", file=sys.stderr)
+            return 1
+    try:
+        import klayout.lay as lay
+    except ImportError as exc:
+        print(f"KLayout's Python module is missing: {exc}", file=sys.stderr)
+        return 1
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(lyp))
+    view.max_hier()
+    it = view.begin_layers()
+    while not it.at_end():
+        node = it.current()
+        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        it.next()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = max(100, int(WIDTH * box.height() / box.width()))
+    view.resize(WIDTH, height)
+    view.zoom_box(box.enlarged(0.5, 0.5))
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), WIDTH, height)
+    size = png.stat().st_size
+    if size > MAX_BYTES:
+        print(f"{png}: {size} bytes, over {MAX_BYTES}", file=sys.stderr)
+        return 1
+    print(f"{png}: {WIDTH} x {height} px, {size} bytes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
