@@ -2,8 +2,13 @@
 """Ring bench: hipq_ring's 32 bands over the control window and out to both
 rails, and its start-up, with hipq_qbuf and the lane loads on every phase.
 
-A signoff command bench; it runs three ngspice processes a corner, one
+A signoff command bench; it runs four ngspice processes a corner, one
 after the other, the same cells in each:
+
+  op           operating points at the window's ends (vctl = -0.8 and +0.8
+               V) at bands 0 and 31, for the overdrive of the control and
+               strength devices (every transistor of hipq_ring gated by vcp,
+               vcn or the legs' bias vbp)
 
   calibration  bands 0 and 31 at vctl = 0, on a wide schedule that holds
                at any process corner; their frequencies are the bands'
@@ -14,11 +19,11 @@ after the other, the same cells in each:
                out to the rails, +1.8 and then -1.8 V (the rails last, so
                that a band that stops there loses no window point). Each
                point is held for a settling time and then measured. The
-               band's first point waits DRIFT first: the switch nodes of
-               the band capacitors that are off float, and the ring pumps
-               them to their running level with a time constant of about
-               6 ns (band 31, tt); a fresh start at every point would read
-               the top bands up to 0.4 % slow.
+               band's first point waits DRIFT first, for the V-to-I stage
+               and the off band capacitors' plates to settle; after each
+               control step a point waits T_CTL more than a cycle, for the
+               V-to-I's bias line (a 1.6 V step reads within 0.02 % after
+               8 ns).
   starts       cm: every band at vctl = 0, started from the common-mode
                state that a two-stage ring can hold (cell 1's outputs both
                high, cell 2's both low; 1 mV apart, as noise would leave
@@ -68,6 +73,12 @@ Figures (hipq.ringmath does the arithmetic):
                 adjacent window points (-0.8, -0.4, 0, +0.4, +0.8 V),
                 (f2 - f1) / (v2 - v1) divided by the segment's mean
                 frequency (f1 + f2) / 2
+  devices       hipq_ring's devices as an extraction counts them, from the
+                netlist that is simulated ($SIGNOFF_NETLIST): every kit device
+                instance, m x nf for transistors, MIMs and resistors too
+  ctl_vov_min_v the least gate overdrive, |Vgs| - |Vth| from the operating
+                point, of the control and strength devices at the window's
+                ends (bands 0 and 31)
 It writes ring_table.csv (band, vctl, MHz) and a summary to stderr.
 """
 import sys
@@ -95,9 +106,9 @@ CAL_DN = 1.8
 CYCLES = 4                            # a window's length, in cycles at the slowest allowed
 MIN_CYCLES = 3                        # cycles measured at least
 SETTLE = 1.0                          # cycles after a control step, at the slowest allowed
-T_CTL = 1.0e-9                        # and the control's own settling (about 5 time constants)
+T_CTL = 8.0e-9                        # and the V-to-I's settling: a 1.6 V step reads within 0.02 % after 8 ns
 RAMP_PER_V = 0.5e-9                   # a control step's ramp, a volt of vctl
-DRIFT = 14e-9                         # before the first point: the off switch nodes settle
+DRIFT = 14e-9                         # before the first point: the V-to-I and the plates settle
 START_ALLOW = 2.5                     # a start within 2.5 cycles of band 0 (8 ns at tt; it takes 5)
 START_TOL = 0.05                      # a started ring within 5 % of its swept frequency
 RAMP = 250e-9                         # supply ramp (see docs/ring.md: a start, not a slew)
@@ -108,13 +119,15 @@ RAMP_DELAY = 5e-9
 RAMP_BANDS = (0, 8, 15, 16, 24, 31)
 RAMP_STEP = RAMP / 2000               # the ramp's longest step: the steps follow the edges
 
-# Nominal shape at tt (the first cut, vctl = 0): band 0 near 305 MHz, band 31
-# near 1330 MHz; between them the bank bows below the geometric line, by 6 %
-# at its middle; the control's gain, f(vctl)/f(0), at each point. Only the
-# schedule uses them, with its margins.
-F_NOM = {0: 305e6, 31: 1330e6}
-BOW = 0.06
-GAIN = {-1.8: 0.925, -0.8: 0.933, -0.4: 0.96, 0.0: 1.0, 0.4: 1.04, 0.8: 1.077, 1.8: 1.135}
+# Nominal shape at tt (the ring's schematic with its wire estimates, vctl =
+# 0): band 0 near 257 MHz, band 31 near 1267 MHz; between them the bank bows
+# below the geometric line, by about 8 % at its middle (the capacitive half
+# expands the top steps); the control's gain, f(vctl)/f(0), at each point
+# (at the rails the V-to-I's limits). Only the schedule uses them, with its
+# margins.
+F_NOM = {0: 257e6, 31: 1267e6}
+BOW = 0.08
+GAIN = {-1.8: 0.85, -0.8: 0.91, -0.4: 0.953, 0.0: 1.0, 0.4: 1.049, 0.8: 1.095, 1.8: 1.175}
 CAL_BANDS = (0, 31)
 
 
@@ -189,7 +202,7 @@ def control_pins(vdd, kind, pwl=None):
             src = f"pwl(0 0 {RAMP_DELAY:.4g} 0 {RAMP_DELAY + RAMP:.4g} {v:.4f})"
         elif kind == "sweep":
             src = f"pwl({pwl_text(pwl[k])})"
-        else:
+        else:                         # cm and op: dc, altered by op
             src = f"dc {v:.4f}"
         out.append(f"v{node} {node}_s 0 {src}")
         out.append(f"xr{node} {node}_s {node} 0 sky130_fd_pr__res_high_po_5p73 l=1.15 mult=1")
@@ -213,7 +226,7 @@ def band_pins(vdd, ramp):
 
 def circuit(c, kind, pwl=None):
     """The ring, hipq_qbuf, the divider's clock input and the lane loads,
-    with its control and band pins; kind is sweep, cm or ramp."""
+    with its control and band pins; kind is sweep, cm, ramp or op."""
     vdd = c["vdd"]
     d = bl.frame(c, f"ring bench ({kind}) at {c['name']}")
     if kind == "ramp":
@@ -332,6 +345,58 @@ def build_starts(c, centre):
     return deck + "\n.endc\n.end\n", plan
 
 
+# The control and strength devices: every transistor of the ring whose gate
+# is on the control (vcp, vcn) or on the legs' bias line (vbp, the V-to-I's
+# output), and the points at which their overdrive is read.
+CONTROL_NETS = ("vcp", "vcn", "vbp")
+OP_BANDS = (0, 31)
+OP_VCTL = (-0.8, 0.8)
+
+
+def vector(dev, model, field):
+    """ngspice's name for a parameter of device `dev` inside xring."""
+    return f"@m.xring.{dev.lower()}.m{model}[{field}]"
+
+
+def build_op(c, devices):
+    """Operating points at the window's ends (vctl = -0.8 and +0.8 V) at
+    bands 0 (every leg switched off) and 31 (every leg on), loaded as on the
+    sweep; each device's Vgs and Vth echoed as 'opv band vctl name vgs vth'."""
+    vdd = c["vdd"]
+    ctl = header()
+    for band in OP_BANDS:
+        ctl += band_alters(band, vdd, False)
+        for v in OP_VCTL:
+            p, n = vc_pair(v, vdd)
+            ctl += [f"alter vvcp dc={p:.4f}", f"alter vvcn dc={n:.4f}", "op"]
+            for dev, model in devices:
+                ctl += [f"let g = {vector(dev, model, 'vgs')}",
+                        f"let t = {vector(dev, model, 'vth')}",
+                        f"echo opv {band} {v:+.1f} {dev} $&g $&t"]
+            ctl.append("destroy all")
+    deck = circuit(c, "op") + ".control\n" + "\n".join(ctl + ["quit"])
+    return deck + "\n.endc\n.end\n"
+
+
+def read_op(log_text, devices):
+    """{(band, vctl, device): overdrive} from build_op's echoes; every
+    point and device must be there once, or the bench fails."""
+    out = {}
+    for line in log_text.splitlines():
+        w = line.split()
+        if len(w) != 6 or w[0] != "opv":
+            continue
+        key = (int(w[1]), float(w[2]), w[3])
+        if key in out:
+            raise bl.BenchError(f"operating point read twice: {key}")
+        out[key] = rm.overdrive(float(w[4]), float(w[5]))
+    want = {(b, v, d) for b in OP_BANDS for v in OP_VCTL for d, _ in devices}
+    missing = sorted(want - set(out))
+    if missing:
+        raise bl.BenchError(f"no operating point for {missing[:4]} ({len(missing)} in all)")
+    return out
+
+
 class OffSchedule(bl.BenchError):
     """A point outside its schedule: too fast for 50 steps a cycle, or too
     slow for MIN_CYCLES cycles in its window."""
@@ -399,6 +464,23 @@ def main():
     c = bl.corner()
     vdd = c["vdd"]
     log(f"ring bench at {c['name']}: {vdd} V, {c['temp']} C")
+    try:
+        netlist = Path(c["netlist"]).read_text()
+    except OSError as exc:
+        raise bl.BenchError(f"cannot read {c['netlist']}: {exc}") from exc
+    devices_n = rm.device_count(netlist, "hipq_ring")
+    ctl_devs = rm.gated_devices(netlist, CONTROL_NETS, "hipq_ring")
+    if not ctl_devs:
+        raise bl.BenchError(f"no transistor of hipq_ring is gated by {CONTROL_NETS}")
+    path = c["dir"] / "ring_op.sp"
+    path.write_text(build_op(c, ctl_devs))
+    spice.run(path, c["dir"] / "ring_op.log")
+    vov = read_op((c["dir"] / "ring_op.log").read_text(errors="replace"), ctl_devs)
+    worst = min(vov, key=vov.get)
+    for d, _ in ctl_devs:
+        log(f"overdrive {d}: " + ", ".join(f"band {b} {v:+.1f} V {vov[(b, v, d)]:.3f}"
+                                         for b in OP_BANDS for v in OP_VCTL))
+    log(f"devices {devices_n}; least overdrive {vov[worst]:.3f} V at {worst}")
     f = run_plan(c, "ring_cal", *build_calibration(c))
     f0, f31 = f[("sweep", 0, 0.0)], f[("sweep", 31, 0.0)]
     if f0 is None or f31 is None or f31 <= f0:
@@ -480,6 +562,8 @@ def main():
     print(f"kvco_max = {kmax:.4f}")
     print(f"kvco_slope_min = {smin:.4f}")
     print(f"kvco_slope_max = {smax:.4f}")
+    print(f"devices = {devices_n}")
+    print(f"ctl_vov_min_v = {vov[worst]:.3f}")
 
 
 if __name__ == "__main__":

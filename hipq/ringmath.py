@@ -191,3 +191,146 @@ def bit_weight_err_pct(freqs):
     """The largest deviation, in percent, of a band bit's step from its
     share of the span, either way (see bit_steps)."""
     return max(abs(e) for e in bit_steps(freqs).values())
+
+
+# ---------------------------------------------------------------------------
+# The ring's netlist: its device count and its control and strength devices
+
+
+def _joined_lines(text):
+    """SPICE lines with '+' continuations joined onto the line before."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def _tokens(line):
+    """Whitespace-separated words of one SPICE line; a quoted value
+    (key='a * b') stays one word."""
+    words, cur, quote = [], "", None
+    for ch in line:
+        if quote:
+            cur += ch
+            if ch == quote:
+                quote = None
+        elif ch in "'\"":
+            cur += ch
+            quote = ch
+        elif ch.isspace():
+            if cur:
+                words.append(cur)
+            cur = ""
+        else:
+            cur += ch
+    if quote:
+        raise RingMathError(f"unclosed quote in: {line}")
+    if cur:
+        words.append(cur)
+    return words
+
+
+def subckt_devices(netlist_text, cell="hipq_ring"):
+    """The element lines of subcircuit `cell`: a list of (name, nodes,
+    model, params), params a dict with lower-case keys. Element lines are
+    X instances of the kit (model sky130_fd_pr__...); wire capacitors (C
+    lines, an extraction's parasitics) are skipped. Anything else inside the
+    cell (another subcircuit, an ideal element) raises, and so does a
+    missing or unclosed subcircuit."""
+    if not isinstance(netlist_text, str) or not netlist_text.strip():
+        raise RingMathError("no netlist text")
+    body, inside = [], False
+    for line in _joined_lines(netlist_text):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        key = words[0].lower()
+        if not inside:
+            if key == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+                inside = True
+            continue
+        if key.startswith(".ends"):
+            break
+        body.append(line)
+    else:
+        if inside:
+            raise RingMathError(f"subcircuit {cell} has no .ends")
+        raise RingMathError(f"no subcircuit {cell} in the netlist")
+    devices = []
+    for line in body:
+        if line.startswith("."):
+            continue
+        kind = line[0].upper()
+        if kind == "C":
+            continue
+        words = _tokens(line)
+        models = [i for i, w in enumerate(words) if w.lower().startswith("sky130_fd_pr__")]
+        if kind != "X" or not models:
+            raise RingMathError(f"not a kit device inside {cell}: {line}")
+        i = models[0]
+        params = {}
+        for w in words[i + 1:]:
+            if "=" not in w:
+                raise RingMathError(f"unreadable parameter {w!r} in: {line}")
+            k, v = w.split("=", 1)
+            params[k.lower()] = v
+        devices.append((words[0], words[1:i], words[i].lower(), params))
+    if not devices:
+        raise RingMathError(f"subcircuit {cell} holds no kit device")
+    return devices
+
+
+def _count_param(params, keys, line_name):
+    for k in keys:
+        if k in params:
+            v = params[k].strip("'\"")
+            try:
+                x = float(v)
+            except ValueError as exc:
+                raise RingMathError(f"{line_name}: {k}={params[k]} is not a number") from exc
+            if not math.isfinite(x) or x < 1 or x != int(x):
+                raise RingMathError(f"{line_name}: {k}={params[k]} is not a positive whole count")
+            return int(x)
+    return 1
+
+
+def device_count(netlist_text, cell="hipq_ring"):
+    """Devices as an extraction counts them: every kit device instance in
+    subcircuit `cell`, times its multiplicity m (or mult where m is absent)
+    and, for transistors, its number of fingers nf. MIM capacitors and
+    resistors count too. Raises RingMathError where a count cannot be read."""
+    total = 0
+    for name, _nodes, model, params in subckt_devices(netlist_text, cell):
+        m = _count_param(params, ("m", "mult"), name)
+        nf = _count_param(params, ("nf",), name) if "fet" in model else 1
+        total += m * nf
+    return total
+
+
+def gated_devices(netlist_text, nets, cell="hipq_ring"):
+    """(name, model) of every transistor in `cell` whose gate (its second
+    node: drain, gate, source, body) is one of `nets`."""
+    nets = {n.lower() for n in nets}
+    out = []
+    for name, nodes, model, _params in subckt_devices(netlist_text, cell):
+        if "fet" not in model:
+            continue
+        if len(nodes) != 4:
+            raise RingMathError(f"{name}: a transistor with {len(nodes)} nodes")
+        if nodes[1].lower() in nets:
+            out.append((name, model))
+    return out
+
+
+def overdrive(vgs, vth):
+    """Gate overdrive |Vgs| - |Vth| of one transistor at its operating point
+    (either polarity: the kit's pfets report negative Vgs)."""
+    g = float(vgs)
+    t = float(vth)
+    if not (math.isfinite(g) and math.isfinite(t)):
+        raise RingMathError(f"no overdrive from vgs={vgs!r}, vth={vth!r}")
+    return abs(g) - abs(t)

@@ -1,252 +1,249 @@
-# hipq_ring: the two-stage latched ring
+# hipq_ring: the two-stage latched ring (redesign)
 
 `cells/hipq_ring.sch`, ports `vdda vss vcp vcn band[4:0] ip in qp qn`.
-116 devices (ring core, band bank, start stacks, first buffers; 20 of them
-MIM capacitors), under the 150 the layout is allowed.
+129 devices as an extraction counts them (every m unit and finger; MIMs and
+resistors included): 20 MIM capacitors, 2 poly resistors, 107 transistors,
+each drawn as one gate. The first cut counted 480 (HIPQ design review, L3).
+The ring bench prints the count from the netlist it simulates (`devices`).
 
-## Topology
+## Principle
 
-Two differential delay cells close the ring; the wires from cell 2 back to
-cell 1 cross, so the differential loop has one inversion. Each cell follows
-the latched delay cell of "1.0 - 2.0 GHz Wideband PLL CMOS Frequency
-Synthesizer", section 3.2.1: an inverter pair drives the two outputs, a
-cross-coupled latch holds them, and the inverters' strength against the
-latch sets the stage's switching point. The latch's hysteresis adds the delay
-that lets two stages oscillate, and gives the four phases straight from the
-ring.
+Each delay cell follows the latched delay cell of "1.0 - 2.0 GHz Wideband
+PLL CMOS Frequency Synthesizer", section 3.2.1: an inverter pair drives the
+cell's two outputs and a cross-coupled latch holds them. The latch's
+hysteresis is the extra delay that lets two stages close a ring, so the four
+phases come straight from the oscillator; the strength of the inverters
+against the latch sets the stage's delay, and the section's control devices
+vary that strength. Here the strength is set by a current: the pull-ups
+(inverter and latch pfets) draw from one shared node `sp`, fed by pfet
+current legs whose bias `vbp` comes from a V-to-I stage on vcp and vcn.
 
 ```
-          n2n ──►[inv]──► n1p ──►[inv]──► n2p ─┐
-          n2p ──►[inv]──► n1n ──►[inv]──► n2n ─┤ (crossed back to cell 1)
-                  latch n1p/n1n   latch n2p/n2n
-  rising edges: n1p 0°, n2n 90°, n1n 180°, n2p 270°
+          n2n --[inv]--> n1p --[inv]--> n2p --+
+          n2p --[inv]--> n1n --[inv]--> n2n --+  (crossed back to cell 1)
+                 latch n1p/n1n  latch n2p/n2n
+  rising edges: n1p 0, n2n 90, n1n 180, n2p 270 degrees
   first buffers: ip = not n1n, qp = not n2p, in = not n1p, qn = not n2n
+
+  vdda --[legs: base + bits, gate vbp]--+-- sp --> inverter and latch pfets
+       --[RB poly]----------------------+
+  vcp, vcn --> V-to-I --> vbp (MPR diode)
 ```
 
-- **Inverters** (3.2/0.15 pull-up, 1.6/0.15 pull-down) draw from two source
-  nodes, `sp` and `sn`, shared by all four; the **latches** (1.6/0.15,
-  0.8/0.15) sit on the rails. Minimum length here: these gates are the ring
-  nodes' load, and the top band needs the speed.
-- **Source network** between the rails and `sp`/`sn`: always-on devices
-  (MPF 4.93/0.3, MNF 2.47/0.3, gates at the rails) keep a ring whose control
-  is at either rail running; lvt control devices (MPT 2.23/0.35 on `vcn`,
-  MNT 1.12/0.35 on `vcp`) add strength as vctl rises (the "control devices
-  that add effective inverter width" of the same section). The network's
-  devices have their gates off the ring nodes, so they carry twice the
-  minimum length or more against flicker noise at no cost in speed.
-- **Start stacks** (two series 0.42/0.15 nfets on each ring node, gated by
-  the node and its partner) conduct only while both nodes of a cell are high;
-  see below.
-- **First buffers**: four identical 2/1 um inverters, one a phase, each
-  loading its ring node alike, into `hipq_qbuf`'s input and 20 fF of wire.
+## Devices and sizes (reasons beside each device in the schematic)
 
-Wire estimates: 8 fF on each ring node, 3 fF on every inner net (including
-each band capacitor's switch node), 20 fF on each output port.
+| group | devices | sizes | why |
+|---|---|---|---|
+| inverters | MIP* (pfet, from sp), MIN* (nfet, to vss) | 4/0.15, 3/0.15 | minimum length: the gates are the ring nodes' load and the top band needs the speed; twice the first cut's area for matching; the nfets strong and unstarved, so that the falls take a small share of the period and the frequency follows the legs' current alike in every band |
+| latches | MLP* (pfet, from sp), MLN* (nfet) | 2/0.15, 1.5/0.15 | half the inverter (the section's latch-to-inverter ratio for two stages) |
+| first buffers | MBFP*, MBFN* | 4/0.15, 2/0.15 | one a phase, alike; twice the first cut's area for matching |
+| start stacks | MSA* 2/0.15, MSB*, MSC* 1/0.15 | three nfets a node | see Start-up |
+| V-to-I | MCA, MCB (pfet lvt on vcp, vcn) 0.42/0.35; MNA, MNC 2/1 diodes; MNB 0.71/1, MND 1.18/1; MPA, MPE 2/1; MNS (nfet lvt 1/6, gate vdda); RS (xhigh poly 0.35 x 7.7 um); MPR (pfet lvt 20/0.5, the legs' diode) | | below |
+| legs | MPL (base, 16 units) and MPL0..4 (2^j units), pfet lvt, 5.2 um a unit, L = 0.5; switches MPS0..4 (pfet 0.15, as wide as their legs) | 83.2 um base | one device a leg, sized by width; a dc gate, so one long finger costs no speed |
+| RB | high poly 0.69 x 8.5 um, vdda to sp | about 3.9 kOhm | an uncontrolled share of the low bands' current |
+| bank capacitors | CM{1p,1n,2p,2n}_j | MIM 1.55, 2.19, 3.10, 4.38, 6.20 um squares (2.4 um2 x 2^j) | one MIM a node a bit, sized by area |
+| plate switches | MK*_j | nfet 0.6 um x 2^j / 0.15 | resistance scaled with the capacitor |
+| plate ties | MT*_j | nfet 0.42/0.15, gate band[j] | see Band bank |
+| bit inverters | MBP_j, MBN_j | 1/0.15, 0.5/0.15 | bn_j drives the leg switch and the four plate switches |
+
+## V-to-I stage
+
+The legs' reference diode MPR carries a standing current (MNS, an nfet lvt
+in triode with its gate at vdda, and RS, a poly resistor, about half each)
+plus 0.59 of the vcn pfet's current (MCB, through the diode MNC and MND)
+less 0.355 of the vcp pfet's (MCA, through MNA, MNB, MPA and MPE). With the
+common mode held at vdda/2 by the pump's CMFB, I(MCB) - I(MCA) is near
+linear in vctl (square law); the vcn path's larger gain adds the convexity
+that makes the legs' current near exponential over the window, so that
+Kvco/f holds from -0.8 to +0.8 V. MCA and MCB are the shortest lvt pfets
+(L = 0.35), whose threshold is lowest: at the window's ends their gates sit
+0.45 V (ss_hot) to 0.55 V (ff_cold) below vdda and they keep at least 0.25 V
+of overdrive at tt, ss_hot, ff_cold and fs (0.026 V at sf, below); the legs and MPR sit near 0.2 V. The MOS half of the standing
+current tracks the control pfets' gain over the corners (Kvco/f steady),
+the poly half narrows the bands' spread over the corners
+(docs/failures/ring-standing-current-corners.md). The mirrors MNA and MNC
+run in weak inversion at the window's far ends (they carry the control
+devices' smallest currents); a mirror's ratio holds there, and they are not
+counted among the control devices.
+
+The legs' bias line settles within 0.02 % of frequency about 8 ns after a
+1.6 V control step (the ring bench's T_CTL); the pole it makes sits near
+60 MHz, far above the loop's 1.3 MHz crossover.
 
 ## Band bank
 
-Each band bit does two things, so that binary weights give near-geometric
-steps:
+Each bit does two things, so that binary weights give near-geometric steps:
 
-- **strength up**: a scaled copy of the source network, switched in: an
-  unstarved pull-up and pull-down (0.42/0.66 and 0.42/1.06 units, weight
-  2^j, about 1/26 of the base network a unit) and a control device pair in
-  series with its switch (0.42/1.65 and 0.42/2.64 units times 1.3, 1.5,
-  1.75, 2.1, 2.5 for bits 0 to 4). Strength alone compresses: each added
-  unit counts for less against the inverters' own resistance and the latch.
-- **capacitance down**: a kit MIM from each ring node to a switch node, with
-  an nfet switch (0.42/0.15 x 2^j) to vss gated by the inverted bit. Removing
-  capacitance expands: each unit counts for more as less remains.
+- **strength up**: a leg of 2^j units (pfet lvt, gate vbp) switched onto sp
+  by a pfet (gate bn_j). The legs are mirrors of MPR, so every band gets the
+  same relative control, and the base leg (16 units) plus RB set band 0.
+  Strength alone compresses (each unit counts less as more flows).
+- **capacitance down**: a MIM from each ring node to its plate, with an nfet
+  switch from the plate to vss (gate bn_j). Removing capacitance expands.
+- **defined plate**: an off plate is tied to its own ring node by a small
+  nfet (gate band[j], on while the bit is set), so it follows the node's
+  mean level and swings inside the rails: no junction pumps it. The first
+  cut let off plates float; the ring swung them below vss and they crept up
+  for microseconds after every band change
+  (docs/failures/loop-ring-plate-creep.md). With the ties, band 16 on tt
+  read 599.33 MHz 8 to 14 ns after its start and 599.34 MHz 24 to 39 ns
+  after it (a scratch transient of this schematic before its start stacks
+  and last V-to-I ratios were set); a run of microseconds,
+  where the first cut's creep showed, has not been made on the ring alone:
+  the loop bench's next run will show whether its tail is gone.
 
-The two curvatures cancel closely when both halves span about 2:1. The MIM
-units are sized per bit (1.41, 1.29, 1.22, 1.17, 1.15 um squares) so that
-each bit's swing, on less off (the off MIM stays in series with its switch
-node), is binary; equal units gave 3 % steps on bit 0 and 14 % at the
-15 -> 16 carry (`docs/failures/ring-cap-weights.md`). The control devices
-grow faster than the unstarved ones with the bit, so that Kvco/f holds
-against the compression at the fast bands.
-
-Band 0 is the slowest (all capacitors in, no added strength), band 31 the
+Band 0 is the slowest (every capacitor in, only the base leg), band 31 the
 fastest.
 
 ## Start-up
 
 A two-stage ring has an even number of inversions for a common-mode signal:
-cell 1 high on both sides with cell 2 low on both holds itself. Without the
-start stacks that state held at band 31 on tt
-(`docs/failures/ring-cm-start.md`). The stacks pull a cell whose outputs are
-both high down into the latch's high-gain region, where the state cannot
-hold; in oscillation both nodes are high together only at the crossing.
-They sit on all four nodes alike, since either cell can be the high one.
-The ring bench starts every band from that state and six bands from a
-250 ns supply ramp.
+one cell high on both sides with the other low on both holds itself, and
+with the pull-ups starved it held at band 0 and at ss_hot
+(docs/failures/ring-starved-cm-start.md). Each node carries three series
+nfets: the top one gated by the node's partner, the two below by the other
+cell's two first-buffer outputs. They conduct only while the other cell is
+low on both sides and the partner is high; in that state they are a
+cross-coupled pull-down that lowers the cell and adds latch gain. In
+oscillation the other cell's buffer outputs are both high only at that
+cell's crossing, when the stack can only pull an already low node to vss.
+The ring bench starts every band from the common-mode state and six bands
+from a 250 ns supply ramp.
+
+## Inner nets
+
+`n1p n1n n2p n2n` (ring nodes), `sp` (the pull-ups' source), `vbp` (the
+legs' bias), `na nc pa` (V-to-I), `s1p s1n s2p s2n t1p t1n t2p t2n` (start
+stacks), `xp_0 .. xp_4` (leg to switch), `bn0 .. bn4` (inverted bits),
+`c1p_j c1n_j c2p_j c2n_j` for j = 0..4 (plates). `cells/hipq_ring_wires.spice`
+puts one wire estimate on each (benches place it on the ring's hierarchical
+nodes while the ring is a schematic; a test holds its port list equal to
+the netlist's inner nets): 9 fF on each ring node, 4 fF on sp and on each bn
+line, 2 fF on the V-to-I nets, 0.5 fF on the stacks' and legs' middle
+nodes, and 1, 1, 1.5, 2 and 3 fF on the plates of bits 0 to 4, reckoned
+from the planned floorplan of the ring (46 x 52 um; wire lengths of the
+plan at 0.10 to 0.12 fF/um in dense routing). The schematic holds no ideal
+element.
 
 ## Results (schematic, wire estimates, hipq_qbuf and the lane loads)
 
-Ring bench (`benches/ring.py`), window |vctl| <= 0.8 V, rails +-1.8 V
-(vcp and vcn at the supply's rails), runs `signoff sim
-build/h_ring/cfg.toml ring --corner C` of this revision, with the machine
-shared by other simulations (load 6 to 8 on 8 cores); sf from
-`benches/corners.toml` (1.80 V, 25 C):
+Ring bench (`benches/ring.py`), window |vctl| <= 0.8 V, rails +-1.8 V;
+runs `signoff sim signoff/hipq.toml ring --corner C` of this revision (sf
+and fs from `benches/corners.toml`, 1.80 V, 25 C), one at a time, with the
+machine shared by other helpers' simulations:
 
-| corner | fmin_mhz | fmax_mhz | overlap_pct | rail_stalls | start_fails | kvco_min to kvco_max (at vctl = 0) | kvco_slope_min to kvco_slope_max (whole window) | wall time |
-|---|---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | 285.6 | 1417.5 | 7.45 | 0 | 0 | 0.0904 to 0.1114 | 0.0603 to 0.1162 | 3.5 min |
-| ss_hot (1.71 V, 125 C) | 185.8 | 1066.6 | 6.19 | 0 | 0 | 0.0895 to 0.1092 | 0.0561 to 0.1155 | 3.6 min |
-| ff_cold (1.89 V, -40 C) | 442.8 | 1872.2 | 8.32 | 0 | 0 | 0.0860 to 0.1105 | 0.0642 to 0.1154 | 4.0 min |
-| sf (1.80 V, 25 C) | 270.2 | 1386.6 | 7.48 | 0 | 0 | 0.0990 to 0.1183 | 0.0479 to 0.1208 | 3.8 min |
+| corner | fmin_mhz | fmax_mhz | overlap_pct | rail_stalls | start_fails | kvco_min to kvco_max (at vctl = 0) | kvco_slope_min to kvco_slope_max (whole window) | ctl_vov_min_v | devices | wall time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | 238.1 | 1377.1 | 10.28 | 0 | 0 | 0.1065 to 0.1193 | 0.0946 to 0.1196 | 0.173 | 129 | 6.2 min |
+| ss_hot (1.71 V, 125 C) | 175.9 | 1079.2 | 8.20 | 0 | 0 | 0.0950 to 0.1096 | 0.0839 to 0.1101 | 0.178 | 129 | 5.8 min |
+| ff_cold (1.89 V, -40 C) | 354.4 | 1824.6 | 9.06 | 0 | 0 | 0.1013 to 0.1153 | 0.0823 to 0.1161 | 0.188 | 129 | 7.4 min |
+| sf (1.80 V, 25 C) | 221.1 | 1296.2 | 8.42 | 0 | 0 | 0.0948 to 0.1082 | **0.0774** to 0.1102 | **0.026** | 129 | 5.4 min |
+| fs (1.80 V, 25 C) | 258.6 | 1433.7 | 9.35 | 0 | 0 | 0.1034 to 0.1166 | 0.0820 to 0.1181 | 0.211 | 129 | 5.3 min |
 
-The least local slope sits at the window's ends: on -0.8 to -0.4 V in the
-lowest bands (band 0: 0.060 at tt, 0.056 at ss_hot, 0.048 at sf) and on
-+0.4 to +0.8 V in the top bands (band 31: 0.068 at tt, 0.066 at ss_hot,
-0.064 at ff_cold, where it is the least). The row kvco_slope_low (at least
-0.08) is not met at any corner (`docs/failures/ring-kvco-window-ends.md`);
-kvco_slope_high (at most 0.12) is met at tt, ss_hot and ff_cold, its
-greatest slope on -0.4 to 0 V at band 16. The readings at vctl = 0
-(kvco_min, kvco_max, from +-0.4 V) hold inside 0.08 to 0.12.
+At sf the least local slope is 0.0774 (band 0, -0.8 to -0.4 V) and the
+control pfets' least overdrive 0.026 V: at that corner the short lvt pfets'
+threshold is higher, and at the window's weak end MCB (MCA at the other)
+leaves strong inversion, so the V-to-I's slope flattens there
+(docs/failures/ring-sf-control-overdrive.md). The overdrive row asks 0.15 V
+at ss_hot and ff_cold (met: 0.178 and 0.188); the Kvco rows hold at every
+corner, so kvco_slope_low is unmet at sf.
 
-At tt the steps run 4.1 to 5.1 % through the lower half (6.5 % at the
-15 -> 16 carry) and grow to 5.1 to 6.5 % at the top (the capacitive half
-dominates once little capacitance is left); each band's own reach is 13 to
-16 %, so the least overlap sits at the top carries.
+Against the redesign's targets (HIPQ design review, L3 to L5): the top band
+at ss_hot reaches 1079.2 MHz, 35 % above 800 MHz (at least 25 %); band 0
+at ff_cold starts at 354.4 MHz (at most 450); the least overlap is 8.2 %
+(ss_hot, at the top carries, where the capacitive half's steps reach 8 %);
+the local Kvco/f stays inside 0.08 to 0.12 over the whole window in every
+band at the three corners, with little to spare at its ends: 0.0823 (band
+31, +0.4 to +0.8 V, ff_cold) and 0.1196 (the middle bands, -0.4 to 0 V,
+tt). The least slopes sit at the top band's top segment, where the legs
+near the edge of saturation, and at band 0's bottom segment; the greatest
+in the middle bands (docs/failures/ring-kvco-band-dependence.md). The
+least overdrive of the control and strength devices (MCA, MCB, MPR and the
+legs, from operating points at vctl = -0.8 and +0.8 V at bands 0 and 31) is
+MPR's and the legs' 0.17 to 0.19 V at tt, ss_hot and ff_cold; MCA and MCB keep 0.25 V or
+more there (not at sf: below).
 
-The previous bench (a fresh start at each of 224 points, 2 cycles of
-settling and 9 measured, every point at 50 steps a cycle or more) read the
-same figures within 0.3 % (its tt run: 285.5 and 1413.9 MHz at the ends,
-overlap 7.42) and took 8.8 to 10.7 minutes a corner with the margins it
-first had, about 12 at tt with its last (1.6 up, 1.5 down), and about 14 in
-CI. This one runs each band as one transient and measures its own
-schedule; its readings are within 0.16 % of a run with 40 ns of settling
-and 12 measured cycles a point
-(`docs/failures/ring-bench-switch-node-drift.md`), and nothing in it reads
-the process's name (`docs/failures/ring-bench-process-key.md`). How it
-spends its time (tt, 208 s in all):
+The steps run 4.2 to 6.2 % at tt through the lower half and 5 to 7.8 % at
+the top (8.1 to 8.6 % at ss_hot); each band's reach is 18 to 19 % at tt
+(16 % at ss_hot's band 0). The start stacks cost the top band about 14 % against the
+same ring without them (1266.6 against 1473 MHz at vctl = 0 on tt, the
+latter from a scratch run of an earlier revision), which the range keeps.
 
-| ngspice run | what it runs | time points | time |
-|---|---|---|---|
-| ring_cal | bands 0 and 31 at vctl = 0, schedule 0.55 to 1.8 x tt | two short transients | 5 s |
-| ring | 32 bands, one transient each: 14 ns for the off switch nodes, then 7 points (6 for bands 0 and 31) of a settling cycle, 1 ns and 4 measured cycles, 50 steps a cycle at 1.1 x the estimate, windows sized at 1 / 1.1 of it | 122,000 | 152 s |
-| ring_retry | only where a swept point fell outside its schedule: its bands again on the calibration's margins | none at tt, ss_hot, ff_cold, sf | |
-| ring_start | 32 bands from the common-mode state (2.5 cycles of band 0 to start, a cycle, 4 measured) and 6 supply ramps of 250 ns, each scheduled from its band's swept frequency | 44,000 | 51 s |
+800 MHz at each corner (from the ring bench's tables above): the search
+keeps band 23 on tt (765.6 MHz at vctl = 0, 800 MHz near +0.38 V), band 28
+on ss_hot (795.0 MHz, near +0.06 V) and band 16 on ff_cold (792.8 MHz,
+near +0.08 V).
 
-On a copy of the project with the band-bank fault applied (bit 3's
-capacitors on bit 4; cells rebuilt) the sweep's schedule no longer fits
-bands 8 to 23 (code 8 runs 12.6 % below code 7 at vctl = 0): at tt the bench
-ran bands 8, 9, 12 to 23 again on the calibration's margins (111 s more, 5.4
-min in all) and read overlap_pct -100 and every other figure, rather than
-stopping. The fault's own row is the bank bench's, below.
-
-The supply ramp was 1 us. At tt a 1 us ramp started band 31 at 1.27 V of
-supply and band 0 at 1.40 V; a 250 ns ramp starts them at 1.43 and 1.59 V,
-still inside the ramp, and costs a quarter of the time (six 1 us ramps were
-about 130 s of the old bench's run alone). The common-mode start at every
-band is the check on the state a ramp could leave behind.
-
-800 MHz at each corner (vctl = 0; vctl for exactly 800 MHz interpolated from
-the window points; the ring bench runs above):
-
-| corner | band nearest 800 MHz | f at vctl = 0 | vctl for 800 MHz | band a search keeps | f at vctl = 0 | vctl for 800 MHz |
-|---|---|---|---|---|---|---|
-| tt | 22 | 810.1 MHz | -0.12 V | 21 | 772.9 MHz | +0.35 V |
-| ss_hot | 28 | 808.7 MHz | -0.11 V | 27 | 752.4 MHz | +0.75 V |
-| ff_cold | 13 | 806.9 MHz | -0.08 V | 12 | 778.5 MHz | +0.27 V |
-
-At ss_hot the kept band needs +0.75 V, near the window's edge: the top steps
-there reach 7.7 %. The sequencer's check (counts at both ends of the window)
-moves it up one code.
-
-Bank bench (`benches/bank.py`, codes 0, 1, 2, 4, 8, 16 and 31 at vctl = 0,
-loaded as on the ring bench; `signoff sim build/h_ring/cfg.toml bank`),
-each bit's step log(f(2^k)/f(0)) against its share 2^k/31 of
-log(f(31)/f(0)), deviation in percent of the share:
+Bank bench (`benches/bank.py`, codes 0, 1, 2, 4, 8, 16 and 31 at vctl = 0;
+`signoff sim signoff/hipq.toml bank --corner C`), each bit's step
+log(f(2^k)/f(0)) against its share 2^k/31 of log(f(31)/f(0)), deviation in
+percent of the share:
 
 | corner | bit 0 | bit 1 | bit 2 | bit 3 | bit 4 | bit_weight_err_pct | wall time |
 |---|---|---|---|---|---|---|---|
-| tt | -3.58 | -3.62 | -3.78 | -5.83 | -6.75 | 6.75 | 16 s |
-| ss_hot | -10.36 | -10.59 | -10.64 | -11.98 | -11.52 | 11.98 | 13 s |
-| ff_cold | +3.89 | +4.15 | +4.04 | +1.33 | -1.22 | 4.15 | 20 s |
-| tt, fault patch | -3.47 | -3.58 | -3.75 | -54.38 | +32.18 | 54.38 | 16 s |
-| ss_hot, fault patch | -10.36 | -10.59 | -10.64 | -59.84 | +28.82 | 59.84 | 13 s |
-| ff_cold, fault patch | +3.83 | +4.13 | +4.01 | -47.79 | +36.07 | 47.79 | 20 s |
+| tt | -11.74 | -8.69 | -8.72 | -9.52 | -9.51 | 11.74 | 20 s |
+| ss_hot | -11.82 | -11.92 | -12.82 | -13.93 | -13.75 | 13.93 | 19 s |
+| ff_cold | -12.66 | -6.39 | -5.46 | -5.70 | -5.54 | 12.66 | 24 s |
 
-The fault patch (`tests/faults/band_bank_bit3_caps_on_bit4.patch`, bit 3's
-capacitor switches on bit 4's gate line) was applied to a copy of the
-project, its cells rebuilt, and the same bench run there. The row
-bank_bit_weights holds bit_weight_err_pct to 30 %: 18 points above the
-healthy bank's worst (ss_hot) and 18 below the fault's least (ff_cold).
+Every bit steps short of its share by about the same amount: the
+capacitive half's top steps (code 31 against 30) are the large ones.
 
-Power near 800 MHz (`benches/blocks/ring_power.sp`, band 21, vctl =
-+0.35 V; the ring and hipq_qbuf on their own supplies; four lanes of 200 fF
-kit MIM on every phase; `signoff sim signoff/hipq.toml
-ring_power --corner C`, runs of this revision):
+Power at 800 MHz (`benches/blocks/ring_power.sp`, band 23, vctl = +0.37 V,
+the ring and hipq_qbuf on their own supplies, four lanes of 200 fF kit MIM
+on every phase; `signoff sim signoff/hipq.toml ring_power --corner tt`):
+799.3 MHz, ring 1.53 mW (V-to-I included; budget 2.5 mW), hipq_qbuf with
+the lane loads 13.64 mW, ck90's rise 90.0 degrees after ck0's.
 
-| corner | f | ring | hipq_qbuf with the lane loads | ck90 after ck0 |
-|---|---|---|---|---|
-| tt | 800.5 MHz | 1.27 mW | 13.65 mW | 90.4 deg |
-| ss_hot | 549.3 MHz | 0.89 mW | 9.27 mW | 90.3 deg |
-| ff_cold | 1162.5 MHz | 1.83 mW | 20.00 mW | 90.3 deg |
-
-The ring stays inside its 2.5 mW budget. The earlier figure for qbuf with
-the lane loads at tt, 7.26 mW, came from a deck that put one MIM of mult = 4
-on each phase, 200 fF where the lanes are 800 fF (the kit's MIM takes mult
-only into its mismatch term; `docs/failures/ring-lane-load-mult.md`): it
-was below the loads' own C V^2 f of 8.5 mW. With four instances the deck
-reads 13.65 mW, beside the 13.5 mW of qbuf's own deck at 800 MHz
-(docs/qbuf.md) and inside its 14 mW budget. The ring's frequency did not
-move with the load (qbuf's first stage isolates it): the ring figures of
-that deck stand.
-
-Held band across the supply and temperature swing on tt
-(`benches/blocks/ring_drift.sp`, `signoff sim signoff/hipq.toml
-ring_drift --corner tt`, a run of this revision with four lane MIMs a phase:
-the search's five binary steps, then the kept band at the other end):
-
-| search at | kept band (f at vctl = 0) | held at | f at the window's edge | 800 MHz inside the window |
-|---|---|---|---|---|
-| 1.89 V, -40 C | 19 (784.2 MHz) | 1.71 V, 125 C | 684.5 MHz at vctl = +0.8 V | no (14.4 % short) |
-| 1.71 V, 125 C | 23 (771.8 MHz) | 1.89 V, -40 C | 880.8 MHz at vctl = -0.8 V | no (10.1 % over) |
-
-The figures equal the earlier run's with one MIM a phase, as the ring's
-frequency does not see the load behind qbuf. The ring moves about 14 % at
-a fixed band and control between the two ends of the swing; a band's reach
-is 13 to 16 %, 3 % of it kept for drift. A lock held through the whole
-swing leaves the window: the loss-of-lock path (restart, new search) has to
-catch it. A swing that slow is not a 10 us hold, whose drift the review put
-under 0.2 %.
+Divider bench (`benches/div.py`, N = 10, 11, 15 and 16 clocked at 1.3 x
+the ring's fastest frequency at that corner, out to the rails; `signoff sim
+signoff/hipq.toml div --corner C`): 0 wrong counts at 1478 MHz (ss_hot,
+1.3 x 1137 MHz) and at 2492 MHz (ff_cold, 1.3 x 1917 MHz); clock edge to fb
+edge 179.2 and 115.5 ps; wall time 55 and 50 s.
 
 ## Benches
 
 - `benches/ring.py`: the signoff ring bench (figures fmin_mhz, fmax_mhz,
   overlap_pct, rail_stalls, start_fails, kvco_min, kvco_max,
-  kvco_slope_min, kvco_slope_max); arithmetic in `hipq/ringmath.py`,
-  tested in `tests/test_ringmath.py`; its own point measurement and
-  timeline are tested in `tests/test_ring_schedule.py`. It runs at any of
-  the kit's process corners: nothing in it reads the process's name.
-- `benches/bank.py`: the bank bench (bit_weight_err_pct and each bit's
-  deviation), built from the ring bench's deck functions; the band-bank
-  fault's row.
+  kvco_slope_min, kvco_slope_max, devices, ctl_vov_min_v); arithmetic and
+  the netlist's device count in `hipq/ringmath.py` (tests in
+  `tests/test_ringmath.py`, `tests/test_ring_devices.py`); its point
+  measurement and timeline in `tests/test_ring_schedule.py`; its overdrive
+  reading in `tests/test_ring_op.py`. Its schedule (F_NOM, BOW, GAIN) is
+  this ring's shape at tt; a control step is held T_CTL = 8 ns more than a
+  cycle for the V-to-I's bias line. It runs at any of the kit's process
+  corners: nothing in it reads the process's name.
+- `benches/bank.py`: the bank bench, built from the ring bench's deck
+  functions and schedule; the band-bank fault's row.
+- `cells/hipq_ring_wires.spice`: the inner wire estimates;
+  `tests/test_ring_wire_nets.py` holds its ports equal to the netlist's
+  inner nets.
 - `benches/blocks/ring_power.sp`, `benches/blocks/ring_drift.sp`: design
-  decks, run by `signoff sim signoff/hipq.toml BENCH --corner C`
-  at any corner.
-- `tests/test_lane_loads.py`: every deck's lane load is 4 x 200 fF of kit
-  MIM on every phase.
+  decks (their wire instance lists this ring's inner nets).
 
 ## Still open
 
-- Kvco/f over the whole window: the least local slope is 0.056 to 0.064
-  per V at the three corners (0.048 at sf), against the 0.08 of the
-  architecture's budget (HIPQ design review, L5): the lvt control gates fade
-  near vctl = -0.8 V, and at the top bands the inverters' own resistance
-  takes over near +0.8 V. The fix is the ring's redesign (a V-to-I stage
-  with each control device's least overdrive printed); the row
-  kvco_slope_low stays unmet until then.
-- The top steps (6.5 % at tt, 7.7 % at ss_hot) are larger than the bottom
-  ones; the overlap holds, but a smaller capacitive share at the top bits
-  would even them.
-- The layout's wiring will slow every band (an extracted ring runs at 0.45 to
-  0.8 of its schematic): ss_hot keeps 33 % above 800 MHz at the top (1066.6
-  MHz), which covers an extracted ring down to 0.75 of its schematic, not
-  0.45; ff_cold sits 11 % under 500 MHz at the bottom (442.8 MHz), which a
-  slower extracted ring only widens.
-- The supply ramp runs at six bands, not all 32 (each costs about as much
-  as one band's whole sweep); the common-mode start runs at every band.
+- Quadrature (HIPQ design review, L1): not measured on this ring. The
+  latch, inverters and first buffers are twice the first cut's area, and
+  the start stacks no longer conduct at the crossings of their own cell;
+  the quad bench (ring, first buffers, qbuf, lane loads, 30 mismatch
+  samples at tt) has not been run on it.
+- Phase noise (the ring's L(1 MHz) budget of -94 dBc/Hz at ss_hot): not
+  estimated on this ring. The legs (L = 0.5), the V-to-I's mirrors (L = 1)
+  and its standing devices (L = 6, poly) are long; the inverters stay at
+  minimum length for speed, and the legs' current noise now reaches the
+  ring directly. The jitter bench has to run again.
+- Kvco/f holds its window at tt, ss_hot, ff_cold and fs with about 3 % to
+  spare at each end (0.0820 and 0.1196): the top band's top segment and
+  the middle bands' middle one. At sf the least slope is 0.0774, with the
+  control pfets at 0.026 V of overdrive at the window's weak end
+  (docs/failures/ring-sf-control-overdrive.md): open.
+- Device count in layout: 129 counts each device as one gate. The legs and
+  their switches are single gates up to 83.2 um wide; a layout that draws
+  them in fingers adds a device a finger, and 21 are left under 150.
+- The layout: the legs are wide (83.2 um base, 5.2 um a unit) and the
+  plate ties are nfets beside the switches (not pfets): the floorplan's leg
+  row and bank cells follow; the extraction's ratio to this schematic is
+  not known yet (the top band at ss_hot has 7.9 % over 1000 MHz).
+- The loop, model, jitter and drawn benches have not been run on this ring
+  here; the loop's plate-creep tail (docs/failures/loop-ring-plate-creep.md)
+  should be gone with the ties, which only the loop bench can show.

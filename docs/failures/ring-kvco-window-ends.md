@@ -26,3 +26,8 @@ strength devices and prints each control device's least overdrive (at
 least 0.15 V). The ring bench now prints kvco_slope_min and
 kvco_slope_max over every band and the whole window, and the row
 kvco_slope_low stands unmet until the redesign meets it.
+
+**Status.** Fixed in the ring's redesign: a V-to-I stage drives pfet
+current legs, whose relative control is the same in every band, and the
+control pfets keep at least 0.25 V of overdrive at the window's ends; the
+ring bench's least local slope is in docs/ring.md (Results).
