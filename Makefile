@@ -5,6 +5,7 @@
 #   make plots   redraw the committed plots in docs/plots/ from fresh runs
 #   make synth   synthesise the logic (rtl/) to sky130_fd_sc_hd with Yosys
 #   make reset-test, make seq-test   the logic's reset test and unit bench
+#   make layout  draw the ring's layout in Magic (layout/hipq_ring.tcl) into build/layout/
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
@@ -14,7 +15,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cells lock test pytest signoff plots clean synth reset-test seq-test
+.PHONY: all deps cells lock test pytest signoff plots clean synth reset-test seq-test layout
 all: cells
 
 cells: $(NETLISTS)
@@ -26,6 +27,15 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/cells -N $*.spice $< >build/cells/$*.log 2>&1
 	$(PYTHON) scripts/check_netlist.py $@ $*
+
+# The drawn ring: Magic runs the layout script and writes the GDS. Magic exits 0
+# even when the script stops on an error, so the script's last line is checked.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/hipq_ring.gds
+build/layout/hipq_ring.gds: layout/hipq_ring.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hipq_ring.tcl </dev/null >build/layout/hipq_ring.log 2>&1
+	@grep -q '^devices placed:' build/layout/hipq_ring.log || { cat build/layout/hipq_ring.log; rm -f $@; exit 1; }
 
 RTL_SV := $(wildcard rtl/*.sv)
 synth: build/rtl/hipq_ctrl.syn.v
@@ -49,7 +59,7 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells layout
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; t0=$$(date +%s); \
 	  signoff run $$c || exit 1; \

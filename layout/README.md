@@ -1,10 +1,12 @@
 # hipq_ring layout
 
-`hipq_ring.tcl` draws the ring in Magic from the kit's device generators
-(`magic::gencell sky130::*`), placed and wired by the coordinates in the
-script; every size sits at its top as a named value, so new sizes go in by
-editing those lines. It writes `build/layout/hipq_ring.gds` (and the cells'
-.mag files under `build/layout/mag/`), from the project's root:
+`hipq_ring.tcl` draws the whole ring in Magic from the kit's device
+generators (`magic::gencell sky130::*`), placed and wired by the coordinates
+in the script; every size sits at its top as a named value (the core's
+rows and column pitch follow the widest and longest core devices), so new
+sizes go in by editing those lines. It writes `build/layout/hipq_ring.gds`
+(and the cells' .mag files under `build/layout/mag/`), from the project's
+root:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
           layout/hipq_ring.tcl </dev/null
@@ -12,90 +14,117 @@ editing those lines. It writes `build/layout/hipq_ring.gds` (and the cells'
 It prints `devices placed: N` last; a Tcl error stops it before the GDS is
 written (Magic still exits 0, so a caller checks for that line).
 `scripts/layout_png.py` (run with `$PYTHON_EXE`, which has KLayout's
-module) draws `docs/plots/ring_layout.png` from the GDS.
+module) draws `docs/plots/ring_layout.png` from the GDS. The analog
+configuration `signoff/hipq_ring.toml` runs DRC, LVS against
+`build/cells/hipq_ring.spice`, the extraction and the drawn bench
+(`benches/drawn.py`) on the extracted ring at tt, ss_hot and ff_cold.
 
-## What is drawn (first round)
+## What is drawn
 
-Everything but the V-to-I, at placeholder sizes:
+Every device of cells/hipq_ring.sch (its netlist of 2026-12-21 04:42), 129
+devices, each one finger (the count the drawn bench reads), ports `vdda vss
+vcp vcn band[4:0] ip in qp qn` labelled on metal in the top cell;
+93.7 x 62.4 um, 5848.3 um2 (bounding box).
 
-- both delay cells of the first cut (inverters 3.2/1.6 um on sp/sn, latch
-  halves 1.6/0.8 um on the rails, minimum length), mirrored about x = 0,
-  with the start stacks (two series 0.42 um nfets on each ring node) and
-  the four first buffers (2/1 um), alike in both cells;
-- the band bank in the redesign's outline: per bit and ring node a MIM
-  (top plate on the node; sides 1, 1.41, 2, 2.83, 4 um for bits 0 to 4), a
-  switch nfet to vss (0.42 x 2^k um) and a tie pfet to vdda (0.42 um), both
-  gated by the inverted bit; per bit an inverter (1/0.5 um), a strength leg
-  (pfet 0.42 x 2^k um, L 0.66, gate vbp) and its switch onto sp (pfet
-  0.546 x 2^k um, gate bn_k);
-- ptap and ntap rails, taps in every bank cell (LU.2, LU.3).
+- Core, mirrored about x = 0: in each delay cell the two inverters (4/3 um),
+  the two latch halves (2/1.5 um), the two first buffers (4/2 um), all at
+  0.15 um, each pfet standing over the nfet that shares its gate and drain
+  (gates joined across the middle gap, drains by a metal2 stub), and the
+  three-device start stacks (2, 1, 1 um): each stack's top device stands
+  beside its latch half and joins its gate and drain in the N row, the
+  lower two further out. Inverter and latch pfets source onto sp, the
+  nfets onto vss. The gap holds eleven metal3 lines, bottom to top: vss,
+  n1p ip in n1n, vss, n2p qn qp n2n, vss. A quarter cycle maps each node's
+  and output's neighbours onto the next one's (n1p runs with ip, n2n with
+  qp, n1n with in, n2p with qn), the node lines share one span and the
+  output lines another, and in and qn each carry a small metal4 riser and
+  metal3 strip (mirror images, under cell 1's ptap rail and over cell 2's
+  ntap rail) that balances the outputs' loads:
+  docs/failures/layout-ring-quad-systematic.md.
+- V-to-I, outward of cell 1's stacks in the same two rows (MCA, MCB lvt
+  0.42/0.35; MNA, MNC 2/1; MNB 0.71/1; MND 1.18/1; MPA, MPE 2/1; MNS lvt
+  1/6 with its gate on vdda), its nets on their own pieces of the gap lines;
+  XRS (xhigh_po_0p35, l 7.7) lies under the core's ptap rail, XRB
+  (high_po_0p69, l 8.5) over its ntap rail. MPR (lvt 20/0.5) is in the
+  legs' block.
+- Band bank, right of the core: one row a ring node (10.4 um, set by bit
+  4's 9.6 um switch), one column a bit; in each cell MT (0.42 um, node to
+  plate, gate band[k]) and MK (0.6 x 2^k um, plate to vss, gate bn_k)
+  upright under the MIM (1.55, 2.19, 3.1, 4.38, 6.2 um a side), turned so
+  that its bottom-plate contact lies below, its capm 1.34 um clear of other
+  nets' metal3 (capm.11); MT's node side goes up a via stack to the row's
+  metal4 bus, which crosses the MIMs' top plates. The nodes turn onto
+  metal4 right of the core (rows n1p, n1n, n2p, n2n from the bottom: the
+  two lower rows' nodes down, the upper two up, so that no bus crosses
+  another; the inner rows' turns go on past their rows to the outer ones'
+  length). The five bit inverters (1/0.5 um)
+  stand over the top row under an ntap rail; ptaps in every bank cell.
+- Legs: the strength legs and their switches lie as long single-finger
+  strips (W along x) in one nwell between two ntap rails, each strip's
+  facing source/drain lines joined by metal1 bands where they are one net:
+  MPL (lvt 83.2/0.5, vdda to sp), MPS4 (83.2/0.15), MPL4 (lvt 83.2/0.5),
+  MPL3..0 end to end (lvt 41.6 to 5.2 um), MPS3..0 end to end, MPR. Split
+  into fingers of at most 4 um these 12 devices (426 um of gate) would
+  have been 112, 229 devices in the ring against the 150 allowed. Under the
+  block a channel of metal3 lines (sp, vbp, bn4..bn0) joins it to the
+  core's sp track, to the V-to-I (vbp, by metal4) and to the bank's
+  columns.
 
-112 devices (each one finger), 2491 um2 (53.3 x 46.7 um, of which the core
-is 25 x 15 um and the bank 24 x 46.7 um). The core's sizes are the first
-cut's (cells/hipq_ring.sch as it was on 2026-12-21); the bank's and the
-legs' are the first cut's units merged one device a bit (the leg and switch
-widths) or a 1 um2 MIM unit, not a designed bank: they change with the
-redesigned schematic. Not drawn: the V-to-I (its place: the empty corners
-above and below the core, 27 x 31 um), dummies (each device is its own
-diffusion, alike in both cells).
+Not drawn: dummies. Each device is its own diffusion; the matching devices
+(inverters, latch halves with the stacks' top devices between them, first
+buffers) are the eight columns next to the axis, with the same neighbours
+in both cells (cell 2 is cell 1 mirrored); the outermost columns are the
+stacks' lower devices, beside the V-to-I on cell 1's side and the turns on
+cell 2's. Antenna and density rules are not run. The area over the core
+and under the channel (about 59 x 17 um) is empty: the legs' block must
+sit over the bank's bit inverters.
 
-Plan (um; x right, y up; the cells' axis at x = 0):
+## Checks run (2026-12-21, this layout)
 
-- Core: one P row over one N row, each device a column. A pfet and an nfet
-  that share gate and drain stand in one column, their gate contacts facing
-  across the middle gap and joined there, their drains joined by a metal2
-  stub; sources go out to metal2 tracks (sp, vdda above; vss, sn below).
-  The four ring nodes run on metal3 tracks in the gap, a cell's two nodes
-  never side by side.
-- Right of the core each node turns onto metal4 (the two bound for the
-  lower bank rows turn down, the two for the upper rows up, so that no
-  bus crosses another) and runs as its bank row's bus.
-- Bank: one column a bit (metal2 lines vdda, bn_k, vss down each column),
-  one row a ring node (7.8 um pitch: the largest MIM, its bottom-plate
-  contact 1.66 um beyond it, capm.11's 1.34 um). In each cell the tie and
-  the switch stand side by side, their drains strapped on metal1, the
-  MIM over them turned so that its bottom-plate contact lies below the
-  bus, its bottom plate reached by a via stack on the tie's drain. The bit
-  inverters sit under the bank, the legs in one nwell row over it with sp
-  and vbp on metal3 lines; sp joins the core's sp track at the bank's left
-  edge.
+`signoff run build/h_lay2/hipq_ring.toml` (the draft of
+signoff/hipq_ring.toml: the locked limits, the layout, the schematic
+netlist build/cells/hipq_ring.spice of 04:42, the drawn bench), 33 s in
+all: SIGNOFF PASS.
 
-## Checks run (2026-12-21, on this part)
+- DRC: zero errors in the kit's KLayout deck and in Magic's full rules.
+- LVS: matched (netgen: circuits match uniquely).
+- Drawn bench, extracted ring (capacitance only), loaded by hipq_qbuf and
+  the lane loads: fmax_mhz (band 31, vctl +0.8 V) / fmin_mhz (band 0,
+  -0.8 V): tt 1043.41 / 212.61, ss_hot 822.99 / 159.43, ff_cold 1374.98 /
+  312.82 MHz; devices 129; 28 to 31 s a corner (24 to 26 s on a quieter machine).
+- Extraction, wiring with couplings: n1p 33.70, n1n 33.48, n2p 33.71, n2n
+  33.49 fF (of n1p's: 10.2 to vss, 9.9 to its own five plates, 4.3 to n1n,
+  2.5 to ip); outputs ip 12.02, qp 12.18, in 13.19, qn 13.02; sp 80.5,
+  vbp 50.9, xp_4 32.2, bn_k 11.6 to 16.0, plates 2.0 (bit 0) to 10.5 fF
+  (bit 4); 629 fF in all.
+- Quad bench on the extracted ring, no mismatch (private configuration
+  build/h_lay2/quadx.toml: signoff/hipq.toml with the ring's `layout`;
+  `signoff sim ... quad --corner C --samples 0`): err_deg 0.25 at tt, 0.19
+  at ss_hot, 0.34 at ff_cold; the schematic (`--schematic`) 0.0013 at tt.
+  Mismatch samples on the extracted ring were not run.
 
-Against a test schematic of the same part with the part's own ports
-(`vdda vss sp sn ip in qp qn band[4:0] vbp`), in a private analog
-configuration:
+Extracted against the schematic with its wire estimates
+(cells/hipq_ring_wires.spice of 04:01), vctl = 0, loaded as the drawn bench
+loads it (private bench build/h_lay2/ratio.py: `signoff sim ... --corner C`
+and the same with `--schematic`), ck0 in MHz, extracted / schematic:
 
-- DRC: zero errors in the kit's KLayout deck and in Magic's full rules
-  (`signoff run CONFIG --only drc,lvs`); antenna and density rules not run.
-- LVS: matched (same run).
-- Extraction (`signoff extract CONFIG hipq_ring`, capacitance only): 19.1,
-  20.0, 18.7 and 18.9 fF of wiring on n1p, n1n, n2p and n2n (2.4 to 2.8 fF
-  of it to each neighbouring node, 1.9 fF to bit 4's switch node); sp
-  16.1 fF, sn 4.4 fF, vbp 8.8 fF, switch nodes 1.6 (bit 0) to 6.9 fF
-  (bit 4), bn_k 7.5 to 11.1 fF.
-- The part oscillating (private deck, tt; sp and sn fed by the first cut's
-  always-on devices MPF and MNF, vbp at vdd - 0.75 V through kit poly, so
-  the legs add little and the bands differ by capacitance alone; hipq_qbuf
-  and the lane loads), ck0 in MHz:
+| corner | band 0 | band 16 | band 31 |
+|---|---|---|---|
+| tt | 231.43 / 257.91 = 0.897 | 463.20 / 543.10 = 0.853 | 955.38 / 1270.10 = 0.752 |
+| ss_hot | 171.73 / 188.82 = 0.909 | 344.28 / 396.83 = 0.868 | 759.55 / 1001.40 = 0.758 |
+| ff_cold | 341.22 / 384.22 = 0.888 | 665.78 / 793.05 = 0.840 | 1267.70 / 1698.20 = 0.746 |
 
-  | band | bare schematic | schematic + 8 fF a node, 3 fF inner nets | extracted | extracted / estimated |
-  |---|---|---|---|---|
-  | 0 | 482.16 | 440.46 | 374.90 | 0.851 |
-  | 16 | 691.71 | 579.73 | 460.35 | 0.794 |
-  | 31 | 1014.90 | 709.25 | 518.50 | 0.731 |
+The schematic with the extraction lumped onto its wire file's nets
+(couplings among them kept, the rest grounded) in place of the estimates
+runs at 225.15, 446.41 and 900.60 MHz at tt (2.7, 3.6 and 5.7 % under
+the extracted ring): see docs/failures/layout-ring-wire-estimates.md.
 
-  This is the first cut's core with a placeholder bank, not the redesigned
-  ring: the ratio of the redesigned ring is still to be measured.
-
-The whole cell (hipq_ring with its real ports) does not match its
-schematic yet: a draft analog configuration of hipq_ring (the locked
-limits and the drawn bench) passes DRC and fails LVS and extraction on the
-ports not drawn (vcp, vcn), so the drawn bench has no extracted ring to
-run. The drawn bench (benches/drawn.py) was run on the schematic netlist
-only, through a private configuration of kind models: tt 1417.48 / 285.65
-MHz, ss_hot 1066.2 / 185.76, ff_cold 1872.5 / 442.49 (fmax_mhz /
-fmin_mhz), devices 480 (the first cut's schematic), 15 to 17 s a corner.
+The fault `tests/faults/layout_mt_stack_no_via2.patch` (every bank cell's
+MT via stack without its via2) keeps DRC clean and fails LVS (80 nets
+against 60), run in a copy of the project with the fault listed in its
+analog configuration (`faults` passed: caught by lvs).
 
 Failure notes: docs/failures/layout-gencell-placement.md,
-docs/failures/layout-ring-node-wire.md.
+layout-ring-node-wire.md (first round), layout-ring-redraw-drc.md,
+layout-ring-bank-length.md, layout-ring-quad-systematic.md,
+layout-ring-wire-estimates.md.
