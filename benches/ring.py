@@ -361,7 +361,10 @@ def vector(dev, model, field):
 def build_op(c, devices):
     """Operating points at the window's ends (vctl = -0.8 and +0.8 V) at
     bands 0 (every leg switched off) and 31 (every leg on), loaded as on the
-    sweep; each device's Vgs and Vth echoed as 'opv band vctl name vgs vth'."""
+    sweep; each device's Vgs, Vds and Vth echoed as
+    'opv band vctl name vgs vds vth' (Vds: an extracted netlist may name a
+    device's drain and source the other way round; rm.overdrive takes Vgs
+    from the terminal that acts as the source)."""
     vdd = c["vdd"]
     ctl = header()
     for band in OP_BANDS:
@@ -371,8 +374,9 @@ def build_op(c, devices):
             ctl += [f"alter vvcp dc={p:.4f}", f"alter vvcn dc={n:.4f}", "op"]
             for dev, model in devices:
                 ctl += [f"let g = {vector(dev, model, 'vgs')}",
+                        f"let d = {vector(dev, model, 'vds')}",
                         f"let t = {vector(dev, model, 'vth')}",
-                        f"echo opv {band} {v:+.1f} {dev} $&g $&t"]
+                        f"echo opv {band} {v:+.1f} {dev} $&g $&d $&t"]
             ctl.append("destroy all")
     deck = circuit(c, "op") + ".control\n" + "\n".join(ctl + ["quit"])
     return deck + "\n.endc\n.end\n"
@@ -382,14 +386,17 @@ def read_op(log_text, devices):
     """{(band, vctl, device): overdrive} from build_op's echoes; every
     point and device must be there once, or the bench fails."""
     out = {}
+    names = {d for d, _ in devices}
     for line in log_text.splitlines():
         w = line.split()
-        if len(w) != 6 or w[0] != "opv":
+        if len(w) != 7 or w[0] != "opv":
             continue
         key = (int(w[1]), float(w[2]), w[3])
         if key in out:
             raise bl.BenchError(f"operating point read twice: {key}")
-        out[key] = rm.overdrive(float(w[4]), float(w[5]))
+        if w[3] not in names:
+            raise bl.BenchError(f"operating point of an unknown device {w[3]}")
+        out[key] = rm.overdrive(float(w[4]), float(w[6]), float(w[5]))
     want = {(b, v, d) for b in OP_BANDS for v in OP_VCTL for d, _ in devices}
     missing = sorted(want - set(out))
     if missing:

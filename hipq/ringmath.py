@@ -326,11 +326,20 @@ def gated_devices(netlist_text, nets, cell="hipq_ring"):
     return out
 
 
-def overdrive(vgs, vth):
-    """Gate overdrive |Vgs| - |Vth| of one transistor at its operating point
-    (either polarity: the kit's pfets report negative Vgs)."""
+def overdrive(vgs, vth, vds=0.0):
+    """Gate overdrive |Vgs| - |Vth| of one transistor at its operating point.
+
+    vgs and vds are ngspice's operating-point values for the kit's BSIM4
+    devices, which fold the device's type in: positive for a conducting
+    device whose netlist names its drain and source the way they act. An
+    extraction names them as it finds them, so a device's named source can
+    be the terminal that acts as its drain; ngspice then reports vds < 0,
+    and Vgs is taken from the other terminal, Vgs - Vds (= Vgd)."""
     g = float(vgs)
     t = float(vth)
-    if not (math.isfinite(g) and math.isfinite(t)):
-        raise RingMathError(f"no overdrive from vgs={vgs!r}, vth={vth!r}")
+    d = float(vds)
+    if not (math.isfinite(g) and math.isfinite(t) and math.isfinite(d)):
+        raise RingMathError(f"no overdrive from vgs={vgs!r}, vth={vth!r}, vds={vds!r}")
+    if d < 0:
+        g = g - d
     return abs(g) - abs(t)

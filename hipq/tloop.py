@@ -44,9 +44,10 @@ T_FOPEN = 16e-9          # ring settled from its kick: f_open measured from here
 S1 = 36e-9               # first pause: the ref source is low and flat (edges at 1, 11 ns mod 20)
 S2 = 66e-9               # second pause: ref high and flat, 4.9 ns from either edge
 T_CLOSE_NOM = 81.5e-9    # where the close lands (ref edge two periods after S2's last)
-T_LOOP = 3.0e-6          # loop run after closing: settling plus 40 cycles. ss_hot, the
-                         # slowest, settled 1.98 us after closing (docs/loop.md);
-                         # 3.0 us itself has not been run yet
+T_LOOP = 2.2e-6          # loop run after closing: settling plus 40 cycles (0.8 us). The
+                         # redesigned ring's loop settled 1.10 / 0.84 / 0.96 us after
+                         # closing at tt / ss_hot / ff_cold in 3.0 us runs (docs/loop.md);
+                         # the first cut's, whose band plates floated, took 1.98 us at ss_hot
 SUPPLIES = ("bias", "cp", "ring", "qbuf", "pfd", "div")
 TRIM = 2                 # pump trim: 28.6 uA a side
 VCM_SHARE = 0.5          # the CMFB holds (vcp + vcn)/2 at vdda/2

@@ -20,9 +20,11 @@ def log_text(skip=None, extra=""):
             for d, _ in DEVS:
                 if (b, v, d) == skip:
                     continue
-                # a pfet: negative vgs; XMPR's overdrive 0.20 - 0.01 x band
-                vgs = -0.95 if d == "XMCA" else -(0.38 + 0.20 - 0.01 * b)
-                lines.append(f"opv {b} {v:+.1f} {d} {vgs} -0.38")
+                # ngspice folds the type in: a conducting pfet named the
+                # usual way reads vgs > 0, vds > 0; XMPR's overdrive
+                # 0.20 - 0.01 x band
+                vgs = 0.95 if d == "XMCA" else 0.38 + 0.20 - 0.01 * b
+                lines.append(f"opv {b} {v:+.1f} {d} {vgs:.2f} 0.6 0.38")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -42,12 +44,14 @@ def test_read_op_missing_or_doubled_fails():
     with pytest.raises(bl.BenchError):
         ring.read_op(log_text(skip=(31, 0.8, "XMPR")), DEVS)
     with pytest.raises(bl.BenchError):
-        ring.read_op(log_text(extra="opv 0 -0.8 XMCA -0.9 -0.38\n"), DEVS)
+        ring.read_op(log_text(extra="opv 0 -0.8 XMCA 0.9 0.6 0.38\n"), DEVS)
     with pytest.raises(bl.BenchError):
         ring.read_op("", DEVS)
     with pytest.raises((ValueError, bl.BenchError)):
-        ring.read_op(log_text(extra="opv 0 -0.8 XMZZ nan -0.38\n").replace(
-            "opv 0 -0.8 XMCA -0.95 -0.38", "opv 0 -0.8 XMCA x -0.38"), DEVS)
+        ring.read_op(log_text().replace(
+            "opv 0 -0.8 XMCA 0.95 0.6 0.38", "opv 0 -0.8 XMCA x 0.6 0.38"), DEVS)
+    with pytest.raises(bl.BenchError):
+        ring.read_op(log_text(extra="opv 0 -0.8 XMZZ 0.9 0.6 0.38\n"), DEVS)
 
 
 def test_build_op_names_each_device_at_each_point(tmp_path):
@@ -63,3 +67,22 @@ def test_build_op_names_each_device_at_each_point(tmp_path):
     # the window's ends on the supply's midpoint
     assert "alter vvcp dc=0.5000" in deck and "alter vvcn dc=1.3000" in deck
     assert "alter vvcp dc=1.3000" in deck and "alter vvcn dc=0.5000" in deck
+
+
+def test_read_op_extracted_swapped_source():
+    """An extraction that names a pfet diode's source vbp and its drain vdda
+    (ngspice reads vgs = 0, vds = -0.58 with the type folded in): the
+    overdrive comes from the terminal that acts as the source,
+    0.58 - 0.38 = 0.20, not -0.38; an nfet the same way."""
+    text = log_text().replace("opv 0 -0.8 XMPR 0.58 0.6 0.38",
+                              "opv 0 -0.8 XMPR 0.00 -0.58 0.38")
+    assert text != log_text()
+    vov = ring.read_op(text, DEVS)
+    assert vov[(0, -0.8, "XMPR")] == pytest.approx(0.20)
+    n = [("XMN", "sky130_fd_pr__nfet_01v8")]
+    lines = [f"opv {b} {v:+.1f} XMN 0.0 -0.9 0.45" for b in ring.OP_BANDS for v in ring.OP_VCTL]
+    vn = ring.read_op("\n".join(lines), n)
+    assert vn[(0, -0.8, "XMN")] == pytest.approx(0.45)
+    # a normally named nfet: vds > 0 keeps vgs
+    lines = [f"opv {b} {v:+.1f} XMN 0.9 0.3 0.45" for b in ring.OP_BANDS for v in ring.OP_VCTL]
+    assert ring.read_op("\n".join(lines), n)[(31, 0.8, "XMN")] == pytest.approx(0.45)

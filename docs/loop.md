@@ -27,7 +27,7 @@ integration, ngspice's default tolerances:
 | 36 ns (pause 1) | ck0's period from its rising edges since 16 ns; the divider is reset at 37 ns and released half a ring period after a ck0 edge |
 | 66 ns (pause 2) | D, the release to the first fb edge, is read off; ck0's period again; the final release is put on the same ring phase, one reference period ahead, and the reference source's delay is moved by under half a ring period so that the first fb edge comes `phase_err` after its ref edge |
 | about 81 ns | the close: en rises 0.3 ns after a ref edge (the logic's CLOSE); the PFD's first pair is the next ref edge and the first fb edge |
-| to 81 ns + t_loop | closed, t_loop = 3.0 us by default (the runs below used 1.5, 2.0 and 2.4 us) |
+| to 81 ns + t_loop | closed, t_loop = 2.2 us by default (the first cut's runs below used 1.5, 2.0, 2.4 and 3.0 us) |
 
 ngspice's control language does the placing (`stop when`, `meas`, `alter`
 of the pulse sources, `resume`); the reference's phase against a free ring
@@ -105,6 +105,32 @@ and dn 390 ps, vctl settled -0.1645 V (-49.0 mV from the preset; C1
 -0.1510 V), common mode 0.8547 V open and 0.8567 V settled.
 
 The wall times and the machine's load are in "Time, and the split loop".
+
+## With the redesigned ring (runs of 2026-12-21)
+
+The ring's redesign (docs/ring.md: a V-to-I feeding current legs, band
+capacitor plates tied to their node when their bit is set, so that no plate
+floats) was run in the loop bench at the three corners, 3.0 us after the
+close, each `signoff sim signoff/hipq.toml loop --corner C` (schematic,
+hipq.tloop at T_LOOP = 3.0 us), three at once with the machine also running
+other simulations (load 4 to 8 on 8 cores):
+
+| corner | lock_err_ps | ref_spur_dbc | power_mw | start's frequency error | fit_ferr_pct | agree_err_pct | settled after the close | per 100 ns | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.58 | -75.85 | 15.97 | +0.017 % | 0.016 | 7.64 | 1.10 us | 64 s | 35.9 min |
+| ss_hot | 0.78 | -76.96 | 15.41 | -0.017 % | 0.043 | 8.66 | 0.84 us | 51 s | 28.6 min |
+| ff_cold | 2.11 | -72.14 | 16.59 | +0.003 % | 0.041 | 4.75 | 0.96 us | 72 s | 41.2 min |
+
+The creep that the floating plates caused is gone: the fitted ring's
+frequency at the settled control is within 0.043 % of the locked
+transistors at every corner (the first cut: 0.16, 0.45 and 0.046 %), and
+the model's response to the 1 ns step agrees within 8.7 % (the first cut:
+36.8 % at ss_hot). Every loop settled by 1.10 us, so the run's length came
+down to 2.2 us after the close (T_LOOP): 1.10 us + 40 reference cycles
+(0.8 us) + 0.3 us to spare. Each 100 ns cost 51 to 72 s at that load, more
+than the 40 to 48 s of the first cut's runs at load 3 to 5 below; the
+share that the new ring's devices take and the share that is the
+machine's load were not separated.
 
 ## Length, and whether it settled
 

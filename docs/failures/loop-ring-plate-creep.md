@@ -33,4 +33,10 @@ coupled swing never reaches a junction; then recheck the bands. For the loop
 run meanwhile: it measures the frequency the loop starts from in its own run
 (f_open, the last 32 ns before closing) rather than trusting the ring-only
 figure, and its fixed length (2.0 us after closing) covers the settling that
-the creep slows. Status: open in the ring.
+the creep slows. Status: fixed in the ring's redesign (docs/ring.md), by
+another means than the pfet above: an nfet from each plate to its own ring
+node, gated by the bit, so that a removed capacitor has both plates on its
+node and carries no charge. In the loop bench at 3.0 us (runs of
+2026-12-21, docs/loop.md) the fitted ring's frequency at the settled control
+then matched the locked transistors within 0.016 / 0.043 / 0.041 % at tt /
+ss_hot / ff_cold, and the model agreed within 7.6 / 8.7 / 4.8 %.
