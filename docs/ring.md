@@ -125,6 +125,116 @@ from the planned floorplan of the ring (46 x 52 um; wire lengths of the
 plan at 0.10 to 0.12 fF/um in dense routing). The schematic holds no ideal
 element.
 
+## Quadrature (HIPQ design review, L1)
+
+### Where the mismatch comes from
+
+The quad bench's 30 mismatch samples at tt on this schematic (run of
+2026-12-21, `signoff sim ... quad --corner tt --samples 30`) read err_deg
+mean 3.91, sigma 1.77, mean + 3 sigma 9.21 degrees at the lane loads, and
+3.66, 1.70, 8.77 at the ring's outputs (quad_ring_err_deg); what qbuf and
+the loads change, 2.25 at mean + 3 sigma.
+
+A sensitivity run split that error by device (a scratch deck, not a bench:
+the quad bench's measurement circuit at tt from that run's first sample,
+band 24 at vctl = -0.14 V, 807.1 MHz with mismatch off; a 0 V source in
+series with the gate of each of the ring's 36 delay-cell, latch, buffer and
+start-stack devices, set to +10 mV one device a transient; the four
+spacings at the ring's outputs and at the loads, over 17 cycles after
+20 ns; 24 in the candidates' runs below). Each device's threshold spread
+is the kit's own: pfet_01v8
+5.856 mV um / sqrt(WL); nfet_01v8 3.356 mV um / sqrt(WL) times the kit's
+geometry factor (0.008 x 8/L + 0.992)(0.035 x 7/W + 0.965)(0.001 x 56/(WL)
++ 0.999), 1.67 at 3/0.15 and 1.40 at 4/0.2: the kit's nfets match worse at
+the shortest length than their area says. The four devices of a group
+give the same four changes rotated by a quarter turn.
+
+| group | size (um) | sigma(Vt) mV | spacing change per 10 mV, largest of four (deg) | rms spacing error, the group's four devices (deg) | share of the variance |
+|---|---|---|---|---|---|
+| inverter pfets MIP | 4/0.15 | 7.56 | 2.20 | 2.10 | 56 % |
+| inverter nfets MIN | 3/0.15 | 8.35 | 1.17 | 1.31 | 22 % |
+| latch pfets MLP | 2/0.15 | 10.69 | 0.57 | 0.81 | 8.5 % |
+| latch nfets MLN | 1.5/0.15 | 14.13 | 0.48 | 0.81 | 8.5 % |
+| first buffers MBFP, MBFN | 4/0.15, 2/0.15 | 7.56, 11.21 | 0.55, 0.07 | 0.59 | 4.4 % |
+| start stacks MSA, MSB, MSC | 2/0.15, 1/0.15 | 11.2, 20.4 | 0.10 | 0.17 | 0.4 % |
+| all 36 | | | | 2.80 | |
+
+Drawing 20000 sets of thresholds through these linear sensitivities
+(largest of the four spacings' deviations each) gives mean 3.64, sigma
+1.69, mean + 3 sigma 8.70 degrees at the ring's outputs, against the
+bench's 3.66, 1.70 and 8.77: the linear model holds, and the ring's
+mismatch is its delay cells', the inverter pfets' above all. The pfets pull
+up from the starved node sp at little overdrive, so a millivolt of their
+threshold moves their current, and the edge, most; the start stacks and
+the first buffers' nfets hardly count.
+
+At the loads, err_deg's mean + 3 sigma is about 3.1 times the rms spacing
+error; qbuf and the loads add about 0.8 degrees rms. The row's 5 degrees
+therefore leaves the ring about 1.4 degrees rms, and the aim of 4 about
+1.0, against 2.80.
+
+### What resizing buys, and what it costs
+
+Candidates were read with the same deck, one device of each group shifted
+(the rest by the quarter-turn symmetry; the full run's linear model agrees
+to 0.01 degrees), and their speed with short scratch transients of the same
+circuit; none of these is a bench run unless named.
+
+| candidate (changes from the schematic) | f at band 24 (tt) | top band at ss_hot, vctl = +0.8 V | ring rms / linear mean + 3 sigma at the outputs (deg) | outcome |
+|---|---|---|---|---|
+| none | 807 MHz (-0.14 V) | 1081 MHz | 2.79 / 8.71 | quad bench 8.77 |
+| MIP 8/0.3 | 625 MHz | not run | 1.69 / 5.35 | 22 % slower |
+| MIP 4/0.3 | about 520 MHz (11 cycles in 21 ns) | not run | not formed | 35 % slower |
+| MIP 8/0.15 | no oscillation | | | the latch too weak against the inverters |
+| every delay-cell, buffer and start-stack width x 2, legs x 2, RB / 2 | 1220 MHz | not run | 1.89 / 5.93 | power about x 2 at 800 MHz once the bank capacitors are scaled to keep the range (estimate) |
+| every delay-cell and buffer device 2W/2L, legs x 2, RB / 2 | 637 MHz | 735 MHz | 1.15 / 3.63 | the top band 32 % short |
+| MIP 8/0.3, MLP 4/0.3, MLN 3/0.3, legs x 1.4 | 629 MHz | 784 MHz | 1.33 / 4.23 | the top band 22 % short |
+| MIP 8/0.3, legs x 1.6, RB 0.69 x 5.3 um | 803 MHz | 1012 MHz | 1.62 / 5.10 | |
+| and MIN 4/0.2, plate switches / 2 | 808 MHz (-0.6 V) | 1102 MHz | 1.56 / 4.92 | |
+| and MLN 2/0.2 | 780 MHz (-0.6 V) | 1055 MHz | (about 1.5, estimate) | ring bench at ss_hot: Kvco/f 0.066, least slope 0.059, overlap 4.69 % (docs/failures/ring-quad-long-pfets-kvco.md); quad bench 5.47 deg over 13 samples |
+| MIP 6/0.225, MIN 4/0.2, MLN 2/0.2, legs x 1.15, plate switches / 2 | 748 MHz (-0.14 V) | 1040 MHz | (about 1.9, estimate) | ring bench at ff_cold: Kvco/f up to 0.139 in the low bands, 0.077 at band 31's top segment |
+| MIN 4/0.2, MLN 2/0.2, plate switches / 2 | (the quad bench's search: band 23 or 24) | 1118 MHz (ring bench) | quad bench: 7.68 at the outputs | quad bench 8.11 deg; ring bench at tt misses Kvco/f by 0.0025 per V (below) |
+
+The trade, from these runs: the inverter pfets hold most of the error, and
+their threshold sensitivity grows as their overdrive falls (8/0.3 read 2.5
+degrees per 10 mV, 10/0.3 3.5), so they gain only by area at the same or a
+lower W/L, which loads the ring nodes; the lost speed comes back only with
+more leg current through pull-ups of the same strength, and then the
+pull-ups' drop takes the upper bands' legs out of saturation (Kvco/f 0.066
+at ss_hot's band 31) or, more lightly done, reshapes Kvco/f over the bands
+(0.139 at ff_cold). Scaling the whole ring (every width, the legs, RB and
+the bank's capacitors by k) keeps its frequencies, Kvco and headroom and
+divides the error by sqrt(k): 5 degrees needs k near 4, about 6 mW of ring
+at 800 MHz against 2.5 (estimate from the 1.53 mW run). Within the range,
+Kvco and power rows, sizes alone do not reach the row: the inverter pfets'
+share needs their overdrive raised (less starving at the same current, a
+change to the cell, not a size) or a quadrature correction after the ring.
+The one change that held range and overdrive is the nfets' length (the
+kit's nfets match better at 0.2 than at 0.15 for the same W/L), paid for
+in speed by halving the plate switches, whose drain junctions sit on the
+ring nodes at the top bands. It is not in the schematic: at tt it lifts
+Kvco/f in the middle bands just past the window's top (below).
+
+### The nfet candidate's runs (not committed)
+
+Inverter nfets 4/0.2, latch nfets 2/0.2, plate switches 0.3 um x 2^j
+(0.42 at bit 0); everything else as the schematic. Runs of `signoff sim`
+with a private configuration that includes `signoff/hipq.toml` and names
+the candidate's xschem netlist, one at a time, schematic with wire
+estimates:
+
+| run | figures | rows |
+|---|---|---|
+| quad, 30 samples at tt (374 s with -j 2) | err_deg mean 3.63, sigma 1.49, mean + 3 sigma 8.11 deg (worst sample 6.42); at the ring's outputs 3.40, 1.43, 7.68; qbuf's change 2.23 | quadrature missed (9.21 before) |
+| ring, tt (330 s) | 230.8 to 1397.7 MHz, overlap 10.63 %, stalls 0, start fails 0, Kvco/f 0.1096 to 0.1225, local 0.0969 to 0.1229 (bands 18 to 20, -0.4 to +0.4 V), overdrive 0.173 V, 129 devices | kvco_high and kvco_slope_high missed (at most 0.12) |
+| ring, ss_hot (268 s) | 172.6 to 1118.2 MHz, overlap 9.36 %, stalls 0, start fails 0, Kvco/f 0.0974 to 0.1132, local 0.0872 to 0.1139, 129 devices | met, but for the overdrive figure: -0.322 V, the run having straddled a change to the bench's overdrive reading; the same log's operating points give 0.178 V (MPL1, band 31, -0.8 V) by the present reading, not rerun |
+| ring, ff_cold (410 s) | 339.7 to 1814.8 MHz, overlap 9.35 %, stalls 0, start fails 0, Kvco/f 0.1035 to 0.1187, local 0.0848 to 0.1188, overdrive 0.188 V, 129 devices | met |
+| bank, tt / ss_hot / ff_cold (24, 20, 31 s) | bit_weight_err_pct 11.77 / 13.76 / 11.97 | met |
+
+Not run on it: ring power, the divider at 1.3 x its top, sf and fs.
+Moving its Kvco/f back inside the window at tt (RB's share, or the legs'
+headroom) needs another round of ring runs at three corners.
+
 ## Results (schematic, wire estimates, hipq_qbuf and the lane loads)
 
 Ring bench (`benches/ring.py`), window |vctl| <= 0.8 V, rails +-1.8 V;
@@ -222,11 +332,14 @@ edge 179.2 and 115.5 ps; wall time 55 and 50 s.
 
 ## Still open
 
-- Quadrature (HIPQ design review, L1): not measured on this ring. The
-  latch, inverters and first buffers are twice the first cut's area, and
-  the start stacks no longer conduct at the crossings of their own cell;
-  the quad bench (ring, first buffers, qbuf, lane loads, 30 mismatch
-  samples at tt) has not been run on it.
+- Quadrature (HIPQ design review, L1): missed. The quad bench reads
+  9.21 degrees at mean + 3 sigma of 30 samples at tt on this schematic
+  against 5; the inverter pfets hold 56 % of the variance, and sizes alone
+  that reach 5 degrees cost the upper bands' Kvco/f or about 6 mW of ring
+  (Quadrature, above; docs/failures/ring-quad-long-pfets-kvco.md). The
+  nfets at L = 0.2 give 8.11 but lift Kvco/f at tt 2 % past the window.
+  What is left: less starving of the pull-ups at the same current (a
+  change to the cell), or a correction of the phases after the ring.
 - Phase noise (the ring's L(1 MHz) budget of -94 dBc/Hz at ss_hot): not
   estimated on this ring. The legs (L = 0.5), the V-to-I's mirrors (L = 1)
   and its standing devices (L = 6, poly) are long; the inverters stay at
