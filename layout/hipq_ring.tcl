@@ -35,7 +35,7 @@
 # (sp, vbp, bn0..bn4) that joins it to the core, the V-to-I and the bank.
 
 # ---------------------------------------------------------------------------
-# Sizes (um): cells/hipq_ring.sch (netlist of 2026-12-21 04:42). Core:
+# Sizes (um): cells/hipq_ring.sch (netlist of 2026-12-21 06:45). Core:
 set W_INV_P   4.0   ;# inverter pull-up (MIP*), source sp
 set W_INV_N   3.0   ;# inverter pull-down (MIN*), source vss
 set W_LAT_P   2.0   ;# latch pfet (MLP*), source sp
@@ -51,24 +51,28 @@ set INV_PSRC  sp
 set INV_NSRC  vss
 set LAT_PSRC  sp
 set LAT_NSRC  vss
-# V-to-I: name kind W L gate drain (row N: source vss; row P: source vdda)
+# V-to-I: name kind W L m gate drain (row N: source vss; row P: source
+# vdda). A unit of m > 1 is drawn m times, each its own device in its own
+# column, side by side and alike (names NAME_1 .. NAME_m).
 set VTOI {
-    MCA pl 0.42 0.35 vcp na
-    MNA n  2.0  1.0  na  na
-    MNB n  0.71 1.0  na  pa
-    MPA p  2.0  1.0  pa  pa
-    MPE p  2.0  1.0  pa  vbp
-    MCB pl 0.42 0.35 vcn nc
-    MNC n  2.0  1.0  nc  nc
-    MND n  1.18 1.0  nc  vbp
-    MNS nl 1.0  6.0  vdg vbp
+    MCA pl 0.42 0.35 3 vcp na
+    MNA n  2.0  1.0  3 na  na
+    MNB n  0.71 1.0  3 na  pa
+    MPA p  2.0  1.0  3 pa  pa
+    MPE p  2.0  1.0  3 pa  vbp
+    MCB pl 0.42 0.35 3 vcn nc
+    MNC n  2.0  1.0  3 nc  nc
+    MND n  1.18 1.0  3 nc  vbp
+    MNS nl 1.0  6.0  3 vdg vbp
 }
-set L_RS      7.7   ;# XRS, xhigh_po_0p35: vss to vbp
+set L_RS      7.6   ;# RS1 to RS3, xhigh_po_0p35: vss to vbp, three in parallel
+set M_RS      3
+set P_RS      2.0   ;# the three XRS units' pitch (lying, one under another)
 set L_RB      8.5   ;# XRB, high_po_0p69: sp to vdda
 # the legs (lvt pfets, gate vbp) and their switches (pfets, gate bn_k)
 set W_BASE    83.2  ;# MPL: the base leg, vdda to sp
 set L_LEG     0.5
-set W_MPR     20.0  ;# MPR: vbp's diode
+set W_MPR     60.0  ;# MPR: vbp's diode
 set L_MPR     0.5
 array set W_LEG {0 5.2 1 10.4 2 20.8 3 41.6 4 83.2}
 array set W_LSW {0 5.2 1 10.4 2 20.8 3 41.6 4 83.2}
@@ -89,7 +93,7 @@ set W_BIN     0.5
 # the rows follow the widest device in each: a resize moves them
 set W_NMAX [expr {max($W_INV_N, $W_LAT_N, $W_BUF_N, $W_SA, $W_SB, $W_SC)}]
 set W_PMAX [expr {max($W_INV_P, $W_LAT_P, $W_BUF_P)}]
-foreach {name kind w l g d} $VTOI {
+foreach {name kind w l m g d} $VTOI {
     if {[string match p* $kind]} { set W_PMAX [expr {max($W_PMAX, $w)}] } else { set W_NMAX [expr {max($W_NMAX, $w)}] }
 }
 set PITCH   [expr {max(1.2, max($L_CORE, $L_ST) + 1.05)}]  ;# core column pitch
@@ -436,11 +440,16 @@ V1 $XSH $Y(b:vss)
 # Each gets a metal4 riser and a metal3 strip in quiet ground, mirror
 # images of each other: in's goes down under cell 1's ptap rail, qn's up
 # over cell 2's ntap rail; drawn, they add 1.6 fF each and the bench reads
-# 0.25 deg at tt.
-set LBAL   9.35     ;# the risers' length (in's strip clears the ptap rail)
+# 0.25 deg at tt (0.30 deg with the taller rows of the 06:45 netlist, whose
+# longer risers put in 0.25 fF over qn).
+# The strips lie 1.0 um under the ptap rail's bottom edge (in) and 1.9 um
+# over the ntap rail's (qn), so that they stay in quiet ground when the
+# rows grow; the risers run from the gap to them.
+set YBAL(in) [expr {$YTAP_B - 1.0}]
+set YBAL(qn) [expr {$YTAP_T + 1.9}]
 set WBAL   5.0      ;# the strips' length
 foreach {n dir x0} [list in -1 -1.0 qn 1 1.0] {
-    set yl $Y(g:$n) ; set ys [expr {$yl + $dir*$LBAL}]
+    set yl $Y(g:$n) ; set ys $YBAL($n)
     PT m3:g$n:$yl $x0
     V3 $x0 $yl 0.165 ; M4V $x0 [expr {min($yl,$ys)}] [expr {max($yl,$ys)}] ; V3 $x0 $ys
     set x1 [expr {$x0 + ($x0 < 0 ? -$WBAL : $WBAL)}]
@@ -450,16 +459,19 @@ foreach {n dir x0} [list in -1 -1.0 qn 1 1.0] {
 # The V-to-I, outward of cell 1's stacks in the same rows; each device in
 # its own column, its drain on its net's piece of a gap line.
 set xv [expr {-$XCORE - 0.9}]
-foreach {name kind w l g d} $VTOI {
-    set half [expr {$l/2.0 + 0.6}]
-    set xv [expr {$xv - $half}]
-    if {[string match p* $kind]} {
-        ONE $name p $xv -1 $kind $w $l g:$g g:$d t:vdda
-    } else {
-        ONE $name n $xv -1 $kind $w $l g:$g g:$d b:vss
+foreach {name kind w l m g d} $VTOI {
+    for {set u 1} {$u <= $m} {incr u} {
+        set tag [expr {$m > 1 ? "${name}_$u" : $name}]
+        set half [expr {$l/2.0 + 0.6}]
+        set xv [expr {$xv - $half}]
+        if {[string match p* $kind]} {
+            ONE $tag p $xv -1 $kind $w $l g:$g g:$d t:vdda
+        } else {
+            ONE $tag n $xv -1 $kind $w $l g:$g g:$d b:vss
+        }
+        set VX($tag) $xv
+        set xv [expr {$xv - $half}]
     }
-    set VX($name) $xv
-    set xv [expr {$xv - $half}]
 }
 LBL vcp metal3 [lindex $::pts(m3:gvcp:$Y(g:vcp)) 0] $Y(g:vcp)
 LBL vcn metal3 [lindex $::pts(m3:gvcn:$Y(g:vcn)) 0] $Y(g:vcn)
@@ -607,16 +619,23 @@ foreach x [list [expr {$XL + 0.4}] [expr {$XCE - 0.6}]] {
 # The two resistors, lying: XRS under the core's ptap rail (vbp to vss),
 # XRB over the core's ntap rail (sp to vdda). Their generator draws them
 # upright, contacts at the ends: turned 90, the contacts lie left and right.
+# XRS's m units lie one under another, P_RS apart, their ends joined by
+# metal1 verticals (vbp left, vss right).
 set YRS [expr {$YTAP_B - 1.3}]
 set xrs [expr {$XVBP_DN + $L_RS/2.0 + 2.0}]
-PLACE XRS sky130::sky130_fd_pr__res_xhigh_po_0p35 $xrs $YRS 90 l $L_RS nx 1 m 1 guard 0
-lappend ::devs [list XRS res 0.35 $L_RS $xrs $YRS]
+for {set u 1} {$u <= $M_RS} {incr u} {
+    set y [expr {$YRS - ($u - 1)*$P_RS}]
+    PLACE XRS_$u sky130::sky130_fd_pr__res_xhigh_po_0p35 $xrs $y 90 l $L_RS nx 1 m 1 guard 0
+    lappend ::devs [list XRS_$u res 0.35 $L_RS $xrs $y]
+}
+set YRSL [expr {$YRS - ($M_RS - 1)*$P_RS}]
 set xl [expr {$xrs - $L_RS/2.0 - 0.95}] ; set xr [expr {$xrs + $L_RS/2.0 + 0.95}]
 # vbp end: metal4 down from vbp's gap piece, then via3, via2, via1
 M1H $YRS $xl $XVBP_DN
+M1V $xl $YRSL $YRS
 V3 $XVBP_DN $Y(g:vbp) 0.165 ; M4V $XVBP_DN $YRS $Y(g:vbp) ; V3 $XVBP_DN $YRS ; V2 $XVBP_DN $YRS ; V1H $XVBP_DN $YRS
 # vss end: metal1 up to the rail
-M1V $xr $YRS [expr {$YTAP_B + 0.25}]
+M1V $xr $YRSL [expr {$YTAP_B + 0.25}]
 set YRB [expr {$YTAP_T + 2.6}]
 set XSPV [expr {-0.5}]                 ;# sp's metal3 vertical, channel to core
 set xrb [expr {$XSPV - $L_RB/2.0 - 1.2}]

@@ -14,8 +14,11 @@ logic (hipq_ctrl, SystemVerilog) calibrates and watches it; a real-number
 model of each block, fitted per band at each corner from block simulations,
 closes the loop around that logic for cold start, relock and the logic's own
 bench; a jitter estimate comes from the ring's impulse sensitivity and device
-noise. The quadrature bench, the drawn ring and the logic's OpenROAD flow
-are not built yet; signoff/pending lists them with every row not met.
+noise. The ring has been redesigned for its layout and drawn in Magic
+(layout/hipq_ring.tcl, signoff/hipq_ring.toml); the models configuration
+still simulates the ring's schematic, with inner wire estimates, until the
+extracted ring replaces it in every bench. The logic's OpenROAD flow is not
+built yet; signoff/pending lists it with every row not met.
 
 ```
               +------+ up,upb +---------+ vcp,vcn +------------------+ ip in  +--------+ ck0 ck90
@@ -37,7 +40,7 @@ are not built yet; signoff/pending lists them with every row not met.
 | hipq_pfd | cells/hipq_pfd.sch | tri-state PFD with reset delay, wide and stuck flags |
 | hipq_cp | cells/hipq_cp.sch | differential current-steering pump, CMFB, V/R reference, trim, pre ties |
 | hipq_lf | cells/hipq_lf.sch | second-order filter a side, kit MIM and poly |
-| hipq_ring | cells/hipq_ring.sch | two latched delay cells, 5-bit band bank, four first buffers |
+| hipq_ring | cells/hipq_ring.sch, layout/hipq_ring.tcl | two latched delay cells fed by current legs from a V-to-I, 5-bit band bank, four first buffers; drawn in Magic (docs/ring.md) |
 | hipq_qbuf | cells/hipq_qbuf.sch | four tapered buffers into the lane loads, matched divider tap |
 | hipq_div | cells/hipq_div.sch | TSPC 2/3 prescaler, program counter P = 5..8, swallow S |
 | hipq_analog | cells/hipq_analog.spice | hand SPICE over the cells; the logic's pins are its ports |
@@ -52,6 +55,39 @@ page: docs/pump.md, docs/pfd-bias.md, docs/ring.md, docs/qbuf.md, docs/div.md,
 docs/logic.md, docs/model.md, docs/loop.md, docs/jitter.md.
 
 ## Results
+
+### The redesigned and drawn ring (runs of 2026-12-21, after CI's run below)
+
+The ring was redesigned for its layout (docs/ring.md; HIPQ design review,
+L1, L3 to L5): its core pfets draw from a node fed by lvt current legs,
+biased from a V-to-I on vcp and vcn (the control devices keep at least
+0.17 V of overdrive at the window's ends), one MIM a node a bit whose plate
+is tied to its node when its bit removes it (no plate floats), 149 devices
+as extraction counts them (480 before). These figures come from single
+`signoff sim` runs of each bench, not from a CI run; CI has not run on
+this ring yet.
+
+| figure | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| ring fmin_mhz / fmax_mhz | 239 / 1381 (schematic), 213 / 1046 (extracted) | 176 / 1081, 160 / 824 | 356 / 1831, 314 / 1380 | ring bench, schematic with wire estimates; drawn bench, extracted |
+| overlap_pct (min 5) | 10.1 | 8.2 | 8.9 | ring bench, schematic |
+| local Kvco/f over the window (0.08 to 0.12) | 0.0934 to 0.1196 | 0.0844 to 0.1099 | 0.0810 to 0.1150 | ring bench, schematic |
+| devices (max 150) | 149 | | | ring bench and drawn bench |
+| quadrature, mean + 3 sigma of 30 samples (max 5) | **9.21 deg** | | | quad bench, schematic (before the V-to-I's current was tripled) |
+| jitter rj_ps (max 12), estimate | | 9.70 | | jitter bench, schematic |
+| ring power at 800 MHz (budget 2.5 mW) | 1.84 mW | | | ring_power deck, schematic |
+| lock_err_ps / agree_err_pct / fit_ferr_pct | 2.58 / 7.64 / 0.016 | 0.78 / 8.66 / 0.043 | 2.11 / 4.75 / 0.041 | loop bench at 3.0 us, schematic (V-to-I at its first current) |
+
+The plates' creep is gone: the model now agrees with the transistor loop
+within 8.7 % at every corner (36.8 % before at ss_hot). The drawn ring
+passes DRC, LVS and its rows in signoff/hipq_ring.toml; it runs at 0.75 to
+0.91 of the schematic with its wire estimates (docs/ring.md, Layout).
+Quadrature misses its row: the inverter pfets hold 56 % of the variance,
+and sizes alone cost the Kvco/f or the power rows (docs/ring.md,
+Quadrature). The model and the loop have not yet been run on the extracted
+ring.
+
+### The first loop's CI run
 
 Unless a row names another run, every figure below comes from `signoff run
 signoff/hipq.toml` in CI's clean-clone run of 2026-12-21 (`.ci/run`, which

@@ -1,9 +1,10 @@
 # hipq_ring: the two-stage latched ring (redesign)
 
 `cells/hipq_ring.sch`, ports `vdda vss vcp vcn band[4:0] ip in qp qn`.
-129 devices as an extraction counts them (every m unit and finger; MIMs and
-resistors included): 20 MIM capacitors, 2 poly resistors, 107 transistors,
-each drawn as one gate. The first cut counted 480 (HIPQ design review, L3).
+149 devices as an extraction counts them (every m unit and finger; MIMs and
+resistors included): 20 MIM capacitors, 4 poly resistors, 125 transistors,
+each drawn as one gate; the drawn ring's extraction counts the same 149
+(Layout, below). The first cut counted 480 (HIPQ design review, L3).
 The ring bench prints the count from the netlist it simulates (`devices`).
 
 ## Principle
@@ -55,7 +56,12 @@ less 0.355 of the vcp pfet's (MCA, through MNA, MNB, MPA and MPE). With the
 common mode held at vdda/2 by the pump's CMFB, I(MCB) - I(MCA) is near
 linear in vctl (square law); the vcn path's larger gain adds the convexity
 that makes the legs' current near exponential over the window, so that
-Kvco/f holds from -0.8 to +0.8 V. MCA and MCB are the shortest lvt pfets
+Kvco/f holds from -0.8 to +0.8 V. Every V-to-I device is three units
+(MPR, the diode, three times as wide; the standing resistor three resistors
+RS1 to RS3): three times the current of its first sizing at the same legs'
+current, which took its share of the ring's phase noise at 1 MHz from 61 %
+to about a third of that and the jitter estimate at ss_hot from 13.30 to
+9.81 ps (docs/failures/ring-vi-noise-scaling.md). MCA and MCB are the shortest lvt pfets
 (L = 0.35), whose threshold is lowest: at the window's ends their gates sit
 0.45 V (ss_hot) to 0.55 V (ff_cold) below vdda and they keep at least 0.25 V
 of overdrive at tt, ss_hot, ff_cold and fs (0.026 V at sf, below); the legs and MPR sit near 0.2 V. The MOS half of the standing
@@ -126,6 +132,136 @@ plan at 0.10 to 0.12 fF/um in dense routing). The schematic holds no ideal
 element.
 
 ## Quadrature (HIPQ design review, L1)
+
+### The quad bench
+
+The quad bench (`benches/quad.py`, a signoff command bench, row
+`quadrature`; arithmetic in `hipq/quadmath.py`, tested in
+`tests/test_quadmath.py` and `tests/test_quad_deck.py`) measures the
+quadrature error at the lane loads with the ring at 800 MHz, one mismatch
+sample a run.
+
+Circuit: hipq_ring with its inner wire estimates (`benchlib.ring_wires`)
+and 20 fF of wire from each output to hipq_qbuf (`benchlib.ring_out_wires`),
+hipq_qbuf, the divider's clock input (a 1/2 um kit inverter) on cdiv, and
+the lane loads on every phase (20 fF of wire, 4 x 200 fF kit MIM). vcp and
+vcn come through 0.14 kOhm of kit poly onto 2 pF of kit MIM each, centred
+on vdd/2; the band bits through 1 kOhm of kit poly. Every run starts the
+ring from a differential state (`benchlib.ring_kick`).
+
+The bench finds 800 MHz itself for each sample, one ngspice process a step,
+all single-threaded and one after another. Every process of a sample reads
+the same circuit text (only the .control lines differ), so each draws the
+same mismatch: a band run alone and the same run after another band's run
+in one process gave 804.743 MHz both times at seed 1, and 812.17 MHz at
+seed 2.
+
+1. Survey: bands 15 and 31 at vctl = 0 (24 ns runs, steps of 20 ps at
+   most, frequency over the last 10 ns); the geometric line through them
+   gives a first band.
+2. Bands: that band at vctl = 0, then its neighbour towards 800 MHz, until
+   the band nearest 800 MHz on a log scale is bracketed.
+3. Tune: the control, first by the design's Kvco/f of 0.10 per volt, then
+   by secant steps, until a run is within 0.1 % (at most four runs).
+4. Measure: the same band and control, 20 ns to settle, then 40 cycles at
+   1/200 of a period a step at most. The frequency comes from ck0; the four
+   spacings ck0 -> ck90 -> ck180 -> ck270 -> ck0 (rising edges at vdd/2) are
+   taken as shares of each cycle's own period and averaged over the
+   cycles. The run must lie within 0.5 % of 800 MHz and the spacings'
+   standard error under 0.02 degrees, or the bench fails.
+
+Figures: err_deg (the largest |mean spacing - 90|), quad_sp1_deg to
+quad_sp4_deg (signed, positive: wider than a quarter period), quad_f_mhz,
+quad_band, quad_vctl_v, quad_se_deg, and two that split the error:
+quad_ring_err_deg (the same figure at the ring's outputs ip -> qp -> in ->
+qn, which ck0, ck90, ck180 and ck270 follow) and quad_qbuf_err_deg (the
+largest change that qbuf and the loads make to a spacing).
+
+Checks of the measurement itself (seed 1, tt, band 22, vctl = -0.0591 V,
+its measurement deck rerun with one setting changed):
+
+| changed | err_deg | f (MHz) |
+|---|---|---|
+| none (200 steps a period, 40 cycles, 20 ns settle) | 3.269 | 800.66 |
+| 400 steps a period | 3.267 | 800.70 |
+| 100 steps a period | 3.270 | 800.50 |
+| 50 steps a period | 3.173 | 800.02 |
+| 80 cycles | 3.256 | 800.86 |
+| vctl + 60 mV | 3.282 | 805.75 |
+| vctl - 60 mV | 3.250 | 795.55 |
+| settle 40 / 60 / 120 ns | 3.256 / 3.246 / 3.230 | 800.85 / 800.97 / 801.20 |
+| settle 400 ns (100 steps a period) | 3.202 | 801.44 |
+
+The time step and the averaging cost 0.002 degrees (the standard error of
+a spacing's mean is 0.002 degrees over 40 cycles). A frequency 0.6 % off
+800 MHz moves err_deg by 0.02 degrees at most, so the residual the bench
+allows (0.5 %; at most 0.12 % in the 30 samples below) does not move the
+figure. The first cut's off-bit plates creep for microseconds
+(docs/failures/quad-plate-creep.md): over 20 to 400 ns the figure falls by
+0.07 degrees for this sample; the redesign's defined plate levels remove
+that.
+
+Without mismatch (one run a corner, `--samples 0`, schematic), the
+systematic error is small and in the ring: ck0 -> ck180 runs wider than
+180 degrees at every corner.
+
+| corner | err_deg | sp1 / sp2 / sp3 / sp4 (deg) | at the ring's outputs | band, vctl | f (MHz) | wall time |
+|---|---|---|---|---|---|---|
+| tt | 0.352 | +0.34 / +0.35 / -0.33 / -0.35 | 0.35 | 22, -0.123 V | 800.33 | 17.5 s |
+| ss_hot | 0.589 | +0.53 / +0.56 / -0.49 / -0.59 | 0.519 | 28, -0.104 V | 801.70 | 34.4 s |
+| ff_cold | 0.130 | +0.12 / +0.13 / -0.12 / -0.13 | 0.125 | 13, -0.085 V | 800.14 | 39.2 s |
+| ss (1.8 V, 25 C) | 0.634 | +0.57 / +0.63 / -0.56 / -0.63 | 0.588 | 25, -0.060 V | 800.51 | 45.3 s |
+| ff | 0.202 | +0.20 / +0.19 / -0.20 / -0.19 | 0.201 | 19, -0.146 V | 800.61 | 29.0 s |
+| sf | 0.274 | +0.27 / +0.27 / -0.27 / -0.27 | 0.273 | 23, -0.078 V | 800.83 | 34.7 s |
+| fs | 0.420 | +0.38 / +0.41 / -0.37 / -0.42 | 0.375 | 21, +0.055 V | 800.72 | 24.4 s |
+
+First cut, 30 mismatch samples at tt (`signoff sim build/... quad --corner
+tt --samples 30 -j 1`, signoff's fixed seeds 1 to 30, schematic; the ring
+as of the commit that moved its wire estimates out of the schematic):
+
+| figure | mean | sigma | mean + 3 sigma | worst sample | best |
+|---|---|---|---|---|---|
+| err_deg (at the loads; the row, at most 5) | 3.51 | 1.57 | **8.22** | 7.89 (seed 12) | 1.14 |
+| quad_ring_err_deg (at the ring's outputs) | 2.98 | 1.34 | 7.00 | 5.95 | 0.89 |
+| quad_qbuf_err_deg (what qbuf adds) | 1.65 | 0.73 | 3.83 | 3.26 | 0.22 |
+
+Each signed spacing spreads with sigma 2.6 to 2.8 degrees about a mean
+within 0.8 degrees of zero: the error is random mismatch, mostly the ring's
+and its first buffers' (docs/failures/quad-first-cut-mismatch.md). qbuf's
+share reaches 3.83 degrees at mean + 3 sigma here, above its 3.5 degree
+budget and its own deck's 2.81 (20 samples, stand-in sources): here its
+inputs carry the ring's own edges, and the split takes the largest change
+to any one spacing. Every sample settled on band 22, at
+-0.188 to +0.013 V, 800.15 to 800.95 MHz. A sample took 17.0 to 28.6 s
+(mean 19.8 s) with one sample at a time; the 30 took 10.0 minutes. In CI,
+signoff runs several samples at once, one a core: an earlier run of the
+same measurement (before the two split figures were added) with signoff's
+default of every core took 1.9 minutes for the 30, 18 to 37 s a sample,
+and gave the same err_deg for every sample.
+
+The HIPQ design review, L1, had 7.3 degrees from 10 samples of a shorter
+deck; this bench's 30 samples give 8.22 degrees. The row stays unmet on the
+first cut.
+
+Redesigned ring, first schematic (header "redesign": V-to-I stage, tied
+off-bit plates; 129 devices in its netlist), the same bench and command,
+30 mismatch samples at tt, schematic:
+
+| figure | mean | sigma | mean + 3 sigma | worst sample | best |
+|---|---|---|---|---|---|
+| err_deg (the row, at most 5) | 3.92 | 1.77 | **9.23** | 7.37 (seed 15) | 1.01 |
+| quad_ring_err_deg | 3.66 | 1.71 | 8.79 | 6.64 (seed 15) | 0.39 |
+| quad_qbuf_err_deg | 0.99 | 0.42 | 2.25 | 2.08 (seed 8) | 0.32 |
+
+Bands 23 and 24, vctl -0.293 to +0.287 V, 799.68 to 800.44 MHz. A sample
+took 17.4 to 29.7 s (mean 23.6 s), the 30 took 11.9 minutes one at a time.
+Without mismatch: 0.001 degrees at tt (band 24, -0.182 V, 22 s), 0.001 at
+ss_hot (band 28, 41 s), 0.002 at ff_cold (band 16, 47 s). The plates no
+longer creep: for seed 1, settling 120 ns in place of 20 ns moved err_deg
+by 0.0002 degrees and the frequency by under 1 ppm; 400 steps a period in
+place of 200 moved it by 0.004 degrees. The row is still unmet: the
+ring's crossing devices are still at the minimum length
+(docs/failures/quad-redesign-mismatch.md).
 
 ### Where the mismatch comes from
 
@@ -237,6 +373,25 @@ headroom) needs another round of ring runs at three corners.
 
 ## Results (schematic, wire estimates, hipq_qbuf and the lane loads)
 
+With the V-to-I at three times its first current (the sizing in
+cells/hipq_ring.sch now; runs `signoff sim signoff/hipq.toml ring --corner
+C` of 2026-12-21, 07:16, three at once with other simulations):
+
+| corner | fmin_mhz | fmax_mhz | overlap_pct | rail_stalls | start_fails | kvco_min to kvco_max | kvco_slope_min to kvco_slope_max | ctl_vov_min_v | devices |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 238.9 | 1380.7 | 10.14 | 0 | 0 | 0.1061 to 0.1188 | 0.0934 to 0.1196 | 0.174 | 149 |
+| ss_hot | 176.2 | 1080.9 | 8.16 | 0 | 0 | 0.0945 to 0.1093 | 0.0844 to 0.1099 | 0.178 | 149 |
+| ff_cold | 356.1 | 1830.7 | 8.89 | 0 | 0 | 0.1000 to 0.1147 | 0.0810 to 0.1150 | 0.189 | 149 |
+
+Bank bench at tt: bit_weight_err_pct 11.73 (07:06 sizing, RS 7.7 um).
+Power (ring_power.sp, tt, band 23, +0.37 V): 800.2 MHz, ring 1.84 mW
+(V-to-I included; budget 2.5), hipq_qbuf with the lane loads 13.65 mW (07:06
+sizing). Jitter bench at ss_hot: rj_ps 9.70, the ring's L(1 MHz) -91.5
+dBc/Hz (estimate; 07:06 sizing). sf and fs, the divider and the quad bench
+were not rerun on this sizing; the tables below are the first sizing's
+(V-to-I at a third of this current; 129 devices).
+
+
 Ring bench (`benches/ring.py`), window |vctl| <= 0.8 V, rails +-1.8 V;
 runs `signoff sim signoff/hipq.toml ring --corner C` of this revision (sf
 and fs from `benches/corners.toml`, 1.80 V, 25 C), one at a time, with the
@@ -310,6 +465,54 @@ signoff/hipq.toml div --corner C`): 0 wrong counts at 1478 MHz (ss_hot,
 1.3 x 1137 MHz) and at 2492 MHz (ff_cold, 1.3 x 1917 MHz); clock edge to fb
 edge 179.2 and 115.5 ps; wall time 55 and 50 s.
 
+## Layout (the drawn ring)
+
+`layout/hipq_ring.tcl` draws the ring in Magic from the kit's device
+generators, placed and wired by hand-written coordinates (layout/README.md
+gives the plan, the layers and what changed between drawings); `make
+layout` writes build/layout/hipq_ring.gds; `scripts/layout_png.py` draws
+the picture below. The analog configuration `signoff/hipq_ring.toml` runs
+DRC (Magic's full rules and the kit's KLayout deck), LVS against the
+schematic's netlist, the extraction (capacitance only) and the drawn bench
+(`benches/drawn.py`: the extracted ring alone, loaded by the built
+hipq_qbuf, 20 fF between the blocks and the lane loads) at tt, ss_hot and
+ff_cold, and the layout's fault.
+
+Its run of 2026-12-21 (07:16, the drawing of the schematic with the V-to-I
+at three times its current; extracted): SIGNOFF PASS; DRC clean in both
+decks; LVS matched; 149 devices in the extracted netlist (each m unit and
+gate one); area 8781.3 um2.
+
+| corner | drawn fmax_mhz (band 31, vctl +0.8 V; at least 800) | drawn fmin_mhz (band 0, -0.8 V; at most 500) |
+|---|---|---|
+| tt | 1046.06 | 213.32 |
+| ss_hot | 824.04 | 159.74 |
+| ff_cold | 1379.76 | 314.34 |
+
+Extracted against the schematic with its wire estimates (the drawing of
+04:42, 129 devices, before the V-to-I's change; vctl = 0, loaded as the
+drawn bench loads it; build/h_lay2 runs of that drawing, ck0 in MHz,
+extracted / schematic):
+
+| corner | band 0 | band 16 | band 31 |
+|---|---|---|---|
+| tt | 231.43 / 257.91 = 0.897 | 463.20 / 543.10 = 0.853 | 955.38 / 1270.1 = 0.752 |
+| ss_hot | 171.73 / 188.82 = 0.909 | 344.28 / 396.83 = 0.868 | 759.55 / 1001.4 = 0.758 |
+| ff_cold | 341.22 / 384.22 = 0.888 | 665.78 / 793.05 = 0.840 | 1267.7 / 1698.2 = 0.746 |
+
+The ring nodes carry 33.4 to 33.7 fF of wiring each in the extraction
+(about 10 to vss, 9.6 to their own plates, 4.3 to the partner node),
+against the 9 fF a node of cells/hipq_ring_wires.spice: the schematic runs
+10 to 25 % fast against the drawing, most at the top band, where the least
+switched capacitance is left (docs/failures/layout-ring-wire-estimates.md).
+The top band at ss_hot keeps 3.0 % over 800 MHz extracted. The quad bench
+on the extracted ring with no mismatch reads 0.30 degrees at tt (0.001 on
+the schematic): the drawing's own systematic share, after its gap lines
+were reordered and the outputs' loads balanced
+(docs/failures/layout-ring-quad-systematic.md).
+
+![the drawn ring](plots/ring_layout.png)
+
 ## Benches
 
 - `benches/ring.py`: the signoff ring bench (figures fmin_mhz, fmax_mhz,
@@ -333,30 +536,26 @@ edge 179.2 and 115.5 ps; wall time 55 and 50 s.
 ## Still open
 
 - Quadrature (HIPQ design review, L1): missed. The quad bench reads
-  9.21 degrees at mean + 3 sigma of 30 samples at tt on this schematic
-  against 5; the inverter pfets hold 56 % of the variance, and sizes alone
-  that reach 5 degrees cost the upper bands' Kvco/f or about 6 mW of ring
-  (Quadrature, above; docs/failures/ring-quad-long-pfets-kvco.md). The
-  nfets at L = 0.2 give 8.11 but lift Kvco/f at tt 2 % past the window.
-  What is left: less starving of the pull-ups at the same current (a
-  change to the cell), or a correction of the phases after the ring.
-- Phase noise (the ring's L(1 MHz) budget of -94 dBc/Hz at ss_hot): not
-  estimated on this ring. The legs (L = 0.5), the V-to-I's mirrors (L = 1)
-  and its standing devices (L = 6, poly) are long; the inverters stay at
-  minimum length for speed, and the legs' current noise now reaches the
-  ring directly. The jitter bench has to run again.
-- Kvco/f holds its window at tt, ss_hot, ff_cold and fs with about 3 % to
-  spare at each end (0.0820 and 0.1196): the top band's top segment and
-  the middle bands' middle one. At sf the least slope is 0.0774, with the
-  control pfets at 0.026 V of overdrive at the window's weak end
-  (docs/failures/ring-sf-control-overdrive.md): open.
-- Device count in layout: 129 counts each device as one gate. The legs and
-  their switches are single gates up to 83.2 um wide; a layout that draws
-  them in fingers adds a device a finger, and 21 are left under 150.
-- The layout: the legs are wide (83.2 um base, 5.2 um a unit) and the
-  plate ties are nfets beside the switches (not pfets): the floorplan's leg
-  row and bank cells follow; the extraction's ratio to this schematic is
-  not known yet (the top band at ss_hot has 7.9 % over 1000 MHz).
-- The loop, model, jitter and drawn benches have not been run on this ring
-  here; the loop's plate-creep tail (docs/failures/loop-ring-plate-creep.md)
-  should be gone with the ties, which only the loop bench can show.
+  9.21 degrees at mean + 3 sigma of 30 samples at tt on the first sizing
+  of this design against 5; the inverter pfets hold 56 % of the variance,
+  and sizes alone that reach 5 degrees cost the upper bands' Kvco/f or
+  about 6 mW of ring (Quadrature, above; three resizings recorded). What is
+  left: less starving of the pull-ups at the same current (a change to the
+  cell), or a correction of the phases after the ring.
+- Phase noise: the ring's L(1 MHz) at ss_hot is -91.5 dBc/Hz against the
+  -94 dBc/Hz budget (jitter bench, estimate); the jitter row (12 ps) is met
+  at 9.70 ps, its 9 ps stretch not.
+- Kvco/f holds its window at tt, ss_hot and ff_cold with little to spare
+  at each end (0.0810 and 0.1196). At sf the first sizing read 0.0774, with
+  the control pfets at 0.026 V of overdrive at the window's weak end
+  (docs/failures/ring-sf-control-overdrive.md); sf and fs were not rerun on
+  this sizing.
+- Device count: 149 of 150. The legs and their switches are single gates
+  up to 83.2 um wide, drawn as long strips.
+- The models configuration still simulates this schematic with
+  cells/hipq_ring_wires.spice's estimates (9 fF a ring node, against 33.5
+  fF extracted): the drawn ring runs 0.75 to 0.91 of it. The ring's layout
+  key in signoff/hipq.toml, and the ring, quad, model and loop benches on
+  the extracted ring at every corner, come next; on the extracted ring at
+  tt the greatest Kvco/f read 0.126 (ring bench on the 06:02 drawing),
+  over the 0.12 row, which that step must settle.
