@@ -60,7 +60,6 @@ from hipq import measure  # noqa: E402
 from hipq import spice  # noqa: E402
 
 QBUF = ROOT / "build" / "cells" / "hipq_qbuf.spice"
-RING_WIRES = ROOT / "cells" / "hipq_ring_wires.spice"
 VCTL_TOP = 0.8
 VCTL_BOTTOM = -0.8
 STEP_TOP = 5e-12          # 50 steps a cycle up to 4 GHz
@@ -231,7 +230,7 @@ def check_steps(f_mhz, step):
 # The deck
 
 
-def deck(c, band, vctl, step, stop, extracted, outfile):
+def deck(c, band, vctl, step, stop, outfile):
     vdd = c["vdd"]
     d = bl.frame(c, f"drawn bench: band {band} at vctl = {vctl:+.2f} V, {c['name']}")
     d += f".include {QBUF}\n"
@@ -246,18 +245,9 @@ def deck(c, band, vctl, step, stop, extracted, outfile):
         d += (f"vband{b} {node}_s 0 {v:.4f}\n"
               f"xrband{b} {node}_s {node} 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1\n"
               f"cband{b} {node} 0 5f\n")
-    d += ("xring vdda 0 vcp vcn band[4] band[3] band[2] band[1] band[0] ip in qp qn hipq_ring\n"
-          "xqbuf vdda 0 ip in qp qn ck0 ck90 ck180 ck270 cdiv hipq_qbuf\n"
-          "* the divider's clock input: a kit inverter, 1/2 um\n"
-          "xdn cdl cdiv 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-          "xdp cdl cdiv vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-          "ccdl cdl 0 3f\n")
-    for p in ("ip", "in", "qp", "qn"):
-        d += f"cwr_{p} {p} 0 20f\n"
-    for ph in bl.PHASES:
-        d += bl.lane_loads(ph, ph)
-    if not extracted:
-        d += schematic_wires()
+    # hipq_qbuf, 20 fF between the blocks, the divider's input and the lane
+    # loads; the ring's inner wire estimates only on a schematic ring
+    d += bl.ring_loaded(c["netlist"])
     d += f".ic v(xring.n1p)={vdd:.4f} v(xring.n1n)=0\n"
     d += ".save v(ck0)\n"
     d += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
@@ -266,23 +256,11 @@ def deck(c, band, vctl, step, stop, extracted, outfile):
     return d
 
 
-def schematic_wires():
-    """The ring's inner wire estimates on a schematic ring (never on an
-    extracted one): cells/hipq_ring_wires.spice on its ports' nets."""
-    if not RING_WIRES.is_file():
-        raise DrawnError(f"{RING_WIRES} is missing")
-    cell = subckts(RING_WIRES.read_text()).get("hipq_ring_wires")
-    if cell is None or not cell[0] or cell[0][0] != "vss":
-        raise DrawnError(f"{RING_WIRES}: no hipq_ring_wires with vss first")
-    nodes = ["0"] + [f"xring.{p}" for p in cell[0][1:]]
-    return f".include {RING_WIRES}\nxwires " + " ".join(nodes) + " hipq_ring_wires\n"
-
-
 def run_point(c, tag, band, vctl, step, stop, extracted):
     work = c["dir"]
     out = work / f"{tag}.txt"
     dk = work / f"{tag}.sp"
-    dk.write_text(deck(c, band, vctl, step, stop, extracted, out.name))
+    dk.write_text(deck(c, band, vctl, step, stop, out.name))
     spice.run(dk, work / f"{tag}.log", cwd=work)
     data = measure.read_wrdata(out)
     if "v(ck0)" not in data:

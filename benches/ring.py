@@ -235,16 +235,7 @@ def circuit(c, kind, pwl=None):
         d += f"vdd vdda 0 {vdd:.4f}\n"
     d += control_pins(vdd, kind, pwl)
     d += band_pins(vdd, kind == "ramp")
-    d += ("xring vdda 0 vcp vcn band[4] band[3] band[2] band[1] band[0] ip in qp qn hipq_ring\n"
-          "xqbuf vdda 0 ip in qp qn ck0 ck90 ck180 ck270 cdiv hipq_qbuf\n"
-          "* the divider's clock input: a kit inverter, 1/2 um\n"
-          "xdn cdl cdiv 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-          "xdp cdl cdiv vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-          "ccdl cdl 0 3f\n")
-    d += bl.ring_out_wires()
-    d += bl.ring_wires("xring", c["netlist"])
-    for ph in bl.PHASES:
-        d += bl.lane_loads(ph, ph)
+    d += bl.ring_loaded(c["netlist"])
     if kind == "sweep":
         d += f".ic v(xring.n1p)={vdd:.4f} v(xring.n1n)=0 v(xring.n2p)={vdd:.4f} v(xring.n2n)=0\n"
     elif kind == "cm":

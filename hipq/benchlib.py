@@ -179,3 +179,29 @@ def ring_out_wires(prefix="", vss="0"):
     (HIPQ architecture, Blocks: 20 fF between blocks). prefix: the nets'
     hierarchical prefix ('' at the bench's top)."""
     return "".join(f"cwr_{p} {prefix}{p} {vss} 20f\n" for p in RING_OUTPUTS)
+
+
+# The divider's clock input, where a bench does not put the divider itself.
+DIV_INPUT = (
+    "* the divider's clock input: a kit inverter, 1/2 um\n"
+    "xdn cdl cdiv 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    "xdp cdl cdiv vdda vdda sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+    "ccdl cdl 0 3f\n")
+
+
+def ring_loaded(netlist_path, div_input=True):
+    """hipq_ring (instance xring, supply vdda, control vcp/vcn, band[4:0])
+    loaded as the loop loads it: hipq_qbuf (xqbuf) behind 20 fF of wire on
+    each output, the ring's inner wire estimates while it is a schematic,
+    the divider's clock input (a kit inverter) unless div_input is False
+    (the bench then puts its own load on cdiv), and the lane loads on
+    every phase."""
+    d = ("xring vdda 0 vcp vcn band[4] band[3] band[2] band[1] band[0] ip in qp qn hipq_ring\n"
+         "xqbuf vdda 0 ip in qp qn ck0 ck90 ck180 ck270 cdiv hipq_qbuf\n")
+    if div_input:
+        d += DIV_INPUT
+    d += ring_out_wires()
+    d += ring_wires("xring", netlist_path)
+    for ph in PHASES:
+        d += lane_loads(ph, ph)
+    return d

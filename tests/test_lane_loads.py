@@ -215,7 +215,8 @@ def test_benchlib_helper():
 # hipq/ (an instance line ends in the phases and the cell's name)
 _INSTANCE = re.compile(r"ck270 cdiv hipq_qbuf|ck270 hipq_analog")
 PY_BENCHES = sorted(p for p in [*(ROOT / "benches").glob("*.py"), *(ROOT / "hipq").glob("*.py")]
-                    if _INSTANCE.search(p.read_text()) or "ring.circuit(" in p.read_text())
+                    if _INSTANCE.search(p.read_text()) or "ring.circuit(" in p.read_text()
+                    or "bl.ring_loaded(" in p.read_text())
 
 
 def test_python_benches_found():
@@ -232,7 +233,11 @@ def test_python_benches_use_the_helper(bench):
     text = bench.read_text()
     if re.search(r"^import ring\b", text, re.M) and "ring.circuit(" in text:
         text = (ROOT / "benches" / "ring.py").read_text()
-    assert re.search(r"for (\w+) in bl\.PHASES:\s*\n\s*\w+ \+= bl\.lane_loads\(\1, \1\)", text), \
+    if "bl.ring_loaded(" in text:
+        # hipq.benchlib.ring_loaded places the ring, qbuf and the lane loads
+        text = (ROOT / "hipq" / "benchlib.py").read_text()
+    assert re.search(r"for (\w+) in (?:bl\.)?PHASES:\s*\n\s*\w+ \+= (?:bl\.)?lane_loads\(\1, \1\)",
+                     text), \
         "no bl.lane_loads call for every phase"
     assert not re.search(r"ck(0|90|180|270)\b[^\n]*cap_mim", text)
 
