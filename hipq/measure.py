@@ -265,37 +265,6 @@ def ref_spur_dbc(rise, fall, f_out, f_ref, t_end, n_ref=40) -> float:
 # Quadrature
 
 
-def quad_error_deg(e0, e90, e180, e270, f) -> float:
-    """Largest deviation (degrees) from 90 of the spacings between the
-    rising edges of ck0, ck90, ck180, ck270 and the next ck0, over every
-    whole cycle.
-
-    The cycles start at the first ck0 edge; each later phase starts at its
-    first edge after the one before it, and edges are then paired by index,
-    so a phase that leads instead of lags, or runs at another rate, gives a
-    spacing far from 90 (or negative) rather than being reordered.
-    """
-    f = _positive("f", f)
-    phases = [_edges(n, e) for n, e in
-              (("ck0", e0), ("ck90", e90), ("ck180", e180), ("ck270", e270))]
-    if phases[0].size == 0:
-        raise MeasureError("ck0 has no edges")
-    starts = [0]
-    t = phases[0][0]
-    for p, e in enumerate(phases[1:], 1):
-        j = int(np.searchsorted(e, t, side="right"))
-        if j >= e.size:
-            raise MeasureError(f"no ck{90 * p} edge after the first ck0 edge")
-        starts.append(j)
-        t = e[j]
-    n = min(phases[0].size - 1, *(e.size - j for e, j in zip(phases[1:], starts[1:])))
-    if n < 1:
-        raise MeasureError("not one whole cycle of all four phases")
-    seq = [e[j:j + n] for e, j in zip(phases, starts)] + [phases[0][1:n + 1]]
-    spacing = np.diff(np.vstack(seq), axis=0) * f * 360.0
-    return float(np.max(np.abs(spacing - 90.0)))
-
-
 # ---------------------------------------------------------------------------
 # Power
 

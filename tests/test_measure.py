@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from hipq.measure import (MeasureError, average_power, crossings, frequency,
-                          lock_error, quad_error_deg, read_wrdata,
+                          lock_error, read_wrdata,
                           ref_sidebands_dbc, ref_spur_dbc)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -226,53 +226,6 @@ def test_ref_spur_rejects():
         ref_spur_dbc(r[r < 1e-6], f[f < 1e-6], F_OUT, F_REF, T_END)
     with pytest.raises(MeasureError):
         ref_spur_dbc(r, np.append(f, np.nan), F_OUT, F_REF, T_END)
-
-
-# --- quad_error_deg --------------------------------------------------------
-
-def _quad(f=F_OUT, n=20, shift=(0, 0, 0, 0)):
-    T = 1 / f
-    base = 1e-9 + np.arange(n) * T
-    return [base + (q / 4 + s / 360) * T for q, s in enumerate(shift)]
-
-
-def test_quad_ideal():
-    assert quad_error_deg(*_quad(), F_OUT) < 1e-9
-
-
-@pytest.mark.parametrize("shift", [5.0, -5.0])
-def test_quad_one_phase_off(shift):
-    assert quad_error_deg(*_quad(shift=(0, shift, 0, 0)), F_OUT) == \
-        pytest.approx(5.0, abs=1e-6)
-
-
-@pytest.mark.parametrize("a, b", [(7.0, -3.0), (-3.0, 7.0)])
-def test_quad_worst_cycle(a, b):
-    e = _quad()
-    e[2][4] += a / 360 / F_OUT       # one ck180 edge late by a
-    e[3][9] += b / 360 / F_OUT       # one ck270 edge late by b
-    assert quad_error_deg(*e, F_OUT) == pytest.approx(7.0, abs=1e-6)
-
-
-def test_quad_order_errors_are_large():
-    e = _quad()
-    assert quad_error_deg(e[0], e[3], e[2], e[1], F_OUT) > 80   # 90, 270 swapped
-    assert quad_error_deg(e[1], e[0], e[2], e[3], F_OUT) > 80   # 0, 90 swapped
-    assert quad_error_deg(*e, 2 * F_OUT) > 80                   # wrong frequency
-    fast = 1e-9 + np.arange(40) / (2 * F_OUT) + 0.25 / F_OUT    # ck90 doubled
-    assert quad_error_deg(e[0], fast, e[2], e[3], F_OUT) > 80
-
-
-def test_quad_rejects():
-    e = _quad()
-    with pytest.raises(MeasureError):
-        quad_error_deg(e[0], [], e[2], e[3], F_OUT)
-    with pytest.raises(MeasureError):
-        quad_error_deg(e[0][:1], e[1], e[2], e[3], F_OUT)    # no whole cycle
-    with pytest.raises(MeasureError):
-        quad_error_deg(e[0], e[1][::-1], e[2], e[3], F_OUT)
-    with pytest.raises(MeasureError):
-        quad_error_deg(*e, float("nan"))
 
 
 # --- average_power ---------------------------------------------------------
