@@ -69,7 +69,9 @@ from pathlib import Path
 
 # signoff runs this file as a script from the project's root: find hipq there
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import ring  # noqa: E402
 from hipq import benchlib as bl  # noqa: E402
 from hipq import measure as ms  # noqa: E402
 from hipq import quadmath as qm  # noqa: E402
@@ -110,37 +112,14 @@ def log(msg):
     print(msg, file=sys.stderr, flush=True)
 
 
-def control_pins(vdd):
-    """vcp, vcn: dc sources through 0.14 kOhm of kit poly (res_high_po
-    5.73 um wide, 0.2 squares) onto 2 pF of kit MIM each; alter sets their
-    levels."""
-    out = []
-    for node in ("vcp", "vcn"):
-        out.append(f"v{node} {node}_s 0 dc {vdd / 2:.4f}")
-        out.append(f"xr{node} {node}_s {node} 0 sky130_fd_pr__res_high_po_5p73 l=1.15 mult=1")
-        out.append(f"xc{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1")
-    return "\n".join(out) + "\n"
-
-
-def band_pins():
-    """The band bits: dc sources through 1 kOhm of kit poly (res_high_po
-    0.35 x 0.35 um) with 5 fF of wire; alter sets their levels."""
-    out = []
-    for b in range(5):
-        node = f"band[{b}]"
-        out.append(f"vband{b} {node}_s 0 dc 0")
-        out.append(f"xrband{b} {node}_s {node} 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1")
-        out.append(f"cband{b} {node} 0 5f")
-    return "\n".join(out) + "\n"
-
-
 def circuit(c):
     """The circuit text that every process of a sample reads unchanged."""
     vdd = c["vdd"]
     d = bl.frame(c, f"quad bench at {c['name']}")
     d += f"vdd vdda 0 {vdd:.4f}\n"
-    d += control_pins(vdd)
-    d += band_pins()
+    # control and band pins as the ring bench drives them: dc, set by alter
+    d += ring.control_pins(vdd, "cm")
+    d += ring.band_pins(vdd, False)
     d += bl.ring_loaded(c["netlist"])
     d += bl.ring_kick("xring", vdd)
     d += ".save " + " ".join(f"v({p})" for p in SAVED) + "\n"

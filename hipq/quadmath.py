@@ -16,6 +16,7 @@ import math
 import numpy as np
 
 from hipq.measure import MeasureError
+from hipq.measure import _edges as _measure_edges
 
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 
@@ -25,15 +26,16 @@ class QuadError(MeasureError):
 
 
 def _edges(name, e):
-    e = np.asarray(e, dtype=float)
-    if e.ndim != 1:
-        raise QuadError(f"{name}: edge times must be one-dimensional")
+    """measure's edge check (one-dimensional, finite, strictly rising),
+    raised as QuadError, and at least one edge."""
+    try:
+        e = _measure_edges(name, e)
+    except QuadError:
+        raise
+    except MeasureError as exc:
+        raise QuadError(str(exc)) from exc
     if e.size == 0:
         raise QuadError(f"{name} has no edges")
-    if not np.all(np.isfinite(e)):
-        raise QuadError(f"{name}: NaN or infinity in the edge times")
-    if not np.all(np.diff(e) > 0):
-        raise QuadError(f"{name}: edge times not strictly increasing")
     return e
 
 
