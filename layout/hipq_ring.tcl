@@ -35,7 +35,7 @@
 # (sp, vbp, bn0..bn4) that joins it to the core, the V-to-I and the bank.
 
 # ---------------------------------------------------------------------------
-# Sizes (um): cells/hipq_ring.sch (netlist of 2026-12-21 06:45). Core:
+# Sizes (um): cells/hipq_ring.sch (netlist of 2026-12-21 09:20). Core:
 set W_INV_P   4.0   ;# inverter pull-up (MIP*), source sp
 set W_INV_N   3.0   ;# inverter pull-down (MIN*), source vss
 set W_LAT_P   2.0   ;# latch pfet (MLP*), source sp
@@ -57,22 +57,22 @@ set LAT_NSRC  vss
 set VTOI {
     MCA pl 0.42 0.35 3 vcp na
     MNA n  2.0  1.0  3 na  na
-    MNB n  0.71 1.0  3 na  pa
+    MNB n  0.625 1.0 3 na  pa
     MPA p  2.0  1.0  3 pa  pa
     MPE p  2.0  1.0  3 pa  vbp
     MCB pl 0.42 0.35 3 vcn nc
     MNC n  2.0  1.0  3 nc  nc
-    MND n  1.18 1.0  3 nc  vbp
+    MND n  1.04 1.0  3 nc  vbp
     MNS nl 1.0  6.0  3 vdg vbp
 }
 set L_RS      7.6   ;# RS1 to RS3, xhigh_po_0p35: vss to vbp, three in parallel
 set M_RS      3
 set P_RS      2.0   ;# the three XRS units' pitch (lying, one under another)
-set L_RB      8.5   ;# XRB, high_po_0p69: sp to vdda
+set L_RB      10.0  ;# XRB, high_po_0p69: sp to vdda
 # the legs (lvt pfets, gate vbp) and their switches (pfets, gate bn_k)
 set W_BASE    83.2  ;# MPL: the base leg, vdda to sp
 set L_LEG     0.5
-set W_MPR     60.0  ;# MPR: vbp's diode
+set W_MPR     57.0  ;# MPR: vbp's diode
 set L_MPR     0.5
 array set W_LEG {0 5.2 1 10.4 2 20.8 3 41.6 4 83.2}
 array set W_LSW {0 5.2 1 10.4 2 20.8 3 41.6 4 83.2}

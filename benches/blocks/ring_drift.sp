@@ -41,15 +41,8 @@ vband0 b0_s 0 0
 xrb0 b0_s b0 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
 
 xring vdda 0 vcp vcn b4 b3 b2 b1 b0 ip in qp qn hipq_ring
-* the ring's inner wire estimates, while it is a schematic (cells/hipq_ring_wires.spice)
-.include $ROOT/cells/hipq_ring_wires.spice
-xwires 0 xring.n1p xring.n1n xring.n2p xring.n2n xring.sp xring.vbp xring.na xring.nc
-+ xring.pa xring.s1p xring.s1n xring.s2p xring.s2n xring.t1p xring.t1n xring.t2p
-+ xring.t2n xring.xp_0 xring.xp_1 xring.xp_2 xring.xp_3 xring.xp_4 xring.bn0 xring.bn1
-+ xring.bn2 xring.bn3 xring.bn4 xring.c1p_0 xring.c1n_0 xring.c2p_0 xring.c2n_0
-+ xring.c1p_1 xring.c1n_1 xring.c2p_1 xring.c2n_1 xring.c1p_2 xring.c1n_2 xring.c2p_2
-+ xring.c2n_2 xring.c1p_3 xring.c1n_3 xring.c2p_3 xring.c2n_3 xring.c1p_4 xring.c1n_4
-+ xring.c2p_4 xring.c2n_4 hipq_ring_wires
+* no inner wire estimates: this configuration simulates the ring extracted
+* from its layout (signoff/hipq.toml); a --schematic run reads fast
 * 20 fF of estimated wire from each ring output to hipq_qbuf
 cwr_ip ip 0 20f
 cwr_in in 0 20f

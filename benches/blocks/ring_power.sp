@@ -2,8 +2,9 @@
 *
 * A design deck: `signoff sim signoff/hipq.toml ring_power
 * --corner tt` (any corner; signoff supplies models, temperature, {vdd} and
-* the cells). Band 23, the code that the search keeps for 800 MHz on tt (the
-* highest whose frequency at vctl = 0 is below 800 MHz), with vctl = +0.37 V,
+* the cells). Band 27, the code that the search keeps for 800 MHz on tt (the
+* highest whose frequency at vctl = 0 is below 800 MHz: 778.0 MHz on the
+* extracted ring, ring bench of 2026-12-21 09:03), with vctl = +0.26 V,
 * near where the loop locks at tt; at other corners the same band and control
 * run at another frequency, printed as f_mhz. The ring has its own supply
 * (vring) so that its power is read apart from hipq_qbuf's.
@@ -16,18 +17,18 @@
 
 vring vdd_ring 0 {vdd}
 vq vdd_q 0 {vdd}
-vvcp vcp_s 0 {vdd/2 + 0.185}
+vvcp vcp_s 0 {vdd/2 + 0.13}
 xrvcp vcp_s vcp 0 sky130_fd_pr__res_high_po_0p35 l=1.75 mult=1
 xcvcp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
-vvcn vcn_s 0 {vdd/2 - 0.185}
+vvcn vcn_s 0 {vdd/2 - 0.13}
 xrvcn vcn_s vcn 0 sky130_fd_pr__res_high_po_0p35 l=1.75 mult=1
 xcvcn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 mult=1
-* band 23 = 10111
+* band 27 = 11011
 vb4 b4_s 0 {vdd}
 xrb4 b4_s b4 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
-vb3 b3_s 0 0
+vb3 b3_s 0 {vdd}
 xrb3 b3_s b3 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
-vb2 b2_s 0 {vdd}
+vb2 b2_s 0 0
 xrb2 b2_s b2 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
 vb1 b1_s 0 {vdd}
 xrb1 b1_s b1 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
@@ -35,15 +36,8 @@ vb0 b0_s 0 {vdd}
 xrb0 b0_s b0 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1
 
 xring vdd_ring 0 vcp vcn b4 b3 b2 b1 b0 ip in qp qn hipq_ring
-* the ring's inner wire estimates, while it is a schematic (cells/hipq_ring_wires.spice)
-.include $ROOT/cells/hipq_ring_wires.spice
-xwires 0 xring.n1p xring.n1n xring.n2p xring.n2n xring.sp xring.vbp xring.na xring.nc
-+ xring.pa xring.s1p xring.s1n xring.s2p xring.s2n xring.t1p xring.t1n xring.t2p
-+ xring.t2n xring.xp_0 xring.xp_1 xring.xp_2 xring.xp_3 xring.xp_4 xring.bn0 xring.bn1
-+ xring.bn2 xring.bn3 xring.bn4 xring.c1p_0 xring.c1n_0 xring.c2p_0 xring.c2n_0
-+ xring.c1p_1 xring.c1n_1 xring.c2p_1 xring.c2n_1 xring.c1p_2 xring.c1n_2 xring.c2p_2
-+ xring.c2n_2 xring.c1p_3 xring.c1n_3 xring.c2p_3 xring.c2n_3 xring.c1p_4 xring.c1n_4
-+ xring.c2p_4 xring.c2n_4 hipq_ring_wires
+* no inner wire estimates: this configuration simulates the ring extracted
+* from its layout (signoff/hipq.toml); a --schematic run reads fast
 * 20 fF of estimated wire from each ring output to hipq_qbuf
 cwr_ip ip 0 20f
 cwr_in in 0 20f

@@ -15,9 +15,9 @@ model of each block, fitted per band at each corner from block simulations,
 closes the loop around that logic for cold start, relock and the logic's own
 bench; a jitter estimate comes from the ring's impulse sensitivity and device
 noise. The ring has been redesigned for its layout and drawn in Magic
-(layout/hipq_ring.tcl, signoff/hipq_ring.toml); the models configuration
-still simulates the ring's schematic, with inner wire estimates, until the
-extracted ring replaces it in every bench. The logic's OpenROAD flow is not
+(layout/hipq_ring.tcl, signoff/hipq_ring.toml); every bench of the models
+configuration (signoff/hipq.toml) simulates the ring as extracted from that
+layout, the other blocks as schematics. The logic's OpenROAD flow is not
 built yet; signoff/pending lists it with every row not met.
 
 ```
@@ -61,31 +61,37 @@ docs/logic.md, docs/model.md, docs/loop.md, docs/jitter.md.
 The ring was redesigned for its layout (docs/ring.md; HIPQ design review,
 L1, L3 to L5): its core pfets draw from a node fed by lvt current legs,
 biased from a V-to-I on vcp and vcn (the control devices keep at least
-0.17 V of overdrive at the window's ends), one MIM a node a bit whose plate
+0.18 V of overdrive at the window's ends), one MIM a node a bit whose plate
 is tied to its node when its bit removes it (no plate floats), 149 devices
-as extraction counts them (480 before). These figures come from single
-`signoff sim` runs of each bench, not from a CI run; CI has not run on
-this ring yet.
+as extraction counts them (480 before). It is drawn in Magic
+(layout/hipq_ring.tcl; picture below) and every bench of the models
+configuration simulates it extracted. These figures come from single
+`signoff sim` runs of each bench on the extracted ring, up to eight at
+once, not from a CI run.
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| ring fmin_mhz / fmax_mhz | 239 / 1381 (schematic), 213 / 1046 (extracted) | 176 / 1081, 160 / 824 | 356 / 1831, 314 / 1380 | ring bench, schematic with wire estimates; drawn bench, extracted |
-| overlap_pct (min 5) | 10.1 | 8.2 | 8.9 | ring bench, schematic |
-| local Kvco/f over the window (0.08 to 0.12) | 0.0934 to 0.1196 | 0.0844 to 0.1099 | 0.0810 to 0.1150 | ring bench, schematic |
-| devices (max 150) | 149 | | | ring bench and drawn bench |
-| quadrature, mean + 3 sigma of 30 samples (max 5) | **9.21 deg** | | | quad bench, schematic (before the V-to-I's current was tripled) |
-| jitter rj_ps (max 12), estimate | | 9.70 | | jitter bench, schematic |
-| ring power at 800 MHz (budget 2.5 mW) | 1.84 mW | | | ring_power deck, schematic |
-| lock_err_ps / agree_err_pct / fit_ferr_pct | 2.58 / 7.64 / 0.016 | 0.78 / 8.66 / 0.043 | 2.11 / 4.75 / 0.041 | loop bench at 3.0 us, schematic (V-to-I at its first current) |
+| ring fmin_mhz / fmax_mhz | 211.3 / 1047.6 | 157.6 / 824.5 | 312.8 / 1382.8 | ring bench, extracted |
+| overlap_pct (min 5) | 11.25 | 8.77 | 10.44 | ring bench, extracted |
+| local Kvco/f over the window (0.08 to 0.12) | 0.0925 to 0.1172 | 0.0837 to 0.1048 | 0.0836 to 0.1141 | ring bench, extracted (sf: 0.0788, listed) |
+| control devices' least overdrive (min 0.15 V) | 0.180 | 0.185 | 0.195 | ring bench, extracted |
+| devices (max 150) | 149 | | | ring bench and drawn bench, extracted |
+| drawn fmax_mhz / fmin_mhz | 1048.0 / 211.3 | 825.1 / 157.6 | 1383.3 / 312.9 | drawn bench, extracted (signoff/hipq_ring.toml: SIGNOFF PASS) |
+| area | 8781.3 um2 | | | signoff/hipq_ring.toml |
+| bank bit_weight_err_pct (max 30) | 4.15 | | | bank bench, extracted |
+| quadrature, mean + 3 sigma of 30 samples (max 5) | **7.57 deg** | | | quad bench, extracted (listed) |
+| jitter rj_ps (max 12), estimate | | 10.0 | | jitter bench, extracted |
+| ring power at 800 MHz (budget 2.5 mW) | 2.08 mW | | | ring_power deck, extracted |
+| lock_err_ps / agree_err_pct / fit_ferr_pct | 2.29 / 5.74 / 0.029 | 3.80 / 12.59 / 0.033 | 3.64 / 11.25 / 0.016 | loop bench, 2.2 us, extracted |
+| cold start / relock (us) | 17.6 / 2.08 | 19.1 / 2.56 | 12.3 / 1.78 | model bench, fits from the extracted ring |
 
-The plates' creep is gone: the model now agrees with the transistor loop
-within 8.7 % at every corner (36.8 % before at ss_hot). The drawn ring
-passes DRC, LVS and its rows in signoff/hipq_ring.toml; it runs at 0.75 to
-0.91 of the schematic with its wire estimates (docs/ring.md, Layout).
-Quadrature misses its row: the inverter pfets hold 56 % of the variance,
-and sizes alone cost the Kvco/f or the power rows (docs/ring.md,
-Quadrature). The model and the loop have not yet been run on the extracted
-ring.
+Extracted against the schematic with its wire estimates, the ring runs at
+0.90 (band 0) down to 0.75 (band 31) of it at every corner; docs/ring.md
+(Results) gives every band at each corner. Quadrature misses its row: the
+inverter pfets hold 56 % of the variance, and sizes alone cost the Kvco/f
+or the power rows (docs/ring.md, Quadrature).
+
+![the drawn ring](docs/plots/ring_layout.png)
 
 ### The first loop's CI run
 

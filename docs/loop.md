@@ -132,6 +132,25 @@ than the 40 to 48 s of the first cut's runs at load 3 to 5 below; the
 share that the new ring's devices take and the share that is the
 machine's load were not separated.
 
+### With the drawn ring, extracted (runs of 2026-12-21, 08:54)
+
+Once signoff/hipq.toml gave the ring its layout, the loop bench simulates
+the extracted ring (capacitance only; the V-to-I's gains at 0.88 of the
+runs above, docs/failures/ring-extracted-kvco-high.md), 2.2 us after the
+close, three at once with up to five other simulations:
+
+| corner | lock_err_ps | ref_spur_dbc | power_mw | start's frequency error | fit_ferr_pct | agree_err_pct | band, vctl settled | settled after the close | static offset | wall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.29 | -67.22 | 16.50 | +0.005 % | 0.029 | 5.74 | 27, +0.260 V | 0.84 us | -13.0 ps | 26.9 min |
+| ss_hot | 3.80 | -68.68 | 15.86 | -0.009 % | 0.033 | 12.59 | 31, +0.441 V | 1.18 us | +29.7 ps | 21.1 min |
+| ff_cold | 3.64 | -64.75 | 17.51 | +0.060 % | 0.016 | 11.25 | 19, +0.561 V | 1.18 us | +35.0 ps | 35.4 min |
+
+Every corner locks, settled by 1.18 us with the 40 reference cycles of the
+measure to spare. The model agrees within 12.6 % (row: 20 %), wider than
+the 8.7 % of the schematic's runs above; the extracted ring locks at
+larger control voltages at ss_hot and ff_cold, but what widens the gap was
+not separated.
+
 ## Length, and whether it settled
 
 "Settled" is the end of the first 20-cycle window from which every later

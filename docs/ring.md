@@ -371,10 +371,117 @@ Not run on it: ring power, the divider at 1.3 x its top, sf and fs.
 Moving its Kvco/f back inside the window at tt (RB's share, or the legs'
 headroom) needs another round of ring runs at three corners.
 
-## Results (schematic, wire estimates, hipq_qbuf and the lane loads)
+## Results: the drawn ring in the models configuration (extracted)
 
-With the V-to-I at three times its first current (the sizing in
-cells/hipq_ring.sch now; runs `signoff sim signoff/hipq.toml ring --corner
+signoff/hipq.toml gives hipq_ring its layout (build/layout/hipq_ring.gds,
+made by `make layout`), so every bench of the models configuration
+simulates the ring as Magic extracts it (capacitance only) with the other
+blocks as schematics; the benches then put no inner wire estimates beside
+it. The sizing is the schematic's now (cells/hipq_ring.sch; the V-to-I's
+gains at 0.88 of the previous sizing's, RB 10 um, MPR 57 um:
+docs/failures/ring-extracted-kvco-high.md). Runs `signoff sim
+signoff/hipq.toml BENCH --corner C` of 2026-12-21, 08:54 to 09:45, up to
+eight simulations at once (sf and fs from benches/corners.toml):
+
+| corner | fmin_mhz | fmax_mhz | overlap_pct | rail_stalls | start_fails | kvco_min to kvco_max | kvco_slope_min to kvco_slope_max | ctl_vov_min_v | devices |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 211.3 | 1047.6 | 11.25 | 0 | 0 | 0.1050 to 0.1154 | 0.0925 to 0.1172 | 0.180 | 149 |
+| ss_hot | 157.6 | 824.5 | 8.77 | 0 | 0 | 0.0938 to 0.1041 | 0.0837 to 0.1048 | 0.185 | 149 |
+| ff_cold | 312.8 | 1382.8 | 10.44 | 0 | 0 | 0.0985 to 0.1135 | 0.0836 to 0.1141 | 0.195 | 149 |
+| sf (1.80 V, 25 C) | 195.0 | 967.1 | 9.29 | 0 | 0 | 0.0942 to 0.1029 | **0.0788** to 0.1056 | **0.026** | 149 |
+| fs (1.80 V, 25 C) | 231.1 | 1108.4 | 10.52 | 0 | 0 | 0.0996 to 0.1145 | 0.0819 to 0.1147 | 0.219 | 149 |
+
+The local Kvco/f holds 0.08 to 0.12 over the whole window in every band at
+tt, ss_hot and ff_cold (least at band 31's top segment and band 0's bottom
+one, greatest in the middle bands between 0 and +0.4 V); at sf the vcn
+control pfet (X97 in the extraction, MCB) keeps 0.026 V of overdrive at
+band 0, -0.8 V, and the bottom segment falls to 0.0788 (listed:
+kvco_slope_sf). The least overdrive at the three corners of the
+specification is MPR's and the legs' (0.180 to 0.195 V).
+
+Other benches on the extracted ring (same runs):
+
+- bank (tt): bit_weight_err_pct 4.15 (bits 0.67, 0.87, 0.49, -1.82,
+  -4.15 %); the schematic read 11.73: on the drawing the fixed wiring
+  capacitance of each node evens the capacitive half's steps.
+- quad (tt, 30 samples): 7.57 degrees at mean + 3 sigma (mean 3.20, sigma
+  1.46) against 5; the ring's outputs alone up to 7.55, hipq_qbuf's share
+  up to 2.10 (listed: hipq:spec:quadrature).
+- div: 0 wrong counts at 1129.2 MHz (ss_hot, 1.3 x 868.6) and 1896.1 MHz
+  (ff_cold, 1.3 x 1458.6); clock edge to fb edge 181.8 and 116.7 ps.
+- ring_power deck (tt, band 27, vctl = +0.26 V): 800.3 MHz, ring 2.08 mW
+  with its V-to-I (budget 2.5 mW), hipq_qbuf with the lane loads 13.65 mW,
+  ck90 90.1 degrees after ck0.
+- jitter (ss_hot, estimate): rj_ps 10.0 (row: 12), the ring's L(1 MHz)
+  -92.4 dBc/Hz (budget -94, listed: ring_phase_noise).
+- model: cold start 17.6 / 19.1 / 12.3 us, relock 2.08 / 2.56 / 1.78 us,
+  bandwidth 1.85 to 2.12 / 1.49 to 1.77 / 1.96 to 2.18 MHz, peaking 1.00 /
+  0.97 / 1.17 dB, logic_failures 4 / 4 / 0 (tt / ss_hot / ff_cold; model
+  fitted from block runs on the extracted ring).
+- loop (2.2 us of transistor loop, N = 16, 800 MHz): lock_err_ps 2.29 /
+  3.80 / 3.64, agree_err_pct 5.74 / 12.59 / 11.25, fit_ferr_pct 0.029 /
+  0.033 / 0.016, settled 0.84 / 1.18 / 1.18 us after the close, vctl
+  +0.26 / +0.44 / +0.56 V; wall time 27 / 21 / 35 minutes on a busy
+  machine.
+
+800 MHz at each corner: the loop bench locked in band 27 on tt (778.0 MHz
+at vctl = 0 in the ring bench's table), band 31 on ss_hot (768.3 MHz) and
+band 19 on ff_cold (752.9 MHz; band 20 reads 790.8 MHz), at the control
+voltages above.
+
+Extracted against schematic, band by band (vctl = 0; the extracted runs
+above against `signoff sim signoff/hipq.toml ring --corner C --schematic`,
+the schematic with its inner wire estimates, runs of 2026-12-21 09:10 to
+09:30; table made by `scripts/ring_ratio.py` from the two runs'
+ring_table.csv):
+
+| band | tt extracted MHz | tt schematic MHz | tt ratio | ss_hot extracted MHz | ss_hot schematic MHz | ss_hot ratio | ff_cold extracted MHz | ff_cold schematic MHz | ff_cold ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 228.9 | 255.3 | 0.897 | 169.1 | 186.1 | 0.909 | 339.5 | 382.5 | 0.888 |
+| 1 | 239.9 | 267.7 | 0.896 | 177.6 | 195.6 | 0.908 | 354.4 | 399.7 | 0.887 |
+| 2 | 251.4 | 281.6 | 0.893 | 185.9 | 205.4 | 0.905 | 371.0 | 420.0 | 0.883 |
+| 3 | 263.0 | 294.7 | 0.892 | 195.0 | 215.6 | 0.904 | 386.7 | 437.8 | 0.883 |
+| 4 | 275.9 | 310.3 | 0.889 | 203.9 | 226.2 | 0.902 | 405.9 | 461.7 | 0.879 |
+| 5 | 288.1 | 324.4 | 0.888 | 213.6 | 237.3 | 0.900 | 422.0 | 480.4 | 0.878 |
+| 6 | 301.4 | 340.5 | 0.885 | 223.4 | 249.0 | 0.897 | 440.7 | 503.4 | 0.875 |
+| 7 | 314.5 | 355.5 | 0.885 | 234.0 | 261.0 | 0.897 | 457.8 | 523.0 | 0.875 |
+| 8 | 329.7 | 375.1 | 0.879 | 243.6 | 273.1 | 0.892 | 482.1 | 555.2 | 0.868 |
+| 9 | 343.7 | 391.5 | 0.878 | 254.9 | 286.2 | 0.890 | 499.9 | 576.5 | 0.867 |
+| 10 | 358.9 | 410.7 | 0.874 | 266.3 | 300.4 | 0.886 | 521.0 | 603.8 | 0.863 |
+| 11 | 374.0 | 428.6 | 0.873 | 278.8 | 315.0 | 0.885 | 540.0 | 626.4 | 0.862 |
+| 12 | 391.9 | 451.2 | 0.869 | 291.4 | 330.5 | 0.881 | 566.2 | 660.1 | 0.858 |
+| 13 | 408.2 | 470.7 | 0.867 | 305.0 | 346.7 | 0.880 | 586.3 | 684.4 | 0.857 |
+| 14 | 426.3 | 494.3 | 0.863 | 319.1 | 364.5 | 0.875 | 610.9 | 717.1 | 0.852 |
+| 15 | 444.4 | 515.9 | 0.861 | 334.3 | 382.7 | 0.873 | 632.8 | 743.2 | 0.852 |
+| 16 | 467.0 | 548.0 | 0.852 | 346.0 | 399.2 | 0.867 | 673.6 | 803.0 | 0.839 |
+| 17 | 486.5 | 572.4 | 0.850 | 362.4 | 419.4 | 0.864 | 697.4 | 833.2 | 0.837 |
+| 18 | 508.6 | 602.8 | 0.844 | 379.6 | 442.4 | 0.858 | 726.7 | 874.8 | 0.831 |
+| 19 | 530.5 | 630.4 | 0.842 | 398.2 | 465.7 | 0.855 | 752.9 | 907.6 | 0.829 |
+| 20 | 557.0 | 667.8 | 0.834 | 417.3 | 491.8 | 0.849 | 790.8 | 962.8 | 0.821 |
+| 21 | 581.2 | 699.2 | 0.831 | 438.2 | 518.8 | 0.845 | 818.9 | 999.3 | 0.819 |
+| 22 | 609.7 | 739.4 | 0.825 | 461.0 | 550.2 | 0.838 | 855.5 | 1052.4 | 0.813 |
+| 23 | 637.2 | 775.5 | 0.822 | 485.4 | 582.2 | 0.834 | 886.9 | 1093.5 | 0.811 |
+| 24 | 674.3 | 831.3 | 0.811 | 509.1 | 617.0 | 0.825 | 944.7 | 1184.5 | 0.798 |
+| 25 | 705.3 | 874.4 | 0.807 | 536.9 | 655.1 | 0.819 | 979.6 | 1233.2 | 0.794 |
+| 26 | 741.8 | 931.6 | 0.796 | 566.9 | 700.9 | 0.809 | 1025.0 | 1307.1 | 0.784 |
+| 27 | 778.0 | 983.0 | 0.791 | 600.1 | 747.8 | 0.803 | 1065.0 | 1363.4 | 0.781 |
+| 28 | 825.7 | 1059.3 | 0.779 | 636.4 | 804.2 | 0.791 | 1129.4 | 1469.9 | 0.768 |
+| 29 | 867.2 | 1122.5 | 0.773 | 675.5 | 863.1 | 0.783 | 1173.8 | 1537.3 | 0.764 |
+| 30 | 918.7 | 1210.0 | 0.759 | 719.9 | 937.2 | 0.768 | 1235.1 | 1644.3 | 0.751 |
+| 31 | 968.7 | 1288.4 | 0.752 | 768.3 | 1013.3 | 0.758 | 1287.2 | 1724.5 | 0.746 |
+
+The ratio falls from about 0.90 at band 0 to 0.75 at band 31 at every
+corner: the extraction's wiring (about 33.5 fF a ring node against the 9
+fF of the estimates) weighs most where the least switched capacitance is
+left (docs/failures/layout-ring-wire-estimates.md).
+
+## Results on the schematic (earlier sizings; wire estimates, hipq_qbuf and the lane loads)
+
+These runs come before the models configuration took the drawn ring, on
+the sizings named; they stay as the schematic's record.
+
+With the V-to-I at three times its first current (MNB 0.71 um, MND 1.18
+um, RB 8.5 um, MPR 60 um; runs `signoff sim signoff/hipq.toml ring --corner
 C` of 2026-12-21, 07:16, three at once with other simulations):
 
 | corner | fmin_mhz | fmax_mhz | overlap_pct | rail_stalls | start_fails | kvco_min to kvco_max | kvco_slope_min to kvco_slope_max | ctl_vov_min_v | devices |
@@ -478,18 +585,24 @@ schematic's netlist, the extraction (capacitance only) and the drawn bench
 hipq_qbuf, 20 fF between the blocks and the lane loads) at tt, ss_hot and
 ff_cold, and the layout's fault.
 
-Its run of 2026-12-21 (07:16, the drawing of the schematic with the V-to-I
-at three times its current; extracted): SIGNOFF PASS; DRC clean in both
-decks; LVS matched; 149 devices in the extracted netlist (each m unit and
-gate one); area 8781.3 um2.
+Its run of 2026-12-21 (09:50, the drawing of the schematic's present
+sizing, the V-to-I's gains at 0.88 of the previous drawing's; extracted):
+SIGNOFF PASS; DRC clean in both decks; LVS matched; 149 devices in the
+extracted netlist (each m unit and gate one); area 8781.3 um2; both faults
+caught (the layout's via stack without via2, and the schematic's bank slip,
+both by LVS).
 
 | corner | drawn fmax_mhz (band 31, vctl +0.8 V; at least 800) | drawn fmin_mhz (band 0, -0.8 V; at most 500) |
 |---|---|---|
-| tt | 1046.06 | 213.32 |
-| ss_hot | 824.04 | 159.74 |
-| ff_cold | 1379.76 | 314.34 |
+| tt | 1048.00 | 211.29 |
+| ss_hot | 825.14 | 157.62 |
+| ff_cold | 1383.27 | 312.93 |
 
-Extracted against the schematic with its wire estimates (the drawing of
+The previous drawing (07:16, MNB 0.71 um, MND 1.18 um, RB 8.5 um, MPR 60
+um) read 1046.06 / 824.04 / 1379.76 and 213.32 / 159.74 / 314.34 MHz.
+The whole table of extracted against schematic, band by band at each
+corner, is in Results (above). An earlier one, bands 0, 16 and 31 alone,
+extracted against the schematic with its wire estimates (the drawing of
 04:42, 129 devices, before the V-to-I's change; vctl = 0, loaded as the
 drawn bench loads it; build/h_lay2 runs of that drawing, ck0 in MHz,
 extracted / schematic):
@@ -503,9 +616,9 @@ extracted / schematic):
 The ring nodes carry 33.4 to 33.7 fF of wiring each in the extraction
 (about 10 to vss, 9.6 to their own plates, 4.3 to the partner node),
 against the 9 fF a node of cells/hipq_ring_wires.spice: the schematic runs
-10 to 25 % fast against the drawing, most at the top band, where the least
+10 to 33 % fast against the drawing, most at the top band, where the least
 switched capacitance is left (docs/failures/layout-ring-wire-estimates.md).
-The top band at ss_hot keeps 3.0 % over 800 MHz extracted. The quad bench
+The top band at ss_hot keeps 3.1 % over 800 MHz extracted. The quad bench
 on the extracted ring with no mismatch reads 0.30 degrees at tt (0.001 on
 the schematic): the drawing's own systematic share, after its gap lines
 were reordered and the outputs' loads balanced
@@ -531,31 +644,33 @@ were reordered and the outputs' loads balanced
   `tests/test_ring_wire_nets.py` holds its ports equal to the netlist's
   inner nets.
 - `benches/blocks/ring_power.sp`, `benches/blocks/ring_drift.sp`: design
-  decks (their wire instance lists this ring's inner nets).
+  decks; they put no inner wire estimates beside the ring, which this
+  configuration simulates extracted (a `--schematic` run of them reads the
+  bare schematic, fast).
+- `scripts/ring_ratio.py`: the extracted-to-schematic table above, from two
+  ring bench runs' ring_table.csv (tests in `tests/test_ring_ratio.py`).
 
 ## Still open
 
-- Quadrature (HIPQ design review, L1): missed. The quad bench reads
-  9.21 degrees at mean + 3 sigma of 30 samples at tt on the first sizing
-  of this design against 5; the inverter pfets hold 56 % of the variance,
-  and sizes alone that reach 5 degrees cost the upper bands' Kvco/f or
-  about 6 mW of ring (Quadrature, above; three resizings recorded). What is
-  left: less starving of the pull-ups at the same current (a change to the
-  cell), or a correction of the phases after the ring.
-- Phase noise: the ring's L(1 MHz) at ss_hot is -91.5 dBc/Hz against the
-  -94 dBc/Hz budget (jitter bench, estimate); the jitter row (12 ps) is met
-  at 9.70 ps, its 9 ps stretch not.
-- Kvco/f holds its window at tt, ss_hot and ff_cold with little to spare
-  at each end (0.0810 and 0.1196). At sf the first sizing read 0.0774, with
-  the control pfets at 0.026 V of overdrive at the window's weak end
-  (docs/failures/ring-sf-control-overdrive.md); sf and fs were not rerun on
-  this sizing.
+- Quadrature (HIPQ design review, L1): missed. The quad bench reads 7.57
+  degrees at mean + 3 sigma of 30 samples at tt on the extracted ring (9.21
+  on the schematic of the previous sizing) against 5; the inverter pfets
+  hold 56 % of the variance, and sizes alone that reach 5 degrees cost the
+  upper bands' Kvco/f or about 6 mW of ring (Quadrature, above; three
+  resizings recorded). What is left: less starving of the pull-ups at the
+  same current (a change to the cell), or a correction of the phases after
+  the ring.
+- Phase noise: the ring's L(1 MHz) at ss_hot is -92.4 dBc/Hz against the
+  -94 dBc/Hz budget (jitter bench on the extracted ring, estimate); the
+  jitter row (12 ps) is met at 10.0 ps, its 9 ps stretch not.
+- Kvco/f holds its window at tt, ss_hot and ff_cold on the extracted ring
+  with 3 to 5 % to spare at each end (0.0836 and 0.1172). At sf it reads
+  0.0788, with the vcn control pfet at 0.026 V of overdrive at the
+  window's weak end (docs/failures/ring-sf-control-overdrive.md).
 - Device count: 149 of 150. The legs and their switches are single gates
   up to 83.2 um wide, drawn as long strips.
-- The models configuration still simulates this schematic with
-  cells/hipq_ring_wires.spice's estimates (9 fF a ring node, against 33.5
-  fF extracted): the drawn ring runs 0.75 to 0.91 of it. The ring's layout
-  key in signoff/hipq.toml, and the ring, quad, model and loop benches on
-  the extracted ring at every corner, come next; on the extracted ring at
-  tt the greatest Kvco/f read 0.126 (ring bench on the 06:02 drawing),
-  over the 0.12 row, which that step must settle.
+- The schematic with cells/hipq_ring_wires.spice's estimates (9 fF a ring
+  node, against about 33.5 fF extracted) runs 10 to 33 % fast against the
+  drawing and its Kvco/f sits lower (0.0778 at ss_hot, 0.0723 at ff_cold
+  in the --schematic runs above): a resize is to be judged on the
+  extracted ring, which the models configuration simulates.

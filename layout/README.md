@@ -21,7 +21,7 @@ configuration `signoff/hipq_ring.toml` runs DRC, LVS against
 
 ## What is drawn
 
-Every device of cells/hipq_ring.sch (its netlist of 2026-12-21 07:16), 149
+Every device of cells/hipq_ring.sch (its netlist of 2026-12-21 09:20), 149
 devices, each one finger and each m unit its own device (the count the
 drawn bench reads), ports `vdda vss vcp vcn band[4:0] ip in qp qn`
 labelled on metal in the top cell; 8781.3 um2 (bounding box, signoff's
@@ -45,7 +45,7 @@ area figure).
   docs/failures/layout-ring-quad-systematic.md.
 - V-to-I, outward of cell 1's stacks in the same two rows, one column a
   device (three units each of MCA, MCB lvt 0.42/0.35; MNA, MNC 2/1; MNB
-  0.71/1; MND 1.18/1; MPA, MPE 2/1; MNS lvt 1/6, gates on vdda), its nets on their own pieces of the gap lines; an m unit is drawn
+  0.625/1; MND 1.04/1; MPA, MPE 2/1; MNS lvt 1/6, gates on vdda), its nets on their own pieces of the gap lines; an m unit is drawn
   m times side by side, alike (MCA_1..MCA_3 and so on). The rows follow
   the widest device in each, now the V-to-I's 6 um devices: the N row is
   3 um taller and the P row 2 um than in the drawing of 04:42, the gap
@@ -53,7 +53,7 @@ area figure).
   RS3 (xhigh_po_0p35, l 7.6 each, in parallel: the kit's poly model takes
   no m, so the schematic draws three resistors) lie under the core's ptap
   rail, one under another 2 um apart, their ends joined by metal1;
-  XRB (high_po_0p69, l 8.5) over the ntap rail. MPR (lvt 60/0.5) is in
+  XRB (high_po_0p69, l 10) over the ntap rail. MPR (lvt 57/0.5) is in
   the legs' block.
 - Band bank, right of the core: one row a ring node (10.4 um, set by bit
   4's 9.6 um switch), one column a bit; in each cell MT (0.42 um, node to
@@ -90,7 +90,17 @@ inverters.
 
 ## What changed from the drawing of 04:42
 
-Last (07:16): the V-to-I's units became exact copies of the first
+Last (09:20): the sizes of the schematic's retune on the extracted ring
+(docs/failures/ring-extracted-kvco-high.md): MNB 0.71 -> 0.625 um, MND
+1.18 -> 1.04 um, MPR 60 -> 57 um (their strips shorter), XRB l 8.5 -> 10
+um (it grew leftward over the ntap rail, in the empty strip). Area and
+device count unchanged (8781.3 um2, 149). Checked: `signoff run
+signoff/hipq_ring.toml` SIGNOFF PASS (DRC clean in both decks, LVS
+matched, both faults caught); drawn bench fmax_mhz 1048.00 / 825.14 /
+1383.27 and fmin_mhz 211.29 / 157.62 / 312.93 MHz (tt / ss_hot /
+ff_cold). The figures under "Checks run" below are older drawings'.
+
+Before that (07:16): the V-to-I's units became exact copies of the first
 drawing's devices, three of each (MNA, MNB, MPA, MPE, MNC, MND at their
 04:42 widths, m = 3, like MCA, MCB and MNS), because wider single gates
 moved the mirrors' ratios by their narrow-width thresholds and Kvco/f with
