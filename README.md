@@ -56,7 +56,7 @@ docs/logic.md, docs/model.md, docs/loop.md, docs/jitter.md.
 
 ## Results
 
-### The redesigned and drawn ring (runs of 2026-12-21, after CI's run below)
+### The redesigned and drawn ring (CI's run of 2026-12-21)
 
 The ring was redesigned for its layout (docs/ring.md; HIPQ design review,
 L1, L3 to L5): its core pfets draw from a node fed by lvt current legs,
@@ -65,9 +65,12 @@ biased from a V-to-I on vcp and vcn (the control devices keep at least
 is tied to its node when its bit removes it (no plate floats), 149 devices
 as extraction counts them (480 before). It is drawn in Magic
 (layout/hipq_ring.tcl; picture below) and every bench of the models
-configuration simulates it extracted. These figures come from single
-`signoff sim` runs of each bench on the extracted ring, up to eight at
-once, not from a CI run.
+configuration simulates it extracted. Unless a row names another run,
+these figures come from CI's clean-clone run of 2026-12-21 (`.ci/run`,
+which calls `make test`: 2953 s on 8 cores; signoff/hipq.toml SIGNOFF
+OPEN on the rows of signoff/pending alone, signoff/hipq_ring.toml SIGNOFF
+PASS), which read the same as the single `signoff sim` runs made before
+it. Each says schematic, extracted or model.
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
@@ -78,18 +81,63 @@ once, not from a CI run.
 | devices (max 150) | 149 | | | ring bench and drawn bench, extracted |
 | drawn fmax_mhz / fmin_mhz | 1048.0 / 211.3 | 825.1 / 157.6 | 1383.3 / 312.9 | drawn bench, extracted (signoff/hipq_ring.toml: SIGNOFF PASS) |
 | area | 8781.3 um2 | | | signoff/hipq_ring.toml |
-| bank bit_weight_err_pct (max 30) | 4.15 | | | bank bench, extracted |
+| bank bit_weight_err_pct (max 30) | 4.15 | 8.29 | 4.00 | bank bench, extracted |
 | quadrature, mean + 3 sigma of 30 samples (max 5) | **7.57 deg** | | | quad bench, extracted (listed) |
 | jitter rj_ps (max 12), estimate | | 10.0 | | jitter bench, extracted |
-| ring power at 800 MHz (budget 2.5 mW) | 2.08 mW | | | ring_power deck, extracted |
+| ring power at 800 MHz (budget 2.5 mW) | 2.08 mW | | | ring_power deck, extracted (single run, not in CI) |
 | lock_err_ps / agree_err_pct / fit_ferr_pct | 2.29 / 5.74 / 0.029 | 3.80 / 12.59 / 0.033 | 3.64 / 11.25 / 0.016 | loop bench, 2.2 us, extracted |
-| cold start / relock (us) | 17.6 / 2.08 | 19.1 / 2.56 | 12.3 / 1.78 | model bench, fits from the extracted ring |
+| cold start / relock (us) | 17.6 / 2.08 | 19.1 / 2.56 | 12.3 / 1.78 | model bench, model fitted from the extracted ring |
+| bandwidth (MHz) / peaking (dB) | 1.85 to 2.12 / 1.00 | 1.49 to 1.77 / 0.97 | 1.96 to 2.18 / 1.17 | model bench, model |
+| logic_failures (max 0) | **4** | **4** | 0 | model bench, model (listed: logic_corner) |
+| ref_spur_dbc / loop power_mw | -67.2 / 16.5 | -68.7 / 15.9 | -64.8 / 17.5 | loop bench, extracted |
+| divider wrong counts at 1.3 x the top | 0 (1444.8 MHz) | 0 (1129.2 MHz) | 0 (1896.1 MHz) | div bench, extracted ring |
+| bench wall time in CI (ring / model / loop) | 8.4 / 8.8 / 24.9 min | 7.2 / 8.5 / 19.5 min | 10.6 / 10.2 / 31.1 min | CI (the loop's transistor run 21.7 / 16.8 / 24.8 min) |
 
 Extracted against the schematic with its wire estimates, the ring runs at
-0.90 (band 0) down to 0.75 (band 31) of it at every corner; docs/ring.md
-(Results) gives every band at each corner. Quadrature misses its row: the
-inverter pfets hold 56 % of the variance, and sizes alone cost the Kvco/f
-or the power rows (docs/ring.md, Quadrature).
+0.90 (band 0) down to 0.75 (band 31) of it at every corner (ratio of ck0's
+frequency at vctl = 0, extracted over schematic; ring bench runs of
+2026-12-21, the extracted ones above against `--schematic` runs of the same
+sizing; made by scripts/ring_ratio.py; docs/ring.md, Results, gives both
+frequencies):
+
+| band | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 0.897 | 0.909 | 0.888 |
+| 1 | 0.896 | 0.908 | 0.887 |
+| 2 | 0.893 | 0.905 | 0.883 |
+| 3 | 0.892 | 0.904 | 0.883 |
+| 4 | 0.889 | 0.902 | 0.879 |
+| 5 | 0.888 | 0.900 | 0.878 |
+| 6 | 0.885 | 0.897 | 0.875 |
+| 7 | 0.885 | 0.897 | 0.875 |
+| 8 | 0.879 | 0.892 | 0.868 |
+| 9 | 0.878 | 0.890 | 0.867 |
+| 10 | 0.874 | 0.886 | 0.863 |
+| 11 | 0.873 | 0.885 | 0.862 |
+| 12 | 0.869 | 0.881 | 0.858 |
+| 13 | 0.867 | 0.880 | 0.857 |
+| 14 | 0.863 | 0.875 | 0.852 |
+| 15 | 0.861 | 0.873 | 0.852 |
+| 16 | 0.852 | 0.867 | 0.839 |
+| 17 | 0.850 | 0.864 | 0.837 |
+| 18 | 0.844 | 0.858 | 0.831 |
+| 19 | 0.842 | 0.855 | 0.829 |
+| 20 | 0.834 | 0.849 | 0.821 |
+| 21 | 0.831 | 0.845 | 0.819 |
+| 22 | 0.825 | 0.838 | 0.813 |
+| 23 | 0.822 | 0.834 | 0.811 |
+| 24 | 0.811 | 0.825 | 0.798 |
+| 25 | 0.807 | 0.819 | 0.794 |
+| 26 | 0.796 | 0.809 | 0.784 |
+| 27 | 0.791 | 0.803 | 0.781 |
+| 28 | 0.779 | 0.791 | 0.768 |
+| 29 | 0.773 | 0.783 | 0.764 |
+| 30 | 0.759 | 0.768 | 0.751 |
+| 31 | 0.752 | 0.758 | 0.746 |
+
+Quadrature misses its row: the inverter pfets hold 56 % of the variance,
+and sizes alone cost the Kvco/f or the power rows (docs/ring.md,
+Quadrature).
 
 ![the drawn ring](docs/plots/ring_layout.png)
 

@@ -18,13 +18,13 @@ README's results come from.
 | R7 | the band span was too narrow for the kit's corners and for layout | ring bench rows range_low, range_high, band_overlap at every corner on the schematic; the extracted ring later | CI (schematic): 285.6 to 1417.5 MHz at tt, 185.8 to 1066.6 at ss_hot, 442.8 to 1872.2 at ff_cold, least overlap 6.19 %; the extracted ring comes with the layout (pending: cell_hipq_ring_layout) |
 | R8 | the divider and the fb clock had to follow the wider span | divider bench row divider_top at 1.3 x the ring's fastest frequency, every corner; the flow's slack rows with fb at 200 MHz | CI (schematic): 0 wrong counts at 1919.2, 1442.6 and 2527.0 MHz; flow rows pending (flow_hipq_ctrl) |
 | R9 | the quadrature buffers were under-budgeted | power row at tt from the loop bench, each block's power in its log | CI (schematic, loop bench at tt): 15.70 mW, of which qbuf with the lane loads 13.74, ring 1.27, divider 0.34, pump 0.19, bias 0.12, PFD 0.05 |
-| R10 | CI could not meet 30 minutes | bands batched in one ngspice process, minutes budgets at least twice each bench's time, faults aimed at short rows; .ci/run prints each configuration's time | CI took 2352 s (spec 1880 s, faults 402 s), under 60 minutes and over the 30-minute aim (ci_time, listed). Wall times a corner (tt / ss_hot / ff_cold): ring 245 / 225 / 276 s, bank 13 / 12 / 19 s, div 42 / 58 / 55 s, model 368 / 435 / 408 s, loop 1365 / 1015 / 1634 s (its fits 120 to 170 s of that); jitter 293 s at ss_hot; logic 208 s at tt; each bench's minutes at least twice these |
+| R10 | CI could not meet 30 minutes | bands batched in one ngspice process, minutes budgets at least twice each bench's time, faults aimed at short rows; .ci/run prints each configuration's time | CI's clean-clone run of 2026-12-21 with the drawn ring extracted in every bench took 2953 s (signoff/hipq.toml 2851 s: spec 2301 s, faults 550 s; signoff/hipq_ring.toml 32 s), under 60 minutes and over the 30-minute aim (ci_time, listed). Wall times a corner (tt / ss_hot / ff_cold): ring 503 / 432 / 637 s, bank 20 / 17 / 27 s, div 62 / 61 / 61 s, model 528 / 508 / 614 s, loop 1496 / 1168 / 1868 s (its fits and the model's compile 196 / 160 / 383 s of that); quad 48 s a sample at most (30 samples, 4.2 minutes in all); jitter 381 s at ss_hot; logic 319 s at tt; each bench's minutes at least twice these (ring 22, model 22, loop 64, logic 12). The first loop's CI (first-cut ring, schematic, 2352 s) ran the ring bench in 245 to 276 s and the loop in 1015 to 1634 s; the redesigned ring's schematic landed in 2193 s (its bench times not kept); what slows the benches that hold the extracted ring (its 445 wiring capacitors, the V-to-I's devices) was not separated |
 | L1 | quadrature misses its row | quad bench, 30 samples at tt (benches/quad.py, row quadrature) | built; missed: 8.22 deg on the first cut, 9.21 on the redesigned ring's schematic, 7.57 on the drawn ring extracted (mean + 3 sigma, runs of 2026-12-21; the last in the models configuration); start stacks no longer conduct at the crossing (0.4 % of the variance); the inverter pfets hold 56 %; three resizings recorded in docs/ring.md (Quadrature); listed (hipq:spec:quadrature) |
 | L2 | lock detection fails in part of the window | pump: common mode sensed at MOS gates (cells/hipq_cp.sch); cp_leak deck at both window ends at every corner; PFD: wide on the XOR of up and dn against 0.4 ns (cells/hipq_pfd.sch), pfd_phase deck; the loop bench's log (static offset, up and dn widths); the model bench's corner case with the fitted leak reaching LOCKED | cp_leak (schematic): 3.08 / 3.10 / 3.55 nA at tt / ss_hot / ff_cold against 20 nA; pfd_phase (schematic): reset pulse 203-227 / 255-288 / 158-178 ps, wide threshold 0.387 / 0.469 / 0.306 ns on the XOR, no dead zone; CI (loop bench, last 20 cycles): static offset -13 / -111 / -8 ps, up / dn 227 / 211, 258 / 347, 178 / 163 ps at tt / ss_hot / ff_cold (ss_hot's offset is the loop pulling against the ring's creep, L10); the leak case reaches LOCKED at every corner |
 | L3 | the ring has 480 devices as extraction counts them | a project row on the device count from the simulated netlist (ring_devices), then the drawn ring's row (drawn_devices) | redesigned: 149 devices in the extracted layout, counted from the netlist that every bench simulates (ring bench, models configuration; drawn bench, signoff/hipq_ring.toml: met, runs of 2026-12-21) |
 | L4 | the ring's range does not survive extraction | floorplan wire loads, the extraction ratio on a first placement, the drawn ring's range rows | the extraction ratio measured on a first rough wiring and on the whole drawing (0.90 at band 0 down to 0.75 at band 31 against the schematic with its estimates, every band at each corner in docs/ring.md, Results); drawn_fmax 825.1 MHz at ss_hot, drawn_fmin 312.9 MHz at ff_cold (extracted, met); the models configuration simulates the extracted ring in every bench: ring fmax 824.5 MHz at ss_hot, the loop locks at every corner (runs of 2026-12-21) |
 | L5 | Kvco/f collapses at the low end of the window | ring bench rows kvco_slope_low and kvco_slope_high (least and greatest local slope over the whole window, every band) and ctl_overdrive; the model's bandwidth and peaking at each lock point's local slope | a V-to-I stage feeds the ring's current legs: local slope on the extracted ring 0.0925 to 0.1172 (tt), 0.0837 to 0.1048 (ss_hot), 0.0836 to 0.1141 (ff_cold), control devices' least overdrive 0.180 to 0.195 V (ring bench, models configuration, runs of 2026-12-21); at sf 0.0788 (listed: kvco_slope_sf) |
-| L6 | CI at 55 minutes, the loop not split | the loop in one run with a 1 ns phase error and its start frequency measured, no held runs; PFD in 77 devices (was 178); the ring bench in about 4 minutes a corner; the band fault on the bank bench's short row; every bench single-threaded with minutes at least twice its time | see R10: the loop bench, 17 to 27 minutes a corner, is over its 20-minute target and under 30, so no split run |
+| L6 | CI at 55 minutes, the loop not split | the loop in one run with a 1 ns phase error and its start frequency measured, no held runs; PFD in 77 devices (was 178); the ring bench in about 4 minutes a corner; the band fault on the bank bench's short row; every bench single-threaded with minutes at least twice its time | see R10: the loop bench, 19.5 to 31.1 minutes a corner in CI with the extracted ring; the transistor loop itself 16.8 / 21.7 / 24.8 minutes at ss_hot / tt / ff_cold (the rest its block fits), under 30, so no split run; over the 20-minute target (ci_time, listed) |
 | L7 | a figure in the ring's notes was untrue (one MIM of mult = 4 a phase) | four MIM instances a phase in every deck; tests/test_lane_loads.py reads every deck in the tree | qbuf with the lane loads at tt 13.65 mW (ring_power.sp, schematic; was 7.26); the test passes and fails on the old decks |
 | L8 | a held band does not survive the supply and temperature swing | listed (held_band_drift); the logic bench's loss of lock in LOCKED restarts | open: comes after the flow (pending: held_band_drift) |
 | L9 | circuits lived in generators | the generators and `make schematics` are gone; the .sch files are the sources with their reasons beside the devices; design decks are plain decks run by `signoff sim` at any corner (benches/corners.toml adds ss, ff, sf, fs); one docs/ folder | done in this landing |

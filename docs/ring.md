@@ -381,7 +381,10 @@ it. The sizing is the schematic's now (cells/hipq_ring.sch; the V-to-I's
 gains at 0.88 of the previous sizing's, RB 10 um, MPR 57 um:
 docs/failures/ring-extracted-kvco-high.md). Runs `signoff sim
 signoff/hipq.toml BENCH --corner C` of 2026-12-21, 08:54 to 09:45, up to
-eight simulations at once (sf and fs from benches/corners.toml):
+eight simulations at once (sf and fs from benches/corners.toml); CI's
+clean-clone run of the same day (2953 s) read the same figures at tt,
+ss_hot and ff_cold, and the bank bench at its other corners (8.29 % at
+ss_hot, 4.00 % at ff_cold):
 
 | corner | fmin_mhz | fmax_mhz | overlap_pct | rail_stalls | start_fails | kvco_min to kvco_max | kvco_slope_min to kvco_slope_max | ctl_vov_min_v | devices |
 |---|---|---|---|---|---|---|---|---|---|
