@@ -6,7 +6,8 @@
                             error at the PFD after closing, with the model's
                             response to the same step (loop bench, tt)
 
-The ring and the transistor loop are schematic runs; the model's trace is
+The ring is simulated as extracted from its layout (signoff/hipq.toml
+gives its layout), the loop's other blocks as schematics; the model's trace is
 the real-number model's, fitted in the same loop bench run. `make plots`
 runs the two benches at tt with `signoff sim` and then this script; give
 other run folders as arguments:
@@ -54,7 +55,7 @@ def tuning(ring_dir):
     ax.set_yticks([300, 400, 500, 600, 800, 1000, 1400])
     ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    ax.set_title("HIPQ ring, 32 bands, tt, schematic (ring bench)")
+    ax.set_title("HIPQ ring, 32 bands, tt, extracted (ring bench)")
     fig.tight_layout()
     fig.savefig(OUT / "tuning_tt.png")
     plt.close(fig)
@@ -78,7 +79,7 @@ def lock(loop_dir):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot((t - t_close) * 1e6, w["v(xa.vcp)"] - w["v(xa.vcn)"], lw=0.8)
     a1.set_ylabel("vctl (V)")
-    a1.set_title("HIPQ loop, N = 16, tt: transistors (schematic) and model")
+    a1.set_title("HIPQ loop, N = 16, tt: transistors (ring extracted) and model")
     # both traces against their reference cycle from the step, k x 20 ns
     a2.plot(ks * 0.02, pe * 1e12,
             ".-", ms=3, lw=0.8, label="transistor loop")

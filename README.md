@@ -253,10 +253,13 @@ Not measured yet, each on signoff/pending: quadrature (its bench comes with
 the ring's redesign), the flow's slack and the logic's power.
 
 The plots: tuning curves and the lock transient drawn by scripts/plots.py
-from the tt run folders of the ring and loop benches of that CI run
-(schematic, with the model's step response beside the transistors'), and
-phase noise by source by scripts/plot_pn.py from the jitter bench's
-ss_hot run of 2026-12-20 (estimate; docs/jitter.md).
+from the tt run folders of the ring and loop benches of the single `signoff
+sim` runs of 2026-12-21 on the drawn ring (extracted; the loop's other
+blocks schematic, with the model's step response beside the transistors';
+CI's run read the same figures), and phase noise by source by
+scripts/plot_pn.py from the jitter bench's ss_hot run in CI's clean-clone
+run of 2026-12-21 (drawn ring, extracted; estimate; docs/jitter.md). The
+figures above this paragraph in this section are the first loop's CI run's.
 
 ![tuning curves](docs/plots/tuning_tt.png)
 ![lock transient](docs/plots/lock_tt.png)

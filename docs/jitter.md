@@ -59,6 +59,24 @@ which it is for 98.5 % of each reference cycle. (An earlier run on the
 pump before its common-mode sense moved to MOS gates gave 2.0 pA/rtHz
 idle, 1.5 ps from the pump and 8.57 ps in all.)
 
+### On the drawn ring, extracted (CI's run of 2026-12-21)
+
+Once the models configuration took the drawn ring (docs/ring.md), the
+bench runs it extracted. CI's clean-clone run (the same figures as the
+single `signoff sim signoff/hipq.toml jitter --corner ss_hot` run before
+it), ss_hot, estimate: lock point band 31, vctl +0.439 V, local Kvco 71.2
+MHz/V (0.089 per V); the ring alone L(1 MHz) **-92.4 dBc/Hz** (budget -94;
+33 % white, 67 % flicker at 1 MHz); rj from the ring 9.96 ps, pump 0.48,
+filter resistors 0.67, bias under 0.01; **rj_ps 10.00** (row 12 met,
+stretch 9 missed; 9.43 ps with the filter as the corner's AC analysis
+gives it). Shares of rj^2: ring 99.3 %, pump 0.2 %, filter resistors 0.5 %.
+The leading devices at 1 MHz: the legs' diode MPR (X118 in the extraction,
+15.2 % of the ring, 73 % of it white), the four inverter nfets MIN* (8.1 to
+8.2 % each, mostly flicker) and the three MND units (5.7 % each). The plot
+below is scripts/plot_pn.py on the phase_noise.csv of CI's clean-clone
+run of 10:34 that day (drawn ring, extracted; the same figures); the table
+above is the first cut's.
+
 ![phase noise by source, ss_hot](plots/phase_noise_ss_hot.png)
 
 The plot is scripts/plot_pn.py on the ss_hot run's phase_noise.csv: each
