@@ -91,7 +91,7 @@ it. Each says schematic, extracted or model.
 | logic_failures (max 0) | **4** | **4** | 0 | model bench, model (listed: logic_corner) |
 | ref_spur_dbc / loop power_mw | -67.2 / 16.5 | -68.7 / 15.9 | -64.8 / 17.5 | loop bench, extracted |
 | divider wrong counts at 1.3 x the top | 0 (1444.8 MHz) | 0 (1129.2 MHz) | 0 (1896.1 MHz) | div bench, extracted ring |
-| bench wall time in CI (ring / model / loop) | 8.4 / 8.8 / 24.9 min | 7.2 / 8.5 / 19.5 min | 10.6 / 10.2 / 31.1 min | CI (the loop's transistor run 21.7 / 16.8 / 24.8 min) |
+| bench wall time in CI (ring / model / loop) | 8.4 / 8.8 / 24.9 min | 7.2 / 8.5 / 19.5 min | 10.6 / 10.2 / 31.1 min | CI (the loop's transistor run 21.7 / 16.8 / 24.8 min); two later clean-clone runs took 2879 and 3291 s in all, the loop at ff_cold 29.6 and 35.2 min |
 
 Extracted against the schematic with its wire estimates, the ring runs at
 0.90 (band 0) down to 0.75 (band 31) of it at every corner (ratio of ck0's

@@ -18,7 +18,7 @@ README's results come from.
 | R7 | the band span was too narrow for the kit's corners and for layout | ring bench rows range_low, range_high, band_overlap at every corner on the schematic; the extracted ring later | CI (schematic): 285.6 to 1417.5 MHz at tt, 185.8 to 1066.6 at ss_hot, 442.8 to 1872.2 at ff_cold, least overlap 6.19 %; the extracted ring comes with the layout (pending: cell_hipq_ring_layout) |
 | R8 | the divider and the fb clock had to follow the wider span | divider bench row divider_top at 1.3 x the ring's fastest frequency, every corner; the flow's slack rows with fb at 200 MHz | CI (schematic): 0 wrong counts at 1919.2, 1442.6 and 2527.0 MHz; flow rows pending (flow_hipq_ctrl) |
 | R9 | the quadrature buffers were under-budgeted | power row at tt from the loop bench, each block's power in its log | CI (schematic, loop bench at tt): 15.70 mW, of which qbuf with the lane loads 13.74, ring 1.27, divider 0.34, pump 0.19, bias 0.12, PFD 0.05 |
-| R10 | CI could not meet 30 minutes | bands batched in one ngspice process, minutes budgets at least twice each bench's time, faults aimed at short rows; .ci/run prints each configuration's time | CI's clean-clone run of 2026-12-21 with the drawn ring extracted in every bench took 2953 s (signoff/hipq.toml 2851 s: spec 2301 s, faults 550 s; signoff/hipq_ring.toml 32 s), under 60 minutes and over the 30-minute aim (ci_time, listed). Wall times a corner (tt / ss_hot / ff_cold): ring 503 / 432 / 637 s, bank 20 / 17 / 27 s, div 62 / 61 / 61 s, model 528 / 508 / 614 s, loop 1496 / 1168 / 1868 s (its fits and the model's compile 196 / 160 / 383 s of that); quad 48 s a sample at most (30 samples, 4.2 minutes in all); jitter 381 s at ss_hot; logic 319 s at tt; each bench's minutes at least twice these (ring 22, model 22, loop 64, logic 12). The first loop's CI (first-cut ring, schematic, 2352 s) ran the ring bench in 245 to 276 s and the loop in 1015 to 1634 s; the redesigned ring's schematic landed in 2193 s (its bench times not kept); what slows the benches that hold the extracted ring (its 445 wiring capacitors, the V-to-I's devices) was not separated |
+| R10 | CI could not meet 30 minutes | bands batched in one ngspice process, minutes budgets at least twice each bench's time, faults aimed at short rows; .ci/run prints each configuration's time | CI's clean-clone run of 2026-12-21 with the drawn ring extracted in every bench took 2953 s (signoff/hipq.toml 2851 s: spec 2301 s, faults 550 s; signoff/hipq_ring.toml 32 s), under 60 minutes and over the 30-minute aim (ci_time, listed). Wall times a corner (tt / ss_hot / ff_cold): ring 503 / 432 / 637 s, bank 20 / 17 / 27 s, div 62 / 61 / 61 s, model 528 / 508 / 614 s, loop 1496 / 1168 / 1868 s (its fits and the model's compile 196 / 160 / 383 s of that); quad 48 s a sample at most (30 samples, 4.2 minutes in all); jitter 381 s at ss_hot; logic 319 s at tt; each bench's minutes at least twice these (ring 22, model 22, loop 64, logic 12). Two later clean-clone runs took 2879 s and 3291 s (loop at ff_cold 29.6 and 35.2 minutes, ring 11.4 and model 11.3 minutes at ff_cold in the slower), so ring and model have 24 minutes and the loop 72. The first loop's CI (first-cut ring, schematic, 2352 s) ran the ring bench in 245 to 276 s and the loop in 1015 to 1634 s; the redesigned ring's schematic landed in 2193 s (its bench times not kept); what slows the benches that hold the extracted ring (its 445 wiring capacitors, the V-to-I's devices) was not separated |
 | L1 | quadrature misses its row | quad bench, 30 samples at tt (benches/quad.py, row quadrature) | built; missed: 8.22 deg on the first cut, 9.21 on the redesigned ring's schematic, 7.57 on the drawn ring extracted (mean + 3 sigma, runs of 2026-12-21; the last in the models configuration); start stacks no longer conduct at the crossing (0.4 % of the variance); the inverter pfets hold 56 %; three resizings recorded in docs/ring.md (Quadrature); listed (hipq:spec:quadrature) |
 | L2 | lock detection fails in part of the window | pump: common mode sensed at MOS gates (cells/hipq_cp.sch); cp_leak deck at both window ends at every corner; PFD: wide on the XOR of up and dn against 0.4 ns (cells/hipq_pfd.sch), pfd_phase deck; the loop bench's log (static offset, up and dn widths); the model bench's corner case with the fitted leak reaching LOCKED | cp_leak (schematic): 3.08 / 3.10 / 3.55 nA at tt / ss_hot / ff_cold against 20 nA; pfd_phase (schematic): reset pulse 203-227 / 255-288 / 158-178 ps, wide threshold 0.387 / 0.469 / 0.306 ns on the XOR, no dead zone; CI (loop bench, last 20 cycles): static offset -13 / -111 / -8 ps, up / dn 227 / 211, 258 / 347, 178 / 163 ps at tt / ss_hot / ff_cold (ss_hot's offset is the loop pulling against the ring's creep, L10); the leak case reaches LOCKED at every corner |
 | L3 | the ring has 480 devices as extraction counts them | a project row on the device count from the simulated netlist (ring_devices), then the drawn ring's row (drawn_devices) | redesigned: 149 devices in the extracted layout, counted from the netlist that every bench simulates (ring bench, models configuration; drawn bench, signoff/hipq_ring.toml: met, runs of 2026-12-21) |
