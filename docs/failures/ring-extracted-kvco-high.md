@@ -25,7 +25,8 @@ raised Kvco/f in every band (0.0997 to 0.1273 at ss_hot, fmax 801 MHz),
 so RB is a large share of the current even at the top; RB 10 um with the
 V-to-I's gains at 0.91 gave 0.0852 to 0.1200 over tt and ss_hot, fmax
 812.5 MHz at ss_hot; MPR 60 -> 57 um put 5 % more current in every leg
-(fmax 828 MHz). Chosen: MNB 0.71 -> 0.625 um, MND 1.18 -> 1.04 um (gains
+(fmax 828 MHz). RB 34 um stopped the ring bench at ss_hot (band 0 slower
+than even its wide schedule allows), so that candidate was not read. Chosen: MNB 0.71 -> 0.625 um, MND 1.18 -> 1.04 um (gains
 at 0.88, their ratio kept for the curvature), RB 10 um, MPR 57 um:
 0.0927 to 0.1164 at tt, 0.0832 to 0.1042 at ss_hot, 0.0840 to 0.1143 at
 ff_cold, fmax 825.9 MHz at ss_hot in the exploration. Schematic and
