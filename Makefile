@@ -57,7 +57,8 @@ deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	@t0=$$(date +%s); $(PYTHON) -m pytest -q tests || exit 1; \
+	  echo "== pytest took $$(( $$(date +%s) - t0 )) s"
 
 signoff: cells layout
 	@for c in $(CONFIGS); do \
