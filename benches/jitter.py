@@ -5,13 +5,16 @@ A signoff command bench; its row is held at ss_hot, and it runs at any
 corner. ngspice has no periodic noise analysis and its devices are silent in
 a transient, so the figure is an estimate, printed as one, built from:
 
-1. The start point, as calibration finds it: the search (five binary steps
-   from code 16 at vctl = 0, keeping a bit while the ring stays below
-   800 MHz) and the check (the code must bracket 800 MHz between
-   vctl = -0.8 V and +0.8 V with 2 % to spare, else one code toward it),
-   then vctl for 800 MHz and the local Kvco from a secant across it. The
-   ring is loaded as in the loop: hipq_qbuf, the lane loads on every phase,
-   the divider's clock input (hipq_div held in reset).
+1. The start point, as calibration finds it. The pre ties' levels come
+   from an operating point of hipq_bias + hipq_cp + hipq_lf with en low
+   and pre at 01, 11 and 10. The search (five binary steps from code 16 at
+   the 01 tie) and the check (counts at the 11 and 10 ties) read the
+   ring's frequency there and count it as hipq_seq does, over every window
+   phase (hipq.jitter.check_codes); every code calibration can close on
+   is estimated and the worst is printed. Then vctl for 800 MHz and the
+   local Kvco from a secant across it. The ring is loaded as in the loop:
+   hipq_qbuf, the lane loads on every phase, the divider's clock input
+   (hipq_div held in reset).
 2. The ring's impulse sensitivity: one transient at the lock point with 40
    charge kicks of KICK_Q, 32 on n1p at phases spread over the cycle and 8
    on n2p, and its kick-free twin, whose crossings take out the free ring's
@@ -30,11 +33,12 @@ a transient, so the figure is an estimate, printed as one, built from:
    reset pulse, PFD_ON of each reference cycle), and the pump's measured
    current. The kit's poly resistor body is a behavioural resistor, which
    ngspice treats as noiseless, so the filter's resistor noise comes from
-   Nyquist's theorem on the filter's AC impedance at the corner,
-   4 k T Re(Z), a side.
+   Nyquist's theorem on the corner's fitted filter, 4 k T Re(Z), a side.
 4. The loop: G = 2 Icp Z Kvco / (N s) with the measured Icp and local Kvco,
-   R = 29.5 kOhm, C1 = 26 pF, C2 = 0.87 pF a side, N = 16; the ring's noise
-   through 1 / (1 + G), control noise through 2 pi Kvco / s / (1 + G).
+   N = 16, and the corner's filter, R, C1 and C2 a side fitted to hipq_lf's
+   admittance as the model bench fits them (hipq.fit.measure_filter); the
+   ring's noise through 1 / (1 + G), control noise through
+   2 pi Kvco / s / (1 + G).
    Integrated from 10 kHz to 25 MHz. The reference is taken as ideal; the
    PFD's and the divider's own noise are not in this estimate (their budget
    is 2 ps).
@@ -53,7 +57,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hipq import benchlib as bl  # noqa: E402
+from hipq import fit  # noqa: E402
 from hipq import jitter as jm  # noqa: E402
+from hipq import loopgain as lg  # noqa: E402
 from hipq import measure as ms  # noqa: E402
 from hipq import spice  # noqa: E402
 
@@ -62,7 +68,7 @@ N = 16
 F_OUT = N * F_REF
 VCM_SHARE = 0.5            # the pump's CMFB holds (vcp + vcn)/2 at vdda/2
 TRIM_BITS = (0, 1, 0)      # trim = 2, nominal: 28.6 uA a side at tt
-R_F, C1_F, C2_F = 29.5e3, 26e-12, 0.87e-12   # the filter, a side (loop values)
+PRE = {"mid": (0, 1), "lo": (1, 1), "hi": (1, 0)}   # pre[1], pre[0] of each tie
 PFD_ON = 300e-12           # up and dn both on each reference cycle: the top
                            # of the PFD reset pulse's 150-300 ps budget
 BAND = (10e3, 25e6)        # integration band
@@ -89,15 +95,20 @@ def log(msg):
 # Deck pieces
 
 
-def control_drive(vdd, vctl):
+def split(vdd, vctl):
+    """vcp and vcn for vctl about the common mode that the CMFB holds."""
+    vcm = VCM_SHARE * vdd
+    return vcm + vctl / 2, vcm - vctl / 2
+
+
+def control_drive(vcp, vcn):
     """vcp and vcn through 1 kOhm of kit poly onto 2 pF of kit MIM: 2 ns,
     so that the ring's kick-back from its start has died out before the
     first charge kick (10 kOhm left the period drifting for 100 ns), and
     the control stays put while the ring's own sensitivity is read; the
     control's own noise is counted apart, through Kvco."""
-    vcm = VCM_SHARE * vdd
     out = []
-    for node, v in (("vcp", vcm + vctl / 2), ("vcn", vcm - vctl / 2)):
+    for node, v in (("vcp", vcp), ("vcn", vcn)):
         out.append(f"v{node} {node}_s 0 {v:.6f}")
         out.append(f"xr{node} {node}_s {node} 0 sky130_fd_pr__res_high_po_0p35 "
                    "l=0.35 mult=1")
@@ -120,11 +131,12 @@ xdiv vdd 0 cdiv vdd vdd 0 0 fb hipq_div
 """
 
 
-def ring_deck(c, code, vctl, title):
+def ring_deck(c, code, ctl, title):
+    """The loaded ring at band `code` with vcp and vcn at ctl = (vcp, vcn)."""
     vdd = c["vdd"]
     d = bl.frame(c, title)
     d += f"vdd vdd 0 {vdd}\n"
-    d += control_drive(vdd, vctl)
+    d += control_drive(*ctl)
     d += band_pins(code, vdd)
     d += RING_LOADED
     d += bl.ring_out_wires()
@@ -133,6 +145,25 @@ def ring_deck(c, code, vctl, title):
         d += bl.lane_loads(ph, ph)
     d += bl.ring_kick("xring", vdd)
     return d
+
+
+def pump_pins(vdd, en, pre):
+    """The pump's logic pins: en, pre[1:0] = pre, trim 2, up and dn low;
+    the bias enabled (ben)."""
+    pins = [("ben", "ben", 1), ("en", "en", en), ("pre1", "pre[1]", pre[0]),
+            ("pre0", "pre[0]", pre[1]), ("up", "up", 0), ("upb", "upb", 1),
+            ("dn", "dn", 0), ("dnb", "dnb", 1)]
+    pins += [(f"trim{b}", f"trim[{b}]", TRIM_BITS[2 - b]) for b in (2, 1, 0)]
+    return "".join(bl.level_pin(name, node, high, vdd) for name, node, high in pins)
+
+
+# hipq_bias, hipq_cp and hipq_lf joined as in hipq_analog: a change of
+# their ports is made here alone
+PUMP_FILTER = """\
+xbias vdd 0 ben ib_cp ib_cmfb ok hipq_bias
+xcp vdd 0 up upb dn dnb en pre[1] pre[0] trim[2] trim[1] trim[0] ib_cp ib_cmfb vcp vcn hipq_cp
+xlf vcp vcn 0 hipq_lf
+"""
 
 
 def run(c, deck, tag):
@@ -145,9 +176,40 @@ def run(c, deck, tag):
 # 1. The start point
 
 
-def ring_freq(c, code, vctl, tag):
-    """ck0's frequency at band `code` and control `vctl`."""
-    d = ring_deck(c, code, vctl, f"jitter bench: ring run {tag}")
+def tie_levels(c):
+    """vcp and vcn (V) under each pre tie, {"mid", "lo", "hi"}: the
+    operating point of bias, pump and filter with en low, as in CHECK."""
+    vdd = c["vdd"]
+    d = bl.frame(c, "jitter bench: the pre ties' levels")
+    d += f"vdd vdd 0 {vdd}\n"
+    d += pump_pins(vdd, 0, PRE["mid"])
+    d += PUMP_FILTER
+    d += ".control\nset num_threads=1\n"
+    for tie, (p1, p0) in PRE.items():
+        d += (f"alter @vpre1[dc] = {vdd * p1}\nalter @vpre0[dc] = {vdd * p0}\n"
+              f"op\nprint v(vcp) v(vcn) v(ok) > {c['dir']}/tie_{tie}.txt\n"
+              "destroy all\n")
+    d += ".endc\n.end\n"
+    run(c, d, "ties")
+    ties = {}
+    for tie in PRE:
+        path = c["dir"] / f"tie_{tie}.txt"
+        vcp, vcn, ok = (spice.measured(path, k) for k in ("v(vcp)", "v(vcn)", "v(ok)"))
+        if ok < 0.5 * vdd:
+            raise bl.BenchError(f"tie {tie}: the bias's ok is low")
+        ties[tie] = (vcp, vcn)
+    vctl = {t: p - n for t, (p, n) in ties.items()}
+    log("pre ties (en low, operating point): " + ", ".join(
+        f"{t} vctl {vctl[t]:+.4f} V (common mode {(p + n) / 2:.4f} V)"
+        for t, (p, n) in ties.items()))
+    if not vctl["lo"] < vctl["mid"] < vctl["hi"]:
+        raise bl.BenchError("the ties are out of order: lo, mid, hi")
+    return ties
+
+
+def ring_freq(c, code, ctl, tag):
+    """ck0's frequency at band `code` with vcp and vcn at ctl."""
+    d = ring_deck(c, code, ctl, f"jitter bench: ring run {tag}")
     d += f"""
 .control
 set num_threads=1
@@ -164,42 +226,48 @@ wrdata {c['dir']}/{tag}.txt v(ck0)
                         min_cycles=8)
 
 
-def find_start(c):
-    """The band calibration keeps for 800 MHz, the vctl that gives it, the
-    local Kvco there (Hz/V) and the ring's frequency at that vctl."""
-    code = 0
-    for bit in range(4, -1, -1):
-        trial = code | (1 << bit)
-        f = ring_freq(c, trial, 0.0, f"search{trial}")
-        log(f"search: band {trial} at vctl 0 V: {f / 1e6:.1f} MHz")
-        if f < F_OUT:
-            code = trial
-    pts = {}
-    for attempt in range(2):
-        lo = ring_freq(c, code, -0.8, f"check{code}_lo")
-        hi = ring_freq(c, code, +0.8, f"check{code}_hi")
-        pts = {-0.8: lo, 0.8: hi}
-        log(f"check: band {code} spans {lo / 1e6:.1f} to {hi / 1e6:.1f} MHz")
-        move = (+1 if hi < 1.02 * F_OUT and code < 31 else
-                -1 if lo > 0.98 * F_OUT and code > 0 else 0)
-        if move == 0:
-            break
-        if attempt == 1:
-            raise bl.BenchError(f"check: band {code} fails twice; calibration "
-                                "would fail at this corner")
-        code += move
-    if not pts[-0.8] < F_OUT < pts[0.8]:
-        raise bl.BenchError(f"band {code} does not reach 800 MHz in the window")
-    pts[0.0] = ring_freq(c, code, 0.0, f"b{code}_v0")
+def calibrate(c, ties):
+    """The codes calibration can close on for 800 MHz ({code: {vctl: f}},
+    the ring's frequency at the three ties), as hipq_seq counts them."""
+    seen = {}
+
+    def f_at(code, tie):
+        if (code, tie) not in seen:
+            seen[code, tie] = ring_freq(c, code, ties[tie], f"{tie}{code}")
+            log(f"band {code} at the {tie} tie: {seen[code, tie] / 1e6:.2f} MHz")
+        return seen[code, tie]
+
+    finals, _ = lg.search_results(lambda b: f_at(b, "mid"), N, F_REF)
+    log(f"search ends on band {sorted(finals)} (every window phase)")
+    codes, can_fail = set(), False
+    for code in sorted(finals):
+        chosen, fail = jm.check_codes(lambda b: (f_at(b, "lo"), f_at(b, "hi")),
+                                      code, N, F_REF)
+        codes |= chosen
+        can_fail |= fail
+    if can_fail:
+        log("check: some window phase ends in CAL_FAIL at this corner")
+    if not codes:
+        raise bl.BenchError("calibration closes on no band at this corner")
+    log(f"check closes on band {sorted(codes)}")
+    return {code: {ties[t][0] - ties[t][1]: f_at(code, t) for t in PRE}
+            for code in sorted(codes)}
+
+
+def lock_point(c, code, pts):
+    """vctl for 800 MHz on band `code` and the local Kvco there (Hz/V),
+    from its frequencies at the ties `pts` {vctl: f} and two secants."""
     vs = np.array(sorted(pts))
     fs = np.array([pts[v] for v in vs])
     if not np.all(np.diff(fs) > 0):
         raise bl.BenchError(f"band {code}: frequency does not rise with vctl")
+    if not fs[0] < F_OUT < fs[-1]:
+        raise bl.BenchError(f"band {code} does not reach 800 MHz between the ties")
     vctl = float(np.interp(F_OUT, fs, vs))
     dv = 0.05
     for it in range(2):
-        f_lo = ring_freq(c, code, vctl - dv, f"b{code}_lock{it}_lo")
-        f_hi = ring_freq(c, code, vctl + dv, f"b{code}_lock{it}_hi")
+        f_lo = ring_freq(c, code, split(c["vdd"], vctl - dv), f"b{code}_lock{it}_lo")
+        f_hi = ring_freq(c, code, split(c["vdd"], vctl + dv), f"b{code}_lock{it}_hi")
         kvco = (f_hi - f_lo) / (2 * dv)
         f_mid = (f_lo + f_hi) / 2
         log(f"band {code} at vctl {vctl:+.4f} +- {dv} V: {f_lo / 1e6:.2f} .. "
@@ -212,7 +280,7 @@ def find_start(c):
             break
     if abs(vctl) > 0.8:
         raise bl.BenchError(f"800 MHz needs vctl {vctl:+.3f} V, outside the window")
-    return code, vctl, kvco
+    return vctl, kvco
 
 
 # ---------------------------------------------------------------------------
@@ -260,7 +328,8 @@ def isf_run(c, code, vctl, period):
     vecs = " ".join(f"v(xring.{n})" for n in HELD)
     edges, waves = {}, {}
     for tag in ("twin", "kicks"):
-        d = ring_deck(c, code, vctl, f"jitter bench: ring, {tag} run")
+        d = ring_deck(c, code, split(c["vdd"], vctl),
+                      f"jitter bench: ring, {tag} run")
         if tag == "kicks":
             d += kick_sources(plan)
         d += f"""
@@ -410,31 +479,17 @@ def ring_noise(c, code, vctl, xb, volts):
 def pump_noise(c, vctl):
     """The pump's and bias's differential noise current into the filter,
     pump idle and both on ({device: (white, flicker)} each, A^2/Hz), the
-    pump's current a side (A), the filter's impedance a side (ohm, complex)
-    and f."""
+    pump's current a side (A) and f."""
     vdd = c["vdd"]
-    vcm = VCM_SHARE * vdd
-    vcp, vcn = vcm + vctl / 2, vcm - vctl / 2
+    vcp, vcn = split(vdd, vctl)
     d = bl.frame(c, "jitter bench: pump, filter and bias noise at the lock point")
     d += f"vdd vdd 0 {vdd}\n"
-    pins = [("en", "en", 1), ("pre1", "pre[1]", 0), ("pre0", "pre[0]", 0),
-            ("up", "up", 0), ("upb", "upb", 1), ("dn", "dn", 0), ("dnb", "dnb", 1)]
-    pins += [(f"trim{b}", f"trim[{b}]", TRIM_BITS[2 - b]) for b in (2, 1, 0)]
-    for name, node, high in pins:
-        d += bl.level_pin(name, node, high, vdd)
-    d += ("xbias vdd 0 en ib_cp ib_cmfb ok hipq_bias\n"
-          "xcp vdd 0 up upb dn dnb en pre[1] pre[0] trim[2] trim[1] trim[0] "
-          "ib_cp ib_cmfb vcp vcn hipq_cp\n"
-          "xlf vcp vcn 0 hipq_lf\n"
-          f"vhp vcp 0 dc {vcp:.6f} ac 1\n"
+    d += pump_pins(vdd, 1, (0, 0))
+    d += PUMP_FILTER
+    d += (f"vhp vcp 0 dc {vcp:.6f} ac 1\n"
           f"vhn vcn 0 dc {vcn:.6f}\n"
           "* the differential current into the filter: i(vhp) - i(vhn)\n"
-          "hp o om vhp 1\nhn om 0 vhn -1\n"
-          "* a second filter alone, driven by 1 A of AC: its impedance\n"
-          "xlfz zp zn 0 hipq_lf\n"
-          "iz 0 zp dc 0 ac 1\n"
-          f"vzp zp_s 0 {vcp:.6f}\nrzp zp_s zp 1e12 noisy=0\n"
-          f"vzn zp_n 0 {vcn:.6f}\nrzn zp_n zn 1e12 noisy=0\n")
+          "hp o om vhp 1\nhn om 0 vhn -1\n")
     states = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1), "both": (1, 1)}
     d += ".control\nset num_threads=1\nset filetype=ascii\n"
     for st, (up, dn) in states.items():
@@ -445,21 +500,12 @@ def pump_noise(c, vctl):
         if st in ("idle", "both"):
             d += (f"noise v(o) vhp {NOISE_SWEEP} 1\nsetplot noise1\n"
                   f"write {c['dir']}/cp_{st}.raw\ndestroy all\n")
-    d += (f"ac {NOISE_SWEEP}\nwrite {c['dir']}/lf_z.raw v(zp)\n"
-          ".endc\n.end\n")
+    d += ".endc\n.end\n"
     run(c, d, "pump_noise")
     cur = {}
     for st in states:
-        txt = (c["dir"] / f"cp_op_{st}.txt").read_text()
-        vals = {}
-        for line in txt.splitlines():
-            m = re.match(r"^\s*(\S+)\s*=\s*(\S+)", line)
-            if m:
-                vals[m.group(1).lower()] = float(m.group(2))
-        try:
-            cur[st] = (vals["i(vhp)"], vals["i(vhn)"], vals["v(ok)"])
-        except KeyError as exc:
-            raise bl.BenchError(f"pump state {st}: no {exc} in its print") from exc
+        path = c["dir"] / f"cp_op_{st}.txt"
+        cur[st] = tuple(spice.measured(path, k) for k in ("i(vhp)", "i(vhn)", "v(ok)"))
     if cur["idle"][2] < 0.5 * vdd:
         raise bl.BenchError("the bias's ok is low at the lock point: no bias")
     steps = [cur["up"][0] - cur["idle"][0], -(cur["up"][1] - cur["idle"][1]),
@@ -472,10 +518,7 @@ def pump_noise(c, vctl):
     both = jm.noise_contributions(jm.read_raw(c["dir"] / "cp_both.raw"))
     idle = jm.noise_contributions(jm.read_raw(c["dir"] / "cp_idle.raw"))
     f = jm.read_raw(c["dir"] / "cp_both.raw")["frequency"]
-    zr = jm.read_raw(c["dir"] / "lf_z.raw")
-    if not np.allclose(zr["frequency"].real, f):
-        raise bl.BenchError("the filter's AC sweep and the noise sweep differ")
-    return both, idle, icp, zr["v(zp)"], f
+    return both, idle, icp, f
 
 
 # ---------------------------------------------------------------------------
@@ -489,14 +532,12 @@ def loglog(f_new, f, y):
     return np.exp(np.interp(np.log(f_new), np.log(f), np.log(y)))
 
 
-def main():
-    c = bl.corner()
-    log(f"jitter bench at {c['name']}: {c['vdd']} V, {c['temp']} C; an estimate: "
-        "ISF from charge kicks, device noise from .noise, the loop's transfer; "
-        "reference ideal, PFD and divider noise not included")
-    refuse_hv_switches(c["netlist"], ("hipq_ring", "hipq_cp", "hipq_bias", "hipq_lf"))
-    code, vctl, kvco = find_start(c)
-    f_lock = ring_freq(c, code, vctl, f"b{code}_lock")
+def estimate(c, code, pts, lf):
+    """The estimate at band `code` ({vctl: f} at its ties) with the
+    corner's filter lf = (R, C1, C2) a side: {"rj", "l1m", "csv"}."""
+    r_f, c1_f, c2_f = lf
+    vctl, kvco = lock_point(c, code, pts)
+    f_lock = ring_freq(c, code, split(c["vdd"], vctl), f"b{code}_lock")
     log(f"lock point: band {code}, vctl {vctl:+.4f} V, {f_lock / 1e6:.2f} MHz, "
         f"local Kvco {kvco / 1e6:.2f} MHz/V ({kvco / F_OUT:.3f} per V)")
 
@@ -553,7 +594,7 @@ def main():
         f"{jm.ssb_dbc(node_sum[i1m]):.1f} dBc/Hz, against {l1m:.1f} from the "
         "devices' coherent form, which is the one used")
 
-    both, idle, icp, z_meas, fz = pump_noise(c, vctl)
+    both, idle, icp, fz = pump_noise(c, vctl)
     if not np.allclose(fz, fn):
         raise bl.BenchError("the ring's and the pump's noise sweeps differ")
     duty = PFD_ON * F_REF
@@ -572,69 +613,88 @@ def main():
         log(f"pump's differential noise current into the filter, {st}: "
             f"{math.sqrt(group_sum(cb, 'xcp')[i1m]) * 1e12:.2f} pA/rtHz at 1 MHz")
     lf_dev = [d for d in both if top(d) == "xlf"]
-    # the rest is the bench's own: the logic pins' poly, the impedance copy
+    # the rest is the bench's own: the logic pins' poly
     rest = sum((w + fl for d, (w, fl) in both.items()
                 if top(d) not in ("xcp", "xbias", "xlf")), np.zeros_like(fn))
     if np.any(rest > 0.01 * (s_i["pump"] + s_i["bias"])):
         raise bl.BenchError("the bench's own parts add over 1 % to the pump's noise")
-    # the filter's resistors: Nyquist on the measured impedance, two sides
-    s_v_r = 2 * jm.nyquist_vnoise(z_meas, c["temp"])
-    zf = jm.filter_z(fn, R_F, C1_F, C2_F)
+    # the filter's resistors: Nyquist on the corner's filter, two sides
+    zn = jm.filter_z(fn, r_f, c1_f, c2_f)
+    s_v_r = 2 * jm.nyquist_vnoise(zn, c["temp"])
     log(f"pump current {icp * 1e6:.2f} uA a side; on {PFD_ON * 1e12:.0f} ps of each "
-        f"reference cycle (duty {duty * 100:.2f} %); filter at this corner: "
-        f"|Z| at 1 MHz {abs(z_meas[i1m]) / 1e3:.2f} kOhm against "
-        f"{abs(zf[i1m]) / 1e3:.2f} kOhm nominal; its resistors' own noise in "
-        f"the pump deck ({len(lf_dev)} generators, the heads) replaced by Nyquist")
+        f"reference cycle (duty {duty * 100:.2f} %); the filter's |Z| at 1 MHz "
+        f"{abs(zn[i1m]) / 1e3:.2f} kOhm; its resistors' own noise in the pump "
+        f"deck ({len(lf_dev)} generators, the heads) replaced by Nyquist")
 
-    def closed(z_loop, tag):
-        g = jm.open_loop(f, icp, kvco, N, jm.filter_z(f, R_F, C1_F, C2_F)
-                         if z_loop is None else z_loop)
-        zl = (jm.filter_z(fn, R_F, C1_F, C2_F) if z_loop is None else
-              np.interp(fn, f, z_loop.real) + 1j * np.interp(fn, f, z_loop.imag))
-        src_open = {
-            "ring": s_ring,
-            "pump": loglog(f, fn, abs(zl) ** 2 * s_i["pump"]) *
-                    abs(2 * np.pi * kvco / (2j * np.pi * f)) ** 2,
-            "filter R": loglog(f, fn, s_v_r) * abs(2 * np.pi * kvco / (2j * np.pi * f)) ** 2,
-            "bias": loglog(f, fn, abs(zl) ** 2 * s_i["bias"]) *
-                    abs(2 * np.pi * kvco / (2j * np.pi * f)) ** 2,
-        }
-        h_vco = jm.vco_transfer(g)
-        src_closed = {k: v * h_vco for k, v in src_open.items()}
-        total = sum(src_closed.values())
-        rj = jm.rms_jitter(f, total, f0, *BAND)
-        shares = {k: jm.rms_jitter(f, v, f0, *BAND) for k, v in src_closed.items()}
-        gm = abs(g)
-        fc = float(np.exp(np.interp(0.0, -np.log(gm), np.log(f))))
-        log(f"loop ({tag}): unity gain at {fc / 1e6:.2f} MHz; rj {rj * 1e12:.2f} ps "
-            "rms, 10 kHz to 25 MHz; alone: " + ", ".join(
-                f"{k} {v * 1e12:.2f} ps" for k, v in shares.items()))
-        return rj, shares, src_open, src_closed, total
-
-    z_meas_f = (np.interp(f, fn, z_meas.real) + 1j * np.interp(f, fn, z_meas.imag))
-    closed(z_meas_f, "the filter as measured at this corner, a cross-check")
-    rj, shares, src_open, src_closed, total = closed(None, "R 29.5 kOhm, C1 26 pF, "
-                                                     "C2 0.87 pF, the figure")
+    zf = jm.filter_z(f, r_f, c1_f, c2_f)
+    g = jm.open_loop(f, icp, kvco, N, zf)
+    to_phase = abs(2 * np.pi * kvco / (2j * np.pi * f)) ** 2
+    src_open = {
+        "ring": s_ring,
+        "pump": loglog(f, fn, abs(zn) ** 2 * s_i["pump"]) * to_phase,
+        "filter R": loglog(f, fn, s_v_r) * to_phase,
+        "bias": loglog(f, fn, abs(zn) ** 2 * s_i["bias"]) * to_phase,
+    }
+    h_vco = jm.vco_transfer(g)
+    src_closed = {k: v * h_vco for k, v in src_open.items()}
+    total = sum(src_closed.values())
+    rj = jm.rms_jitter(f, total, f0, *BAND)
+    shares = {k: jm.rms_jitter(f, v, f0, *BAND) for k, v in src_closed.items()}
+    fc = float(np.exp(np.interp(0.0, -np.log(abs(g)), np.log(f))))
+    log(f"loop: unity gain at {fc / 1e6:.2f} MHz; rj {rj * 1e12:.2f} ps rms, "
+        "10 kHz to 25 MHz; alone: " + ", ".join(
+            f"{k} {v * 1e12:.2f} ps" for k, v in shares.items()))
     var = sum(v ** 2 for v in shares.values())
     log("shares of rj^2: " + ", ".join(f"{k} {v ** 2 / var * 100:.1f} %"
                                         for k, v in shares.items()))
+
     cols = ["f_hz"] + [f"{k.replace(' ', '_')}_{w}" for k in src_open
                        for w in ("open", "closed")] + ["total_closed"]
     rows = [f]
     for k in src_open:
         rows += [jm.ssb_dbc(src_open[k]), jm.ssb_dbc(src_closed[k])]
     rows.append(jm.ssb_dbc(total))
+    text = (f"# HIPQ jitter bench, corner {c['name']}, {f0 / 1e6:.2f} MHz, "
+            f"band {code}, vctl {vctl:+.4f} V, Kvco {kvco / 1e6:.2f} MHz/V, "
+            f"Icp {icp * 1e6:.2f} uA, R {r_f / 1e3:.2f} kOhm, C1 {c1_f * 1e12:.2f} pF, "
+            f"C2 {c2_f * 1e12:.3f} pF, rj {rj * 1e12:.3f} ps (estimate)\n"
+            "# L(f) in dBc/Hz; open: the free-running ring, or the ring "
+            "modulated by that control noise with no loop\n")
+    text += ",".join(cols) + "\n"
+    for row in np.array(rows).T:
+        text += ",".join(f"{v:.6g}" for v in row) + "\n"
+    return {"rj": rj, "l1m": l1m, "csv": text}
+
+
+def main():
+    c = bl.corner()
+    log(f"jitter bench at {c['name']}: {c['vdd']} V, {c['temp']} C; an estimate: "
+        "ISF from charge kicks, device noise from .noise, the loop's transfer; "
+        "reference ideal, PFD and divider noise not included")
+    refuse_hv_switches(c["netlist"], ("hipq_ring", "hipq_cp", "hipq_bias", "hipq_lf"))
+    lf = fit.measure_filter(c)
+    log("filter at this corner, fitted to hipq_lf's admittance: R {:.2f} kOhm, "
+        "C1 {:.2f} pF, C2 {:.3f} pF a side".format(lf[0] / 1e3, lf[1] * 1e12,
+                                                   lf[2] * 1e12))
+    ties = tie_levels(c)
+    bands = calibrate(c, ties)
+
+    results = {}
+    for code, pts in bands.items():
+        # each band's runs in a folder of its own: no file of another band is read
+        cb = dict(c, dir=c["dir"] / f"band{code}")
+        cb["dir"].mkdir(exist_ok=True)
+        results[code] = estimate(cb, code, pts, lf)
+    (rj, rj_code), (l1m, l_code) = jm.worst_estimate(
+        {k: (v["rj"], v["l1m"]) for k, v in results.items()})
+    if len(results) > 1:
+        log("bands calibration can close on: " + ", ".join(
+            f"{k}: rj {v['rj'] * 1e12:.2f} ps, L(1 MHz) {v['l1m']:.1f} dBc/Hz"
+            for k, v in results.items()) + f"; the worst printed (rj band "
+            f"{rj_code}, L band {l_code})")
     out = c["dir"] / "phase_noise.csv"
-    with open(out, "w") as fh:
-        fh.write(f"# HIPQ jitter bench, corner {c['name']}, {f0 / 1e6:.2f} MHz, "
-                 f"band {code}, vctl {vctl:+.4f} V, Kvco {kvco / 1e6:.2f} MHz/V, "
-                 f"Icp {icp * 1e6:.2f} uA, rj {rj * 1e12:.3f} ps (estimate)\n")
-        fh.write("# L(f) in dBc/Hz; open: the free-running ring, or the ring "
-                 "modulated by that control noise with no loop\n")
-        fh.write(",".join(cols) + "\n")
-        for r in np.array(rows).T:
-            fh.write(",".join(f"{v:.6g}" for v in r) + "\n")
-    log(f"spectra written to {out}")
+    out.write_text(results[rj_code]["csv"])
+    log(f"spectra of band {rj_code} written to {out}")
     print(f"rj_ps = {rj * 1e12:.3f}")
     print(f"ring_l1m_dbc = {l1m:.2f}")
 
@@ -643,6 +703,6 @@ if __name__ == "__main__":
     try:
         main()
     except (bl.BenchError, ms.MeasureError, spice.SpiceError, jm.JitterError,
-            OSError) as exc:
+            fit.FitError, lg.LoopError, OSError) as exc:
         log(f"jitter bench failed: {exc}")
         sys.exit(1)
