@@ -13,6 +13,7 @@ estimates (impulse sensitivity, .noise and the loop's transfer), and the
 plot says so.
 """
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -72,8 +73,8 @@ def main():
     head = notes[0] if notes else ""
     ax.set_title("HIPQ phase noise by source (estimate; shaded: 10 kHz to 25 MHz)",
                  fontsize=9)
-    ax.text(0.01, 0.01, head.replace("HIPQ jitter bench, ", ""), transform=ax.transAxes,
-            fontsize=6.5, va="bottom")
+    ax.text(0.01, 0.01, textwrap.fill(head.replace("HIPQ jitter bench, ", ""), 95),
+            transform=ax.transAxes, fontsize=6.5, va="bottom")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6.5, ncol=2, loc="upper right")
     fig.tight_layout()

@@ -83,7 +83,7 @@ it. Each says schematic, extracted or model.
 | area | 8781.3 um2 | | | signoff/hipq_ring.toml |
 | bank bit_weight_err_pct (max 30) | 4.15 | 8.29 | 4.00 | bank bench, extracted |
 | quadrature, mean + 3 sigma of 30 samples (max 5) | **7.57 deg** | | | quad bench, extracted (listed) |
-| jitter rj_ps (max 12), estimate | | 10.0 | | jitter bench, extracted |
+| jitter rj_ps (max 12), estimate | | 9.47 | | jitter bench, extracted, the corner's fitted filter (single run of 2026-12-21 16:43) |
 | ring power at 800 MHz (budget 2.5 mW) | 2.08 mW | | | ring_power deck, extracted (single run, not in CI) |
 | lock_err_ps / agree_err_pct / fit_ferr_pct | 2.29 / 5.74 / 0.029 | 3.80 / 12.59 / 0.033 | 3.64 / 11.25 / 0.016 | loop bench, 2.2 us, extracted |
 | cold start / relock (us) | 17.6 / 2.08 | 19.1 / 2.56 | 12.3 / 1.78 | model bench, model fitted from the extracted ring |
@@ -257,8 +257,9 @@ from the tt run folders of the ring and loop benches of the single `signoff
 sim` runs of 2026-12-21 on the drawn ring (extracted; the loop's other
 blocks schematic, with the model's step response beside the transistors';
 CI's run read the same figures), and phase noise by source by
-scripts/plot_pn.py from the jitter bench's ss_hot run in CI's clean-clone
-run of 2026-12-21 (drawn ring, extracted; estimate; docs/jitter.md). The
+scripts/plot_pn.py from the jitter bench's single ss_hot run of 2026-12-21
+16:43 (drawn ring, extracted; the corner's fitted filter; estimate;
+docs/jitter.md). The
 figures above this paragraph in this section are the first loop's CI run's.
 
 ![tuning curves](docs/plots/tuning_tt.png)

@@ -11,14 +11,63 @@ and its devices are silent in a transient, so the bench builds the phase
 noise from simulated impulse sensitivities, .noise of the devices at the
 cycle's bias points, and the loop's transfer. The reference clock is taken
 as ideal. The PFD's and the divider's own noise are not in the estimate
-(their 2 ps of budget stand apart). The circuits are the schematic netlists
-(xschem cells with junction areas and wire estimates); no layout exists.
+(their 2 ps of budget stand apart). The ring is simulated as extracted
+from its layout (docs/ring.md); the other blocks are the cells' schematic
+netlists with junction areas and wire estimates.
 
-Files: `benches/jitter.py` (the bench), `hipq/jitter.py` (the arithmetic),
-`tests/test_jitter.py`, `scripts/plot_pn.py` and
-`docs/plots/phase_noise_ss_hot.png`.
+Files: `benches/jitter.py` (the bench), `hipq/jitter.py` (the arithmetic
+and the band check), `tests/test_jitter.py`, `tests/test_jitter_bench.py`,
+`scripts/plot_pn.py` and `docs/plots/phase_noise_ss_hot.png`.
 
 ## Results
+
+### The corner's own loop (single run of 2026-12-21 16:43)
+
+The bench shapes the noise with the loop that the model's rows judge at the
+corner: the filter fitted to hipq_lf's admittance at the corner, the pump
+current measured at the lock point, and the band that calibration closes on
+when it counts at the pre ties' levels. Two `signoff sim signoff/hipq.toml
+jitter --corner ss_hot` runs on 2026-12-21 on the same cells (ring
+extracted, other blocks schematic) show the change: at 16:29 the bench as
+it was (the loop values' filter, a frequency check at +-0.8 V), at 16:43
+the bench as it is now. Both are estimates.
+
+| ss_hot (1.71 V, 125 C) | 16:29, loop values | 16:43, the corner's loop |
+|---|---|---|
+| filter a side: R, C1, C2 | 29.5 kOhm, 26 pF, 0.87 pF (loop values) | 33.89 kOhm, 29.16 pF, 0.980 pF (fitted at the corner) |
+| levels of the check | +-0.8 V | pre ties at -0.7567 and +0.7567 V (common mode 0.8512 V), 01 at 0 V |
+| band 31 at those levels | 711.2 and 824.4 MHz | 713.83 and 822.05 MHz: 57.1 and 65.8 counts in 64 |
+| calibration closes on | band 31 (frequency bracket, 2 % each side) | band 31 at every window phase (a count of 66 passes, 65 closes as an end code) |
+| lock point: vctl, local Kvco | +0.4391 V, 71.18 MHz/V (0.089 per V) | +0.4391 V, 71.13 MHz/V (0.089 per V) |
+| pump current a side (trim 2, at the lock point) | 23.79 uA | 23.79 uA |
+| unity gain | 0.97 MHz | 1.09 MHz |
+| ring alone, L(1 MHz) (budget -94) | **-92.4 dBc/Hz** | **-92.4 dBc/Hz** |
+| rj from ring, pump, filter resistors, bias | 9.96, 0.48, 0.67, under 0.01 ps | 9.43, 0.50, 0.64, under 0.01 ps |
+| **rj_ps** (10 kHz to 25 MHz; row 12, stretch 9) | **10.00 ps** | **9.47 ps** |
+| wall time (`signoff sim`; machine shared, load average 5 to 7 on 8 cores) | 10 min 11 s | 11 min 43 s |
+
+Shares of rj^2 now: ring 99.3 %, pump 0.3 %, filter resistors 0.5 %, bias
+under 0.1 %. The row (12 ps) is met by the estimate and the stretch row
+(9 ps) is missed by 0.47 ps; the ring's own L(1 MHz) misses its
+-94 dBc/Hz budget by 1.6 dB. The corner's filter has 15 % more R and 12 %
+more C1 than the loop values, so the loop gain (2 Icp R Kvco / N) rises
+and the loop takes out more of the ring's noise. The ring's impulse
+sensitivity (mean +0.00258, rms 0.00725 rad/fC on n1p) and its leading
+devices at 1 MHz are the same in both runs: the legs' diode MPR (X118 in
+the extraction, 15.2 % of the ring, 73 % of it white), the four inverter
+nfets MIN* (8.1 to 8.2 % each, mostly flicker) and the three MND units
+(5.7 % each). Without the end code's close, a count of 65 at the high tie
+(about one window phase in four) would end in CAL_FAIL at this corner
+(HIPQ design review, T1).
+
+![phase noise by source, ss_hot](plots/phase_noise_ss_hot.png)
+
+The plot is scripts/plot_pn.py on the phase_noise.csv of the 16:43 run:
+each source open loop (dashed: the free-running ring, or the ring modulated
+by that control noise with no loop) and closed loop (solid), and the closed
+loop's total.
+
+### Earlier runs, with the loop values' filter
 
 Two runs of the bench by `signoff sim` on 2026-12-20 (a private
 configuration holding signoff/hipq.toml and this bench's entry), one at
@@ -59,7 +108,7 @@ which it is for 98.5 % of each reference cycle. (An earlier run on the
 pump before its common-mode sense moved to MOS gates gave 2.0 pA/rtHz
 idle, 1.5 ps from the pump and 8.57 ps in all.)
 
-### On the drawn ring, extracted (CI's run of 2026-12-21)
+### On the drawn ring, extracted, loop values (CI's run of 2026-12-21)
 
 Once the models configuration took the drawn ring (docs/ring.md), the
 bench runs it extracted. CI's clean-clone run (the same figures as the
@@ -70,28 +119,29 @@ MHz/V (0.089 per V); the ring alone L(1 MHz) **-92.4 dBc/Hz** (budget -94;
 filter resistors 0.67, bias under 0.01; **rj_ps 10.00** (row 12 met,
 stretch 9 missed; 9.43 ps with the filter as the corner's AC analysis
 gives it). Shares of rj^2: ring 99.3 %, pump 0.2 %, filter resistors 0.5 %.
-The leading devices at 1 MHz: the legs' diode MPR (X118 in the extraction,
-15.2 % of the ring, 73 % of it white), the four inverter nfets MIN* (8.1 to
-8.2 % each, mostly flicker) and the three MND units (5.7 % each). The plot
-below is scripts/plot_pn.py on the phase_noise.csv of CI's clean-clone
-run of 10:34 that day (drawn ring, extracted; the same figures); the table
-above is the first cut's.
-
-![phase noise by source, ss_hot](plots/phase_noise_ss_hot.png)
-
-The plot is scripts/plot_pn.py on the ss_hot run's phase_noise.csv: each
-source open loop (dashed: the free-running ring, or the ring modulated by
-that control noise with no loop) and closed loop (solid), and the closed
-loop's total.
+The first table of this section is the first cut's, on its schematic.
 
 ## Method
 
-1. **Start point**, as calibration finds it: the search (five binary steps
-   from code 16 at vctl = 0, a bit kept while the ring stays below 800 MHz)
-   and the check at vctl = -0.8 and +0.8 V (2 % to spare each side, else
-   one code toward the target), then vctl for 800 MHz by interpolation and
-   two secants across it (+-0.05 V), whose slope is the local Kvco. The
-   ring is loaded as in the loop: hipq_qbuf, 4 x 200 fF of kit MIM behind
+1. **Start point**, as calibration finds it. An operating point of
+   hipq_bias + hipq_cp + hipq_lf with en low gives vcp and vcn under each
+   pre tie (01, 11 and 10). The ring runs at those vcp and vcn, and its
+   frequency is counted as hipq_seq counts fb: a count over W reference
+   cycles is the floor or the ceiling of W f / (N f_ref), depending on the
+   window's phase, and the bench follows every count that can occur. The
+   search makes five binary steps from code 16 at the 01 tie and keeps a
+   bit while the count is below W (32 for the first four bits, 64 for the
+   last). The check counts the chosen code over 64 cycles at the 11 and 10
+   ties and passes if the counts are at most 62 and at least 66. Otherwise
+   it moves one code toward the target (up if the counts' sum is below
+   128) and checks once more. An end code (0 or 31) whose move would leave
+   the bank closes if its two counts bracket 64 (low count below 64, high
+   count above it). Every code the check can close on is estimated, and
+   the bench prints the largest rj and the highest L(1 MHz) among them; it
+   stops if no code can be closed on, and logs a window phase that would
+   end in CAL_FAIL. Then vctl for 800 MHz comes from interpolation between
+   the ties and two secants across it (+-0.05 V) at the common mode vdd/2,
+   whose slope is the local Kvco. The ring is loaded as in the loop: hipq_qbuf, 4 x 200 fF of kit MIM behind
    20 fF on every phase, hipq_div (held in reset) on cdiv. The control
    reaches vcp and vcn through 1 kOhm of kit poly onto 2 pF of MIM. No held
    runs of the whole loop.
@@ -152,19 +202,19 @@ loop's total.
    the filter's impedance Z is the control noise. The kit's poly bodies are
    silent in .noise (failure note "Jitter bench: the filter's resistor made
    almost no noise in .noise"), so the filter's resistors give 4 k T Re(Z)
-   a side from an AC analysis of the filter at the corner, the two sides
+   a side from the corner's fitted filter (step 6), the two sides
    independent. The bias's share is its devices' part of the same .noise.
 6. **The loop.** G(f) = 2 Icp Z(f) Kvco / (N s), each side's pump current
-   into its own filter, N = 16, Icp and Kvco as measured, Z from R = 29.5
-   kOhm, C1 = 26 pF, C2 = 0.87 pF a side (the loop values of the
-   integration notes). The ring's noise is shaped by |1/(1 + G)|^2, the
-   control noise by |2 pi Kvco / s|^2 / |1 + G|^2 (in band that is the
-   pump's current noise times (2 pi N / (2 Icp))^2). The rms jitter is
-   sqrt(integral of S_phi from 10 kHz to 25 MHz) / (2 pi f0). As a
-   cross-check the log repeats the sum with the filter's impedance as the
-   corner's AC analysis gives it (at ss_hot |Z| at 1 MHz is 32.6 kOhm
-   against 28.8 kOhm nominal, and the loop's unity gain moves from 1.09 to
-   1.22 MHz): 7.97 ps.
+   into its own filter, N = 16, Icp and Kvco as measured at the lock
+   point. Z is the corner's own filter: R, C1 and C2 a side fitted to
+   hipq_lf's admittance at vcp from an AC analysis at the corner, as the
+   model bench fits them (hipq.fit.measure_filter; the fit must meet every
+   point within 2 %). At ss_hot that is 33.89 kOhm, 29.16 pF and 0.980 pF,
+   against the loop values' 29.5 kOhm, 26 pF and 0.87 pF. The ring's noise
+   is shaped by |1/(1 + G)|^2, the control noise by
+   |2 pi Kvco / s|^2 / |1 + G|^2 (in band that is the pump's current noise
+   times (2 pi N / (2 Icp))^2). The rms jitter is sqrt(integral of S_phi
+   from 10 kHz to 25 MHz) / (2 pi f0).
 
 ## What the estimate leaves out or assumes
 
@@ -181,6 +231,14 @@ loop's total.
 - The PFD's both-on time is the budget's 300 ps, not a measured pulse
   (the PFD's block deck gave 250 to 284 ps at ss_hot in the first landing).
 - Supply noise and the divider's loading noise are not modelled.
+- The ties are read at their settled operating point. The logic counts
+  0.64 us after each change of pre, and at ss_hot a tie had not settled by
+  then in the pump of the third review (HIPQ design review, T2), so a check
+  in the circuit can count a little lower at the high tie than the bench
+  does.
+- The lock point is taken at the common mode vdd/2 that the CMFB holds in
+  lock; the ties' own common mode (0.8512 V at ss_hot) is used only for the
+  search's and the check's counts.
 
 ## Tests
 
@@ -192,7 +250,22 @@ a flat L(f) of -100 dBc/Hz integrating to its closed form (14.1 ps at
 flat and a zero-mean sensitivity; a device between two alike nodes
 cancelling; the open-loop gain by hand; the pump's noise low-passed to
 (2 pi N / (2 Icp))^2 S_i in band; the ring's high-passed; Nyquist's 4kTR;
-rawfiles read, and garbled, cut, NaN or missing ones refused.
+rawfiles read, and garbled, cut, NaN or missing ones refused. The band
+check: its constants against rtl/hipq_seq.sv's parameters; one check step
+for each outcome (pass, a move either way, a spent move, an end code that
+closes, and one whose high count of 64 does not); T1's band 31 at ss_hot
+(60.8 and 65.7 counts) closing at every window phase, the same bank at
+N = 8 moving down, a single move and a second miss ending in CAL_FAIL;
+swapped or zero tie frequencies and non-integer or negative counts
+refused; the worst of two estimates picked in both orders.
+
+`tests/test_jitter_bench.py` (the bench with ngspice replaced by synthetic
+answers): the tie levels read back from their prints, and ties out of
+order, a low ok, a missing or garbled print refused; a bank whose band 30
+counts 64.99 at +0.756 V and 66.02 at +0.8 V, so that the tie's level
+decides between bands 31 and 30; each ring point measured once; a bank
+that reaches no band fails; the lock point and Kvco of a straight band,
+and a falling band or one that misses 800 MHz refused.
 
 ## Reference
 
