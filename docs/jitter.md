@@ -46,6 +46,11 @@ the bench as it is now. Both are estimates.
 | **rj_ps** (10 kHz to 25 MHz; row 12, stretch 9) | **10.00 ps** | **9.47 ps** |
 | wall time (`signoff sim`; machine shared, load average 5 to 7 on 8 cores) | 10 min 11 s | 11 min 43 s |
 
+A rerun of the same commit at 17:12 gave the same figures (rj_ps 9.466,
+ring_l1m_dbc -92.36) in 22 min 48 s, with the machine more heavily loaded
+(load average near 7). The bench's minutes in signoff/hipq.toml (48) are
+four times the 16:43 run's time.
+
 Shares of rj^2 now: ring 99.3 %, pump 0.3 %, filter resistors 0.5 %, bias
 under 0.1 %. The row (12 ps) is met by the estimate and the stretch row
 (9 ps) is missed by 0.47 ps; the ring's own L(1 MHz) misses its
