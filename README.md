@@ -52,7 +52,10 @@ model's fit file and the loop values; docs/review.md maps each finding of
 the design reviews (R1 to R10, L1 to L10) to its test or run;
 docs/failures/ keeps a note for each design failure met. Each block has its
 page: docs/pump.md, docs/pfd-bias.md, docs/ring.md, docs/qbuf.md, docs/div.md,
-docs/logic.md, docs/model.md, docs/loop.md, docs/jitter.md.
+docs/logic.md, docs/model.md, docs/loop.md, docs/jitter.md. docs/corners.md
+tables each block's shortest bench at the corner crossings (slow and cold,
+fast and hot at low supply, passives against transistors) beside the three
+corners.
 
 ## Results
 

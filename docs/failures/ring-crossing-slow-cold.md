@@ -8,8 +8,8 @@ ss_cold`, run of 2026-12-21 16:28) read fmax_mhz 758.0 against at least
 at least 0.15. Overlap (6.54 %), stalls, starts, kvco_max, kvco_slope_max
 and the device count held. At ss_hot the same ring reads 824.5 MHz at the
 top and 0.185 V of overdrive. With high R and C at the same transistors,
-supply and temperature the band centres fall further (band 31 686.2 MHz at
-vctl = 0 against 710.0 with nominal R and C).
+supply and temperature (ss_cold_highrc, run of 18:33) the top band falls
+further, to 737.7 MHz, and the least local slope reads 0.0696.
 
 **Cause.** The ring's current comes from lvt devices near threshold, and
 their threshold rises in the cold. MCA and MCB (pfet_01v8_lvt 0.42/0.35)
@@ -27,4 +27,5 @@ after the third review) takes it: a V-to-I whose control devices stay above
 threshold at every corner and crossing, and a legs' current near flat over
 temperature, with the top band at least 6 % above 800 MHz at the check's
 tie level at ss_hot and at this crossing. Until then the rows range_high,
-kvco_low, kvco_slope_low and ctl_overdrive are missed at ss_cold.
+kvco_low, kvco_slope_low and ctl_overdrive are missed at ss_cold, and
+range_high, kvco_slope_low and ctl_overdrive at ss_cold_highrc.
