@@ -81,6 +81,34 @@ def cell_versions(netlist):
     return out
 
 
+# hipq_analog's ports in order; every deck of the loop instantiates the top
+# (or a part of it with the same ports) through this one line
+ANALOG_PORTS = ("vdd_bias vdd_cp vdd_ring vdd_qbuf vdd_pfd vdd_div 0 ref bias_en en arm "
+                "pre[1] pre[0] trim[2] trim[1] trim[0] "
+                "band[4] band[3] band[2] band[1] band[0] p[1] p[0] s rstn "
+                "ok wide stuck fb ck0 ck90 ck180 ck270")
+
+
+def analog_instance(subckt="hipq_analog", inst="xa"):
+    return f"{inst} {ANALOG_PORTS} {subckt}\n"
+
+
+def c1_nodes(netlist, analog=ROOT / "cells/hipq_analog.spice", inst="xa"):
+    """The filter's C1 nodes (plus side, minus side) as the deck names them:
+    the nets on hipq_lf's ports zp and zn where the filter has such ports,
+    else its inner nodes zp and zn."""
+    text = Path(netlist).read_text(errors="replace")
+    lf_ports = bl.subckt_body(text, "hipq_lf")[0].split()[2:]
+    if "zp" not in lf_ports or "zn" not in lf_ports:
+        return f"{inst}.xlf.zp", f"{inst}.xlf.zn"
+    body = bl.subckt_body(Path(analog).read_text(), "hipq_analog")
+    lines = [ln.split() for ln in body[1:-1] if ln.split() and ln.split()[-1] == "hipq_lf"]
+    if len(lines) != 1 or len(lines[0]) != len(lf_ports) + 2:
+        raise bl.BenchError(f"{analog}: no single hipq_lf instance with {len(lf_ports)} nodes")
+    nets = dict(zip(lf_ports, lines[0][1:-1]))
+    return f"{inst}.{nets['zp']}", f"{inst}.{nets['zn']}"
+
+
 def divider_bits(n):
     """p[1:0] and s for N = 2P + S, P = 5..8."""
     if not (10 <= n <= 16) or int(n) != n:
@@ -89,14 +117,16 @@ def divider_bits(n):
     return (p - 5) >> 1 & 1, (p - 5) & 1, s
 
 
-def loop_deck(c, band, vctl, phase_err, n, t_loop, options, wr):
+def loop_body(c, band, vctl, n, options, preset=None, rstn_rise=None,
+              title="HIPQ transistor loop"):
+    """The whole loop's circuit: every line of the deck but its control
+    section. preset: {node: V} for the .ic line (default: vcp and vcn about
+    vdda/2 for vctl); rstn_rise: when rstn rises (default: a pulse source
+    that the control section places)."""
     vdd = c["vdd"]
-    vh = vdd / 2
     vcm = VCM_SHARE * vdd
-    t_stop = T_CLOSE_NOM + t_loop
     p1, p0, s = divider_bits(n)
-    d = bl.frame(c, f"HIPQ transistor loop at N = {n}, band {band}",
-                 "cells/hipq_analog.spice")
+    d = bl.frame(c, f"{title} at N = {n}, band {band}", "cells/hipq_analog.spice")
     if options:
         d += f".option {options}\n"
     d += bl.clock_driver()
@@ -117,23 +147,41 @@ def loop_deck(c, band, vctl, phase_err, n, t_loop, options, wr):
         d += bl.level_pin(name, node, high, vdd)
     # en and rstn: the logic's pins, as level_pin, from sources that the
     # control section places (pulse delays altered at the pauses)
-    for name, src in (("en", f"pulse(0 {vdd} 1 100p 100p 1 2)"),
-                      ("rstn", f"pulse({vdd} 0 1 100p 100p 1 2)")):
+    sources = [("en", f"pulse(0 {vdd} 1 100p 100p 1 2)")]
+    if rstn_rise is None:
+        sources.append(("rstn", f"pulse({vdd} 0 1 100p 100p 1 2)"))
+    else:
+        d += bl.level_pin("rstn", "rstn", 1, vdd, t_rise=rstn_rise)
+    for name, src in sources:
         d += (f"v{name} {name}_s 0 {src}\n"
               f"xr{name} {name}_s {name} 0 sky130_fd_pr__res_high_po_0p35 l=0.35 mult=1\n"
               f"c{name} {name} 0 5f\n")
-    d += ("xa vdd_bias vdd_cp vdd_ring vdd_qbuf vdd_pfd vdd_div 0 ref bias_en en arm "
-          "pre[1] pre[0] trim[2] trim[1] trim[0] "
-          "band[4] band[3] band[2] band[1] band[0] p[1] p[0] s rstn "
-          "ok wide stuck fb ck0 ck90 ck180 ck270 hipq_analog\n")
+    d += analog_instance()
     for ph in bl.PHASES:
         d += bl.lane_loads(ph, ph)
-    d += f".ic v(xa.vcp)={vcm + vctl / 2:.6f} v(xa.vcn)={vcm - vctl / 2:.6f}\n"
+    if preset is None:
+        preset = {"xa.vcp": vcm + vctl / 2, "xa.vcn": vcm - vctl / 2}
+    d += ".ic " + " ".join(f"v({k})={v:.6f}" for k, v in preset.items()) + "\n"
     d += bl.ring_wires("xa.xring", c["netlist"])
     d += bl.ring_kick("xa.xring", vdd)
+    return d
+
+
+def loop_vectors(c):
+    """The vectors a run of the whole loop saves."""
     isup = " ".join(f"i(vdd_{x})" for x in SUPPLIES)
-    vecs = ("v(ck0) v(ref) v(fb) v(en) v(rstn) v(xa.up) v(xa.dn) v(xa.vcp) "
-            f"v(xa.vcn) v(xa.xlf.zp) v(xa.xlf.zn) {isup}")
+    c1p, c1n = c1_nodes(c["netlist"])
+    return ("v(ck0) v(ref) v(fb) v(en) v(rstn) v(xa.up) v(xa.dn) v(xa.vcp) "
+            f"v(xa.vcn) v({c1p}) v({c1n}) {isup}")
+
+
+def loop_deck(c, band, vctl, phase_err, n, t_loop, options, wr, preset=None):
+    """The whole loop's deck and its stop time."""
+    vh = c["vdd"] / 2
+    vdd = c["vdd"]
+    t_stop = T_CLOSE_NOM + t_loop
+    d = loop_body(c, band, vctl, n, options, preset)
+    vecs = loop_vectors(c)
     est = 1 / (n * F_REF)
     d += f"""
 .control
@@ -281,7 +329,7 @@ def run_transistor_loop(c, band, vctl, phase_err=1e-9, n=16, t_loop=T_LOOP,
     log(f"{tag}: {t_stop * 1e6:.3f} us simulated in {wall:.0f} s "
         f"({wall / (t_stop / 100e-9):.0f} s per 100 ns)")
     w = ms.read_wrdata(wr)
-    r = measure_loop(w, vdd, f_out, vctl)
+    r = measure_loop(w, vdd, f_out, vctl, c1_nodes(c["netlist"]))
     r["wall_s"] = wall
     r["cells"] = versions
     r["band"] = band
@@ -289,10 +337,11 @@ def run_transistor_loop(c, band, vctl, phase_err=1e-9, n=16, t_loop=T_LOOP,
     return r
 
 
-def measure_loop(w, vdd, f_out, vctl_preset):
-    """Every figure of the run, from its waveform record."""
+def measure_loop(w, vdd, f_out, vctl_preset, c1=("xa.xlf.zp", "xa.xlf.zn")):
+    """Every figure of the run, from its waveform record; c1: the filter's
+    C1 nodes (c1_nodes)."""
     need = ["time", "v(ck0)", "v(ref)", "v(fb)", "v(en)", "v(rstn)", "v(xa.up)",
-            "v(xa.dn)", "v(xa.vcp)", "v(xa.vcn)", "v(xa.xlf.zp)", "v(xa.xlf.zn)"]
+            "v(xa.dn)", "v(xa.vcp)", "v(xa.vcn)", f"v({c1[0]})", f"v({c1[1]})"]
     need += [f"i(vdd_{sup})" for sup in SUPPLIES]
     missing = [k for k in need if k not in w]
     if missing:
@@ -365,7 +414,7 @@ def measure_loop(w, vdd, f_out, vctl_preset):
     r["vctl_open"] = ms.time_average(t, vcp - vcn, t_close - 32e-9, t_close)
     r["vcm_open"] = ms.time_average(t, (vcp + vcn) / 2, t_close - 32e-9, t_close)
     r["vctl_c1_settled"] = ms.time_average(
-        t, w["v(xa.xlf.zp)"] - w["v(xa.xlf.zn)"], t40, t_end)
+        t, w[f"v({c1[0]})"] - w[f"v({c1[1]})"], t40, t_end)
     r["vctl_delta_mv"] = (r["vctl_settled"] - vctl_preset) * 1e3
     return r
 
