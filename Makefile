@@ -1,6 +1,8 @@
 # HIPQ: quadrature receive-clock PLL, SKY130, 1.8 V.
 #   make cells   netlist every xschem leaf cell into build/cells/
-#   make lock    run the transistor loop at typical and print its figures
+#   make lock    run the loop bench (the split loop) at typical and print its figures
+#   make loop-full  the whole transistor loop at tt, ss_hot and ff_cold (outside CI;
+#                make -j3 runs the corners at once), into build/loop-full/CORNER
 #   make test    the project's tests, then `signoff run` on each configuration
 #   make plots   redraw the committed plots in docs/plots/ from fresh runs
 #   make synth   synthesise the logic (rtl/) to sky130_fd_sc_hd with Yosys
@@ -15,7 +17,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps cells lock test pytest signoff plots clean synth reset-test seq-test layout
+.PHONY: all deps cells lock test pytest signoff plots clean synth reset-test seq-test layout loop-full
 all: cells
 
 cells: $(NETLISTS)
@@ -52,6 +54,19 @@ seq-test:
 
 lock: deps cells
 	signoff sim signoff/hipq.toml loop --corner tt
+
+# The whole transistor loop, a corner a run; each corner's log and wall time
+# go to build/loop-full/CORNER.log.
+LOOP_FULL := $(addprefix loop-full-,tt ss_hot ff_cold)
+.PHONY: $(LOOP_FULL)
+loop-full: $(LOOP_FULL)
+$(LOOP_FULL): loop-full-%: deps cells layout
+	@mkdir -p build/loop-full
+	@t0=$$(date +%s); \
+	signoff sim signoff/hipq.toml loop_full --corner $* --out build/loop-full/$* \
+	  >build/loop-full/$*.log 2>&1; rc=$$?; \
+	echo "loop_full at $*: exit $$rc after $$(( $$(date +%s) - t0 )) s" >>build/loop-full/$*.log; \
+	tail -n 30 build/loop-full/$*.log; exit $$rc
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""HIPQ's model and loop benches: one script, two signoff command benches.
+"""HIPQ's model and loop benches: one script, three signoff command benches.
 
     python3 benches/pll.py model
     python3 benches/pll.py loop
+    python3 benches/pll.py loop-full
 
-Both measure the blocks at signoff's corner through $SIGNOFF_HEADER and
+Each measures the blocks at signoff's corner through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST (hipq.fit: ring bands, pump and leak, bias start, pre ties,
 filter, PFD, divider; schematic), write the model's fit file in $SIGNOFF_DIR
 (HIPQ integration notes, "The model's fit file"), and compile the
@@ -25,18 +26,33 @@ model  The ring at every band that calibration can reach for N = 10 to 16
          logic_failures the corner case's failures, and every FAIL line and
                         assertion failure of the other cases
          icp_ua         the fitted up current a side at trim 2
-loop   The same measurements for N = 16 alone, then the transistor loop
-       (hipq.tloop) from the calibrated band and the fitted vctl for 800 MHz
-       with a 1 ns phase error, and the model's step case from the same phase
-       and frequency error:
-         lock_err_ps, ref_spur_dbc, power_mw   the transistor run (tloop)
-         start_ferr_pct  the ring's frequency before the loop closes, in the
-                         same transistor run, against 800 MHz
-         fit_ferr_pct    |fitted ring at the band and the loop's settled vctl
-                         / the transistors' locked frequency - 1|
-         agree_err_pct   the largest difference of the model's and the
-                         transistors' fb - ref at the PFD, a reference cycle,
-                         over the transistor run, as a share of the step
+loop   The specification's split loop. Block runs for N = 16 alone (the
+       ring along calibration's path and at the chosen band's window
+       points, the pump, filter, PFD and bias, the divider at the lock
+       point, whose run gives the transistor ring's start frequency), then
+       two runs (hipq.split):
+       settling run   transistor bias, PFD, pump and filter; a behavioural
+                      ring and divider on this corner's fit; from the
+                      calibrated band and the fitted vctl for 800 MHz with a
+                      1 ns phase error and the measured start frequency:
+         lock_err_ps     the ring's rising edges, last 20 reference cycles
+         agree_err_pct   the model's step case from the same phase and
+                         frequency error against this run's fb - ref at
+                         the PFD, as a share of the step
+         start_ferr_pct  the transistor ring at the preset against 800 MHz
+       ten cycles     the whole hipq_analog deck on transistors, started
+                      from the settling run's end with fb 35 ps late:
+         count_errors    fb periods whose count of ck0 cycles is not 16
+         sign_errors     of the first cycle's filter charge and C1 move,
+                         those without the offset's sign
+         ref_spur_dbc, power_mw   over the ten cycles
+         fit_ferr_pct    |fitted ring at the run's mean vctl / ck0's
+                         frequency - 1| over the ten cycles
+loop-full  The whole transistor loop (make loop-full, outside CI): the same
+       block runs as the model bench's for N = 16, then hipq.tloop from the
+       calibrated band with a 1 ns phase error, and the model's step case:
+         lock_err_ps, ref_spur_dbc, power_mw, start_ferr_pct, fit_ferr_pct,
+         agree_err_pct   as the loop bench's, from the one transistor run
 Each figure is printed once as `name = number`; the fit and each case's
 figure go to stderr. Any failed simulation, missing tool or figure, or
 garbled output ends the bench with exit 1.
@@ -227,7 +243,130 @@ def model_bench(c):
     print(f"icp_ua = {up * 1e6:.3f}")
 
 
+def calibrated_band(table, pre_v, n=16):
+    """Calibration's choice for N = n from the fewest ring points: the
+    search's path at vctl = 0, then the window points of each code that the
+    check reads (the ties' frequencies interpolate between them). Returns
+    (chosen codes, can_fail)."""
+    f_zero = lambda b: table.get(b, 0.0)                              # noqa: E731
+    f_end = lambda b: (table.at(b, -pre_v), table.at(b, pre_v))       # noqa: E731
+    table.measure([(16, 0.0)])
+    for _ in range(16):
+        try:
+            chosen, can_fail, _ = lg.calibration_choices(f_zero, f_end, n, F_REF)
+            return chosen, can_fail
+        except KeyError as exc:
+            band, v = exc.args[0]
+        if v == 0.0 and (band, 0.0) not in table.f:
+            # the rest of the search's path from estimates, in one batch
+            est = lambda b: table.f.get((b, 0.0)) or table.estimate(b, 0.0)[0]  # noqa: E731
+            finals, visited = lg.search_results(est, n, F_REF)
+            table.measure({(b, 0.0) for b in visited | finals | {band}})
+        else:
+            table.measure([(band, x) for x in ft.WINDOW])
+    raise ft.FitError(f"N = {n}: calibration's points did not close")
+
+
+def loop_fits(c):
+    """What the split loop bench's rows need: the filter, pump, bias and
+    ties, the ring along calibration's path for N = 16 and the chosen band's
+    window points (short runs, as the model bench's), the PFD, and the
+    divider at the lock point, whose run gives the transistor ring's start
+    frequency. Returns (Fit, band, chosen, can_fail, f_start)."""
+    import os
+    fit = ft.Fit(corner=c["name"], vdd=c["vdd"])
+    p = ft.pump_entries(c, fit)
+    log(f"filter: R {fit.r_ohm / 1e3:.3f} kOhm, C1 {fit.c1_f * 1e12:.3f} pF, "
+        f"C2 {fit.c2_f * 1e12:.4f} pF a side; pump at trim {ft.TRIM}: up "
+        f"{p['up'] * 1e6:.3f} uA, dn {p['dn'] * 1e6:.3f} uA a side; bias en to ok "
+        f"{p['bias_start'] * 1e9:.1f} ns; pre ties {p['pre_lo']:+.4f} / {p['pre_hi']:+.4f} V")
+    guess = GUESS16.get(os.environ.get("SIGNOFF_PROCESS", ""), 600e6)
+    table = ft.RingTable(c, guess, False, ft.SETTLE)
+    chosen, can_fail = calibrated_band(table, fit.pre_v)
+    if not chosen:
+        raise bl.BenchError("N = 16: calibration can choose no band")
+    band = min(chosen)
+    table.measure([(band, v) for v in ft.WINDOW])
+    log(f"ring: {table.runs} points in {table.batches} ngspice runs; N = 16: calibration "
+        f"can choose {sorted(chosen)}" + ("; some counts end in calibration failure"
+                                           if can_fail else ""))
+    for b in sorted({b for b, _ in table.f}):
+        pts = {v: f for (bb, v), f in table.f.items() if bb == b}
+        if all(v in pts for v in ft.WINDOW):
+            fit.ring[b] = {v: table.get(b, v) for v in ft.WINDOW}
+        log(f"band {b:2d}: " + "  ".join(
+            f"{v:+.1f} V {'---' if pts[v] is None else f'{pts[v] / 1e6:.2f}'}"
+            for v in sorted(pts)))
+    q = ft.pfd_entries(c, fit)
+    log(f"pfd: reset {q['reset'] * 1e12:.1f} ps; wide at {q['wide_late'] * 1e12:.1f} / "
+        f"{q['wide_early'] * 1e12:.1f} ps; stuck {q['stuck'] * 1e9:.3f} ns")
+    vctl, _ = lg.lock_point(fit.table(band), 16 * F_REF)
+    delay, f_start, _ = ft.measure_div(c, band, vctl)
+    fit.div_delay_s = delay
+    log(f"divider: clock edge to fb edge {delay * 1e12:.1f} ps; the transistor ring at "
+        f"band {band}, vctl {vctl:+.4f} V (the fit's 800 MHz) with the divider on cdiv: "
+        f"{f_start / 1e6:.4f} MHz")
+    return fit, band, chosen, can_fail, f_start
+
+
 def loop_bench(c):
+    """The specification's split loop: the settling run, then ten reference
+    cycles on transistors alone started in lock."""
+    from hipq import split
+    fit, band, chosen, _, f_start = loop_fits(c)
+    path = write(c, fit, "loop")
+    points = fit.table(band)
+    f_out = 16 * F_REF
+    vctl, kvco = lg.lock_point(points, f_out)
+    df_ppm = (f_start / lg.freq_at(points, vctl) - 1) * 1e6
+    start_ferr = (f_start / f_out - 1) * 100
+    log(f"start: band {band}, vctl {vctl:+.4f} V for 800 MHz, Kvco {kvco / 1e6:.1f} MHz/V; "
+        f"the transistor ring runs {start_ferr:+.4f} % from 800 MHz there")
+    vvp = mr.compile_model(c["dir"])
+    log("model compiled; settling run starts")
+    r = split.run_settling(c, band, points, vctl, df_ppm, fit.div_delay_s, PHASE_ERR)
+    split.report_settling(r)
+    step = r["first_pe_s"]
+    t_us = (r["trace"][-1][1] - r["trace"][0][1]) * 1e6 + 0.1
+    m = mr.run_case(vvp, path, "step", c["dir"], trace=True, band=band,
+                    vctl=f"{vctl:.6f}", pe_ns=f"{step * 1e9:.6f}", df_ppm=f"{df_ppm:.3f}",
+                    t_us=f"{t_us:.3f}")
+    if m.failures:
+        raise bl.BenchError("the model's step case failed: " + "; ".join(m.fails))
+    agree, at = mr.agreement(r["trace"], m.trace, step)
+    log(f"settling run against the model's step: first fb - ref {step * 1e12:+.1f} ps, ring "
+        f"{df_ppm:+.1f} ppm from the fit; largest difference {agree:.2f} % at cycle {at}")
+    for k, t, e in r["trace"][::5]:
+        mo = next((x for kk, _, x in m.trace if kk == k), math.nan)
+        log(f"  cycle {k:3d} {t * 1e6:7.3f} us  settling run {e * 1e12:+9.1f} ps  "
+            f"model {mo * 1e12:+9.1f} ps")
+    # ten cycles on transistors from the settling run's end, fb a little late
+    c1 = split.tloop.c1_nodes(c["netlist"])
+    pe_lock = r["static_offset_s"]
+    log(f"ten transistor cycles start: band {band}, filter preset to the settling run's end, "
+        f"first fb edge {split.OFFSET * 1e12:.0f} ps late against its lock offset "
+        f"{pe_lock * 1e12:+.1f} ps")
+    w, wall = split.run_ten_cycles(c, band, r["end"], pe_lock + split.OFFSET)
+    ten = split.measure_ten(w, c["vdd"], points, c1, fit.c1_f, fit.c2_f, pe_lock)
+    split.report_ten(ten)
+    log(f"ten transistor cycles: wall {wall:.0f} s")
+    log(f"settling run: lock_err_ps {r['lock_err_ps']:.3f}, agree_err_pct {agree:.2f}, "
+        f"start_ferr_pct {start_ferr:.4f}")
+    log(f"ten transistor cycles: ref_spur_dbc {ten['ref_spur_dbc']:.2f}, power_mw "
+        f"{ten['power_mw']:.3f}, count_errors {ten['count_errors']}, sign_errors "
+        f"{ten['sign_errors']}, fit_ferr_pct {ten['fit_ferr_pct']:.4f}")
+    print(f"lock_err_ps = {r['lock_err_ps']:.3f}")
+    print(f"agree_err_pct = {agree:.2f}")
+    print(f"start_ferr_pct = {start_ferr:.4f}")
+    print(f"ref_spur_dbc = {ten['ref_spur_dbc']:.2f}")
+    print(f"power_mw = {ten['power_mw']:.3f}")
+    print(f"count_errors = {ten['count_errors']}")
+    print(f"sign_errors = {ten['sign_errors']}")
+    print(f"fit_ferr_pct = {ten['fit_ferr_pct']:.4f}")
+
+
+def loop_full_bench(c):
+    """The whole transistor loop (make loop-full, outside CI)."""
     from hipq import tloop
     fit, choices, table = measure_blocks(c, (16,), False, True)
     path = write(c, fit, "loop")
@@ -276,16 +415,18 @@ def loop_bench(c):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop"):
-        print("usage: python3 benches/pll.py model|loop", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("model", "loop", "loop-full"):
+        print("usage: python3 benches/pll.py model|loop|loop-full", file=sys.stderr)
         return 2
     try:
         c = bl.corner()
         log(f"{argv[1]} bench at {c['name']}: {c['vdd']} V, {c['temp']} C")
         if argv[1] == "model":
             model_bench(c)
-        else:
+        elif argv[1] == "loop":
             loop_bench(c)
+        else:
+            loop_full_bench(c)
     except (bl.BenchError, ft.FitError, lg.LoopError, mr.ModelError, ms.MeasureError,
             spice.SpiceError) as exc:
         log(f"{argv[1]} bench failed: {exc}")
