@@ -2,15 +2,17 @@
 """Draw HIPQ's committed plots from the benches' own outputs.
 
   docs/plots/tuning_tt.png  every band's frequency against vctl (ring bench, tt)
-  docs/plots/lock_tt.png    the transistor loop's control voltage and the phase
-                            error at the PFD after closing, with the model's
-                            response to the same step (loop bench, tt)
+  docs/plots/lock_tt.png    the loop's control voltage and the phase error at
+                            the PFD after closing, with the model's response
+                            to the same step: the loop bench's settling run
+                            (tt), or a loop_full run's whole transistor loop
 
 The ring is simulated as extracted from its layout (signoff/hipq.toml
-gives its layout), the loop's other blocks as schematics; the model's trace is
-the real-number model's, fitted in the same loop bench run. `make plots`
-runs the two benches at tt with `signoff sim` and then this script; give
-other run folders as arguments:
+gives its layout), the other blocks as schematics; the settling run has a
+behavioural ring and divider fitted in the same bench. The model's trace is
+the real-number model's, fitted in the same run. `make plots` runs the ring
+and loop benches at tt with `signoff sim` and then this script; give other
+run folders as arguments (a loop_full run folder draws the whole loop):
   plots.py RING_RUN_DIR LOOP_RUN_DIR
 """
 import csv
@@ -61,9 +63,19 @@ def tuning(ring_dir):
     plt.close(fig)
 
 
+# the run's record and how the plot names it
+RUNS = {"settle.txt": ("settling run: behavioural ring and divider, transistor "
+                       "bias, PFD, pump and filter", "settling run"),
+        "tloop.txt": ("whole transistor loop (ring extracted)", "transistor loop")}
+
+
 def lock(loop_dir):
     loop_dir = Path(loop_dir)
-    w = ms.read_wrdata(loop_dir / "tloop.txt")
+    found = [name for name in RUNS if (loop_dir / name).is_file()]
+    if len(found) != 1:
+        raise SystemExit(f"{loop_dir}: {len(found)} loop records of {sorted(RUNS)}, expected 1")
+    title, label = RUNS[found[0]]
+    w = ms.read_wrdata(loop_dir / found[0])
     traces = sorted(loop_dir.glob("trace_step_*.txt"))
     if len(traces) != 1:
         raise SystemExit(f"{loop_dir}: {len(traces)} model step traces, expected 1")
@@ -79,10 +91,10 @@ def lock(loop_dir):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot((t - t_close) * 1e6, w["v(xa.vcp)"] - w["v(xa.vcn)"], lw=0.8)
     a1.set_ylabel("vctl (V)")
-    a1.set_title("HIPQ loop, N = 16, tt: transistors (ring extracted) and model")
+    a1.set_title(f"HIPQ loop, N = 16, tt, and the model\n{title}", fontsize=9)
     # both traces against their reference cycle from the step, k x 20 ns
     a2.plot(ks * 0.02, pe * 1e12,
-            ".-", ms=3, lw=0.8, label="transistor loop")
+            ".-", ms=3, lw=0.8, label=label)
     a2.plot([k * 0.02 for k, _, _ in model], [e * 1e12 for _, _, e in model],
             lw=0.8, label="model, same phase and frequency error")
     a2.axhspan(-30, 30, color="0.9", zorder=0)
