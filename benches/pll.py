@@ -246,25 +246,31 @@ def model_bench(c):
 def calibrated_band(table, pre_v, n=16):
     """Calibration's choice for N = n from the fewest ring points: the
     search's path at vctl = 0, then the window points of each code that the
-    check reads (the ties' frequencies interpolate between them). Returns
-    (chosen codes, can_fail)."""
+    check reads (the ties' frequencies interpolate between them), the
+    search's final codes in one batch. Returns (chosen codes, can_fail)."""
     f_zero = lambda b: table.get(b, 0.0)                              # noqa: E731
     f_end = lambda b: (table.at(b, -pre_v), table.at(b, pre_v))       # noqa: E731
     table.measure([(16, 0.0)])
-    for _ in range(16):
+    for _ in range(12):
+        try:
+            finals, _ = lg.search_results(f_zero, n, F_REF)
+            break
+        except KeyError as exc:
+            # the rest of the search's path from estimates, in one batch
+            est = lambda b: table.f.get((b, 0.0)) or table.estimate(b, 0.0)[0]  # noqa: E731
+            guess, visited = lg.search_results(est, n, F_REF)
+            table.measure({(b, 0.0) for b in visited | guess} | {exc.args[0]})
+    else:
+        raise ft.FitError(f"N = {n}: the search's path did not close")
+    table.measure([(b, v) for b in finals for v in ft.WINDOW])
+    for _ in range(4):
         try:
             chosen, can_fail, _ = lg.calibration_choices(f_zero, f_end, n, F_REF)
             return chosen, can_fail
         except KeyError as exc:
-            band, v = exc.args[0]
-        if v == 0.0 and (band, 0.0) not in table.f:
-            # the rest of the search's path from estimates, in one batch
-            est = lambda b: table.f.get((b, 0.0)) or table.estimate(b, 0.0)[0]  # noqa: E731
-            finals, visited = lg.search_results(est, n, F_REF)
-            table.measure({(b, 0.0) for b in visited | finals | {band}})
-        else:
-            table.measure([(band, x) for x in ft.WINDOW])
-    raise ft.FitError(f"N = {n}: calibration's points did not close")
+            # a move of the check: the neighbour's window points
+            table.measure([(exc.args[0][0], v) for v in ft.WINDOW])
+    raise ft.FitError(f"N = {n}: the check's points did not close")
 
 
 def loop_fits(c):

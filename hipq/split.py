@@ -394,7 +394,8 @@ def measure_settling(w, ck_r, vdd, f_out, c1, f_ref=F_REF):
 def report_settling(r, out=None):
     lines = [
         f"closed at {r['t_close_s'] * 1e9:.3f} ns; first fb - ref {r['first_pe_s'] * 1e12:+.1f} ps",
-        f"settled at {r['settled_at_us']} us after closing",
+        "settled (lock error under 30 ps from then on) " + (
+            "never" if r["settled_at_us"] is None else f"{r['settled_at_us']:.3f} us after closing"),
         f"lock error {r['lock_err_ps']:.3f} ps (behavioural ring's edges, last 20 cycles)",
         f"static offset {r['static_offset_s'] * 1e12:+.2f} ps; drift over the last 20 cycles "
         f"{r['drift_s'] * 1e12:+.2f} ps; up {r['up_width_s'] * 1e12:.1f} ps, "
@@ -601,7 +602,7 @@ def measure_ten(w, vdd, points, c1_nodes, c1, c2, pe_lock, f_ref=F_REF, n=N,
     r["f_fit_hz"] = lg.freq_at(points, r["vctl_mean"], extrapolate=True)
     r["fit_ferr_pct"] = abs(r["f_fit_hz"] / r["f_ring_hz"] - 1) * 100
     t_open = max(tloop.T_FOPEN, t_close - 32e-9)
-    r["f_open_hz"] = ms.edge_frequency(ck_r, t_open, t_close)
+    r["f_open_hz"] = ms.edge_frequency(ck_r, t_open, t_close, min_cycles=5)
     r["vctl_open"] = ms.time_average(t, vctl, t_open, t_close)
     r["f_fit_open_hz"] = lg.freq_at(points, r["vctl_open"], extrapolate=True)
     return r

@@ -7,6 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from hipq import fit as ft
 from hipq import split
 from hipq.benchlib import BenchError
 from hipq.measure import MeasureError
@@ -350,9 +351,8 @@ def test_measure_settling_rejects_missing_or_short_input():
 
 # --- the ten cycles' reading ------------------------------------------------------------------
 
-def _ten(offset=35e-12, drop_edge=False, dq_sign=1.0):
+def _ten(offset=35e-12, drop_edge=False, dq_sign=1.0, t_close=81.3e-9):
     vdd = 1.8
-    t_close = 81.3e-9
     t_end = t_close + 11 * T_REF + 2e-9
     t = np.arange(0, t_end + 1e-15, 10e-12)
     f = 800e6
@@ -411,6 +411,15 @@ def test_measure_ten_known_answers():
         abs(_f(r["vctl_mean"]) / r["f_ring_hz"] - 1) * 100, rel=1e-6)
 
 
+def test_measure_ten_with_the_bench_s_short_open_part():
+    # the close at 25.5 ns: the open part's frequency from 16 ns on
+    w, vdd = _ten(t_close=25.5e-9)
+    r = split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=-10e-12)
+    # (4 ps of 50 MHz phase modulation moves a short window by up to 0.13 %)
+    assert r["f_open_hz"] == pytest.approx(800e6, rel=2e-3)
+    assert r["count_errors"] == 0 and r["sign_errors"] == 0
+
+
 def test_measure_ten_catches_a_wrong_count_and_a_wrong_sign():
     w, vdd = _ten(drop_edge=True)
     r = split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=-10e-12)
@@ -434,3 +443,57 @@ def test_measure_ten_rejects_missing_or_short_input():
     del w["i(vdd_cp)"]
     with pytest.raises(MeasureError):
         split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=0.0)
+
+
+# --- calibration's choice from the fewest ring points (benches/pll.py) -------------------
+
+def _pll():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "pll.py"
+    spec = importlib.util.spec_from_file_location("pll_bench", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+class FakeTable:
+    """A RingTable whose points come from a formula, counting its batches."""
+
+    STEP, KVCO = ft.RingTable.STEP, ft.RingTable.KVCO
+    estimate = ft.RingTable.estimate
+
+    def __init__(self, f16):
+        self.f, self.batches, self.guess16 = {}, 0, 600e6
+        self.real = lambda b, v: f16 * 1.049 ** (b - 16) * (1 + 0.1 * v)
+
+    def measure(self, keys):
+        keys = [k for k in keys if k not in self.f]
+        if keys:
+            self.batches += 1
+            self.f.update({k: self.real(*k) for k in keys})
+
+    def get(self, band, vctl):
+        if (band, vctl) not in self.f:
+            raise KeyError((band, vctl))
+        return self.f[(band, vctl)]
+
+    def at(self, band, vctl):
+        if (band, vctl) in self.f:
+            return self.f[(band, vctl)]
+        pts = [(v, self.get(band, v)) for v in ft.WINDOW]
+        return split.lg.freq_at(pts, vctl, extrapolate=True)
+
+
+@pytest.mark.parametrize("f16", [467.35e6, 768.13e6 / 1.049 ** 15, 673.94e6, 790.0e6 / 1.049 ** 4])
+def test_calibrated_band_matches_the_whole_table(f16):
+    pll = _pll()
+    t = FakeTable(f16)
+    chosen, can_fail = pll.calibrated_band(t, 0.797)
+    real = t.real
+    want = split.lg.calibration_choices(lambda b: real(b, 0.0),
+                                        lambda b: (real(b, -0.797), real(b, 0.797)), 16)
+    assert (chosen, can_fail) == want[:2]
+    assert chosen and t.batches <= 5
+    for b in chosen:
+        assert all((b, v) in t.f for v in ft.WINDOW)
