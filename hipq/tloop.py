@@ -81,16 +81,17 @@ def cell_versions(netlist):
     return out
 
 
-# hipq_analog's ports in order; every deck of the loop instantiates the top
-# (or a part of it with the same ports) through this one line
-ANALOG_PORTS = ("vdd_bias vdd_cp vdd_ring vdd_qbuf vdd_pfd vdd_div 0 ref bias_en en arm "
-                "pre[1] pre[0] trim[2] trim[1] trim[0] "
-                "band[4] band[3] band[2] band[1] band[0] p[1] p[0] s rstn "
-                "ok wide stuck fb ck0 ck90 ck180 ck270")
+# hipq_analog's instance; every deck of the loop instantiates the top (or a
+# part of it with the same ports) through this one line
+ANALOG_INSTANCE = ("xa vdd_bias vdd_cp vdd_ring vdd_qbuf vdd_pfd vdd_div 0 ref bias_en en arm "
+                   "pre[1] pre[0] trim[2] trim[1] trim[0] "
+                   "band[4] band[3] band[2] band[1] band[0] p[1] p[0] s rstn "
+                   "ok wide stuck fb ck0 ck90 ck180 ck270 hipq_analog\n")
+ANALOG_PORTS = " ".join(ANALOG_INSTANCE.split()[1:-1])
 
 
-def analog_instance(subckt="hipq_analog", inst="xa"):
-    return f"{inst} {ANALOG_PORTS} {subckt}\n"
+def analog_instance(subckt="hipq_analog"):
+    return ANALOG_INSTANCE.replace(" hipq_analog\n", f" {subckt}\n")
 
 
 def c1_nodes(netlist, analog=ROOT / "cells/hipq_analog.spice", inst="xa"):

@@ -85,11 +85,11 @@ it. Each says schematic, extracted or model.
 | quadrature, mean + 3 sigma of 30 samples (max 5) | **7.57 deg** | | | quad bench, extracted (listed) |
 | jitter rj_ps (max 12), estimate | | 10.0 | | jitter bench, extracted |
 | ring power at 800 MHz (budget 2.5 mW) | 2.08 mW | | | ring_power deck, extracted (single run, not in CI) |
-| lock_err_ps / agree_err_pct / fit_ferr_pct | 2.29 / 5.74 / 0.029 | 3.80 / 12.59 / 0.033 | 3.64 / 11.25 / 0.016 | loop bench, 2.2 us, extracted |
+| lock_err_ps / agree_err_pct / fit_ferr_pct | 2.29 / 5.74 / 0.029 | 3.80 / 12.59 / 0.033 | 3.64 / 11.25 / 0.016 | whole transistor loop, 2.2 us (the loop bench of that run; now `make loop-full`), extracted |
 | cold start / relock (us) | 17.6 / 2.08 | 19.1 / 2.56 | 12.3 / 1.78 | model bench, model fitted from the extracted ring |
 | bandwidth (MHz) / peaking (dB) | 1.85 to 2.12 / 1.00 | 1.49 to 1.77 / 0.97 | 1.96 to 2.18 / 1.17 | model bench, model |
 | logic_failures (max 0) | **4** | **4** | 0 | model bench, model (listed: logic_corner) |
-| ref_spur_dbc / loop power_mw | -67.2 / 16.5 | -68.7 / 15.9 | -64.8 / 17.5 | loop bench, extracted |
+| ref_spur_dbc / loop power_mw | -67.2 / 16.5 | -68.7 / 15.9 | -64.8 / 17.5 | whole transistor loop, last 40 cycles (the loop bench of that run), extracted |
 | divider wrong counts at 1.3 x the top | 0 (1444.8 MHz) | 0 (1129.2 MHz) | 0 (1896.1 MHz) | div bench, extracted ring |
 | bench wall time in CI (ring / model / loop) | 8.4 / 8.8 / 24.9 min | 7.2 / 8.5 / 19.5 min | 10.6 / 10.2 / 31.1 min | CI (the loop's transistor run 21.7 / 16.8 / 24.8 min); two later clean-clone runs took 2879 and 3291 s in all, the loop at ff_cold 29.6 and 35.2 min |
 
@@ -270,14 +270,17 @@ figures above this paragraph in this section are the first loop's CI run's.
 Both install what they need (Python packages from requirements.txt) and need
 ngspice, xschem, the SKY130 kit under PDK_ROOT and `signoff` on the machine.
 
-    make lock    # runs the loop bench (fits and the transistor loop) at typical
+    make lock    # runs the loop bench (fits, the settling run, ten transistor cycles) at typical
     make test    # cells, synthesis, the tests, then `signoff run` on each configuration in signoff/
 
 `make synth` synthesises the logic (Yosys with read_slang, sky130_fd_sc_hd)
 and fails on a latch or an unexplained warning; `make reset-test` and
 `make seq-test` run the logic's reset test and its unit bench in Icarus.
 `make plots` redraws docs/plots/ from fresh tt runs of the ring and loop
-benches (scripts/plots.py). A design deck of a block runs at any corner with
+benches (scripts/plots.py; the lock transient from the loop bench's settling
+run). `make loop-full` runs the whole transistor loop at tt, ss_hot and
+ff_cold outside CI (17 to 46 minutes a corner on machines of this kind;
+docs/loop.md). A design deck of a block runs at any corner with
 `signoff sim signoff/hipq.toml DECK --corner ss_hot`; benches/corners.toml
 adds the kit's other process corners (`signoff sim benches/corners.toml
 ring --corner sf`). `ngspice -b benches/behavioural_loop.sp` runs the

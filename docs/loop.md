@@ -1,16 +1,201 @@
-# The transistor loop run (hipq/tloop.py)
+# The loop runs (hipq/split.py, hipq/tloop.py)
+
+The loop bench (`signoff sim signoff/hipq.toml loop`, benches/pll.py loop)
+runs the specification's split loop (HIPQ specification, The check, and
+Readings, "A split loop"). The whole transistor loop took 35 to 46 CPU
+minutes a corner on the slowest machine of this kind (HIPQ design review,
+T3), past the 30 minutes after which the specification lets two runs serve
+in its place:
+
+- **the settling run**: bias, PFD, pump and filter as transistors, with a
+  behavioural ring and divider fitted to this corner's block runs, from the
+  calibrated band and the fitted control for 800 MHz with a 1 ns phase error
+  and the transistor ring's measured start frequency error, for 2.2 us after
+  the close;
+- **ten reference cycles on transistors alone**: the whole hipq_analog deck,
+  started in lock from the settling run's end.
+
+Each figure comes from one of the two runs, and the bench's log names the
+run beside each figure. The whole transistor loop stays as `make loop-full`
+(below), outside CI.
+
+| figure | row | run | reading |
+|---|---|---|---|
+| lock_err_ps | lock_typical, lock_corners | settling run | the behavioural ring's rising edges over the last 20 reference cycles against an ideal 800 MHz clock aligned on their mean (hipq.measure.lock_error) |
+| agree_err_pct | model_agreement | settling run | the largest difference of the model's step case (same band, control, first phase error and start frequency error) and this run's fb - ref at the PFD, a value a reference cycle, as a share of the step (hipq.modelrun.agreement) |
+| start_ferr_pct | (printed) | block run | the transistor ring at the preset control, with the divider running on cdiv, against 800 MHz |
+| count_errors | count_errors | ten cycles | fb periods after the close whose count of ck0's rising edges is not 16 |
+| sign_errors | sign_errors | ten cycles | of the filter's differential charge (C2 times the move of vcp - vcn, plus C1 times the move of C1's differential voltage) and of C1's move over the first reference cycle, those whose sign is not that of the first fb - ref less the settling run's lock offset |
+| ref_spur_dbc | ref_spur | ten cycles | the larger 50 MHz sideband of ck0 over the ten reference cycles from the first pair at the PFD |
+| power_mw | power | ten cycles | the six analog supplies over the same ten cycles |
+| fit_ferr_pct | fit_freq | ten cycles | the fitted band's frequency at the mean control voltage of the ten cycles against ck0's frequency over them |
+
+## The block runs
+
+The loop bench fits only what its own runs need, with hipq.fit's decks:
+the filter (R, C1, C2 a side), the pump at trim 2 with its leak and the
+bias's start and the pre ties (the model's fit file needs them all), the
+ring along calibration's path for N = 16 (the search at vctl = 0, then the
+five window points of each code the search can end on, in one batch, and of
+a code the check moves to), the PFD's reset pulse and thresholds, and the
+divider at N = 16 clocked by the ring at the chosen band and the fitted
+control for 800 MHz. That last run gives the divider's clock-to-fb delay
+and the transistor ring's frequency at the preset, the start frequency of
+both the settling run and the model. The ring's points are short runs (3
+settling cycles, 8 measured), as the model bench's: the 40-cycle runs with
+the divider running that the whole loop bench made of every chosen window
+point moved them by 0.003 % or less at tt (whole loop bench, run of
+2026-12-21 16:30), so they are no longer made. At tt the bench runs 9 ring
+points in 3 ngspice processes, at ff_cold 15 in 4 (the search can end on
+19 or 20 there), against 25 and 5 more long ones before.
+
+## The settling run
+
+The deck is hipq_analog cut to its bias, PFD, pump and filter (the four
+instance lines of cells/hipq_analog.spice, under the same ports, so that a
+change of a block's ports there reaches this deck too), with the reference
+through two kit inverters (benchlib.clock_driver) as in the whole loop. The
+ring and the divider are XSPICE models:
+
+- the ring is a `d_osc` on the chosen band's five fitted window points,
+  scaled by (1 + df), where df is the transistor ring's measured frequency
+  at the preset against the fit's there; it is linear between the points and
+  continues the end segments, as the model's ring. It reads vcp - vcn, which
+  carry the ring's control-input load as kit MIM capacitors: the gate
+  capacitance of the ring's devices on vcp and vcn (Cox W L and overlaps,
+  toxe 4.23 nm) plus the capacitors of the ring's netlist on those nets,
+  6.5 fF a side for the extracted ring. The pump's 20 fF of wire on each
+  control net is in hipq_cp already;
+- the divider is a `d_fdiv` by 16 whose edges come the fitted clock-to-fb
+  delay after the ring's;
+- fb reaches the PFD through a `dac_bridge` with 100 ps edges and two kit
+  inverters, as the reference does, and loads the logic's input (a kit
+  inverter).
+
+Every XSPICE delay is set (ngspice 45's d_osc ignores its own and times
+each half period from the control that it reads once in it). The ring's edges are
+read from ngspice's event record (`eprvcd`, 1 fs resolution), so no analog
+copy of the 800 MHz clock forces time points.
+
+The run holds en low to 30 ns and pauses there: the last fb and ref edges
+and fb's period are read, the reference source's delay is moved so that an
+fb edge comes 1 ns after a ref edge 31 to 51 ns later, and en rises 0.3 ns
+after the later of the two edges before that pair, so the pair is the
+first the PFD sees (the behavioural divider has no reset;
+docs/failures/loop-split-close-placement.md). The run stops 2.2 us after
+the close. Its largest step is 250 ps: against a run at 50 ps steps the
+phase trace moved by 3.1 ps at most (docs/failures/loop-split-run-time.md).
+
+The behavioural ring and divider have known-answer tests in ngspice
+(tests/test_split.py): at a constant control the ring holds its table's
+frequency, with df, between points and beyond the table's end, within
+10 ppm; after a 0.1 V step its edges follow the integral of the table's
+frequency within 3 ps, and a Kvco twice as large would move them by 60 ps
+more; the divider counts 16 with its delay to 1 fs.
+
+## Ten reference cycles on transistors alone
+
+The deck is hipq.tloop's whole loop (loop_body: hipq_analog, every block as
+transistors, the lane loads, the reference through kit inverters) with the
+filter's nodes preset to the settling run's end: vcp, vcn and the two C1
+nodes, time averages over its last 20 reference cycles. The band is the
+settling run's. The ring starts from its kick, the divider is released at
+1 ns and runs on. At 25 ns the run pauses: ck0's period since 16 ns gives
+the fb edges ahead, the reference is moved so that the first fb edge at
+least 1.5 ns ahead comes after its ref edge by the settling run's lock
+offset (its mean fb - ref over the last 20 cycles) plus 35 ps, and en rises
+0.3 ns after the edges before that pair. The run stops ten reference cycles
+after the pair. Judging the correction's sign against the lock offset, not
+against zero, keeps the pump's own static offset out of it: at ss_hot and
+ff_cold the settling run locks with fb 49 and 51 ps late.
+
+The readings are hipq.split.measure_ten, with tests on synthetic records
+(known counts, a period of 15 and of 17, both signs of the correction,
+known power and spur, missing or short records).
+
+## Results (runs of 2026-12-21)
+
+`signoff sim signoff/hipq.toml loop --corner C` at each corner on this
+machine, the ring extracted from its layout and the other blocks
+schematic, with six to eight other simulations running (load about 7 on 8
+cores): tt started 18:02, ss_hot 18:06, ff_cold 18:24. Each figure names
+its run.
+
+| figure | run | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| band (calibration can choose), preset vctl | block runs | 27 (27), +0.2577 V | 31 (31; some counts end in calibration failure), +0.4374 V | 19 (19, 20), +0.5633 V |
+| start_ferr_pct: the transistor ring at the preset against 800 MHz | block runs | +0.0032 | +0.0186 | +0.0398 |
+| first fb - ref at the PFD | settling run | +1000.6 ps | +1005.3 ps | +997.7 ps |
+| settled (lock error under 30 ps from then on) | settling run | 0.66 us after the close | 0.76 us | 0.84 us |
+| lock_err_ps (max 30) | settling run | 2.290 | 4.587 | 2.950 |
+| static offset, drift over the last 20 cycles | settling run | +9.3 ps, +4.2 ps | +48.5 ps, +8.3 ps | +50.9 ps, +5.4 ps |
+| up / dn width at the pump, last 20 cycles | settling run | 225 / 211 ps | 321 / 262 ps | 218 / 158 ps |
+| agree_err_pct (max 20) | settling run and the model's step | 6.84 | 11.76 | 11.16 |
+| first fb - ref, against the settling run's lock | ten cycles | +45.6 ps, +36.3 ps | +82.3 ps, +33.7 ps | +88.0 ps, +37.0 ps |
+| fb - ref after ten cycles | ten cycles | +5.4 ps | +76.0 ps | +64.2 ps |
+| count_errors (max 0): ck0 cycles per fb period | ten cycles | 0 (16 in each of 10) | 0 (16 in each of 10) | 0 (16 in each of 10) |
+| sign_errors (max 0): first cycle's filter charge, C1's move | ten cycles | 0 (+3.91 fC, +71.4 uV) | 0 (+2.04 fC, +19.0 uV) | 0 (+3.21 fC, +81.9 uV) |
+| ref_spur_dbc (max -32) | ten cycles | -49.15 | -59.93 | -52.75 |
+| power_mw (max 20 at tt) | ten cycles | 16.501 | 15.854 | 17.506 |
+| fit_ferr_pct (max 0.1) | ten cycles | 0.0260 | 0.0203 | 0.0147 |
+
+Power by block over the ten cycles at tt, mW: qbuf with the lane loads
+13.740, ring 2.074, divider 0.339, pump 0.185, bias 0.116, PFD 0.047. The
+whole loop at tt read 16.503 mW over its last 40 cycles (below): the ten
+cycles started in lock read the same power.
+
+The spur over ten cycles reads higher than the whole loop's over 40 cycles
+in lock (-67.2 dBc at tt): the ten cycles hold the correction of the 35 ps
+offset, whose phase ramp leaks into the 50 MHz sidebands of a 200 ns
+window. The settling run locks with fb later than the whole loop does
+(+9.3 against -13.0 ps at tt, run below); its fb edge comes from kit
+inverters rather than the divider's output stage, but what moves the
+offset was not separated. At ss_hot and ff_cold the settling run's pump needs up
+pulses about 60 ps wider than dn in lock, and C1 still relaxes toward the
+control node with the filter's zero (about 1 us) at the run's end (drift
++8.3 ps over the last 20 cycles at ss_hot); the lock error holds that
+drift. In the ten cycles at ss_hot fb - ref first grows to +90.2 ps: the
+transistor ring runs 0.033 % below the fit at the preset there (open,
+en low), and the pump takes three cycles to turn it.
+
+### Wall time
+
+Measured on this machine with the load above (the bench's own log):
+
+| corner | block runs | settling run | ten cycles | whole bench |
+|---|---|---|---|---|
+| tt | 256 s | 256 s | 382 s | 895 s (15.0 min) |
+| ss_hot | 244 s | 249 s | 284 s | 779 s (13.0 min) |
+| ff_cold | 409 s | 307 s | 499 s | 1216 s (20.3 min) |
+
+An earlier ff_cold run of the same decks (17:41, before its open-part
+frequency reading was mended) took 22.0 minutes. The slowest machine of
+this kind runs at about half this one's speed, and the bench's `minutes`
+(90) is at least four times the longest run here. The machine was never
+lightly loaded while these runs were made. At load 4 to 5 the same block
+decks took about 4 s a ring point, 18 s for the filter and pump, 19 s for
+the PFD and 27 s for the divider (the whole loop bench's run of 16:30), so
+about 100 s for the 9 ring points at tt; scaled the same way, the whole
+bench would take 6 to 8 minutes a corner at that load (an estimate, not a
+run).
+
+## The whole transistor loop (make loop-full)
 
 `hipq.tloop.run_transistor_loop(c, band, vctl, phase_err=1e-9, n=16)` runs
 the whole loop on transistors in one ngspice run and returns its figures.
-It answers the specification's lock, spur and power readings (HIPQ
-specification, Readings: lock on transistors, reference spur, power) and
-gives the model's agreement the transistor side of the comparison: the
-start's phase and frequency error and the phase error at the PFD, one value a
-reference cycle (HIPQ design review, L10 and P2). The loop bench's script
-calls it with the band and control that the fit gives; this page says what
-the run does, what it measured and what it costs.
+Until the split it answered the specification's lock, spur and power
+readings in CI's loop bench; it now runs outside CI as the bench
+`loop_full` (benches/pll.py loop-full: the block runs of the whole bank's
+window points for N = 16, then this run and the model's step case from the
+same phase and frequency error), which has no rows, so `signoff run` leaves
+it out (signoff runs only the benches that its rows name). `make loop-full`
+runs it at tt, ss_hot and ff_cold through `signoff sim`, each corner into
+build/loop-full/CORNER with its log and wall time in
+build/loop-full/CORNER.log (`make -j3 loop-full` runs the three at once).
+The sections below say what the run does, what it measured and what it
+costs.
 
-## The deck
+### The deck
 
 hipq_analog (bias, PFD, pump with CMFB, filter, ring, quadrature buffers,
 divider: every device a transistor or a kit R or C, from the cells that
@@ -36,7 +221,7 @@ no change to the circuit. Nothing of the whole deck is run before this run.
 A run's log names each cell's version (md5 of its subcircuit in the
 netlist that signoff assembled).
 
-## What it returns
+### What it returns
 
 From the waveform, by hipq.measure (tests in tests/test_tloop.py and
 tests/test_measure.py):
@@ -55,7 +240,7 @@ tests/test_measure.py):
 | settled_at_us, settled_in_time | the end of the first 20-cycle window from which every later window's lock error is under 30 ps, after the close; in time if that is at least 40 reference cycles before the end |
 | vctl_settled, vcm_settled, vctl_c1_settled, vctl_delta_mv | vcp - vcn, its common mode and C1's differential voltage (time averages, last 40 cycles), and the settled control against the preset |
 
-## Runs and figures
+### Runs and figures
 
 Schematic runs on this machine, one ngspice process, `signoff sim` on a
 private command bench that finds the band and vctl as the first cut's loop bench's
@@ -106,7 +291,7 @@ and dn 390 ps, vctl settled -0.1645 V (-49.0 mV from the preset; C1
 
 The wall times and the machine's load are in "Time, and the split loop".
 
-## With the redesigned ring (runs of 2026-12-21)
+### With the redesigned ring (runs of 2026-12-21)
 
 The ring's redesign (docs/ring.md: a V-to-I feeding current legs, band
 capacitor plates tied to their node when their bit is set, so that no plate
@@ -132,7 +317,7 @@ than the 40 to 48 s of the first cut's runs at load 3 to 5 below; the
 share that the new ring's devices take and the share that is the
 machine's load were not separated.
 
-### With the drawn ring, extracted (runs of 2026-12-21, 08:54)
+#### With the drawn ring, extracted (runs of 2026-12-21, 08:54)
 
 Once signoff/hipq.toml gave the ring its layout, the loop bench simulates
 the extracted ring (capacitance only; the V-to-I's gains at 0.88 of the
@@ -151,7 +336,7 @@ the 8.7 % of the schematic's runs above; the extracted ring locks at
 larger control voltages at ss_hot and ff_cold, but what widens the gap was
 not separated.
 
-## Length, and whether it settled
+### Length, and whether it settled
 
 "Settled" is the end of the first 20-cycle window from which every later
 window's lock error is under 30 ps. The first runs were too short to show 40
@@ -169,7 +354,7 @@ tt and 0.82 us at ss_hot, close to the filter's zero (R C1 = 29.5 kOhm x
 values are extrapolations of the fit (runs tt-1.5 and ss_hot-2.0), not
 measured offsets.
 
-## Why the loop settles away from its preset (HIPQ design review, L10, P2)
+### Why the loop settles away from its preset (HIPQ design review, L10, P2)
 
 The first cut settled 21 mV (tt) and 46 mV (ss_hot) of vctl away from its
 preset; these runs settle 19.1 and 17.0 mV (tt), 44.7 mV (ss_hot) and
@@ -215,7 +400,7 @@ taken as zero; and the ring's creep, a ring fault, should be fixed in the
 ring (a defined level on off-bit plates), after which the start error at
 the close falls to the common-mode part.
 
-## Static offset, up and dn pulses, drift (HIPQ design review, L2, L10)
+### Static offset, up and dn pulses, drift (HIPQ design review, L2, L10)
 
 Read at the pump's inputs and the PFD over the last 20 reference cycles.
 Both pulses carry the PFD's reset pulse; their difference is the phase
@@ -238,7 +423,7 @@ phase offset between ref and fb, not a leak. L10's creep is still there at ss_ho
 0.82 us, the first cut's about 0.9 us), and most of it is the start:
 +561 ppm at the close, and the ring's creep after it.
 
-## ngspice options
+### ngspice options
 
 A 181 ns piece of the tt deck (bypass=1; vntol 1e-5 with abstol 1e-11 and
 reltol 2e-3) cut device-load time by 36 % (bypass) and Newton iterations by
@@ -249,7 +434,7 @@ spur from -57.4 to -46.4 dBc (lock error 10.22 against 11.07 ps): failure
 note loop-fast-options. The run keeps ngspice's defaults. KLU was not tried
 again (3 to 5 % on the first cut, HIPQ architecture, CI's time).
 
-## Time, and the split loop
+### Time, and the split loop
 
 Measured wall time of the whole run (open part, 2.4 us closed), one
 ngspice thread, with other simulations on the machine:
@@ -271,3 +456,8 @@ time), 2.48 us would take 33 to 54 minutes: if CI's own timing shows that,
 the split is the step. Less simulated time comes first from the ring: with
 its floating plates fixed, the start error at the close falls to the
 common-mode part and the slow tail with it.
+
+CI's clean-clone runs on the slowest machine of this kind then took 35 to
+46 CPU minutes a corner for this run (HIPQ design review, T3), so CI's loop
+bench now runs the split loop (top of this page), and this run is
+`make loop-full`.
