@@ -318,7 +318,7 @@ def loop_fits(c):
 def loop_bench(c):
     """The specification's split loop: the settling run, then ten reference
     cycles on transistors alone started in lock."""
-    from hipq import split
+    from hipq import split, tloop
     fit, band, chosen, _, f_start = loop_fits(c)
     path = write(c, fit, "loop")
     points = fit.table(band)
@@ -347,7 +347,7 @@ def loop_bench(c):
         log(f"  cycle {k:3d} {t * 1e6:7.3f} us  settling run {e * 1e12:+9.1f} ps  "
             f"model {mo * 1e12:+9.1f} ps")
     # ten cycles on transistors from the settling run's end, fb a little late
-    c1 = split.tloop.c1_nodes(c["netlist"])
+    c1 = tloop.c1_nodes(c["netlist"])
     pe_lock = r["static_offset_s"]
     log(f"ten transistor cycles start: band {band}, filter preset to the settling run's end, "
         f"first fb edge {split.OFFSET * 1e12:.0f} ps late against its lock offset "

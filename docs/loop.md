@@ -23,7 +23,7 @@ run beside each figure. The whole transistor loop stays as `make loop-full`
 |---|---|---|---|
 | lock_err_ps | lock_typical, lock_corners | settling run | the behavioural ring's rising edges over the last 20 reference cycles against an ideal 800 MHz clock aligned on their mean (hipq.measure.lock_error) |
 | agree_err_pct | model_agreement | settling run | the largest difference of the model's step case (same band, control, first phase error and start frequency error) and this run's fb - ref at the PFD, a value a reference cycle, as a share of the step (hipq.modelrun.agreement) |
-| start_ferr_pct | (printed) | block run | the transistor ring at the preset control, with the divider running on cdiv, against 800 MHz |
+| start_ferr_pct | (printed) | settling run's start | the transistor ring at the preset control (the divider's block run, the divider running on cdiv) against 800 MHz; the settling run's ring and the model start at that frequency |
 | count_errors | count_errors | ten cycles | fb periods after the close whose count of ck0's rising edges is not 16 |
 | sign_errors | sign_errors | ten cycles | of the filter's differential charge (C2 times the move of vcp - vcn, plus C1 times the move of C1's differential voltage) and of C1's move over the first reference cycle, those whose sign is not that of the first fb - ref less the settling run's lock offset |
 | ref_spur_dbc | ref_spur | ten cycles | the larger 50 MHz sideband of ck0 over the ten reference cycles from the first pair at the PFD |
@@ -124,7 +124,7 @@ its run.
 | figure | run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | band (calibration can choose), preset vctl | block runs | 27 (27), +0.2577 V | 31 (31; some counts end in calibration failure), +0.4374 V | 19 (19, 20), +0.5633 V |
-| start_ferr_pct: the transistor ring at the preset against 800 MHz | block runs | +0.0032 | +0.0186 | +0.0398 |
+| start_ferr_pct: the transistor ring at the preset against 800 MHz | settling run's start (block runs) | +0.0032 | +0.0186 | +0.0398 |
 | first fb - ref at the PFD | settling run | +1000.6 ps | +1005.3 ps | +997.7 ps |
 | settled (lock error under 30 ps from then on) | settling run | 0.66 us after the close | 0.76 us | 0.84 us |
 | lock_err_ps (max 30) | settling run | 2.290 | 4.587 | 2.950 |
