@@ -195,6 +195,17 @@ build/loop-full/CORNER.log (`make -j3 loop-full` runs the three at once).
 The sections below say what the run does, what it measured and what it
 costs.
 
+`make loop-full-tt` was run once here (2026-12-21, 18:24, with six to eight
+other simulations on the machine) and exited 0 after 4379 s: 791 s of
+block runs (the whole bank's window points for N = 16 and the long runs of
+the chosen band) and 3579 s for the 2.282 us transistor run (157 s per
+100 ns). Its figures equal those of the loop bench's last whole-loop run at
+tt (16:30, 45.3 minutes at a lighter load) and of CI's run of the same
+cells: lock_err_ps 2.292, ref_spur_dbc -67.22, power_mw 16.503,
+start_ferr_pct +0.0050, fit_ferr_pct 0.0289, agree_err_pct 5.74; settled
+0.84 us after the close, static offset -13.0 ps. ss_hot and ff_cold were not
+run here. The bench's `minutes` (300) is four times the run here.
+
 ### The deck
 
 hipq_analog (bias, PFD, pump with CMFB, filter, ring, quadrature buffers,
