@@ -169,7 +169,9 @@ Measured on this machine with the load above (the bench's own log):
 | ff_cold | 409 s | 307 s | 499 s | 1216 s (20.3 min) |
 
 An earlier ff_cold run of the same decks (17:41, before its open-part
-frequency reading was mended) took 22.0 minutes. The slowest machine of
+frequency reading was mended) took 22.0 minutes, and a rerun at tt after
+the last edit of the bench's script (19:26) read the same figures in
+987 s. The slowest machine of
 this kind runs at about half this one's speed, and the bench's `minutes`
 (90) is at least four times the longest run here. The machine was never
 lightly loaded while these runs were made. At load 4 to 5 the same block
