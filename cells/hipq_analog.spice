@@ -20,8 +20,8 @@
 xbias vdd_bias vss bias_en ib_cp ib_cmfb ok hipq_bias
 xpfd  vdd_pfd vss ref fb en arm up upb dn dnb wide stuck hipq_pfd
 xcp   vdd_cp vss up upb dn dnb en pre[1] pre[0] trim[2] trim[1] trim[0]
-+     ib_cp ib_cmfb vcp vcn hipq_cp
-xlf   vcp vcn vss hipq_lf
++     ib_cp ib_cmfb vcp vcn zp zn hipq_cp
+xlf   vcp vcn zp zn vss hipq_lf
 xring vdd_ring vss vcp vcn band[4] band[3] band[2] band[1] band[0]
 +     ip in qp qn hipq_ring
 xqbuf vdd_qbuf vss ip in qp qn ck0 ck90 ck180 ck270 cdiv hipq_qbuf
