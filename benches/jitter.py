@@ -424,14 +424,14 @@ def pump_noise(c, vctl):
         d += bl.level_pin(name, node, high, vdd)
     d += ("xbias vdd 0 en ib_cp ib_cmfb ok hipq_bias\n"
           "xcp vdd 0 up upb dn dnb en pre[1] pre[0] trim[2] trim[1] trim[0] "
-          "ib_cp ib_cmfb vcp vcn hipq_cp\n"
-          "xlf vcp vcn 0 hipq_lf\n"
+          "ib_cp ib_cmfb vcp vcn lzp lzn hipq_cp\n"
+          "xlf vcp vcn lzp lzn 0 hipq_lf\n"
           f"vhp vcp 0 dc {vcp:.6f} ac 1\n"
           f"vhn vcn 0 dc {vcn:.6f}\n"
           "* the differential current into the filter: i(vhp) - i(vhn)\n"
           "hp o om vhp 1\nhn om 0 vhn -1\n"
           "* a second filter alone, driven by 1 A of AC: its impedance\n"
-          "xlfz zp zn 0 hipq_lf\n"
+          "xlfz zp zn zzp zzn 0 hipq_lf\n"
           "iz 0 zp dc 0 ac 1\n"
           f"vzp zp_s 0 {vcp:.6f}\nrzp zp_s zp 1e12 noisy=0\n"
           f"vzn zp_n 0 {vcn:.6f}\nrzn zp_n zn 1e12 noisy=0\n")

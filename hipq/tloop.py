@@ -133,7 +133,7 @@ def loop_deck(c, band, vctl, phase_err, n, t_loop, options, wr):
     d += bl.ring_kick("xa.xring", vdd)
     isup = " ".join(f"i(vdd_{x})" for x in SUPPLIES)
     vecs = ("v(ck0) v(ref) v(fb) v(en) v(rstn) v(xa.up) v(xa.dn) v(xa.vcp) "
-            f"v(xa.vcn) v(xa.xlf.zp) v(xa.xlf.zn) {isup}")
+            f"v(xa.vcn) v(xa.zp) v(xa.zn) {isup}")
     est = 1 / (n * F_REF)
     d += f"""
 .control
@@ -292,7 +292,7 @@ def run_transistor_loop(c, band, vctl, phase_err=1e-9, n=16, t_loop=T_LOOP,
 def measure_loop(w, vdd, f_out, vctl_preset):
     """Every figure of the run, from its waveform record."""
     need = ["time", "v(ck0)", "v(ref)", "v(fb)", "v(en)", "v(rstn)", "v(xa.up)",
-            "v(xa.dn)", "v(xa.vcp)", "v(xa.vcn)", "v(xa.xlf.zp)", "v(xa.xlf.zn)"]
+            "v(xa.dn)", "v(xa.vcp)", "v(xa.vcn)", "v(xa.zp)", "v(xa.zn)"]
     need += [f"i(vdd_{sup})" for sup in SUPPLIES]
     missing = [k for k in need if k not in w]
     if missing:
@@ -365,7 +365,7 @@ def measure_loop(w, vdd, f_out, vctl_preset):
     r["vctl_open"] = ms.time_average(t, vcp - vcn, t_close - 32e-9, t_close)
     r["vcm_open"] = ms.time_average(t, (vcp + vcn) / 2, t_close - 32e-9, t_close)
     r["vctl_c1_settled"] = ms.time_average(
-        t, w["v(xa.xlf.zp)"] - w["v(xa.xlf.zn)"], t40, t_end)
+        t, w["v(xa.zp)"] - w["v(xa.zn)"], t40, t_end)
     r["vctl_delta_mv"] = (r["vctl_settled"] - vctl_preset) * 1e3
     return r
 

@@ -313,8 +313,8 @@ def _record(swap=False, pm_s=5e-12):
          "v(xa.dn)": _wave(t, up, up + 230e-12),
          "v(xa.vcp)": np.full(t.size, 0.9 + 0.16),
          "v(xa.vcn)": np.full(t.size, 0.9 - 0.16),
-         "v(xa.xlf.zp)": np.full(t.size, 0.9 + 0.165),
-         "v(xa.xlf.zn)": np.full(t.size, 0.9 - 0.165)}
+         "v(xa.zp)": np.full(t.size, 0.9 + 0.165),
+         "v(xa.zn)": np.full(t.size, 0.9 - 0.165)}
     for i, sup in enumerate(tloop.SUPPLIES):
         w[f"i(vdd_{sup})"] = np.full(t.size, -(i + 1) * 1e-4)
     # the first wave starts high when its first event is a fall: rstn

@@ -50,7 +50,7 @@ xd8 vddd 0 st2 t2 drv
 xd9 vddd 0 st1 t1 drv
 xd10 vddd 0 st0 t0 drv
 
-xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb vcp vcn hipq_cp
+xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb vcp vcn vcp vcn hipq_cp
 * 40 pF a side holds each output near its window voltage
 xlp vcp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
 xln vcn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
@@ -61,7 +61,7 @@ xlm cm 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
 * susceptance, so the real part of the admittance at vcp is 1/R
 vrl rl 0 dc {vdd/2} ac 1
 vrn rn 0 dc {vdd/2}
-xlr rl rn 0 hipq_lf
+xlr rl rn rlz rnz 0 hipq_lf
 .ic v(vcp)={vdd/2+dd} v(vcn)={vdd/2-dd}
 
 .control

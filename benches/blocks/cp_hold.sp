@@ -57,9 +57,9 @@ xd8 vddd 0 st2 t2 drv
 xd9 vddd 0 st1 t1 drv
 xd10 vddd 0 st0 t0 drv
 
-xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb vcp vcn hipq_cp
-xlf vcp vcn 0 hipq_lf
-.ic v(vcp)={vdd/2+0.4-0.15} v(vcn)={vdd/2-0.4-0.15} v(xlf.zp)={vdd/2+0.4-0.15} v(xlf.zn)={vdd/2-0.4-0.15}
+xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb vcp vcn zp zn hipq_cp
+xlf vcp vcn zp zn 0 hipq_lf
+.ic v(vcp)={vdd/2+0.4-0.15} v(vcn)={vdd/2-0.4-0.15} v(zp)={vdd/2+0.4-0.15} v(zn)={vdd/2-0.4-0.15}
 
 .control
 set num_threads=1

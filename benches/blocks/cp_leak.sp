@@ -2,8 +2,9 @@
 * The pump idles (up and dn low) with en high, then holds (en low); vctl
 * starts at +0.8 V and at -0.8 V (vcp, vcn = vdda/2 +- 0.4 V, each node 0.5 V
 * from a rail at 1.8 V) with the filter charged to it.  The leak is the net
-* current that moves vctl, (I into vcp - I into vcn)/2, read by zero-volt
-* ammeters between the pump and the filter and averaged over 2 to 4 us;
+* current that moves vctl, (I into vcp and zp - I into vcn and zn)/2, read
+* by zero-volt ammeters between the pump and the filter (outputs and C1
+* nodes, where the preset ties sit) and averaged over 2 to 4 us;
 * + raises vctl.  The common-mode error, (vcp + vcn)/2 - vdda/2, is read at
 * 4 us.  Printed, en high: leak_p08_na, leak_m08_na, cm_err_p08_mv,
 * cm_err_m08_mv; en low: hold_leak_p08_na, hold_leak_m08_na.
@@ -50,12 +51,14 @@ xd8 vddd 0 st2 t2 drv
 xd9 vddd 0 st1 t1 drv
 xd10 vddd 0 st0 t0 drv
 
-xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb op on hipq_cp
+xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb op on ozp ozn hipq_cp
 * zero-volt ammeters between the pump and the filter
 vap op vcp 0
 van on vcn 0
-xlf vcp vcn 0 hipq_lf
-.ic v(vcp)={vdd/2+dd} v(vcn)={vdd/2-dd} v(xlf.zp)={vdd/2+dd} v(xlf.zn)={vdd/2-dd} v(op)={vdd/2+dd} v(on)={vdd/2-dd}
+vazp ozp zp 0
+vazn ozn zn 0
+xlf vcp vcn zp zn 0 hipq_lf
+.ic v(vcp)={vdd/2+dd} v(vcn)={vdd/2-dd} v(zp)={vdd/2+dd} v(zn)={vdd/2-dd} v(op)={vdd/2+dd} v(on)={vdd/2-dd} v(ozp)={vdd/2+dd} v(ozn)={vdd/2-dd}
 
 .control
 set num_threads=1
@@ -68,10 +71,12 @@ foreach e 1 0
     tran 5n 4u 0 10n
     meas tran ip avg i(vap) from=2u to=4u
     meas tran in avg i(van) from=2u to=4u
+    meas tran izp avg i(vazp) from=2u to=4u
+    meas tran izn avg i(vazn) from=2u to=4u
     meas tran vpe find v(vcp) at=4u
     meas tran vne find v(vcn) at=4u
     meas tran va find v(vdda) at=4u
-    let lk = (ip - in)/2*1e9
+    let lk = (ip + izp - in - izn)/2*1e9
     let cme = ((vpe + vne)/2 - va/2)*1e3
     let vc = vpe - vne
     echo "en $e, vctl $&vc V: leak $&lk nA, common-mode error $&cme mV"

@@ -57,7 +57,7 @@ xd8 vddd 0 st2 t2 drv
 xd9 vddd 0 st1 t1 drv
 xd10 vddd 0 st0 t0 drv
 
-xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb op on hipq_cp
+xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb op on op on hipq_cp
 * zero-volt ammeters between the pump and its load
 vap op vcp 0
 van on vcn 0

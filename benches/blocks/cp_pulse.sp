@@ -56,7 +56,7 @@ xd8 vddd 0 st2 t2 drv
 xd9 vddd 0 st1 t1 drv
 xd10 vddd 0 st0 t0 drv
 
-xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb vcp vcn hipq_cp
+xdut vdda 0 up upb dn dnb en p1 p0 t2 t1 t0 ib_cp ib_cmfb vcp vcn vcp vcn hipq_cp
 xlp vcp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
 xln vcn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=20 m=20
 vcm cm 0 dc 0 ac 1
