@@ -16,8 +16,10 @@ runs the bench at. The decks:
          vctl = 0 (en high, trim 2). The current a side is half the
          difference of the currents into vcp and into vcn (the common mode
          that the CMFB adds drops out); up and dn are taken against idle.
-         A second copy drives hipq_lf with en low: the pre ties, vctl
-         stepped from -0.8 V (pre 11) to +0.8 V (pre 10).
+         A second copy drives hipq_lf (outputs and C1 nodes) with en low:
+         the pre ties as the check and a search run them (hipq.tie: 01,
+         then 11, 10 and 01 again, each held 2 us), from which the ties'
+         resistances are fitted.
   filter hipq_lf alone, its admittance at vcp (ac): R, C1, C2 a side.
   pfd    hipq_pfd, ref and fb through kit-inverter drivers, up, upb, dn,
          dnb each into a pump switch's gates, wide and stuck into a logic
@@ -47,6 +49,7 @@ from hipq import benchlib as bl
 from hipq import loopgain as lg
 from hipq import measure as ms
 from hipq import spice
+from hipq import tie
 
 WINDOW = (-0.8, -0.4, 0.0, 0.4, 0.8)
 TRIM = 2
@@ -82,6 +85,11 @@ class Fit:
     ring: dict = field(default_factory=dict)   # band: {vctl: Hz}
     pre_v: float = math.nan        # |vctl| of the pre 10 and 11 ties (optional)
     hold_leak: float = math.nan    # A a side with en low, + raises vctl (optional)
+    pre_r_ohm: float = math.nan    # the ties' resistances (optional): at the outputs,
+    pre_rz_ohm: float = math.nan   # at C1's nodes,
+    pre_rl_ohm: float = math.nan   # and the ladder's own a side at the 10 and 11 taps
+
+    OPTIONAL = ("pre_v", "hold_leak", "pre_r_ohm", "pre_rz_ohm", "pre_rl_ohm")
 
     SCALARS = ("r_ohm", "c1_f", "c2_f", "pfd_reset_s", "pfd_wide_s", "pfd_stuck_s",
                "div_delay_s", "bias_start_s", "pre_tau_s")
@@ -111,12 +119,17 @@ class Fit:
             raise FitError(f"leak needs vctl -0.8 and +0.8 V, has {sorted(self.leak)}")
         if not all(math.isfinite(x) for x in self.leak.values()):
             raise FitError(f"leak not finite: {self.leak}")
-        for name in ("pre_v", "hold_leak"):
+        for name in self.OPTIONAL:
             v = getattr(self, name)
             if not (isinstance(v, float) and (math.isnan(v) or math.isfinite(v))):
                 raise FitError(f"{name} is not a number: {v!r}")
-        if not (math.isnan(self.pre_v) or self.pre_v > 0):
-            raise FitError(f"pre_v is not positive: {self.pre_v!r}")
+        for name in ("pre_v", "pre_r_ohm", "pre_rz_ohm", "pre_rl_ohm"):
+            v = getattr(self, name)
+            if not (math.isnan(v) or v > 0):
+                raise FitError(f"{name} is not positive: {v!r}")
+        if not math.isnan(self.pre_rl_ohm) and math.isnan(self.pre_r_ohm) \
+                and math.isnan(self.pre_rz_ohm):
+            raise FitError("pre_rl_ohm without pre_r_ohm or pre_rz_ohm")
         if not self.ring:
             raise FitError("no ring points")
         for band, pts in self.ring.items():
@@ -155,6 +168,11 @@ def write_fit(fit, path, source=""):
                      "window ends' (A a side, + raises vctl)")
     if not math.isnan(fit.pre_v):
         lines.append(f"pre_v {g(fit.pre_v)}   # |vctl| of the pre ties 10 and 11")
+    for name, what in (("pre_r_ohm", "tie at each output"),
+                       ("pre_rz_ohm", "tie at each C1 node"),
+                       ("pre_rl_ohm", "the ladder a side at the 10 and 11 taps")):
+        if not math.isnan(getattr(fit, name)):
+            lines.append(f"{name} {g(getattr(fit, name))}   # {what}")
     lines += [
         f"pfd_reset_s {g(fit.pfd_reset_s)}",
         f"pfd_wide_s {g(fit.pfd_wide_s)}",
@@ -199,7 +217,7 @@ def read_fit(path):
             continue
         if fit is None:
             raise FitError(f"{where}: {key} before corner")
-        if key in ("vdd", "pre_v", "hold_leak") + Fit.SCALARS:
+        if key in ("vdd",) + Fit.OPTIONAL + Fit.SCALARS:
             if key in seen:
                 raise FitError(f"{where}: {key} given twice")
             seen.add(key)
@@ -507,7 +525,7 @@ def measure_filter(c):
     d = bl.frame(c, f"model fit: filter admittance at {c['name']}")
     d += (f"vp vcp 0 dc {vdd / 2:.4f} ac 1\n"
           f"vn vcn 0 dc {vdd / 2:.4f}\n"
-          "xlf vcp vcn 0 hipq_lf\n"
+          "xlf vcp vcn zp zn 0 hipq_lf\n"
           ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
           "ac dec 10 1e3 1e9\n"
           f"wrdata {c['dir']}/filter.txt i(vp)\n.endc\n.end\n")
@@ -574,8 +592,7 @@ T_IDLE_P = (1.5e-6, 1.7e-6)     # en high, idle, vctl +0.8 V
 T_IDLE = (1.8e-6, 2.0e-6)       # en high, idle, vctl 0
 T_UP = (2.2e-6, 2.4e-6)         # up
 T_DN = (2.6e-6, 2.8e-6)         # dn
-T_PRE_STEP = 0.3e-6             # copy B: pre 11 -> 10
-T_PUMP_END = 2.8e-6
+T_PUMP_END = max(2.8e-6, tie.T_END)   # copy B runs the tie sequence (hipq.tie)
 
 
 def pump_deck(c):
@@ -608,24 +625,27 @@ def pump_deck(c):
         d += _pwl_pin(f"bt{b}", f"btrim{b}", [(0, lv)], vdd)
     d += _pwl_pin("p1", "pre[1]", [(0, 0)], vdd)
     d += _pwl_pin("p0", "pre[0]", [(0, 0)], vdd)
+    # the C1 ties' outputs sit on the held outputs, where C1 would be in DC
     d += ("xba vddb 0 ben ib_cp ib_cmfb ok hipq_bias\n"
           "xcpa vdda 0 up upb dn dnb en pre[1] pre[0] trim[2] trim[1] trim[0] "
-          "ib_cp ib_cmfb vcp vcn hipq_cp\n")
-    # copy B: into the filter, en low, pre 11 then 10
-    d += _pwl_pin("bp1", "bpre1", [(0, 1)], vdd)
-    d += _pwl_pin("bp0", "bpre0", [(0, 1), (T_PRE_STEP, 0)], vdd)
+          "ib_cp ib_cmfb vcp vcn vcp vcn hipq_cp\n")
+    # copy B: into the filter, en low, the tie sequence from a settled 01
+    levels = {"01": (0, 1), "10": (1, 0), "11": (1, 1)}
+    d += _pwl_pin("bp1", "bpre1", [(t, levels[p][0]) for p, t in tie.SEQUENCE], vdd)
+    d += _pwl_pin("bp0", "bpre0", [(t, levels[p][1]) for p, t in tie.SEQUENCE], vdd)
     d += _pwl_pin("bzero", "bzero", [(0, 0)], vdd)
     d += _pwl_pin("bone", "bone", [(0, 1)], vdd)
     d += ("xbb vddb2 0 ben bib_cp bib_cmfb bok hipq_bias\n"
           "xcpb vdda2 0 bzero bone bzero bone bzero bpre1 bpre0 btrim2 btrim1 btrim0 "
-          "bib_cp bib_cmfb bvcp bvcn hipq_cp\n"
-          "xlfb bvcp bvcn 0 hipq_lf\n"
+          "bib_cp bib_cmfb bvcp bvcn bzp bzn hipq_cp\n"
+          "xlfb bvcp bvcn bzp bzn 0 hipq_lf\n"
           "* the ring's control inputs: 20 fF of wire a side between the blocks\n"
           "cwbp bvcp 0 20f\ncwbn bvcn 0 20f\n")
-    d += (f".ic v(bvcp)={hm - 0.4:.4f} v(bvcn)={hm + 0.4:.4f}\n"
+    d += (f".ic v(bvcp)={hm:.4f} v(bvcn)={hm:.4f} v(bzp)={hm:.4f} v(bzn)={hm:.4f}\n"
           ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
           f"tran 1n {T_PUMP_END:.6g} 0 1n\n"
-          f"wrdata {c['dir']}/pump.txt i(vhvcp) i(vhvcn) v(ben) v(ok) v(bvcp) v(bvcn) v(bpre0)\n"
+          f"wrdata {c['dir']}/pump.txt i(vhvcp) i(vhvcn) v(ben) v(ok) v(bvcp) v(bvcn) "
+          "v(bzp) v(bzn) v(bpre0) v(bpre1)\n"
           ".endc\n.end\n")
     return d
 
@@ -658,39 +678,71 @@ def measure_pump(c):
     if ben.size != 1 or ok.size < 1:
         raise FitError(f"bias: en rises {ben.size} times, ok {ok.size} times")
     bias_start = float(ok[0] - ben[0])
-    vctl = w["v(bvcp)"] - w["v(bvcn)"]
-    pre = ms.crossings(t, w["v(bpre0)"], vdd / 2, "fall")
-    if pre.size != 1:
-        raise FitError("pre[0] does not fall once")
-    v_lo = float(np.interp(pre[0] - 20e-9, t, vctl))
-    # The ties pull vcp and vcn at once through C2, then C1 through R: two
-    # time constants, the slow one near (R + the tie's) x C1. The final value
-    # comes from the tail, v = v_f - A exp(-t / tau_s), read at three equally
-    # spaced times over the run's last microsecond.
-    t3 = t[-1]
-    v1, v2, v3 = (float(np.interp(x, t, vctl)) for x in (t3 - 1e-6, t3 - 0.5e-6, t3))
-    den = v1 + v3 - 2 * v2
-    if not (v1 < v2 < v3 and den < 0):
-        raise FitError(f"pre: vctl's tail does not settle as one exponential: {v1}, {v2}, {v3}")
-    v_hi = (v1 * v3 - v2 * v2) / den
-    tau_s = 0.5e-6 / math.log((v2 - v1) / (v3 - v2))
-    share = (vctl - v_lo) / (v_hi - v_lo)
-    after = t > pre[0]
+    rec = pre_record(w, vdd)
+    t, vctl = rec["t"], rec["vctl"]
+    steps = {}
+    for k, (tc, a, b) in enumerate(rec["changes"]):
+        t_next = rec["changes"][k + 1][0] if k + 1 < len(rec["changes"]) else t[-1]
+        try:
+            steps[(a, b)] = tie.step_figures(t, vctl, tc, t_next)
+        except tie.TieError as exc:
+            raise FitError(f"pre {a} to {b}: {exc}") from exc
+    lo, hi = steps[("01", "11")]["final"], steps[("11", "10")]["final"]
+    # the 11 to 10 step: 63 % and 90 % times, its two time constants, and
+    # the single pole of the same area (the integrated error a count sees)
+    t_step = rec["changes"][1][0]
+    nxt = rec["changes"][2][0]
+    m = (t >= t_step) & (t < nxt)
+    share = (vctl[m] - lo) / (hi - lo)
     times = {}
     for x in (0.632, 0.9):
-        cr = ms.crossings(t[after], share[after], x, "rise")
+        cr = ms.crossings(t[m], share, x, "rise")
         if cr.size == 0:
             raise FitError(f"pre: vctl never reaches {100 * x:.1f} % of its step")
-        times[x] = float(cr[0] - pre[0])
-    # The fit's one tau is the area above the normalised step, which a
-    # single pole shares: the same integrated error over a counting window.
-    # The run's part, then the tail's remainder.
+        times[x] = float(cr[0] - t_step)
+    try:
+        fast, slow, _, _ = tie.two_pole(t, vctl, t_step)
+    except tie.TieError as exc:
+        raise FitError(f"pre 11 to 10: {exc}") from exc
+    times["fast"], times["slow"] = fast, slow
     trap = getattr(np, "trapezoid", None) or np.trapz
-    tau = float(trap(1.0 - share[after], t[after])) + (1.0 - share[-1]) * tau_s
-    times["slow"] = tau_s
+    tau = float(trap(1.0 - share, t[m]))
     return {"up": up, "dn": dn, "idle": idle, "leak": leak, "hold": hold,
             "bias_start": bias_start, "pre_tau": tau, "pre_times": times,
-            "pre_lo": v_lo, "pre_hi": float(v_hi)}
+            "pre_lo": lo, "pre_hi": hi, "pre_steps": steps, "pre_record": rec}
+
+
+def pre_record(w, vdd):
+    """Copy B's record: time, vctl, C1's difference (zp - zn), and the changes
+    of pre [(time, from, to)] read at the pre pins, which must match the
+    sequence of hipq.tie."""
+    need = ("time", "v(bvcp)", "v(bvcn)", "v(bzp)", "v(bzn)", "v(bpre0)", "v(bpre1)")
+    missing = [k for k in need if k not in w]
+    if missing:
+        raise FitError("the pump record lacks " + ", ".join(missing))
+    t = w["time"]
+    half = vdd / 2
+    got = []
+    for pin in ("v(bpre1)", "v(bpre0)"):
+        for edge in ("rise", "fall"):
+            got += [float(x) for x in ms.crossings(t, w[pin], half, edge)]
+    want = tie.changes()
+    if len(got) != sum(sum(1 for i in (0, 1) if a[i] != b[i]) for _, a, b in want):
+        raise FitError(f"pre's pins change {len(got)} times, not as the tie sequence")
+    moves = []
+    for tc, a, b in want:
+        near = [x for x in got if abs(x - tc) < 5e-9]
+        if not near:
+            raise FitError(f"pre does not change from {a} to {b} near {tc * 1e6:.3f} us")
+        moves.append((max(near), a, b))
+    return {"t": t, "vctl": w["v(bvcp)"] - w["v(bvcn)"],
+            "vc1": w["v(bzp)"] - w["v(bzn)"], "changes": moves}
+
+
+def read_pre_record(c):
+    """The pump run's tie record from its waveform file in the bench's
+    folder (as measure_pump read it)."""
+    return pre_record(ms.read_wrdata(c["dir"] / "pump.txt"), c["vdd"])
 
 
 # ---------------------------------------------------------------------------
@@ -903,6 +955,24 @@ def pump_entries(c, fit):
     fit.bias_start_s = p["bias_start"]
     fit.pre_tau_s = p["pre_tau"]
     fit.pre_v = 0.5 * (p["pre_hi"] - p["pre_lo"])
+    rec = p["pre_record"]
+    try:
+        q = tie.fit_ties(rec["t"], rec["vctl"], rec["vc1"], fit.r_ohm, fit.c1_f, fit.c2_f,
+                         fit.pre_v, rec["changes"])
+    except tie.TieError as exc:
+        raise FitError(f"pre ties: {exc}") from exc
+    fit.pre_r_ohm, fit.pre_rz_ohm, fit.pre_rl_ohm = q["rt"], q["rz"], q["rl"]
+    p["pre_fit"] = q
+    log(f"pre ties fitted: R_t {q['rt'] / 1e3:.3f} kOhm at the outputs, R_z "
+        f"{q['rz'] / 1e3:.3f} kOhm at C1, R_l {q['rl'] / 1e3:.3f} kOhm at the 10 and 11 "
+        f"taps; time constants {q['taus_mid'][0] * 1e9:.1f} and "
+        f"{q['taus_mid'][1] * 1e9:.1f} ns under 01, {q['taus_outer'][0] * 1e9:.1f} and "
+        f"{q['taus_outer'][1] * 1e9:.1f} ns under 10 and 11; misfit "
+        f"{q['misfit_max'] * 1e3:.2f} mV at most, {q['misfit_rms'] * 1e3:.2f} mV rms")
+    for (a, b), st in p["pre_steps"].items():
+        log(f"pre {a} to {b}: vctl {st['from']:+.4f} to {st['final']:+.4f} V; within 1 % in "
+            f"{st['t1pct'] * 1e9:.0f} ns, 0.1 % in {st['t01pct'] * 1e9:.0f} ns; "
+            f"{st['err016'] * 1e3:+.3f} mV off at 0.16 us, {st['err064'] * 1e3:+.4f} mV at 0.64 us")
     return p
 
 

@@ -178,10 +178,10 @@ def read_trace(path):
     return rows
 
 
-def run_case(vvp, fit_path, case, workdir, trace=False, **args):
+def run_case(vvp, fit_path, case, workdir, trace=False, reader=None, **args):
     """vvp -n sim.vvp +fit=PATH +case=NAME [+key=value ...]; returns its
-    CaseResult (with the trace read back when trace is set). A non-zero exit
-    raises ModelError."""
+    CaseResult (with the trace read back when trace is set, by reader, or
+    read_trace when none is given). A non-zero exit raises ModelError."""
     vvp_tool = _tool("vvp")
     workdir = Path(workdir)
     tag = "_".join([case] + [f"{k}{v}" for k, v in sorted(args.items())])
@@ -204,7 +204,7 @@ def run_case(vvp, fit_path, case, workdir, trace=False, **args):
         raise ModelError(f"case {case} {args}: vvp exited with {proc.returncode}:\n  {last}")
     res = parse_output(proc.stdout, case)
     if trace:
-        res.trace = read_trace(tpath)
+        res.trace = (reader or read_trace)(tpath)
     return res
 
 

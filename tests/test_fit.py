@@ -15,6 +15,7 @@ def sample_fit():
     f.leak = {-0.8: 2.9e-7, 0.0: 0.0, 0.8: -2.8e-7}
     f.hold_leak = -5.5e-12
     f.pre_v = 0.797
+    f.pre_r_ohm, f.pre_rz_ohm, f.pre_rl_ohm = 2.9e3, 0.61e3, 1.05e3
     f.pfd_reset_s, f.pfd_wide_s, f.pfd_stuck_s = 2.14e-10, 1.83e-10, 3.13e-9
     f.div_delay_s, f.bias_start_s, f.pre_tau_s = 2.35e-10, 1.07e-7, 1.75e-7
     f.ring[21] = {-0.8: 715.1e6, -0.4: 739.37e6, 0.0: 772.75e6, 0.4: 803.36e6, 0.8: 829.37e6}
@@ -31,7 +32,7 @@ def test_round_trip(tmp_path):
     assert "ring 21 0.4 8.0336e+08" in text
     back = ft.read_fit(p)
     want = sample_fit()
-    for name in ft.Fit.SCALARS + ("vdd", "pre_v", "hold_leak"):
+    for name in ft.Fit.SCALARS + ft.Fit.OPTIONAL + ("vdd",):
         assert getattr(back, name) == pytest.approx(getattr(want, name), rel=1e-6), name
     assert back.icp == {2: pytest.approx((28.6e-6, 28.4e-6))}
     assert back.leak == pytest.approx(want.leak)
@@ -64,6 +65,10 @@ def test_leak_lines_rise_in_vctl(tmp_path):
     lambda t: t.replace("ring 21 0.4 8.0336e+08", "ring 21 0.4 -8.0336e+08"),
     lambda t: t.replace("ring 21 0.4 8.0336e+08", "ring 21 0.4 nan"),
     lambda t: "",
+    lambda t: t.replace("pre_rz_ohm 610", "pre_rz_ohm -610"),     # a tie resistance not positive
+    lambda t: t + "pre_rl_ohm 900\n",                          # given twice
+    lambda t: "\n".join(ln for ln in t.splitlines()
+                        if not ln.startswith(("pre_r_ohm", "pre_rz_ohm"))),  # the ladder alone
 ])
 def test_garbled_fit_fails(tmp_path, edit):
     p = tmp_path / "fit.txt"

@@ -1,0 +1,186 @@
+"""Tests of hipq.tie: the ties' two-node response, the fit of their
+resistances and of a step's two time constants, and the counts a check
+window reads."""
+import math
+
+import numpy as np
+import pytest
+
+from hipq import tie
+
+R, C1, C2 = 33.9e3, 29.2e-12, 0.98e-12
+PRE_V = 0.757
+
+
+def sequence_record(rt, rz, rl, dt=1e-9):
+    """The tie sequence run through the two-node equations: (t, vctl, vc1)."""
+    t = np.arange(0.0, tie.T_END, dt)
+    x = np.zeros((2, t.size))
+    state = np.zeros(2)
+    seq = tie.SEQUENCE
+    for k, (pre, ts) in enumerate(seq):
+        te = seq[k + 1][1] if k + 1 < len(seq) else t[-1] + dt
+        m = (t >= ts) & (t < te)
+        level = tie.LEVEL[pre] * PRE_V
+        rr = rl if level != 0 else 0.0
+        x[:, m] = tie.response(t[m] - ts, state, level, R, C1, C2, rt, rz, rr)
+        state = tie.response([te - ts], state, level, R, C1, C2, rt, rz, rr)[:, 0]
+    return t, x[0], x[1]
+
+
+def test_single_pole_known_answer():
+    # C1 through R_z alone, R so large that C2 hangs apart: tau = R_z C1,
+    # and C2 through R alone, R C2
+    taus = tie.time_constants(1e15, 30e-12, 1e-12, math.inf, 1e3, 0.0)
+    assert taus == pytest.approx((30e-9, 1000.0), rel=1e-5)
+
+
+def test_time_constants_are_the_quadratics_roots():
+    rz = 700.0
+    gx, gz = 1 / R, 1 / rz
+    tr = -(gx / C2 + (gz + gx) / C1)
+    det = gx * gz / (C1 * C2)
+    roots = sorted(-2 / (tr + s * math.sqrt(tr * tr - 4 * det)) for s in (1, -1))
+    assert tie.time_constants(R, C1, C2, math.inf, rz, 0.0) == pytest.approx(roots, rel=1e-9)
+
+
+def test_the_ladder_slows_the_outer_ties_only():
+    mid = tie.time_constants(R, C1, C2, 3e3, 600.0, 0.0)
+    outer = tie.time_constants(R, C1, C2, 3e3, 600.0, 1.1e3)
+    assert outer[1] > 2 * mid[1]
+
+
+def test_fit_recovers_known_resistances():
+    t, v, c = sequence_record(3e3, 600.0, 1.1e3)
+    q = tie.fit_ties(t, v, c, R, C1, C2, PRE_V)
+    assert q["rt"] == pytest.approx(3e3, rel=0.01)
+    assert q["rz"] == pytest.approx(600.0, rel=0.01)
+    assert q["rl"] == pytest.approx(1.1e3, rel=0.01)
+    assert q["misfit_max"] < 1e-4
+
+
+def test_fit_tells_the_two_tie_resistances_apart():
+    # the same sum, the other way round: a swap must show
+    t, v, c = sequence_record(600.0, 3e3, 1.1e3)
+    q = tie.fit_ties(t, v, c, R, C1, C2, PRE_V)
+    assert q["rt"] == pytest.approx(600.0, rel=0.01)
+    assert q["rz"] == pytest.approx(3e3, rel=0.01)
+
+
+def test_fit_rejects_garbled_or_short_records():
+    t, v, c = sequence_record(3e3, 600.0, 1.1e3)
+    bad = v.copy()
+    bad[500] = math.nan
+    with pytest.raises(tie.TieError):
+        tie.fit_ties(t, bad, c, R, C1, C2, PRE_V)
+    with pytest.raises(tie.TieError):
+        tie.fit_ties(t[:3000], v[:3000], c[:3000], R, C1, C2, PRE_V)
+    with pytest.raises(tie.TieError):
+        tie.fit_ties(t[::-1], v, c, R, C1, C2, PRE_V)
+    with pytest.raises(tie.TieError):
+        tie.fit_ties(t, v, c[:-1], R, C1, C2, PRE_V)
+    with pytest.raises(tie.TieError):
+        tie.fit_ties(t, v, c, R, C1, C2, -PRE_V)
+
+
+def two_pole_record(t1, t2, a1, a2, vf=0.4, t_change=0.5e-6):
+    t = np.arange(0.0, 2.0e-6, 0.5e-9)
+    s = np.clip(t - t_change, 0, None)
+    v = vf + a1 * np.exp(-s / t1) + a2 * np.exp(-s / t2)
+    return t, v, t_change
+
+
+@pytest.mark.parametrize("a1, a2", [(-0.6, -0.9), (0.9, 0.3), (-1.2, 0.2)])
+def test_two_pole_known_answer(a1, a2):
+    t, v, tc = two_pole_record(8e-9, 60e-9, a1, a2)
+    fast, slow, vf, misfit = tie.two_pole(t, v, tc)
+    assert fast == pytest.approx(8e-9, rel=0.01)
+    assert slow == pytest.approx(60e-9, rel=0.01)
+    assert vf == pytest.approx(0.4, abs=1e-4)
+    assert misfit < 1e-4
+
+
+def test_two_pole_order_does_not_follow_the_amplitudes():
+    t, v, tc = two_pole_record(60e-9, 8e-9, -0.6, -0.9)
+    fast, slow, _, _ = tie.two_pole(t, v, tc)
+    assert (fast, slow) == pytest.approx((8e-9, 60e-9), rel=0.01)
+
+
+def test_two_pole_rejects_one_pole_and_no_step():
+    t, v, tc = two_pole_record(30e-9, 30e-9, -0.5, -0.5)
+    with pytest.raises(tie.TieError):
+        tie.two_pole(t, v, tc)
+    with pytest.raises(tie.TieError):
+        tie.two_pole(t, np.full_like(t, 0.3), tc)
+    with pytest.raises(tie.TieError):
+        tie.two_pole(t, v, 1.9e-6)
+
+
+def ring(v):
+    return 800e6 * (1 + 0.1 * v)
+
+
+def test_window_count_known_answer():
+    t = np.arange(0.0, 3e-6, 1e-9)
+    assert tie.window_count(t, np.zeros_like(t), 0.1e-6, ring, 16) == pytest.approx(64.0, rel=1e-9)
+    assert tie.window_count(t, np.full_like(t, 0.5), 0.1e-6, ring, 16) == pytest.approx(67.2, rel=1e-9)
+    # a step half way through the window counts half of its excess
+    v = np.where(t < 0.1e-6 + 0.64e-6 + 0.64e-6, 0.0, 0.5)
+    assert tie.window_count(t, v, 0.1e-6, ring, 16) == pytest.approx(65.6, abs=2e-3)
+
+
+def test_window_count_needs_the_whole_window():
+    t = np.arange(0.0, 1.5e-6, 1e-9)
+    with pytest.raises(tie.TieError):
+        tie.window_count(t, np.zeros_like(t), 0.1e-6, ring, 16)
+
+
+def test_count_errors_sign_both_orders():
+    t = np.arange(0.0, tie.T_END, 1e-9)
+    low, high = np.zeros_like(t), np.full_like(t, 0.01)
+    moves = [(0.1e-6, "01", "11")]
+    d1 = tie.count_errors((t, high), (t, low), ring, 16, moves)[0][-1]
+    d2 = tie.count_errors((t, low), (t, high), ring, 16, moves)[0][-1]
+    assert d1 == pytest.approx(0.064, rel=1e-6)
+    assert d2 == pytest.approx(-0.064, rel=1e-6)
+
+
+def test_step_figures_known_answer_and_unsettled_tie():
+    t, v, _ = sequence_record(3e3, 600.0, 1.1e3)
+    tc, nxt = tie.T0 + tie.HOLD, tie.T0 + 2 * tie.HOLD
+    st = tie.step_figures(t, v, tc, nxt)
+    assert st["from"] == pytest.approx(-PRE_V, abs=1e-4)
+    assert st["final"] == pytest.approx(PRE_V, abs=1e-6)
+    assert 0 < st["t1pct"] < st["t01pct"] < 1e-6
+    assert st["err016"] < 0          # still below its level, rising
+    # a tie far too slow for its hold is refused
+    t, v, _ = sequence_record(3e3, 200e3, 1.1e3)
+    with pytest.raises(tie.TieError):
+        tie.step_figures(t, v, tc, nxt)
+
+
+def test_read_trace(tmp_path):
+    p = tmp_path / "tie.txt"
+    p.write_text("".join(f"{5e-9 * k:.6e} {0.001 * k:.7e}\n" for k in range(200)))
+    t, v = tie.read_trace(p)
+    assert t.size == 200 and v[-1] == pytest.approx(0.199)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "".join(f"{5e-9 * k:.6e} {0.001 * k:.7e}\n" for k in range(50)),
+    "".join(f"{5e-9 * k:.6e} {0.001 * k:.7e} 1\n" for k in range(200)),
+    "".join(f"{5e-9 * k:.6e} x\n" for k in range(200)),
+    "".join(f"{5e-9 * (k % 100):.6e} 0.1\n" for k in range(200)),
+    "".join(f"{5e-9 * k:.6e} nan\n" for k in range(200)),
+])
+def test_garbled_trace_fails(tmp_path, text):
+    p = tmp_path / "tie.txt"
+    p.write_text(text)
+    with pytest.raises(tie.TieError):
+        tie.read_trace(p)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(tie.TieError):
+        tie.read_trace(tmp_path / "none.txt")
