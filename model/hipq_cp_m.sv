@@ -11,9 +11,11 @@
 //   en low      i_p = hold_leak          every switch open (hold)
 //   no bias     nothing: the pump needs ib_cp and ib_cmfb
 // A side's source or sink stops within 0.15 V of its rail (no headroom).
-// pre != 00 ties the outputs through the preset ladder (powered by vdda
-// alone): 01 vctl = 0, 10 vctl = +pre_v, 11 vctl = -pre_v, about vdda/2;
-// the filter follows the tie with the fitted time constant pre_tau_s.
+// pre != 00 ties the filter through the preset ladder (powered by vdda
+// alone): 01 vctl = 0, 10 vctl = +pre_v, 11 vctl = -pre_v, about vdda/2.
+// The ties hold the outputs and C1's nodes; hipq_lf_m solves them with the
+// fitted resistances (pre_r_ohm, pre_rz_ohm, pre_rl_ohm), or with the single
+// time constant pre_tau_s where the fit gives none.
 module hipq_cp_m import hipq_fit_pkg::*; (
   input  real        vdda,
   input  real        vss,

@@ -28,13 +28,18 @@ package hipq_fit_pkg;
   real   pre_v = -1.0;        // pre_v V: |vctl| of the pre 10 / 11 ties; default 0.444 vdd (the ladder)
   real   ring_stall_v = 0.0;  // ring_stall_v V: the ring stops beyond |vctl| > V; default 0 (never)
   real   hold_leak_i = 0.0;   // hold_leak A: net current a side that drifts vctl with en low; default 0
-  real   pre_r_ohm = 0.0;     // pre_r_ohm R: the ties' source resistance at each output; when
-                              // given, the tie is a source behind R at the output node and
-                              // pre_tau_s is not used; default 0 (the single time constant)
+  real   pre_r_ohm = 0.0;     // pre_r_ohm R: the tie's resistance at each output
+  real   pre_rz_ohm = 0.0;    // pre_rz_ohm R: the tie's resistance at each C1 node
+  real   pre_rl_ohm = 0.0;    // pre_rl_ohm R: the ladder's own a side at the 10 and 11 taps
+                              // (0 under 01, where both sides share the middle tap); with
+                              // pre_r_ohm or pre_rz_ohm the filter's two nodes are solved
+                              // under a tie and pre_tau_s is not used; default 0 (none: the
+                              // single time constant)
 
   // one flag a required scalar key, to catch a key given twice or missing
   bit seen_corner, seen_vdd, seen_r, seen_c1, seen_c2, seen_reset, seen_wide,
-      seen_stuck, seen_div, seen_bias, seen_pre_tau, seen_pre_v, seen_stall, seen_hold, seen_pre_r;
+      seen_stuck, seen_div, seen_bias, seen_pre_tau, seen_pre_v, seen_stall, seen_hold, seen_pre_r,
+      seen_pre_rz, seen_pre_rl;
 
   task automatic fit_die(input string path, input int lineno, input string what);
     $fatal(1, "fit file %s line %0d: %s", path, lineno, what);
@@ -96,6 +101,8 @@ package hipq_fit_pkg;
       else if (key == "ring_stall_v") one_real(line, path, ln, seen_stall, ring_stall_v);
       else if (key == "hold_leak") one_real(line, path, ln, seen_hold, hold_leak_i);
       else if (key == "pre_r_ohm") one_real(line, path, ln, seen_pre_r, pre_r_ohm);
+      else if (key == "pre_rz_ohm") one_real(line, path, ln, seen_pre_rz, pre_rz_ohm);
+      else if (key == "pre_rl_ohm") one_real(line, path, ln, seen_pre_rl, pre_rl_ohm);
       else if (key == "icp") begin
         n = $sscanf(line, "%s %d %f %f %s", key, t, a, c, extra);
         if (n != 4) fit_die(path, ln, "expected: icp TRIM I_UP I_DN");
@@ -140,6 +147,10 @@ package hipq_fit_pkg;
           pfd_stuck_s > 0 && div_delay_s >= 0 && bias_start_s > 0 && pre_tau_s > 0))
       fit_die(path, ln, "a value that must be positive is not");
     if (seen_pre_r && !(pre_r_ohm > 0)) fit_die(path, ln, "pre_r_ohm not positive");
+    if (seen_pre_rz && !(pre_rz_ohm > 0)) fit_die(path, ln, "pre_rz_ohm not positive");
+    if (seen_pre_rl && !(pre_rl_ohm > 0)) fit_die(path, ln, "pre_rl_ohm not positive");
+    if (seen_pre_rl && !seen_pre_r && !seen_pre_rz)
+      fit_die(path, ln, "pre_rl_ohm without pre_r_ohm or pre_rz_ohm");
     if (seen_stall && !(ring_stall_v > 0)) fit_die(path, ln, "ring_stall_v not positive");
     if (seen_pre_v && !(pre_v > 0)) fit_die(path, ln, "pre_v not positive");
     if (pre_v < 0) pre_v = 0.444 * fit_vdd;

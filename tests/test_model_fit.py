@@ -6,13 +6,19 @@ logic as docs/model.md gives, and runs one case:
 - a known answer: the step case's first fb - ref equals the asked +pe_ns
   within 5 ps, and its sign follows the step's sign;
 - a missing fit, an unknown key, an unparsed line, a band with one point and
-  a missing key must each stop the run with a non-zero exit.
+  a missing key must each stop the run with a non-zero exit;
+- the tie case's vctl(t) follows hipq.tie's two-node equations for the
+  fitted tie resistances within 1 mV, with each tie's sign, and a tie
+  resistance that is not positive, or the ladder's alone, stops the run.
 """
 import pathlib
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
+
+from hipq import tie
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -101,4 +107,42 @@ def test_missing_fit_stops(sim, tmp_path):
 ])
 def test_garbled_fit_stops(sim, tmp_path, bad):
     r = run(sim, bad, tmp_path, "+case=step", "+band=21")
+    assert r.returncode != 0, r.stdout
+
+
+TIES = "pre_v 0.757\npre_r_ohm 3000\npre_rz_ohm 600\npre_rl_ohm 1100\n"
+
+
+def test_tie_case_follows_the_two_node_equations(sim, tmp_path):
+    trace = tmp_path / "tie.txt"
+    r = run(sim, GOOD + TIES, tmp_path, "+case=tie", "+band=21", f"+trace={trace}",
+            f"+t0_ns={tie.T0 * 1e9}", f"+hold_ns={tie.HOLD * 1e9}")
+    assert r.returncode == 0, r.stdout + r.stderr
+    t, v = tie.read_trace(trace)
+    assert t[-1] == pytest.approx(tie.T_END, abs=1e-9)
+    want = np.zeros_like(t)
+    state = np.zeros(2)
+    seq = tie.SEQUENCE
+    for k, (pre, ts) in enumerate(seq):
+        te = seq[k + 1][1] if k + 1 < len(seq) else t[-1] + 1e-9
+        m = (t >= ts) & (t < te)
+        level = tie.LEVEL[pre] * 0.757
+        rl = 1100.0 if level else 0.0
+        args = (29500.0, 26e-12, 0.891e-12, 3000.0, 600.0, rl)
+        want[m] = tie.response(t[m] - ts, state, level, *args)[0]
+        state = tie.response([te - ts], state, level, *args)[:, 0]
+    assert np.max(np.abs(v - want)) < 1e-3
+    # 11 holds vctl at -pre_v, 10 at +pre_v
+    assert v[np.searchsorted(t, tie.T0 + tie.HOLD - 10e-9)] == pytest.approx(-0.757, abs=1e-3)
+    assert v[np.searchsorted(t, tie.T0 + 2 * tie.HOLD - 10e-9)] == pytest.approx(0.757, abs=1e-3)
+
+
+@pytest.mark.parametrize("bad", [
+    GOOD + TIES.replace("pre_rz_ohm 600", "pre_rz_ohm -600"),
+    GOOD + TIES.replace("pre_rl_ohm 1100", "pre_rl_ohm 0"),
+    GOOD + "pre_rl_ohm 1100\n",
+    GOOD + TIES + "pre_rz_ohm 600\n",
+])
+def test_garbled_tie_fit_stops(sim, tmp_path, bad):
+    r = run(sim, bad, tmp_path, "+case=tie", "+band=21", f"+trace={tmp_path / 'tie.txt'}")
     assert r.returncode != 0, r.stdout

@@ -1,4 +1,4 @@
-// hipq_cases.svh: the harness's cases coldstart, relock, step and corner
+// hipq_cases.svh: the harness's cases coldstart, relock, step, corner and tie
 // (included in hipq_tb). Definitions of every figure: docs/model.md.
 
   // ---------------------------------------------------------------- common figures
@@ -213,4 +213,41 @@
       corner_targets(16);
     end
     $display("logic_failures = %0d", check_failures + assert_failures);
+  endtask
+
+  // ---------------------------------------------------------------- tie
+  // No sequencing, en low, the filter settled at vctl = 0 under pre 01; then
+  // the check's ties and a search's 01 after them, as the pump deck of the
+  // model's fit runs them (hipq.tie): 11 at t0_ns, 10 at t0_ns + hold_ns, 01
+  // at t0_ns + 2 hold_ns, to t0_ns + 3 hold_ns. Trace: `t_s vctl_v` every 5 ns,
+  // time from the start, vctl as the ring reads it. The ring runs band B
+  // (+band), which must be in the fit.
+  task automatic case_tie;
+    int fd, k;
+    real t_end;
+    use_ctrl = 0;
+    asserts_on = 0;
+    t_band = band_arg[4:0]; t_trim = 3'd2; t_en = 0; t_rstn = 0; t_bias_en = 1; t_pre = 2'b01;
+    vdd = fit_vdd;
+    t_pu = $realtime;
+    a.lf.set_vctl(0.0);
+    if (trace_path == "") $fatal(1, "the tie case needs +trace=PATH");
+    fd = $fopen(trace_path, "w");
+    if (fd == 0) $fatal(1, "cannot write %s", trace_path);
+    t_end = 1000.0 * (t0_ns + 3.0 * hold_ns);
+    fork
+      begin
+        #(1000.0 * t0_ns);             t_pre = 2'b11;
+        #(1000.0 * hold_ns);           t_pre = 2'b10;
+        #(1000.0 * hold_ns);           t_pre = 2'b01;
+      end
+      for (k = 0; 5000.0 * k <= t_end; k++) begin
+        #(t_pu + 5000.0 * k - $realtime);
+        #0.001;                        // after the tie's own update at this time
+        $fdisplay(fd, "%.6e %.7e", 5e-9 * k, a.lf.vctl);
+      end
+    join
+    $fclose(fd);
+    $display("tie_vctl_end_v = %.5f", a.lf.vctl);
+    $display("tie_pre_v = %.5f", pre_v);
   endtask

@@ -4,7 +4,7 @@
 // (hipq_analog_m, model/). One case a run:
 //
 //   vvp -n sim.vvp +fit=PATH +case=NAME [+n=N] [+phase=F] [+band=B] [+vctl=V]
-//       [+pe_ns=P] [+df_ppm=D] [+fref_hz=F] [+trace=PATH]
+//       [+pe_ns=P] [+df_ppm=D] [+fref_hz=F] [+trace=PATH] [+t0_ns=T] [+hold_ns=H]
 //
 //   coldstart  power-up with bias off, the logic from reset, N = n
 //   relock     cold start, lock, 10 us without reference, return at phase F
@@ -12,6 +12,8 @@
 //              edge P ns after its ref edge, pump enabled on that edge;
 //              writes `k t_ref_s fb_minus_ref_s` a reference cycle for 2 us
 //   corner     the logic's cases that depend on the corner (every N, or N = n)
+//   tie        no sequencing, en low, band B: pre 01, then 11 at T ns, 10 at
+//              T + H, 01 at T + 2H, to T + 3H; writes `t_s vctl_v` every 5 ns
 //   logic      the logic's self-checking bench
 // The cases are in benches/sv/hipq_cases.svh and benches/sv/hipq_logic.svh,
 // included by their paths from the project's root (compile from there):
@@ -29,6 +31,7 @@ module hipq_tb;
   integer n_arg = 16, band_arg = 16;
   real    phase_arg = 0.0, vctl_arg = 0.0, pe_ns = 1.0, df_ppm = 0.0, fref_hz = 50e6;
   real    t_us_arg = 2.0;     // the step case's length after the step (us)
+  real    t0_ns = 100.0, hold_ns = 2000.0;   // the tie case's first change and hold
 
   // ---------------------------------------------------------------- pins
   real        vdd = 0.0, vss = 0.0;
@@ -400,6 +403,8 @@ module hipq_tb;
     void'($value$plusargs("df_ppm=%f", df_ppm));
     void'($value$plusargs("fref_hz=%f", fref_hz));
     void'($value$plusargs("t_us=%f", t_us_arg));
+    void'($value$plusargs("t0_ns=%f", t0_ns));
+    void'($value$plusargs("hold_ns=%f", hold_ns));
     if (!$value$plusargs("trace=%s", trace_path)) trace_path = "";
     show_states = $test$plusargs("states");
     fit_load(fit_path);
@@ -409,6 +414,7 @@ module hipq_tb;
     else if (case_name == "relock")    case_relock();
     else if (case_name == "step")      case_step();
     else if (case_name == "corner")    case_corner();
+    else if (case_name == "tie")       case_tie();
     else if (case_name == "logic")     case_logic();
     else $fatal(1, "unknown +case=%s", case_name);
     $display("assert_failures = %0d", assert_failures);
