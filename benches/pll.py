@@ -25,6 +25,10 @@ model  The ring at every band that calibration can reach for N = 10 to 16
          logic_failures the corner case's failures, and every FAIL line and
                         assertion failure of the other cases
          icp_ua         the fitted up current a side at trim 2
+         tie_count_err  the model's preset ties against the transistors'
+                        (tie_agreement): the largest difference, in counts,
+                        of what the check's 64-cycle window reads after each
+                        change of pre
 loop   The same measurements for N = 16 alone, then the transistor loop
        (hipq.tloop) from the calibrated band and the fitted vctl for 800 MHz
        with a 1 ns phase error, and the model's step case from the same phase
@@ -54,6 +58,7 @@ from hipq import loopgain as lg  # noqa: E402
 from hipq import measure as ms  # noqa: E402
 from hipq import modelrun as mr  # noqa: E402
 from hipq import spice  # noqa: E402
+from hipq import tie  # noqa: E402
 
 NS = range(10, 17)
 RELOCK_NS = (10, 16)
@@ -181,12 +186,38 @@ def bandwidths(fit, choices):
     return w["bandwidth_min_mhz"], w["bandwidth_max_mhz"], w["peaking_max_db"]
 
 
+def tie_agreement(c, vvp, path, fit, choices):
+    """The model's ties against the transistors' over the check's count
+    window. Both run hipq.tie's sequence from a settled 01 (the check's 11
+    and 10, then a search's 01): the transistors in the pump deck of the fit
+    (hipq_cp into hipq_lf, en low), the model in its tie case. For each
+    change of pre, fb's expected count over the window from 0.64 to 1.92 us
+    after it, with the ring at N = 16's band (800 MHz) as fitted; returns
+    the largest |model - transistors| in counts."""
+    if not choices[16][0]:
+        raise bl.BenchError("N = 16: calibration can choose no band")
+    band = min(choices[16][0])
+    table = fit.table(band)
+    rec = ft.read_pre_record(c)
+    r = mr.run_case(vvp, path, "tie", c["dir"], trace=True, reader=tie.read_trace,
+                    band=band, t0_ns=f"{tie.T0 * 1e9:.3f}", hold_ns=f"{tie.HOLD * 1e9:.3f}")
+    if r.failures:
+        raise bl.BenchError("the model's tie case failed: " + "; ".join(r.fails))
+    rows = tie.count_errors(r.trace, (rec["t"], rec["vctl"]),
+                            lambda v: lg.freq_at(table, v, extrapolate=True), 16)
+    for tc, a, b, cm, ct, d in rows:
+        log(f"tie {a} to {b} at {tc * 1e6:.2f} us, band {band}: window 0.64 to 1.92 us "
+            f"counts {cm:.4f} (model) / {ct:.4f} (transistors), {d:+.4f}")
+    return max(abs(d) for *_, d in rows)
+
+
 def model_bench(c):
     fit, choices, _ = measure_blocks(c, NS, True, False)
     path = write(c, fit, "model")
     bw_min, bw_max, peak = bandwidths(fit, choices)
     vvp = mr.compile_model(c["dir"])
     log("model compiled")
+    tie_err = tie_agreement(c, vvp, path, fit, choices)
     failures = 0
     cold = []
     for n in NS:
@@ -225,6 +256,7 @@ def model_bench(c):
     print(f"peaking_db = {peak:.3f}")
     print(f"logic_failures = {failures}")
     print(f"icp_ua = {up * 1e6:.3f}")
+    print(f"tie_count_err = {tie_err:.4f}")
 
 
 def loop_bench(c):
@@ -287,7 +319,7 @@ def main(argv):
         else:
             loop_bench(c)
     except (bl.BenchError, ft.FitError, lg.LoopError, mr.ModelError, ms.MeasureError,
-            spice.SpiceError) as exc:
+            spice.SpiceError, tie.TieError) as exc:
         log(f"{argv[1]} bench failed: {exc}")
         return 1
     log(f"{argv[1]} bench done")
