@@ -123,6 +123,5 @@ echo "cp_pre_c1_lag_mv = $&lag"
 echo "cp_pre_release_drift_mv = $&hold"
 echo "cp_power_ladder_on_mw = $&pon"
 echo "cp_power_ladder_off_mw = $&poff"
-wrdata cp_pre_wave.txt vctl v(zp) v(zn) v(vcp) v(vcn)
 .endc
 .end
