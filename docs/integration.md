@@ -38,8 +38,8 @@ wrong, the number changes here with its reason.
 |---|---|
 | hipq_bias | vdda vss en ib_cp ib_cmfb ok |
 | hipq_pfd | vddd vss ref fb en arm up upb dn dnb wide stuck |
-| hipq_cp | vdda vss up upb dn dnb en pre[1:0] trim[2:0] ib_cp ib_cmfb vcp vcn |
-| hipq_lf | vcp vcn vss |
+| hipq_cp | vdda vss up upb dn dnb en pre[1:0] trim[2:0] ib_cp ib_cmfb vcp vcn zp zn |
+| hipq_lf | vcp vcn zp zn vss |
 | hipq_ring | vdda vss vcp vcn band[4:0] ip in qp qn |
 | hipq_qbuf | vddd vss ip in qp qn ck0 ck90 ck180 ck270 cdiv |
 | hipq_div | vddd vss clk p[1:0] s rstn fb |
@@ -125,13 +125,21 @@ a line, `#` starts a comment, SI units:
     pfd_stuck_s 3.0e-9     # stuck threshold
     div_delay_s 3.5e-10    # divider: clock edge to fb edge
     bias_start_s 1.1e-7    # bias: en to ok
-    pre_tau_s 2.0e-8       # pre: time constant with which the ties pull vctl
+    pre_tau_s 3.0e-8       # pre: the single pole with the area of the 11 to 10 step's response
+    pre_r_ohm 1814         # pre: the tie's resistance at each output
+    pre_rz_ohm 342         # pre: the tie's resistance at each C1 node
+    pre_rl_ohm 1074        # pre: the ladder's own resistance a side at the 10 and 11 taps
     ring 21 -0.8 7.31e8    # band, vctl (V), frequency (Hz): each band's window points, vctl rising
 
-Two keys are optional: `pre_r_ohm` (the ties' source resistance; the model
-then solves the filter's two nodes under a tie) and `ring_stall_v` (the
-ring stops beyond that |vctl|, for the logic's stall case). docs/model.md
-gives each key's use in the model.
+The three tie resistances are optional; the model bench writes them, and
+the model then solves the filter's two nodes under a tie (`pre_tau_s` is
+read but not used). `pre_rl_ohm` needs `pre_r_ohm` or `pre_rz_ohm`.
+`ring_stall_v` is optional too (the ring stops beyond that |vctl|, for the
+logic's stall case). docs/model.md gives each key's use in the model.
+
+hipq_lf's C1 nodes (zp, zn) are ports because the pump's preset ties drive
+them: with the ties on the outputs alone, C1 followed through R in about
+1 us, longer than the check's wait (docs/pump.md, Presets).
 
 ## Logic, when it is built
 

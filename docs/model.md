@@ -67,16 +67,26 @@ with en low (hold) it is `hold_leak`. No current without both bias
 references. A side's source or sink stops within 0.15 V of its rail and
 starts again 10 mV back. A trim without an `icp` line takes the nearest
 measured trim scaled by the design ratio (20 + 30 t/7) uA. pre != 00 ties the
-outputs to vdda/2 +- pre_v/2 (01: vctl = 0, 10: +pre_v, 11: -pre_v),
+filter to vdda/2 +- pre_v/2 (01: vctl = 0, 10: +pre_v, 11: -pre_v),
 pre_v following vdda.
 
 **Filter.** Each side: R in series with C1, C2 beside them, to vss. With a
 constant current I into the output, Q = C1 v1 + C2 v2 grows as I t and
 d = v2 - v1 relaxes to I R C1/(C1 + C2) with tau = R C1 C2/(C1 + C2): exact.
-Under a tie, with `pre_r_ohm` the output is tied to its target through R_t
-and the side's two nodes follow x' = A (x - x_inf), solved exactly (Sylvester's
-formula); without it both nodes follow the target with the single time
-constant `pre_tau_s`. The pump's currents are equal and opposite, so the
+Under a tie, as in the circuit, the ladder's tap holds the output through
+R_t (`pre_r_ohm`) and C1's node through R_z (`pre_rz_ohm`), and the 10 and 11
+taps sit behind the ladder's own R_l (`pre_rl_ohm`). Under 01 both sides
+share the middle tap, where their differential currents meet, so the ladder
+carries none of them: a tie whose two targets are equal takes R_l = 0. With
+the tap eliminated, the output reaches the target through
+g_a = g_t g_l / G, C1's node through g_b = g_z g_l / G, and the two nodes join
+through g_x = g_t g_z / G + 1/R (G = g_t + g_z + g_l; R_l = 0 gives g_a = g_t,
+g_b = g_z, g_x = 1/R). The side's two nodes then follow x' = A (x - x_inf),
+solved exactly (Sylvester's formula), with two time constants. At tt the
+pump bench's fit gives 1.5 and 8.8 ns under 01, 1.7 and 37.5 ns under 10 and
+11 (pump bench, tt, schematic, 2026-12-21). Without `pre_r_ohm` and
+`pre_rz_ohm` both nodes follow the target with the single time constant
+`pre_tau_s`. The pump's currents are equal and opposite, so the
 common mode stays at vdd/2, where the CMFB holds it; the CMFB's own dynamics
 are not modelled. The state is solved at each change of the pump's outputs
 and published at steps in which vctl moves by 0.4 mV at most, each at the
@@ -113,13 +123,20 @@ given twice, a trim given twice, a required key missing, a band with one
 point, vctl not rising within a band or the leak table, a value that must be
 positive and is not.
 
-Keys this model adds, all optional (the model bench writes the first two):
+Keys this model adds, all optional (the model bench writes all but `ring_stall_v`):
 
 | key | meaning | default |
 |---|---|---|
 | `pre_v V` | \|vctl\| of the pre 10 and 11 ties at the fit's vdd | 0.444 vdd (the ladder) |
 | `hold_leak A` | net current a side that drifts vctl with en low | 0 |
-| `pre_r_ohm R` | the ties' source resistance at each output; when given, the tie is modelled as that source at the output node and `pre_tau_s` is not used | none: the single time constant |
+| `pre_r_ohm R` | the tie's resistance at each output | none |
+| `pre_rz_ohm R` | the tie's resistance at each C1 node | none |
+| `pre_rl_ohm R` | the ladder's own resistance a side at the 10 and 11 taps (0 under 01); needs `pre_r_ohm` or `pre_rz_ohm` | 0 |
+
+With `pre_r_ohm` or `pre_rz_ohm` the filter's two nodes are solved under a
+tie and `pre_tau_s` is not used; with neither, the single time constant.
+The model bench writes all three, fitted from the pump deck's tie sequence
+(below).
 | `ring_stall_v V` | the ring stops beyond \|vctl\| > V | none |
 
 Readings of the format: `icp` and `leak` are currents a side (vctl moves by
@@ -178,8 +195,33 @@ it counts only with 20 cycles or more.
   leak (L2): the band override holds the band nearest N x fref_hz while the
   target sits at +0.7 and -0.7 V in it. `logic_failures` counts the failed
   checks and assertions.
+- **tie** (+band, +t0_ns, +hold_ns, +trace): the bench drives the analog
+  pins (no logic): en low, band B, the filter settled at vctl = 0 under
+  pre 01; pre 11 at t0, 10 at t0 + hold, 01 at t0 + 2 hold, to t0 + 3 hold.
+  The trace has `t_s vctl_v` every 5 ns from the start, vctl as the ring
+  reads it (the filter's published value). Also `tie_vctl_end_v` and
+  `tie_pre_v`.
 - **logic**: the logic's bench (below); `failures` counts failed checks and
   assertions.
+
+## The ties against the transistors
+
+The model bench's pump deck (hipq.fit) runs the transistors through the
+same sequence as the tie case (hipq.tie: pre 01 settled, then 11 at 0.1 us,
+10 at 2.1 us and 01 at 4.1 us, each held 2 us; hipq_cp into hipq_lf, en
+low). The fit takes R_t, R_z and R_l from that record: each change of pre
+from the record's own state at the change, 1 us of vctl and of C1's
+difference after it, least squares on the two-node equations above. The
+project's row `tie_agreement` then compares the model's tie case with the
+transistors' record where the check reads them: for each change (01 to 11
+and 11 to 10, the check's two counts, and 10 to 01, a search's 01 after a
+tie), fb's expected count over the check's window, from 0.64 to 1.92 us
+after the change (hipq_seq's T_PRESET and W_LAST), is the integral of
+f(vctl(t))/N, with f the fitted table of the band that calibration picks
+for N = 16 (800 MHz; Kvco/f near 0.1 per V). `tie_count_err` is the largest
+|model - transistors| of the three, in counts of that 64-cycle window
+(at most 0.3). At 0.1 per V a count is about 16 mV of vctl held over the
+window.
 
 ## Assertions (every case; counted in assert_failures)
 

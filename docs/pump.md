@@ -1,8 +1,9 @@
 # hipq_cp and hipq_lf: charge pump with CMFB, and loop filter
 
 Ports, in order:
-`hipq_cp vdda vss up upb dn dnb en pre[1:0] trim[2:0] ib_cp ib_cmfb vcp vcn`,
-`hipq_lf vcp vcn vss`.
+`hipq_cp vdda vss up upb dn dnb en pre[1:0] trim[2:0] ib_cp ib_cmfb vcp vcn zp zn`,
+`hipq_lf vcp vcn zp zn vss`. zp and zn are C1's nodes, which the pump's
+preset ties drive.
 
 ## hipq_lf
 
@@ -14,25 +15,23 @@ to vss, with the values of the loop-values table in the integration notes.
 | R | res_xhigh_po_0p69, L 9.357 um | 29.5 kOhm at tt; the pump's reference resistor is the same model and width |
 | C1 | cap_mim_m3_1, 13 units of 31.47 x 31.47 um, bottom plate to vss | 26.0 pF (the model gives 2 fF/um2 on (W + 0.15)(L + 0.15)) |
 | C2 | cap_mim_m3_1, 20.71 x 20.71 um | 0.87 pF |
-| wire | ideal C to vss | 3 fF on the C1 node (zp, zn); none on vcp and vcn: the 20 fF between blocks sits once, in the driving cell (hipq_cp) |
+| wire | none here | vcp, vcn, zp and zn are nets between blocks: their 20 fF estimates sit once, in the driving cell (hipq_cp) |
 
 `benches/blocks/lf_ac.sp`, a design deck (`signoff sim CONFIG lf_ac --corner
 C`), reads the admittance at vcp with both ports at vdda/2: C1 + C2 from its
-imaginary part at 1 kHz, R and C2 at 1 GHz. Schematic, this revision (no wire
-estimate on vcp in hipq_lf):
+imaginary part at 1 kHz, R and C2 at 1 GHz, zp and zn left open. Schematic,
+this revision (runs of 2026-12-21; the crossings are in "Corner crossings"
+below):
 
 | corner | R (lf_r_kohm) | C1 + C2 (lf_ctot_pf) | C2 (lf_c2_pf) |
 |---|---|---|---|
-| tt, 25 C | 29.50 kOhm | 26.869 pF | 0.871 pF |
-| ss_hot: ss, 125 C, high R and C | 33.89 kOhm | 30.141 pF | 0.980 pF |
-| ff_cold: ff, -40 C, low R and C | 25.08 kOhm | 23.768 pF | 0.768 pF |
+| tt, 25 C | 29.50 kOhm | 26.866 pF | 0.871 pF |
+| ss_hot: ss, 125 C, high R and C | 33.89 kOhm | 30.138 pF | 0.980 pF |
+| ff_cold: ff, -40 C, low R and C | 25.08 kOhm | 23.765 pF | 0.768 pF |
 
-The previous netlist, with 20 fF on vcp in hipq_lf as well as in hipq_cp,
-read 26.89 / 0.891 pF at tt, 30.16 / 1.000 pF at ss_hot and 23.79 /
-0.788 pF at ff_cold with the same R (the earlier form of lf_ac, with the
-kit's library named in the deck): every capacitance fell by 19 to 22 fF,
-the estimate removed, and nothing else moved. Each output now carries one
-20 fF estimate (in hipq_cp) instead of two.
+The 3 fF estimate that sat on each C1 node when it was an inner net is gone
+(C1 + C2 read 3 fF less than before); as a net between blocks it carries
+20 fF in hipq_cp.
 
 The kit moves R and C together, so the filter's zero (R C1) moves by +29% at
 ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
@@ -92,18 +91,24 @@ ss_hot and -25% at ff_cold; the pump's current follows 1/R, so the loop gain
   the window's edge (failure note "cp: the CMFB's own output devices leaked
   30 nA across vctl at ss_hot"). In hold (en low) one pfet pulls vbpc to
   vdda (sources and tail off) and one nfet pulls vcne to vss (sinks off).
-- **Presets.** A ladder of four poly resistors (11.1, 8.9, 8.9, 11.1 kOhm),
-  powered by a pfet switch only while pre is not 00, gives vdda/2 and
-  vdda/2 +- 0.222 vdda (+-0.4 V at 1.8 V). Six transmission gates tie the
-  outputs: 01 both to vdda/2, 10 vcp high and vcn low, 11 the reverse. A
-  decoder of kit gates drives them.
-- **Wire estimates.** 20 fF on vcp and vcn (the only estimate on those
-  nets: hipq_lf carries none there), 3 fF on every inner net.
+- **Presets.** A ladder of four poly resistors (2.22, 1.78, 1.78,
+  2.22 kOhm, one 2.85 um wide device each), powered by a pfet switch (160 um,
+  about 15 Ohm) only while pre is not 00, gives vdda/2 and
+  vdda/2 +- 0.222 vdda (+-0.4 V at 1.8 V); it draws 225 uA while on, about
+  1 kOhm a side at the 10 and 11 taps. Each tie has two transmission gates a
+  side from its tap: one onto the output (nfet 2 um, pfet 4 um) and one onto
+  C1's node (nfet 10 um, pfet 20 um, about 0.34 kOhm at tt). 01 ties both
+  sides to vdda/2, 10 vcp's side high and vcn's low, 11 the reverse. At the
+  middle tap the nfets are lvt: a standard nfet keeps about 0.1 V of
+  overdrive at vdda/2 at ss and -40 C. A decoder of kit gates drives the
+  gates.
+- **Wire estimates.** 20 fF on vcp, vcn, zp and zn (nets between blocks:
+  hipq_lf carries none there), 3 fF on every inner net.
 
-127 kit devices: 115 FETs (212 unit transistors counting multipliers), 7 poly
-resistors, 5 MIM capacitors (3.3 pF in all); 50 wire estimates. The first cut
-had 126 (112 FETs, 181 units, 9 resistors, 5 MIM): the gate sense costs three
-FETs more than the divider sense, and its two 2 MOhm resistors are gone.
+139 kit devices: 127 FETs (255 unit transistors counting multipliers), 7
+poly resistors, 5 MIM capacitors (3.3 pF in all); 52 wire estimates. The
+ties onto C1 cost 12 FETs; before them the pump had 115 FETs (212 units).
+The first cut had 126 (112 FETs, 181 units, 9 resistors, 5 MIM).
 
 ### Results (schematic with wire estimates)
 
@@ -165,15 +170,22 @@ that puts vcp 0.44 V below vdda at vctl = +0.8 V, 10 mV inside the window's
 0.45 V headroom; cp_current's window edges are taken at the ideal common
 mode.
 
-**Presets.** The ties set vctl to exactly 0 under 01 (both outputs on one
-node) and within 0.5 % of +-0.444 vdda under 10 and 11. They drive vcp and
-vcn; C1 follows through R, so when the ties open vctl moves toward the C1
-nodes: the lag left after 6 us of 11 (2.4, 9.3 and 0.3 mV) is the move seen
-after the release (1.9, 8.0 and 0.2 mV). A shorter hold before the ties
-open (the logic's check windows) leaves a larger lag; the model's fit
-measures the ties' time constant (pre_tau_s). Under 01 from an empty filter
-the common mode is still 5 to 18 mV low after 5.8 us; under 10 and 11 it is
-about 4 mV low at every corner.
+**Presets.** The ties set vctl to exactly 0 under 01 (both sides on one
+node) and within 0.5 % of +-0.444 vdda under 10 and 11. They drive the
+outputs and C1's nodes together, so vctl follows the tap at once and C1
+within tens of ns; the sequencer waits 0.64 us after a change of pre before
+it counts, and 0.16 us (8 reference cycles) of 01 before it closes the
+loop. A step from 10 to 11 (1.6 V) comes within 1 % in 0.12 to 0.22 us and
+within 0.1 % in 0.17 to 0.33 us over the corners and crossings below, and
+is at most 0.013 mV off at 0.64 us (ss_cold); a change to 01 settles in
+under 50 ns, because both sides' currents meet at the middle tap and the
+ladder carries none of them. C1 lags vctl by under 0.5 mV at the end of a
+3 us tie, and vctl moves by under 0.5 mV in the 4 us after the ties open.
+Under 01 from an empty filter the common mode is 1.9 to 3.3 mV low after
+5.8 us (the ladder switch's drop). The ladder draws 0.29 to 0.41 mW while
+tied (cp_pre, ladder on less off), only during calibration. The old ties,
+which held the outputs alone, left C1 to follow through R in about 1 us
+(docs/failures/cp-pre-ties-c1-through-r.md).
 
 **Charge per lock cycle.** With up and dn together for 200 ps, the steering
 switches' shared charge moves vctl toward 0 at the window's edges, as
@@ -246,8 +258,13 @@ R moves the other way (I x R above).
 - The CMFB is class A with 0.21 uA a side: the common mode slews at most
   0.21 uA / 27 pF, so a 150 mV error takes 20 to 22 us (cp_hold; the first
   cut, 2.5 uA and a 4 MOhm sense, 3.7 to 6.7 us). The presets set vctl
-  (0 exactly under 01, within 0.5 % under 10 and 11) and leave the common
-  mode about 4 mV low once the filter has charged (cp_pre).
+  (0 exactly under 01, within 0.5 % under 10 and 11) and the common mode
+  within 3.3 mV of vdda/2 (cp_pre).
+- The ties' gates are not linear resistors: the model's two-node fit of
+  them misses the transistors by up to 47 to 116 mV in the first
+  nanoseconds after a change (the decoder's delay and the gates' turn-on;
+  5 to 12 mV rms over the first microsecond), and agrees once the ties have
+  settled (pump bench, model bench's tie_agreement).
 - The sense's linearity rests on kn = kp of the lvt inverters; the corners'
   n/p skew leaves a static common-mode error at vctl = +-0.8 V, largest at
   ss_hot (cp_hold, cp_leak above). sf and fs were not run.

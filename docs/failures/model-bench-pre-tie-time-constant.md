@@ -21,3 +21,8 @@ integrated error, which is what a counting window sees. 175 ns at tt,
 231 ns at ss_hot. The 63 % and 90 % times and the tail's time constant go to
 the bench's log. A model that carries the filter's two nodes would need the
 tie's resistance instead; the fit file has no entry for it yet.
+
+**Later.** The ties now drive C1's nodes as well, and the fit gives the
+model the ties' resistances (`pre_r_ohm`, `pre_rz_ohm`, `pre_rl_ohm`), so the
+model solves both nodes under a tie; `pre_tau_s` stays in the file as the
+area-equivalent pole and is not used (docs/failures/cp-pre-ties-c1-through-r.md).
