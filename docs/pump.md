@@ -117,49 +117,56 @@ kit paths, no .temp; supply {vdd}; hipq_cp, hipq_bias and hipq_lf by name),
 e.g. `signoff sim signoff/hipq.toml cp_leak --corner ss_hot`; lf_ac and cp_mm
 need the [[bench]] entries at the end of this section. hipq_bias feeds ib_cp
 and ib_cmfb; up, upb, dn, dnb, en, pre and trim reach the pump through two
-kit inverters. Every figure below is from the schematic of this revision
-(gate-sense CMFB, L = 4 pump devices, the vcp and vcn wire estimates in
-hipq_cp only), one `signoff sim` run per deck and corner; tt is 1.80 V and
-25 C, ss_hot 1.71 V and 125 C, ff_cold 1.89 V and -40 C. cp_current at tt
-and ss_hot ran before the 20 fF estimate left hipq_lf; that deck uses
-hipq_lf only for R, from the real part of its admittance, which the estimate
-does not touch.
+kit inverters. Every figure below is from the schematic, one `signoff sim`
+run per deck and corner; tt is 1.80 V and 25 C, ss_hot 1.71 V and 125 C,
+ff_cold 1.89 V and -40 C. Unless a cell says otherwise, the runs are of this
+revision (the ties onto C1, runs of 2026-12-21); cells marked "earlier" come
+from the revision before it (ties on the outputs alone), whose pump devices
+and CMFB are the same, and were not rerun (cp_pulse at ss_hot and ff_cold,
+cp_hold at ff_cold). At tt cp_pulse and cp_hold moved by under 3 % from
+those earlier figures.
 
 | figure (deck: printed name) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| leak across vctl, en high, idle, vctl = +0.8 / -0.8 V (cp_leak: leak_p08_na, leak_m08_na) | -3.08 / +3.08 nA | -3.10 / +3.10 nA | -3.55 / +3.55 nA |
-| leak across vctl, en low (hold), +0.8 / -0.8 V (cp_leak: hold_leak_p08_na, hold_leak_m08_na) | -0.005 / +0.005 nA | -0.031 / +0.031 nA | -0.004 / +0.004 nA |
-| common-mode error at vctl = +-0.8 V after 4 us from the right common mode (cp_leak: cm_err_p08_mv) | +2.5 mV | +8.4 mV | +2.9 mV |
-| I at trim 2, vctl = 0, up / dn (cp_current: icp_up_ua, icp_dn_ua) | 28.72 / 28.74 uA | 23.76 / 23.76 uA | 35.54 / 35.56 uA |
+| leak across vctl, en high, idle, vctl = +0.8 / -0.8 V (cp_leak: leak_p08_na, leak_m08_na) | -3.10 / +3.10 nA | -3.62 / +3.62 nA | -3.55 / +3.55 nA |
+| leak across vctl, en low (hold), +0.8 / -0.8 V (cp_leak: hold_leak_p08_na, hold_leak_m08_na) | -0.027 / +0.027 nA | -0.558 / +0.558 nA | -0.012 / +0.012 nA |
+| common-mode error at vctl = +-0.8 V after 4 us from the right common mode (cp_leak: cm_err_p08_mv) | +2.5 mV | +8.3 mV | +2.9 mV |
+| I at trim 2, vctl = 0, up / dn (cp_current: icp_up_ua, icp_dn_ua) | 28.67 / 28.69 uA | 23.72 / 23.73 uA | 35.47 / 35.50 uA |
 | I over the window against nominal, least / most (cp_current: icp_window_min_pct, icp_window_max_pct) | -2.4 / +0.8 % | -2.9 / +1.0 % | -2.5 / +0.8 % |
-| up/dn mismatch, worst in the window, no mismatch (cp_current: mismatch_pct) | 2.06 % | 2.53 % | 2.06 % |
+| up/dn mismatch, worst in the window, no mismatch (cp_current: mismatch_pct) | 2.06 % | 2.52 % | 2.05 % |
 | filter R (cp_current: r_lf_kohm) | 29.50 kOhm | 33.89 kOhm | 25.08 kOhm |
-| I x R (cp_current: ixr_v) | 0.848 V | 0.805 V (-5.0 %) | 0.891 V (+5.1 %) |
+| I x R (cp_current: ixr_v) | 0.846 V | 0.804 V (-5.0 %) | 0.890 V (+5.2 %) |
 | pump power, idle, vctl = 0 (cp_current: power_mw) | 0.184 mW | 0.150 mW | 0.234 mW |
-| common mode from 150 mV low at vctl = +0.8 V: error at 20 / 40 / 80 us (cp_hold: cp_cm_err_20us_mv, _40us_mv, _80us_mv) | -14.8 / +3.8 / +5.0 mV | -15.3 / +14.8 / +16.9 mV | -9.6 / +4.9 / +5.5 mV |
-| time to come within 10 mV (cp_hold: cp_cm_settle_us) | 21.96 us | 21.42 us | 19.80 us |
-| largest common-mode error after 1 us, + high (cp_hold: cp_cm_err_max_mv) | +5.0 mV | +16.9 mV | +5.7 mV |
-| vctl drift with en high over those first 40 us (cp_hold: cp_vctl_drift_en_40us_mv) | -6.75 mV | -6.21 mV | -9.10 mV |
-| hold: vctl / common-mode drift over 10 us, en low, up and dn pulsing (cp_hold: cp_hold_vctl_drift_10us_mv, cp_hold_cm_drift_10us_mv) | -0.004 / +0.000 mV | -0.022 / -0.004 mV | -0.003 / +0.000 mV |
-| preset 01: vctl, and common-mode error after 5.8 us from an empty filter (cp_pre: cp_pre_vctl_0_mv, cp_pre_cm_01_mv) | 0 mV, -9.8 mV | 0 mV, -18.2 mV | 0 mV, -5.5 mV |
-| preset 10 / 11: vctl (cp_pre: cp_pre_vctl_pos_v, cp_pre_vctl_neg_v); target +-0.444 vdda | +0.797 / -0.796 V (target 0.800) | +0.756 / -0.755 V (0.760) | +0.837 / -0.837 V (0.840) |
-| preset 10 to 11: vctl within 1 % of the step (cp_pre: cp_pre_settle_1pct_us) | 2.66 us | 3.33 us | 2.00 us |
-| C1 nodes' lag behind vctl at the end of 6 us of 11 (cp_pre: cp_pre_c1_lag_mv) | 2.4 mV | 9.3 mV | 0.3 mV |
-| vctl's move in the 4 us after the ties open (cp_pre: cp_pre_release_drift_mv) | 1.9 mV | 8.0 mV | 0.2 mV |
-| supply power with the preset ladder on / off (cp_pre: cp_power_ladder_on_mw, _off_mw) | 0.262 / 0.181 mW | 0.210 / 0.146 mW | 0.337 / 0.232 mW |
-| charge of the PFD's reset overlap (up and dn together 200 ps), vctl = -0.8 / -0.4 / 0 V, as a time at the corner's own trim-2 current (cp_pulse: both; cp_reset_charge_max_ps is printed at 28.57 uA) | 183 / 62 / 0 ps (5.23 / 1.78 / 0 fC) | 192 / 68 / 0 ps (4.57 / 1.61 / 0 fC) | 167 / 61 / 0 ps (5.95 / 2.18 / 0 fC) |
-| a 1 ns up / dn pulse counted as, vctl = -0.8 V, at the corner's own current (cp_pulse) | 1042 / 758 ps | 1056 / 657 ps | 1033 / 813 ps |
-| the same at vctl = -0.4 V / 0 V | 1023 / 907 ps; 995 / 995 ps | 1035 / 866 ps; 991 / 991 ps | 1016 / 923 ps; 991 / 991 ps |
+| common mode from 150 mV low at vctl = +0.8 V: error at 20 / 40 / 80 us (cp_hold: cp_cm_err_20us_mv, _40us_mv, _80us_mv) | -14.9 / +3.8 / +5.0 mV | -16.0 / +14.5 / +16.6 mV | -9.6 / +4.9 / +5.5 mV (earlier) |
+| time to come within 10 mV (cp_hold: cp_cm_settle_us) | 22.02 us | 21.59 us | 19.80 us (earlier) |
+| largest common-mode error after 1 us, + high (cp_hold: cp_cm_err_max_mv) | +5.0 mV | +16.6 mV | +5.7 mV (earlier) |
+| vctl drift with en high over those first 40 us (cp_hold: cp_vctl_drift_en_40us_mv) | -6.80 mV | -7.52 mV | -9.10 mV (earlier) |
+| hold: vctl / common-mode drift over 10 us, en low, up and dn pulsing (cp_hold: cp_hold_vctl_drift_10us_mv, cp_hold_cm_drift_10us_mv) | -0.019 / -0.005 mV | -0.335 / -0.325 mV | -0.003 / +0.000 mV (earlier) |
+| preset 01: vctl, and common-mode error after 5.8 us from an empty filter (cp_pre: cp_pre_vctl_0_mv, cp_pre_cm_01_mv) | 0 mV, -2.4 mV | 0 mV, -2.4 mV | 0 mV, -2.6 mV |
+| preset 10 / 11: vctl (cp_pre: cp_pre_vctl_pos_v, cp_pre_vctl_neg_v); target +-0.444 vdda | +-0.7976 V (target 0.800) | +-0.7568 V (0.760) | +-0.8374 V (0.840) |
+| preset 10 to 11: vctl within 1 % / 0.1 % of the step (cp_pre: cp_pre_settle_1pct_us, cp_pre_settle_01pct_us) | 0.156 / 0.234 us | 0.202 / 0.300 us | 0.115 / 0.173 us |
+| preset 10 to 11: vctl off its level 0.16 / 0.64 us after the change (cp_pre: cp_pre_err_11_016us_mv, _064us_mv) | 14.3 / 0.0001 mV | 40.2 / 0.0021 mV | 2.7 / 0.0001 mV |
+| preset 11 to 01: the same (cp_pre: cp_pre_err_01_016us_mv, _064us_mv) | 0.0004 / 0.0003 mV | 0.0020 / 0.0005 mV | 0.0022 / 0.0005 mV |
+| C1 nodes' lag behind vctl at the end of 3 us of 11 (cp_pre: cp_pre_c1_lag_mv) | 0.0 mV | -0.1 mV (0.0001 V) | 0.0 mV |
+| vctl's move in the 4 us after the ties open (cp_pre: cp_pre_release_drift_mv) | -0.42 mV | -0.24 mV | -0.44 mV |
+| supply power with the preset ladder on / off (cp_pre: cp_power_ladder_on_mw, _off_mw) | 0.594 / 0.181 mW | 0.473 / 0.147 mW | 0.768 / 0.232 mW |
+| charge of the PFD's reset overlap (up and dn together 200 ps), vctl = -0.8 / -0.4 / 0 V, as a time at the corner's own trim-2 current (cp_pulse: both; cp_reset_charge_max_ps is printed at 28.57 uA) | 182 / 62 / 0 ps (5.22 / 1.78 / 0 fC) | 192 / 68 / 0 ps (4.57 / 1.61 / 0 fC) (earlier) | 167 / 61 / 0 ps (5.95 / 2.18 / 0 fC) (earlier) |
+| a 1 ns up / dn pulse counted as, vctl = -0.8 V, at the corner's own current (cp_pulse) | 1036 / 754 ps | 1056 / 657 ps (earlier) | 1033 / 813 ps (earlier) |
+| the same at vctl = -0.4 V / 0 V | 1018 / 902 ps; 989 / 989 ps | 1035 / 866 ps; 991 / 991 ps (earlier) | 1016 / 923 ps; 991 / 991 ps (earlier) |
 
 cp_pulse prints its times at 28.57 uA (the deck does not know the corner's
 current); the table divides its charge by cp_current's trim-2 current at
-that corner (23.76 uA at ss_hot, 35.55 uA at ff_cold).
+that corner (28.68 uA at tt; 23.76 uA at ss_hot and 35.55 uA at ff_cold in
+the earlier runs). The wider C1 gates leak more at 125 C: with en low vctl
+now drifts 0.34 mV in 10 us at ss_hot (0.022 mV before), about 34 ppm of
+frequency over a reference loss.
 
 **Leak.** Positive when it raises vctl: both ends draw vctl toward 0, as the
 CMFB's output devices do (their output resistance). In lock it is a static
 phase offset of I_leak / I x 20 ns: about 2 ps at the window's edge (the
 first cut: about 210 ps). cp_leak reads it with zero-volt ammeters between
-the pump and hipq_lf, averaged over 2 to 4 us.
+the pump and hipq_lf, on the outputs and on C1's nodes (where the ties'
+gates sit), averaged over 2 to 4 us.
 
 **Common mode.** From 150 mV low the class-A CMFB slews (about 7 mV/us) and
 comes within 10 mV after 20 to 22 us at every corner; it then rises slowly,
@@ -189,13 +196,13 @@ which held the outputs alone, left C1 to follow through R in about 1 us
 
 **Charge per lock cycle.** With up and dn together for 200 ps, the steering
 switches' shared charge moves vctl toward 0 at the window's edges, as
-183 ps (tt), 192 ps (ss_hot) and 167 ps (ff_cold) of pump current would at
+182 ps (tt), 192 ps (ss_hot) and 167 ps (ff_cold) of pump current would at
 vctl = -0.8 V (the first cut after its fix: 127 ps at tt; failure note "cp:
 steering switches share charge at the window's edges"). In lock the loop
 cancels it with a static phase offset of that size inside the same pulse;
 it stays under half of `wide`'s 0.4 ns threshold on the XOR of up and dn.
 A lone 1 ns dn pulse at vctl = -0.8 V counts as 657 to 813 ps, a lone up
-pulse as 1033 to 1056 ps; at vctl = 0 both count as 991 to 995 ps. By the
+pulse as 1033 to 1056 ps; at vctl = 0 both count as 989 to 991 ps. By the
 pump's symmetry +vctl mirrors -vctl (cp_pulse runs -0.8, -0.4 and 0 V).
 
 **Mismatch samples** (cp_mm, tt, the kit's mismatch on: 20 samples, seeds 1
@@ -218,11 +225,15 @@ worse edge, 3.29 % taking the +0.8 V edge alone (the stricter reading). The rand
 would reach about 3.7 % (estimate: samples run at tt only). Wall time: 334 s
 for the 20 samples (17 s each).
 
-**Wall time** (one run each, machine shared, `-j 1`): cp_leak 3 to 4 s a
-corner; cp_current 166 s (tt), 178 s (ss_hot), 158 s (ff_cold); cp_hold
-268 s (tt), 254 s (ss_hot), 282 s (ff_cold); cp_pre 7 to 8 s a corner;
-cp_pulse 483 s (tt), 447 s (ss_hot), 465 s (ff_cold); cp_mm 17 s a sample;
-lf_ac under 2 s a corner.
+**Wall time** (one run each): the earlier revision's, machine shared,
+`-j 1`: cp_leak 3 to 4 s a corner; cp_current 166 s (tt), 178 s (ss_hot),
+158 s (ff_cold); cp_hold 268 s (tt), 254 s (ss_hot), 282 s (ff_cold);
+cp_pre 7 to 8 s a corner; cp_pulse 483 s (tt), 447 s (ss_hot), 465 s
+(ff_cold); cp_mm 17 s a sample; lf_ac under 2 s a corner. This revision's,
+with the machine loaded (6 to 7 on 8 cores, two of its decks at once):
+cp_leak 11 to 17 s; cp_pre 70 to 101 s (22 us of tie sequence); cp_current
+312 s (tt), 768 s (ss_hot), 711 s (ff_cold); cp_hold 698 s (tt), 1375 s
+(ss_hot); cp_pulse 1794 s (tt).
 
 [[bench]] entries for signoff/hipq.toml (cp_leak, cp_current, cp_hold,
 cp_pre and cp_pulse are there already):
@@ -241,14 +252,88 @@ for any pump deck; mismatch samples at ss_hot or ff_cold (signoff runs
 samples at the typical corner); .noise of the pump and filter (the jitter
 bench's share).
 
-### Trim (vctl = 0, cp_current, schematic)
+### Pump bench (the model fit's pump deck alone)
+
+`signoff sim signoff/hipq.toml pump --corner C` (benches/pump.py) runs
+hipq_lf's admittance and the pump deck of the model's fit (hipq.fit): copy A
+with its outputs held through kit poly (currents at trim 2, the leak with en
+high and low, the bias's start), copy B into hipq_lf with en low through the
+tie sequence (pre 01 settled, then 11 at 0.1 us, 10 at 2.1 us and 01 at
+4.1 us, each held 2 us), and fits the ties' resistances as the model bench
+does. The row pump_current (tt) reads its icp_ua, and the trim-decode fault
+(tests/faults/cp_trim_decode.patch) reruns it: on a patched copy at tt it
+read 37.28 uA against 25.9 to 31.6 (86 s). Schematic, runs of 2026-12-21
+with the machine shared (load 6 to 7 on 8 cores):
+
+| figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|---|---|
+| icp_ua / icp_dn_ua (trim 2, vctl 0) | 28.81 / 28.81 | 23.82 / 23.82 | 35.66 / 35.66 | 26.81 / 26.81 | 27.58 / 27.58 | 32.07 / 32.07 | 26.50 / 26.50 |
+| r_kohm | 29.50 | 33.89 | 25.08 | 29.50 | 29.47 | 25.05 | 33.92 |
+| ixr_v (against tt) | 0.8499 | 0.8071 (-5.0 %) | 0.8942 (+5.2 %) | 0.7907 (-7.0 %) | 0.8128 (-4.4 %) | 0.8033 (-5.5 %) | 0.8988 (+5.8 %) |
+| leak_p08_na / leak_m08_na (0.2 us windows) | -0.18 / +0.05 | -0.95 / +0.59 | -0.13 / +0.02 | -0.02 / +0.01 | -2.82 / +2.30 | -2.02 / +0.76 | -0.03 / +0.01 |
+| hold_leak_na | -0.028 | +0.561 | -0.012 | -0.011 | +2.141 | +0.566 | -0.012 |
+| bias_start_ns | 106.8 | 164.4 | 71.7 | 123.6 | 128.7 | 178.9 | 85.0 |
+| pre_v (V) | 0.7976 | 0.7568 | 0.8374 | 0.7573 | 0.7570 | 0.7562 | 0.8378 |
+| tie_settle_us (0.1 %) | 0.234 | 0.301 | 0.174 | 0.332 | 0.224 | 0.190 | 0.279 |
+| tie_err_016_mv / tie_err_064_mv | 14.3 / 0.0003 | 40.0 / 0.0018 | 2.7 / 0.0004 | 54.7 / 0.0128 | 10.9 / 0.0002 | 4.5 / 0.0002 | 32.2 / 0.0014 |
+| tie_tau_fast_ns / tie_tau_slow_ns (11 to 10) | 5.06 / 39.3 | 5.90 / 50.9 | 3.60 / 27.8 | 7.55 / 54.5 | 2.86 / 35.5 | 4.14 / 32.5 | 5.28 / 44.5 |
+| tie_rt_kohm / tie_rz_kohm / tie_rl_kohm | 1.814 / 0.342 / 1.074 | 2.756 / 0.466 / 1.179 | 1.112 / 0.230 / 0.916 | 2.881 / 0.709 / 1.408 | 1.488 / 0.288 / 1.019 | 3.006 / 0.465 / 0.891 | 1.040 / 0.231 / 1.204 |
+| tie_fit_mv / tie_fit_rms_mv | 61.4 / 5.64 | 56.6 / 5.16 | 69.3 / 4.53 | 116.3 / 12.11 | 46.7 / 3.57 | 50.8 / 4.61 | 59.2 / 5.33 |
+| wall time | 75 s | 102 s | 98 s | 98 s | 89 s | 94 s | 90 s |
+
+The deck's leak windows start 0.2 us after each 10 ns move of the held
+outputs, before the CMFB has settled; cp_leak, which waits 2 us, gives the
+leak in lock (tables above and below). The tie fit's largest misfit falls in
+the first nanoseconds after a change (the decoder's delay and the gates'
+turn-on); over the check's window the model's ties and the transistors'
+give the same counts (docs/model.md, "The ties against the transistors").
+
+### Corner crossings
+
+The crossings that the specification's ranges allow (benches/corners.toml:
+ss_cold is ss, 1.71 V, -40 C; ff_hot is ff, 1.71 V, 125 C; ss_lowrc is ss,
+1.71 V, 125 C with low R and C; ff_highrc is ff, 1.89 V, -40 C with high R
+and C), beside the project's corners, on the shortest decks: the pump bench
+(above), cp_leak, cp_pre and lf_ac, one `signoff sim benches/corners.toml
+DECK --corner C` run each (schematic, 2026-12-21):
+
+| figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|---|---|
+| I at trim 2, a side (pump bench) | 28.81 uA | 23.82 uA | 35.66 uA | 26.81 uA | 27.58 uA | 32.07 uA | 26.50 uA |
+| I x R against tt (pump bench; budget 7 %) | 0.850 V | -5.0 % | +5.2 % | -7.0 % | -4.4 % | -5.5 % | +5.8 % |
+| leak across vctl, en high, +0.8 / -0.8 V (cp_leak; budget 20 nA) | -3.10 / +3.10 nA | -3.62 / +3.62 | -3.55 / +3.55 | -3.11 / +3.11 | -6.37 / +6.38 | -8.34 / +8.34 | -2.57 / +2.57 |
+| leak with en low (hold), at the window's ends (cp_leak) | 0.027 nA | 0.558 | 0.012 | 0.011 | 2.12 | 0.561 | 0.012 |
+| common-mode error at +-0.8 V after 4 us (cp_leak) | +2.5 mV | +8.3 | +2.9 | -1.1 | +3.1 | +14.0 | +1.9 |
+| pre 10 / 11: vctl (cp_pre) | +-0.7976 V | +-0.7568 | +-0.8374 | +-0.7573 | +-0.7570 | +-0.7562 | +-0.8378 |
+| pre 10 to 11: within 1 % / 0.1 % (cp_pre) | 0.156 / 0.234 us | 0.202 / 0.300 | 0.115 / 0.173 | 0.220 / 0.332 | 0.149 / 0.224 | 0.127 / 0.190 | 0.186 / 0.278 |
+| pre 10 to 11: off at 0.16 us / 0.64 us (cp_pre) | 14.3 / 0.0001 mV | 40.2 / 0.0021 | 2.7 / 0.0001 | 54.6 / 0.0127 | 10.9 / 0.0003 | 4.5 / 0.0004 | 32.2 / 0.0016 |
+| pre 11 to 01: off at 0.16 us / 0.64 us (cp_pre) | 0.0004 / 0.0003 mV | 0.0020 / 0.0005 | 0.0022 / 0.0005 | 0.045 / 0.0001 | 0.0000 / 0.0001 | 0.0026 / 0.0006 | 0.0027 / 0.0006 |
+| common mode under 01 from an empty filter (cp_pre) | -2.4 mV | -2.4 | -2.6 | -2.7 | -2.3 | -3.3 | -1.9 |
+| supply power, ladder on / off (cp_pre) | 0.594 / 0.181 mW | 0.473 / 0.147 | 0.768 / 0.232 | 0.528 / 0.155 | 0.548 / 0.194 | 0.644 / 0.203 | 0.569 / 0.172 |
+| filter R / C1 + C2 / C2 (lf_ac) | 29.50 kOhm / 26.866 / 0.871 pF | 33.89 / 30.138 / 0.980 | 25.08 / 23.765 / 0.768 | 29.50 / 26.866 / 0.871 | 29.47 / 26.866 / 0.871 | 25.05 / 23.765 / 0.768 | 33.92 / 30.138 / 0.980 |
+
+The pump works at every crossing. The one miss met there, the middle tap's
+gates at ss_cold (97 mV still off at 0.16 us, 12 mV at 0.64 us), is mended
+with lvt nfets (docs/failures/cp-pre-middle-tap-ss-cold.md) and kept as a
+case: the model bench's tie_agreement row reads the same sequence at every
+corner, and cp_pre prints the 01 change's error at both waits. I x R falls
+to -7.0 % at ss_cold, at the edge of its 7 % budget: the current follows
+vdda by design (Icp = k vdda / R), so the 1.71 V supply alone takes 5 %, and
+the filter's R is nominal there while the reference resistor is cold. At
+ss_lowrc the CMFB's static error at the window's edge reaches +14.0 mV after
+4 us (ss_hot: +8.3 mV), which with vcp at vdda/2 + 0.4 V leaves vcp 0.441 V
+below vdda, 9 mV inside the window's 0.45 V headroom; cp_hold, the 80 us
+deck, was not run at the crossings. cp_current (the current over the window),
+cp_hold and cp_pulse were not run at the crossings.
+
+### Trim (vctl = 0, cp_current, schematic, this revision)
 
 | trim | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | target at 1.8 V, uA | 20.00 | 24.29 | 28.57 | 32.86 | 37.14 | 41.43 | 45.71 | 50.00 |
-| tt, uA | 20.23 | 24.49 | 28.73 | 32.96 | 37.18 | 41.39 | 45.58 | 49.77 |
-| ss_hot, uA | 16.73 | 20.25 | 23.76 | 27.26 | 30.74 | 34.21 | 37.67 | 41.12 |
-| ff_cold, uA | 25.03 | 30.30 | 35.55 | 40.78 | 46.00 | 51.21 | 56.41 | 61.59 |
+| tt, uA | 20.19 | 24.44 | 28.68 | 32.91 | 37.11 | 41.32 | 45.51 | 49.69 |
+| ss_hot, uA | 16.71 | 20.22 | 23.72 | 27.21 | 30.69 | 34.16 | 37.61 | 41.05 |
+| ff_cold, uA | 24.99 | 30.24 | 35.48 | 40.71 | 45.92 | 51.12 | 56.31 | 61.48 |
 
 At ss_hot and ff_cold the whole table scales with vdda / R, as the filter's
 R moves the other way (I x R above).
