@@ -122,9 +122,8 @@ run per deck and corner; tt is 1.80 V and 25 C, ss_hot 1.71 V and 125 C,
 ff_cold 1.89 V and -40 C. Unless a cell says otherwise, the runs are of this
 revision (the ties onto C1, runs of 2026-12-21); cells marked "earlier" come
 from the revision before it (ties on the outputs alone), whose pump devices
-and CMFB are the same, and were not rerun (cp_pulse at ss_hot and ff_cold,
-cp_hold at ff_cold). At tt cp_pulse and cp_hold moved by under 3 % from
-those earlier figures.
+and CMFB are the same, and were not rerun (cp_pulse at ss_hot and ff_cold).
+At tt cp_pulse moved by under 1 % from its earlier figures.
 
 | figure (deck: printed name) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -137,11 +136,11 @@ those earlier figures.
 | filter R (cp_current: r_lf_kohm) | 29.50 kOhm | 33.89 kOhm | 25.08 kOhm |
 | I x R (cp_current: ixr_v) | 0.846 V | 0.804 V (-5.0 %) | 0.890 V (+5.2 %) |
 | pump power, idle, vctl = 0 (cp_current: power_mw) | 0.184 mW | 0.150 mW | 0.234 mW |
-| common mode from 150 mV low at vctl = +0.8 V: error at 20 / 40 / 80 us (cp_hold: cp_cm_err_20us_mv, _40us_mv, _80us_mv) | -14.9 / +3.8 / +5.0 mV | -16.0 / +14.5 / +16.6 mV | -9.6 / +4.9 / +5.5 mV (earlier) |
-| time to come within 10 mV (cp_hold: cp_cm_settle_us) | 22.02 us | 21.59 us | 19.80 us (earlier) |
-| largest common-mode error after 1 us, + high (cp_hold: cp_cm_err_max_mv) | +5.0 mV | +16.6 mV | +5.7 mV (earlier) |
-| vctl drift with en high over those first 40 us (cp_hold: cp_vctl_drift_en_40us_mv) | -6.80 mV | -7.52 mV | -9.10 mV (earlier) |
-| hold: vctl / common-mode drift over 10 us, en low, up and dn pulsing (cp_hold: cp_hold_vctl_drift_10us_mv, cp_hold_cm_drift_10us_mv) | -0.019 / -0.005 mV | -0.335 / -0.325 mV | -0.003 / +0.000 mV (earlier) |
+| common mode from 150 mV low at vctl = +0.8 V: error at 20 / 40 / 80 us (cp_hold: cp_cm_err_20us_mv, _40us_mv, _80us_mv) | -14.9 / +3.8 / +5.0 mV | -16.0 / +14.5 / +16.6 mV | -9.7 / +4.9 / +5.5 mV |
+| time to come within 10 mV (cp_hold: cp_cm_settle_us) | 22.02 us | 21.59 us | 19.85 us |
+| largest common-mode error after 1 us, + high (cp_hold: cp_cm_err_max_mv) | +5.0 mV | +16.6 mV | +5.7 mV |
+| vctl drift with en high over those first 40 us (cp_hold: cp_vctl_drift_en_40us_mv) | -6.80 mV | -7.52 mV | -9.10 mV |
+| hold: vctl / common-mode drift over 10 us, en low, up and dn pulsing (cp_hold: cp_hold_vctl_drift_10us_mv, cp_hold_cm_drift_10us_mv) | -0.019 / -0.005 mV | -0.335 / -0.325 mV | -0.010 / +0.004 mV |
 | preset 01: vctl, and common-mode error after 5.8 us from an empty filter (cp_pre: cp_pre_vctl_0_mv, cp_pre_cm_01_mv) | 0 mV, -2.4 mV | 0 mV, -2.4 mV | 0 mV, -2.6 mV |
 | preset 10 / 11: vctl (cp_pre: cp_pre_vctl_pos_v, cp_pre_vctl_neg_v); target +-0.444 vdda | +-0.7976 V (target 0.800) | +-0.7568 V (0.760) | +-0.8374 V (0.840) |
 | preset 10 to 11: vctl within 1 % / 0.1 % of the step (cp_pre: cp_pre_settle_1pct_us, cp_pre_settle_01pct_us) | 0.156 / 0.234 us | 0.202 / 0.300 us | 0.115 / 0.173 us |
@@ -233,7 +232,7 @@ cp_pre 7 to 8 s a corner; cp_pulse 483 s (tt), 447 s (ss_hot), 465 s
 with the machine loaded (6 to 7 on 8 cores, two of its decks at once):
 cp_leak 11 to 17 s; cp_pre 70 to 101 s (22 us of tie sequence); cp_current
 312 s (tt), 768 s (ss_hot), 711 s (ff_cold); cp_hold 698 s (tt), 1375 s
-(ss_hot); cp_pulse 1794 s (tt).
+(ss_hot), 1069 s (ff_cold); cp_pulse 1794 s (tt).
 
 [[bench]] entries for signoff/hipq.toml (cp_leak, cp_current, cp_hold,
 cp_pre and cp_pulse are there already):
