@@ -246,10 +246,11 @@ cp_pre and cp_pulse are there already):
     deck = "benches/blocks/cp_mm.sp"
     minutes = 30
 
-Not run on this revision: the kit's sf and fs corners (benches/corners.toml)
-for any pump deck; mismatch samples at ss_hot or ff_cold (signoff runs
-samples at the typical corner); .noise of the pump and filter (the jitter
-bench's share).
+Not run on this revision: cp_mm (the 20 mismatch samples above are the
+earlier revision's, whose pump devices are the same); the kit's sf and fs
+corners (benches/corners.toml) for any pump deck; mismatch samples at ss_hot
+or ff_cold (signoff runs samples at the typical corner); .noise of the pump
+and filter (the jitter bench's share).
 
 ### Pump bench (the model fit's pump deck alone)
 
