@@ -159,3 +159,47 @@ def test_wide_threshold_overlap_near_the_threshold():
     r[4]["wide"] = True                                    # 190 ps reads high
     lo, hi = ft._threshold(r, 1)
     assert (lo, hi) == (pytest.approx(1.9e-10), pytest.approx(2.0e-10))
+
+
+# --- the pump deck's tie record ---------------------------------------------
+
+def tie_waves(vdd=1.8, drop=None):
+    """A record of the tie sequence as the pump deck writes it: pre pins with
+    100 ps edges, vcp above vcn under 10."""
+    from hipq import tie
+    t = np.arange(0.0, tie.T_END, 1e-9)
+    p1 = np.zeros_like(t)
+    p0 = np.zeros_like(t)
+    level = np.zeros_like(t)
+    bits = {"01": (0, 1), "10": (1, 0), "11": (1, 1)}
+    for pre, ts in tie.SEQUENCE:
+        if pre == drop:
+            continue
+        m = t >= (ts + 1e-10 if ts > 0 else 0.0)
+        p1[m], p0[m] = bits[pre][0] * vdd, bits[pre][1] * vdd
+        level[m] = tie.LEVEL[pre] * 0.4
+    return {"time": t, "v(bvcp)": 0.9 + level, "v(bvcn)": 0.9 - level,
+            "v(bzp)": 0.9 + level, "v(bzn)": 0.9 - level,
+            "v(bpre0)": p0, "v(bpre1)": p1}
+
+
+def test_pre_record_known_answer():
+    from hipq import tie
+    rec = ft.pre_record(tie_waves(), 1.8)
+    got = [(a, b) for _, a, b in rec["changes"]]
+    assert got == [("01", "11"), ("11", "10"), ("10", "01")]
+    for (tc, _, _), (want, _, _) in zip(rec["changes"], tie.changes()):
+        assert tc == pytest.approx(want, abs=2e-9)
+    # vctl is vcp - vcn: +0.8 V under 10
+    i = np.searchsorted(rec["t"], tie.T0 + 1.5 * tie.HOLD)
+    assert rec["vctl"][i] == pytest.approx(0.8)
+    assert rec["vc1"][i] == pytest.approx(0.8)
+
+
+def test_pre_record_garbled_fails():
+    w = tie_waves()
+    del w["v(bzn)"]
+    with pytest.raises(ft.FitError):
+        ft.pre_record(w, 1.8)
+    with pytest.raises(ft.FitError):
+        ft.pre_record(tie_waves(drop="10"), 1.8)
