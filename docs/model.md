@@ -223,6 +223,23 @@ for N = 16 (800 MHz; Kvco/f near 0.1 per V). `tie_count_err` is the largest
 (at most 0.3). At 0.1 per V a count is about 16 mV of vctl held over the
 window.
 
+Model bench runs of 2026-12-21 (`signoff sim`, the schematic blocks, the
+drawn ring extracted; the machine shared, load 6 to 7 on 8 cores):
+
+| corner | N = 16 band | counts 01 to 11 / 11 to 10 / 10 to 01 (model = transistors) | tie_count_err | coldstart_us | relock_us | logic_failures | wall time |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 57.169 / 67.564 / 62.240 | 0.0000 | 17.121 | 2.12 | 0 | 2474 s |
+| ss_hot | 31 | 57.136 / 65.744 / 61.451 | 0.0000 | **999** (N = 16: CAL_FAIL) | **999** (N = 16) | **19** | 1979 s |
+| ff_cold | 19 | 55.016 / 65.785 / 60.231 | 0.0000 | 12.821 | 1.76 | **1** | 2874 s |
+
+Both records have settled by 0.64 us at every corner (the pump bench's
+tie_err_064_mv is 0.013 mV at most), so the counts agree to the fourth
+decimal. At ss_hot band 31 reads 65.74 counts at the +0.757 V tie, under the
+check's 66: N = 16 ends in CAL_FAIL, and with it every relock run at N = 16
+(docs/failures/model-ss-hot-n16-check-with-settled-ties.md; N = 10 to 15
+lock in 14.6 to 15.5 us, relock at N = 10 within 2.56 us). ff_cold's one
+failure is the corner case's target 2.5 % inside band 31's top.
+
 ## Assertions (every case; counted in assert_failures)
 
 - legal state transitions only (STATUS[3:0] read continuously): the
