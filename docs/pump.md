@@ -294,13 +294,17 @@ The crossings that the specification's ranges allow (benches/corners.toml:
 ss_cold is ss, 1.71 V, -40 C; ff_hot is ff, 1.71 V, 125 C; ss_lowrc is ss,
 1.71 V, 125 C with low R and C; ff_highrc is ff, 1.89 V, -40 C with high R
 and C), beside the project's corners, on the shortest decks: the pump bench
-(above), cp_leak, cp_pre and lf_ac, one `signoff sim benches/corners.toml
-DECK --corner C` run each (schematic, 2026-12-21):
+(above), cp_leak, cp_pre and lf_ac, and cp_current for the current over the
+window, one `signoff sim benches/corners.toml DECK --corner C` run each
+(schematic, 2026-12-21; cp_current took 378 to 881 s a crossing on the
+loaded machine):
 
 | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|---|
 | I at trim 2, a side (pump bench) | 28.81 uA | 23.82 uA | 35.66 uA | 26.81 uA | 27.58 uA | 32.07 uA | 26.50 uA |
 | I x R against tt (pump bench; budget 7 %) | 0.850 V | -5.0 % | +5.2 % | -7.0 % | -4.4 % | -5.5 % | +5.8 % |
+| I over the window against nominal, least / most (cp_current; budget 10 %) | -2.4 / +0.8 % | -2.9 / +1.0 | -2.5 / +0.8 | -1.6 / +0.5 | -3.5 / +1.7 | -3.0 / +0.9 | -2.9 / +1.0 |
+| up/dn mismatch, worst in the window, no mismatch (cp_current) | 2.06 % | 2.52 | 2.05 | 1.81 | 3.05 | 3.39 | 2.12 |
 | leak across vctl, en high, +0.8 / -0.8 V (cp_leak; budget 20 nA) | -3.10 / +3.10 nA | -3.62 / +3.62 | -3.55 / +3.55 | -3.11 / +3.11 | -6.37 / +6.38 | -8.34 / +8.34 | -2.57 / +2.57 |
 | leak with en low (hold), at the window's ends (cp_leak) | 0.027 nA | 0.558 | 0.012 | 0.011 | 2.12 | 0.561 | 0.012 |
 | common-mode error at +-0.8 V after 4 us (cp_leak) | +2.5 mV | +8.3 | +2.9 | -1.1 | +3.1 | +14.0 | +1.9 |
@@ -323,8 +327,10 @@ the filter's R is nominal there while the reference resistor is cold. At
 ss_lowrc the CMFB's static error at the window's edge reaches +14.0 mV after
 4 us (ss_hot: +8.3 mV), which with vcp at vdda/2 + 0.4 V leaves vcp 0.441 V
 below vdda, 9 mV inside the window's 0.45 V headroom; cp_hold, the 80 us
-deck, was not run at the crossings. cp_current (the current over the window),
-cp_hold and cp_pulse were not run at the crossings.
+deck, was not run at the crossings, nor was cp_pulse. The systematic up/dn
+mismatch at the window's edge reaches 3.39 % at ss_lowrc; with the random
+part measured at tt (0.40 % sigma) that is about 4.6 % at 3 sigma against
+the 5 % budget (estimate: samples run at tt only).
 
 ### Trim (vctl = 0, cp_current, schematic, this revision)
 
