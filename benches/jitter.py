@@ -161,8 +161,8 @@ def pump_pins(vdd, en, pre):
 # their ports is made here alone
 PUMP_FILTER = """\
 xbias vdd 0 ben ib_cp ib_cmfb ok hipq_bias
-xcp vdd 0 up upb dn dnb en pre[1] pre[0] trim[2] trim[1] trim[0] ib_cp ib_cmfb vcp vcn hipq_cp
-xlf vcp vcn 0 hipq_lf
+xcp vdd 0 up upb dn dnb en pre[1] pre[0] trim[2] trim[1] trim[0] ib_cp ib_cmfb vcp vcn zp zn hipq_cp
+xlf vcp vcn zp zn 0 hipq_lf
 """
 
 

@@ -15,6 +15,7 @@ def sample_fit():
     f.leak = {-0.8: 2.9e-7, 0.0: 0.0, 0.8: -2.8e-7}
     f.hold_leak = -5.5e-12
     f.pre_v = 0.797
+    f.pre_r_ohm, f.pre_rz_ohm, f.pre_rl_ohm = 2.9e3, 0.61e3, 1.05e3
     f.pfd_reset_s, f.pfd_wide_s, f.pfd_stuck_s = 2.14e-10, 1.83e-10, 3.13e-9
     f.div_delay_s, f.bias_start_s, f.pre_tau_s = 2.35e-10, 1.07e-7, 1.75e-7
     f.ring[21] = {-0.8: 715.1e6, -0.4: 739.37e6, 0.0: 772.75e6, 0.4: 803.36e6, 0.8: 829.37e6}
@@ -31,7 +32,7 @@ def test_round_trip(tmp_path):
     assert "ring 21 0.4 8.0336e+08" in text
     back = ft.read_fit(p)
     want = sample_fit()
-    for name in ft.Fit.SCALARS + ("vdd", "pre_v", "hold_leak"):
+    for name in ft.Fit.SCALARS + ft.Fit.OPTIONAL + ("vdd",):
         assert getattr(back, name) == pytest.approx(getattr(want, name), rel=1e-6), name
     assert back.icp == {2: pytest.approx((28.6e-6, 28.4e-6))}
     assert back.leak == pytest.approx(want.leak)
@@ -64,6 +65,10 @@ def test_leak_lines_rise_in_vctl(tmp_path):
     lambda t: t.replace("ring 21 0.4 8.0336e+08", "ring 21 0.4 -8.0336e+08"),
     lambda t: t.replace("ring 21 0.4 8.0336e+08", "ring 21 0.4 nan"),
     lambda t: "",
+    lambda t: t.replace("pre_rz_ohm 610", "pre_rz_ohm -610"),     # a tie resistance not positive
+    lambda t: t + "pre_rl_ohm 900\n",                          # given twice
+    lambda t: "\n".join(ln for ln in t.splitlines()
+                        if not ln.startswith(("pre_r_ohm", "pre_rz_ohm"))),  # the ladder alone
 ])
 def test_garbled_fit_fails(tmp_path, edit):
     p = tmp_path / "fit.txt"
@@ -154,3 +159,47 @@ def test_wide_threshold_overlap_near_the_threshold():
     r[4]["wide"] = True                                    # 190 ps reads high
     lo, hi = ft._threshold(r, 1)
     assert (lo, hi) == (pytest.approx(1.9e-10), pytest.approx(2.0e-10))
+
+
+# --- the pump deck's tie record ---------------------------------------------
+
+def tie_waves(vdd=1.8, drop=None):
+    """A record of the tie sequence as the pump deck writes it: pre pins with
+    100 ps edges, vcp above vcn under 10."""
+    from hipq import tie
+    t = np.arange(0.0, tie.T_END, 1e-9)
+    p1 = np.zeros_like(t)
+    p0 = np.zeros_like(t)
+    level = np.zeros_like(t)
+    bits = {"01": (0, 1), "10": (1, 0), "11": (1, 1)}
+    for pre, ts in tie.SEQUENCE:
+        if pre == drop:
+            continue
+        m = t >= (ts + 1e-10 if ts > 0 else 0.0)
+        p1[m], p0[m] = bits[pre][0] * vdd, bits[pre][1] * vdd
+        level[m] = tie.LEVEL[pre] * 0.4
+    return {"time": t, "v(bvcp)": 0.9 + level, "v(bvcn)": 0.9 - level,
+            "v(bzp)": 0.9 + level, "v(bzn)": 0.9 - level,
+            "v(bpre0)": p0, "v(bpre1)": p1}
+
+
+def test_pre_record_known_answer():
+    from hipq import tie
+    rec = ft.pre_record(tie_waves(), 1.8)
+    got = [(a, b) for _, a, b in rec["changes"]]
+    assert got == [("01", "11"), ("11", "10"), ("10", "01")]
+    for (tc, _, _), (want, _, _) in zip(rec["changes"], tie.changes()):
+        assert tc == pytest.approx(want, abs=2e-9)
+    # vctl is vcp - vcn: +0.8 V under 10
+    i = np.searchsorted(rec["t"], tie.T0 + 1.5 * tie.HOLD)
+    assert rec["vctl"][i] == pytest.approx(0.8)
+    assert rec["vc1"][i] == pytest.approx(0.8)
+
+
+def test_pre_record_garbled_fails():
+    w = tie_waves()
+    del w["v(bzn)"]
+    with pytest.raises(ft.FitError):
+        ft.pre_record(w, 1.8)
+    with pytest.raises(ft.FitError):
+        ft.pre_record(tie_waves(drop="10"), 1.8)
