@@ -338,7 +338,7 @@ def run_transistor_loop(c, band, vctl, phase_err=1e-9, n=16, t_loop=T_LOOP,
     return r
 
 
-def measure_loop(w, vdd, f_out, vctl_preset, c1=("xa.xlf.zp", "xa.xlf.zn")):
+def measure_loop(w, vdd, f_out, vctl_preset, c1=("xa.zp", "xa.zn")):
     """Every figure of the run, from its waveform record; c1: the filter's
     C1 nodes (c1_nodes)."""
     need = ["time", "v(ck0)", "v(ref)", "v(fb)", "v(en)", "v(rstn)", "v(xa.up)",
