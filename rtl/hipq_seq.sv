@@ -15,7 +15,13 @@
 //                      the filter's C1 to follow the tie; pass if lo <= CHK_LO and
 //                      hi >= CHK_HI (W_LAST within 2 % on each side); else one
 //                      code toward the target (up if lo + hi < 2 W) and check
-//                      once more; else (or no code left that way) CAL_FAIL.
+//                      once more; else CAL_FAIL. At the bank's ends, where
+//                      that move would run past code 0 or 31, the code closes
+//                      if its counts bracket W (lo <= W_LAST <= hi: the
+//                      target lies in its reach, with less than 2 % to
+//                      spare), from the search or after the move alike;
+//                      LOCKING's time-out judges it. An end code whose counts
+//                      do not bracket W is CAL_FAIL.
 //   CLOSE              rstn low (divider held) with vctl tied to 0 for
 //                      T_SETTLE, or for 2 cycles with the filter held after a
 //                      RESTART; then on one ref edge rstn and en rise, pre off.
@@ -142,7 +148,7 @@ module hipq_seq #(
   logic          cnt_done;   // a counted window has its result this cycle
   logic [CW-1:0] cnt_res;    // that result (0 when no acknowledge came)
   logic [CW:0]   chk_sum;
-  logic          chk_pass, chk_up;
+  logic          chk_pass, chk_up, chk_end, chk_reach;
   logic [7:0]    hist_new;
 
   assign win      = (state == S_SEARCH && bitidx != 3'd0) ? 7'(W_STEP) : 7'(W_LAST);
@@ -190,8 +196,10 @@ module hipq_seq #(
     cnt_done = 1'b0;
     cnt_res  = '0;
     chk_sum  = '0;
-    chk_pass = 1'b0;
-    chk_up   = 1'b0;
+    chk_pass  = 1'b0;
+    chk_up    = 1'b0;
+    chk_end   = 1'b0;
+    chk_reach = 1'b0;
 
     // ---- one counted window: settle, gate, handshake ---------------------------
     if (state == S_SEARCH || state == S_CHECK) begin
@@ -279,13 +287,16 @@ module hipq_seq #(
             if (!chk_hi) begin
               c_lo_n = cnt_res;   chk_hi_n = 1'b1;   pre_n = PRE_HIGH;
             end else begin
-              chk_pass = (c_lo <= CW'(CHK_LO)) && (cnt_res >= CW'(CHK_HI));
-              chk_sum  = {1'b0, c_lo} + {1'b0, cnt_res};
-              chk_up   = chk_sum < (CW+1)'(2 * W_LAST);
-              if (chk_pass) begin
+              chk_pass  = (c_lo <= CW'(CHK_LO)) && (cnt_res >= CW'(CHK_HI));
+              chk_sum   = {1'b0, c_lo} + {1'b0, cnt_res};
+              chk_up    = chk_sum < (CW+1)'(2 * W_LAST);
+              // the move would run off the bank
+              chk_end   = chk_up ? band == 5'd31 : band == 5'd0;
+              chk_reach = (c_lo <= CW'(W_LAST)) && (cnt_res >= CW'(W_LAST));
+              if (chk_pass || (chk_end && chk_reach)) begin
                 state_n = S_CLOSE;   settle_n = 1'b1;   tmr_n = '0;
                 rstn_n = 1'b0;   pre_n = PRE_MID;
-              end else if (!tried && (chk_up ? band != 5'd31 : band != 5'd0)) begin
+              end else if (!tried && !chk_end) begin
                 band_n = chk_up ? band + 5'd1 : band - 5'd1;
                 tried_n = 1'b1;   chk_hi_n = 1'b0;   pre_n = PRE_LOW;
               end else begin

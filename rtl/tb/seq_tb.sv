@@ -78,15 +78,20 @@ module seq_tb;
   bit  no_lock = 1'b0;         // 1: the loop cannot settle (wide stays high)
   int  rc = 0;
 
+  real KV_TOP = 0.10;          // slope of bands 30 and 31 above vctl = 0 (a short top)
+  function automatic real kv_of(input int b, input real v);
+    return (b >= 30 && v > 0.0) ? KV_TOP : 0.10;
+  endfunction
   function automatic real f_of(input int b, input real v);
-    return F0 * (R ** b) * (1.0 + 0.10 * v);
+    return F0 * (R ** b) * (1.0 + kv_of(b, v) * v);
   endfunction
   function automatic int n_of(input logic [1:0] pp, input logic ss);
     return 2 * (int'(pp) + 5) + int'(ss);
   endfunction
   function automatic real v_need(input int b, input int n);
     real v;
-    v = (n * 50.0e6 / f_of(b, 0.0) - 1.0) / 0.10;
+    v = n * 50.0e6 / f_of(b, 0.0) - 1.0;
+    v = v / kv_of(b, v);
     if (v > 1.0) v = 1.0;
     if (v < -1.0) v = -1.0;
     return v;
@@ -147,6 +152,8 @@ module seq_tb;
   initial for (int i = 0; i < 16; i++) visits[i] = 0;
   real t_enter [0:15];             // the last entry into each state
   always @(st) begin visits[st]++; t_enter[st] = $realtime; end
+  int  band_at_check = -1;         // the search's code, as CHECK begins
+  always @(st) if (st == S_CHECK) band_at_check = band;
   always @(posedge rstn) t_rstn_rise = $realtime;
   // R3: rstn and en rise on one ref edge (en rising is always a CLOSE)
   always @(posedge en) begin
@@ -455,6 +462,52 @@ module seq_tb;
     reg_apply(3'd0, 8'd10);
     wait_state(S_CAL_FAIL, 20.0, hit); expect_true(hit, "ring too fast: CAL_FAIL");
     expect_true(band == 5'd0, "ring too fast: search went down to band 0");
+
+    // ==== 10b. the bank's end codes: a short margin closes, a short reach fails ==========
+    // Band 31's top at +0.8 V 1.3 % above 800 MHz: counts 55 and 64 or 65,
+    // under the 66 the check wants, and no code above. The counts bracket
+    // 64, so the loop closes and locks on band 31.
+    F0 = 1.013 * 800.0e6 / ((R ** 31) * 1.08);
+    clear_visits();
+    reg_apply(3'd0, 8'd16);
+    wait_state(S_LOCKED, 25.0, hit);
+    expect_true(hit && band == 5'd31 && visits[S_CAL_FAIL] == 0 && visits[S_CLOSE] == 1,
+                $sformatf("top 1.3 %% past the target: band %0d LOCKED %b, %0d CAL_FAIL", band, hit, visits[S_CAL_FAIL]));
+    // band 31's top 2 % short of 800 MHz: counts 62 or 63 do not reach 64
+    F0 = 800.0e6 / 1.02 / ((R ** 31) * 1.08);
+    clear_visits();
+    reg_apply(3'd0, 8'd16);
+    wait_state(S_CAL_FAIL, 20.0, hit);
+    expect_true(hit && band == 5'd31 && visits[S_CLOSE] == 0 && visits[S_LOCKING] == 0,
+                $sformatf("top 2 %% short of the target: CAL_FAIL %b from CHECK, band %0d, %0d CLOSE", hit, band, visits[S_CLOSE]));
+    // band 0's bottom at -0.8 V 1.3 % under 500 MHz: counts 63 or 64 and 74
+    F0 = 500.0e6 / 1.013 / 0.92;
+    clear_visits();
+    reg_apply(3'd0, 8'd10);
+    wait_state(S_LOCKED, 25.0, hit);
+    expect_true(hit && band == 5'd0 && visits[S_CAL_FAIL] == 0 && visits[S_CLOSE] == 1,
+                $sformatf("bottom 1.3 %% under the target: band %0d LOCKED %b, %0d CAL_FAIL", band, hit, visits[S_CAL_FAIL]));
+    // band 0's bottom 2 % above 500 MHz: counts 65 or 66 are all above 64
+    F0 = 1.02 * 500.0e6 / 0.92;
+    clear_visits();
+    reg_apply(3'd0, 8'd10);
+    wait_state(S_CAL_FAIL, 20.0, hit);
+    expect_true(hit && band == 5'd0 && visits[S_CLOSE] == 0 && visits[S_LOCKING] == 0,
+                $sformatf("bottom 2 %% above the target: CAL_FAIL %b from CHECK, band %0d, %0d CLOSE", hit, band, visits[S_CLOSE]));
+    // The end code from the check's move: bands 30 and 31 rise 1.2 % from
+    // 0 to +0.8 V, band 31 at vctl = 0 0.2 % above 800 MHz. The search ends
+    // on 30 (31 counts 64 or 65); 30 counts 59 or 60 at the top, a middle
+    // code, so it moves up once; 31 then counts 64 or 65 at the top, short
+    // of 66 with no code above, and closes.
+    F0 = 1.002 * 800.0e6 / (R ** 31);
+    KV_TOP = 0.015;
+    clear_visits();
+    reg_apply(3'd0, 8'd16);
+    wait_state(S_LOCKED, 25.0, hit);
+    expect_true(hit && band_at_check == 30 && band == 5'd31 && visits[S_CAL_FAIL] == 0,
+                $sformatf("short top after the move: search %0d, band %0d LOCKED %b, %0d CAL_FAIL",
+                          band_at_check, band, hit, visits[S_CAL_FAIL]));
+    KV_TOP = 0.10;
     F0 = 330.0e6;
 
     // ==== 11. the ring stalls while LOCKED: stuck, then no count, then CAL_FAIL ==========
