@@ -29,10 +29,16 @@ steps from code 16: each holds vctl at 0, counts fb over W reference cycles
 is below W. The check counts the chosen code at the pre ties 11 and 10
 (vctl near -0.8 and +0.8 V; the ladder follows the supply) over 64 cycles
 and passes if the two counts bracket W with 2 % to spare on each side
-(at most 62 and at least 66); else it moves one code toward the target and
-checks once more; else calibration fails. Where both ends miss, the logic
-moves by the mean of the two counts; here both moves are kept as possible. A count of fb over W reference cycles at a ring
-frequency f and ratio N is floor(x) or ceil(x), x = W f / (N f_ref),
+(at most 62 and at least 66); else it moves one code toward the target (up
+when the two counts add to less than 2W) and checks once more; else
+calibration fails. At the bank's ends, where that move would run past code
+0 or 31, the code closes the loop if its counts bracket W (low count at most
+W, high at least W), whether the search or the move brought it there; an
+end code whose counts do not bracket W fails. A code closed that way locks
+if the target lies between its frequencies at the two ties; if not, LOCKING
+times out, the logic searches once more, and the same counts can come again,
+so it counts here as a way to fail. A count of fb over W reference cycles at
+a ring frequency f and ratio N is floor(x) or ceil(x), x = W f / (N f_ref),
 depending on where the window falls; calibration can choose every code that
 some such sequence of counts leads to.
 """
@@ -360,22 +366,23 @@ def search_results(f_zero, n, fref=F_REF):
     return finals, visited
 
 
-def _check_outcomes(f_lo, f_hi, n, fref=F_REF):
-    """Possible outcomes of one check: 'pass', 'up' (one code faster) or
-    'down' (one code slower), from the counts at the window's two ends."""
+def _check_outcomes(f_lo, f_hi, code, n, fref=F_REF):
+    """Possible outcomes of one check of `code`, from the counts at the two
+    ties (ring at f_lo and f_hi, Hz): 'pass', 'up' or 'down' (a move to the
+    next code), 'end' (an end code whose counts bracket W closes although a
+    margin is short) or 'fail' (an end code whose counts do not)."""
     w = CHECK_WINDOW
     out = set()
     for klo in counts(f_lo, n, w, fref):
         for khi in counts(f_hi, n, w, fref):
-            lo_ok = klo < w * (1 - CHECK_SPARE)
-            hi_ok = khi > w * (1 + CHECK_SPARE)
-            if lo_ok and hi_ok:
+            if klo < w * (1 - CHECK_SPARE) and khi > w * (1 + CHECK_SPARE):
                 out.add("pass")
+                continue
+            move = "up" if klo + khi < 2 * w else "down"
+            if code + (1 if move == "up" else -1) in CODES:
+                out.add(move)
             else:
-                if not hi_ok:
-                    out.add("up")      # too slow even at the top: a faster code
-                if not lo_ok:
-                    out.add("down")    # too fast even at the bottom: a slower code
+                out.add("end" if klo <= w <= khi else "fail")
     return out
 
 
@@ -385,24 +392,39 @@ def check_results(f_end, code, n, fref=F_REF):
     two ties, low first, and may raise KeyError for a code not measured.
 
     Returns (chosen, can_fail, checked): chosen codes, True if some sequence
-    of counts ends in calibration failure, and the codes checked.
+    of counts ends in calibration failure (an end code closed whose ties do
+    not hold the target included), and the codes checked.
     """
     chosen, checked = set(), {code}
     can_fail = False
-    for first in _check_outcomes(*f_end(code), n, fref):
-        if first == "pass":
-            chosen.add(code)
-            continue
-        nxt = code + (1 if first == "up" else -1)
-        if nxt not in CODES:
-            can_fail = True
-            continue
-        checked.add(nxt)
-        for second in _check_outcomes(*f_end(nxt), n, fref):
-            if second == "pass":
-                chosen.add(nxt)
+    target = n * fref
+
+    def settle(c, outcome):
+        """pass or end: the code is chosen, or (an end code that cannot hold
+        the target) the way to fail; True when the check ends here."""
+        nonlocal can_fail
+        if outcome == "pass":
+            chosen.add(c)
+        elif outcome == "end":
+            f_lo, f_hi = f_end(c)
+            if f_lo <= target <= f_hi:
+                chosen.add(c)
             else:
                 can_fail = True
+        elif outcome == "fail":
+            can_fail = True
+        else:
+            return False
+        return True
+
+    for first in _check_outcomes(*f_end(code), code, n, fref):
+        if settle(code, first):
+            continue
+        nxt = code + (1 if first == "up" else -1)
+        checked.add(nxt)
+        for second in _check_outcomes(*f_end(nxt), nxt, n, fref):
+            if not settle(nxt, second):
+                can_fail = True        # a second move: calibration fails
     return chosen, can_fail, checked
 
 

@@ -161,6 +161,71 @@ def test_check_can_fail():
     assert can_fail
 
 
+def scaled(top=None, bottom=None, n=16):
+    """geometric() scaled so that band 31's top (+0.8 V) is `top` x the
+    target, or band 0's bottom (-0.8 V) is `bottom` x the target."""
+    t = geometric()
+    if top is not None:
+        k = top * n * lg.F_REF / t[(31, 0.8)]
+    else:
+        k = bottom * n * lg.F_REF / t[(0, -0.8)]
+    return {key: k * f for key, f in t.items()}
+
+
+def test_end_code_with_a_short_margin_closes():
+    # band 31's top 1.3 % over 800 MHz: 64.8 counts, 64 or 65 against the
+    # 66 the margin wants; no code above, the counts bracket 64: it closes
+    t = scaled(top=1.013)
+    assert lg._check_outcomes(*funcs(t)[1](31), 31, 16) == {"end"}
+    assert lg.check_results(funcs(t)[1], 31, 16) == ({31}, False, {31})
+    chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 16)
+    assert (chosen, can_fail) == ({31}, False)
+    # band 0's bottom 1.3 % under 500 MHz: 63.2 counts, 63 or 64 against 62
+    t = scaled(bottom=1 / 1.013, n=10)
+    assert lg._check_outcomes(*funcs(t)[1](0), 0, 10) == {"end"}
+    chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 10)
+    assert (chosen, can_fail) == ({0}, False)
+
+
+def test_end_code_out_of_reach_fails():
+    # band 31's top 2 % short of 800 MHz: 62.7 counts, under 64 either way
+    t = scaled(top=1 / 1.02)
+    assert lg._check_outcomes(*funcs(t)[1](31), 31, 16) == {"fail"}
+    chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 16)
+    assert (chosen, can_fail) == (set(), True)
+    # band 0's bottom 2 % above 500 MHz: 65.3 counts
+    t = scaled(bottom=1.02, n=10)
+    chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 10)
+    assert (chosen, can_fail) == (set(), True)
+
+
+def test_end_code_a_count_short_of_the_target():
+    # band 31's top 0.5 % short: 63.7 counts, 63 (fail) or 64, which closes
+    # on a band that cannot hold 800 MHz: no code chosen, and a way to fail
+    t = scaled(top=0.995)
+    assert lg._check_outcomes(*funcs(t)[1](31), 31, 16) == {"end", "fail"}
+    assert lg.check_results(funcs(t)[1], 31, 16)[:2] == (set(), True)
+
+
+def test_middle_code_moves_once_then_the_end_code_closes():
+    # bands 30 and 31 rise only 1.2 % from 0 to +0.8 V; 31 sits 0.2 % over
+    # 800 MHz at 0 V. Band 30 is a middle code: its top counts 59 or 60, so
+    # it moves up once; band 31's top counts 64 or 65 and closes there.
+    t = geometric()
+    k = 1.002 * 800e6 / t[(31, 0.0)]
+    t = {key: k * f for key, f in t.items()}
+    for b in (30, 31):
+        t[(b, 0.8)] = 1.012 * t[(b, 0.0)]
+    assert lg._check_outcomes(*funcs(t)[1](30), 30, 16) == {"up"}
+    assert lg.check_results(funcs(t)[1], 30, 16) == ({31}, False, {30, 31})
+    # band 31 with its counts 63 or 64 and 64 or 65 on a narrow reach: the
+    # counts add to 128 or more at some phases, the move goes down to 30
+    # (a middle code), and the end rule does not apply there
+    t[(31, -0.8)] = 0.99 * 800e6
+    t[(31, 0.8)] = 1.01 * 800e6
+    assert lg._check_outcomes(*funcs(t)[1](31), 31, 16) == {"end", "down"}
+
+
 def test_search_ambiguity_gives_both_codes():
     # band 12 at 0.99 x 800 MHz: over 32 cycles it counts 31 or 32, so its
     # bit may go either way; band 13 is well above
