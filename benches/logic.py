@@ -10,20 +10,23 @@ tt, whose header signoff gives it.
    pump, leak, bias start, pre ties, PFD and divider measured as the model
    bench measures them (hipq.fit), and the ring only where the case `logic`
    reads it (benches/sv/hipq_logic.svh):
-     - the codes that calibration reads for N = 10 to 16 at 50 MHz: the
-       search at vctl = 0, the check at its ties (measured at -0.8 and
-       +0.8 V, the ties' +-pre_v read off that line);
-     - the two targets out of reach, 8 % above band 31's top at +0.8 V
-       (N = 16) and 8 % under band 0's bottom at -0.8 V (N = 10), with the
-       search's path to each and the check at the bank's end;
+     - the codes that calibration reads for the ratios the cases run at
+       (N = 10, 15 and 16 at 50 MHz): the search at vctl = 0, the check at
+       its ties (measured at -0.8 and +0.8 V, the ties' +-pre_v read off
+       that line);
+     - the targets at the bank's ends, with the search's path to each and
+       the check at the end code: 8 % above band 31's top at +0.8 V
+       (N = 16) and 8 % under band 0's bottom at -0.8 V (N = 10); 1.5 %
+       inside and 2 % past band 31's top and band 0's bottom at the ties;
      - both neighbours of the code chosen at N = 16 at the ties (the
        override case), and the band four codes under the one nearest
        800 MHz at vctl = 0 (the stall case);
      - a band read at one point only (the search's vctl = 0) gets a second
        at +0.8 V, since the model takes no band with one point.
-   The ring's points run in as few ngspice processes as the search's path
-   allows (one point, then the predicted rest, then what the prediction
-   missed), one at a time.
+   The ring's points run one ngspice process at a time: code 16 at 0 V,
+   then the predicted search paths at 0 V, then the ties and second
+   points, each scheduled from its own band's 0 V point (a batch more
+   wherever a prediction missed).
 2. The model with the real logic, compiled once (Icarus), run once with
    +case=logic:
      failures        the harness's count, or more: the largest of its
@@ -56,17 +59,21 @@ from hipq import measure as ms  # noqa: E402
 from hipq import modelrun as mr  # noqa: E402
 from hipq import spice  # noqa: E402
 
-NS = range(10, 17)        # calibration at every N
+NS = (10, 15, 16)         # the ratios the cases run at (n_write_*; the rest at 16)
 F_REF = lg.F_REF
 TIES = (-0.8, 0.8)        # the check's ties, measured at the window's ends
 SECOND = 0.8              # the second point of a band the search reads at 0 V
 BEYOND = 1.08             # the targets out of reach, 8 % past the bank's ends
+INSIDE = 1.015            # end targets in reach with a short margin, at the ties
+PAST = 1.02               # end targets just out of reach, at the ties
 STALL_CODES = 4           # the stall case holds a band four codes too slow
 GUESS16 = 600e6           # first schedule guess for code 16 at 0 V (Hz); the
                           # first run's 2.2x margin covers every process
 # The checks of the case `logic` (HIPQ model notes, "The logic's bench")
 CHECKS = (
     "cal_fail_above_band_top", "cal_fail_below_band_bottom",
+    "end_top_short_margin_locks", "end_bottom_short_margin_locks",
+    "cal_fail_just_above_band_top", "cal_fail_just_below_band_bottom",
     "ref_loss_BIAS", "ref_loss_SEARCH", "ref_loss_CHECK", "ref_loss_CLOSE",
     "ref_loss_LOCKING", "ref_loss_LOCKED", "ref_loss_FREEZE", "ref_loss_RESTART",
     "ref_loss_APPLY", "ref_loss_CAL_FAIL",
@@ -178,13 +185,14 @@ def plan_ring(f, pre_v):
     cal = {}
     for n in NS:
         cal[f"N = {n}"] = lg.calibration_choices(f_zero, f_end, n)[:2]
-    # the targets out of reach: past band 31's top and band 0's bottom
-    f_end(31)
-    f_end(0)
-    top, bottom = BEYOND * f(31, TIES[1]), f(0, TIES[0]) / BEYOND
-    cal[f"N = 16 at {top / 1e6:.1f} MHz"] = lg.calibration_choices(f_zero, f_end, 16, top / 16)[:2]
-    cal[f"N = 10 at {bottom / 1e6:.1f} MHz"] = lg.calibration_choices(
-        f_zero, f_end, 10, bottom / 10)[:2]
+    # the targets at the bank's ends: past band 31's top and band 0's
+    # bottom, and at their ties just inside and just past
+    top_tie, bottom_tie = f_end(31)[1], f_end(0)[0]
+    targets = [(16, BEYOND * f(31, TIES[1])), (10, f(0, TIES[0]) / BEYOND),
+               (16, top_tie / INSIDE), (10, INSIDE * bottom_tie),
+               (16, PAST * top_tie), (10, bottom_tie / PAST)]
+    for n, ft in targets:
+        cal[f"N = {n} at {ft / 1e6:.1f} MHz"] = lg.calibration_choices(f_zero, f_end, n, ft / n)[:2]
     # the override case: a neighbour of the code chosen at N = 16
     for b in cal["N = 16"][0]:
         for nb in (b - 1, b + 1):
@@ -214,13 +222,18 @@ def measure_ring(c, pre_v):
             return table.get(b, v)
         return table.estimate(b, v)[0]
 
+    # A point's schedule (and its cost) grows with the distance to the
+    # measured point it is estimated from: the 0 V points of the predicted
+    # paths come first, so that every other point has its own band's.
     for _ in range(8):
         try:
             pts, cal = plan_ring(table.get, pre_v)
             break
         except KeyError as exc:
             want, _ = plan_ring(estimated, pre_v)
-            table.measure(want | {exc.args[0]})
+            want.add(exc.args[0])
+            zero = {k for k in want if k[1] == 0.0 and k not in table.f}
+            table.measure(zero or want)
     else:
         raise ft.FitError("the ring's plan did not close in 8 batches")
     ring = {}

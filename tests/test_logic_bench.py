@@ -142,11 +142,21 @@ def test_ring_plan_known_answer():
     assert {(b, 0.0) for b in (16, 24, 20, 22, 21)} <= pts
     # the override case's neighbours at the ties
     assert {(b, v) for b in (20, 21, 22) for v in (-0.8, 0.8)} <= pts
-    # out of reach: every step kept up to 31, or dropped down to 0; both fail
-    above = [k for k in cal if k.startswith("N = 16 at ")]
-    below = [k for k in cal if k.startswith("N = 10 at ")]
-    assert len(above) == 1 and len(below) == 1
-    assert cal[above[0]] == (set(), True) and cal[below[0]] == (set(), True)
+    # N = 10 and 15 (the N writes; band 20 counts 31 or 32 at N = 15, so
+    # the search may end on 19); N = 11 to 14 are no case's
+    assert cal["N = 10"] == ({11}, False) and cal["N = 15"] == ({19, 20}, False)
+    assert not any(f"N = {n}" in cal for n in range(11, 15))
+    # the bank's ends: 8 % out, 1.5 % in and 2 % out at the ties. Band 31's
+    # top at +0.797 V is 1371.80 MHz, band 0's bottom at -0.797 V 257.66 MHz
+    assert sorted(k for k in cal if " at " in k) == sorted([
+        "N = 16 at 1482.0 MHz", "N = 10 at 238.5 MHz",
+        "N = 16 at 1351.5 MHz", "N = 10 at 261.5 MHz",
+        "N = 16 at 1399.2 MHz", "N = 10 at 252.6 MHz"])
+    for out in ("N = 16 at 1482.0 MHz", "N = 10 at 238.5 MHz",
+                "N = 16 at 1399.2 MHz", "N = 10 at 252.6 MHz"):
+        assert cal[out] == (set(), True), out
+    assert cal["N = 16 at 1351.5 MHz"] == ({31}, False)
+    assert cal["N = 10 at 261.5 MHz"] == ({0}, False)
     assert {(b, 0.0) for b in (28, 30, 31, 8, 4, 2, 1)} <= pts
     assert {(0, -0.8), (0, 0.8), (31, -0.8), (31, 0.8)} <= pts
     # band 0 is read only at the ties: no point at 0 V
@@ -166,3 +176,37 @@ def test_ring_plan_passes_a_missing_point_on():
         return ring(b, v)
     with pytest.raises(KeyError):
         lb.plan_ring(partial, 0.797)
+
+
+class FakeTable:
+    """Stands in for hipq.fit.RingTable: records each batch, answers from ring()."""
+
+    def __init__(self, c, guess16, *args):
+        self.f, self.batches_seen, self.batches = {}, [], 0
+
+    def measure(self, keys):
+        keys = sorted({k for k in keys if k not in self.f})
+        if keys:
+            self.batches += 1
+            self.batches_seen.append(keys)
+            self.f.update({k: ring(*k) for k in keys})
+
+    def get(self, b, v):
+        if (b, v) not in self.f:
+            raise KeyError((b, v))
+        return self.f[(b, v)]
+
+    def estimate(self, b, v):
+        return ring(b, v), 1.25
+
+
+def test_ring_batches_zero_volt_points_first(monkeypatch):
+    monkeypatch.setattr(lb.ft, "RingTable", FakeTable)
+    ring_fit, cal, table = lb.measure_ring({}, 0.797)
+    first, zero, rest = table.batches_seen
+    assert first == [(16, 0.0)]
+    # the paths at 0 V, then every other point; no point twice
+    assert zero and all(v == 0.0 for _, v in zero)
+    assert rest and all(v != 0.0 for _, v in rest)
+    assert {(b, v) for b in ring_fit for v in ring_fit[b]} == set(first) | set(zero) | set(rest)
+    assert cal["N = 16"] == ({21}, False)

@@ -15,6 +15,12 @@
     for (i = i0; i < st_log.size(); i++) if (st_log[i] == want) return 1;
     return 0;
   endfunction
+  function automatic int log_count(input int i0, input int want);
+    int i, k;
+    k = 0;
+    for (i = i0; i < st_log.size(); i++) if (st_log[i] == want) k++;
+    return k;
+  endfunction
   function automatic string log_text(input int i0);
     int i; string t;
     t = "";
@@ -54,6 +60,41 @@
     check(got && st == CAL_FAIL && cal_fail && !log_has(0, LOCKED) && assert_failures == a0, name,
           $sformatf("target %.1f MHz, N %0d: states %s, cal_fail %b, band %0d", ft / 1e6, nn,
                     log_text(0), cal_fail, band));
+  endtask
+
+  // ---------------------------------------------------------------- the check at the bank's ends (T1)
+  // A target 1.5 % inside an end band's frequency at its tie counts 63 or 64
+  // (band 0 at the low tie) or 64 or 65 (band 31 at the high tie): the 2 %
+  // margin is short and there is no code beyond, but the counts bracket 64.
+  // The loop must close on that band, once, and lock.
+  task automatic lg_end_lock(input string name, input real ft, input int nn, input int b_end);
+    bit got; int a0; real t0; string pr;
+    a0 = assert_failures;
+    cold(ft / nn, nn, -1);
+    t0 = $realtime;
+    wait_state(LOCKED, 1500, got);
+    if (got) #(150 * tref_ps);
+    if (got) pr = lock_problem(nn, t0);
+    else pr = "no LOCKED within 1500 cycles";
+    check(got && pr == "" && band == b_end && log_count(0, CLOSE) == 1 && !log_has(0, CAL_FAIL) &&
+          assert_failures == a0, name,
+          $sformatf("target %.1f MHz, N %0d, band %0d's tie at %.1f MHz: states %s, band %0d; %s", ft / 1e6, nn,
+                    b_end, ring_freq(b_end, b_end == 0 ? -pre_v : pre_v) / 1e6, log_text(0), band, pr));
+  endtask
+
+  // A target 2 % past an end band's tie counts 62 or 63 (band 31) or 65 or
+  // 66 (band 0): out of its reach. CAL_FAIL must come from CHECK, on that
+  // band, with the loop never closed.
+  task automatic lg_end_fail(input string name, input real ft, input int nn, input int b_end);
+    bit got; int a0;
+    a0 = assert_failures;
+    cold(ft / nn, nn, -1);
+    wait_state(CAL_FAIL, 2000, got);
+    if (got) #(100 * tref_ps);
+    check(got && st == CAL_FAIL && cal_fail && band == b_end && !log_has(0, CLOSE) && !log_has(0, LOCKING) &&
+          assert_failures == a0, name,
+          $sformatf("target %.1f MHz, N %0d, band %0d's tie at %.1f MHz: states %s, cal_fail %b, band %0d", ft / 1e6,
+                    nn, b_end, ring_freq(b_end, b_end == 0 ? -pre_v : pre_v) / 1e6, log_text(0), cal_fail, band));
   endtask
 
   // ---------------------------------------------------------------- reference loss in a state
@@ -284,6 +325,10 @@
     void'($value$plusargs("only=%s", only));
     if (want("cal_fail_above")) lg_cal_fail("cal_fail_above_band_top", 1.08 * ring_freq(band_hi(), 0.8), 16);
     if (want("cal_fail_below")) lg_cal_fail("cal_fail_below_band_bottom", ring_freq(band_lo(), -0.8) / 1.08, 10);
+    if (want("end_top")) lg_end_lock("end_top_short_margin_locks", ring_freq(band_hi(), pre_v) / 1.015, 16, band_hi());
+    if (want("end_bottom")) lg_end_lock("end_bottom_short_margin_locks", 1.015 * ring_freq(band_lo(), -pre_v), 10, band_lo());
+    if (want("cal_fail_just_above")) lg_end_fail("cal_fail_just_above_band_top", 1.02 * ring_freq(band_hi(), pre_v), 16, band_hi());
+    if (want("cal_fail_just_below")) lg_end_fail("cal_fail_just_below_band_bottom", ring_freq(band_lo(), -pre_v) / 1.02, 10, band_lo());
     foreach (S_LIST[i]) if (want({"ref_loss_", sname(S_LIST[i])})) lg_loss(S_LIST[i]);
     if (want("locked_100us")) lg_no_false_loss();
     if (want("watch")) lg_watch();
