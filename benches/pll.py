@@ -22,8 +22,11 @@ model  The ring at every band that calibration can reach for N = 10 to 16
                         band calibration can choose for it: the fitted Icp
                         (mean of up and dn), R, C1, C2, the band's local Kvco
                         at its lock point, N
-         logic_failures the corner case's failures, and every FAIL line and
-                        assertion failure of the other cases
+         logic_failures the corner case's failures, every FAIL line and
+                        assertion failure of the other cases, and one for
+                        each N from 10 to 16 whose calibration can end in
+                        CAL_FAIL at some window phase (hipq.loopgain's
+                        mirror of the check: some sequence of counts)
          icp_ua         the fitted up current a side at trim 2
 loop   The same measurements for N = 16 alone, then the transistor loop
        (hipq.tloop) from the calibrated band and the fitted vctl for 800 MHz
@@ -102,6 +105,15 @@ def measure_blocks(c, ns, whole_bank, divider):
     # still speeds up by about 0.1 % between 3 and 40 cycles
     table = ft.RingTable(c, guess, False, ft.SETTLE)
     choices, full = ft.reachable_bands(table, ns, fit.pre_v)
+    # how each N can end in CAL_FAIL, read as reachable_bands reads the ring
+    f_zero = lambda b: table.get(b, 0.0)                                  # noqa: E731
+    f_end = lambda b: (table.at(b, -fit.pre_v), table.at(b, fit.pre_v))   # noqa: E731
+    why = {}
+    for n in ns:
+        why[n] = []
+        _, can_fail, _ = lg.calibration_choices(f_zero, f_end, n, why=why[n])
+        if can_fail != choices[n][1] or can_fail != bool(why[n]):
+            raise bl.BenchError(f"N = {n}: calibration's ways to fail read twice disagree")
     if whole_bank:
         ft.other_bands(table, full)
     log(f"ring: {table.runs} points in {table.batches} ngspice runs")
@@ -130,7 +142,8 @@ def measure_blocks(c, ns, whole_bank, divider):
     for n in ns:
         chosen, can_fail = choices[n]
         log(f"N = {n}: calibration can choose {sorted(chosen) or 'no band'}"
-            + ("; some counts end in calibration failure" if can_fail else ""))
+            + ("; some counts end in calibration failure:" if can_fail else "")
+            + "".join(f"\n    {w}" for w in why[n]))
     q = ft.pfd_entries(c, fit)
     log(f"pfd: reset {q['reset'] * 1e12:.1f} ps; wide at {q['wide_late'] * 1e12:.1f} ps "
         f"(fb late) / {q['wide_early'] * 1e12:.1f} ps (fb early); stuck {q['stuck'] * 1e9:.3f} ns")
@@ -217,6 +230,15 @@ def model_bench(c):
         f"assert_failures {r.assert_failures}"
         + "".join(f"\n    FAIL: {f}" for f in r.fails))
     failures += corner_fail
+    # every N whose calibration can end in CAL_FAIL at some window phase,
+    # whether or not the one phase the cases ran hit it
+    cal_fail = [n for n in NS if choices[n][1]]
+    log("calibration: " + (f"N = {', '.join(str(n) for n in cal_fail)} can end in CAL_FAIL "
+                           "at some window phase (the N lines above say how)"
+                           if cal_fail else "no N can end in CAL_FAIL"))
+    failures += len(cal_fail)
+    log(f"logic_failures {failures}: coldstart and relock {failures - corner_fail - len(cal_fail)}, "
+        f"corner case {corner_fail}, N that can end in CAL_FAIL {len(cal_fail)}")
     up, _ = fit.icp[ft.TRIM]
     print(f"coldstart_us = {max(cold):.3f}")
     print(f"relock_us = {max(rel):.3f}")

@@ -370,26 +370,33 @@ def _check_outcomes(f_lo, f_hi, code, n, fref=F_REF):
     """Possible outcomes of one check of `code`, from the counts at the two
     ties (ring at f_lo and f_hi, Hz): 'pass', 'up' or 'down' (a move to the
     next code), 'end' (an end code whose counts bracket W closes although a
-    margin is short) or 'fail' (an end code whose counts do not)."""
+    margin is short) or 'fail' (an end code whose counts do not). Returns
+    {outcome: [(low count, high count), ...]}."""
     w = CHECK_WINDOW
-    out = set()
+    out = {}
     for klo in counts(f_lo, n, w, fref):
         for khi in counts(f_hi, n, w, fref):
             if klo < w * (1 - CHECK_SPARE) and khi > w * (1 + CHECK_SPARE):
-                out.add("pass")
-                continue
-            move = "up" if klo + khi < 2 * w else "down"
-            if code + (1 if move == "up" else -1) in CODES:
-                out.add(move)
+                outcome = "pass"
             else:
-                out.add("end" if klo <= w <= khi else "fail")
+                move = "up" if klo + khi < 2 * w else "down"
+                if code + (1 if move == "up" else -1) in CODES:
+                    outcome = move
+                else:
+                    outcome = "end" if klo <= w <= khi else "fail"
+            out.setdefault(outcome, []).append((klo, khi))
     return out
 
 
-def check_results(f_end, code, n, fref=F_REF):
+def _counts_text(pairs):
+    return " or ".join(f"{lo} and {hi}" for lo, hi in pairs)
+
+
+def check_results(f_end, code, n, fref=F_REF, why=None):
     """The codes that the check can settle on from the search's `code`, and
     whether it can fail. f_end(code) gives the ring's frequencies (Hz) at the
     two ties, low first, and may raise KeyError for a code not measured.
+    With a list `why`, each way to fail is appended to it as a sentence.
 
     Returns (chosen, can_fail, checked): chosen codes, True if some sequence
     of counts ends in calibration failure (an end code closed whose ties do
@@ -398,11 +405,16 @@ def check_results(f_end, code, n, fref=F_REF):
     chosen, checked = set(), {code}
     can_fail = False
     target = n * fref
+    w = CHECK_WINDOW
 
-    def settle(c, outcome):
-        """pass or end: the code is chosen, or (an end code that cannot hold
-        the target) the way to fail; True when the check ends here."""
+    def fail(text):
         nonlocal can_fail
+        can_fail = True
+        if why is not None:
+            why.append(text)
+
+    def settle(c, outcome, pairs, path):
+        """pass, end or fail: the check ends on code c; False for a move."""
         if outcome == "pass":
             chosen.add(c)
         elif outcome == "end":
@@ -410,35 +422,41 @@ def check_results(f_end, code, n, fref=F_REF):
             if f_lo <= target <= f_hi:
                 chosen.add(c)
             else:
-                can_fail = True
+                fail(f"{path}: end code {c} counts {_counts_text(pairs)} of {w} and closes, "
+                     f"but its ties reach {f_lo / 1e6:.2f} to {f_hi / 1e6:.2f} MHz against "
+                     f"{target / 1e6:.2f}: LOCKING times out")
         elif outcome == "fail":
-            can_fail = True
+            fail(f"{path}: end code {c} counts {_counts_text(pairs)} of {w}, "
+                 f"which do not bracket {w}, and there is no code beyond it")
         else:
             return False
         return True
 
-    for first in _check_outcomes(*f_end(code), code, n, fref):
-        if settle(code, first):
+    for first, pairs in sorted(_check_outcomes(*f_end(code), code, n, fref).items()):
+        path = f"search on {code}"
+        if settle(code, first, pairs, path):
             continue
         nxt = code + (1 if first == "up" else -1)
         checked.add(nxt)
-        for second in _check_outcomes(*f_end(nxt), nxt, n, fref):
-            if not settle(nxt, second):
-                can_fail = True        # a second move: calibration fails
+        path += f", counts {_counts_text(pairs)}, moved {first} to {nxt}"
+        for second, pairs2 in sorted(_check_outcomes(*f_end(nxt), nxt, n, fref).items()):
+            if not settle(nxt, second, pairs2, path):
+                fail(f"{path}: counts {_counts_text(pairs2)} of {w} ask for a second move")
     return chosen, can_fail, checked
 
 
-def calibration_choices(f_zero, f_end, n, fref=F_REF):
+def calibration_choices(f_zero, f_end, n, fref=F_REF, why=None):
     """Every code calibration can choose for ratio n: search then check.
 
     Returns (chosen, can_fail, needed): the codes, whether some sequence of
     counts leads to calibration failure, and every code whose frequency the
-    search and the check read.
+    search and the check read. With a list `why`, each way to fail is
+    appended to it.
     """
     finals, needed = search_results(f_zero, n, fref)
     chosen, can_fail = set(), False
     for code in sorted(finals):
-        c, fail, checked = check_results(f_end, code, n, fref)
+        c, fail, checked = check_results(f_end, code, n, fref, why)
         chosen |= c
         can_fail |= fail
         needed |= checked

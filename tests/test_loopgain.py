@@ -156,9 +156,11 @@ def test_unequal_tables_in_both_orders():
 def test_check_can_fail():
     # every band reaches only +-1 %: no band brackets the target with 2 % spare
     t = {(b, v): 400e6 * 1.06 ** b * (1 + 0.0125 * v) for b in range(32) for v in (-0.8, 0.0, 0.8)}
-    chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 16)
+    why = []
+    chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 16, why=why)
     assert chosen == set()
     assert can_fail
+    assert why and all("ask for a second move" in w for w in why)
 
 
 def scaled(top=None, bottom=None, n=16):
@@ -176,13 +178,13 @@ def test_end_code_with_a_short_margin_closes():
     # band 31's top 1.3 % over 800 MHz: 64.8 counts, 64 or 65 against the
     # 66 the margin wants; no code above, the counts bracket 64: it closes
     t = scaled(top=1.013)
-    assert lg._check_outcomes(*funcs(t)[1](31), 31, 16) == {"end"}
+    assert set(lg._check_outcomes(*funcs(t)[1](31), 31, 16)) == {"end"}
     assert lg.check_results(funcs(t)[1], 31, 16) == ({31}, False, {31})
     chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 16)
     assert (chosen, can_fail) == ({31}, False)
     # band 0's bottom 1.3 % under 500 MHz: 63.2 counts, 63 or 64 against 62
     t = scaled(bottom=1 / 1.013, n=10)
-    assert lg._check_outcomes(*funcs(t)[1](0), 0, 10) == {"end"}
+    assert set(lg._check_outcomes(*funcs(t)[1](0), 0, 10)) == {"end"}
     chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 10)
     assert (chosen, can_fail) == ({0}, False)
 
@@ -190,9 +192,13 @@ def test_end_code_with_a_short_margin_closes():
 def test_end_code_out_of_reach_fails():
     # band 31's top 2 % short of 800 MHz: 62.7 counts, under 64 either way
     t = scaled(top=1 / 1.02)
-    assert lg._check_outcomes(*funcs(t)[1](31), 31, 16) == {"fail"}
-    chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 16)
+    assert set(lg._check_outcomes(*funcs(t)[1](31), 31, 16)) == {"fail"}
+    why = []
+    chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 16, why=why)
     assert (chosen, can_fail) == (set(), True)
+    # 62.7 counts at the top, 53.5 at the bottom (0.92 / 1.08 of it)
+    assert why == ["search on 31: end code 31 counts 53 and 62 or 53 and 63 or 54 and 62 "
+                   "or 54 and 63 of 64, which do not bracket 64, and there is no code beyond it"]
     # band 0's bottom 2 % above 500 MHz: 65.3 counts
     t = scaled(bottom=1.02, n=10)
     chosen, can_fail, _ = lg.calibration_choices(*funcs(t), 10)
@@ -203,8 +209,14 @@ def test_end_code_a_count_short_of_the_target():
     # band 31's top 0.5 % short: 63.7 counts, 63 (fail) or 64, which closes
     # on a band that cannot hold 800 MHz: no code chosen, and a way to fail
     t = scaled(top=0.995)
-    assert lg._check_outcomes(*funcs(t)[1](31), 31, 16) == {"end", "fail"}
-    assert lg.check_results(funcs(t)[1], 31, 16)[:2] == (set(), True)
+    assert set(lg._check_outcomes(*funcs(t)[1](31), 31, 16)) == {"end", "fail"}
+    why = []
+    assert lg.check_results(funcs(t)[1], 31, 16, why=why)[:2] == (set(), True)
+    assert len(why) == 2
+    # 63.7 counts at the top, 54.2 at the bottom
+    assert "end code 31 counts 54 and 64 or 55 and 64 of 64 and closes" in why[0]
+    assert "against 800.00: LOCKING times out" in why[0]
+    assert "end code 31 counts 54 and 63 or 55 and 63 of 64, which do not bracket" in why[1]
 
 
 def test_middle_code_moves_once_then_the_end_code_closes():
@@ -216,14 +228,14 @@ def test_middle_code_moves_once_then_the_end_code_closes():
     t = {key: k * f for key, f in t.items()}
     for b in (30, 31):
         t[(b, 0.8)] = 1.012 * t[(b, 0.0)]
-    assert lg._check_outcomes(*funcs(t)[1](30), 30, 16) == {"up"}
+    assert set(lg._check_outcomes(*funcs(t)[1](30), 30, 16)) == {"up"}
     assert lg.check_results(funcs(t)[1], 30, 16) == ({31}, False, {30, 31})
     # band 31 with its counts 63 or 64 and 64 or 65 on a narrow reach: the
     # counts add to 128 or more at some phases, the move goes down to 30
     # (a middle code), and the end rule does not apply there
     t[(31, -0.8)] = 0.99 * 800e6
     t[(31, 0.8)] = 1.01 * 800e6
-    assert lg._check_outcomes(*funcs(t)[1](31), 31, 16) == {"end", "down"}
+    assert set(lg._check_outcomes(*funcs(t)[1](31), 31, 16)) == {"end", "down"}
 
 
 def test_search_ambiguity_gives_both_codes():
