@@ -23,10 +23,13 @@ tt, whose header signoff gives it.
        800 MHz at vctl = 0 (the stall case);
      - a band read at one point only (the search's vctl = 0) gets a second
        at +0.8 V, since the model takes no band with one point.
-   The ring's points run one ngspice process at a time: code 16 at 0 V,
-   then the predicted search paths at 0 V, then the ties and second
-   points, each scheduled from its own band's 0 V point (a batch more
-   wherever a prediction missed).
+   The ring's points run in as few ngspice processes as the search's path
+   allows (code 16 at 0 V, then the predicted rest, then what the
+   prediction missed), one at a time. After code 16 each point's schedule
+   holds 1.3 times its estimate each way (hipq.fit's margin grows to 1.8 with
+   the distance in codes, and the run's cost with its square): at tt the
+   estimates fall within 6 % of the bank, and a point that its schedule
+   misses is run again from its first run.
 2. The model with the real logic, compiled once (Icarus), run once with
    +case=logic:
      failures        the harness's count, or more: the largest of its
@@ -69,6 +72,7 @@ PAST = 1.02               # end targets just out of reach, at the ties
 STALL_CODES = 4           # the stall case holds a band four codes too slow
 GUESS16 = 600e6           # first schedule guess for code 16 at 0 V (Hz); the
                           # first run's 2.2x margin covers every process
+MARGIN = 1.3              # every later point's schedule margin
 # The checks of the case `logic` (HIPQ model notes, "The logic's bench")
 CHECKS = (
     "cal_fail_above_band_top", "cal_fail_below_band_bottom",
@@ -216,24 +220,26 @@ def measure_ring(c, pre_v):
     calibration plan, the RingTable)."""
     table = ft.RingTable(c, GUESS16)
     table.measure([(16, 0.0)])
+    wide = table.estimate
+
+    def narrow(b, v):
+        f, margin = wide(b, v)
+        return f, min(margin, MARGIN)
+
+    table.estimate = narrow
 
     def estimated(b, v):
         if (b, v) in table.f:
             return table.get(b, v)
         return table.estimate(b, v)[0]
 
-    # A point's schedule (and its cost) grows with the distance to the
-    # measured point it is estimated from: the 0 V points of the predicted
-    # paths come first, so that every other point has its own band's.
     for _ in range(8):
         try:
             pts, cal = plan_ring(table.get, pre_v)
             break
         except KeyError as exc:
             want, _ = plan_ring(estimated, pre_v)
-            want.add(exc.args[0])
-            zero = {k for k in want if k[1] == 0.0 and k not in table.f}
-            table.measure(zero or want)
+            table.measure(want | {exc.args[0]})
     else:
         raise ft.FitError("the ring's plan did not close in 8 batches")
     ring = {}

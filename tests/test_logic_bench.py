@@ -179,7 +179,8 @@ def test_ring_plan_passes_a_missing_point_on():
 
 
 class FakeTable:
-    """Stands in for hipq.fit.RingTable: records each batch, answers from ring()."""
+    """Stands in for hipq.fit.RingTable: records each batch and the margin
+    each point was scheduled with, answers from ring()."""
 
     def __init__(self, c, guess16, *args):
         self.f, self.batches_seen, self.batches = {}, [], 0
@@ -188,7 +189,7 @@ class FakeTable:
         keys = sorted({k for k in keys if k not in self.f})
         if keys:
             self.batches += 1
-            self.batches_seen.append(keys)
+            self.batches_seen.append({k: self.estimate(*k)[1] for k in keys})
             self.f.update({k: ring(*k) for k in keys})
 
     def get(self, b, v):
@@ -197,16 +198,21 @@ class FakeTable:
         return self.f[(b, v)]
 
     def estimate(self, b, v):
-        return ring(b, v), 1.25
+        # hipq.fit's: 2.2 with nothing measured, else 1.25 + 0.05 a code to 1.8
+        if not self.f:
+            return 600e6, 2.2
+        return ring(b, v), min(1.25 + 0.05 * abs(b - 16), 1.8)
 
 
-def test_ring_batches_zero_volt_points_first(monkeypatch):
+def test_ring_margins_after_the_first_point(monkeypatch):
     monkeypatch.setattr(lb.ft, "RingTable", FakeTable)
     ring_fit, cal, table = lb.measure_ring({}, 0.797)
-    first, zero, rest = table.batches_seen
-    assert first == [(16, 0.0)]
-    # the paths at 0 V, then every other point; no point twice
-    assert zero and all(v == 0.0 for _, v in zero)
-    assert rest and all(v != 0.0 for _, v in rest)
-    assert {(b, v) for b in ring_fit for v in ring_fit[b]} == set(first) | set(zero) | set(rest)
+    first, rest = table.batches_seen
+    # code 16 with the guess's own margin, then the plan in one batch, each
+    # point's margin held to 1.3 (band 20's 1.45 and band 24's 1.65 held;
+    # code 16's own +0.8 V point keeps 1.25)
+    assert first == {(16, 0.0): 2.2}
+    assert rest[(20, 0.0)] == 1.3 and rest[(24, 0.0)] == 1.3
+    assert rest[(31, 0.8)] == 1.3 and rest[(0, -0.8)] == 1.3 and rest[(16, 0.8)] == 1.25
+    assert {(b, v) for b in ring_fit for v in ring_fit[b]} == set(first) | set(rest)
     assert cal["N = 16"] == ({21}, False)
