@@ -25,11 +25,11 @@ tt, whose header signoff gives it.
        at +0.8 V, since the model takes no band with one point.
    The ring's points run in as few ngspice processes as the search's path
    allows (code 16 at 0 V, then the predicted rest, then what the
-   prediction missed), one at a time. After code 16 each point's schedule
-   holds 1.3 times its estimate each way (hipq.fit's margin grows to 1.8 with
-   the distance in codes, and the run's cost with its square): at tt the
-   estimates fall within 6 % of the bank, and a point that its schedule
-   misses is run again from its first run.
+   prediction missed), one at a time. Each point's schedule holds 1.3 times
+   its estimate each way (hipq.fit's margin is 2.2 for the first point and
+   grows to 1.8 with the distance in codes): at tt the estimates fall within
+   6 % of the bank, and a point that its schedule misses is run again from
+   its first run.
 2. The model with the real logic, compiled once (Icarus), run once with
    +case=logic:
      failures        the harness's count, or more: the largest of its
@@ -70,9 +70,9 @@ BEYOND = 1.08             # the targets out of reach, 8 % past the bank's ends
 INSIDE = 1.015            # end targets in reach with a short margin, at the ties
 PAST = 1.02               # end targets just out of reach, at the ties
 STALL_CODES = 4           # the stall case holds a band four codes too slow
-GUESS16 = 600e6           # first schedule guess for code 16 at 0 V (Hz); the
-                          # first run's 2.2x margin covers every process
-MARGIN = 1.3              # every later point's schedule margin
+GUESS16 = 470e6           # first schedule guess for code 16 at 0 V (Hz): the
+                          # drawn ring at tt, 467.4 MHz in this bench
+MARGIN = 1.3              # every point's schedule margin
 # The checks of the case `logic` (HIPQ model notes, "The logic's bench")
 CHECKS = (
     "cal_fail_above_band_top", "cal_fail_below_band_bottom",
@@ -219,7 +219,6 @@ def measure_ring(c, pre_v):
     """The planned ring points, measured; returns (fit.ring's dict, the
     calibration plan, the RingTable)."""
     table = ft.RingTable(c, GUESS16)
-    table.measure([(16, 0.0)])
     wide = table.estimate
 
     def narrow(b, v):
@@ -227,6 +226,7 @@ def measure_ring(c, pre_v):
         return f, min(margin, MARGIN)
 
     table.estimate = narrow
+    table.measure([(16, 0.0)])
 
     def estimated(b, v):
         if (b, v) in table.f:

@@ -252,3 +252,27 @@ def test_bench_catches_an_extra_search_regranted_at_once(tmp_path):
                              "tmr_n = '0;   hist_n = '0;   researched_n = 1'b0;   tl_n = '0;")
     assert p.returncode != 0
     assert 'a lock lost at once' in p.stderr
+
+
+def test_bench_catches_an_end_code_that_fails_on_its_margin(tmp_path):
+    """Without the end-code rule (an end code whose counts bracket W ends in
+    CAL_FAIL on a short margin) the bench must fail the three lock cases at
+    the bank's ends."""
+    p = bench_on_edited_copy(tmp_path, 'hipq_seq.sv', 'if (chk_pass || (chk_end && chk_reach)) begin',
+                             'if (chk_pass) begin')
+    assert p.returncode != 0
+    assert 'top 1.3 % past the target' in p.stderr
+    assert 'bottom 1.3 % under the target' in p.stderr
+    assert 'short top after the move' in p.stderr
+
+
+def test_bench_catches_an_end_code_closed_out_of_reach(tmp_path):
+    """With every end code closing whatever its counts, a target out of the
+    bank's reach closes the loop: the bench must fail the cases 2 % past the
+    ends, which want CAL_FAIL from CHECK."""
+    p = bench_on_edited_copy(tmp_path, 'hipq_seq.sv',
+                             "chk_reach = (c_lo <= CW'(W_LAST)) && (cnt_res >= CW'(W_LAST));",
+                             "chk_reach = 1'b1;")
+    assert p.returncode != 0
+    assert 'top 2 % short of the target' in p.stderr
+    assert 'bottom 2 % above the target' in p.stderr

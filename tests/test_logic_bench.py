@@ -204,14 +204,14 @@ class FakeTable:
         return ring(b, v), min(1.25 + 0.05 * abs(b - 16), 1.8)
 
 
-def test_ring_margins_after_the_first_point(monkeypatch):
+def test_ring_margins(monkeypatch):
     monkeypatch.setattr(lb.ft, "RingTable", FakeTable)
     ring_fit, cal, table = lb.measure_ring({}, 0.797)
     first, rest = table.batches_seen
-    # code 16 with the guess's own margin, then the plan in one batch, each
-    # point's margin held to 1.3 (band 20's 1.45 and band 24's 1.65 held;
-    # code 16's own +0.8 V point keeps 1.25)
-    assert first == {(16, 0.0): 2.2}
+    # code 16 first, then the plan in one batch, each point's margin held
+    # to 1.3 (the guess's 2.2, band 20's 1.45 and band 24's 1.65 held; code
+    # 16's own +0.8 V point keeps 1.25)
+    assert first == {(16, 0.0): 1.3}
     assert rest[(20, 0.0)] == 1.3 and rest[(24, 0.0)] == 1.3
     assert rest[(31, 0.8)] == 1.3 and rest[(0, -0.8)] == 1.3 and rest[(16, 0.8)] == 1.25
     assert {(b, v) for b in ring_fit for v in ring_fit[b]} == set(first) | set(rest)
