@@ -32,7 +32,7 @@ which pass through the freeze gate after their flops.
 | 0 | RESET | all off, band 16, N from NDIV (16) | BIAS on the next ref edge |
 | 1 | BIAS | bias_en, pre = 01, divider held | ok (synchronised) seen: SEARCH, or CLOSE under the override. No ok within 64 ref cycles (1.28 us; the bias starts in about 0.11 us): CAL_FAIL, since with no bias current there is nothing to calibrate |
 | 2 | SEARCH | pre = 01 (vctl = 0), divider running, en low | five binary steps from code 16 (32 cycles' wait before the first, 8 before the others), then CHECK |
-| 3 | CHECK | pre = 11, then 10; 32 cycles' wait before each count | pass: CLOSE; else one move and a second check; else CAL_FAIL |
+| 3 | CHECK | pre = 11, then 10; 32 cycles' wait before each count | pass: CLOSE; else one move and a second check; at code 0 or 31 with no code to move to, CLOSE if the counts bracket W; else CAL_FAIL |
 | 4 | CLOSE | divider held (rstn low), en low; pre = 01 for 8 cycles after a search or an override, pre = 00 (filter held) for 2 cycles after a RESTART | on one ref edge rstn and en rise and pre goes to 00: LOCKING |
 | 5 | LOCKING | en, rstn; pre = 00 | wide low and fb live 32 ref cycles in a row: LOCKED. 400 ref cycles of LOCKING without it (summed over restarts, see Lock): the one extra SEARCH (CLOSE under the override), else CAL_FAIL |
 | 6 | LOCKED | en, rstn, arm, locked | wide high in 4 of the last 8 ref cycles, or fb dead: RESTART. Held 400 cycles: the extra search is granted again |
@@ -73,9 +73,24 @@ pre = 10 (+0.8 V), W = 64 each. It passes if the low count is at most 62
 (floor of 0.98 x 64) and the high count at least 66 (ceil of 1.02 x 64): the
 band's reach brackets the target with 2 % to spare on each side. Otherwise
 the code moves by one toward the target, up if the two counts add to less
-than 2W, down if not, and is checked once more. A second failure, or a move
-past code 0 or 31, is CAL_FAIL. The counts are quantised to one count in 64,
-so a band whose end lies within 1.6 % of the 2 % line may pass or fail.
+than 2W, down if not, and is checked once more. A second failure is
+CAL_FAIL. The counts are quantised to one count in 64, so a band whose end
+lies within 1.6 % of the 2 % line may pass or fail.
+
+*At the bank's ends.* The 2 % margin is there to choose the better of two
+neighbouring bands. At code 0 or 31, when the move would run past the bank
+(down from 0, up from 31), there is no neighbour to choose, and the code
+closes the loop if its two counts bracket W: the low count at most 64 and
+the high count at least 64, so the target lies inside the band's reach with
+less than 2 % to spare. This holds whether the search ended on the end code
+or the check's one move brought it there. LOCKING's time-out (400 cycles,
+then one more search, then CAL_FAIL) judges a band that still cannot hold
+the target. An end code whose counts do not bracket W is CAL_FAIL. For
+example, at ss_hot N = 16 can only use band 31, which counts 65 or 66 at the
+high tie (65.7 on average, HIPQ design review, T1): 66 passes, and 65, which
+used to end in CAL_FAIL, now closes (docs/failures/logic-check-band-end-quantised.md).
+The move's direction, not the code alone, decides: band 31 whose counts add
+to 2W or more moves down to 30 as any other code does.
 
 **The count at the target is W, not N x W.** fb is the ring divided by N, so
 over W ref cycles the count at the target is W (64 at most). The counter is
@@ -220,9 +235,10 @@ cells for constants, then `check -assert`. The script stops on a latch
 (generic or a kit latch cell), an unmapped cell or a problem that `check`
 finds. Writes build/rtl/hipq_ctrl.syn.v and hipq_ctrl.stat.
 
-Run here (Yosys 0.69): 806 cells, 146 flops (136 dfrtp_1, 9 dfstp_1, 1 dfbbp_1,
-the freeze hold), 0 latches, area 7472 um2 of cells (49 % in flops), about 2 s
-(before the fixes of model-found-stall-false-lock and
+Run here (Yosys 0.69) with the check's end-code rule: 797 cells, 146 flops,
+0 latches, area 7516 um2 of cells, about 2 s (before the rule: 806 cells,
+146 flops (136 dfrtp_1, 9 dfstp_1, 1 dfbbp_1, the freeze hold), 7472 um2;
+before the fixes of model-found-stall-false-lock and
 model-found-check-preset-settling: 725 cells, 127 flops, 6769 um2).
 
 Warnings the log keeps, both from ABC and both harmless, listed in
@@ -251,9 +267,10 @@ slow and fast Liberty corners is not run yet.
   netlist with the kit's cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`).
   Result: `reset_unknowns = 0` (0 of 672 bits). The same netlist run with
   por_n never asserted counts 94 unknown bits.
-- **Sequence bench** (`python3 rtl/tb/run.py`, about 38 s with the comparison), around a trivial
+- **Sequence bench** (`python3 rtl/tb/run.py`, 100 s with the comparison on the
+  shared machine), around a trivial
   behavioural ring (rtl/tb/seq_tb.sv: f = 330 MHz x 1.0452^band x (1 + 0.1
-  vctl), a toy loop, wide from the frequency error): 180 checks, 0 failed on
+  vctl), a toy loop, wide from the frequency error): 190 checks, 0 failed on
   the RTL and 0 on the netlist (unit delays). stuck is modelled as a PFD
   that clears it in the same instant en falls. Its cases: cold start at N = 16
   (the search's direction and the band bracketing 800 MHz over the window; one
@@ -285,11 +302,22 @@ slow and fast Liberty corners is not run yet.
   CHECK count at least 32 ref cycles after pre changed, every first search
   step 32 cycles after SEARCH began, every later step 8 to 24 cycles after
   the last window (where ring and reference ran). On the RTL before the fixes
-  this bench fails 10 of its 180 checks, all of them new ones.
+  this bench fails 10 of its 180 checks, all of them new ones. Added with
+  the end-code rule (10b), the ring scaled so that the target sits at the
+  bank's ends: band 31's top at +0.8 V 1.3 % above 800 MHz (counts 64 or 65)
+  and band 0's bottom at -0.8 V 1.3 % under 500 MHz (63 or 64), each LOCKED
+  on its end band with one CLOSE and no CAL_FAIL; the same ends 2 % short
+  of the target (62 or 63, 65 or 66), each CAL_FAIL from CHECK with the loop
+  never closed; and bands 30 and 31 rising only 1.2 % above vctl = 0, so
+  that the search ends on 30, the check moves once to 31 and 31 closes on
+  a short margin. The RTL before the rule fails the three lock cases (3 of
+  190); a copy that closes every end code whatever its counts fails the two
+  out-of-reach cases and the older ring too slow / too fast cases (7).
 - **RTL against netlist** (part of `python3 rtl/tb/run.py`, rtl/tb/seq_cmp.sv):
   the netlist beside the RTL on the same inputs through the whole sequence
-  bench, every output compared at every falling ref edge (19,692
-  cycles): 0 mismatches with zero cell delays. With unit delays the two
+  bench, every output compared at every falling ref edge (22,597
+  cycles with the end-code cases; 19,692 before): 0 mismatches with zero
+  cell delays. With unit delays the two
   differ by a cycle or a count at some crossings, which the crossings allow
   (docs/failures/logic-stale-netlist.md). A netlist of the RTL before the fix
   in docs/failures/logic-apply-two-cycles.md shows mismatches from the first
@@ -324,13 +352,60 @@ slow and fast Liberty corners is not run yet.
     (the 28/29 target locks; band 0's bottom and band 31's top at N = 10 and
     16 still fail: 32 cycles are under one time constant of that tie, and the
     stiffer ties are the circuit's half of the fix).
+- **With the end-code rule** (HIPQ design review, T1; model figures, single
+  `signoff sim` runs of 2026-12-21 on this machine, shared with other runs
+  (load 1 to 7), the ring extracted from its layout, the other blocks
+  schematic):
+  - the logic bench (`signoff sim signoff/hipq.toml logic`, its own short tt
+    fit), run of 20:02: `failures = 0` of 26 checks, `reset_unknowns = 0`,
+    8 min 34 s (fit 318 s, of it the ring's 40 points in 2 ngspice runs
+    239 s; case logic 187 s). Before the rule and the shorter fit (run of
+    16:30): 0 of 22 checks, 8 min 54 s (fit 392 s, the ring's 50 points in
+    2 runs 323 s; case logic 136 s). Between them (run of 19:47, the same
+    fit with a first guess of 600 MHz): 9 min 4 s. The fit now reads N = 10,
+    15 and 16 only, the ratios its cases run at, and schedules every ring
+    point with a margin of 1.3; the bench's wall time changes little
+    because its four new checks add 30 to 50 s to the case. The harness on
+    the fit of 16:30 (`+case=logic +only=...`, not a bench run): the RTL
+    before the rule fails end_top_short_margin_locks and
+    end_bottom_short_margin_locks (CAL_FAIL from CHECK on bands 31 and 0);
+    a copy that closes every end code whatever its counts fails
+    cal_fail_just_above_band_top, cal_fail_just_below_band_bottom and
+    cal_fail_below_band_bottom (it closes, and the model, which continues a
+    band's end segment, locks beyond the tie).
+  - the model bench at tt, ss_hot and ff_cold (`signoff sim signoff/hipq.toml
+    model --corner C`, runs of 17:46, 18:23 and 19:01; 36.8, 31.6 and 44.8
+    minutes with the machine loaded, run with `patience = 3` in a copy of the
+    configuration since the first try at tt passed the bench's 24 minutes):
+    `logic_failures = 0` at each (CI's run before the rule: 4, 4, 0). The
+    corner case's four band-end targets, 2.5 % inside band 0's bottom and
+    band 31's top at N = 10 and 16, lock at every corner (band 0 at vctl
+    -0.560, -0.526 and -0.566 V, band 31 at +0.542, +0.505 and +0.519 V at tt,
+    ss_hot and ff_cold), and by hipq.loopgain's mirror no N from 10 to 16 can
+    end in CAL_FAIL at any window phase. At ss_hot N = 16 can only use band
+    31, 821.98 MHz at the tie's 0.7596 V (65.8 counts of 64): 66 passes and
+    65 now closes. Other figures of these runs: coldstart_us 17.561, 19.101,
+    12.301; relock_us 2.080, 2.560, 1.780; bandwidth 1.854 to 2.121, 1.493 to
+    1.771, 1.958 to 2.182 MHz; peaking 0.996, 0.972, 1.172 dB. The model's
+    tie is one pole of the circuit's area (pre_tau_s 175.4, 231.6 and
+    128.2 ns); the circuit's slower tail (HIPQ design review, T2) is not in
+    these runs, and with it the check would count lower at the high tie and
+    higher at the low one, toward a margin that is short.
 - **Tests**: tests/test_logic.py (pytest): the log checker's and the two
   result readers' known answers and garbled inputs, the reset test on RTL and
   netlist, a missing and a garbled netlist (must fail with no figure), the
   synthesis check, the sequence bench on the RTL, and the planted fault;
-  and three edited copies of the sequencer that the sequence bench must
-  fail: the check's wait back at 8 cycles, fb always read live, and the
-  extra search granted again on reaching LOCKED (38 passed, 71 s).
+  and five edited copies of the sequencer that the sequence bench must
+  fail: the check's wait back at 8 cycles, fb always read live, the
+  extra search granted again on reaching LOCKED, an end code that fails on
+  its margin (the rule undone) and an end code that closes whatever its
+  counts (40 passed, 360 s on the shared machine). tests/test_loopgain.py
+  holds the mirror's known answers at the bank's ends (an end code whose
+  counts bracket W closes at both ends, one out of reach fails, one a count
+  short closes but cannot hold the target, a middle code moves once and
+  the end code it reaches closes, band 31 whose counts ask to move down
+  moves down), and tests/test_logic_bench.py the short fit's plan (the six
+  end targets, N = 10, 15 and 16 only) and its schedule margins.
 - **Lint**: `verilator --lint-only -Wall` on rtl/*.sv: no warning (one
   waived in hipq_freeze.sv: rst_n is both the hold's load and its value).
 
@@ -356,8 +431,15 @@ gives `failures = 2` (watch_healthy and watch_stopped at fb = 25 MHz).
   (c_lo and the high count) if the model shows the gain spread needs it.
 - ok is read only in BIAS; a bias that drops later is not watched.
 - The check's thresholds (62 and 66 of 64) guarantee only about 1.6 % of
-  reach past the target on each side and fail a band whose end lies 2.5 %
-  past it when its count rounds down (docs/failures/logic-check-band-end-quantised.md).
+  reach past the target on each side. Between bands this only moves the
+  choice to the neighbour. At the bank's ends a target less than one count
+  (1.6 %) past an end band's tie can read counts that bracket W and close,
+  and the loop then has to hold vctl beyond the tie. The model, which
+  continues the band's end segment and keeps the pump's current to within
+  0.15 V of a rail, locks there (a copy of the logic that closed every end
+  code locked 2 % past the tie in the model); the circuit beyond the
+  window's edge is not measured. hipq.loopgain counts such a close as a way
+  to fail.
 - fb dead is not readable in a register; a ring that stalls shows as
   LOCKING time-outs and CAL_FAIL.
 - With the divider held (BIAS, CLOSE, RESTART, APPLY, CAL_FAIL) fb does not

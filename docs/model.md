@@ -174,10 +174,20 @@ it counts only with 20 cycles or more.
   at N = 10 and 16. Targets: between bands lo+2/lo+3, mid/mid+1 and
   hi-3/hi-2 (midway between the centres, and 0.3 % under the upper centre,
   where the search keeps the lower band, HIPQ design review R1); band lo's
-  bottom and band hi's top, 2.5 % inside (the check's 2 % and 0.5 %); the
-  leak (L2): the band override holds the band nearest N x fref_hz while the
-  target sits at +0.7 and -0.7 V in it. `logic_failures` counts the failed
-  checks and assertions.
+  bottom and band hi's top at -0.8 and +0.8 V, 2.5 % inside (the check's
+  2 % and 0.5 %; at the bank's ends the check closes on counts that bracket
+  W, docs/logic.md); the leak (L2): the band override holds the band
+  nearest N x fref_hz while the target sits at +0.7 and -0.7 V in it.
+  `logic_failures` counts the failed checks and assertions.
+
+The model bench's figure `logic_failures` is the corner case's count (or its
+FAIL lines, if more), plus the FAIL lines and assertion failures of the
+coldstart and relock cases, plus one for each N from 10 to 16 whose
+calibration can end in CAL_FAIL at some window phase. The cases run one
+window phase each; the last term reads every phase from the corner's fit
+with hipq.loopgain's mirror of the search and the check (each count floor
+or ceil of its mean), and the bench's log gives each such N with the counts
+that lead to the failure.
 - **logic**: the logic's bench (below); `failures` counts failed checks and
   assertions.
 
@@ -200,13 +210,17 @@ it counts only with 20 cycles or more.
 
 ## The logic's bench (case logic)
 
-Around a short tt fit of its own (the model bench writes it), at N = 16 and
+Around a short tt fit of its own (the logic bench writes it), at N = 16 and
 50 MHz unless said:
 
 | check | what must hold |
 |---|---|
 | cal_fail_above_band_top | target 8 % above the top band's top: CAL_FAIL within 2000 cycles, cal_fail high, never LOCKED |
 | cal_fail_below_band_bottom | N = 10, target 8 % under band 0's bottom: the same |
+| end_top_short_margin_locks | target 1.5 % under band 31's frequency at the high tie (+pre_v): the high count (64 or 65) misses the 2 % margin, there is no code above, the counts bracket 64: one CLOSE, LOCKED on band 31 within 1500 cycles with the ring at N fref and the phase held, no CAL_FAIL |
+| end_bottom_short_margin_locks | N = 10, target 1.5 % above band 0's frequency at the low tie (-pre_v), low count 63 or 64: the same on band 0 |
+| cal_fail_just_above_band_top | target 2 % above band 31's frequency at the high tie (count 62 or 63): CAL_FAIL from CHECK on band 31 within 2000 cycles, no CLOSE, no LOCKING |
+| cal_fail_just_below_band_bottom | N = 10, target 2 % under band 0's frequency at the low tie (count 65 or 66): the same on band 0 |
 | ref_loss_S, for S in BIAS, SEARCH, CHECK, CLOSE, LOCKING, LOCKED, FREEZE, RESTART, APPLY, CAL_FAIL | 16 losses of 2 us in S, returning at phases k/16; the watch flags every loss in which the divider ran; after a loss in LOCKED, FREEZE within 20 cycles and LOCKED within 300 more; CAL_FAIL held after a loss in CAL_FAIL; LOCKED within 1500 cycles after the last return; no assertion fails |
 | locked_100us_no_false_loss | 100 us in LOCKED: no state change, no lor, locked and en high (R2) |
 | watch_healthy_ref_fb_20_170mhz | fb forced to 20, 25, ... 170 MHz in SEARCH: 1 us of healthy reference raises no lor and no FREEZE |

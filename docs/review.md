@@ -9,7 +9,7 @@ README's results come from.
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| R1 | the band check rejected good bands | CHECK counts at both ends of the window with 2 % to spare and one move (rtl/hipq_seq.sv); the model bench's corner case at every corner's fit: cold start at N = 10 to 16, targets between bands, at band 0's low end and band 31's top; cold_start row | CI: cold start met at every corner (17.42 / 19.44 / 12.50 us at tt / ss_hot / ff_cold, model); targets between bands lock; the targets 2.5 % inside band 0's low end and band 31's top end in CAL_FAIL at some corners (logic_corner, listed: the check's count of 64 resolves 1.6 %, docs/failures/logic-check-band-end-quantised.md) |
+| R1 | the band check rejected good bands | CHECK counts at both ends of the window with 2 % to spare and one move (rtl/hipq_seq.sv); the model bench's corner case at every corner's fit: cold start at N = 10 to 16, targets between bands, at band 0's low end and band 31's top; cold_start row | CI: cold start met at every corner (17.42 / 19.44 / 12.50 us at tt / ss_hot / ff_cold, model); targets between bands lock; the targets 2.5 % inside band 0's low end and band 31's top ended in CAL_FAIL at some corners (the check's count of 64 resolves 1.6 %, docs/failures/logic-check-band-end-quantised.md); with the end-code rule (an end code whose counts bracket W closes, HIPQ design review, T1) they lock at every corner: logic_failures 0 / 0 / 0 at tt / ss_hot / ff_cold (model bench, single `signoff sim` runs of 2026-12-21, extracted ring, model), no N that can end in CAL_FAIL at any window phase |
 | R2 | the loss-of-reference watch was blind in lock and lost its clock | the watch: a ref toggle flipping every second ref edge, 8 fb cycles without change (rtl/hipq_refwatch.sv); logic bench checks ref_loss_* (every state, 16 return phases), locked_100us_no_false_loss, watch_healthy_ref_fb_20_170mhz, watch_stopped_ref_fb_20_170mhz; relock row | CI: logic bench failures = 0 (22 checks pass, at tt); relock 2.18 / 2.44 / 1.78 us (model) |
 | R3 | restart and pump enable a cycle apart mis-paired the PFD's first edges | rstn and en rise on one ref edge (rtl/hipq_seq.sv); the harness asserts it in every case, and the relock case prints the first pump pulse after a restart against two ring periods | CI: no assertion failed in any case at any corner (model bench logs); first pulse 0.3 to 1.9 ns against 2.5 to 4 ns |
 | R4 | writing N or the band override while locked hung the loop | NDIV and BANDOVR shadowed and applied by the sequencer (rtl/hipq_regs.sv); logic bench checks n_write_10_to_16, n_write_16_to_10, n_write_15_to_16, override_on, override_off, n17_refused | CI: logic bench failures = 0 (every named check passes, at tt) |
