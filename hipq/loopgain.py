@@ -29,10 +29,16 @@ steps from code 16: each holds vctl at 0, counts fb over W reference cycles
 is below W. The check counts the chosen code at the pre ties 11 and 10
 (vctl near -0.8 and +0.8 V; the ladder follows the supply) over 64 cycles
 and passes if the two counts bracket W with 2 % to spare on each side
-(at most 62 and at least 66); else it moves one code toward the target and
-checks once more; else calibration fails. Where both ends miss, the logic
-moves by the mean of the two counts; here both moves are kept as possible. A count of fb over W reference cycles at a ring
-frequency f and ratio N is floor(x) or ceil(x), x = W f / (N f_ref),
+(at most 62 and at least 66); else it moves one code toward the target (up
+when the two counts add to less than 2W) and checks once more; else
+calibration fails. At the bank's ends, where that move would run past code
+0 or 31, the code closes the loop if its counts bracket W (low count at most
+W, high at least W), whether the search or the move brought it there; an
+end code whose counts do not bracket W fails. A code closed that way locks
+if the target lies between its frequencies at the two ties; if not, LOCKING
+times out, the logic searches once more, and the same counts can come again,
+so it counts here as a way to fail. A count of fb over W reference cycles at
+a ring frequency f and ratio N is floor(x) or ceil(x), x = W f / (N f_ref),
 depending on where the window falls; calibration can choose every code that
 some such sequence of counts leads to.
 """
@@ -360,63 +366,97 @@ def search_results(f_zero, n, fref=F_REF):
     return finals, visited
 
 
-def _check_outcomes(f_lo, f_hi, n, fref=F_REF):
-    """Possible outcomes of one check: 'pass', 'up' (one code faster) or
-    'down' (one code slower), from the counts at the window's two ends."""
+def _check_outcomes(f_lo, f_hi, code, n, fref=F_REF):
+    """Possible outcomes of one check of `code`, from the counts at the two
+    ties (ring at f_lo and f_hi, Hz): 'pass', 'up' or 'down' (a move to the
+    next code), 'end' (an end code whose counts bracket W closes although a
+    margin is short) or 'fail' (an end code whose counts do not). Returns
+    {outcome: [(low count, high count), ...]}."""
     w = CHECK_WINDOW
-    out = set()
+    out = {}
     for klo in counts(f_lo, n, w, fref):
         for khi in counts(f_hi, n, w, fref):
-            lo_ok = klo < w * (1 - CHECK_SPARE)
-            hi_ok = khi > w * (1 + CHECK_SPARE)
-            if lo_ok and hi_ok:
-                out.add("pass")
+            if klo < w * (1 - CHECK_SPARE) and khi > w * (1 + CHECK_SPARE):
+                outcome = "pass"
             else:
-                if not hi_ok:
-                    out.add("up")      # too slow even at the top: a faster code
-                if not lo_ok:
-                    out.add("down")    # too fast even at the bottom: a slower code
+                move = "up" if klo + khi < 2 * w else "down"
+                if code + (1 if move == "up" else -1) in CODES:
+                    outcome = move
+                else:
+                    outcome = "end" if klo <= w <= khi else "fail"
+            out.setdefault(outcome, []).append((klo, khi))
     return out
 
 
-def check_results(f_end, code, n, fref=F_REF):
+def _counts_text(pairs):
+    return " or ".join(f"{lo} and {hi}" for lo, hi in pairs)
+
+
+def check_results(f_end, code, n, fref=F_REF, why=None):
     """The codes that the check can settle on from the search's `code`, and
     whether it can fail. f_end(code) gives the ring's frequencies (Hz) at the
     two ties, low first, and may raise KeyError for a code not measured.
+    With a list `why`, each way to fail is appended to it as a sentence.
 
     Returns (chosen, can_fail, checked): chosen codes, True if some sequence
-    of counts ends in calibration failure, and the codes checked.
+    of counts ends in calibration failure (an end code closed whose ties do
+    not hold the target included), and the codes checked.
     """
     chosen, checked = set(), {code}
     can_fail = False
-    for first in _check_outcomes(*f_end(code), n, fref):
-        if first == "pass":
-            chosen.add(code)
+    target = n * fref
+    w = CHECK_WINDOW
+
+    def fail(text):
+        nonlocal can_fail
+        can_fail = True
+        if why is not None:
+            why.append(text)
+
+    def settle(c, outcome, pairs, path):
+        """pass, end or fail: the check ends on code c; False for a move."""
+        if outcome == "pass":
+            chosen.add(c)
+        elif outcome == "end":
+            f_lo, f_hi = f_end(c)
+            if f_lo <= target <= f_hi:
+                chosen.add(c)
+            else:
+                fail(f"{path}: end code {c} counts {_counts_text(pairs)} of {w} and closes, "
+                     f"but its ties reach {f_lo / 1e6:.2f} to {f_hi / 1e6:.2f} MHz against "
+                     f"{target / 1e6:.2f}: LOCKING times out")
+        elif outcome == "fail":
+            fail(f"{path}: end code {c} counts {_counts_text(pairs)} of {w}, "
+                 f"which do not bracket {w}, and there is no code beyond it")
+        else:
+            return False
+        return True
+
+    for first, pairs in sorted(_check_outcomes(*f_end(code), code, n, fref).items()):
+        path = f"search on {code}"
+        if settle(code, first, pairs, path):
             continue
         nxt = code + (1 if first == "up" else -1)
-        if nxt not in CODES:
-            can_fail = True
-            continue
         checked.add(nxt)
-        for second in _check_outcomes(*f_end(nxt), n, fref):
-            if second == "pass":
-                chosen.add(nxt)
-            else:
-                can_fail = True
+        path += f", counts {_counts_text(pairs)}, moved {first} to {nxt}"
+        for second, pairs2 in sorted(_check_outcomes(*f_end(nxt), nxt, n, fref).items()):
+            if not settle(nxt, second, pairs2, path):
+                fail(f"{path}: counts {_counts_text(pairs2)} of {w} ask for a second move")
     return chosen, can_fail, checked
 
 
-def calibration_choices(f_zero, f_end, n, fref=F_REF):
+def calibration_choices(f_zero, f_end, n, fref=F_REF, why=None):
     """Every code calibration can choose for ratio n: search then check.
 
     Returns (chosen, can_fail, needed): the codes, whether some sequence of
     counts leads to calibration failure, and every code whose frequency the
-    search and the check read.
+    search and the check read. With a list `why`, each way to fail is
+    appended to it.
     """
     finals, needed = search_results(f_zero, n, fref)
     chosen, can_fail = set(), False
     for code in sorted(finals):
-        c, fail, checked = check_results(f_end, code, n, fref)
+        c, fail, checked = check_results(f_end, code, n, fref, why)
         chosen |= c
         can_fail |= fail
         needed |= checked
