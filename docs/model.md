@@ -202,7 +202,6 @@ it counts only with 20 cycles or more.
   The trace has `t_s vctl_v` every 5 ns from the start, vctl as the ring
   reads it (the filter's published value). Also `tie_vctl_end_v` and
   `tie_pre_v`.
-
 - **logic**: the logic's bench (below); `failures` counts failed checks and
   assertions.
 
