@@ -10,7 +10,7 @@ a transient, so the figure is an estimate, printed as one, built from:
    and pre at 01, 11 and 10. The search (five binary steps from code 16 at
    the 01 tie) and the check (counts at the 11 and 10 ties) read the
    ring's frequency there and count it as hipq_seq does, over every window
-   phase (hipq.jitter.check_codes); every code calibration can close on
+   phase (hipq.loopgain.check_results); every code calibration can close on
    is estimated and the worst is printed. Then vctl for 800 MHz and the
    local Kvco from a secant across it. The ring is loaded as in the loop:
    hipq_qbuf, the lane loads on every phase, the divider's clock input
@@ -239,14 +239,14 @@ def calibrate(c, ties):
 
     finals, _ = lg.search_results(lambda b: f_at(b, "mid"), N, F_REF)
     log(f"search ends on band {sorted(finals)} (every window phase)")
-    codes, can_fail = set(), False
+    codes, why = set(), []
     for code in sorted(finals):
-        chosen, fail = jm.check_codes(lambda b: (f_at(b, "lo"), f_at(b, "hi")),
-                                      code, N, F_REF)
+        chosen, _, _ = lg.check_results(lambda b: (f_at(b, "lo"), f_at(b, "hi")),
+                                        code, N, F_REF, why)
         codes |= chosen
-        can_fail |= fail
-    if can_fail:
-        log("check: some window phase ends in CAL_FAIL at this corner")
+    for text in why:
+        log(f"check: a window phase ends in CAL_FAIL ({text}); the model bench "
+            "counts it under logic_failures")
     if not codes:
         raise bl.BenchError("calibration closes on no band at this corner")
     log(f"check closes on band {sorted(codes)}")

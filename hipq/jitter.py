@@ -44,8 +44,6 @@ from hipq import loopgain as lg
 K_BOLTZMANN = 1.380649e-23
 
 # the band check of hipq_seq: W_LAST, CHK_LO, CHK_HI, and the end codes
-CHECK_W, CHECK_LO, CHECK_HI = 64, 62, 66
-END_CODES = (0, 31)
 
 
 class JitterError(ValueError):
@@ -370,61 +368,6 @@ def pump_average(on, off, duty):
 
 # ---------------------------------------------------------------------------
 # Calibration as the logic runs it
-
-
-def check_step(count_lo, count_hi, code, tried):
-    """One CHECK of hipq_seq from its two counts of fb over CHECK_W
-    reference cycles, at the low tie (pre 11) and at the high tie (pre 10).
-
-    Returns 0 to close on `code`, +1 or -1 to check the next code up or
-    down, or None for CAL_FAIL. A pass needs count_lo <= CHECK_LO and
-    count_hi >= CHECK_HI; else the move goes up if the counts' sum is below
-    2 W. An end code whose move would leave the bank closes if its counts
-    bracket W (count_lo < W < count_hi); `tried`: the one move is spent.
-    """
-    for k in (count_lo, count_hi):
-        if not isinstance(k, (int, np.integer)) or k < 0:
-            raise JitterError(f"a check count must be a whole number: {k!r}")
-    if code not in lg.CODES:
-        raise JitterError(f"band code {code} outside 0..31")
-    if count_lo <= CHECK_LO and count_hi >= CHECK_HI:
-        return 0
-    up = count_lo + count_hi < 2 * CHECK_W
-    if code == (END_CODES[1] if up else END_CODES[0]):
-        return 0 if count_lo < CHECK_W < count_hi else None
-    if tried:
-        return None
-    return 1 if up else -1
-
-
-def check_codes(f_ties, code, n, fref=lg.F_REF):
-    """Every code that CHECK can close on from the search's `code`, over
-    every window phase (each count is the floor or the ceiling of
-    W f / (n fref)), and whether some phase ends in CAL_FAIL.
-
-    f_ties(code) gives the ring's frequencies (Hz) at the low and the high
-    tie. Returns (codes, can_fail)."""
-    chosen = set()
-    can_fail = False
-
-    def walk(code, tried):
-        nonlocal can_fail
-        f_lo, f_hi = f_ties(code)
-        if not 0 < f_lo < f_hi:
-            raise JitterError(f"band {code}: {f_lo:g} Hz at the low tie, "
-                              f"{f_hi:g} Hz at the high one")
-        for k_lo in lg.counts(f_lo, n, CHECK_W, fref):
-            for k_hi in lg.counts(f_hi, n, CHECK_W, fref):
-                step = check_step(k_lo, k_hi, code, tried)
-                if step == 0:
-                    chosen.add(code)
-                elif step is None:
-                    can_fail = True
-                else:
-                    walk(code + step, True)
-
-    walk(code, False)
-    return chosen, can_fail
 
 
 def worst_estimate(estimates):

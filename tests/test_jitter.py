@@ -1,7 +1,5 @@
 """Known answers for the jitter estimate's arithmetic (hipq/jitter.py)."""
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -331,71 +329,6 @@ def test_contributions_must_add_up(tmp_path):
         jm.noise_contributions(jm.read_raw(p))
     with pytest.raises(jm.JitterError):
         jm.noise_contributions({"frequency": np.ones(2)})
-
-
-# ---------------------------------------------------------------------------
-# The band check as hipq_seq runs it
-
-
-def test_check_constants_are_the_logics():
-    text = (Path(__file__).resolve().parent.parent / "rtl" / "hipq_seq.sv").read_text()
-    par = {k: int(v) for k, v in re.findall(
-        r"parameter int unsigned (W_LAST|CHK_LO|CHK_HI)\s*=\s*(\d+)", text)}
-    assert par == {"W_LAST": jm.CHECK_W, "CHK_LO": jm.CHECK_LO, "CHK_HI": jm.CHECK_HI}
-
-
-@pytest.mark.parametrize("lo, hi, code, tried, want", [
-    (62, 66, 16, False, 0),        # both margins: pass
-    (63, 66, 16, False, -1),       # too fast at the low tie: down
-    (62, 65, 16, False, +1),       # too slow at the high tie: up
-    (63, 65, 16, False, -1),       # both short, sum 128: down
-    (62, 65, 16, True, None),      # the move is spent
-    (60, 65, 31, False, 0),        # top code, counts bracket 64: closes
-    (60, 65, 31, True, 0),         # ... after the move as well
-    (60, 64, 31, False, None),     # 64 is not above 64
-    (63, 70, 31, False, -1),       # top code, the move goes down: a neighbour
-    (63, 68, 0, False, 0),         # bottom code, counts bracket 64
-    (64, 68, 0, False, None),
-    (60, 65, 0, False, +1),
-])
-def test_check_step(lo, hi, code, tried, want):
-    assert jm.check_step(lo, hi, code, tried) == want
-
-
-@pytest.mark.parametrize("lo, hi, code", [(62.5, 66, 16), (-1, 66, 16),
-                                          (None, 66, 16), (62, 66, 32)])
-def test_check_step_refuses_garbled_counts(lo, hi, code):
-    with pytest.raises(jm.JitterError):
-        jm.check_step(lo, hi, code, False)
-
-
-def test_check_codes_top_band_at_ss_hot():
-    # HIPQ design review, T1: band 31 at 760 and 821.8 MHz at the ties,
-    # 60.8 and 65.7 counts in 64: 65 asks for a move up, 66 passes
-    ties = {31: (760e6, 821.8e6)}
-    assert jm.check_codes(ties.__getitem__, 31, 16) == ({31}, False)
-    # 64.08 counts at the high tie: a count of 64 cannot close
-    ties = {31: (760e6, 801e6)}
-    assert jm.check_codes(ties.__getitem__, 31, 16) == ({31}, True)
-    # at N = 8 the counts double: too fast at both ties, one move down
-    ties = {31: (760e6, 821.8e6), 30: (380e6, 430e6)}
-    assert jm.check_codes(ties.__getitem__, 31, 8) == ({30}, False)
-
-
-def test_check_codes_moves_once():
-    ties = {20: (700e6, 780e6), 21: (740e6, 830e6), 22: (800e6, 870e6)}
-    assert jm.check_codes(ties.__getitem__, 20, 16) == ({21}, False)
-    assert jm.check_codes(ties.__getitem__, 22, 16) == ({21}, False)
-    # a second code that misses as well: CAL_FAIL, nothing chosen
-    ties[21] = (700e6, 790e6)
-    assert jm.check_codes(ties.__getitem__, 20, 16) == (set(), True)
-
-
-def test_check_codes_refuses_swapped_ties():
-    with pytest.raises(jm.JitterError):
-        jm.check_codes({31: (821.8e6, 760e6)}.__getitem__, 31, 16)
-    with pytest.raises(jm.JitterError):
-        jm.check_codes({31: (0.0, 760e6)}.__getitem__, 31, 16)
 
 
 def test_worst_estimate_in_both_orders():

@@ -1,6 +1,8 @@
 """Known answers for hipq.loopgain: the linear loop, local Kvco, and the bands
 calibration can choose."""
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -263,3 +265,12 @@ def test_bad_frequency_fails():
         lg.counts(0.0, 16, 32)
     with pytest.raises(lg.LoopError):
         lg.counts(float("nan"), 16, 32)
+
+
+def test_check_constants_are_the_logics():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "hipq_seq.sv").read_text()
+    par = {k: int(v) for k, v in re.findall(
+        r"parameter int unsigned (W_LAST|CHK_LO|CHK_HI)\s*=\s*(\d+)", text)}
+    w, spare = lg.CHECK_WINDOW, lg.CHECK_SPARE
+    assert par == {"W_LAST": w, "CHK_LO": math.floor(w * (1 - spare)),
+                   "CHK_HI": math.ceil(w * (1 + spare))}
