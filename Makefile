@@ -16,6 +16,8 @@ CELLS := hipq_bias hipq_pfd hipq_cp hipq_lf hipq_ring hipq_qbuf hipq_div
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# cores for pytest's workers and for signoff/hipq.toml's benches
+JOBS ?= $(shell nproc)
 
 .PHONY: all deps cells lock test pytest signoff plots clean synth reset-test seq-test layout loop-full
 all: cells
@@ -72,15 +74,27 @@ deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 pytest: deps
-	@t0=$$(date +%s); $(PYTHON) -m pytest -q tests || exit 1; \
+	@t0=$$(date +%s); $(PYTHON) -m pytest -q -n $(JOBS) --dist worksteal tests || exit 1; \
 	  echo "== pytest took $$(( $$(date +%s) - t0 )) s"
 
+# Every configuration at once: hipq.toml on all the cores, each other one (the
+# drawn ring's, a few minutes of one core) on one beside it, so that its time
+# hides under hipq.toml's instead of adding to it. Each run's report goes to
+# build/signoff-NAME.log and is printed whole when the run ends, in order.
 signoff: cells layout
-	@for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; t0=$$(date +%s); \
-	  signoff run $$c || exit 1; \
-	  echo "== $$c took $$(( $$(date +%s) - t0 )) s"; \
-	done
+	@mkdir -p build; pids=""; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); j=1; [ $$n = hipq ] && j=$(JOBS); \
+	  ( t0=$$(date +%s); signoff run $$c -j $$j >build/signoff-$$n.log 2>&1; rc=$$?; \
+	    echo "== $$c took $$(( $$(date +%s) - t0 )) s (exit $$rc)" >>build/signoff-$$n.log; exit $$rc ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	fail=0; set -- $$pids; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); wait $$1 || fail=1; shift; \
+	  echo "== signoff run $$c"; cat build/signoff-$$n.log; \
+	done; \
+	exit $$fail
 
 test: deps cells synth pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
