@@ -114,6 +114,43 @@ def crossings(t, v, level, edge="rise") -> np.ndarray:
     return t[i] + (level - v0) / (v1 - v0) * (t[i + 1] - t[i])
 
 
+def crossings_cubic(t, v, level, edge="rise") -> np.ndarray:
+    """The crossings of crossings(), each time refined on the cubic through
+    the samples k-1, k, k+1 and k+2 about the interval [k, k+1] that holds
+    it: the cubic's root in that interval (the one nearest the straight
+    line's where it has more). The first and last intervals of the record
+    keep the straight line's time.
+
+    On an edge sampled a few times over its rise, the straight line's error
+    falls with the square of the step and the cubic's with its fourth power;
+    on a straight ramp the two agree.
+    """
+    lin = crossings(t, v, level, edge)
+    t, v = _waveform(t, v)
+    level = float(level)
+    high = v >= level
+    if edge == "rise":
+        idx = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        idx = np.flatnonzero(high[:-1] & ~high[1:])
+    out = lin.copy()
+    for n, k in enumerate(idx):
+        if k < 1 or k + 2 >= t.size:
+            continue
+        ts = t[k - 1:k + 3]
+        h = ts[2] - ts[1]
+        x = (ts - ts[1]) / h
+        # the cubic through four points, in x = 0 at sample k, 1 at k + 1
+        roots = np.roots(np.polyfit(x, v[k - 1:k + 3] - level, 3))
+        roots = roots[np.abs(roots.imag) <= 1e-7].real
+        roots = roots[(roots >= -1e-9) & (roots <= 1 + 1e-9)]
+        if roots.size == 0:
+            raise MeasureError(f"no cubic root in [{ts[1]:.6g}, {ts[2]:.6g}] s")
+        x_lin = (lin[n] - ts[1]) / h
+        out[n] = ts[1] + h * float(roots[np.argmin(np.abs(roots - x_lin))])
+    return out
+
+
 def frequency(t, v, level, t_start=None, t_stop=None, min_cycles=4) -> float:
     """Frequency (Hz) from the rising crossings of `level` inside
     [t_start, t_stop]: (n - 1) / (last - first). Needs at least

@@ -170,6 +170,38 @@ def secant(points, target, gain, lo, hi):
     return float(min(hi, max(lo, v1 + y1 / slope)))
 
 
+def tune_next(points, target, gain, lo, hi, aim, near):
+    """The tuning's next step on one band, from its runs so far (a list of
+    (vctl, Hz), in order; the first is the band's run at vctl = 0):
+
+    - ("measure", v): the last run lies within aim of the target (v: its
+      control), or within near of it with two runs or more, whose secant
+      gives v from the band's own slope with no further run to check it;
+    - ("run", v): one more search run, at v = secant(points, ...);
+    - ("clipped", v): the secant's control repeats one already run (it was
+      clipped to [lo, hi]); v is the control of the run nearest the target
+      on a log scale.
+
+    aim and near are shares of the target, 0 < aim <= near."""
+    target = _positive("target", target)
+    aim, near = _positive("aim", aim), _positive("near", near)
+    if aim > near:
+        raise QuadError(f"aim {aim} must not exceed near {near}")
+    if not points:
+        raise QuadError("no run to step from")
+    v1, f1 = points[-1]
+    miss = abs(_positive("frequency", f1) / target - 1)
+    if miss <= aim:
+        return "measure", float(v1)
+    v = secant(points, target, gain, lo, hi)
+    if len(points) >= 2 and miss <= near:
+        return "measure", v
+    if any(abs(v - p[0]) < 1e-6 for p in points):
+        best = min(points, key=lambda p: abs(math.log(_positive("frequency", p[1]) / target)))
+        return "clipped", float(best[0])
+    return "run", v
+
+
 def _positive(name, x):
     try:
         x = float(x)

@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from hipq.measure import (MeasureError, average_power, crossings, frequency,
+from hipq.measure import (MeasureError, average_power, crossings, crossings_cubic, frequency,
                           lock_error, read_wrdata,
                           ref_sidebands_dbc, ref_spur_dbc)
 
@@ -95,6 +95,43 @@ def test_crossings_interpolates_and_orders_edges():
 def test_crossings_rejects(args):
     with pytest.raises(MeasureError):
         crossings(*args)
+
+
+def test_crossings_cubic_refines_a_coarsely_sampled_edge():
+    # a tanh edge of 40 ps time constant centred at 1.0 ns, sampled every
+    # 12.5 ps from a phase off the grid, read at a third of the swing (off
+    # its inflection): the straight line misses the time by 0.32 ps, the
+    # cubic by 0.034 ps
+    t = np.arange(0, 2e-9, 12.5e-12) + 3.1e-12
+    v = 0.9 + 0.9 * np.tanh((t - 1.0e-9) / 40e-12)
+    exact = 1.0e-9 + 40e-12 * math.atanh((0.6 - 0.9) / 0.9)
+    lin = crossings(t, v, 0.6, "rise")[0]
+    cub = crossings_cubic(t, v, 0.6, "rise")[0]
+    assert abs(lin - exact) > 5 * abs(cub - exact)
+    assert cub == pytest.approx(exact, abs=5e-14)
+    fall = crossings_cubic(t, 1.8 - v, 1.2, "fall")
+    assert fall == pytest.approx([exact], abs=5e-14)
+
+
+def test_crossings_cubic_agrees_on_a_ramp_and_keeps_the_ends_linear():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 0.5, 1.0, 1.5, 2.0, 2.5])
+    assert crossings_cubic(t, v, 1.25, "rise") == pytest.approx([2.5])
+    # no sample before the first interval or after the last: the line's time
+    v = np.array([0.0, 4.0, 5.0, 5.0, 5.0, 0.0])
+    assert crossings_cubic(t, v, 1.0, "rise").tolist() == [0.25]
+    assert crossings_cubic(t, v, 1.0, "fall").tolist() == [4.8]
+
+
+@pytest.mark.parametrize("args", [
+    ([0, 1, 2, 3], [0, 1, 0, 1], 0.5, "up"),
+    ([0, 1, 2, 3], [0, 1, 0], 0.5, "rise"),
+    ([0, 1, 2, 3], [0, np.nan, 0, 1], 0.5, "rise"),
+    ([0, 2, 1, 3], [0, 1, 0, 1], 0.5, "rise"),
+])
+def test_crossings_cubic_rejects(args):
+    with pytest.raises(MeasureError):
+        crossings_cubic(*args)
 
 
 def test_frequency_ngspice_pulse():

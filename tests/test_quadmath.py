@@ -7,7 +7,7 @@ import pytest
 
 from hipq.measure import MeasureError
 from hipq.quadmath import (QuadError, band_estimate, cycles, nearest_band,
-                           next_band, quad_errors, secant, spacings_deg)
+                           next_band, quad_errors, secant, spacings_deg, tune_next)
 
 F = 800e6
 T = 1 / F
@@ -194,3 +194,35 @@ def test_secant_ignores_a_slope_of_the_wrong_sign_and_fails_on_garbage():
         secant([(0.0, 0.0)], F, 0.10, -0.8, 0.8)
     with pytest.raises(QuadError):
         secant([(0.0, F)], F, -0.1, -0.8, 0.8)
+
+
+def test_tune_next_runs_then_measures_the_secants_point():
+    f = lambda x: F / 1.02 * math.exp(0.11 * x)      # noqa: E731
+    # one point (the band at vctl = 0, 2 % slow): a run at the design step
+    step, v = tune_next([(0.0, f(0.0))], F, 0.10, -0.8, 0.8, 0.001, 0.005)
+    assert step == "run" and v == pytest.approx(math.log(1.02) / 0.10)
+    # that run lands 0.2 % short: within near, the secant is measured unrun
+    pts = [(0.0, f(0.0)), (v, f(v))]
+    assert abs(f(v) / F - 1) == pytest.approx(0.0020, abs=1e-4)
+    step, v2 = tune_next(pts, F, 0.10, -0.8, 0.8, 0.001, 0.005)
+    assert step == "measure" and f(v2) == pytest.approx(F, rel=1e-9)
+    # outside near, another run; within aim, the last run's own control
+    assert tune_next(pts, F, 0.10, -0.8, 0.8, 0.001, 0.001)[0] == "run"
+    assert tune_next([(0.0, F * 1.0009)], F, 0.10, -0.8, 0.8, 0.001, 0.005) == ("measure", 0.0)
+    # one point within near but no slope of its own yet: a run, not a guess
+    assert tune_next([(0.0, F * 1.004)], F, 0.10, -0.8, 0.8, 0.001, 0.005)[0] == "run"
+
+
+def test_tune_next_stops_at_the_windows_end_and_fails_on_garbage():
+    # far too slow: the step clips at +0.8 V, run once; the next clips again
+    pts = [(0.0, F / 2)]
+    assert tune_next(pts, F, 0.10, -0.8, 0.8, 0.001, 0.005) == ("run", 0.8)
+    pts.append((0.8, F / 1.9))
+    assert tune_next(pts, F, 0.10, -0.8, 0.8, 0.001, 0.005) == ("clipped", 0.8)
+    for bad in ([], [(0.0, float("nan"))], [(0.0, -F)]):
+        with pytest.raises(QuadError):
+            tune_next(bad, F, 0.10, -0.8, 0.8, 0.001, 0.005)
+    with pytest.raises(QuadError):
+        tune_next([(0.0, F)], F, 0.10, -0.8, 0.8, 0.005, 0.001)   # aim above near
+    with pytest.raises(QuadError):
+        tune_next([(0.0, F)], F, 0.10, -0.8, 0.8, 0.0, 0.005)

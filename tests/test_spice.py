@@ -4,7 +4,8 @@ import math
 import pytest
 
 from hipq.measure import MeasureError
-from hipq.spice import SpiceError, log_problems, measured, run
+from hipq.spice import Session, SpiceError, log_problems, measured, run
+from hipq.measure import read_wrdata
 
 RC = """* RC step
 .option method=trap
@@ -115,3 +116,71 @@ Warning: a warning is not a failure
 """
     assert len(log_problems(text)) == 5
     assert log_problems("vmax = 1.0\nNo. of Data Rows : 89\n") == []
+
+
+# --- Session: one ngspice process, blocks of commands ---------------------
+
+CIRCUIT = """* RC charged from a dc source
+V1 in 0 dc 1
+R1 in out 1k
+C1 out 0 1p
+.ic v(out)=0
+{extra}
+.end
+"""
+SETUP = ["set num_threads=1", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+         "option noinit"]
+
+
+def _circuit(tmp_path, extra=""):
+    path = tmp_path / "rc.cir"
+    path.write_text(CIRCUIT.format(extra=extra))
+    return path
+
+
+def _end_value(path):
+    return float(read_wrdata(path)["v(out)"][-1])
+
+
+def test_session_runs_blocks_in_one_process(tmp_path):
+    with Session(_circuit(tmp_path), tmp_path / "rc.log") as s:
+        s.send(SETUP)
+        s.send(["tran 10p 3n 0 10p", "wrdata a.txt v(out)", "destroy all"])
+        # the next block sees the first one's results on disk, and alter holds
+        assert _end_value(tmp_path / "a.txt") == pytest.approx(1 - math.exp(-3), rel=1e-3)
+        s.send(["alter v1 dc=2", "tran 10p 3n 0 10p", "wrdata b.txt v(out)", "destroy all"])
+    assert _end_value(tmp_path / "b.txt") == pytest.approx(2 * (1 - math.exp(-3)), rel=1e-3)
+    log = (tmp_path / "rc.log").read_text()
+    assert log.count("No. of Data Rows") == 2 and "alter v1 dc=2" in log
+
+
+def test_session_error_in_a_block_raises(tmp_path):
+    with pytest.raises(SpiceError, match="no such device"):
+        with Session(_circuit(tmp_path), tmp_path / "rc.log") as s:
+            s.send(SETUP)
+            s.send(["alter vnone dc=2"])
+    with pytest.raises(SpiceError, match="(?i)tstop"):
+        with Session(_circuit(tmp_path), tmp_path / "rc.log") as s:
+            s.send(["tran 10p"])
+
+
+def test_session_circuit_error_or_missing_files_raise(tmp_path):
+    with pytest.raises(SpiceError, match="(?i)error"):
+        with Session(_circuit(tmp_path, "X1 out 0 nosuchsubckt"), tmp_path / "x.log") as s:
+            s.send(SETUP)
+    with pytest.raises(SpiceError):
+        Session(tmp_path / "none.cir", tmp_path / "none.log")
+    with pytest.raises(SpiceError):
+        Session(_circuit(tmp_path), tmp_path / "n.log", ngspice=str(tmp_path / "no-ngspice"))
+    with pytest.raises(SpiceError, match="one line"):
+        with Session(_circuit(tmp_path), tmp_path / "rc.log") as s:
+            s.send(["tran 10p 3n\nquit"])
+
+
+def test_session_after_quit_raises(tmp_path):
+    with Session(_circuit(tmp_path), tmp_path / "rc.log") as s:
+        s.send(SETUP)
+        with pytest.raises(SpiceError):
+            s.send(["quit"])          # ngspice ends inside the block
+        with pytest.raises(SpiceError):   # has exited, or ends while this block is read
+            s.send(["echo late"])
