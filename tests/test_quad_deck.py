@@ -46,10 +46,17 @@ def test_circuit_carries_the_loads_wires_and_kick(corner):
     assert "res_high_po" in d and ".temp" not in d
 
 
-def test_circuit_is_the_same_text_for_every_process(corner):
-    a = quad.deck(corner, [("a", 22, 0.0, 1e-9, 2e-9, 1e-11)])
-    b = quad.deck(corner, [("b", 5, -0.3, 1e-9, 3e-9, 2e-11), ("c", 22, 0.1, 1e-9, 2e-9, 1e-11)])
-    assert a.split(".control")[0] == b.split(".control")[0]
+def test_circuit_has_no_runs_and_runs_carry_their_settings(corner):
+    # the circuit is read once by the sample's session: no analysis of its own
+    d = quad.circuit(corner)
+    assert ".control" not in d and "tran" not in d
+    lines = quad.run_lines(corner, "a", 22, 0.1, 14e-9, 29e-9, 12.5e-12)
+    assert lines[:5] == quad.settings(22, 0.1, 1.8)[:5]
+    assert "alter vvcp dc=0.95000" in lines and "alter vvcn dc=0.85000" in lines
+    assert "tran 1.25e-11 2.9e-08 1.4e-08 1.25e-11" in lines
+    wr = [ln for ln in lines if ln.startswith("wrdata")]
+    assert wr == [f"wrdata {corner['dir']}/a.txt " + " ".join(f"v({p})" for p in quad.SAVED)]
+    assert lines[-1] == "destroy all"
 
 
 def test_settings_band_bits_and_control_polarity():
@@ -79,6 +86,10 @@ def test_edges_read_back_in_phase_order(corner):
     # each phase's first rising crossing lags the one before by a quarter period
     assert e[1][0] - e[0][0] == pytest.approx(0.25 / f, rel=1e-3)
     assert e[3][0] - e[2][0] == pytest.approx(0.25 / f, rel=1e-3)
+    # the measurement run's reading: the same edges, refined on cubics
+    c = quad.edges(corner, "run", interpolate=quad.ms.crossings_cubic)
+    assert c[1][0] - c[0][0] == pytest.approx(0.25 / f, rel=1e-4)
+    assert c[2][0] - e[2][0] == pytest.approx(0.0, abs=1e-13)
 
 
 def test_edges_of_a_missing_or_garbled_file_fail(corner):

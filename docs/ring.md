@@ -149,26 +149,45 @@ vcn come through 0.14 kOhm of kit poly onto 2 pF of kit MIM each, centred
 on vdd/2; the band bits through 1 kOhm of kit poly. Every run starts the
 ring from a differential state (`benchlib.ring_kick`).
 
-The bench finds 800 MHz itself for each sample, one ngspice process a step,
-all single-threaded and one after another. Every process of a sample reads
-the same circuit text (only the .control lines differ), so each draws the
-same mismatch: a band run alone and the same run after another band's run
-in one process gave 804.743 MHz both times at seed 1, and 812.17 MHz at
-seed 2.
+The bench finds 800 MHz itself for each sample, in one ngspice process
+run in pipe mode (`hipq.spice.Session`, tested in `tests/test_spice.py`):
+the circuit is read once, so the sample draws its mismatch once, and the
+runs follow one another in it, band bits and control set by alter, each
+sent once the bench has read the last run's edges. Single-threaded, one
+run after another. Before the session, each step was its own process
+reading the same circuit text, which drew the same mismatch (a band run
+alone and the same run after another band's run in one process gave
+804.743 MHz both times at seed 1, and 812.17 MHz at seed 2); the session's
+search runs read the same frequencies as those processes, to the printed
+0.01 MHz, for seeds 1 to 6 (below).
 
-1. Survey: bands 15 and 31 at vctl = 0 (24 ns runs, steps of 20 ps at
-   most, frequency over the last 10 ns); the geometric line through them
-   gives a first band.
-2. Bands: that band at vctl = 0, then its neighbour towards 800 MHz, until
-   the band nearest 800 MHz on a log scale is bracketed.
-3. Tune: the control, first by the design's Kvco/f of 0.10 per volt, then
-   by secant steps, until a run is within 0.1 % (at most four runs).
-4. Measure: the same band and control, 20 ns to settle, then 40 cycles at
-   1/200 of a period a step at most. The frequency comes from ck0; the four
-   spacings ck0 -> ck90 -> ck180 -> ck270 -> ck0 (rising edges at vdd/2) are
-   taken as shares of each cycle's own period and averaged over the
-   cycles. The run must lie within 0.5 % of 800 MHz and the spacings'
-   standard error under 0.02 degrees, or the bench fails.
+1. Survey: bands 27 and 28 at vctl = 0, in one block (24 ns runs, steps of
+   20 ps at most, frequency over the last 10 ns). On the drawn ring they
+   bracket 800 MHz at tt in all 30 of the row's samples (CI's clean-clone
+   run of 2026-12-21 at commit 4f820f7: band 27 at 757.6 to 789.4 MHz,
+   band 28 at 803.7 to 838.7 MHz), and they count as band runs; where they
+   do not bracket it, the geometric line through them gives a first band.
+2. Bands: from that band, its neighbour towards 800 MHz, until the band
+   nearest 800 MHz on a log scale is bracketed. None at tt; without
+   mismatch, three at ff_cold (22, 21, 20) and one at ss_hot (31, the
+   bank's top), runs of 2026-12-21 (`signoff sim signoff/hipq.toml quad
+   --corner C --samples 0`, 51 s and 29 s).
+3. Tune: one run at the control that the design's Kvco/f of 0.10 per volt
+   gives (at tt it lands 0.06 to 0.25 % off in all 30 samples). A run
+   within 0.1 % is measured at its own control. A run within 0.5 % is not
+   followed by another: the secant through it and the band's run at
+   vctl = 0 gives the measurement's control, and the measurement run's own
+   frequency checks it (800.02 to 800.12 MHz for seeds 1 to 6; the second
+   tuning run that this replaces read 799.97 to 800.05 MHz at the same
+   control). Otherwise secant steps, at most four runs.
+4. Measure: the same band and control, 14 ns to settle, then 12 cycles (11
+   whole ones read) at 1/100 of a period a step at most. Each rising edge
+   at vdd/2 is refined on the cubic through the four samples about it
+   (`hipq.measure.crossings_cubic`, tested in `tests/test_measure.py`). The
+   frequency comes from ck0; the four spacings ck0 -> ck90 -> ck180 ->
+   ck270 -> ck0 are taken as shares of each cycle's own period and averaged
+   over the cycles. The run must lie within 0.5 % of 800 MHz and the
+   spacings' standard error under 0.02 degrees, or the bench fails.
 
 Figures: err_deg (the largest |mean spacing - 90|), quad_sp1_deg to
 quad_sp4_deg (signed, positive: wider than a quarter period), quad_f_mhz,
@@ -176,6 +195,67 @@ quad_band, quad_vctl_v, quad_se_deg, and two that split the error:
 quad_ring_err_deg (the same figure at the ring's outputs ip -> qp -> in ->
 qn, which ck0, ck90, ck180 and ck270 follow) and quad_qbuf_err_deg (the
 largest change that qbuf and the loads make to a spacing).
+
+#### The measurement's settings, and what a sample costs
+
+Until 2026-12-21 the measurement ran 20 ns to settle, then 40 cycles (39
+read) at 1/200 of a period a step, with edges on straight lines between
+samples, and a sample took seven processes (survey, two band runs, two
+tuning runs, the measurement): 53 to 57 s a sample with two samples at
+once, the measurement 26 to 30 s of it, and 62 to 149 s a sample in CI's
+clean-clone run under a full machine. What each setting needs, from that
+run's measurement records of seeds 1 and 6 and their measurement decks
+rerun with one setting changed (tt, the drawn ring extracted, at the
+band and control the bench had found; ngspice started with the run's own
+.spiceinit: failure note "Quad deck rerun by hand without the run's
+.spiceinit read another circuit"):
+
+| record | seed 1 err_deg, straight / cubic edges | seed 6 err_deg, straight / cubic edges |
+|---|---|---|
+| 200 steps a period, 39 cycles after 20 ns (the bench before) | 3.5014 / 3.5013 | 2.8446 / 2.8440 |
+| the same record, its first 11 cycles | 3.5010 / 3.5017 | 2.8371 / 2.8431 |
+| 100 steps, 11 cycles after 5 / 10 / 14 / 20 ns, straight | 3.5023 / 3.5019 / 3.5016 / 3.5011 | 2.8595 / 2.8593 / 2.8591 / 2.8584 |
+| 100 steps, 11 cycles after 5 / 10 / 14 / 20 ns, cubic | 3.5008 / 3.5005 / 3.5003 / 3.4999 | 2.8467 / 2.8470 / 2.8471 / 2.8470 |
+| 75 steps, 11 cycles after 14 ns | 3.5051 / 3.4918 (standard error 0.013 / 0.007) | not run |
+| 50 steps, 11 cycles after 14 ns | 3.4702 / 3.4797 (standard error 0.028 / 0.022) | not run |
+
+Over CI's 30 records (200 steps), the first 4, 8, 12, 16 and 24 cycles
+read err_deg within 0.0080, 0.0081, 0.0070, 0.0053 and 0.0034 degrees of
+all 39 (rms 0.0034 to 0.0014): the ring has settled by 20 ns and the
+cycles scatter little, so the averaging needs few cycles; against the
+spread between samples (sigma 1.46 degrees) none of this counts. The
+settling from 5 to 20 ns moves the figure by 0.001 degrees at 100 steps;
+14 ns is the search runs' settling (the off bands' switch nodes). At 100
+steps the straight-line edges miss by up to 0.015 degrees and beat with
+the step grid (failure note "Quad bench: at 100 steps a period,
+straight-line edges moved err_deg by up to 0.015 degrees");
+the cubic brings them within 0.003 degrees of the 200-step record. At 75
+and 50 steps the integration itself moves the figure (the cubic does not
+bring it back), so 100 steps a period is the coarsest step kept.
+
+Runs of 2026-12-21 on this machine (other users' runs on it; `signoff sim
+signoff/hipq.toml quad --corner tt --samples 6 --out build/sim-quad-X -j 2`,
+signoff's fixed seeds 1 to 6; the bench before: build/sim-quad-before,
+169 s for the six, 327 s of CPU; the bench now: build/sim-quad-after, 74 s,
+137 s of CPU). The figures before equal CI's for the same seeds to the
+last printed digit. Band and control are the same in every sample.
+
+| seed | err_deg before / now | quad_ring_err_deg | quad_qbuf_err_deg | quad_f_mhz | wall time (s) |
+|---|---|---|---|---|---|
+| 1 | 3.5014 / 3.5003 | 3.5222 / 3.5214 | 0.7153 / 0.7174 | 800.095 / 800.036 | 54.9 / 24.1 |
+| 2 | 2.1610 / 2.1627 | 2.0054 / 2.0060 | 1.0342 / 1.0368 | 800.155 / 800.088 | 55.4 / 22.7 |
+| 3 | 1.8877 / 1.8771 | 2.1411 / 2.1412 | 0.5174 / 0.5126 | 800.118 / 800.054 | 55.1 / 23.2 |
+| 4 | 2.2499 / 2.2548 | 1.6327 / 1.6307 | 0.6265 / 0.6389 | 800.079 / 800.021 | 53.5 / 19.7 |
+| 5 | 2.6923 / 2.6914 | 2.2884 / 2.2877 | 0.5698 / 0.5700 | 800.182 / 800.115 | 57.0 / 22.3 |
+| 6 | 2.8446 / 2.8471 | 2.2565 / 2.2555 | 0.9335 / 0.9359 | 800.084 / 800.024 | 52.6 / 23.5 |
+
+err_deg moves by 0.011 degrees at most (seed 3, in qbuf's share; the
+figure at the ring's outputs moves by 0.002 at most). A sample now takes 20 to 24 s,
+0.37 to 0.44 of before: reading the circuit 0.7 to 1.2 s, the survey 7.5
+to 10.9 s, the tuning run 3.7 to 4.9 s, the measurement 6.7 to 11.6 s.
+The row's 30 samples were not rerun with these settings here.
+
+#### Earlier runs (first cut and redesigned schematic, the settings before)
 
 Checks of the measurement itself (seed 1, tt, band 22, vctl = -0.0591 V,
 its measurement deck rerun with one setting changed):
