@@ -44,7 +44,9 @@ ngspice prints goes to quad.log. Four steps, one after another:
            edges refined on cubics through four samples
            (hipq.measure.crossings_cubic); the frequency from ck0 and the
            four phase spacings, averaged over the cycles (hipq.quadmath).
-           Its frequency must lie within TOL of TARGET, or the bench fails.
+           Its frequency must lie within TOL of TARGET; one outside joins
+           the tuning's points and the secant's control is measured again,
+           MEAS_TRIES runs in all, after which the bench fails.
 
 A loop would lock at 800 MHz exactly; the residual allowed here is TOL
 (0.5 %). The tuning's first run lands within 0.06 to 0.25 % at tt, and the
@@ -91,7 +93,8 @@ from hipq import quadmath as qm  # noqa: E402
 from hipq import spice  # noqa: E402
 
 TARGET = 800e6
-TOL = 0.005                  # measurement run within 0.5 % of TARGET, or the bench fails
+TOL = 0.005                  # measurement run within 0.5 % of TARGET, or it is tuned again
+MEAS_TRIES = 2               # measurement runs at most; then the bench fails
 AIM = 0.001                  # a tuning run within 0.1 % is measured as it stands
 NEAR = 0.005                 # within 0.5 %, the secant through the band's last two runs is measured
 GAIN = 0.10                  # the design's Kvco/f per volt (integration notes, Loop values)
@@ -273,27 +276,39 @@ def sample(c, sim):
     vctl = round(v, 5)
     log(f"tune: {step} at vctl {vctl:+.5f} V after {len(points) - 1} runs")
 
-    # measure: the quadrature at the band and control found
-    f_est = max(TARGET, min(points, key=lambda p: abs(p[0] - vctl))[1])
-    step = 1.0 / (STEPS_MEAS * f_est)
-    t_stop = SETTLE + MEAS_CYCLES / f_est
-    t0 = time.time()
-    sim.send(run_lines(c, "quad_meas", band, vctl, SETTLE, t_stop, step))
-    e = edges(c, "quad_meas", interpolate=ms.crossings_cubic)
-    f = ms.edge_frequency(e[0], SETTLE, t_stop, MIN_MEAS_CYCLES)
+    # measure: the quadrature at the band and control found; a measurement
+    # outside TOL joins the tuning's points and the secant's control is
+    # measured once more (MEAS_TRIES in all), so a secant that missed costs
+    # one run, not the sample
+    for attempt in range(MEAS_TRIES):
+        f_est = max(TARGET, min(points, key=lambda p: abs(p[0] - vctl))[1])
+        step = 1.0 / (STEPS_MEAS * f_est)
+        t_stop = SETTLE + MEAS_CYCLES / f_est
+        t0 = time.time()
+        tag = "quad_meas" if attempt == 0 else f"quad_meas{attempt}"
+        sim.send(run_lines(c, tag, band, vctl, SETTLE, t_stop, step))
+        e = edges(c, tag, interpolate=ms.crossings_cubic)
+        f = ms.edge_frequency(e[0], SETTLE, t_stop, MIN_MEAS_CYCLES)
+        log(f"{tag}: band {band}, vctl {vctl:+.5f} V, {f / 1e6:.3f} MHz, "
+            f"{len(e[0]) - 1} cycles, {time.time() - t0:.1f} s")
+        if abs(f / TARGET - 1) <= TOL:
+            break
+        points.append((vctl, f))
+        vctl = round(qm.secant(points, TARGET, GAIN, -VWIN, VWIN), 5)
+        log(f"{tag}: more than {100 * TOL:.1f} % from {TARGET / 1e6:.0f} MHz; "
+            f"the secant gives vctl {vctl:+.5f} V")
+    else:
+        raise bl.BenchError(f"measurement run at {f / 1e6:.3f} MHz, more than "
+                            f"{100 * TOL:.1f} % from {TARGET / 1e6:.0f} MHz "
+                            f"after {MEAS_TRIES} measurements")
     signed, err, se = qm.quad_errors(*e, min_cycles=MIN_MEAS_CYCLES)
     # the same spacings at the ring's outputs, and what qbuf adds to them
     r_signed, r_err, _ = qm.quad_errors(
-        *edges(c, "quad_meas", RING_PHASES, ms.crossings_cubic), min_cycles=MIN_MEAS_CYCLES)
+        *edges(c, tag, RING_PHASES, ms.crossings_cubic), min_cycles=MIN_MEAS_CYCLES)
     q_err = float(max(abs(signed - r_signed)))
-    log(f"quad_meas: band {band}, vctl {vctl:+.5f} V, {f / 1e6:.3f} MHz, "
-        f"{len(e[0]) - 1} cycles, {time.time() - t0:.1f} s")
     log("spacings - 90 (deg): " + " ".join(f"{x:+.3f}" for x in signed)
         + f"; standard error {se:.4f} deg")
     log("at the ring's outputs (ip, qp, in, qn): " + " ".join(f"{x:+.3f}" for x in r_signed))
-    if abs(f / TARGET - 1) > TOL:
-        raise bl.BenchError(f"measurement run at {f / 1e6:.3f} MHz, more than "
-                            f"{100 * TOL:.1f} % from {TARGET / 1e6:.0f} MHz")
     if se > SE_MAX:
         raise bl.BenchError(f"standard error {se:.4f} deg of a spacing's mean exceeds "
                             f"{SE_MAX} deg: too few cycles or an unsettled ring")
