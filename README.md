@@ -283,7 +283,7 @@ and fails on a latch or an unexplained warning; `make reset-test` and
 `make plots` redraws docs/plots/ from fresh tt runs of the ring and loop
 benches (scripts/plots.py; the lock transient from the loop bench's settling
 run). `make loop-full` runs the whole transistor loop at tt, ss_hot and
-ff_cold outside CI (17 to 46 minutes a corner on machines of this kind;
+ff_cold outside CI (33 to 55 minutes a corner, the three at once, in the run of 2026-12-21 22:27;
 docs/loop.md). A design deck of a block runs at any corner with
 `signoff sim signoff/hipq.toml DECK --corner ss_hot`; benches/corners.toml
 adds the kit's other process corners (`signoff sim benches/corners.toml

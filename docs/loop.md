@@ -197,16 +197,40 @@ build/loop-full/CORNER.log (`make -j3 loop-full` runs the three at once).
 The sections below say what the run does, what it measured and what it
 costs.
 
-`make loop-full-tt` was run once here (2026-12-21, 18:24, with six to eight
-other simulations on the machine) and exited 0 after 4379 s: 791 s of
-block runs (the whole bank's window points for N = 16 and the long runs of
-the chosen band) and 3579 s for the 2.282 us transistor run (157 s per
-100 ns). Its figures equal those of the loop bench's last whole-loop run at
-tt (16:30, 45.3 minutes at a lighter load) and of CI's run of the same
-cells: lock_err_ps 2.292, ref_spur_dbc -67.22, power_mw 16.503,
-start_ferr_pct +0.0050, fit_ferr_pct 0.0289, agree_err_pct 5.74; settled
-0.84 us after the close, static offset -13.0 ps. ss_hot and ff_cold were not
-run here. The bench's `minutes` (300) is four times the run here.
+`make -j3 loop-full` was run on commit 4f820f7 (2026-12-21, started
+22:27, the three corners at once in a clean clone, with two to five other
+simulations on the machine, load 4 to 9 on 8 cores). Each corner exited 0;
+its wall time is its own log's (build/loop-full/CORNER.log):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band (calibration can choose), preset vctl | 27 (27), +0.2577 V | 31 (31), +0.4376 V | 19 (19, 20), +0.5630 V |
+| start_ferr_pct | +0.0056 | -0.0086 | +0.0604 |
+| settled (lock error under 30 ps from then on) | 0.86 us after the close | 1.18 us | 1.20 us |
+| lock_err_ps (max 30), last 20 cycles | 1.709 | 3.808 | 5.018 |
+| static offset, drift over the last 20 cycles | -13.00 ps, +1.91 ps | +29.58 ps, +5.99 ps | +35.90 ps, +4.78 ps |
+| ref_spur_dbc (max -32), last 40 cycles | -67.61 | -68.68 | -66.23 |
+| power_mw (max 20 at tt), last 40 cycles | 16.503 | 15.858 | 17.509 |
+| fit_ferr_pct | 0.0301 | 0.0320 | 0.0153 |
+| agree_err_pct (max 20), the model's step against this run | 5.79 | 12.52 | 11.28 |
+| block runs (the bank's window points for N = 16, the chosen band's long runs, filter, pump, PFD, divider) | 311 s | 286 s | 574 s |
+| transistor run, 2.282 us | 2209 s (97 s per 100 ns) | 1693 s (74 s per 100 ns) | 2738 s (120 s per 100 ns) |
+| whole bench | 2525 s (42 min) | 1983 s (33 min) | 3317 s (55 min) |
+
+Every figure is the whole transistor loop's (schematic blocks, the ring
+extracted from its layout) except agree_err_pct, which sets the model's
+step response against it. Power at tt by block: qbuf with the lane loads
+13.738 mW, ring 2.074, divider 0.339, pump 0.190, bias 0.116, PFD 0.047.
+Each corner meets lock, spur and power as the split runs do (Results,
+above); the whole loop's spur over 40 cycles in lock reads 8 to 18 dB below
+the ten cycles' (the ten cycles carry the correction of their 35 ps start
+offset). The transistor run at ff_cold took 46 minutes at this load and
+the bench 55: past the 30 minutes a corner after which the specification
+allows the split loop, as the split's reason says. The bench's `minutes`
+(300) is more than five times the longest run here. An earlier
+`make loop-full-tt` (18:24, before the pump's ties were changed, six to
+eight other simulations) took 4379 s and read lock_err_ps 2.292,
+ref_spur_dbc -67.22, power_mw 16.503, agree_err_pct 5.74.
 
 ### The deck
 
