@@ -19,11 +19,12 @@ after the other, the same cells in each:
                out to the rails, +1.8 and then -1.8 V (the rails last, so
                that a band that stops there loses no window point). Each
                point is held for a settling time and then measured. The
-               band's first point waits DRIFT first, for the V-to-I stage
-               and the off band capacitors' plates to settle; after each
-               control step a point waits T_CTL more than a cycle, for the
-               V-to-I's bias line (a 1.6 V step reads within 0.02 % after
-               8 ns).
+               band's first point waits DRIFT_SWEEP, for the V-to-I stage
+               and the band capacitors' plates to settle from the start;
+               after a control step inside the window a point waits the
+               longer of a cycle and T_CTL (the ring's cycle and the
+               V-to-I's bias line settle at once), and after a step to a
+               rail a cycle and T_RAIL (the V-to-I's slow tail there).
   starts       cm: every band at vctl = 0, started from the common-mode
                state that a two-stage ring can hold (cell 1's outputs both
                high, cell 2's both low; 1 mV apart, as noise would leave
@@ -106,9 +107,19 @@ CAL_DN = 1.8
 CYCLES = 4                            # a window's length, in cycles at the slowest allowed
 MIN_CYCLES = 3                        # cycles measured at least
 SETTLE = 1.0                          # cycles after a control step, at the slowest allowed
-T_CTL = 8.0e-9                        # and the V-to-I's settling: a 1.6 V step reads within 0.02 % after 8 ns
+# After a step inside the window the ring's cycle and the V-to-I's bias line
+# settle at once: a point is held for the longer of SETTLE cycles and T_CTL.
+# The slowest step is the one to +0.8 V in the top band at ss_hot: 8 ns
+# after the ramp it reads within 0.03 % of its value 40 ns on (docs/ring.md,
+# The bench's schedule).
+T_CTL = 8.0e-9
+# A rail point keeps SETTLE cycles and T_RAIL after the ramp: out there the
+# V-to-I leaves and re-enters saturation with a tail of tens of ns (still
+# 0.07 % at 8 ns), so the hold sets what a rail point reads.
+T_RAIL = 8.0e-9
 RAMP_PER_V = 0.5e-9                   # a control step's ramp, a volt of vctl
-DRIFT = 14e-9                         # before the first point: the V-to-I and the plates settle
+DRIFT = 14e-9                         # calibration (and bank bench): before its one point
+DRIFT_SWEEP = 8e-9                    # sweep: before the first point (band 31 reads within 0.01 % from 5 ns)
 START_ALLOW = 2.5                     # a start within 2.5 cycles of band 0 (8 ns at tt; it takes 5)
 START_TOL = 0.05                      # a started ring within 5 % of its swept frequency
 RAMP = 250e-9                         # supply ramp (see docs/ring.md: a start, not a slew)
@@ -151,16 +162,31 @@ def vc_pair(vctl, vdd):
     return vdd / 2 + vctl / 2, vdd / 2 - vctl / 2
 
 
-def timeline(f0, vdd, points, up, dn, skip_first=False):
+def hold(v, f_lo):
+    """How long point v (vctl) is held after its control step's ramp, for a
+    point whose slowest allowed frequency is f_lo: inside the window the
+    longer of SETTLE cycles and T_CTL, at a rail SETTLE cycles and T_RAIL."""
+    if v not in GAIN:
+        raise bl.BenchError(f"no schedule for vctl = {v}")
+    if not f_lo > 0:
+        raise bl.BenchError(f"a point's frequency must be positive, not {f_lo}")
+    if v in (VCTL[0], VCTL[-1]):
+        return SETTLE / f_lo + T_RAIL
+    return max(SETTLE / f_lo, T_CTL)
+
+
+def timeline(f0, vdd, points, up, dn, skip_first=False, drift=DRIFT):
     """One band's transient, its control stepped through `points` (vctl),
     for a band whose estimated frequency at vctl = 0 is f0.
 
     Returns (tmax, tstop, windows, pwl_p, pwl_n): the longest step (50 a
     cycle at up x the fastest point's estimate), the run's length, one
     (vctl, t_from, t_to) a point, and the (time, volts) corners of vcp and
-    vcn. A point is held for SETTLE cycles and T_CTL after its step (DRIFT
-    for the first), then measured over CYCLES cycles, both at 1/dn of its
-    estimate."""
+    vcn. The first point waits `drift` from the start; each later one is
+    held after its step as hold() gives; each is then measured over CYCLES
+    cycles; holds and windows at 1/dn of the point's estimate."""
+    if not (f0 > 0 and drift >= 0):
+        raise bl.BenchError(f"timeline: f0 {f0} Hz and drift {drift} s")
     tmax = 1.0 / (STEPS * up * f0 * max(GAIN[v] for v in points))
     t = 0.0
     p0, n0 = vc_pair(points[0], vdd)
@@ -170,7 +196,7 @@ def timeline(f0, vdd, points, up, dn, skip_first=False):
     for i, v in enumerate(points):
         f_lo = f0 * GAIN[v] / dn
         if i == 0:
-            t += DRIFT
+            t += drift
             if skip_first:
                 continue
         else:
@@ -178,7 +204,7 @@ def timeline(f0, vdd, points, up, dn, skip_first=False):
             t_ramp = RAMP_PER_V * abs((a[0] - a[1]) - (b[0] - b[1]))
             pwl_p += [(t, a[0]), (t + t_ramp, b[0])]
             pwl_n += [(t, a[1]), (t + t_ramp, b[1])]
-            t += t_ramp + SETTLE / f_lo + T_CTL
+            t += t_ramp + hold(v, f_lo)
         windows.append((v, t, t + CYCLES / f_lo))
         t += CYCLES / f_lo
         prev = v
@@ -267,7 +293,7 @@ def header():
     return ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
 
 
-def sweep_runs(c, bands, estimate, points, up, dn, plan, measured=(), prefix=""):
+def sweep_runs(c, bands, estimate, points, up, dn, plan, measured=(), prefix="", drift=DRIFT):
     """Control lines for one transient a band; fills plan with
     {("sweep", band, vctl): (tag, tmax, t_from, t_to)} for every point.
     A band whose first point is in `measured` only settles there."""
@@ -275,7 +301,7 @@ def sweep_runs(c, bands, estimate, points, up, dn, plan, measured=(), prefix="")
     ctl, first = [], None
     for band in bands:
         skip = (band, points[0]) in measured
-        tmax, tstop, windows, pp, pn = timeline(estimate(band), vdd, points, up, dn, skip)
+        tmax, tstop, windows, pp, pn = timeline(estimate(band), vdd, points, up, dn, skip, drift)
         first = first or (pp, pn)
         tag = f"{prefix}sw_{band}"
         for v, t1, t2 in windows:
@@ -302,7 +328,7 @@ def build_sweep(c, f0, f31, bands=BANDS, up=SAFE_UP, dn=SAFE_DN, prefix=""):
     est = lambda b: geometric(b, f0, f31)   # noqa: E731
     plan = {}
     measured = {(b, 0.0) for b in CAL_BANDS}
-    ctl, first = sweep_runs(c, bands, est, ORDER, up, dn, plan, measured, prefix)
+    ctl, first = sweep_runs(c, bands, est, ORDER, up, dn, plan, measured, prefix, DRIFT_SWEEP)
     deck = circuit(c, "sweep", first) + ".control\n" + "\n".join(header() + ctl + ["quit"])
     return deck + "\n.endc\n.end\n", plan
 
