@@ -187,6 +187,8 @@ def timeline(f0, vdd, points, up, dn, skip_first=False, drift=DRIFT):
     cycles; holds and windows at 1/dn of the point's estimate."""
     if not (f0 > 0 and drift >= 0):
         raise bl.BenchError(f"timeline: f0 {f0} Hz and drift {drift} s")
+    if not points or any(v not in GAIN for v in points):
+        raise bl.BenchError(f"timeline: no schedule for the points {points}")
     tmax = 1.0 / (STEPS * up * f0 * max(GAIN[v] for v in points))
     t = 0.0
     p0, n0 = vc_pair(points[0], vdd)

@@ -130,3 +130,47 @@ def test_schedule_estimate_ends():
     assert ring.vc_pair(-1.8, 1.71) == (0.0, 1.71)
     assert ring.vc_pair(1.8, 1.71) == (1.71, 0.0)
     assert ring.vc_pair(0.4, 1.8) == pytest.approx((1.1, 0.7))
+
+
+def test_holds_inside_the_window_and_at_the_rails():
+    # a slow point: its cycle (1 / 100 MHz = 10 ns) is longer than T_CTL
+    assert ring.hold(0.4, 100e6) == pytest.approx(max(ring.SETTLE / 100e6, ring.T_CTL))
+    assert ring.hold(0.4, 100e6) == pytest.approx(10e-9)
+    # a fast one waits T_CTL, not a cycle plus T_CTL
+    assert ring.hold(-0.4, 1e9) == pytest.approx(ring.T_CTL)
+    # the rails keep a cycle and T_RAIL
+    assert ring.hold(1.8, 1e9) == pytest.approx(1e-9 + ring.T_RAIL)
+    assert ring.hold(-1.8, 100e6) == pytest.approx(10e-9 + ring.T_RAIL)
+
+
+def test_timeline_holds_known_answer():
+    # 1 GHz at vctl = 0, margins 1: each window starts its hold after its ramp
+    f0, vdd = 1e9, 1.8
+    _, tstop, win, pp, _ = ring.timeline(f0, vdd, ring.ORDER, 1.0, 1.0, drift=5e-9)
+    assert win[0][1] == pytest.approx(5e-9)
+    ends = [t for t, _ in pp[2::2]]                 # each ramp's end
+    for (v, t1, _), t_end in zip(win[1:], ends):
+        assert t1 - t_end == pytest.approx(ring.hold(v, f0 * ring.GAIN[v]))
+    # the sweep's first point waits DRIFT_SWEEP; calibration and bank keep DRIFT
+    _, _, win2, _, _ = ring.timeline(f0, vdd, (0.0,), 1.8, 1.8)
+    assert win2[0][1] == pytest.approx(ring.DRIFT)
+
+
+def test_timeline_garbled_input():
+    with pytest.raises(bl.BenchError):
+        ring.timeline(500e6, 1.8, (0.0, 0.3), 1.1, 1.1)       # no schedule for 0.3 V
+    with pytest.raises(bl.BenchError):
+        ring.timeline(-500e6, 1.8, ring.ORDER, 1.1, 1.1)
+    with pytest.raises(bl.BenchError):
+        ring.timeline(500e6, 1.8, ring.ORDER, 1.1, 1.1, drift=-1e-9)
+    with pytest.raises(bl.BenchError):
+        ring.hold(0.4, 0.0)
+
+
+def test_sweep_deck_uses_the_sweep_drift(tmp_path):
+    c = {"dir": tmp_path, "vdd": 1.8, "header": "h.spice", "netlist": "n.spice",
+         "name": "tt"}
+    plan = {}
+    ring.sweep_runs(c, (5,), lambda b: 500e6, ring.ORDER, 1.1, 1.1, plan,
+                    drift=ring.DRIFT_SWEEP)
+    assert plan[("sweep", 5, 0.0)][2] == pytest.approx(ring.DRIFT_SWEEP)
