@@ -36,7 +36,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ring  # noqa: E402
 from hipq import measure as ms  # noqa: E402
 
-DELAYS = (2, 4, 5, 6, 7, 8, 10, 12, 16, 20, 30)     # ns after the ramp's end
+DELAYS = (2, 4, 5, 6, 7, 8, 10, 12, 16, 20)         # ns after the ramp's end
 
 
 def hold_errors(t, v, level, step_end, hold_end, delays, cycles):
@@ -92,7 +92,7 @@ def main():
     if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
     run, band = Path(sys.argv[1]).resolve(), int(sys.argv[2])
-    hold = float(sys.argv[3]) * 1e-9 if len(sys.argv) == 4 else 40e-9
+    hold = float(sys.argv[3]) * 1e-9 if len(sys.argv) == 4 else 60e-9
     header = (run / "header.spice").read_text()
     m = re.search(r"^\.param vdd=([0-9.]+)", header, re.M)
     if not m:
