@@ -109,13 +109,13 @@ MIN_CYCLES = 3                        # cycles measured at least
 SETTLE = 1.0                          # cycles after a control step, at the slowest allowed
 # After a step inside the window the ring's cycle and the V-to-I's bias line
 # settle at once: a point is held for the longer of SETTLE cycles and T_CTL.
-# The slowest step is the one to +0.8 V in the top band at ss_hot: 8 ns
-# after the ramp it reads within 0.03 % of its value 40 ns on (docs/ring.md,
-# The bench's schedule).
+# The slowest is the step to +0.8 V in the top band at ss_hot: 8 ns after
+# its ramp it reads 0.028 % below its value 52 to 60 ns on (hipq_ring's
+# design notes, Benches: The ring bench's schedule).
 T_CTL = 8.0e-9
 # A rail point keeps SETTLE cycles and T_RAIL after the ramp: out there the
-# V-to-I leaves and re-enters saturation with a tail of tens of ns (still
-# 0.07 % at 8 ns), so the hold sets what a rail point reads.
+# V-to-I comes out of saturation with a tail of tens of ns (0.05 to 0.1 %
+# still at 8 ns), so the hold sets what a rail point reads.
 T_RAIL = 8.0e-9
 RAMP_PER_V = 0.5e-9                   # a control step's ramp, a volt of vctl
 DRIFT = 14e-9                         # calibration (and bank bench): before its one point

@@ -72,9 +72,15 @@ run in weak inversion at the window's far ends (they carry the control
 devices' smallest currents); a mirror's ratio holds there, and they are not
 counted among the control devices.
 
-The legs' bias line settles within 0.02 % of frequency about 8 ns after a
-1.6 V control step (the ring bench's T_CTL); the pole it makes sits near
-60 MHz, far above the loop's 1.3 MHz crossover.
+After a control step the legs' bias line, and the ring's frequency with
+it, settles fastest at the window's low end and slowest at its top: in band
+31 at ss_hot, 8 ns after the step's ramp, the point reached by a 1.2 V step
+(+0.4 V) reads 0.007 % below its value 52 to 60 ns on, the one reached by a
+0.4 V step (+0.8 V) 0.028 % below; out at the rails, where the V-to-I
+comes out of saturation, a tail of tens of ns still holds 0.05 to 0.1 % at
+8 ns (Benches: The ring bench's schedule). Its slow part, a time constant
+of 2 to 3.5 ns, puts a pole near 60 MHz, far above the loop's 1.3 MHz
+crossover.
 
 ## Band bank
 
@@ -638,8 +644,10 @@ were reordered and the outputs' loads balanced
   `tests/test_ringmath.py`, `tests/test_ring_devices.py`); its point
   measurement and timeline in `tests/test_ring_schedule.py`; its overdrive
   reading in `tests/test_ring_op.py`. Its schedule (F_NOM, BOW, GAIN) is
-  this ring's shape at tt; a control step is held T_CTL = 8 ns more than a
-  cycle for the V-to-I's bias line. It runs at any of the kit's process
+  this ring's shape at tt; a point inside the window is held the longer of
+  a cycle and T_CTL = 8 ns after its control step's ramp, a rail point a
+  cycle and T_RAIL = 8 ns, and the sweep's first point waits DRIFT_SWEEP =
+  8 ns from the start (below). It runs at any of the kit's process
   corners: nothing in it reads the process's name.
 - `benches/bank.py`: the bank bench, built from the ring bench's deck
   functions and schedule; the band-bank fault's row.
@@ -652,6 +660,92 @@ were reordered and the outputs' loads balanced
   bare schematic, fast).
 - `scripts/ring_ratio.py`: the extracted-to-schematic table above, from two
   ring bench runs' ring_table.csv (tests in `tests/test_ring_ratio.py`).
+- `scripts/ring_hold.py`: how long a ring bench point must be held after a
+  control step: one band stepped through the bench's points with 60 ns
+  holds, from a ring bench run's folder (tests in `tests/test_ring_hold.py`).
+
+### The ring bench's schedule
+
+Each band is one transient at 50 steps a cycle of its fastest point (1.1 x
+the estimate at +1.8 V), each point measured over 4 cycles at 1/1.1 of its
+estimate, so the sweep's cost is the simulated time it holds: its windows,
+the waits after each control step and the wait before its first point.
+A time step costs about the same at every corner (4.3 and 4.4 Newton
+iterations a time point at tt and ff_cold in a scratch run of band 16, not
+committed), so the run's accepted time points, ngspice's Data Rows, are the
+measure of cost used here: wall time moves with the machine's load.
+
+Why ff_cold cost twice tt in CI's clean-clone run at the previous revision
+(2026-12-21, 20:55 to 21:35, eight simulations at once): the sweep wrote
+181,590 time points at tt in 757 s and 212,107 at ff_cold in 1525 s. At
+ff_cold its bands took 36 to 68 s each while the quad samples, the model
+bench and the loop ran beside it, and 22 to 26 s (as at tt) once they had
+finished, for 5,900 to 7,800 time points each: the machine's load, not the
+bench. The rest, 17 % more time points,
+comes from the fixed waits (14 ns before the first point, 8 ns after each
+of six steps), which ff_cold runs at shorter steps. That revision's bench
+rerun at ff_cold (`signoff sim signoff/hipq.toml ring --corner ff_cold`,
+2026-12-21 22:39, one other simulation beside it) read every figure and
+all 224 points of its table unchanged, with the same time points, in
+1133 s (sweep 891 s).
+
+How long a point must wait was measured with `scripts/ring_hold.py` on the
+extracted ring (2026-12-21, 23:17 to 23:21; the corner folders of the
+runs below, ss_hot from CI's run of the previous revision, whose cells are
+these): the error of the 4-cycle window started d after the step's ramp
+ends, against the last 4 cycles of a 60 ns hold, in percent.
+
+| band, corner | point (step) | 4 ns | 6 ns | 8 ns | 10 ns |
+|---|---|---|---|---|---|
+| 31, ss_hot | -0.4 (0.4 V) | +0.048 | +0.008 | +0.000 | -0.006 |
+| 31, ss_hot | +0.4 (1.2 V) | -0.284 | -0.041 | -0.007 | +0.004 |
+| 31, ss_hot | +0.8 (0.4 V) | -0.161 | -0.060 | -0.028 | -0.019 |
+| 31, ss_hot | +1.8 (rail) | -0.161 | -0.107 | -0.076 | -0.065 |
+| 31, ss_hot | -1.8 (rail) | +0.920 | +0.158 | +0.101 | +0.067 |
+| 31, tt | +0.8 (0.4 V) | -0.064 | -0.019 | +0.001 | +0.005 |
+| 31, tt | +1.8 (rail) | -0.105 | -0.079 | -0.062 | -0.048 |
+| 0, ff_cold | +0.4 (1.2 V) | -0.010 | -0.004 | -0.004 | -0.006 |
+| 0, ff_cold | +1.8 (rail) | -0.069 | -0.053 | -0.053 | -0.032 |
+
+The step's size does not set the wait: the 0.4 V step to +0.8 V leaves
+more than the 1.2 V step to +0.4 V, because the V-to-I is slower at the
+window's top, so the bench keeps its order and one T_CTL. The ring's own
+cycle after a step and the bias line's settling run at the same time, so a
+window point waits the longer of the two (8 ns from 125 MHz up), where the
+previous bench waited their sum (9 to 15 ns). Rail points keep their
+previous wait, a cycle and 8 ns: their tail sets what they read. The first
+point of a band, from the differential start, reads within 0.005 % of its
+later value from 5 ns on (band 31 at tt and ss_hot), so the sweep waits
+DRIFT_SWEEP = 8 ns there instead of 14; the calibration and the bank bench
+keep DRIFT = 14 ns, so their readings are unchanged.
+
+Runs `signoff sim signoff/hipq.toml ring --corner C --out build/sim-ring-X
+-j 1` of this revision, two at a time, 2026-12-21 from 22:56 (extracted
+ring; CI's clean-clone run of the previous revision for "before"):
+
+| corner | sweep time points | wall time | fmin_mhz | fmax_mhz | overlap_pct | kvco_min to kvco_max | kvco_slope_min to kvco_slope_max | others |
+|---|---|---|---|---|---|---|---|---|
+| tt, before | 181,590 | 1000 s | 211.3 | 1047.6 | 11.25 | 0.1050 to 0.1154 | 0.0925 to 0.1172 | stalls 0, start fails 0, 149 devices, 0.180 V |
+| tt, after | 162,418 (-10.6 %) | 867 s | 211.3 | 1047.5 | 11.24 | 0.1048 to 0.1153 | 0.0925 to 0.1164 | unchanged |
+| ff_cold, before (CI; rerun) | 212,107 | 1797 s; 1133 s | 312.8 | 1382.8 | 10.44 | 0.0985 to 0.1135 | 0.0836 to 0.1141 | stalls 0, start fails 0, 149 devices, 0.195 V |
+| ff_cold, after | 190,207 (-10.3 %) | 943 s | 312.8 | 1382.8 | 10.43 | 0.0985 to 0.1135 | 0.0835 to 0.1151 | unchanged |
+
+The start checks and the calibration run as before (the same time points
+within 0.1 %). Against the previous schedule, the mean change of a point at
+each vctl is under 0.004 % at both corners; single points move by up to
+0.055 % at tt (band 3, +1.8 V) and 0.060 % at ff_cold (band 10, 0 V), and
+223 of 224 by 0.05 % or less at each. That spread is the bench's own
+reading noise, not settling: band 10 at ff_cold reads 520.95 MHz at 0 V
+on the previous schedule, 520.64 MHz on this one and 520.82 MHz at the end
+of a 60 ns hold, and the same points run on an unchanged schedule in
+another order of bands (a scratch run, not committed) moved by up to
+0.022 %. The local slopes magnify it: 0.03 % at one end of a 0.4 V segment
+moves that segment's Kvco/f by 0.0008 per V, which is how kvco_slope_max
+moved by -0.0008 at tt (band 14's 0 V point +0.030 %) and +0.0010 at
+ff_cold (band 10's 0 V point -0.060 %), and the other figures by one or two in
+their last digit. The cost falls by a tenth, not to the 60 % that CI's
+time asks (failure note "Ring bench: a tenth off its cost, not the 40 %
+that CI needs").
 
 ## Still open
 
