@@ -681,9 +681,9 @@ Why ff_cold cost twice tt in CI's clean-clone run at the previous revision
 ff_cold its bands took 36 to 68 s each while the quad samples, the model
 bench and the loop ran beside it, and 22 to 26 s (as at tt) once they had
 finished, for 5,900 to 7,800 time points each: the machine's load, not the
-bench. The rest, 17 % more time points,
-comes from the fixed waits (14 ns before the first point, 8 ns after each
-of six steps), which ff_cold runs at shorter steps. That revision's bench
+bench. The rest, 17 % more time points, comes from the fixed waits (14 ns
+before the first point, 8 ns after each of six steps), which ff_cold runs
+at shorter steps. That revision's bench
 rerun at ff_cold (`signoff sim signoff/hipq.toml ring --corner ff_cold`,
 2026-12-21 22:39, one other simulation beside it) read every figure and
 all 224 points of its table unchanged, with the same time points, in
@@ -720,8 +720,9 @@ DRIFT_SWEEP = 8 ns there instead of 14; the calibration and the bank bench
 keep DRIFT = 14 ns, so their readings are unchanged.
 
 Runs `signoff sim signoff/hipq.toml ring --corner C --out build/sim-ring-X
--j 1` of this revision, two at a time, 2026-12-21 from 22:56 (extracted
-ring; CI's clean-clone run of the previous revision for "before"):
+-j 1` of this revision, tt and ff_cold side by side from 22:56 and 23:01,
+ss_hot at 23:19, 2026-12-21 (extracted ring; CI's clean-clone run of the
+previous revision for "before"):
 
 | corner | sweep time points | wall time | fmin_mhz | fmax_mhz | overlap_pct | kvco_min to kvco_max | kvco_slope_min to kvco_slope_max | others |
 |---|---|---|---|---|---|---|---|---|
@@ -729,12 +730,17 @@ ring; CI's clean-clone run of the previous revision for "before"):
 | tt, after | 162,418 (-10.6 %) | 867 s | 211.3 | 1047.5 | 11.24 | 0.1048 to 0.1153 | 0.0925 to 0.1164 | unchanged |
 | ff_cold, before (CI; rerun) | 212,107 | 1797 s; 1133 s | 312.8 | 1382.8 | 10.44 | 0.0985 to 0.1135 | 0.0836 to 0.1141 | stalls 0, start fails 0, 149 devices, 0.195 V |
 | ff_cold, after | 190,207 (-10.3 %) | 943 s | 312.8 | 1382.8 | 10.43 | 0.0985 to 0.1135 | 0.0835 to 0.1151 | unchanged |
+| ss_hot, before | 158,182 | 1124 s | 157.6 | 824.5 | 8.77 | 0.0938 to 0.1041 | 0.0837 to 0.1048 | stalls 0, start fails 0, 149 devices, 0.185 V |
+| ss_hot, after | 141,231 (-10.7 %) | 584 s (machine near idle) | 157.6 | 824.4 | 8.76 | 0.0937 to 0.1040 | 0.0836 to 0.1045 | unchanged |
 
 The start checks and the calibration run as before (the same time points
 within 0.1 %). Against the previous schedule, the mean change of a point at
-each vctl is under 0.004 % at both corners; single points move by up to
-0.055 % at tt (band 3, +1.8 V) and 0.060 % at ff_cold (band 10, 0 V), and
-223 of 224 by 0.05 % or less at each. That spread is the bench's own
+each vctl is under 0.004 % at tt and ff_cold; at ss_hot the +0.4 and +0.8 V
+points read 0.007 and 0.009 % lower on average, as the shorter wait at the
+window's top (above) leads one to expect, and the others under 0.005 %.
+Single points move by up to 0.055 % at tt (band 3, +1.8 V), 0.060 % at
+ff_cold (band 10, 0 V) and 0.046 % at ss_hot (band 18, +1.8 V): 223 of 224
+by 0.05 % or less at tt and at ff_cold, all 224 at ss_hot. That spread is the bench's own
 reading noise, not settling: band 10 at ff_cold reads 520.95 MHz at 0 V
 on the previous schedule, 520.64 MHz on this one and 520.82 MHz at the end
 of a 60 ns hold, and the same points run on an unchanged schedule in
@@ -742,8 +748,8 @@ another order of bands (a scratch run, not committed) moved by up to
 0.022 %. The local slopes magnify it: 0.03 % at one end of a 0.4 V segment
 moves that segment's Kvco/f by 0.0008 per V, which is how kvco_slope_max
 moved by -0.0008 at tt (band 14's 0 V point +0.030 %) and +0.0010 at
-ff_cold (band 10's 0 V point -0.060 %), and the other figures by one or two in
-their last digit. The cost falls by a tenth, not to the 60 % that CI's
+ff_cold (band 10's 0 V point -0.060 %), and the other figures by one to
+three in their last digit. The cost falls by a tenth, not to the 60 % that CI's
 time asks (failure note "Ring bench: a tenth off its cost, not the 40 %
 that CI needs").
 

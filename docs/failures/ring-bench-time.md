@@ -8,10 +8,11 @@ same figures. A shorter schedule (a window point held the longer of a cycle
 and 8 ns after its control step instead of their sum; the sweep's first
 point after 8 ns instead of 14) cut the sweep's accepted time points by
 10.6 % at tt and 10.3 % at ff_cold; the start checks and the calibration
-are unchanged. Wall times, two runs at a time on a shared machine: tt 867 s,
-ff_cold 943 s, against 1133 s for the previous bench rerun at ff_cold the
-same evening. Every point of ring_table.csv stayed within 0.06 % (223 of
-224 within 0.05 % at each corner).
+are unchanged (ss_hot: 10.7 %). Wall times on a shared machine: tt 867 s
+and ff_cold 943 s side by side, against 1133 s for the previous bench
+rerun at ff_cold the same evening; ss_hot 584 s with the machine near
+idle. Every point of ring_table.csv stayed within 0.06 % (223 of 224
+within 0.05 % at tt and at ff_cold, all 224 at ss_hot).
 
 **Cause.** Two things, neither of them the schedule's margins:
 
