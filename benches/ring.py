@@ -110,8 +110,8 @@ SETTLE = 1.0                          # cycles after a control step, at the slow
 # After a step inside the window the ring's cycle and the V-to-I's bias line
 # settle at once: a point is held for the longer of SETTLE cycles and T_CTL.
 # The slowest is the step to +0.8 V in the top band at ss_hot: 8 ns after
-# its ramp it reads 0.028 % below its value 52 to 60 ns on (hipq_ring's
-# design notes, Benches: The ring bench's schedule).
+# its ramp it reads 0.028 % below its value 52 to 60 ns on ("hipq_ring:
+# the two-stage latched ring", Benches: The ring bench's schedule).
 T_CTL = 8.0e-9
 # A rail point keeps SETTLE cycles and T_RAIL after the ramp: out there the
 # V-to-I comes out of saturation with a tail of tens of ns (0.05 to 0.1 %

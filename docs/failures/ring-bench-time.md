@@ -34,11 +34,12 @@ within 0.05 % at tt and at ff_cold, all 224 at ss_hot).
   of reading noise from run to run, so any change of schedule moves single
   points by up to 0.06 % and the local slopes by up to 0.001 per V.
 
-**Fix, and next step.** The shorter schedule is kept (hipq_ring's design
-notes, Benches: The ring bench's schedule, has the holds measured and the
-runs). What remains is CI's arrangement, not the bench's: the ring bench
-waits for a free core behind the loop and the models, then runs beside
-the quad samples. Running it earlier, or as two benches (the sweep, and
-the start checks at about a fifth of its time) that CI can place on two
-cores, would shorten the critical path; the second needs a row to name a
-new bench's figure, so it is a change for the rows' keeper to weigh.
+**Fix, and next step.** The shorter schedule is kept ("hipq_ring: the
+two-stage latched ring", Benches: The ring bench's schedule, has the holds
+measured and the runs). What remains is CI's arrangement, not the bench's:
+the ring bench waits for a free core behind the loop and the models, then
+runs beside the quad samples. Running it earlier, or as two benches (the
+sweep, and the start checks at about a fifth of its time) that CI can
+place on two cores, would shorten the critical path; the second needs a
+row to name a new bench's figure, so it is a change for the rows' keeper
+to weigh.
