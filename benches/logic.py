@@ -72,7 +72,7 @@ PAST = 1.02               # end targets just out of reach, at the ties
 STALL_CODES = 4           # the stall case holds a band four codes too slow
 GUESS16 = 470e6           # first schedule guess for code 16 at 0 V (Hz): the
                           # drawn ring at tt, 467.4 MHz in this bench
-MARGIN = 1.3              # every point's schedule margin
+MARGIN = 1.3              # every point's schedule margin at most (the first guess's 2.2 held to it)
 # The checks of the case `logic` (HIPQ model notes, "The logic's bench")
 CHECKS = (
     "cal_fail_above_band_top", "cal_fail_below_band_bottom",

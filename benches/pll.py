@@ -119,12 +119,11 @@ def measure_blocks(c, ns, whole_bank, divider):
         f"{t[0.632] * 1e9:.1f} ns, 90 % in {t[0.9] * 1e9:.0f} ns, slow tail {t['slow'] * 1e9:.0f} ns; "
         f"single-pole equivalent (area) {p['pre_tau'] * 1e9:.1f} ns")
     guess = GUESS16.get(os.environ.get("SIGNOFF_PROCESS", ""), 600e6)
-    # calibration's choice from short runs (3 settling cycles); with divider
-    # (the loop bench) the chosen bands' window points are then run again
-    # for 40 cycles with the whole divider running on cdiv, since the fit
-    # must hold the transistor loop's frequency within 0.1 % and the ring
-    # still speeds up by about 0.1 % between 3 and 40 cycles
-    table = ft.RingTable(c, guess, False, ft.SETTLE)
+    # every point from its own start, read after SETTLE cycles: as the ring
+    # reads after long running (hipq.fit, SETTLE), so one table serves the
+    # model and the loop; with divider (loop-full) the runs carry the whole
+    # divider running at N = 16 on cdiv, as in the transistor loop
+    table = ft.RingTable(c, guess, divider)
     choices, full = ft.reachable_bands(table, ns, fit.pre_v)
     # how each N can end in CAL_FAIL, read as reachable_bands reads the ring
     f_zero = lambda b: table.get(b, 0.0)                                  # noqa: E731
@@ -138,19 +137,6 @@ def measure_blocks(c, ns, whole_bank, divider):
     if whole_bank:
         ft.other_bands(table, full)
     log(f"ring: {table.runs} points in {table.batches} ngspice runs")
-    if divider:
-        chosen = sorted({b for codes, _ in choices.values() for b in codes})
-        long = ft.RingTable(c, guess, True, ft.SETTLE_LONG)
-        long.estimate = table.estimate          # the short runs are the estimates
-        long.measure([(b, v) for b in chosen for v in ft.WINDOW])
-        log(f"ring, chosen bands {chosen} with the divider running, 40 cycles: "
-            f"{long.runs} points in {long.batches} ngspice runs")
-        for (b, v), f in long.f.items():
-            short = table.f.get((b, v))
-            if f and short:
-                log(f"  band {b:2d} at {v:+.1f} V: {f / 1e6:.3f} MHz "
-                    f"({100 * (f / short - 1):+.3f} % from the short run)")
-        table.f.update(long.f)
     for band in sorted({b for b, _ in table.f}):
         pts = {v: f for (b, v), f in table.f.items() if b == band}
         if all(v in pts for v in ft.WINDOW):
@@ -341,7 +327,7 @@ def loop_fits(c):
         f"{p['up'] * 1e6:.3f} uA, dn {p['dn'] * 1e6:.3f} uA a side; bias en to ok "
         f"{p['bias_start'] * 1e9:.1f} ns; pre ties {p['pre_lo']:+.4f} / {p['pre_hi']:+.4f} V")
     guess = GUESS16.get(os.environ.get("SIGNOFF_PROCESS", ""), 600e6)
-    table = ft.RingTable(c, guess, False, ft.SETTLE)
+    table = ft.RingTable(c, guess)
     chosen, can_fail = calibrated_band(table, fit.pre_v)
     if not chosen:
         raise bl.BenchError("N = 16: calibration can choose no band")

@@ -8,8 +8,15 @@ runs the bench at. The decks:
          divider's clock input (a kit inverter) on cdiv; vcp and vcn from
          sources through 5 kOhm of kit poly onto 2 pF of kit MIM, the band
          bits through 1 kOhm. Many points run in one ngspice process, the
-         circuit altered between runs. The frequency is read at ck0 over at
-         least 8 cycles after 3 cycles of settling, 50 steps a cycle or more.
+         circuit altered between runs; each point is a transient of its own
+         from the operating point at its band and control and a kick. The
+         frequency is read at ck0 over at least 5 cycles after 2 cycles from
+         the kick, at which the ring already reads as after long running
+         (SETTLE), 62.5 steps a cycle or more. Each run's step and length come
+         from an estimate of its frequency (RingTable.estimate) widened by a
+         margin; a run too slow for its window or too fast for its step is
+         run again on an estimate from its first run, and a point still
+         outside its schedule after three runs stops the fit (FitError).
   pump   hipq_cp with its own hipq_bias. One copy has vcp and vcn held by
          sources through 1 kOhm of kit poly: the bias's start (en to ok),
          the hold leak at both window ends (en low), then idle, up and dn at
@@ -278,10 +285,22 @@ def _run(c, name, deck):
 
 
 STEPS = 50          # steps a cycle at the fastest the schedule allows
-SETTLE = 3          # cycles before the window (the model bench)
-SETTLE_LONG = 40    # the loop bench: the ring's frequency still rises by
-                    # about 0.1 % from 3 to 40 cycles after its start
-CYCLES = 8          # cycles in the window
+UP = 1.25           # and the schedule allows UP x its estimate at least, so
+                    # that every point runs 62.5 steps a cycle or more: the
+                    # frequency read moves with the step (ss_hot, band 31:
+                    # -0.021 % at 62.5 steps a cycle and +0.016 % at 125
+                    # against 83)
+SETTLE = 2          # cycles from the point's start (its kick) to its window:
+                    # from the second cycle on the ring reads as after long
+                    # running (tt, vctl = 0, 150-cycle runs: 8-cycle windows
+                    # from the third rising edge to the hundredth stay within
+                    # 0.003 % at band 27 and 0.009 % at band 0 of the last 40
+                    # cycles; the first full cycle reads +0.016 % at band 27)
+CYCLES = 5          # cycles in the window: readings of 5 cycles along a
+                    # settled run scatter by 0.0027 % rms at band 27 and
+                    # 0.0050 % at band 0 (8 cycles: 0.0019 and 0.0034 %)
+MARGIN = 1.05       # the window's margin on an estimate from the same band
+MARGIN_CODE = 0.005  # and more for each code between it and the measured band
 
 
 @dataclass
@@ -289,17 +308,19 @@ class RingPoint:
     band: int
     vctl: float
     f_est: float          # Hz, the schedule's estimate
-    up: float = 1.25      # the schedule holds up to up x f_est (step)
-    down: float = 1.25    # and down to f_est / down (length)
-    settle: int = SETTLE  # cycles before the window
+    up: float = UP        # the schedule holds up to up x f_est (step)
+    down: float = MARGIN  # and down to f_est / down (length)
 
     @property
     def tag(self):
         return f"r{self.band}_{'m' if self.vctl < 0 else 'p'}{abs(self.vctl) * 1000:.0f}"
 
     def schedule(self):
+        """(longest step, run length, window start) in s: 50 steps a cycle
+        at up x f_est; SETTLE cycles, then CYCLES + 1 for the window, both
+        at f_est / down."""
         tmax = 1.0 / (STEPS * self.up * self.f_est)
-        tfrom = self.settle * self.down / self.f_est
+        tfrom = SETTLE * self.down / self.f_est
         tstop = tfrom + (CYCLES + 1) * self.down / self.f_est
         return tmax, tstop, tfrom
 
@@ -351,53 +372,79 @@ def _ring_alters(p, vdd):
     return out
 
 
+def read_point(path, p, vdd):
+    """One point's run (wrdata of v(ck0)) read against its schedule: the
+    frequency in Hz over the window, None where ck0 shows fewer than 3 rising
+    edges from the window's start (no oscillation), or a RingPoint to run
+    again: too slow for CYCLES cycles in the window (estimated from the
+    edges it has), or faster than the step allows 50 steps a cycle for.
+    A missing or garbled file, or a run that ends before its length, raises
+    FitError."""
+    tmax, tstop, tfrom = p.schedule()
+    try:
+        w = ms.read_wrdata(path)
+    except ms.MeasureError as exc:
+        raise FitError(f"ring point {p.band} at {p.vctl:+.1f} V: {exc}") from exc
+    if "v(ck0)" not in w:
+        raise FitError(f"{path}: no v(ck0) column")
+    t, v = w["time"], w["v(ck0)"]
+    if t[-1] < tstop * (1 - 1e-5):          # the deck gives tstop to 6 digits
+        raise FitError(f"{path}: the run ends at {t[-1]:.4g} s, before {tstop:.4g} s")
+    rises = ms.crossings(t, v, vdd / 2, "rise")
+    inside = rises[rises >= tfrom]
+    if inside.size < 3:
+        return None
+    if inside.size < CYCLES + 1:
+        f = (rises.size - 1) / (rises[-1] - rises[0])
+        return RingPoint(p.band, p.vctl, f, 1.3, 1.6)
+    f = ms.frequency(t, v, vdd / 2, t_start=tfrom, min_cycles=CYCLES)
+    if f * tmax * STEPS > 1.0 + 1e-9:
+        return RingPoint(p.band, p.vctl, f, 1.3, 1.3)
+    return f
+
+
 def run_ring(c, points, name, divider=False):
-    """Run every point in one ngspice process; returns {(band, vctl): Hz or
-    None (no oscillation)} and the points whose schedule was too coarse
-    (to be run again with a better estimate)."""
+    """Run every point in one ngspice process, each from its own start (the
+    operating point at its band and control, then the kick); returns
+    {(band, vctl): Hz or None (no oscillation)} and the points whose
+    schedule did not hold them (to be run again with a better estimate)."""
     d = ring_circuit(c, f"model fit: ring points ({name}) at {c['name']}", divider)
     ctl = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit"]
     for p in points:
         tmax, tstop, _ = p.schedule()
         ctl += _ring_alters(p, c["vdd"])
-        ctl += [f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}",
+        ctl += [f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
                 f"wrdata {c['dir']}/{name}_{p.tag}.txt v(ck0)",
                 "destroy all"]
     ctl.append("quit")
     _run(c, name, d + ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
     out, redo = {}, []
     for p in points:
-        tmax, tstop, tfrom = p.schedule()
-        w = ms.read_wrdata(c["dir"] / f"{name}_{p.tag}.txt")
-        t, v = w["time"], w["v(ck0)"]
-        rises = ms.crossings(t, v, c["vdd"] / 2, "rise")
-        if (rises >= tfrom).sum() < 3:
-            out[(p.band, p.vctl)] = None
-            continue
-        if (rises >= tfrom).sum() < CYCLES + 1:
-            f = (rises.size - 1) / (rises[-1] - rises[0]) if rises.size > 1 else p.f_est / 3
-            redo.append(RingPoint(p.band, p.vctl, f, 1.3, 1.6, p.settle))
-            continue
-        f = ms.frequency(t, v, c["vdd"] / 2, t_start=tfrom, min_cycles=CYCLES)
-        if f * tmax * STEPS > 1.0 + 1e-9:
-            redo.append(RingPoint(p.band, p.vctl, f, 1.3, 1.3, p.settle))
-            continue
-        out[(p.band, p.vctl)] = f
+        got = read_point(c["dir"] / f"{name}_{p.tag}.txt", p, c["vdd"])
+        if isinstance(got, RingPoint):
+            redo.append(got)
+        else:
+            out[(p.band, p.vctl)] = got
     return out, redo
 
 
 class RingTable:
     """Measured ring points, run in batches; each batch is one ngspice
-    process. Estimates for new points come from the nearest measured band
-    (4.9 % a code, Kvco/f 0.1 per volt), or a first guess for code 16."""
+    process. Estimates for new points come from the nearest measured point
+    (4.9 % a code, Kvco/f 0.1 per volt), or a first guess for code 16. The
+    window's margin is MARGIN on the same band (f(-0.8 V)/f(0) and
+    f(+0.8 V)/f(0) read 0.915 to 0.932 and 1.074 to 1.096 in the model
+    bench's fits at tt, ss_hot and ff_cold: within 1.5 % of the estimate's
+    0.92 and 1.08) and MARGIN_CODE more for each code away (bands 0 and 31
+    read within 7.7 % of their estimates from band 16 there, against the
+    margin's 13 and 12.5 %); the step's is UP at least."""
 
     STEP = 1.049
     KVCO = 0.1
 
-    def __init__(self, c, guess16, divider=False, settle=SETTLE):
+    def __init__(self, c, guess16, divider=False):
         self.c = c
         self.divider = divider
-        self.settle = settle
         self.f = {}
         self.guess16 = guess16
         self.batches = 0
@@ -409,8 +456,7 @@ class RingTable:
             return self.guess16 * self.STEP ** (band - 16) * (1 + self.KVCO * vctl), 2.2
         b0, v0, f0 = min(known, key=lambda k: (abs(k[0] - band), abs(k[1] - vctl)))
         est = f0 * self.STEP ** (band - b0) * (1 + self.KVCO * vctl) / (1 + self.KVCO * v0)
-        margin = 1.25 if b0 == band else 1.25 + 0.05 * abs(band - b0)
-        return est, min(margin, 1.8)
+        return est, min(MARGIN + MARGIN_CODE * abs(band - b0), 1.8)
 
     def measure(self, keys):
         keys = sorted({k for k in keys if k not in self.f})
@@ -419,7 +465,7 @@ class RingTable:
         pts = []
         for band, vctl in keys:
             est, m = self.estimate(band, vctl)
-            pts.append(RingPoint(band, vctl, est, m, m, self.settle))
+            pts.append(RingPoint(band, vctl, est, max(m, UP), m))
         for attempt in range(3):
             self.batches += 1
             self.runs += len(pts)

@@ -41,11 +41,13 @@ a code the check moves to), the PFD's reset pulse and thresholds, and the
 divider at N = 16 clocked by the ring at the chosen band and the fitted
 control for 800 MHz. That last run gives the divider's clock-to-fb delay
 and the transistor ring's frequency at the preset, the start frequency of
-both the settling run and the model. The ring's points are short runs (3
-settling cycles, 8 measured), as the model bench's: the 40-cycle runs with
-the divider running that the whole loop bench made of every chosen window
-point moved them by 0.003 % or less at tt (whole loop bench, run of
-2026-12-21 16:30), so they are no longer made. At tt the bench runs 9 ring
+both the settling run and the model. The ring's points are the model
+bench's (hipq.fit: each from its own start, 2 cycles from the kick, then 5
+measured, 62.5 steps a cycle or more; docs/model.md, "The ring's points"):
+the 40-cycle runs with the divider running that the whole loop bench made
+of every chosen window point moved 3-cycle readings by 0.003 % or less at tt
+(whole loop bench, run of 2026-12-21 16:30), and loop-full no longer makes
+them either. At tt the bench runs 9 ring
 points in 3 ngspice processes, at ff_cold 15 in 4 (the search can end on
 19 or 20 there), against 25 and 5 more long ones before.
 

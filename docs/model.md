@@ -143,6 +143,68 @@ Readings of the format: `icp` and `leak` are currents a side (vctl moves by
 2 I Z); the `leak` lines apply with en high (the idle pump in lock, the
 static offset of HIPQ design review L2), `hold_leak` with en low.
 
+## The ring's points
+
+The model bench, the loop bench and the logic bench read the ring through
+hipq.fit's RingTable: the points that calibration reads or can choose are
+measured in batches, each batch one ngspice process (the ring with hipq_qbuf,
+the lane loads and the divider's clock input, the control through 5 kOhm
+onto 2 pF a side). Every point is a transient of its own, from the operating
+point at its band and control and a kick; its frequency is read at ck0 over
+the rising edges of a window of 5 cycles or more, which opens 2 cycles after
+the kick, with 62.5 steps a cycle or more (trap). The schedule of each run
+(its longest step and its length) comes from an estimate: the first guess
+for code 16, then the nearest measured point, 4.9 % a code and Kvco/f 0.1
+per volt. The window is widened by 1.05 on an estimate from the same band
+and 0.005 more for each code away; the step is held to 50 a cycle at 1.25
+times the estimate at least. A run too slow for its window or too fast for
+its step is run again on its first run's reading, and a point still off
+after three runs stops the bench. The choices behind these numbers, each
+measured (development runs of the fit's ring deck at tt and ss_hot, the
+ring extracted from its layout as the benches run it):
+
+- 2 cycles from the kick: the ring then reads as after long running. Over
+  150-cycle runs every 8-cycle window from the third rising edge on reads
+  within 0.003 % (band 27) and 0.009 % (band 0) of the last 40 cycles at
+  tt; at ss_hot band 31 the window from the third edge reads +0.007 %, from
+  the fourth on within 0.001 %. The separate 40-cycle runs of the chosen
+  bands are gone (docs/failures/model-bench-ring-settling.md).
+- 5 cycles: 5-cycle windows along a settled run scatter by 0.0027 % rms at
+  band 27 and 0.0050 % at band 0 (8 cycles: 0.0019 and 0.0034 %).
+- 62.5 steps a cycle: the reading moves with the step, -0.021 % at 62.5 and
+  +0.016 % at 125 steps a cycle against 83 (ss_hot, band 31); the earlier
+  schedule ran 62.5 to 110 with its margins
+  (docs/failures/fit-ring-step-density.md).
+- The estimates' errors: f(+-0.8 V)/f(0) read 0.915 to 0.932 and 1.074 to
+  1.096 in CI's fits at tt, ss_hot and ff_cold (the estimate: 0.92 and
+  1.08), and bands 0 and 31 read within 7.7 % of their estimates from
+  band 16 (the margin there: 13 and 12.5 %).
+- One transient a point rather than a band's points in one stepped run: a
+  control step takes the V-to-I 5 to 9 ns to settle within 0.005 %, a kicked
+  start 2 cycles, and the operating point costs about 0.05 s
+  (docs/failures/fit-ring-stepped-control.md).
+
+Model bench runs of 2026-12-21 23:00 (`signoff sim signoff/hipq.toml model
+--corner C --out build/sim-model-C-3 -j 1`, tt and ss_hot at once, the
+machine shared, load about 4.5 on 8 cores; the ring extracted from its
+layout, the other blocks schematic) against CI's clean-clone run of the
+same cells (8 benches at once on 8 cores):
+
+| corner | ring points, ngspice runs | time steps (ngspice rows) | ring fit wall time | new - CI, 5-point bands | new - CI, 3-point bands | all points |
+|---|---|---|---|---|---|---|
+| tt | 122, 4 (CI: 122, 4) | 84 779 (CI: 186 080; 0.46) | 319 s (CI: 1128 s) | rms 0.007 %, worst +0.023 % | mean -0.027 %, worst -0.055 % | rms 0.023 %, worst -0.055 % |
+| ss_hot | 120, 4 (CI: 120, 4) | 81 600 (CI: 181 872; 0.45) | 300 s (CI: 886 s) | rms 0.009 %, worst -0.024 % | mean -0.013 %, worst -0.036 % | rms 0.015 %, worst -0.036 % |
+
+The 5-point bands (16 to 28 at tt, 16 to 31 at ss_hot, the bands that
+calibration visits or can choose) ran at the same step as CI's; the
+3-point bands (the rest of the bank at -0.8, 0 and +0.8 V) ran at finer
+steps in CI (up to 90 a cycle) and read slower here by the step's effect.
+The wall times are not comparable between the two loads; the time steps
+are. Calibration's choices at every N are those of CI's run at both corners.
+tests/test_fit_ring.py holds the reading of one point against its schedule
+(a known frequency, too slow, too fast, no oscillation, a missing, garbled
+or short record), the schedule's numbers, the margins and the rerun.
+
 ## Cases and their figures
 
 The phase error at the PFD: each rising ref edge is paired with the rising fb

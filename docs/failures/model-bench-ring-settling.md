@@ -21,3 +21,12 @@ model bench's 128 points keep 3 cycles (40 would quadruple their cost past
 its 8 minutes); its fit is about 0.1 % slow, which moves no model figure by
 a visible amount, and the bench logs the difference at N = 16's lock point
 at every corner. Open: the ring bench reads its bands the same way.
+
+**Status (later).** The slow rise was the band bank's floating plates
+(failure note "Loop: the ring keeps speeding up for microseconds after a
+band is set"), gone with the ring's redesign. Since then a point read from
+its own start matches a long run: 150-cycle runs at tt, vctl = 0, read
+within 0.003 % (band 27) and 0.009 % (band 0) of their last 40 cycles over
+every 8-cycle window from the third rising edge on (development runs,
+2026-12-21). The fit reads every point 2 cycles after its kick (hipq.fit,
+SETTLE) and the 40-cycle runs are gone from every bench.
