@@ -12,7 +12,8 @@ runs the bench at. The decks:
          from the operating point at its band and control and a kick. The
          frequency is read at ck0 over at least 5 cycles after 2 cycles from
          the kick, at which the ring already reads as after long running
-         (SETTLE), 62.5 steps a cycle or more. Each run's step and length come
+         (SETTLE), 62.5 steps a cycle at the schedule's estimate (50 at the
+         fastest it allows). Each run's step and length come
          from an estimate of its frequency (RingTable.estimate) widened by a
          margin; a run too slow for its window or too fast for its step is
          run again on an estimate from its first run, and a point still
@@ -286,16 +287,20 @@ def _run(c, name, deck):
 
 STEPS = 50          # steps a cycle at the fastest the schedule allows
 UP = 1.25           # and the schedule allows UP x its estimate at least, so
-                    # that every point runs 62.5 steps a cycle or more: the
-                    # frequency read moves with the step (ss_hot, band 31:
+                    # that every point runs 62.5 steps a cycle at its
+                    # estimate: the frequency read moves with the step (the
+                    # earlier schedule ran 62.5 to 110; ss_hot, band 31:
                     # -0.021 % at 62.5 steps a cycle and +0.016 % at 125
                     # against 83)
-SETTLE = 2          # cycles from the point's start (its kick) to its window:
-                    # from the second cycle on the ring reads as after long
-                    # running (tt, vctl = 0, 150-cycle runs: 8-cycle windows
-                    # from the third rising edge to the hundredth stay within
-                    # 0.003 % at band 27 and 0.009 % at band 0 of the last 40
-                    # cycles; the first full cycle reads +0.016 % at band 27)
+SETTLE = 2          # cycles from the point's start (its kick) to its window,
+                    # which then opens on the third rising edge: the ring
+                    # reads as after long running (vctl = 0, 150-cycle runs:
+                    # 8-cycle windows from the third edge to the hundredth
+                    # within 0.003 % at band 27 and 0.009 % at band 0 of the
+                    # last 40 cycles at tt; at ss_hot band 31 the 5-cycle
+                    # window from the third edge reads +0.010 %, from the
+                    # fourth on within 0.001 %; from the second edge band 27
+                    # reads +0.016 % at tt)
 CYCLES = 5          # cycles in the window: readings of 5 cycles along a
                     # settled run scatter by 0.0027 % rms at band 27 and
                     # 0.0050 % at band 0 (8 cycles: 0.0019 and 0.0034 %)

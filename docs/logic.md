@@ -364,7 +364,7 @@ slow and fast Liberty corners is not run yet.
     2 runs 323 s; case logic 136 s). Between them (run of 19:47, the same
     fit with a first guess of 600 MHz): 9 min 4 s. The fit now reads N = 10,
     15 and 16 only, the ratios its cases run at, and schedules every ring
-    point with a margin of 1.3; the bench's wall time changes little
+    point with a margin of 1.3 at most; the bench's wall time changes little
     because its four new checks add 30 to 50 s to the case. The harness on
     the fit of 16:30 (`+case=logic +only=...`, not a bench run): the RTL
     before the rule fails end_top_short_margin_locks and
@@ -391,6 +391,16 @@ slow and fast Liberty corners is not run yet.
     128.2 ns); the circuit's slower tail (HIPQ design review, T2) is not in
     these runs, and with it the check would count lower at the high tie and
     higher at the low one, toward a margin that is short.
+- **With the fit's shorter ring schedule** (hipq.fit: 2 cycles from each
+  point's kick, 5 measured, the window's margin 1.05 and up, 62.5 steps a
+  cycle; docs/model.md, "The ring's points"; `signoff sim
+  signoff/hipq.toml logic --corner tt --out build/sim-logic-tt -j 1`, run
+  of 2026-12-21 23:19, the machine shared, the ring extracted from its
+  layout): `failures = 0` of 26 checks, `reset_unknowns = 0`, 378.7 s
+  against CI's 670.8 s; the ring's 40 points in 2 ngspice runs took 84.5 s
+  and 27 129 time steps against CI's 235.6 s and 48 678 (0.56: this bench
+  had held its margins to 1.3 already), within 0.0075 % rms and 0.023 % at
+  worst of CI's points; calibration's choices the same for every target.
 - **Tests**: tests/test_logic.py (pytest): the log checker's and the two
   result readers' known answers and garbled inputs, the reset test on RTL and
   netlist, a missing and a garbled netlist (must fail with no figure), the

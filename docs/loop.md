@@ -43,13 +43,24 @@ control for 800 MHz. That last run gives the divider's clock-to-fb delay
 and the transistor ring's frequency at the preset, the start frequency of
 both the settling run and the model. The ring's points are the model
 bench's (hipq.fit: each from its own start, 2 cycles from the kick, then 5
-measured, 62.5 steps a cycle or more; docs/model.md, "The ring's points"):
-the 40-cycle runs with the divider running that the whole loop bench made
-of every chosen window point moved 3-cycle readings by 0.003 % or less at tt
-(whole loop bench, run of 2026-12-21 16:30), and loop-full no longer makes
-them either. At tt the bench runs 9 ring
-points in 3 ngspice processes, at ff_cold 15 in 4 (the search can end on
-19 or 20 there), against 25 and 5 more long ones before.
+measured, 62.5 steps a cycle at the schedule's estimate; docs/model.md,
+"The ring's points"): the 40-cycle runs with the divider running that the
+whole loop bench made of every chosen window point moved 3-cycle readings
+by 0.003 % or less at tt (whole loop bench, run of 2026-12-21 16:30), and
+loop-full no longer makes them either. At tt the bench runs 9 ring points
+in 3 ngspice processes, at ff_cold 15 in 4 (the search can end on
+19 or 20 there), against 25 and 5 more long ones before. With the 5-cycle
+windows (run of 2026-12-21 23:19, `signoff sim signoff/hipq.toml loop
+--corner tt --out build/sim-loop-tt -j 1`, the machine shared) the tt
+bench's ring points took 6 484 time steps and 18 s against CI's 14 247 and
+47 s, the whole bench 424 s against 619 s, calibration chose band 27 as in
+CI, and fit_ferr_pct read 0.0290 against CI's 0.0254: the fit at the run's
+mean control comes from the 0 and +0.4 V points, and the +0.4 V point read
+812.1844 MHz against CI's 812.1494 and 812.158 over 76 cycles of a long run
+at the same step (development run), the scatter of a single reading. The
+other figures: lock_err_ps 2.283 (CI 2.413), agree_err_pct 6.80 (6.84),
+start_ferr_pct 0.0011 (0.0032), ref_spur_dbc -49.44 (-49.16), power_mw
+16.501 (16.501), count_errors 0, sign_errors 0.
 
 ## The settling run
 

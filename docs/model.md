@@ -152,8 +152,9 @@ the lane loads and the divider's clock input, the control through 5 kOhm
 onto 2 pF a side). Every point is a transient of its own, from the operating
 point at its band and control and a kick; its frequency is read at ck0 over
 the rising edges of a window of 5 cycles or more, which opens 2 cycles after
-the kick, with 62.5 steps a cycle or more (trap). The schedule of each run
-(its longest step and its length) comes from an estimate: the first guess
+the kick, with 62.5 steps a cycle at the schedule's estimate (trap; 50 at
+the fastest the schedule allows). The schedule of each run (its longest
+step and its length) comes from an estimate: the first guess
 for code 16, then the nearest measured point, 4.9 % a code and Kvco/f 0.1
 per volt. The window is widened by 1.05 on an estimate from the same band
 and 0.005 more for each code away; the step is held to 50 a cycle at 1.25
@@ -163,12 +164,15 @@ after three runs stops the bench. The choices behind these numbers, each
 measured (development runs of the fit's ring deck at tt and ss_hot, the
 ring extracted from its layout as the benches run it):
 
-- 2 cycles from the kick: the ring then reads as after long running. Over
-  150-cycle runs every 8-cycle window from the third rising edge on reads
-  within 0.003 % (band 27) and 0.009 % (band 0) of the last 40 cycles at
-  tt; at ss_hot band 31 the window from the third edge reads +0.007 %, from
-  the fourth on within 0.001 %. The separate 40-cycle runs of the chosen
-  bands are gone (docs/failures/model-bench-ring-settling.md).
+- 2 cycles from the kick: the window then opens on the third rising edge,
+  and the ring reads as after long running. Over 150-cycle runs at vctl = 0
+  every 8-cycle window from the third edge on reads within 0.003 % (band
+  27) and 0.009 % (band 0) of the last 40 cycles at tt. At ss_hot the
+  5-cycle window from the third edge reads +0.010 % at band 31 (from the
+  fourth on within 0.001 %) and +0.008 % at band 0 (the readings' scatter
+  there: 0.005 % rms); a third cycle of settling would cost about a tenth
+  more time steps. The separate 40-cycle runs of the chosen bands are gone
+  (docs/failures/model-bench-ring-settling.md).
 - 5 cycles: 5-cycle windows along a settled run scatter by 0.0027 % rms at
   band 27 and 0.0050 % at band 0 (8 cycles: 0.0019 and 0.0034 %).
 - 62.5 steps a cycle: the reading moves with the step, -0.021 % at 62.5 and
@@ -184,11 +188,11 @@ ring extracted from its layout as the benches run it):
   start 2 cycles, and the operating point costs about 0.05 s
   (docs/failures/fit-ring-stepped-control.md).
 
-Model bench runs of 2026-12-21 23:00 (`signoff sim signoff/hipq.toml model
+Model bench runs of 2026-12-21 23:07 (`signoff sim signoff/hipq.toml model
 --corner C --out build/sim-model-C-3 -j 1`, tt and ss_hot at once, the
-machine shared, load about 4.5 on 8 cores; the ring extracted from its
+machine shared, load 4.5 to 8 on 8 cores; the ring extracted from its
 layout, the other blocks schematic) against CI's clean-clone run of the
-same cells (8 benches at once on 8 cores):
+same cells at 4f820f7 (8 benches at once on 8 cores):
 
 | corner | ring points, ngspice runs | time steps (ngspice rows) | ring fit wall time | new - CI, 5-point bands | new - CI, 3-point bands | all points |
 |---|---|---|---|---|---|---|
@@ -201,6 +205,25 @@ calibration visits or can choose) ran at the same step as CI's; the
 steps in CI (up to 90 a cycle) and read slower here by the step's effect.
 The wall times are not comparable between the two loads; the time steps
 are. Calibration's choices at every N are those of CI's run at both corners.
+The same runs' figures against CI's (wall time: the whole bench, from its
+own log):
+
+| corner | run | coldstart_us | relock_us | bw_min_mhz | bw_max_mhz | peaking_db | logic_failures | icp_ua | tie_count_err | wall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | CI | 17.121 | 2.120 | 1.8538 | 2.1210 | 0.997 | 0 | 28.810 | 0.0000 | 1821 s |
+| tt | this | 17.181 | 2.120 | 1.8546 | 2.1263 | 0.996 | 0 | 28.810 | 0.0000 | 677 s |
+| ss_hot | CI | 15.481 | 2.560 | 1.4932 | 1.7710 | 0.972 | 0 | 23.818 | 0.0000 | 1569 s |
+| ss_hot | this | 16.161 | 2.540 | 1.4916 | 1.7759 | 0.973 | 0 | 23.818 | 0.0000 | 685 s |
+
+The bandwidths follow the local Kvco, a difference of two points 0.4 V
+apart, which turns a point's 0.01 % into about 0.2 %. coldstart_us at
+ss_hot is N = 12's (band 27, locking at vctl = -0.003 V, on the 0 V point):
+the model alone on CI's fit gives 15.481 us, 16.361 us with that one point
+0.01 % lower and 14.961 us with it 0.01 % higher, and 16.321 us with it as
+this run read it (-0.017 %): the figure moves by 0.7 us on the 0.01 % that
+any reading of the ring carries. The other N's cold starts moved by 0.06 us
+at most.
+
 tests/test_fit_ring.py holds the reading of one point against its schedule
 (a known frequency, too slow, too fast, no oscillation, a missing, garbled
 or short record), the schedule's numbers, the margins and the rerun.

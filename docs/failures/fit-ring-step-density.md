@@ -1,9 +1,10 @@
 # Model fit: ring points read up to 0.1 % slow at 52 steps a cycle
 
 **Seen.** A model bench run at tt (`signoff sim signoff/hipq.toml model
---corner tt --out build/sim-model-tt-2`, 2026-12-21, the ring's schedule
-margin cut to 1.05 for both its step and its window) read bands 0 to 15 up
-to 0.106 % slower than CI's fit of the same cells (bands 2 to 11: -0.05 to
+--corner tt --out build/sim-model-tt-2`, 2026-12-21, the ring's points 2
+cycles from the kick and 8 measured, the schedule's margin cut to 1.05 for
+both the step and the window) read bands 0 to 15 up to 0.106 % slower than
+CI's fit of the same cells (clean-clone run at 4f820f7) (bands 2 to 11: -0.05 to
 -0.11 %), while bands 21 to 31 agreed within 0.03 %: rms 0.047 % over the
 122 points. At ss_hot (build/sim-model-ss_hot-2) the same: rms 0.032 %,
 worst -0.069 % (band 9).
