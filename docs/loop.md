@@ -61,6 +61,12 @@ at the same step (development run), the scatter of a single reading. The
 other figures: lock_err_ps 2.283 (CI 2.413), agree_err_pct 6.80 (6.84),
 start_ferr_pct 0.0011 (0.0032), ref_spur_dbc -49.44 (-49.16), power_mw
 16.501 (16.501), count_errors 0, sign_errors 0.
+At ff_cold (run of 23:32, `--corner ff_cold --out build/sim-loop-ff_cold`)
+the 15 ring points took 10 338 time steps and 42 s against CI's 19 254 and
+100 s, the whole bench 484 s against 794 s, calibration chose bands 19 and
+20 as in CI; fit_ferr_pct 0.0158 (CI 0.0170), lock_err_ps 3.016 (2.848),
+agree_err_pct 11.23 (11.16), start_ferr_pct 0.0434 (0.0398), ref_spur_dbc
+-53.84 (-52.11), power_mw 17.507 (17.506), count_errors 0, sign_errors 0.
 
 ## The settling run
 

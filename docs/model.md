@@ -198,13 +198,22 @@ same cells at 4f820f7 (8 benches at once on 8 cores):
 |---|---|---|---|---|---|---|
 | tt | 122, 4 (CI: 122, 4) | 84 779 (CI: 186 080; 0.46) | 319 s (CI: 1128 s) | rms 0.007 %, worst +0.023 % | mean -0.027 %, worst -0.055 % | rms 0.023 %, worst -0.055 % |
 | ss_hot | 120, 4 (CI: 120, 4) | 81 600 (CI: 181 872; 0.45) | 300 s (CI: 886 s) | rms 0.009 %, worst -0.024 % | mean -0.013 %, worst -0.036 % | rms 0.015 %, worst -0.036 % |
+| ff_cold | 130, 5 (CI: 130, 5) | 89 495 (CI: 175 796; 0.51) | 406 s (CI: 994 s) | rms 0.016 %, worst -0.063 % | mean -0.014 %, worst -0.052 % | rms 0.019 %, worst -0.063 % |
 
 The 5-point bands (16 to 28 at tt, 16 to 31 at ss_hot, the bands that
 calibration visits or can choose) ran at the same step as CI's; the
 3-point bands (the rest of the bank at -0.8, 0 and +0.8 V) ran at finer
 steps in CI (up to 90 a cycle) and read slower here by the step's effect.
 The wall times are not comparable between the two loads; the time steps
-are. Calibration's choices at every N are those of CI's run at both corners.
+are. Calibration's choices at every N are those of CI's run at tt and
+ss_hot. At ff_cold (run of 23:32, the same command) N = 10 can now choose
+bands 8 and 9 where CI's run chose 8: band 9 at 0 V runs within 0.06 % of
+N = 10's 500 MHz, and it read 499.940 MHz here against CI's 500.257 MHz,
+taken at 77 steps a cycle; long runs of that point read 500.132, 500.352
+and 500.533 MHz at 62.5, 77 and 125 steps a cycle (development runs), so
+the choice turns on the step, not on the ring. ff_cold's ring points cost
+0.51 of CI's time steps: more of them are window points, which CI already
+ran at 62.5 steps a cycle.
 The same runs' figures against CI's (wall time: the whole bench, from its
 own log):
 
@@ -214,9 +223,13 @@ own log):
 | tt | this | 17.181 | 2.120 | 1.8546 | 2.1263 | 0.996 | 0 | 28.810 | 0.0000 | 677 s |
 | ss_hot | CI | 15.481 | 2.560 | 1.4932 | 1.7710 | 0.972 | 0 | 23.818 | 0.0000 | 1569 s |
 | ss_hot | this | 16.161 | 2.540 | 1.4916 | 1.7759 | 0.973 | 0 | 23.818 | 0.0000 | 685 s |
+| ff_cold | CI | 12.821 | 1.760 | 1.9576 | 2.1823 | 1.172 | 0 | 35.661 | 0.0000 | 1686 s |
+| ff_cold | this | 12.821 | 1.720 | 1.9550 | 2.2583 | 1.173 | 0 | 35.661 | 0.0000 | 765 s |
 
 The bandwidths follow the local Kvco, a difference of two points 0.4 V
-apart, which turns a point's 0.01 % into about 0.2 %. coldstart_us at
+apart, which turns a point's 0.01 % into about 0.2 %; ff_cold's bw_max is
+N = 10 on band 9 (2.258 MHz, locking at +0.001 V), the band CI's run did
+not choose. coldstart_us at
 ss_hot is N = 12's (band 27, locking at vctl = -0.003 V, on the 0 V point):
 the model alone on CI's fit gives 15.481 us, 16.361 us with that one point
 0.01 % lower and 14.961 us with it 0.01 % higher, and 16.321 us with it as
