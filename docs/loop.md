@@ -232,7 +232,7 @@ its wall time is its own log's (build/loop-full/CORNER.log):
 | power_mw (max 20 at tt), last 40 cycles | 16.503 | 15.858 | 17.509 |
 | fit_ferr_pct | 0.0301 | 0.0320 | 0.0153 |
 | agree_err_pct (max 20), the model's step against this run | 5.79 | 12.52 | 11.28 |
-| block runs (the bank's window points for N = 16, the chosen band's long runs, filter, pump, PFD, divider) | 311 s | 286 s | 574 s |
+| block runs (the bank's window points for N = 16, the chosen band's 40-cycle runs with the divider running, filter, pump, PFD, divider) | 311 s | 286 s | 574 s |
 | transistor run, 2.282 us | 2209 s (97 s per 100 ns) | 1693 s (74 s per 100 ns) | 2738 s (120 s per 100 ns) |
 | whole bench | 2525 s (42 min) | 1983 s (33 min) | 3317 s (55 min) |
 
@@ -246,7 +246,10 @@ the ten cycles' (the ten cycles carry the correction of their 35 ps start
 offset). The transistor run at ff_cold took 46 minutes at this load and
 the bench 55: past the 30 minutes a corner after which the specification
 allows the split loop, as the split's reason says. The bench's `minutes`
-(300) is more than five times the longest run here. An earlier
+(300) is more than five times the longest run here. These runs predate
+the fit's present ring points (5 cycles after 2, each point its own run;
+docs/model.md, "The ring's points"), which dropped the chosen band's
+40-cycle runs; `make loop-full` was not run again after that change. An earlier
 `make loop-full-tt` (18:24, before the pump's ties were changed, six to
 eight other simulations) took 4379 s and read lock_err_ps 2.292,
 ref_spur_dbc -67.22, power_mw 16.503, agree_err_pct 5.74.
