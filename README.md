@@ -9,7 +9,11 @@ quadrature comes straight from the oscillator. A five-bit band bank covers the
 range at every corner with Kvco/f held near 0.10 per volt, so one pump and one
 filter serve every band.
 
-The whole loop runs in transistors and locks at every corner; the control
+The whole loop runs in transistors and locks at every corner (`make
+loop-full`, outside CI: 33 to 55 minutes a corner); CI's loop bench runs the
+specification's split loop, a settling run (transistor bias, PFD, pump and
+filter around an oscillator and divider fitted at the corner) and ten
+reference cycles on transistors alone started in lock. The control
 logic (hipq_ctrl, SystemVerilog) calibrates and watches it; a real-number
 model of each block, fitted per band at each corner from block simulations,
 closes the loop around that logic for cold start, relock and the logic's own
@@ -49,7 +53,7 @@ built yet; signoff/pending lists it with every row not met.
 
 docs/integration.md gives the ports, the logic's pins and registers, the
 model's fit file and the loop values; docs/review.md maps each finding of
-the design reviews (R1 to R10, L1 to L10) to its test or run;
+the design reviews (R1 to R10, L1 to L10, T1 to T7) to its test or run;
 docs/failures/ keeps a note for each design failure met. Each block has its
 page: docs/pump.md, docs/pfd-bias.md, docs/ring.md, docs/qbuf.md, docs/div.md,
 docs/logic.md, docs/model.md, docs/loop.md, docs/jitter.md. docs/corners.md

@@ -1,8 +1,10 @@
 # Ring bench: a tenth off its cost, not the 40 % that CI needs
 
-**Seen.** CI's clean-clone run of 2026-12-21 (20:55 to 21:35, eight
-simulations at once) took about 60 minutes, the ring bench at ff_cold
-1797 s of it (tt 1000 s, ss_hot 1124 s); CI must finish well under 45.
+**Seen.** CI's clean-clone run of 2026-12-21 (spec phase 20:55 to 21:36,
+eight simulations at once) spent 2481 s in its spec phase alone, past the
+45 minutes with pytest and the faults still to add (the run's end was not
+seen: docs/failures/ci-past-45-minutes-split-loop.md); the ring bench at
+ff_cold took 1797 s of it (tt 1000 s, ss_hot 1124 s).
 The aim was the ring bench at ff_cold under 60 % of that time with the
 same figures. A shorter schedule (a window point held the longer of a cycle
 and 8 ns after its control step instead of their sum; the sweep's first
