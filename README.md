@@ -63,42 +63,83 @@ corners.
 
 ## Results
 
-### The redesigned and drawn ring (CI's run of 2026-12-21)
+### CI's clean-clone run of 2026-12-21 23:47
 
-The ring was redesigned for its layout (docs/ring.md; HIPQ design review,
-L1, L3 to L5): its core pfets draw from a node fed by lvt current legs,
-biased from a V-to-I on vcp and vcn (the control devices keep at least
-0.18 V of overdrive at the window's ends), one MIM a node a bit whose plate
-is tied to its node when its bit removes it (no plate floats), 149 devices
-as extraction counts them (480 before). It is drawn in Magic
-(layout/hipq_ring.tcl; picture below) and every bench of the models
-configuration simulates it extracted. Unless a row names another run,
-these figures come from CI's clean-clone run of 2026-12-21 (`.ci/run`,
-which calls `make test`: 2953 s on 8 cores; signoff/hipq.toml SIGNOFF
-OPEN on the rows of signoff/pending alone, signoff/hipq_ring.toml SIGNOFF
-PASS), which read the same as the single `signoff sim` runs made before
-it. Each says schematic, extracted or model.
+The ring is the redesigned one, drawn in Magic (layout/hipq_ring.tcl;
+picture below; docs/ring.md): its core pfets draw from a node fed by lvt
+current legs biased from a V-to-I on vcp and vcn, one MIM a node a bit
+whose plate is tied to its node when its bit removes it, 149 devices as
+extraction counts them. Every bench of the models configuration simulates
+it as extracted from that layout, the other blocks as schematics. Unless a
+row names another run, every figure below comes from CI's clean-clone run
+of commit e5fd6e6 (`.ci/run`, which calls `make test`, with an empty HOME
+on 8 cores of a 2.0 GHz machine of this kind, nothing else simulating):
+2074 s in all, pytest 78 s, signoff/hipq.toml 1982 s ending SIGNOFF OPEN
+on the rows of signoff/pending alone, signoff/hipq_ring.toml 240 s beside
+it ending SIGNOFF PASS. Each row says schematic, extracted or model, and
+which run of the loop bench it comes from.
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| ring fmin_mhz / fmax_mhz | 211.3 / 1047.6 | 157.6 / 824.5 | 312.8 / 1382.8 | ring bench, extracted |
-| overlap_pct (min 5) | 11.25 | 8.77 | 10.44 | ring bench, extracted |
-| local Kvco/f over the window (0.08 to 0.12) | 0.0925 to 0.1172 | 0.0837 to 0.1048 | 0.0836 to 0.1141 | ring bench, extracted (sf: 0.0788, listed) |
+| ring fmin_mhz (max 500) / fmax_mhz (min 800) | 211.3 / 1047.5 | 157.6 / 824.4 | 312.8 / 1382.8 | ring bench, extracted |
+| overlap_pct (min 5) | 11.24 | 8.76 | 10.43 | ring bench, extracted |
+| Kvco/f at vctl = 0 over the bands (0.08 to 0.12) | 0.1048 to 0.1153 | 0.0937 to 0.1040 | 0.0985 to 0.1135 | ring bench, extracted |
+| local Kvco/f over the window (0.08 to 0.12) | 0.0925 to 0.1164 | 0.0836 to 0.1045 | 0.0835 to 0.1151 | ring bench, extracted (sf: 0.0788, listed) |
 | control devices' least overdrive (min 0.15 V) | 0.180 | 0.185 | 0.195 | ring bench, extracted |
+| rail stalls / start fails (max 0) | 0 / 0 | 0 / 0 | 0 / 0 | ring bench, extracted |
 | devices (max 150) | 149 | | | ring bench and drawn bench, extracted |
-| drawn fmax_mhz / fmin_mhz | 1048.0 / 211.3 | 825.1 / 157.6 | 1383.3 / 312.9 | drawn bench, extracted (signoff/hipq_ring.toml: SIGNOFF PASS) |
-| area | 8781.3 um2 | | | signoff/hipq_ring.toml |
+| drawn area | 8781.3 um2 | | | signoff/hipq_ring.toml (SIGNOFF PASS: DRC, LVS, extraction, drawn bench, two layout faults caught) |
 | bank bit_weight_err_pct (max 30) | 4.15 | 8.29 | 4.00 | bank bench, extracted |
-| quadrature, mean + 3 sigma of 30 samples (max 5) | **7.57 deg** | | | quad bench, extracted (listed) |
-| jitter rj_ps (max 12), estimate | | 9.47 | | jitter bench, extracted, the corner's fitted filter (single run of 2026-12-21 16:43) |
-| ring power at 800 MHz (budget 2.5 mW) | 2.08 mW | | | ring_power deck, extracted (single run, not in CI) |
-| lock_err_ps / agree_err_pct / fit_ferr_pct | 2.29 / 5.74 / 0.029 | 3.80 / 12.59 / 0.033 | 3.64 / 11.25 / 0.016 | whole transistor loop, 2.2 us (the loop bench of that run; now `make loop-full`), extracted |
-| cold start / relock (us) | 17.6 / 2.08 | 19.1 / 2.56 | 12.3 / 1.78 | model bench, model fitted from the extracted ring |
-| bandwidth (MHz) / peaking (dB) | 1.85 to 2.12 / 1.00 | 1.49 to 1.77 / 0.97 | 1.96 to 2.18 / 1.17 | model bench, model |
-| logic_failures (max 0) | **4** | **4** | 0 | model bench, model (listed: logic_corner) |
-| ref_spur_dbc / loop power_mw | -67.2 / 16.5 | -68.7 / 15.9 | -64.8 / 17.5 | whole transistor loop, last 40 cycles (the loop bench of that run), extracted |
-| divider wrong counts at 1.3 x the top | 0 (1444.8 MHz) | 0 (1129.2 MHz) | 0 (1896.1 MHz) | div bench, extracted ring |
-| bench wall time in CI (ring / model / loop) | 8.4 / 8.8 / 24.9 min | 7.2 / 8.5 / 19.5 min | 10.6 / 10.2 / 31.1 min | CI (the loop's transistor run 21.7 / 16.8 / 24.8 min); two later clean-clone runs took 2879 and 3291 s in all, the loop at ff_cold 29.6 and 35.2 min |
+| divider wrong counts at 1.3 x the ring's top (max 0) | 0 (1444.8 MHz) | 0 (1129.2 MHz) | 0 (1896.1 MHz) | div bench, extracted ring, schematic divider |
+| quadrature, mean + 3 sigma of 30 samples (max 5) | **7.56 deg** | | | quad bench, extracted (mean 3.20, sigma 1.45; listed) |
+| lock_err_ps (max 30) / agree_err_pct (max 20) | 2.28 / 6.80 | 4.54 / 11.51 | 3.02 / 11.23 | loop bench, settling run (fitted oscillator and divider around transistor bias, PFD, pump, filter) and the model's step |
+| count_errors / sign_errors (max 0) | 0 / 0 | 0 / 0 | 0 / 0 | loop bench, ten transistor cycles |
+| ref_spur_dbc (max -32) / power_mw (max 20 at tt) | -49.4 / 16.50 | -59.9 / 15.85 | -53.8 / 17.51 | loop bench, ten transistor cycles |
+| fit_ferr_pct (max 0.1) | 0.0290 | 0.0230 | 0.0158 | loop bench, ten transistor cycles against the fit |
+| cold start / relock (max 20 / 4 us; stretch 2.5) | 17.18 / 2.12 | 16.16 / **2.54** | 12.82 / 1.72 | model bench, model fitted from the extracted ring (relock misses its stretch at ss_hot) |
+| bandwidth (MHz) / peaking (dB) | 1.85 to 2.13 / 1.00 | 1.49 to 1.78 / 0.97 | 1.96 to 2.26 / 1.17 | model bench, model, every band calibration can choose |
+| logic_failures (max 0) | 0 | 0 | 0 | model bench, model: no N from 10 to 16 can end in CAL_FAIL at any window phase |
+| tie_count_err (max 0.3 counts) | 0.0000 | 0.0000 | 0.0000 | model bench: the model's tie against the transistors' over the count window |
+| pump_current at trim 2 (25.9 to 31.6 uA) | 28.81 | | | pump bench, schematic |
+| jitter rj_ps (max 12; stretch 9), an estimate | | **9.46** | | jitter bench, extracted ring, the corner's fitted filter and tie levels; ring L(1 MHz) -92.4 dBc/Hz (budget -94, listed) |
+| logic bench failures / reset unknowns (max 0) | 0 (26 checks) / 0 | | | logic bench, model at tt around the real hipq_ctrl; reset test on RTL and netlist |
+
+At ss_hot N = 16 (800 MHz) can use band 31 alone, whose frequency at the
+check's tie (+0.757 V) the fit puts at 821.8 MHz: 65.74 counts in 64
+reference cycles, where a full margin needs 66. Calibration closes on it
+through the end-code rule (an end code whose counts bracket the target
+closes; LOCKING's time-out judges it), and the model bench cold-starts
+N = 16 there in 15.2 us; no N ends in CAL_FAIL at any window phase at any
+corner. The band has 2.7 % above 800 MHz at the tie against the 6 % that
+the plan asks, listed (ring_top_margin) for the ring's redesign. The
+model's tie now settles as the circuit's does: the pump's ties drive the
+filter's C1 nodes too, the model's two-node tie is fitted from the pump's
+own run, and the two read the same counts over the window at every corner.
+
+The loop bench is the specification's split loop: each figure above names
+its run. The whole transistor loop, `make loop-full` (outside CI; runs of
+2026-12-21 22:27 on commit 4f820f7, schematic blocks, extracted ring, 42,
+33 and 55 minutes), locked at every corner: lock_err_ps 1.71 / 3.81 /
+5.02, ref_spur_dbc -67.6 / -68.7 / -66.2 over its last 40 cycles,
+power_mw 16.50 / 15.86 / 17.51 at tt / ss_hot / ff_cold (docs/loop.md).
+Power at tt by block there: qbuf with the lane loads 13.74 mW, ring 2.07,
+divider 0.34, pump 0.19, bias 0.12, PFD 0.05.
+
+Faults, each caught in that run: band bit 3's capacitors drawn on bit 4
+(bank_bit_weights, 64.8 %), the pump's trim bits 1 and 2 swapped at the
+leg switches (pump_current, 37.28 uA), the reference watch's toggle
+flipping on every ref edge (logic_bench, 1 failure); on the drawn ring,
+a missing via2 in the layout and bit 3's capacitors on bit 4 in the
+schematic (LVS). hipq_ctrl synthesises to 797 sky130_fd_sc_hd cells with
+146 flops and no latch (`make synth`). Each bench's wall time in that run
+is in docs/review.md (R10); CI's time is 4.6 minutes over its 30-minute
+aim (listed: ci_time).
+
+The corner crossings (slow and cold, fast and hot at low supply, passives
+against transistors) are tabled in docs/corners.md and docs/pump.md: the
+bias, PFD, pump, divider and qbuf hold; the ring misses its range at the
+slow and cold crossing and its Kvco/f at the fast and hot one and with the
+passives crossed (listed, for the ring's redesign).
 
 Extracted against the schematic with its wire estimates, the ring runs at
 0.90 (band 0) down to 0.75 (band 31) of it at every corner (ratio of ck0's
@@ -144,130 +185,32 @@ frequencies):
 
 Quadrature misses its row: the inverter pfets hold 56 % of the variance,
 and sizes alone cost the Kvco/f or the power rows (docs/ring.md,
-Quadrature).
+Quadrature); the cell changes with the ring's redesign.
 
 ![the drawn ring](docs/plots/ring_layout.png)
 
-### The first loop's CI run
-
-Unless a row names another run, every figure below comes from `signoff run
-signoff/hipq.toml` in CI's clean-clone run of 2026-12-21 (`.ci/run`, which
-calls `make test`), and says whether it is a schematic figure (xschem cells
-with junction areas and wire estimates; no layout exists yet), a model
-figure (the real-number model around the real logic, fitted at that corner
-in the same bench from schematic block runs) or an estimate.
-
-Ring bench (schematic; hipq_ring with hipq_qbuf and the lane loads, every
-band at the window's ends, its centre, +-0.4 V and both rails, one ngspice
-process a corner):
-
-| corner | fmin_mhz (max 500) | fmax_mhz (min 800) | overlap_pct (min 5) | rail stalls | start fails | Kvco/f at +-0.4 V (0.08 to 0.12) | local Kvco/f over the window (0.08 to 0.12) |
-|---|---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | 285.6 | 1417.5 | 7.45 | 0 | 0 | 0.090 to 0.111 | **0.060** to 0.116 |
-| ss_hot (1.71 V, 125 C) | 185.8 | 1066.6 | 6.19 | 0 | 0 | 0.090 to 0.109 | **0.056** to 0.116 |
-| ff_cold (1.89 V, -40 C) | 442.8 | 1872.2 | 8.32 | 0 | 0 | 0.086 to 0.111 | **0.064** to 0.115 |
-
-The least local slope (kvco_slope_low) is not met: band 0 at -0.8 to
--0.4 V and band 31 at +0.4 to +0.8 V, where the first cut's control gates
-fade (design review L5); listed until the ring's redesign. The bank bench's
-bit weights (each bit's step at vctl = 0 against its share of the span) are
-within 6.8 / 12.0 / 4.2 % (row at most 30 %).
-
-Divider bench (schematic; N = 10, 11, 15, 16 at 1.3 x the ring's fastest
-frequency): 0 wrong counts at 1919.2 / 1442.6 / 2527.0 MHz (tt / ss_hot /
-ff_cold); clock edge to fb edge 142.5 / 179.5 / 115.4 ps.
-
-Model bench (model, fitted at each corner from schematic block runs:
-every band calibration can reach at its window points, the pump, the PFD,
-the divider, the bias), around the real hipq_ctrl in Icarus:
-
-| corner | coldstart_us (max 20) | relock_us (max 4; stretch 2.5) | bw_min_mhz (min 1.2) | bw_max_mhz (max 3) | peaking_db (max 2) | logic_failures (project row, max 0) | icp_ua at trim 2 |
-|---|---|---|---|---|---|---|---|
-| tt | 17.42 | 2.18 | 1.603 | 1.956 | 1.10 | **2** | 28.81 |
-| ss_hot | 19.44 | 2.44 | 1.394 | 1.966 | 1.02 | **4** | 23.82 |
-| ff_cold | 12.50 | 1.78 | 1.750 | 2.042 | 1.27 | **2** | 35.66 |
-
-Cold start is the worst over N = 10 to 16 (ss_hot has 0.56 us to spare:
-five of its seven N take the check's one move). Relock is the worst over
-N = 10 and 16 and 16 return phases. The logic's corner cases that fail are
-targets 2.5 % inside band 0's low end and band 31's top, which end in
-CAL_FAIL: the check's count of 64 resolves 1.6 %, so a band end 2.5 % away
-can round under its 2 % margin (listed; docs/failures/logic-check-band-end-quantised.md).
-Targets between bands, every cold start and the pump's leak reaching
-LOCKED pass at every corner.
-
-Loop bench (schematic: the whole transistor loop, N = 16, 800 MHz, from the
-band that calibration keeps and the fitted control voltage, a 1 ns phase
-error, 3.0 us after the close; figures from the last 20 and 40 reference
-cycles) and the model's response to the same phase and frequency error:
-
-| corner | band, preset vctl | start's frequency error | first fb - ref | settled after the close | lock_err_ps (max 30) | ref_spur_dbc (max -32) | power_mw (max 20, tt) | static offset | up / dn in lock | drift, last 20 cycles | agree_err_pct (max 20) | fit_ferr_pct (project row, max 0.1) | wall time |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 21, +0.344 V | +0.017 % | +987 ps | 1.24 us | 4.51 | -65.2 | 15.70 | -13 ps | 227 / 211 ps | +6.6 ps | 8.6 | **0.16** | 22.8 min |
-| ss_hot | 28, -0.122 V | -0.014 % | +968 ps | 1.36 us | 10.13 | -56.6 | 15.19 | -111 ps | 258 / 347 ps | +14.6 ps | **36.8** | **0.45** | 16.9 min |
-| ff_cold | 12, +0.266 V | +0.042 % | +998 ps | 1.14 us | 2.33 | -73.7 | 16.24 | -8 ps | 178 / 163 ps | +0.2 ps | 8.0 | 0.046 | 27.2 min |
-
-lock_typical, lock_corners, ref_spur and power are met at every corner on the
-all-transistor loop; no split run was needed. Power at tt by block (last 40
-reference cycles): qbuf with the lane loads 13.74 mW, ring 1.27, divider
-0.34, pump 0.19, bias 0.12, PFD 0.05 mW. The model's agreement is met at tt
-and ff_cold and missed at ss_hot, and the fitted ring's frequency at the
-settled control misses its 0.1 % at tt and ss_hot (both listed, never met
-before): the band bank's off-bit capacitor plates float and the ring keeps
-speeding up for microseconds after a start, most at 125 C (the open part's
-two halves differ by about 1100 ppm at ss_hot), so the transistor loop
-overshoots to -424 ps and holds a -111 ps static offset (dn 88 ps wider
-than up) while it pulls vctl down against the creep; the model's ring has
-no creep (docs/loop.md, docs/failures/loop-ring-plate-creep.md). The fix,
-defined plate levels, belongs to the ring's redesign.
-
-Jitter (estimate, ss_hot, 800 MHz; the ring's impulse sensitivity from 40
-charge kicks, .noise of the ring, pump, filter and bias, shaped by the loop;
-the reference taken as ideal, the PFD's and divider's noise not included):
-rj_ps = 8.47 (max 12, stretch 9), 98.9 % of it from the ring, whose
-L(1 MHz) is -93.2 dBc/Hz against its -94 dBc/Hz budget (listed); docs/jitter.md.
-
-Logic bench (model around a short fit of its own at tt; 22 named checks, a
-calibration that can't succeed among them): failures = 0; the reset test in
-Icarus (RTL and the synthesised netlist): reset_unknowns = 0. hipq_ctrl
-synthesises to 806 sky130_fd_sc_hd cells with 146 flops and no latch
-(`make synth`, docs/logic.md).
-
-Faults: three patches, each caught in that run: band bit 3's capacitor
-switches wired to bit 4 (bank_bit_weights), the pump's trim bits 1 and 2
-swapped at the leg switches (pump_current, model bench at tt), the
-reference watch's toggle flipping on every ref edge (logic_bench).
-
-That run ended `SIGNOFF OPEN` (exit 0): lock passed, the three faults
-caught, and every miss on signoff/pending. CI took 2352 s on 8 cores, under
-its 60-minute ceiling and over its 30-minute aim (listed as ci_time): the
-spec phase 1880 s, of which the loop bench is the longest, 16.9 to 27.2
-minutes a corner (2 to 3 of them its own block fits), against the
-architecture's 20-minute target; the faults 402 s. Each bench's wall time is
-in docs/review.md (L6).
-
 Other figures, from the blocks' design decks (benches/blocks/, schematic,
 design aids with no sign-off rows, run by `signoff sim` at each corner):
-pump leak across vctl 3.1 / 3.1 / 3.6 nA at the window's ends (budget
-20 nA), I x R within -5.0 % / +5.1 % of tt over corners, up/dn mismatch
-3.0 % at mean + 3 sigma of 20 samples at tt (docs/pump.md); PFD reset pulse
-203-227 / 255-288 / 158-178 ps, wide threshold on the XOR 0.387 / 0.469 /
-0.306 ns, no dead zone (docs/pfd-bias.md); qbuf with the lane loads
-13.65 mW at tt (docs/qbuf.md, ring_power.sp); a held band moves about 14 %
-across the supply and temperature swing (docs/ring.md; listed).
-
-Not measured yet, each on signoff/pending: quadrature (its bench comes with
-the ring's redesign), the flow's slack and the logic's power.
+pump leak across vctl 3.1 / 3.6 / 3.6 nA at the window's ends (budget
+20 nA), I x R within -5.0 % / +5.2 % of tt over the corners, up/dn
+mismatch 3.0 % at mean + 3 sigma of 20 samples at tt (docs/pump.md); PFD
+reset pulse 203-227 / 255-288 / 158-178 ps, wide threshold on the XOR
+0.387 / 0.469 / 0.306 ns, no dead zone (docs/pfd-bias.md); qbuf with the
+lane loads 13.65 mW at tt (docs/qbuf.md, ring_power.sp); the ring's power
+at 800 MHz 2.08 mW (ring_power.sp, extracted, a single run of
+2026-12-21, against a 2.5 mW budget); a
+held band moves about 14 % across the supply and temperature swing
+(docs/ring.md; listed).
 
 The plots: tuning curves and the lock transient drawn by scripts/plots.py
-from the tt run folders of the ring and loop benches of the single `signoff
+from the tt run folders of the ring and loop benches of single `signoff
 sim` runs of 2026-12-21 on the drawn ring (extracted; the loop's other
-blocks schematic, with the model's step response beside the transistors';
-CI's run read the same figures), and phase noise by source by
-scripts/plot_pn.py from the jitter bench's single ss_hot run of 2026-12-21
-16:43 (drawn ring, extracted; the corner's fitted filter; estimate;
-docs/jitter.md). The
-figures above this paragraph in this section are the first loop's CI run's.
+blocks schematic), made while the loop bench still ran the whole
+transistor loop, with the model's step response beside the transistors';
+`make plots` now draws the lock transient from the settling run. Phase
+noise by source by scripts/plot_pn.py from the jitter bench's single
+ss_hot run of 2026-12-21 16:43 (drawn ring, extracted; the corner's fitted
+filter; estimate; docs/jitter.md).
 
 ![tuning curves](docs/plots/tuning_tt.png)
 ![lock transient](docs/plots/lock_tt.png)
