@@ -142,7 +142,7 @@ its run.
 
 | figure | run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| band (calibration can choose), preset vctl | block runs | 27 (27), +0.2577 V | 31 (31; some counts end in calibration failure), +0.4374 V | 19 (19, 20), +0.5633 V |
+| band (calibration can choose), preset vctl | block runs | 27 (27), +0.2577 V | 31 (31; some counts ended in calibration failure under the check as it stood before the end-code rule; none now, CI of 2026-12-21 23:47), +0.4374 V | 19 (19, 20), +0.5633 V |
 | start_ferr_pct: the transistor ring at the preset against 800 MHz | settling run's start (block runs) | +0.0032 | +0.0186 | +0.0398 |
 | first fb - ref at the PFD | settling run | +1000.6 ps | +1005.3 ps | +997.7 ps |
 | settled (lock error under 30 ps from then on) | settling run | 0.66 us after the close | 0.76 us | 0.84 us |
