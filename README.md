@@ -76,7 +76,9 @@ of commit e5fd6e6 (`.ci/run`, which calls `make test`, with an empty HOME
 on 8 cores of a 2.0 GHz machine of this kind, nothing else simulating):
 2074 s in all, pytest 78 s, signoff/hipq.toml 1982 s ending SIGNOFF OPEN
 on the rows of signoff/pending alone, signoff/hipq_ring.toml 240 s beside
-it ending SIGNOFF PASS. Each row says schematic, extracted or model, and
+it ending SIGNOFF PASS. A second clean-clone run, of the commit that
+followed (9ca352f; documents only, pending text and the drawn bench's
+time-out), read every figure the same in 2369 s. Each row says schematic, extracted or model, and
 which run of the loop bench it comes from.
 
 | figure | tt | ss_hot | ff_cold | source |
@@ -132,8 +134,8 @@ flipping on every ref edge (logic_bench, 1 failure); on the drawn ring,
 a missing via2 in the layout and bit 3's capacitors on bit 4 in the
 schematic (LVS). hipq_ctrl synthesises to 797 sky130_fd_sc_hd cells with
 146 flops and no latch (`make synth`). Each bench's wall time in that run
-is in docs/review.md (R10); CI's time is 4.6 minutes over its 30-minute
-aim (listed: ci_time).
+is in docs/review.md (R10); CI's time is 4.6 and 9.5 minutes over its
+30-minute aim in the two runs (listed: ci_time).
 
 The corner crossings (slow and cold, fast and hot at low supply, passives
 against transistors) are tabled in docs/corners.md and docs/pump.md: the
