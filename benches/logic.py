@@ -35,7 +35,9 @@ tt, whose header signoff gives it.
      failures        the harness's count, or more: the largest of its
                      `failures`, its FAIL lines and its assert_failures, plus
                      one for each expected check that printed neither PASS
-                     nor FAIL
+                     nor FAIL, plus one for each N at the 50 MHz reference
+                     whose calibration the fit shows can end in CAL_FAIL at
+                     some window phase
 3. The reset test, `python3 benches/reset/run.py` (its own work folder under
    $SIGNOFF_DIR):
      reset_unknowns  its figure, passed on
@@ -262,6 +264,14 @@ def block_entries(c, fit):
         f"stuck {q['stuck'] * 1e9:.3f} ns")
 
 
+def unlucky_labels(cal):
+    """The labels of cal ({label: (codes, can_fail)}, as plan_ring gives it)
+    that are an N at the reference ("N = 16") and can end in CAL_FAIL; the
+    targets put out of reach on purpose ("N = 16 at 1131.5 MHz") are not."""
+    return [label for label, (_, can_fail) in cal.items()
+            if can_fail and " at " not in label]
+
+
 def short_fit(c):
     fit = ft.Fit(corner=c["name"], vdd=c["vdd"])
     block_entries(c, fit)
@@ -274,6 +284,11 @@ def short_fit(c):
     for label, (codes, can_fail) in cal.items():
         log(f"{label}: calibration can choose {sorted(codes) or 'no band'}"
             + ("; some counts end in calibration failure" if can_fail else ""))
+    # an N at the 50 MHz reference whose calibration can end in CAL_FAIL at
+    # some window phase would pass its cases on the phase they happen to run:
+    # each counts as a failure (the targets out of reach must fail, and are
+    # judged by their checks)
+    unlucky = unlucky_labels(cal)
     chosen = cal["N = 16"][0]
     if not chosen:
         raise bl.BenchError("N = 16: calibration can choose no band")
@@ -285,7 +300,7 @@ def short_fit(c):
     path = c["dir"] / "hipq_fit.txt"
     ft.write_fit(fit, path, f"logic bench at {c['name']}: {c['vdd']} V, {c['temp']} C")
     log(f"fit file {path}")
-    return path
+    return path, unlucky
 
 
 # ---------------------------------------------------------------------------
@@ -328,8 +343,12 @@ def main():
     try:
         c = bl.corner()
         log(f"logic bench at {c['name']}: {c['vdd']} V, {c['temp']} C")
-        path = short_fit(c)
+        path, unlucky = short_fit(c)
         failures = run_logic(c, path)
+        if unlucky:
+            log(f"calibration can end in CAL_FAIL at {', '.join(unlucky)}: "
+                f"{len(unlucky)} more failures")
+        failures += len(unlucky)
         print(f"failures = {failures}", flush=True)
         k = run_reset(c)
         log(f"reset test: {k} unknown output bits")

@@ -331,11 +331,14 @@ def loop_fits(c):
     chosen, can_fail = calibrated_band(table, fit.pre_v)
     if not chosen:
         raise bl.BenchError("N = 16: calibration can choose no band")
+    if can_fail:
+        # a start the logic reaches only on some window phases: no figure
+        raise bl.BenchError("N = 16: calibration can end in CAL_FAIL at some window "
+                            "phase, so the loop's start is not one the logic always reaches")
     band = min(chosen)
     table.measure([(band, v) for v in ft.WINDOW])
     log(f"ring: {table.runs} points in {table.batches} ngspice runs; N = 16: calibration "
-        f"can choose {sorted(chosen)}" + ("; some counts end in calibration failure"
-                                           if can_fail else ""))
+        f"can choose {sorted(chosen)}")
     for b in sorted({b for b, _ in table.f}):
         pts = {v: f for (bb, v), f in table.f.items() if bb == b}
         if all(v in pts for v in ft.WINDOW):

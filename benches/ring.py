@@ -175,6 +175,17 @@ def hold(v, f_lo):
     return max(SETTLE / f_lo, T_CTL)
 
 
+def ramp(v_from, v_to, vdd, t, pwl_p, pwl_n):
+    """A control step from v_from to v_to (vctl) starting at t, at
+    RAMP_PER_V a volt: appends its corners to vcp's and vcn's PWL lists and
+    returns the time the ramp ends."""
+    a, b = vc_pair(v_from, vdd), vc_pair(v_to, vdd)
+    t_end = t + RAMP_PER_V * abs((a[0] - a[1]) - (b[0] - b[1]))
+    pwl_p += [(t, a[0]), (t_end, b[0])]
+    pwl_n += [(t, a[1]), (t_end, b[1])]
+    return t_end
+
+
 def timeline(f0, vdd, points, up, dn, skip_first=False, drift=DRIFT):
     """One band's transient, its control stepped through `points` (vctl),
     for a band whose estimated frequency at vctl = 0 is f0.
@@ -202,11 +213,7 @@ def timeline(f0, vdd, points, up, dn, skip_first=False, drift=DRIFT):
             if skip_first:
                 continue
         else:
-            a, b = vc_pair(prev, vdd), vc_pair(v, vdd)
-            t_ramp = RAMP_PER_V * abs((a[0] - a[1]) - (b[0] - b[1]))
-            pwl_p += [(t, a[0]), (t + t_ramp, b[0])]
-            pwl_n += [(t, a[1]), (t + t_ramp, b[1])]
-            t += t_ramp + hold(v, f_lo)
+            t = ramp(prev, v, vdd, t, pwl_p, pwl_n) + hold(v, f_lo)
         windows.append((v, t, t + CYCLES / f_lo))
         t += CYCLES / f_lo
         prev = v

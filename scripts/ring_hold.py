@@ -78,12 +78,9 @@ def long_holds(f0, vdd, hold):
     pp, pn = [(0.0, p0)], [(0.0, n0)]
     points = [(prev, 0.0, t)]
     for v in ring.ORDER[1:]:
-        a, b = ring.vc_pair(prev, vdd), ring.vc_pair(v, vdd)
-        t_ramp = ring.RAMP_PER_V * abs((a[0] - a[1]) - (b[0] - b[1]))
-        pp += [(t, a[0]), (t + t_ramp, b[0])]
-        pn += [(t, a[1]), (t + t_ramp, b[1])]
-        points.append((v, t + t_ramp, t + t_ramp + hold))
-        t += t_ramp + hold
+        t_end = ring.ramp(prev, v, vdd, t, pp, pn)
+        points.append((v, t_end, t_end + hold))
+        t = t_end + hold
         prev = v
     return tmax, t, points, pp, pn
 

@@ -216,3 +216,13 @@ def test_ring_margins(monkeypatch):
     assert rest[(31, 0.8)] == 1.3 and rest[(0, -0.8)] == 1.3 and rest[(16, 0.8)] == 1.25
     assert {(b, v) for b in ring_fit for v in ring_fit[b]} == set(first) | set(rest)
     assert cal["N = 16"] == ({21}, False)
+
+
+def test_unlucky_labels_counts_an_n_that_can_fail_not_the_targets_out_of_reach():
+    cal = {"N = 10": ([17], False), "N = 16": ([31], True),
+           "N = 16 at 1131.5 MHz": ([], True), "N = 15": ([25, 26], False)}
+    assert lb.unlucky_labels(cal) == ["N = 16"]
+    # the order of the labels does not change what is counted
+    assert lb.unlucky_labels(dict(reversed(list(cal.items())))) == ["N = 16"]
+    assert lb.unlucky_labels({"N = 10": ([8], True), "N = 16": ([27], True)}) == ["N = 10", "N = 16"]
+    assert lb.unlucky_labels({"N = 10": ([17], False)}) == []

@@ -422,6 +422,13 @@ slow and fast Liberty corners is not run yet.
 Not run here: the model bench itself and the corners other than tt, the
 OpenROAD flow (timing, routing, power), and any timing of the netlist.
 
+The logic bench also counts under `failures` each N at the 50 MHz
+reference (10, 15 and 16) whose calibration, read from its own short fit
+through hipq.loopgain's mirror of the check, can end in CAL_FAIL at some
+window phase: its cases run one phase each, so such an N would pass on
+luck. The targets it puts out of reach on purpose are judged by their own
+checks and are not counted this way.
+
 ## The planted fault
 
 tests/faults/logic_watch_toggle_every_edge.patch makes the watch's toggle

@@ -37,7 +37,10 @@ the filter (R, C1, C2 a side), the pump at trim 2 with its leak and the
 bias's start and the pre ties (the model's fit file needs them all), the
 ring along calibration's path for N = 16 (the search at vctl = 0, then the
 five window points of each code the search can end on, in one batch, and of
-a code the check moves to), the PFD's reset pulse and thresholds, and the
+a code the check moves to; where calibration at N = 16 can end in
+CAL_FAIL at some window phase the bench stops with no figure, since its
+start would be one the logic reaches only by luck), the PFD's reset pulse
+and thresholds, and the
 divider at N = 16 clocked by the ring at the chosen band and the fitted
 control for 800 MHz. That last run gives the divider's clock-to-fb delay
 and the transistor ring's frequency at the preset, the start frequency of
