@@ -78,7 +78,9 @@ on 8 cores of a 2.0 GHz machine of this kind, nothing else simulating):
 on the rows of signoff/pending alone, signoff/hipq_ring.toml 240 s beside
 it ending SIGNOFF PASS. A second clean-clone run, of the commit that
 followed (9ca352f; documents only, pending text and the drawn bench's
-time-out), read every figure the same in 2369 s. Each row says schematic, extracted or model, and
+time-out), read every figure the same in 2369 s, and a third, of
+c1cc01a (the logic and loop benches counting a calibration that can end
+in CAL_FAIL), in 2271 s. Each row says schematic, extracted or model, and
 which run of the loop bench it comes from.
 
 | figure | tt | ss_hot | ff_cold | source |
@@ -134,8 +136,8 @@ flipping on every ref edge (logic_bench, 1 failure); on the drawn ring,
 a missing via2 in the layout and bit 3's capacitors on bit 4 in the
 schematic (LVS). hipq_ctrl synthesises to 797 sky130_fd_sc_hd cells with
 146 flops and no latch (`make synth`). Each bench's wall time in that run
-is in docs/review.md (R10); CI's time is 4.6 and 9.5 minutes over its
-30-minute aim in the two runs (listed: ci_time).
+is in docs/review.md (R10); CI's time is 4.6 to 9.5 minutes over its
+30-minute aim in the three runs (listed: ci_time).
 
 The corner crossings (slow and cold, fast and hot at low supply, passives
 against transistors) are tabled in docs/corners.md and docs/pump.md: the
