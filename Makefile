@@ -4,7 +4,7 @@
 #   make loop-full  the whole transistor loop at tt, ss_hot and ff_cold (outside CI;
 #                make -j3 runs the corners at once), into build/loop-full/CORNER
 #   make test    the project's tests, then `signoff run` on each configuration
-#   make plots   redraw the committed plots in docs/plots/ from fresh runs
+#   make plots   redraw the committed plots in doc/plots/ from fresh runs
 #   make synth   synthesise the logic (rtl/) to sky130_fd_sc_hd with Yosys
 #   make reset-test, make seq-test   the logic's reset test and unit bench
 #   make layout  draw the ring's layout in Magic (layout/hipq_ring.tcl) into build/layout/

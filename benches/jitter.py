@@ -18,7 +18,7 @@ a transient, so the figure is an estimate, printed as one, built from:
 2. The ring's impulse sensitivity: one transient at the lock point with 40
    charge kicks of KICK_Q, 32 on n1p at phases spread over the cycle and 8
    on n2p, and its kick-free twin, whose crossings take out the free ring's
-   own slow drift (docs/failures/jitter-kick-run-drift.md). The four ring
+   own slow drift (doc/failures/jitter-kick-run-drift.md). The four ring
    nodes are alike by symmetry (two identical cells, each with a
    complementary pair, loads matched on all four phases), so n1n, n2p and
    n2n take n1p's sensitivity shifted by their measured phase lag; the 8

@@ -122,7 +122,7 @@ DRIFT = 14e-9                         # calibration (and bank bench): before its
 DRIFT_SWEEP = 8e-9                    # sweep: before the first point (band 31 reads within 0.005 % from 5 ns)
 START_ALLOW = 2.5                     # a start within 2.5 cycles of band 0 (8 ns at tt; it takes 5)
 START_TOL = 0.05                      # a started ring within 5 % of its swept frequency
-RAMP = 250e-9                         # supply ramp (see docs/ring.md: a start, not a slew)
+RAMP = 250e-9                         # supply ramp (see doc/ring.md: a start, not a slew)
 RAMP_DELAY = 5e-9
 # The ramp runs at the bands where the inverters are weakest and strongest
 # against the latch (0, 31), at the carry (15, 16) and between them. The

@@ -46,14 +46,14 @@ S2 = 66e-9               # second pause: ref high and flat, 4.9 ns from either e
 T_CLOSE_NOM = 81.5e-9    # where the close lands (ref edge two periods after S2's last)
 T_LOOP = 2.2e-6          # loop run after closing: settling plus 40 cycles (0.8 us). The
                          # redesigned ring's loop settled 1.10 / 0.84 / 0.96 us after
-                         # closing at tt / ss_hot / ff_cold in 3.0 us runs (docs/loop.md);
+                         # closing at tt / ss_hot / ff_cold in 3.0 us runs (doc/loop.md);
                          # the first cut's, whose band plates floated, took 1.98 us at ss_hot
 SUPPLIES = ("bias", "cp", "ring", "qbuf", "pfd", "div")
 TRIM = 2                 # pump trim: 28.6 uA a side
 VCM_SHARE = 0.5          # the CMFB holds (vcp + vcn)/2 at vdda/2
 # ngspice options of the run: its defaults. "bypass=1 vntol=1e-5
 # abstol=1e-11" halved the wall time at tt but moved the open ring by
-# 465 ppm and the static offset from -14 to -405 ps (docs/loop.md; failure
+# 465 ppm and the static offset from -14 to -405 ps (doc/loop.md; failure
 # note loop-fast-options), so none is used.
 OPTIONS = ""
 CELLS = ("hipq_bias", "hipq_pfd", "hipq_cp", "hipq_lf", "hipq_ring",
@@ -313,7 +313,7 @@ def run_transistor_loop(c, band, vctl, phase_err=1e-9, n=16, t_loop=T_LOOP,
     """The whole transistor loop at N = n from band `band` and the filter
     preset to `vctl`, closed with a phase error of about `phase_err` (s).
     Returns a dict of figures (SI units unless the name says) and the
-    per-reference-cycle trace [(k, t_ref, fb - ref)]; docs/loop.md lists
+    per-reference-cycle trace [(k, t_ref, fb - ref)]; doc/loop.md lists
     the keys. Raises spice.SpiceError or measure.MeasureError when the run
     or a reading fails."""
     f_out = n * F_REF

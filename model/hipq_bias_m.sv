@@ -12,7 +12,7 @@ module hipq_bias_m import hipq_fit_pkg::*; (
   output real  ib_cmfb = 0,
   output logic ok = 0
 );
-  localparam real IREF = 10e-6;   // each reference, A (docs/pfd-bias.md: 9.7 to 10.2 uA)
+  localparam real IREF = 10e-6;   // each reference, A (doc/pfd-bias.md: 9.7 to 10.2 uA)
   real vdd_fit = 1e9, t_s = 0;   // the fit's values, copied once
   initial begin wait (fit_loaded); t_s = bias_start_s * 1e12; vdd_fit = fit_vdd; end
   wire on = en && (vdda - vss > 0.5 * vdd_fit);

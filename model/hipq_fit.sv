@@ -5,7 +5,7 @@
 // file, an unknown key, a line that does not parse in full, a key given twice
 // or missing, a band with fewer than two points or with vctl not rising all
 // stop the run with $fatal. Keys this model adds (optional) are marked below
-// and listed in docs/model.md.
+// and listed in doc/model.md.
 package hipq_fit_pkg;
 
   localparam int NB = 32;   // band codes

@@ -4,13 +4,13 @@
 
 Prints cells, flops, latches and unexplained warnings as `name = number` and
 exits non-zero when the log is missing or incomplete, shows an error, a latch
-or a warning that docs/logic.md does not explain (EXPLAINED below), or when
+or a warning that doc/logic.md does not explain (EXPLAINED below), or when
 the statistics cannot be read.
 """
 import re
 import sys
 
-# Warnings that the synthesis leaves, each explained in docs/logic.md
+# Warnings that the synthesis leaves, each explained in doc/logic.md
 # (section "Synthesis"). Anything else fails.
 EXPLAINED = [
     # ABC reads the Liberty file and notes the multi-output cells (full and

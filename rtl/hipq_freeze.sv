@@ -6,7 +6,7 @@
 // gone. en falls one set-to-output delay of the hold flop after the event.
 // The gate reads hold alone, not stuck: stuck falls as soon as en has cleared
 // the PFD, so a gate on stuck would let en rise again before the hold is set
-// (docs/failures/logic-freeze-en-glitch.md); gated by hold, en cannot fall
+// (doc/failures/logic-freeze-en-glitch.md); gated by hold, en cannot fall
 // before the hold is set, so stuck lasts until the set has taken. The hold
 // stays set until the sequencer clears it in FREEZE on a ref edge; its D
 // input keeps it set whatever the timing of the set's release.

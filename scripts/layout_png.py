@@ -4,7 +4,7 @@ kit's KLayout layer colours, for the ring's page.
 
 Run with the Python that carries KLayout's module:
     $PYTHON_EXE scripts/layout_png.py [GDS] [PNG]
-defaults build/layout/hipq_ring.gds and docs/plots/ring_layout.png. It
+defaults build/layout/hipq_ring.gds and doc/plots/ring_layout.png. It
 fails (exit 1) when the GDS, the kit's layer file or KLayout's module is
 missing, or the PNG comes out larger than MAX_BYTES.
 """
@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "hipq_ring.gds"
-PNG = ROOT / "docs" / "plots" / "ring_layout.png"
+PNG = ROOT / "doc" / "plots" / "ring_layout.png"
 WIDTH = 900                 # pixels across; the height follows the cell
 MAX_BYTES = 150_000
 # drawn layers only (GDS layer/datatype): diffusion, poly, li, metals,

@@ -5,7 +5,7 @@
 
 PHASE_NOISE_CSV is the bench's phase_noise.csv (in its $SIGNOFF_DIR; by
 default the ss_hot run of `signoff sim signoff/hipq.toml jitter --corner
-ss_hot`), PNG by default docs/plots/phase_noise_ss_hot.png. Each source (the
+ss_hot`), PNG by default doc/plots/phase_noise_ss_hot.png. Each source (the
 ring, the pump, the filter's resistors, the bias) is drawn open loop (dashed:
 the free-running ring, or the ring modulated by that control noise with no
 loop) and closed loop (solid), with the closed loop's total. The figures are
@@ -24,7 +24,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CSV = ROOT / "build/signoff/hipq.sim.jitter/spec/jitter/ss_hot/phase_noise.csv"
-PNG = ROOT / "docs/plots/phase_noise_ss_hot.png"
+PNG = ROOT / "doc/plots/phase_noise_ss_hot.png"
 SOURCES = (("ring", "ring", "C0"), ("pump", "pump", "C1"),
            ("filter_R", "filter R", "C2"), ("bias", "bias", "C4"))
 

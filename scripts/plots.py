@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Draw HIPQ's committed plots from the benches' own outputs.
 
-  docs/plots/tuning_tt.png  every band's frequency against vctl (ring bench, tt)
-  docs/plots/lock_tt.png    the loop's control voltage and the phase error at
+  doc/plots/tuning_tt.png  every band's frequency against vctl (ring bench, tt)
+  doc/plots/lock_tt.png    the loop's control voltage and the phase error at
                             the PFD after closing, with the model's response
                             to the same step: the loop bench's settling run
                             (tt), or a loop_full run's whole transistor loop
@@ -33,7 +33,7 @@ from hipq import modelrun as mr  # noqa: E402
 
 RING_DIR = ROOT / "build/signoff/hipq.sim.ring/spec/ring/tt"
 LOOP_DIR = ROOT / "build/signoff/hipq.sim.loop/spec/loop/tt"
-OUT = ROOT / "docs/plots"
+OUT = ROOT / "doc/plots"
 
 
 def tuning(ring_dir):

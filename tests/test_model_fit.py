@@ -1,8 +1,8 @@
 """The real-number model's fit reader and harness (model/, benches/sv/hipq_tb.sv).
 
 Each test writes its own small fit (two bands around 800 MHz, values typed
-from docs/, no fitted corner), compiles the model with the harness and the
-logic as docs/model.md gives, and runs one case:
+from doc/, no fitted corner), compiles the model with the harness and the
+logic as doc/model.md gives, and runs one case:
 - a known answer: the step case's first fb - ref equals the asked +pe_ns
   within 5 ps, and its sign follows the step's sign;
 - a missing fit, an unknown key, an unparsed line, a band with one point and

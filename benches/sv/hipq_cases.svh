@@ -1,5 +1,5 @@
 // hipq_cases.svh: the harness's cases coldstart, relock, step, corner and tie
-// (included in hipq_tb). Definitions of every figure: docs/model.md.
+// (included in hipq_tb). Definitions of every figure: doc/model.md.
 
   // ---------------------------------------------------------------- common figures
   localparam real US = 1e6;   // ps in a microsecond

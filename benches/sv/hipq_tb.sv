@@ -21,7 +21,7 @@
 //
 // It prints `name = value` lines, a `FAIL: text` line for each failed
 // assertion or check, `assert_failures = K`, and ends with $finish. The
-// definitions of every figure are in docs/model.md.
+// definitions of every figure are in doc/model.md.
 `default_nettype none
 module hipq_tb;
   import hipq_fit_pkg::*;

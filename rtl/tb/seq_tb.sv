@@ -136,7 +136,7 @@ module seq_tb;
   // the PFD's stuck: raised by the bench while arm is high, falls with en
   bit stuck_inj = 1'b0;
   // no delay: the PFD clears stuck in the same instant en falls, the hardest
-  // case for the freeze hold (docs/failures/logic-freeze-en-glitch.md)
+  // case for the freeze hold (doc/failures/logic-freeze-en-glitch.md)
   assign stuck = stuck_inj & arm & en;
 
   // ---- monitors ---------------------------------------------------------------------

@@ -44,19 +44,19 @@ built yet; signoff/pending lists it with every row not met.
 | hipq_pfd | cells/hipq_pfd.sch | tri-state PFD with reset delay, wide and stuck flags |
 | hipq_cp | cells/hipq_cp.sch | differential current-steering pump, CMFB, V/R reference, trim, pre ties |
 | hipq_lf | cells/hipq_lf.sch | second-order filter a side, kit MIM and poly |
-| hipq_ring | cells/hipq_ring.sch, layout/hipq_ring.tcl | two latched delay cells fed by current legs from a V-to-I, 5-bit band bank, four first buffers; drawn in Magic (docs/ring.md) |
+| hipq_ring | cells/hipq_ring.sch, layout/hipq_ring.tcl | two latched delay cells fed by current legs from a V-to-I, 5-bit band bank, four first buffers; drawn in Magic (doc/ring.md) |
 | hipq_qbuf | cells/hipq_qbuf.sch | four tapered buffers into the lane loads, matched divider tap |
 | hipq_div | cells/hipq_div.sch | TSPC 2/3 prescaler, program counter P = 5..8, swallow S |
 | hipq_analog | cells/hipq_analog.spice | hand SPICE over the cells; the logic's pins are its ports |
-| hipq_ctrl | rtl/hipq_ctrl.sv and rtl/ | sequencer, registers, lock, loss of lock, loss of reference (docs/logic.md) |
-| model | model/ | real-number SystemVerilog model of each analog block, read from a fit file (docs/model.md) |
+| hipq_ctrl | rtl/hipq_ctrl.sv and rtl/ | sequencer, registers, lock, loss of lock, loss of reference (doc/logic.md) |
+| model | model/ | real-number SystemVerilog model of each analog block, read from a fit file (doc/model.md) |
 
-docs/integration.md gives the ports, the logic's pins and registers, the
-model's fit file and the loop values; docs/review.md maps each finding of
+doc/integration.md gives the ports, the logic's pins and registers, the
+model's fit file and the loop values; doc/review.md maps each finding of
 the design reviews (R1 to R10, L1 to L10, T1 to T7) to its test or run;
-docs/failures/ keeps a note for each design failure met. Each block has its
-page: docs/pump.md, docs/pfd-bias.md, docs/ring.md, docs/qbuf.md, docs/div.md,
-docs/logic.md, docs/model.md, docs/loop.md, docs/jitter.md. docs/corners.md
+doc/failures/ keeps a note for each design failure met. Each block has its
+page: doc/pump.md, doc/pfd-bias.md, doc/ring.md, doc/qbuf.md, doc/div.md,
+doc/logic.md, doc/model.md, doc/loop.md, doc/jitter.md. doc/corners.md
 tables each block's shortest bench at the corner crossings (slow and cold,
 fast and hot at low supply, passives against transistors) beside the three
 corners.
@@ -66,7 +66,7 @@ corners.
 ### CI's clean-clone run of 2026-12-21 23:47
 
 The ring is the redesigned one, drawn in Magic (layout/hipq_ring.tcl;
-picture below; docs/ring.md): its core pfets draw from a node fed by lvt
+picture below; doc/ring.md): its core pfets draw from a node fed by lvt
 current legs biased from a V-to-I on vcp and vcn, one MIM a node a bit
 whose plate is tied to its node when its bit removes it, 149 devices as
 extraction counts them. Every bench of the models configuration simulates
@@ -125,7 +125,7 @@ its run. The whole transistor loop, `make loop-full` (outside CI; runs of
 2026-12-21 22:27 on commit 4f820f7, schematic blocks, extracted ring, 42,
 33 and 55 minutes), locked at every corner: lock_err_ps 1.71 / 3.81 /
 5.02, ref_spur_dbc -67.6 / -68.7 / -66.2 over its last 40 cycles,
-power_mw 16.50 / 15.86 / 17.51 at tt / ss_hot / ff_cold (docs/loop.md).
+power_mw 16.50 / 15.86 / 17.51 at tt / ss_hot / ff_cold (doc/loop.md).
 Power at tt by block there: qbuf with the lane loads 13.74 mW, ring 2.07,
 divider 0.34, pump 0.19, bias 0.12, PFD 0.05.
 
@@ -136,11 +136,11 @@ flipping on every ref edge (logic_bench, 1 failure); on the drawn ring,
 a missing via2 in the layout and bit 3's capacitors on bit 4 in the
 schematic (LVS). hipq_ctrl synthesises to 797 sky130_fd_sc_hd cells with
 146 flops and no latch (`make synth`). Each bench's wall time in that run
-is in docs/review.md (R10); CI's time is 4.6 to 9.5 minutes over its
+is in doc/review.md (R10); CI's time is 4.6 to 9.5 minutes over its
 30-minute aim in the three runs (listed: ci_time).
 
 The corner crossings (slow and cold, fast and hot at low supply, passives
-against transistors) are tabled in docs/corners.md and docs/pump.md: the
+against transistors) are tabled in doc/corners.md and doc/pump.md: the
 bias, PFD, pump, divider and qbuf hold; the ring misses its range at the
 slow and cold crossing and its Kvco/f at the fast and hot one and with the
 passives crossed (listed, for the ring's redesign).
@@ -149,7 +149,7 @@ Extracted against the schematic with its wire estimates, the ring runs at
 0.90 (band 0) down to 0.75 (band 31) of it at every corner (ratio of ck0's
 frequency at vctl = 0, extracted over schematic; ring bench runs of
 2026-12-21, the extracted ones above against `--schematic` runs of the same
-sizing; made by scripts/ring_ratio.py; docs/ring.md, Results, gives both
+sizing; made by scripts/ring_ratio.py; doc/ring.md, Results, gives both
 frequencies):
 
 | band | tt | ss_hot | ff_cold |
@@ -188,23 +188,23 @@ frequencies):
 | 31 | 0.752 | 0.758 | 0.746 |
 
 Quadrature misses its row: the inverter pfets hold 56 % of the variance,
-and sizes alone cost the Kvco/f or the power rows (docs/ring.md,
+and sizes alone cost the Kvco/f or the power rows (doc/ring.md,
 Quadrature); the cell changes with the ring's redesign.
 
-![the drawn ring](docs/plots/ring_layout.png)
+![the drawn ring](doc/plots/ring_layout.png)
 
 Other figures, from the blocks' design decks (benches/blocks/, schematic,
 design aids with no sign-off rows, run by `signoff sim` at each corner):
 pump leak across vctl 3.1 / 3.6 / 3.6 nA at the window's ends (budget
 20 nA), I x R within -5.0 % / +5.2 % of tt over the corners, up/dn
-mismatch 3.0 % at mean + 3 sigma of 20 samples at tt (docs/pump.md); PFD
+mismatch 3.0 % at mean + 3 sigma of 20 samples at tt (doc/pump.md); PFD
 reset pulse 203-227 / 255-288 / 158-178 ps, wide threshold on the XOR
-0.387 / 0.469 / 0.306 ns, no dead zone (docs/pfd-bias.md); qbuf with the
-lane loads 13.65 mW at tt (docs/qbuf.md, ring_power.sp); the ring's power
+0.387 / 0.469 / 0.306 ns, no dead zone (doc/pfd-bias.md); qbuf with the
+lane loads 13.65 mW at tt (doc/qbuf.md, ring_power.sp); the ring's power
 at 800 MHz 2.08 mW (ring_power.sp, extracted, a single run of
 2026-12-21, against a 2.5 mW budget); a
 held band moves about 14 % across the supply and temperature swing
-(docs/ring.md; listed).
+(doc/ring.md; listed).
 
 The plots: tuning curves and the lock transient drawn by scripts/plots.py
 from the tt run folders of the ring and loop benches of single `signoff
@@ -214,11 +214,11 @@ transistor loop, with the model's step response beside the transistors';
 `make plots` now draws the lock transient from the settling run. Phase
 noise by source by scripts/plot_pn.py from the jitter bench's single
 ss_hot run of 2026-12-21 16:43 (drawn ring, extracted; the corner's fitted
-filter; estimate; docs/jitter.md).
+filter; estimate; doc/jitter.md).
 
-![tuning curves](docs/plots/tuning_tt.png)
-![lock transient](docs/plots/lock_tt.png)
-![phase noise by source](docs/plots/phase_noise_ss_hot.png)
+![tuning curves](doc/plots/tuning_tt.png)
+![lock transient](doc/plots/lock_tt.png)
+![phase noise by source](doc/plots/phase_noise_ss_hot.png)
 
 ## Commands
 
@@ -231,11 +231,11 @@ ngspice, xschem, the SKY130 kit under PDK_ROOT and `signoff` on the machine.
 `make synth` synthesises the logic (Yosys with read_slang, sky130_fd_sc_hd)
 and fails on a latch or an unexplained warning; `make reset-test` and
 `make seq-test` run the logic's reset test and its unit bench in Icarus.
-`make plots` redraws docs/plots/ from fresh tt runs of the ring and loop
+`make plots` redraws doc/plots/ from fresh tt runs of the ring and loop
 benches (scripts/plots.py; the lock transient from the loop bench's settling
 run). `make loop-full` runs the whole transistor loop at tt, ss_hot and
 ff_cold outside CI (33 to 55 minutes a corner, the three at once, in the run of 2026-12-21 22:27;
-docs/loop.md). A design deck of a block runs at any corner with
+doc/loop.md). A design deck of a block runs at any corner with
 `signoff sim signoff/hipq.toml DECK --corner ss_hot`; benches/corners.toml
 adds the kit's other process corners (`signoff sim benches/corners.toml
 ring --corner sf`). `ngspice -b benches/behavioural_loop.sp` runs the

@@ -14,7 +14,7 @@ root:
 It prints `devices placed: N` last; a Tcl error stops it before the GDS is
 written (Magic still exits 0, so a caller checks for that line).
 `scripts/layout_png.py` (run with `$PYTHON_EXE`, which has KLayout's
-module) draws `docs/plots/ring_layout.png` from the GDS. The analog
+module) draws `doc/plots/ring_layout.png` from the GDS. The analog
 configuration `signoff/hipq_ring.toml` runs DRC, LVS against
 `build/cells/hipq_ring.spice`, the extraction and the drawn bench
 (`benches/drawn.py`) on the extracted ring at tt, ss_hot and ff_cold.
@@ -42,7 +42,7 @@ area figure).
   metal3 strip (mirror images, 1.0 um under cell 1's ptap rail and 1.9 um
   over cell 2's ntap rail, placed from the rails so that they stay in
   quiet ground when the rows grow) that balances the outputs' loads:
-  docs/failures/layout-ring-quad-systematic.md.
+  doc/failures/layout-ring-quad-systematic.md.
 - V-to-I, outward of cell 1's stacks in the same two rows, one column a
   device (three units each of MCA, MCB lvt 0.42/0.35; MNA, MNC 2/1; MNB
   0.625/1; MND 1.04/1; MPA, MPE 2/1; MNS lvt 1/6, gates on vdda), its nets on their own pieces of the gap lines; an m unit is drawn
@@ -91,7 +91,7 @@ inverters.
 ## What changed from the drawing of 04:42
 
 Last (09:20): the sizes of the schematic's retune on the extracted ring
-(docs/failures/ring-extracted-kvco-high.md): MNB 0.71 -> 0.625 um, MND
+(doc/failures/ring-extracted-kvco-high.md): MNB 0.71 -> 0.625 um, MND
 1.18 -> 1.04 um, MPR 60 -> 57 um (their strips shorter), XRB l 8.5 -> 10
 um (it grew leftward over the ntap rail, in the empty strip). Area and
 device count unchanged (8781.3 um2, 149). Checked: `signoff run
@@ -106,7 +106,7 @@ drawing's devices, three of each (MNA, MNB, MPA, MPE, MNC, MND at their
 moved the mirrors' ratios by their narrow-width thresholds and Kvco/f with
 them; the standing resistor is three separate resistors RS1 to RS3 of
 l 7.6 um, since a resistor of the kit's poly model ignores m (a run with
-m = 3 simulated one; docs/failures/ring-vi-noise-scaling.md). 149 devices,
+m = 3 simulated one; doc/failures/ring-vi-noise-scaling.md). 149 devices,
 8781.3 um2. Checked: `signoff run signoff/hipq_ring.toml` SIGNOFF PASS
 (DRC clean in both decks, LVS matched, the fault caught); drawn bench
 fmax_mhz 1046.06 / 824.04 / 1379.76 and fmin_mhz 213.32 / 159.74 /
@@ -171,14 +171,14 @@ and the same with `--schematic`), ck0 in MHz, extracted / schematic:
 The schematic with the extraction lumped onto its wire file's nets
 (couplings among them kept, the rest grounded) in place of the estimates
 runs at 225.15, 446.41 and 900.60 MHz at tt (2.7, 3.6 and 5.7 % under
-the extracted ring): see docs/failures/layout-ring-wire-estimates.md.
+the extracted ring): see doc/failures/layout-ring-wire-estimates.md.
 
 The fault `tests/faults/layout_mt_stack_no_via2.patch` (every bank cell's
 MT via stack without its via2; its hunk applies 12 lines down) keeps DRC
 clean and fails LVS (80 nets against 60): in the run above, `faults`
 passed, caught by lvs.
 
-Failure notes: docs/failures/layout-gencell-placement.md,
+Failure notes: doc/failures/layout-gencell-placement.md,
 layout-ring-node-wire.md (first round), layout-ring-redraw-drc.md,
 layout-ring-bank-length.md, layout-ring-quad-systematic.md,
 layout-ring-wire-estimates.md.

@@ -1,0 +1,157 @@
+# HIPQ integration notes
+
+How the blocks meet: ports in order, supplies, signal conventions, and the
+loop's design values. The cells follow these; where a cell proves a number
+wrong, the number changes here with its reason.
+
+## Conventions
+
+- Supplies: 1.8 V +-5 %, one ground `vss`. Analog blocks use `vdda`, the
+  pulse and clock blocks `vddd`; in `hipq_analog` each block has its own supply
+  port (`vdd_bias`, `vdd_cp`, `vdd_ring`, `vdd_qbuf`, `vdd_pfd`, `vdd_div`) so
+  that the ring's supply can be routed apart and each block's power is
+  measured on its own. The integration joins them.
+- Control: the ring follows `vctl = vcp - vcn`; the pump's CMFB holds
+  `(vcp + vcn)/2` at `vdda/2`. An up pulse raises `vctl`, a rising `vctl`
+  raises the frequency, band codes rise with frequency (band 0 slowest).
+  Control window: `|vctl| <= 0.8 V` (each of vcp, vcn between 0.5 and 1.3 V at
+  1.8 V).
+- Phases: `ip` leads `qp` by a quarter period; `in`, `qn` are their
+  complements. `ck0, ck90, ck180, ck270` follow in that order, each lagging
+  the one before by 90 degrees; `cdiv` is the divider's clock, taken from a
+  branch that is matched on all four phases.
+- Logic pins are 0 / 1.8 V levels. Buses are netlisted MSB first
+  (`band[4] ... band[0]`).
+- `pre[1:0]`: 00 pump runs normally; 01 ties vctl to 0 V; 10 to +0.8 V;
+  11 to -0.8 V (band search and check).
+- `trim[2:0]`: pump current a side, 20 uA + trim x 30/7 uA (20 to 50 uA);
+  nominal trim = 2 (28.6 uA).
+- Divider: N = 2P + S, P = 5..8 coded as `p[1:0] = P - 5`, S on `s`.
+  N = 16 is p = 11, s = 0; N = 10 is p = 00, s = 0.
+- Bias currents: `ib_cp` and `ib_cmfb` are 10 uA each, sourced by the bias
+  from vdda into a diode-connected nfet in the pump. `ok` goes high once the
+  core current is within 20 % of its final value.
+
+## Ports, in order
+
+| cell | ports |
+|---|---|
+| hipq_bias | vdda vss en ib_cp ib_cmfb ok |
+| hipq_pfd | vddd vss ref fb en arm up upb dn dnb wide stuck |
+| hipq_cp | vdda vss up upb dn dnb en pre[1:0] trim[2:0] ib_cp ib_cmfb vcp vcn zp zn |
+| hipq_lf | vcp vcn zp zn vss |
+| hipq_ring | vdda vss vcp vcn band[4:0] ip in qp qn |
+| hipq_qbuf | vddd vss ip in qp qn ck0 ck90 ck180 ck270 cdiv |
+| hipq_div | vddd vss clk p[1:0] s rstn fb |
+
+## Loop values
+
+Kvco/f = 0.10 per volt of vctl at the band in use, so Kvco = 80 MHz/V at
+800 MHz and Kvco/N = 5 MHz/V. Each side's pump current I drives its own
+filter (R in series with C1, C2 beside them, all to vss), so vctl moves by
+2 x I x Z: the loop gain is 2 I R Kvco / N. For a 1.3 MHz crossover,
+2 I R = 2 pi x 1.3 MHz / (5 MHz/V) = 1.63 V at first sight; with C2 beside R
+the filter's impedance at crossover is only 0.96 R, so scripts/loopcalc.py puts
+R at 29.5 kOhm (2 I R = 1.69 V): 1.29 MHz crossover, 69.5 deg, 1.83 MHz
+bandwidth, 1.0 dB peaking at nominal; 1.20 to 2.98 MHz and at most 1.36 dB over
+gains 0.66 to 1.58 (doc/failures/behav-loop-values-bandwidth.md). With
+I = 28.6 uA (trim 2):
+
+| part | value a side | kit device |
+|---|---|---|
+| R | 29.5 kOhm | poly resistor, the pump's reference resistor's type |
+| C1 | 26 pF (zero at 1.3 MHz / 6) | MIM |
+| C2 | 0.87 pF (C1 / 30, pole near 5 x crossover) | MIM |
+
+## hipq_ctrl (the logic)
+
+SystemVerilog in rtl/, one module a file, synthesised to sky130_fd_sc_hd.
+Its pins meet hipq_analog's logic pins by name (ref_clk is hipq_analog's
+`ref`, since `ref` is a SystemVerilog keyword; por_n is the chip's
+power-on reset).
+
+| pin | dir | to / from | meaning |
+|---|---|---|---|
+| ref_clk | in | reference | 50 MHz; clocks the sequencer and the registers |
+| fb | in | hipq_div | divided ring; clocks the window counter and the reference watch |
+| por_n | in | chip | asynchronous reset, active low |
+| ok | in | hipq_bias | bias core current within 20 % of final |
+| wide | in | hipq_pfd | the last up-dn difference (XOR) outlasted 0.4 ns |
+| stuck | in | hipq_pfd | with arm high, up or dn outlasted 3 ns |
+| bias_en | out | hipq_bias | bias on |
+| en | out | hipq_pfd, hipq_cp | pump and PFD enabled; falls at once (asynchronously) on stuck or the watch's flag |
+| arm | out | hipq_pfd | stuck detection armed (LOCKED) |
+| pre[1:0] | out | hipq_cp | 00 run, 01 vctl = 0, 10 vctl = +0.8 V, 11 vctl = -0.8 V |
+| trim[2:0] | out | hipq_cp | pump current trim |
+| band[4:0] | out | hipq_ring | band code (0 slowest) |
+| p[1:0], s | out | hipq_div | N = 2P + S, p = P - 5 |
+| rstn | out | hipq_div | divider runs while high; fb rises N clocks after its release |
+| reg_we, reg_addr[2:0], reg_wdata[7:0] | in | chip | register write, synchronous to ref_clk |
+| reg_rdata[7:0] | out | chip | read-back of the addressed register |
+| locked, lor, cal_fail | out | chip | status |
+
+Registers (8 bits, written on a rising ref_clk edge with reg_we high):
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | NDIV | [4:0] N | 16 | N = 10 to 16; any other value is refused (NDIV unchanged) and sets n_err. Shadowed: a write while running takes en low, holds the divider, loads P and S, and restarts at SEARCH (or CLOSE under the override) |
+| 1 | BANDOVR | [5] ovr, [4:0] code | 0 | band override: with ovr set the search is skipped and the code used. Shadowed as NDIV |
+| 2 | TRIM | [2:0] | 2 | pump trim, applied at once |
+| 3 | STATUS | [3:0] state, [4] locked, [5] lor, [6] cal_fail, [7] n_err | - | read only; a write with bit 7 set clears n_err |
+| 4 | BAND | [4:0] | - | read only: the band code in use |
+
+State codes (STATUS[3:0]): RESET 0, BIAS 1, SEARCH 2, CHECK 3, CLOSE 4,
+LOCKING 5, LOCKED 6, FREEZE 7, RESTART 8, CAL_FAIL 9, APPLY 10 (a shadowed
+write being applied).
+
+## The model's fit file
+
+The model bench measures the blocks at its corner and writes one text file
+that the real-number model reads at time 0 (model/, `+fit=PATH`). One entry
+a line, `#` starts a comment, SI units:
+
+    corner tt
+    vdd 1.8
+    r_ohm 29500            # filter R a side
+    c1_f 26e-12            # filter C1 a side
+    c2_f 0.87e-12          # filter C2 a side
+    icp 2 28.6e-6 28.4e-6  # trim, up current, dn current (A a side), one line a measured trim
+    leak -0.8 -3e-9        # vctl (V), net current that drifts vctl with the pump enabled and idle (A a side, + raises vctl)
+    leak 0.8 2e-9
+    hold_leak 1e-11        # the same with en low (hold)
+    pre_v 0.797            # the level the pre ties give vctl (10: +pre_v, 11: -pre_v)
+    pfd_reset_s 2.2e-10    # PFD reset pulse (both outputs high)
+    pfd_wide_s 4.0e-10     # wide threshold on the XOR of up and dn
+    pfd_stuck_s 3.0e-9     # stuck threshold
+    div_delay_s 3.5e-10    # divider: clock edge to fb edge
+    bias_start_s 1.1e-7    # bias: en to ok
+    pre_tau_s 3.0e-8       # pre: the single pole with the area of the 11 to 10 step's response
+    pre_r_ohm 1814         # pre: the tie's resistance at each output
+    pre_rz_ohm 342         # pre: the tie's resistance at each C1 node
+    pre_rl_ohm 1074        # pre: the ladder's own resistance a side at the 10 and 11 taps
+    ring 21 -0.8 7.31e8    # band, vctl (V), frequency (Hz): each band's window points, vctl rising
+
+The three tie resistances are optional; the model bench writes them, and
+the model then solves the filter's two nodes under a tie (`pre_tau_s` is
+read but not used). `pre_rl_ohm` needs `pre_r_ohm` or `pre_rz_ohm`.
+`ring_stall_v` is optional too (the ring stops beyond that |vctl|, for the
+logic's stall case). doc/model.md gives each key's use in the model.
+
+hipq_lf's C1 nodes (zp, zn) are ports because the pump's preset ties drive
+them: with the ties on the outputs alone, C1 followed through R in about
+1 us, longer than the check's wait (doc/pump.md, Presets).
+
+## Logic, when it is built
+
+Rules that the control logic must keep, from the reviews of the plan, so that
+they are not lost before it exists:
+
+- The loss-of-reference watch: the ref-clocked toggle that crosses into the
+  fb domain flips every second ref edge (a 12.5 MHz square wave), not every
+  edge, so an fb clock near 25 MHz cannot alias with it; the watch still
+  flags loss after 8 fb cycles with no change. The logic bench drives the
+  watch with a healthy reference and fb swept from 20 to 170 MHz and expects
+  no flag, and with the reference stopped at every fb rate and expects one.
+- A held band does not survive the full supply and temperature swing (the
+  ring moves about 14 % at a fixed band and control, doc/ring.md): loss of
+  lock in service must lead back to a new search.
