@@ -24,7 +24,11 @@ process corner's own R and C (see The review's crossing, below).
 For comparison, the corners are tt (1.80 V, 25 C, nominal R and C), ss_hot
 (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and
 C). A crossing runs with `signoff sim benches/corners.toml BENCH --corner
-ss_cold --out DIR`.
+ss_cold --out DIR`. The same file adds the kit's other process corners at
+nominal supply and temperature (ss, ff, sf, fs), as in `signoff sim
+benches/corners.toml ring --corner sf`, and any bench or design deck of
+signoff/hipq.toml runs at any of its corners with `signoff sim
+signoff/hipq.toml BENCH --corner ss_hot`.
 
 ## Runs
 

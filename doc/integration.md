@@ -63,6 +63,10 @@ I = 28.6 uA (trim 2):
 | C1 | 26 pF (zero at 1.3 MHz / 6) | MIM |
 | C2 | 0.87 pF (C1 / 30, pole near 5 x crossover) | MIM |
 
+`ngspice -b benches/behavioural_loop.sp` closes the loop with these values
+on behavioural blocks, a design aid and no sign-off bench
+(benches/behavioural_loop.md).
+
 ## hipq_ctrl (the logic)
 
 SystemVerilog in rtl/, one module a file, synthesised to sky130_fd_sc_hd.

@@ -235,10 +235,10 @@ cells for constants, then `check -assert`. The script stops on a latch
 (generic or a kit latch cell), an unmapped cell or a problem that `check`
 finds. Writes build/rtl/hipq_ctrl.syn.v and hipq_ctrl.stat.
 
-Run here (Yosys 0.69) with the check's end-code rule: 797 cells, 146 flops,
-0 latches, area 7516 um2 of cells, about 2 s (before the rule: 806 cells,
-146 flops (136 dfrtp_1, 9 dfstp_1, 1 dfbbp_1, the freeze hold), 7472 um2;
-before the fixes of model-found-stall-false-lock and
+`make synth` runs the two. Run here (Yosys 0.69) with the check's end-code
+rule: 797 cells, 146 flops, 0 latches, area 7516 um2 of cells, about 2 s
+(before the rule: 806 cells, 146 flops (136 dfrtp_1, 9 dfstp_1, 1 dfbbp_1,
+the freeze hold), 7472 um2; before the fixes of model-found-stall-false-lock and
 model-found-check-preset-settling: 725 cells, 127 flops, 6769 um2).
 
 Warnings the log keeps, both from ABC and both harmless, listed in
@@ -252,7 +252,9 @@ rtl/check_synth_log.py; any other warning fails the check:
   "fraig_sweep")` (twice): ABC's default script runs sequential clean-up
   (scorr) on the logic Yosys hands it, which has no flops (Yosys keeps them).
 
-The SystemVerilog frontend reports 0 warnings.
+The SystemVerilog frontend reports 0 warnings. CI's clean-clone run of
+c1cc01a (2026-12-22 01:21) read the same: 797 cells, 146 flops, 0 latches,
+no unexplained warning.
 
 ## What was run
 
@@ -260,14 +262,16 @@ All in Icarus 13 (`iverilog -g2012`) and Yosys 0.69 on this machine; none of
 it is a corner: the logic has no analog corner, and the flow's timing at the
 slow and fast Liberty corners is not run yet.
 
-- **Reset test** (`python3 benches/reset/run.py`, about 2 s): por_n low 5 ref
+- **Reset test** (`python3 benches/reset/run.py` or `make reset-test`,
+  about 2 s): por_n low 5 ref
   cycles (from 1 ns), ref at 50 MHz, fb at 47 MHz and stopped, every input
   low, no write. Counts the output bits X or Z, reg_rdata at every address,
   in reset and 3 cycles after it: 168 bits a run, on the RTL and on a fresh
   netlist with the kit's cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`).
   Result: `reset_unknowns = 0` (0 of 672 bits). The same netlist run with
   por_n never asserted counts 94 unknown bits.
-- **Sequence bench** (`python3 rtl/tb/run.py`, 100 s with the comparison on the
+- **Sequence bench** (`python3 rtl/tb/run.py` or `make seq-test`, 100 s with
+  the comparison on the
   shared machine), around a trivial
   behavioural ring (rtl/tb/seq_tb.sv: f = 330 MHz x 1.0452^band x (1 + 0.1
   vctl), a toy loop, wide from the frequency error): 190 checks, 0 failed on
@@ -440,6 +444,9 @@ it, with points within about 2 MHz of 25 MHz and at least 2 us at each.
 After the fixes above it still applies (`patch -p1`, no offset) and, on a
 patched copy of the project with its cells netlisted, the logic bench at tt
 gives `failures = 2` (watch_healthy and watch_stopped at fb = 25 MHz).
+CI's clean-clone run of e5fd6e6 (2026-12-21 23:47) caught it (logic_bench,
+recorded as 1 failure), and the runs of 9ca352f and c1cc01a caught it
+again.
 
 ## Open
 

@@ -180,9 +180,32 @@ drift. In the ten cycles at ss_hot fb - ref first grows to +90.2 ps: the
 transistor ring runs 0.033 % below the fit at the preset there (open,
 en low), and the pump takes three cycles to turn it.
 
+### CI's figures, and the lock transient
+
+`make lock` runs this bench at tt (`signoff sim signoff/hipq.toml loop
+--corner tt`) and prints its figures. CI's clean-clone runs of commits
+e5fd6e6, 9ca352f and c1cc01a (2026-12-21 23:47 to 2026-12-22 01:59; ring
+extracted, other blocks schematic) read the same figures, at tt / ss_hot /
+ff_cold: lock_err_ps 2.283 / 4.535 / 3.016 and agree_err_pct 6.80 / 11.51
+/ 11.23 (settling run); start_ferr_pct 0.0011 / 0.0147 / 0.0434 (block
+runs); ref_spur_dbc -49.44 / -59.88 / -53.84, power_mw 16.501 / 15.854 /
+17.507, fit_ferr_pct 0.0290 / 0.0230 / 0.0158, count_errors and
+sign_errors 0 (ten cycles).
+
+![lock transient, tt](plots/lock_tt.png)
+
+The lock transient (the control voltage and the phase error at the PFD
+after the close, with the model's response to the same step) was drawn by
+scripts/plots.py from the tt run folder of a single `signoff sim` run of
+the loop bench of 2026-12-21 on the drawn ring (extracted; the loop's
+other blocks schematic), made while the loop bench still ran the whole
+transistor loop, so its transistor trace is the whole loop's. `make plots`
+now draws it from the settling run.
+
 ### Wall time
 
-Measured on this machine with the load above (the bench's own log):
+Measured on this machine with the load of the Results runs above (the
+bench's own log):
 
 | corner | block runs | settling run | ten cycles | whole bench |
 |---|---|---|---|---|

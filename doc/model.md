@@ -348,6 +348,24 @@ check's 66: N = 16 ends in CAL_FAIL, and with it every relock run at N = 16
 lock in 14.6 to 15.5 us, relock at N = 10 within 2.56 us). ff_cold's one
 failure is the corner case's target 2.5 % inside band 31's top.
 
+Those runs predate the check's end-code rule (HIPQ design review, T1;
+doc/logic.md, Check). With it, CI's clean-clone run of e5fd6e6 (2026-12-21
+23:47) read logic_failures 0 at every corner, and no N from 10 to 16 can
+end in CAL_FAIL at any window phase; the clean-clone runs of 9ca352f and
+c1cc01a read the same row figures: coldstart_us 17.181 / 16.161 / 12.821,
+relock_us 2.120 / 2.540 / 1.720, tie_count_err 0.0000 at tt / ss_hot /
+ff_cold. At ss_hot N = 16 (800 MHz) can use band 31 alone, whose frequency
+at the check's tie (+0.757 V) the fit puts at 821.8 MHz: 65.74 counts in
+64 reference cycles, where a full margin needs 66. Calibration closes on
+it through the end-code rule (an end code whose counts bracket the target
+closes; LOCKING's time-out judges it), and the model bench cold-starts
+N = 16 there in 15.2 us (run of e5fd6e6). The band has 2.7 % above
+800 MHz at the tie against the 6 % that the plan asks, listed in
+signoff/pending (ring_top_margin) for the ring's redesign. The model's tie
+settles as the circuit's does: the pump's ties drive the filter's C1 nodes
+too, the model's two-node tie is fitted from the pump's own run, and the
+two read the same counts over the window at every corner.
+
 ## Assertions (every case; counted in assert_failures)
 
 - legal state transitions only (STATUS[3:0] read continuously): the

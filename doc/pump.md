@@ -262,7 +262,9 @@ tie sequence (pre 01 settled, then 11 at 0.1 us, 10 at 2.1 us and 01 at
 4.1 us, each held 2 us), and fits the ties' resistances as the model bench
 does. The row pump_current (tt) reads its icp_ua, and the trim-decode fault
 (tests/faults/cp_trim_decode.patch) reruns it: on a patched copy at tt it
-read 37.28 uA against 25.9 to 31.6 (86 s). Schematic, runs of 2026-12-21
+read 37.28 uA against 25.9 to 31.6 (86 s). CI's clean-clone run of
+e5fd6e6 (2026-12-21 23:47) caught it at the same 37.28 uA, and the runs
+of 9ca352f and c1cc01a caught it again. Schematic, runs of 2026-12-21
 with the machine shared (load 6 to 7 on 8 cores):
 
 | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_lowrc | ff_highrc |

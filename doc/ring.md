@@ -564,6 +564,19 @@ corner: the extraction's wiring (about 33.5 fF a ring node against the 9
 fF of the estimates) weighs most where the least switched capacitance is
 left (doc/failures/layout-ring-wire-estimates.md).
 
+CI's clean-clone runs of commits e5fd6e6, 9ca352f and c1cc01a (2026-12-21
+23:47 to 2026-12-22 01:59) read the ring bench's figures of the table's
+"after" rows in The ring bench's schedule (below) at tt, ss_hot and
+ff_cold, and the bank bench 4.15 / 8.29 / 4.00 %.
+
+![tuning curves, tt](plots/tuning_tt.png)
+
+The tuning curves (every band's frequency against vctl at tt, extracted)
+were drawn by scripts/plots.py from the tt run folder of a single `signoff
+sim` run of the ring bench of 2026-12-21 on the drawn ring. `make plots`
+runs the ring and loop benches at tt and redraws this plot and the lock
+transient (doc/loop.md).
+
 ## Results on the schematic (earlier sizings; wire estimates, hipq_qbuf and the lane loads)
 
 These runs come before the models configuration took the drawn ring, on
@@ -730,7 +743,11 @@ were reordered and the outputs' loads balanced
   8 ns from the start (below). It runs at any of the kit's process
   corners: nothing in it reads the process's name.
 - `benches/bank.py`: the bank bench, built from the ring bench's deck
-  functions and schedule; the band-bank fault's row.
+  functions and schedule; the band-bank fault's row. The fault (bits 3
+  and 4's MIMs swapped in the layout script,
+  tests/faults/band_bank_mims_bit3_bit4_swapped.patch) was caught in CI's
+  clean-clone run of e5fd6e6 at 64.8 % against 30, and caught again in
+  the runs of 9ca352f and c1cc01a.
 - `cells/hipq_ring_wires.spice`: the inner wire estimates;
   `tests/test_ring_wire_nets.py` holds its ports equal to the netlist's
   inner nets.
@@ -837,7 +854,10 @@ that CI needs").
 
 - Quadrature (HIPQ design review, L1): missed. The quad bench reads 7.57
   degrees at mean + 3 sigma of 30 samples at tt on the extracted ring (9.21
-  on the schematic of the previous sizing) against 5; the inverter pfets
+  on the schematic of the previous sizing) against 5, and 7.563 in CI's
+  clean-clone runs of e5fd6e6, 9ca352f and c1cc01a (mean 3.20, sigma 1.45,
+  up to 7.55 at the ring's outputs and up to 2.10 from hipq_qbuf, as the
+  run of e5fd6e6 recorded them); the inverter pfets
   hold 56 % of the variance, and sizes alone that reach 5 degrees cost the
   upper bands' Kvco/f or about 6 mW of ring (Quadrature, above; three
   resizings recorded). What is left: less starving of the pull-ups at the
@@ -845,11 +865,19 @@ that CI needs").
   the ring.
 - Phase noise: the ring's L(1 MHz) at ss_hot is -92.4 dBc/Hz against the
   -94 dBc/Hz budget (jitter bench on the extracted ring, estimate); the
-  jitter row (12 ps) is met at 10.0 ps, its 9 ps stretch not.
+  jitter row (12 ps) is met at 9.461 ps in CI's clean-clone runs of
+  e5fd6e6, 9ca352f and c1cc01a with the corner's fitted filter (10.0 ps
+  with the loop values' filter, doc/jitter.md), its 9 ps stretch not.
 - Kvco/f holds its window at tt, ss_hot and ff_cold on the extracted ring
   with 3 to 5 % to spare at each end (0.0836 and 0.1172). At sf it reads
   0.0788, with the vcn control pfet at 0.026 V of overdrive at the
   window's weak end (doc/failures/ring-sf-control-overdrive.md).
+- A held band moves about 14 % at a fixed band and control across the
+  supply and temperature swing, against a band's reach of 13 to 16 %
+  (benches/blocks/ring_drift.sp on the schematic, tt process;
+  doc/design_review.rst, Second review of the plan, case 1): the ring
+  needs supply and temperature compensation or a wider reach, listed in
+  signoff/pending (held_band_drift).
 - Device count: 149 of 150. The legs and their switches are single gates
   up to 83.2 um wide, drawn as long strips.
 - The schematic with cells/hipq_ring_wires.spice's estimates (9 fF a ring
