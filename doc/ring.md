@@ -833,6 +833,34 @@ three in their last digit. The cost falls by a tenth, not to the 60 % that CI's
 time asks (failure note "Ring bench: a tenth off its cost, not the 40 %
 that CI needs").
 
+## Held band over supply and temperature
+
+The first cut's ring ran straight from its supply. On its schematic at the
+tt process (`benches/blocks/ring_drift.sp`, `signoff sim signoff/hipq.toml
+ring_drift --corner tt`, run of 2026-12-20 with four lane MIMs a phase: the
+search's five binary steps, then the kept band held at the other end of the
+swing):
+
+| search at | kept band (f at vctl = 0) | held at | f at the window's edge | 800 MHz inside the window |
+|---|---|---|---|---|
+| 1.89 V, -40 C | 19 (784.2 MHz) | 1.71 V, 125 C | 684.5 MHz at vctl = +0.8 V | no (14.4 % short) |
+| 1.71 V, 125 C | 23 (771.8 MHz) | 1.89 V, -40 C | 880.8 MHz at vctl = -0.8 V | no (10.1 % over) |
+
+An earlier run of the same deck, with one MIM of mult = 4 a phase (HIPQ
+review table, L7), read 684.5 MHz (given then as 14.5 % short) and
+880.7 MHz (10 % over). The ring moves about 14 % at a fixed band and
+control between the two ends of the swing, while a band's reach is 13 to
+16 %. Every row calibrates and runs at one corner, so none of them sees it,
+and a lock held through the whole swing leaves the window. No run of the
+deck on the redesigned or the drawn ring is recorded.
+
+A fix needs a ring compensated for supply and temperature (a regulated ring
+supply, or control devices biased against the drift) or a reach several
+times wider with the pump rescaled, and a bench that calibrates at one
+extreme and holds lock at the other (listed: held_band_drift; HIPQ review
+table, L8 and D1). Until then a loss of lock in service leads back to a new
+search (doc/logic.md, Lock).
+
 ## Still open
 
 - Quadrature (HIPQ design review, L1): missed. The quad bench reads 7.57

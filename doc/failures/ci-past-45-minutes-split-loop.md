@@ -40,5 +40,5 @@ transient a band; each quad sample ran seven ngspice processes, the last
 on one core; the drawn ring's configuration ran after the models one
 instead of beside it.
 
-**Fix.** See the review table (T3, R10) for what was cut and CI's time
-after it.
+**Fix.** What was cut is in the HIPQ review table (doc/design_review.rst,
+T3 and R10), and CI's time after it in doc/integration.md (CI's time).
