@@ -145,10 +145,10 @@ hipq_lf's C1 nodes (zp, zn) are ports because the pump's preset ties drive
 them: with the ties on the outputs alone, C1 followed through R in about
 1 us, longer than the check's wait (doc/pump.md, Presets).
 
-## Logic, when it is built
+## Rules the logic keeps
 
-Rules that the control logic must keep, from the reviews of the plan, so that
-they are not lost before it exists:
+Two rules from the reviews of the plan, which hipq_ctrl keeps and the logic
+bench exercises:
 
 - The loss-of-reference watch: the ref-clocked toggle that crosses into the
   fb domain flips every second ref edge (a 12.5 MHz square wave), not every

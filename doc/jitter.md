@@ -50,8 +50,8 @@ A rerun of the same commit at 17:12 gave the same figures (rj_ps 9.466,
 ring_l1m_dbc -92.36) in 22 min 48 s, with the machine more heavily loaded
 (load average near 7). CI's clean-clone runs of e5fd6e6, 9ca352f and
 c1cc01a (2026-12-21 23:47 to 2026-12-22 01:59) read rj_ps 9.461 and
-ring_l1m_dbc -92.36. The bench's minutes in signoff/hipq.toml (48) are
-four times the 16:43 run's time.
+ring_l1m_dbc -92.36. The bench's minutes in signoff/hipq.toml (60) are
+over three times the slowest CI run's time (1049 s, c1cc01a).
 
 Shares of rj^2 now: ring 99.3 %, pump 0.3 %, filter resistors 0.5 %, bias
 under 0.1 %. The row (12 ps) is met by the estimate and the stretch row
