@@ -8,6 +8,9 @@
 #   make synth   synthesise the logic (rtl/) to sky130_fd_sc_hd with Yosys
 #   make reset-test, make seq-test   the logic's reset test and unit bench
 #   make layout  draw the ring's layout in Magic (layout/hipq_ring.tcl) into build/layout/
+#   make flow    the logic through the kit's stock OpenROAD flow (flow/) into build/flow,
+#                its routed layout timed at slow and fast and its power at typical
+#   make flow-png  redraw doc/plots/logic_layout.png from build/flow (after make flow)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
@@ -19,7 +22,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # cores for pytest's workers and for signoff/hipq.toml's benches
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps cells lock test pytest signoff plots clean synth reset-test seq-test layout loop-full
+.PHONY: all deps cells lock test pytest signoff plots clean synth reset-test seq-test layout loop-full flow flow-png
 all: cells
 
 cells: $(NETLISTS)
@@ -50,6 +53,16 @@ build/rtl/hipq_ctrl.syn.v: $(RTL_SV) rtl/synth.tcl rtl/check_synth_log.py
 
 reset-test:
 	$(PYTHON) benches/reset/run.py
+
+# The flow bench (benches/flow.py) outside signoff: the stock flow on one
+# thread into build/flow, then its figures. FLOW_HOME names the flow scripts.
+flow:
+	$(PYTHON) benches/flow.py
+
+# KLayout's Python module draws the routed logic from the flow's GDS.
+PYTHON_EXE ?= python3
+flow-png:
+	$(PYTHON_EXE) scripts/flow_png.py
 
 seq-test:
 	$(PYTHON) rtl/tb/run.py

@@ -254,11 +254,135 @@ rtl/check_synth_log.py; any other warning fails the check:
 
 The SystemVerilog frontend reports 0 warnings.
 
+## Place and route
+
+The logic goes through the kit's stock flow, OpenROAD-flow-scripts on the
+sky130hd platform (OpenROAD 26Q2, Yosys 0.69, KLayout 0.30.8 as installed
+under $FLOW_HOME), from the RTL to a routed and filled layout, by one
+configuration and one constraints file:
+
+    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk     # into build/flow
+    make flow                    # the same through benches/flow.py, with its figures
+
+| file | what it is |
+|---|---|
+| flow/config.mk | the flow's settings (below); every output under build/flow (WORK_HOME), nothing written into $FLOW_HOME |
+| flow/hipq_ctrl.sdc | clocks, derates, ports and the crossings' exceptions |
+| flow/canonicalize.tcl | the stock synthesis's hook for the freeze hold (doc/failures/flow-synth-async-load-hold.md) |
+| flow/report.tcl | one OpenROAD session on the routed design: a corner's timing, or the power at typical |
+| benches/flow.py | the flow bench: runs the flow, then the sessions, and prints the figures |
+| scripts/flow_png.py | the layout's picture (`make flow-png`, KLayout's Python module) |
+
+**Settings.** Synthesis is the flow's own: the SystemVerilog through
+Yosys's built-in slang frontend (SYNTH_HDL_FRONTEND = slang), flat,
+SYNTH_ARGS = -noabc (the flow's adder mapping keeps the fb counter's
+increment fast), ABC_AREA = 1, and one hook (SYNTH_CANONICALIZE_TCL) that
+turns the freeze hold's async-load flop into a flop with set and reset, as
+rtl/synth.tcl does. CORNERS = slow fast, with SLOW_LIB_FILES
+sky130_fd_sc_hd__ss_100C_1v60 and FAST_LIB_FILES sky130_fd_sc_hd__ff_n40C_1v95
+from the kit's Liberty ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib): the
+flow repairs setup and hold at both; HOLD_SLACK_MARGIN = 0.1 ns.
+CORE_UTILIZATION = 35, PLACE_DENSITY = 0.5 (a first run at 40 and 0.6,
+with ABC's speed script, spent 480 s in detailed routing against 367 s
+now); NUM_CORES = 1. Synthesis gives 1,208 cells,
+9,165 um2 of cells, 146 flops (136 dfrtp_1, 9 dfstp_1, 1 dfbbp_1, the freeze
+hold); rtl/synth.tcl's abc gives 797 cells and 7,516 um2 of the same logic.
+The routed block is 163.8 x 163.8 um (core 25,399 um2): 146 flops, 1,043
+other logic cells, 40 clock-tree cells, 72 buffers of the flow's repairs, 330 tap
+cells, 28.5 mm of wire.
+
+**Constraints** (flow/hipq_ctrl.sdc). ref_clk at 20 ns; fb at 5 ns (200 MHz:
+the calibration search can drive fb to about 170 MHz); uncertainty 0.2 ns
+for setup and 0.05 ns for hold; set_timing_derate 0.95 early and 1.05 late on
+cells and nets. Inputs driven as by sky130_fd_sc_hd__buf_2 (the clocks by
+buf_4), every output loaded with 15 fF. The register port (reg_*) is
+synchronous to ref_clk: input delay 8 ns (max) and 0.5 ns (min). Outputs to
+the analog blocks (bias_en, en, arm, pre, trim, band, p, s, rstn) 10 ns of
+the ref period, so that en and rstn, which rise on one edge, arrive within
+half a cycle of each other; to the chip (reg_rdata, locked, cal_fail) 8 ns;
+lor, a flop of the fb domain, 2.5 ns of fb. por_n, ok, wide and stuck are
+asynchronous: timed from a ref edge only so that they carry the bounds
+below. Each crossing, as in the table above, keeps a bound
+(set_max_delay -ignore_clock_latency, from the launching flop's clock pin or
+the port) and has no hold or removal check (set_false_path -hold), each
+exception named by its own registers and with its reason in a comment above
+it:
+
+| from | to | bound | why (table above) |
+|---|---|---|---|
+| por_n | the two reset synchronisers' flops (RESET_B) | 5 ns | asserted at once, released on each domain's own clock |
+| ok, wide, stuck | their hipq_sync2 first stages | 5 ns | levels into synchronisers |
+| stuck | the freeze hold's set (SET_B) | 2 ns | sets the hold with no clock; the hold's D keeps its value, so the set's release cannot upset it |
+| u_seq.rstn (ref) | the fb domain's reset synchroniser (RESET_B) | 5 ns | fb's reset request, released by its own synchroniser |
+| cnt_gate, cnt_req (ref) | their synchronisers in hipq_fbcount (fb) | 5 ns | levels held 32 ref cycles or more |
+| the watch's toggle (ref) | its synchroniser (fb) | 5 ns | one bit flipping at 12.5 MHz |
+| ack, the heartbeat bcnt[2], lor (fb) | their synchronisers (ref) | 5 ns | one flop output each |
+| the count cnt[10:0] (fb) | the sequencer's flops (ref) | 20 ns | not synchronised: still whenever it is read, one fb and one ref period at least after its last change |
+| lor (fb) | the freeze hold's set (ref) | 2 ns | as stuck |
+
+Read back from the flow's written SDC, each exception lists exactly its
+row's flops, check_setup finds nothing, and every path between the two
+clocks lies in the path-delay group (none is timed as a synchronous path).
+OpenSTA leaves a flop's set and reset arcs out of its paths, so the hold's
+set-to-en part (the set arc of sky130_fd_sc_hd__dfbbp_1 and one gate) is
+not timed; the bound stops at the set pin.
+
+**How the figures are read** (benches/flow.py). After the flow, three
+OpenROAD sessions of flow/report.tcl on the routed design (6_final.odb), one
+Liberty each, the committed SDC, clocks propagated, and the routed wires
+extracted with the platform's OpenRCX rules: at slow (ss_100C_1v60) with R
+and C x 1.11, at fast (ff_n40C_1v95) x 0.89 (the kit's maximum and minimum
+RC lie about 11 % from nominal; the platform has one rule set, so the scale
+is an estimate), and at typical (tt_025C_1v80) nominal, for power with fb
+redefined at 20 ns as in lock. setup_slack_ns and hold_slack_ns are the
+worst of OpenSTA's report_worst_slack (max: setup, recovery and the bounds;
+min: hold and removal) over slow and fast. violations is the detailed
+router's count left after its last iteration, which must equal its DRC
+report's entries, plus the nets that the flow's antenna check after routing
+flags (0 and 0 here); no DRC of the GDS (KLayout or Magic) was run, and the
+flow's LVS fails as installed. power_mw is OpenSTA's vectorless total at
+typical: 0.1 transitions a clock period at every input (its default, set in
+flow/report.tcl), propagated through the logic, on top of the clocks' own.
+The logic in lock is quieter than that (no register writes; por_n, ok and
+stuck still), so the figure leans high; with every input still the same
+session gives 0.676 mW (clocks alone, no register toggling: too low, since
+the heartbeat and the watch count in lock). That bound is one session by
+hand on the run below, not a bench figure; no simulated activity (VCD) was
+used.
+
+**Figures** (from the extracted routed layout; `signoff sim
+signoff/hipq.toml flow --corner tt --out build/sim-flow -j 1`, run of
+2026-12-22 03:30 UTC alone on this machine, 8 cores of a 2.0 GHz AMD EPYC,
+604 s wall: the flow 597 s, of it detailed routing 367 s and global routing
+138 s, each with about 2 minutes of pin access on one thread; the three
+sessions 5 s. An earlier run the same day at 03:15 with the machine shared
+read the same figures in 673 s):
+
+| | slow | fast | figure |
+|---|---|---|---|
+| setup slack (ns) | 0.3388: lor to its port, against its 2.5 ns of the 5 ns fb period | 1.6265 | setup_slack_ns = 0.3388 |
+| hold slack (ns) | 0.2358: reg_wdata[5] into NDIV's override bit | 0.1551: the fb reset synchroniser's two flops | hold_slack_ns = 0.1551 |
+| routing | 0 DRC violations after 6 iterations (658 after the first), 0 antenna nets | | violations = 0 |
+| power (typical, both clocks at 50 MHz) | sequential 0.434, combinational 0.614, clock tree 0.379 mW | | power_mw = 1.4280 |
+
+Worst setup of each path group at slow: the fb-domain reset's recovery
+3.13 ns, the bounded crossings 0.80 ns (lor to the hold's set, against
+2 ns), ref_clk 0.51 ns (reg_addr to reg_rdata through the read mux, 8 ns in
+and 8 ns out of the 20 ns). No slew, capacitance or fanout violation at
+either corner. With the analog blocks' 16.50 mW in lock at tt (loop bench,
+doc/loop.md) the goal total_power_mw reads about 17.93 mW against 20; CI
+sums the two from its own runs.
+
+The bench's minutes is 45: 4.5 times its 10 minutes alone here, and a
+little over twice the 20 minutes a machine of this kind half as fast would
+take. doc/plots/logic_layout.png shows the routed block (met1 to met5, from
+the GDS of the run of 03:30; `make flow-png`).
+
 ## What was run
 
 All in Icarus 13 (`iverilog -g2012`) and Yosys 0.69 on this machine; none of
-it is a corner: the logic has no analog corner, and the flow's timing at the
-slow and fast Liberty corners is not run yet.
+it is a corner: the logic has no analog corner. The flow's timing at the
+slow and fast Liberty corners is in Place and route, above.
 
 - **Reset test** (`python3 benches/reset/run.py`, about 2 s): por_n low 5 ref
   cycles (from 1 ns), ref at 50 MHz, fb at 47 MHz and stopped, every input
@@ -419,8 +543,10 @@ slow and fast Liberty corners is not run yet.
 - **Lint**: `verilator --lint-only -Wall` on rtl/*.sv: no warning (one
   waived in hipq_freeze.sv: rst_n is both the hold's load and its value).
 
-Not run here: the model bench itself and the corners other than tt, the
-OpenROAD flow (timing, routing, power), and any timing of the netlist.
+Not run here: the model bench itself and the corners other than tt, and
+any simulation of the flow's routed netlist (the RTL-against-netlist run
+above uses rtl/synth.tcl's netlist); the flow's timing, routing and power
+are in Place and route, above.
 
 The logic bench also counts under `failures` each N at the 50 MHz
 reference (10, 15 and 16) whose calibration, read from its own short fit

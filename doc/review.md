@@ -17,7 +17,7 @@ README's results come from.
 | R5 | LOCKING had no exit; the ring was checked only inside the window | ring bench row rail_stalls (every band out to both rails); LOCKING's time-out and one more search; lock needs a live fb (rtl/hipq_fbcount.sv heartbeat); logic bench check ring_stall | CI: 0 stalls at every corner; ring_stall passes (it failed before the heartbeat: doc/failures/model-found-stall-false-lock.md) |
 | R6 | the loop gain spread too far for bandwidth and peaking | pump deck cp_current (I x R over corners); model rows bandwidth_min, bandwidth_max, peaking at every band calibration can choose for every N, at the local slope of its lock point | cp_current (schematic): I x R 0.848 V at tt, -5.0 % at ss_hot, +5.1 % at ff_cold (doc/pump.md); CI (model): bandwidth 1.60-1.96 / 1.39-1.97 / 1.75-2.04 MHz, peaking at most 1.10 / 1.02 / 1.27 dB at tt / ss_hot / ff_cold |
 | R7 | the band span was too narrow for the kit's corners and for layout | ring bench rows range_low, range_high, band_overlap at every corner on the schematic; the extracted ring later | CI (schematic): 285.6 to 1417.5 MHz at tt, 185.8 to 1066.6 at ss_hot, 442.8 to 1872.2 at ff_cold, least overlap 6.19 %; the extracted ring comes with the layout (pending: cell_hipq_ring_layout) |
-| R8 | the divider and the fb clock had to follow the wider span | divider bench row divider_top at 1.3 x the ring's fastest frequency, every corner; the flow's slack rows with fb at 200 MHz | CI (schematic): 0 wrong counts at 1919.2, 1442.6 and 2527.0 MHz; flow rows pending (flow_hipq_ctrl) |
+| R8 | the divider and the fb clock had to follow the wider span | divider bench row divider_top at 1.3 x the ring's fastest frequency, every corner; the flow's slack rows with fb at 200 MHz | CI (schematic): 0 wrong counts at 1919.2, 1442.6 and 2527.0 MHz; the flow bench (stock OpenROAD flow, fb timed at 200 MHz; `signoff sim` at tt, run of 2026-12-22 03:30): worst setup slack 0.339 ns at slow, worst hold slack 0.155 ns at fast, 0 routing violations (doc/logic.md, Place and route) |
 | R9 | the quadrature buffers were under-budgeted | power row at tt from the loop bench, each block's power in its log | CI (schematic, loop bench at tt): 15.70 mW, of which qbuf with the lane loads 13.74, ring 1.27, divider 0.34, pump 0.19, bias 0.12, PFD 0.05 |
 | R10 | CI could not meet 30 minutes | bands batched in one ngspice process, minutes budgets at least twice each bench's time, faults aimed at short rows; .ci/run prints each configuration's time | the split loop in CI (T3); fits at the fewest points that hold their figures; each sample of the quad bench in one ngspice process; pytest on every core; the two configurations at once. CI (clean-clone run of 2026-12-21 23:47, commit e5fd6e6, 2074 s): pytest 78 s, signoff/hipq.toml 1982 s (spec 1588 s, faults 394 s), signoff/hipq_ring.toml 240 s beside it: under the 45-minute cap, over the 30-minute aim (ci_time, listed). Wall times a corner (tt / ss_hot / ff_cold): ring 954 / 736 / 977 s, model 855 / 916 / 1010 s, loop (split) 611 / 560 / 753 s, div 133 / 137 / 128 s, bank 51 / 45 / 73 s; quad 23 s a sample on average, 29 s at most (30 samples); jitter 787 s at ss_hot; logic 425 s at tt (390 s again under the watch fault); pump 51 s at tt; drawn (hipq_ring.toml, one core) 87 / 155 / 136 s. Every bench's minutes is at least twice these (ring 48, model 60, loop 90, jitter 60, logic 36, div 20, bank 8, quad 8, pump 8, drawn 10). A second clean-clone run of the final commit (9ca352f, 2026-12-22 00:26; docs, pending text and the drawn bench's minutes changed since) read every figure the same in 2369 s (pytest 89 s, hipq.toml 2268 s: spec 1850 s, faults 416 s; hipq_ring.toml 303 s beside it): ring 1164 / 773 / 1060 s, model 973 / 1026 / 1260 s, loop 790 / 703 / 892 s, jitter 1009 s, logic 462 s, quad 28 s a sample at most, drawn 105 / 206 / 178 s, every one under half its minutes. A third, of c1cc01a (2026-12-22 01:21; the logic and loop benches count a calibration that can end in CAL_FAIL), read every figure the same in 2271 s (pytest 80 s, hipq.toml 2177 s: spec 1803 s, faults 373 s; hipq_ring.toml 280 s): ring 1186 / 822 / 1036 s, model 1053 / 1058 / 1257 s, loop 767 / 668 / 923 s, jitter 1049 s, logic 437 s, quad 45 s a sample at most, drawn 265 / 105 / 89 s (drawn's minutes now 15). The previous clean-clone run (4f820f7, 20:50) spent 2481 s in its spec phase alone (model 1571 to 1823 s, ring 1003 to 1797 s, quad up to 149 s a sample; doc/failures/ci-past-45-minutes-split-loop.md). The runs of the morning (2953, 2879, 3291 s, a faster machine of the kind) are in the history of this table |
 | L1 | quadrature misses its row | quad bench, 30 samples at tt (benches/quad.py, row quadrature) | built; missed: 8.22 deg on the first cut, 9.21 on the redesigned ring's schematic, 7.57 on the drawn ring extracted (mean + 3 sigma, runs of 2026-12-21; the last in the models configuration); start stacks no longer conduct at the crossing (0.4 % of the variance); the inverter pfets hold 56 %; three resizings recorded in doc/ring.md (Quadrature); listed (hipq:spec:quadrature) |
