@@ -275,8 +275,8 @@ configuration and one constraints file:
 
 **Settings.** Synthesis is the flow's own: the SystemVerilog through
 Yosys's built-in slang frontend (SYNTH_HDL_FRONTEND = slang), flat,
-SYNTH_ARGS = -noabc (the flow's adder mapping keeps the fb counter's
-increment fast), ABC_AREA = 1, and one hook (SYNTH_CANONICALIZE_TCL) that
+SYNTH_ARGS = -noabc (no generic ABC pass ahead of the flow's own adder
+mapping and Liberty mapping; the default was not tried), ABC_AREA = 1, and one hook (SYNTH_CANONICALIZE_TCL) that
 turns the freeze hold's async-load flop into a flop with set and reset, as
 rtl/synth.tcl does. CORNERS = slow fast, with SLOW_LIB_FILES
 sky130_fd_sc_hd__ss_100C_1v60 and FAST_LIB_FILES sky130_fd_sc_hd__ff_n40C_1v95
@@ -355,13 +355,17 @@ signoff/hipq.toml flow --corner tt --out build/sim-flow -j 1`, run of
 2026-12-22 03:30 UTC alone on this machine, 8 cores of a 2.0 GHz AMD EPYC,
 604 s wall: the flow 597 s, of it detailed routing 367 s and global routing
 138 s, each with about 2 minutes of pin access on one thread; the three
-sessions 5 s. An earlier run the same day at 03:15 with the machine shared
-read the same figures in 673 s):
+sessions 5 s. A second run alone at 03:44, with the power session's input
+activity written out (`--out build/sim-flow-2`), built the same layout (the
+flow's database checksums equal at every step) and read the same figures in
+728 s, detailed routing 496 s: the machine's own speed moved by a fifth
+between the two. An earlier run at 03:15 with the machine shared read them
+in 673 s):
 
 | | slow | fast | figure |
 |---|---|---|---|
 | setup slack (ns) | 0.3388: lor to its port, against its 2.5 ns of the 5 ns fb period | 1.6265 | setup_slack_ns = 0.3388 |
-| hold slack (ns) | 0.2358: reg_wdata[5] into NDIV's override bit | 0.1551: the fb reset synchroniser's two flops | hold_slack_ns = 0.1551 |
+| hold slack (ns) | 0.2358: reg_wdata[5] into BANDOVR's ovr bit | 0.1551: the fb reset synchroniser's two flops | hold_slack_ns = 0.1551 |
 | routing | 0 DRC violations after 6 iterations (658 after the first), 0 antenna nets | | violations = 0 |
 | power (typical, both clocks at 50 MHz) | sequential 0.434, combinational 0.614, clock tree 0.379 mW | | power_mw = 1.4280 |
 
@@ -373,9 +377,9 @@ either corner. With the analog blocks' 16.50 mW in lock at tt (loop bench,
 doc/loop.md) the goal total_power_mw reads about 17.93 mW against 20; CI
 sums the two from its own runs.
 
-The bench's minutes is 45: 4.5 times its 10 minutes alone here, and a
-little over twice the 20 minutes a machine of this kind half as fast would
-take. doc/plots/logic_layout.png shows the routed block (met1 to met5, from
+The bench's minutes is 50: over four times its 10 to 12 minutes alone
+here, and about twice the 24 minutes a machine of this kind half as fast
+would take. doc/plots/logic_layout.png shows the routed block (met1 to met5, from
 the GDS of the run of 03:30; `make flow-png`).
 
 ## What was run
