@@ -147,9 +147,10 @@ Severity:
      - Divider bench row divider_top (N = 10, 11, 15 and 16 at 1.3 x the
        ring's fastest frequency, every corner). The flow's slack rows.
      - Divider met. CI (extracted ring, schematic divider): 0 wrong counts at
-       1444.8 / 1129.2 / 1896.1 MHz. The flow is not built: open, listed
-       (``flow_hipq_ctrl``, ``hipq:spec:slack_setup``,
-       ``hipq:spec:slack_hold``).
+       1444.8 / 1129.2 / 1896.1 MHz. Flow met (the stock OpenROAD flow,
+       fb timed at 200 MHz, extracted routed logic; ``signoff sim`` at tt,
+       2026-12-22 03:30): worst setup slack 0.339 ns at slow, worst hold
+       slack 0.155 ns at fast, 0 routing violations.
    * - R9
      - 3.28 pF at 800 MHz is 8.5 mW of CV^2f. A fanout-4 taper, crowbar and
        the cdiv taps make 13 to 14.5 mW, and the total 19 to 20 mW against
