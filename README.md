@@ -18,7 +18,8 @@ from the blocks' own simulations, closes the loop around that logic for
 cold start, relock and the logic's bench, and a jitter estimate comes from
 the ring's impulse sensitivity and its devices' noise. The ring is drawn in
 Magic, and every bench simulates it as extracted from that layout, with the
-other blocks as schematics. The logic's place-and-route flow is being built.
+other blocks as schematics. The logic goes through the kit's stock
+OpenROAD flow to a routed layout, timed at the slow and fast corners.
 
 ```
               +------+ up,upb +---------+ vcp,vcn +------------------+ ip in  +--------+ ck0 ck90
@@ -88,10 +89,10 @@ bold miss their row.
 | ref_spur (ref_spur_dbc) | at most -32 dBc | -49.44 | -59.88 | -53.84 | ten transistor cycles, extracted | CI, c1cc01a |
 | power (power_mw) | at most 20 mW, tt | 16.501 | 15.854, not judged | 17.507, not judged | ten transistor cycles, extracted | CI, c1cc01a |
 | model_agreement (agree_err_pct) | at most 20 % | 6.80 | 11.51 | 11.23 | model's step against the settling run | CI, c1cc01a |
-| slack_setup (setup_slack_ns) | at least 0 ns | flow, not yet run | | | logic flow | none yet |
-| slack_hold (hold_slack_ns) | at least 0 ns | flow, not yet run | | | logic flow | none yet |
-| route_violations (violations) | at most 0 | flow, not yet run | | | logic flow | none yet |
-| logic_power (power_mw) | reported (stretch), tt | flow, not yet run | | | logic flow | none yet |
+| slack_setup (setup_slack_ns) | at least 0 ns | 0.3388 (worst of slow and fast) | | | flow, extracted routed logic, 5 % derate | flow bench, 2026-12-22 03:30 |
+| slack_hold (hold_slack_ns) | at least 0 ns | 0.1551 (worst of slow and fast) | | | flow, as above | flow bench, 2026-12-22 03:30 |
+| route_violations (violations) | at most 0 | 0 | | | flow, detailed router and antenna check | flow bench, 2026-12-22 03:30 |
+| logic_power (power_mw) | reported (stretch), tt | 1.428 | | | flow, typical Liberty, both clocks at 50 MHz, vectorless estimate | flow bench, 2026-12-22 03:30 |
 | jitter (rj_ps) | at most 12 ps, ss_hot | | 9.461 | | estimate, extracted ring, the corner's fitted filter and tie levels | CI, c1cc01a |
 | jitter_stretch (rj_ps) | at most 9 ps (stretch), ss_hot | | **9.461** | | estimate, as above | CI, c1cc01a |
 | cold_start (coldstart_us) | at most 20 us | 17.181 | 16.161 | 12.821 | model | CI, c1cc01a |
@@ -106,7 +107,7 @@ bold miss their row.
 | quadrature (err_deg) | at most 5 deg, mean + 3 sigma of 30 samples, tt | **7.563** | | | quad bench, extracted | CI, c1cc01a |
 | logic_bench (failures) | at most 0, tt | 0 | | | logic bench: hipq_ctrl's RTL around the model fitted at tt | CI, c1cc01a |
 | logic_reset (reset_unknowns) | at most 0, tt | 0 | | | reset test, RTL and synthesised netlist in Icarus | CI, c1cc01a |
-| goal total_power_mw | at most 20 mW | flow, not yet run | | | power plus logic_power | none yet |
+| goal total_power_mw | at most 20 mW | 17.93 | | | power plus logic_power | CI, c1cc01a, and the flow bench |
 | **signoff/hipq_ring.limits.toml** | | | | | | |
 | drawn_fmax (fmax_mhz) | at least 800 MHz | 1048.00 | 825.14 | 1383.27 | drawn bench, extracted ring alone, loaded by hipq_qbuf | signoff/hipq_ring.toml, 2026-12-21 09:50 |
 | drawn_fmin (fmin_mhz) | at most 500 MHz | 211.29 | 157.62 | 312.93 | drawn bench, as above | signoff/hipq_ring.toml, 2026-12-21 09:50 |
@@ -134,10 +135,9 @@ CI's run does not print the drawn bench's frequencies or device count; it
 judged the three rows met (SIGNOFF PASS), and the figures above are those
 of the configuration's run that doc/ring.md tables under Layout, on the
 same drawing. Every measured row is met except quadrature and the two
-stretch rows for jitter and relock; the flow's rows and the total power
-wait for the flow. signoff/pending lists each row not met and each budget
-of the plan not met, with its reason and best figure: quadrature, the
-flow's rows, the ring's top-band margin at ss_hot, its phase noise, the
+stretch rows for jitter and relock. signoff/pending lists each row not met
+and each budget of the plan not met, with its reason and best figure:
+quadrature, the ring's top-band margin at ss_hot, its phase noise, the
 ring at the kit's sf corner and at the corner crossings, a held band's
 drift over supply and temperature, and CI's time (2271 s against its
 30-minute aim).
@@ -148,8 +148,9 @@ drift over supply and temperature, and CI's time (2271 s against its
     .ci/run      # CI: checks the tools, installs the Python packages, runs make test and prints each part's time
 
 Both need ngspice, xschem, Magic, Icarus (iverilog, vvp), Yosys with
-read_slang, the SKY130 kit under PDK_ROOT (/opt/pdk unless set) and
-`signoff` on the machine, and install the Python packages of
+read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under FLOW_HOME
+(/opt/orfs/flow unless set), the SKY130 kit under PDK_ROOT (/opt/pdk unless
+set) and `signoff` on the machine, and install the Python packages of
 requirements.txt; `.ci/run` stops with a message where one is missing and
 passes with an empty HOME. `make test` runs pytest and the benches on every
 core (`JOBS` sets how many). The Makefile's opening comment lists its other
