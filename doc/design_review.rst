@@ -14,8 +14,10 @@ are given as tt / ss_hot / ff_cold. In the table "CI" is the clean-clone
 machine of this kind, nothing else simulating), in which every bench
 simulates the ring as extracted from its layout and the other blocks as
 schematics, and cold start, relock, bandwidth and the logic's cases come
-from the real-number model fitted from those blocks. The latest clean-clone
-run, of c1cc01a (2026-12-22 01:21), read every figure the same. An open item
+from the real-number model fitted from those blocks. The clean-clone runs of
+c1cc01a (2026-12-22 01:21) and of bc4a08c (2026-12-22 04:07, the first with
+the logic's flow) read every figure the same, and the flow's figures come
+from the run of bc4a08c. An open item
 is listed in ``signoff/pending`` under the key given, and CI prints it.
 
 Severity:
@@ -148,9 +150,9 @@ Severity:
        ring's fastest frequency, every corner). The flow's slack rows.
      - Divider met. CI (extracted ring, schematic divider): 0 wrong counts at
        1444.8 / 1129.2 / 1896.1 MHz. Flow met (the stock OpenROAD flow,
-       fb timed at 200 MHz, extracted routed logic; ``signoff sim`` at tt,
-       2026-12-22 03:30): worst setup slack 0.339 ns at slow, worst hold
-       slack 0.155 ns at fast, 0 routing violations.
+       fb timed at 200 MHz, extracted routed logic; CI's run of bc4a08c):
+       worst setup slack 0.3388 ns at slow, worst hold slack 0.1551 ns at
+       fast, 0 routing violations.
    * - R9
      - 3.28 pF at 800 MHz is 8.5 mW of CV^2f. A fanout-4 taper, crowbar and
        the cdiv taps make 13 to 14.5 mW, and the total 19 to 20 mW against
@@ -162,8 +164,9 @@ Severity:
        in the loop's log.
      - Met. CI: 16.50 mW at tt. By block in ``make loop-full`` at tt (run of
        2026-12-21 22:27 on 4f820f7): qbuf with the lane loads 13.738 mW, ring
-       2.074, divider 0.339, pump 0.190, bias 0.116, PFD 0.047. The logic's
-       power waits for the flow (listed: ``hipq:goals:total_power_mw``).
+       2.074, divider 0.339, pump 0.190, bias 0.116, PFD 0.047. The logic
+       adds 1.428 mW (flow, typical Liberty, vectorless estimate; CI's run of
+       bc4a08c), 17.93 mW in all against the 20 mW goal (met).
    * - R10
      - About 450 devices at 50 steps a cycle make 4 us of loop about 200k
        steps, 15 to 45 minutes a corner. Separate loop and spur runs doubled
@@ -176,9 +179,9 @@ Severity:
        short benches, pytest on every core, both configurations at once, and
        minutes at least twice each bench's time.
      - CI's time, printed by ``.ci/run``.
-     - Open, listed (``ci_time``). The latest run, of c1cc01a (2026-12-22
-       01:21), took 2271 s, under the 45-minute cap and over the 30-minute
-       aim. Each bench's wall time is in ``doc/integration.md`` (CI's time),
+     - Open, listed (``ci_time``). The latest run, of bc4a08c (2026-12-22
+       04:07, with the logic's flow), took 2553 s, under the 45-minute cap
+       and over the 30-minute aim. Each bench's wall time is in ``doc/integration.md`` (CI's time),
        earlier runs in ``doc/failures/ci-past-45-minutes-split-loop.md`` and
        ``doc/failures/ring-bench-time.md``.
    * - L1

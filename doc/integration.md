@@ -165,7 +165,7 @@ bench exercises:
 CI (`.ci/run` in a clean clone with an empty HOME) runs pytest on every
 core, then signoff/hipq.toml with one bench a core and
 signoff/hipq_ring.toml beside it on one core. The plan allows 45 minutes on
-the slowest machine of this kind and aims at 30. Three clean-clone runs on
+the slowest machine of this kind and aims at 30. Four clean-clone runs on
 8 cores of a 2.0 GHz machine of this kind, nothing else simulating,
 read every figure the same:
 
@@ -174,24 +174,27 @@ read every figure the same:
 | 2026-12-21 23:47 | e5fd6e6 | 2074 s | 78 s | 1982 s (1588 s, 394 s) | 240 s |
 | 2026-12-22 00:26 | 9ca352f | 2369 s | 89 s | 2268 s (1850 s, 416 s) | 303 s |
 | 2026-12-22 01:21 | c1cc01a | 2271 s | 80 s | 2177 s (1803 s, 373 s) | 280 s |
+| 2026-12-22 04:07 | bc4a08c | 2553 s | 83 s | 2454 s (2043 s, 410 s) | 256 s |
 
 Commits between e5fd6e6 and 9ca352f changed documents, pending text and the
 drawn bench's minutes only; c1cc01a's logic and loop benches count a
-calibration that can end in CAL_FAIL. Each bench's wall time in those runs
+calibration that can end in CAL_FAIL; bc4a08c adds the logic's flow bench.
+Each bench's wall time in those runs
 (tt / ss_hot / ff_cold where it runs at three corners), with its `minutes`:
 
-| bench (minutes) | e5fd6e6 | 9ca352f | c1cc01a |
-|---|---|---|---|
-| ring (48) | 954 / 736 / 977 s | 1164 / 773 / 1060 s | 1186 / 822 / 1036 s |
-| model (60) | 855 / 916 / 1010 s | 973 / 1026 / 1260 s | 1053 / 1058 / 1257 s |
-| loop, split (90) | 611 / 560 / 753 s | 790 / 703 / 892 s | 767 / 668 / 923 s |
-| jitter (60), ss_hot | 787 s | 1009 s | 1049 s |
-| logic (36), tt | 425 s (390 s again under the watch fault) | 462 s | 437 s |
-| quad (8), a sample of 30 | 23 s on average, 29 s at most | 28 s at most | 45 s at most |
-| div (20) | 133 / 137 / 128 s | not recorded | not recorded |
-| bank (8) | 51 / 45 / 73 s | not recorded | not recorded |
-| pump (8), tt | 51 s | not recorded | not recorded |
-| drawn (15), signoff/hipq_ring.toml | 87 / 155 / 136 s | 105 / 206 / 178 s | 265 / 105 / 89 s |
+| bench (minutes) | e5fd6e6 | 9ca352f | c1cc01a | bc4a08c |
+|---|---|---|---|---|
+| ring (48) | 954 / 736 / 977 s | 1164 / 773 / 1060 s | 1186 / 822 / 1036 s | 1044 / 839 / 1169 s |
+| model (60) | 855 / 916 / 1010 s | 973 / 1026 / 1260 s | 1053 / 1058 / 1257 s | 1109 / 1081 / 1080 s |
+| loop, split (90) | 611 / 560 / 753 s | 790 / 703 / 892 s | 767 / 668 / 923 s | 763 / 658 / 872 s |
+| jitter (60), ss_hot | 787 s | 1009 s | 1049 s | 1066 s |
+| logic (36), tt | 425 s (390 s again under the watch fault) | 462 s | 437 s | 508 s (405 s under the watch fault) |
+| flow (50), tt | not built | not built | not built | 912 s |
+| quad (8), a sample of 30 | 23 s on average, 29 s at most | 28 s at most | 45 s at most | 53 s at most |
+| div (20) | 133 / 137 / 128 s | not recorded | not recorded | 161 / 166 / 175 s |
+| bank (8) | 51 / 45 / 73 s | not recorded | not recorded | 58 / 82 / 74 s |
+| pump (8), tt | 51 s | not recorded | not recorded | 57 s |
+| drawn (15), signoff/hipq_ring.toml | 87 / 155 / 136 s | 105 / 206 / 178 s | 265 / 105 / 89 s | 72 / 147 / 162 s |
 
 Every bench with a recorded time took under half its minutes in each run
 (drawn's minutes were 6 in the first run and 10 in the next two). The cuts
@@ -201,4 +204,15 @@ R10 and T3). The clean-clone run before them, of 4f820f7 (2026-12-21
 (doc/failures/ci-past-45-minutes-split-loop.md,
 doc/failures/ring-bench-time.md). The runs of the morning of 2026-12-21,
 on a faster machine of this kind, took 2953, 2879 and 3291 s. CI stays 4.6
-to 9.5 minutes over its 30-minute aim (listed: ci_time).
+to 12.6 minutes over its 30-minute aim (listed: ci_time).
+
+The flow bench added about 2 minutes to the run of bc4a08c (an estimate
+from the benches' start times). signoff starts benches in the order of the
+locked rows, so the flow takes one of the first eight cores beside the
+loop, jitter and model benches, and the ring bench at tt, which had started
+at once before, waited for a loop bench to end. Counted from the start of
+signoff/hipq.toml, the ring bench started at 11 minutes at tt and at 15
+minutes at ff_cold, where it ended the spec phase at 34 minutes; the faults
+took 7 more. Without the flow the ring at ff_cold would have started when
+the second loop bench ended, at 13 minutes. The ring bench is the longest
+path, and it is the next place to cut.

@@ -379,9 +379,11 @@ either corner. With the analog blocks' 16.50 mW in lock at tt (loop bench,
 doc/loop.md) the goal total_power_mw reads about 17.93 mW against 20; CI
 sums the two from its own runs.
 
-The bench's minutes is 50: over four times its 10 to 12 minutes alone
-here, and about twice the 24 minutes a machine of this kind half as fast
-would take. doc/plots/logic_layout.png shows the routed block (met1 to met5, from
+CI's clean-clone run of bc4a08c (2026-12-22 04:07) read the same four
+figures, and signoff summed total_power_mw = 17.929 mW (met). The flow bench
+took 912 s there, on one of eight busy cores. The bench's minutes is 50:
+over three times that, and about twice the 24 minutes that a machine of
+this kind half as fast would take alone. doc/plots/logic_layout.png shows the routed block (met1 to met5, from
 the GDS of the run of 03:30; `make flow-png`).
 
 ## What was run
