@@ -62,7 +62,7 @@ flow:
 # KLayout's Python module draws the routed logic from the flow's GDS.
 PYTHON_EXE ?= python3
 flow-png:
-	$(PYTHON_EXE) scripts/flow_png.py
+	$(PYTHON_EXE) scripts/layout_png.py logic
 
 seq-test:
 	$(PYTHON) rtl/tb/run.py

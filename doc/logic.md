@@ -273,7 +273,7 @@ configuration and one constraints file:
 | flow/canonicalize.tcl | the stock synthesis's hook for the freeze hold (doc/failures/flow-synth-async-load-hold.md) |
 | flow/report.tcl | one OpenROAD session on the routed design: a corner's timing, or the power at typical |
 | benches/flow.py | the flow bench: runs the flow, then the sessions, and prints the figures |
-| scripts/flow_png.py | the layout's picture (`make flow-png`, KLayout's Python module) |
+| scripts/layout_png.py | the layout's picture (`make flow-png`, KLayout's Python module) |
 
 **Settings.** Synthesis is the flow's own: the SystemVerilog through
 Yosys's built-in slang frontend (SYNTH_HDL_FRONTEND = slang), flat,

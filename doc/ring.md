@@ -679,7 +679,7 @@ edge 179.2 and 115.5 ps; wall time 55 and 50 s.
 `layout/hipq_ring.tcl` draws the ring in Magic from the kit's device
 generators, placed and wired by hand-written coordinates (layout/README.md
 gives the plan, the layers and what changed between drawings); `make
-layout` writes build/layout/hipq_ring.gds; `scripts/layout_png.py` draws
+layout` writes build/layout/hipq_ring.gds; `scripts/layout_png.py ring` draws
 the picture below. The analog configuration `signoff/hipq_ring.toml` runs
 DRC (Magic's full rules and the kit's KLayout deck), LVS against the
 schematic's netlist, the extraction (capacitance only) and the drawn bench

@@ -13,7 +13,7 @@ root:
 
 It prints `devices placed: N` last; a Tcl error stops it before the GDS is
 written (Magic still exits 0, so a caller checks for that line).
-`scripts/layout_png.py` (run with `$PYTHON_EXE`, which has KLayout's
+`scripts/layout_png.py ring` (run with `$PYTHON_EXE`, which has KLayout's
 module) draws `doc/plots/ring_layout.png` from the GDS. The analog
 configuration `signoff/hipq_ring.toml` runs DRC, LVS against
 `build/cells/hipq_ring.spice`, the extraction and the drawn bench
