@@ -70,8 +70,8 @@ doc/integration.md (CI's time) gives each bench's wall time. The
 clean-clone runs of e5fd6e6 (2026-12-21 23:47, 2074 s), 9ca352f
 (2026-12-22 00:26, 2369 s) and c1cc01a (01:21, 2271 s), before the logic's
 flow was built, read every other figure the same. The commits after
-bc4a08c change documents and the pending list's text only and have not
-been through CI. The source column says what was simulated. "Extracted" means the ring
+bc4a08c change documents, the pending list's text and the layout picture
+script (outside CI) only, and have not been through CI. The source column says what was simulated. "Extracted" means the ring
 as Magic extracts it from its layout (capacitance only), with every other
 block of that bench as its schematic. The loop bench runs the
 specification's split loop: a settling run of the schematic bias, PFD,
