@@ -278,7 +278,7 @@ configuration and one constraints file:
 **Settings.** Synthesis is the flow's own: the SystemVerilog through
 Yosys's built-in slang frontend (SYNTH_HDL_FRONTEND = slang), flat,
 SYNTH_ARGS = -noabc (no generic ABC pass ahead of the flow's own adder
-mapping and Liberty mapping; the default was not tried), ABC_AREA = 1, and one hook (SYNTH_CANONICALIZE_TCL) that
+mapping and Liberty mapping), ABC_AREA = 1, and one hook (SYNTH_CANONICALIZE_TCL) that
 turns the freeze hold's async-load flop into a flop with set and reset, as
 rtl/synth.tcl does. CORNERS = slow fast, with SLOW_LIB_FILES
 sky130_fd_sc_hd__ss_100C_1v60 and FAST_LIB_FILES sky130_fd_sc_hd__ff_n40C_1v95
@@ -286,7 +286,16 @@ from the kit's Liberty ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib): the
 flow repairs setup and hold at both; HOLD_SLACK_MARGIN = 0.1 ns.
 CORE_UTILIZATION = 35, PLACE_DENSITY = 0.5 (a first run at 40 and 0.6,
 with ABC's speed script, spent 480 s in detailed routing against 367 s
-now); NUM_CORES = 1. Synthesis gives 1,208 cells,
+now); NUM_CORES = 1. The flow's default synthesis (its
+generic ABC pass kept) was run once, on 2026-12-22 at 03:57 with two other
+flows beside it on this machine: 1,090 cells and 8,309 um2 against 1,208 and
+9,165, global routing 138 s against 159 s for the configuration above in
+the same batch, and detailed routing 332 s (367 and 496 s in the bench's
+runs alone; the batch's own run of the configuration above was stopped in
+detailed routing). Its slack was not read, and the configuration was kept,
+since the saving is under a minute of the flow's 15 in CI. A run at
+CORE_UTILIZATION = 25 and PLACE_DENSITY = 0.4 in that batch was stopped in
+detailed routing, unread. Synthesis gives 1,208 cells,
 9,165 um2 of cells, 146 flops (136 dfrtp_1, 9 dfstp_1, 1 dfbbp_1, the freeze
 hold); rtl/synth.tcl's abc gives 797 cells and 7,516 um2 of the same logic.
 The routed block is 163.8 x 163.8 um (core 25,399 um2): 146 flops, 1,043
