@@ -29,10 +29,15 @@ model  The ring at every band that calibration can reach for N = 10 to 16
                         CAL_FAIL at some window phase (hipq.loopgain's
                         mirror of the check: some sequence of counts)
          icp_ua         the fitted up current a side at trim 2
-         tie_count_err  the model's preset ties against the transistors'
-                        (tie_agreement): the largest difference, in counts,
-                        of what the check's 64-cycle window reads after each
+         tie_count_err  the model's preset ties against transistors that
+                        the fit never read (tie_agreement): the sequencer's
+                        run of the ties, the largest difference, in counts,
+                        of what a search step's window from the close's wait
+                        and the check's 64-cycle window read after each
                         change of pre
+         first_pulse_ns_min, first_pulse_ns_max
+                        the relock cases' first pump pulse after the
+                        restart, least and greatest over N and phases
 loop   The specification's split loop. Block runs for N = 16 alone (the
        ring along calibration's path and at the chosen band's window
        points, the pump, filter, PFD and bias, the divider at the lock
@@ -68,6 +73,8 @@ import math
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -202,28 +209,55 @@ def bandwidths(fit, choices):
 
 
 def tie_agreement(c, vvp, path, fit, choices):
-    """The model's ties against the transistors' over the check's count
-    window. Both run hipq.tie's sequence from a settled 01 (the check's 11
-    and 10, then a search's 01): the transistors in the pump deck of the fit
-    (hipq_cp into hipq_lf, en low), the model in its tie case. For each
-    change of pre, fb's expected count over the window from 0.64 to 1.92 us
-    after it, with the ring at N = 16's band (800 MHz) as fitted; returns
-    the largest |model - transistors| in counts."""
+    """The model's ties against transistors that the fit never read: the tie
+    deck (hipq.fit: the pump deck's copy B alone) and the model's tie case
+    both run the sequencer's run (hipq.tie.CHECK_RUN) from the filter
+    settled at the window's low end. For each change to a tie, fb's expected
+    count over a search step's window from the close's wait (0.16 to 0.80 us
+    after the change) and over the check's (0.64 to 1.92 us), where each
+    fits in the run, with the ring at N = 16's band (800 MHz) as fitted;
+    returns the largest |model - transistors| in counts. The log also gives
+    vctl's difference 0.16 us after each change, and the same figures on
+    the fit's own record (the pump deck's copy B, hipq.tie.SEQUENCE)."""
     if not choices[16][0]:
         raise bl.BenchError("N = 16: calibration can choose no band")
     band = min(choices[16][0])
     table = fit.table(band)
-    rec = ft.read_pre_record(c)
-    r = mr.run_case(vvp, path, "tie", c["dir"], trace=True, reader=tie.read_trace,
-                    band=band, t0_ns=f"{tie.T0 * 1e9:.3f}", hold_ns=f"{tie.HOLD * 1e9:.3f}")
-    if r.failures:
-        raise bl.BenchError("the model's tie case failed: " + "; ".join(r.fails))
-    rows = tie.count_errors(r.trace, (rec["t"], rec["vctl"]),
-                            lambda v: lg.freq_at(table, v, extrapolate=True), 16)
-    for tc, a, b, cm, ct, d in rows:
-        log(f"tie {a} to {b} at {tc * 1e6:.2f} us, band {band}: window 0.64 to 1.92 us "
-            f"counts {cm:.4f} (model) / {ct:.4f} (transistors), {d:+.4f}")
-    return max(abs(d) for *_, d in rows)
+    f_of_v = lambda v: lg.freq_at(table, v, extrapolate=True)     # noqa: E731
+    runs = (("the fit's own record (pump deck, copy B)", tie.SEQUENCE, tie.T_END,
+             ft.read_pre_record(c),
+             {"t0_ns": f"{tie.T0 * 1e9:.3f}", "hold_ns": f"{tie.HOLD * 1e9:.3f}"}),
+            ("the sequencer's run (tie deck, never fitted)", tie.CHECK_RUN, tie.RUN_END,
+             None, {"seq": tie.seq_arg(tie.CHECK_RUN), "pre": tie.CHECK_RUN[0][0],
+                    "vctl": f"{tie.V_START:.4f}", "t_end_ns": f"{tie.RUN_END * 1e9:.3f}"}))
+    for name, seq, t_end, rec, args in runs:
+        if rec is None:
+            t_start = time.monotonic()
+            rec = ft.measure_tie_run(c)
+            log(f"tie deck: {time.monotonic() - t_start:.1f} s")
+        r = mr.run_case(vvp, path, "tie", c["dir"], trace=True, reader=tie.read_trace,
+                        band=band, **args)
+        if r.failures:
+            raise bl.BenchError("the model's tie case failed: " + "; ".join(r.fails))
+        trans = (rec["t"], rec["vctl"])
+        rows = tie.count_errors(r.trace, trans, f_of_v, 16, tie.windows(seq, t_end))
+        dv = {tc: d for tc, *_, d in tie.vctl_errors(r.trace, trans, seq)}
+        t1 = seq[1][1]
+        log(f"ties on {name}, band {band}: vctl at the first change ({t1 * 1e6:.2f} us) "
+            f"{np.interp(t1, *r.trace):+.4f} V (model), "
+            f"{np.interp(t1, *trans):+.4f} V (transistors)")
+        for tc, a, b, win, cm, ct, d in rows:
+            lo, hi = (tie.CLOSE_WAIT, tie.CLOSE_WAIT + tie.STEP_WINDOW) if win == "close" \
+                else (tie.WAIT, tie.WAIT + tie.WINDOW)
+            log(f"  {a} to {b} at {tc * 1e6:.2f} us: vctl {1e3 * dv[tc]:+.3f} mV off at "
+                f"0.16 us; {win} window {lo * 1e6:.2f} to {hi * 1e6:.2f} us counts "
+                f"{cm:.4f} (model) / {ct:.4f} (transistors), {d:+.4f}")
+        worst = tie.worst(rows)
+        log(f"  largest: {worst[-1]:+.4f} counts ({worst[1]} to {worst[2]} at "
+            f"{worst[0] * 1e6:.2f} us, {worst[3]} window); vctl at 0.16 us off by "
+            f"{1e3 * max(dv.values(), key=abs):+.3f} mV at most")
+    # the row reads the sequencer's run alone
+    return abs(worst[-1])
 
 
 def model_bench(c):
@@ -243,7 +277,7 @@ def model_bench(c):
             f"{k} {v}" for k, v in r.figures.items() if k != "coldstart_us")
             + "".join(f"\n    FAIL: {f}" for f in r.fails))
         cold.append(x)
-    rel = []
+    rel, pulses = [], []
     for n in RELOCK_NS:
         for k in range(RELOCK_PHASES):
             phase = k / RELOCK_PHASES
@@ -254,6 +288,12 @@ def model_bench(c):
                 f"{k2} {v}" for k2, v in r.figures.items() if k2 != "relock_us")
                 + "".join(f"\n    FAIL: {f}" for f in r.fails))
             rel.append(x)
+            pulses.append((r.figure("first_pulse_ns"), n, phase))
+    lo, hi = min(pulses), max(pulses)
+    log(f"first pump pulse after the restart: least {lo[0]:.3f} ns (N = {lo[1]}, phase "
+        f"{lo[2]:.4f}), greatest {hi[0]:.3f} ns (N = {hi[1]}, phase {hi[2]:.4f}); by N: "
+        + "; ".join(f"N = {n} {min(p for p, nn, _ in pulses if nn == n):.3f} to "
+                    f"{max(p for p, nn, _ in pulses if nn == n):.3f} ns" for n in RELOCK_NS))
     r = mr.run_case(vvp, path, "corner", c["dir"])
     lf = r.figure("logic_failures")
     if lf != int(lf) or lf < 0:
@@ -281,6 +321,8 @@ def model_bench(c):
     print(f"logic_failures = {failures}")
     print(f"icp_ua = {up * 1e6:.3f}")
     print(f"tie_count_err = {tie_err:.4f}")
+    print(f"first_pulse_ns_min = {lo[0]:.3f}")
+    print(f"first_pulse_ns_max = {hi[0]:.3f}")
 
 
 def calibrated_band(table, pre_v, n=16):

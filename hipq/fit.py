@@ -681,9 +681,23 @@ def pump_deck(c):
           "xcpa vdda 0 up upb dn dnb en pre[1] pre[0] trim[2] trim[1] trim[0] "
           "ib_cp ib_cmfb vcp vcn vcp vcn hipq_cp\n")
     # copy B: into the filter, en low, the tie sequence from a settled 01
-    levels = {"01": (0, 1), "10": (1, 0), "11": (1, 1)}
-    d += _pwl_pin("bp1", "bpre1", [(t, levels[p][0]) for p, t in tie.SEQUENCE], vdd)
-    d += _pwl_pin("bp0", "bpre0", [(t, levels[p][1]) for p, t in tie.SEQUENCE], vdd)
+    d += _tie_copy(tie.SEQUENCE, 0.0, vdd)
+    d += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+          f"tran 1n {T_PUMP_END:.6g} 0 1n\n"
+          f"wrdata {c['dir']}/pump.txt i(vhvcp) i(vhvcn) v(ben) v(ok) v(bvcp) v(bvcn) "
+          "v(bzp) v(bzn) v(bpre0) v(bpre1)\n"
+          ".endc\n.end\n")
+    return d
+
+
+def _tie_copy(seq, vctl, vdd):
+    """hipq_cp with its own hipq_bias (en at ben) into hipq_lf, en low,
+    pre through a sequence of hipq.tie, the filter settled at vctl: copy B
+    of the pump deck, and the tie deck's one copy."""
+    hm = vdd / 2
+    levels = {"00": (0, 0), "01": (0, 1), "10": (1, 0), "11": (1, 1)}
+    d = _pwl_pin("bp1", "bpre1", [(t, levels[p][0]) for p, t in seq], vdd)
+    d += _pwl_pin("bp0", "bpre0", [(t, levels[p][1]) for p, t in seq], vdd)
     d += _pwl_pin("bzero", "bzero", [(0, 0)], vdd)
     d += _pwl_pin("bone", "bone", [(0, 1)], vdd)
     d += ("xbb vddb2 0 ben bib_cp bib_cmfb bok hipq_bias\n"
@@ -692,13 +706,33 @@ def pump_deck(c):
           "xlfb bvcp bvcn bzp bzn 0 hipq_lf\n"
           "* the ring's control inputs: 20 fF of wire a side between the blocks\n"
           "cwbp bvcp 0 20f\ncwbn bvcn 0 20f\n")
-    d += (f".ic v(bvcp)={hm:.4f} v(bvcn)={hm:.4f} v(bzp)={hm:.4f} v(bzn)={hm:.4f}\n"
-          ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-          f"tran 1n {T_PUMP_END:.6g} 0 1n\n"
-          f"wrdata {c['dir']}/pump.txt i(vhvcp) i(vhvcn) v(ben) v(ok) v(bvcp) v(bvcn) "
-          "v(bzp) v(bzn) v(bpre0) v(bpre1)\n"
+    vp, vn = hm + vctl / 2, hm - vctl / 2
+    d += f".ic v(bvcp)={vp:.4f} v(bvcn)={vn:.4f} v(bzp)={vp:.4f} v(bzn)={vn:.4f}\n"
+    return d
+
+
+def tie_deck(c):
+    """The tie deck: the pump deck's copy B alone through the sequencer's
+    run (hipq.tie.CHECK_RUN) from the filter settled at the window's end,
+    the record that tie_agreement compares the model with. No fit reads it."""
+    vdd = c["vdd"]
+    d = bl.frame(c, f"model bench: the ties through the sequencer's run at {c['name']}")
+    d += f"vdda2 vdda2 0 {vdd:.4f}\nvddb2 vddb2 0 {vdd:.4f}\n"
+    d += _pwl_pin("ben", "ben", [(0, 0), (T_BIAS_EN, 1)], vdd)
+    for b, lv in ((2, (TRIM >> 2) & 1), (1, (TRIM >> 1) & 1), (0, TRIM & 1)):
+        d += _pwl_pin(f"bt{b}", f"btrim{b}", [(0, lv)], vdd)
+    d += _tie_copy(tie.CHECK_RUN, tie.V_START, vdd)
+    d += (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+          f"tran 1n {tie.RUN_END:.6g} 0 1n\n"
+          f"wrdata {c['dir']}/tie.txt v(bvcp) v(bvcn) v(bzp) v(bzn) v(bpre0) v(bpre1)\n"
           ".endc\n.end\n")
     return d
+
+
+def measure_tie_run(c):
+    """Run the tie deck; its record as pre_record reads it."""
+    _run(c, "tie", tie_deck(c))
+    return pre_record(ms.read_wrdata(c["dir"] / "tie.txt"), c["vdd"], tie.CHECK_RUN)
 
 
 def _mean(t, x, span):
@@ -763,10 +797,10 @@ def measure_pump(c):
             "pre_lo": lo, "pre_hi": hi, "pre_steps": steps, "pre_record": rec}
 
 
-def pre_record(w, vdd):
+def pre_record(w, vdd, seq=tie.SEQUENCE):
     """Copy B's record: time, vctl, C1's difference (zp - zn), and the changes
     of pre [(time, from, to)] read at the pre pins, which must match the
-    sequence of hipq.tie."""
+    sequence seq of hipq.tie."""
     need = ("time", "v(bvcp)", "v(bvcn)", "v(bzp)", "v(bzn)", "v(bpre0)", "v(bpre1)")
     missing = [k for k in need if k not in w]
     if missing:
@@ -777,7 +811,7 @@ def pre_record(w, vdd):
     for pin in ("v(bpre1)", "v(bpre0)"):
         for edge in ("rise", "fall"):
             got += [float(x) for x in ms.crossings(t, w[pin], half, edge)]
-    want = tie.changes()
+    want = tie.changes(seq)
     if len(got) != sum(sum(1 for i in (0, 1) if a[i] != b[i]) for _, a, b in want):
         raise FitError(f"pre's pins change {len(got)} times, not as the tie sequence")
     moves = []

@@ -18,6 +18,13 @@ with G = g_t + g_z + g_l, g_a = g_t g_l / G, g_b = g_z g_l / G,
 g_x = g_t g_z / G + 1/R (R_l = 0: g_a = g_t, g_b = g_z, g_x = 1/R), and
 D the tie's differential level (0, +pre_v, -pre_v). model/hipq_lf_m.sv
 solves the same equations a side.
+
+Two sequences of pre run through the pump and the filter. SEQUENCE is the
+fit's: the pump deck's copy B runs it and the ties' resistances are fitted
+from its record. CHECK_RUN is the sequencer's own run, with hipq_seq's waits
+and holds, from another starting state; the model bench's tie deck runs it
+and the fit never reads that record, so the row tie_agreement compares the
+model with transistors where the fit did not make them agree.
 """
 
 from __future__ import annotations
@@ -31,27 +38,83 @@ class TieError(RuntimeError):
     """A tie record or fit that cannot be used."""
 
 
-# The sequence (s): pre 01 held from the start, then 11 at T0, 10 at
+# The fit's sequence (s): pre 01 held from the start, then 11 at T0, 10 at
 # T0 + HOLD, 01 at T0 + 2 HOLD, to T0 + 3 HOLD: the check's two ties, then
 # a search's 01 after a tie.
 T0 = 0.1e-6
 HOLD = 2.0e-6
 SEQUENCE = (("01", 0.0), ("11", T0), ("10", T0 + HOLD), ("01", T0 + 2 * HOLD))
 T_END = T0 + 3 * HOLD
-LEVEL = {"01": 0, "10": 1, "11": -1}
+LEVEL = {"01": 0, "10": 1, "11": -1}    # 00: no tie
 
-# The check's wait and count window after a change of pre (hipq_seq:
-# T_PRESET = 32 and W_LAST = 64 reference cycles at 50 MHz).
-WAIT = 0.64e-6
-WINDOW = 1.28e-6
+# hipq_seq's waits and windows at 50 MHz: a check counts W_LAST = 64 cycles
+# after T_PRESET = 32; a search step W_STEP = 32 after T_SETTLE = 8, and the
+# loop closes T_SETTLE after the check's last tie changes to 01.
+WAIT = 0.64e-6          # T_PRESET
+WINDOW = 1.28e-6        # W_LAST
+CLOSE_WAIT = 0.16e-6    # T_SETTLE
+STEP_WINDOW = 0.64e-6   # W_STEP
+# a check's tie lasts T_PRESET + W_LAST and the count's handshake, 5 cycles
+# (CHECK lasts 202 cycles for its two ties in the model around the logic)
+CHECK_HOLD = 2.02e-6
+
+# The sequencer's run (never fitted), en low: the filter held at the
+# window's low end by the 11 tie from V_START, then the ties open (a search
+# after the loop lost lock there, the filter left where it was); a search's
+# 01 held 1 us; the check's 11 and 10; its move, 11 again from the window's
+# top end, and 10; the close's 01 for T_SETTLE; the ties open for a search
+# step's window from there. (A start with the ties open is no start for
+# ngspice: the ladder's taps float and its operating point is wrong.)
+V_START = -0.8
+RUN_OPEN = 0.2e-6       # the ties open
+RUN_T0 = 0.5e-6         # after the bias's start (0.18 us at most)
+SEARCH_HOLD = 1.0e-6
+
+
+def _check_run():
+    seq, t = [("11", 0.0), ("00", RUN_OPEN)], RUN_T0
+    for pre, hold in (("01", SEARCH_HOLD), ("11", CHECK_HOLD), ("10", CHECK_HOLD),
+                      ("11", CHECK_HOLD), ("10", CHECK_HOLD), ("01", CLOSE_WAIT)):
+        seq.append((pre, round(t, 12)))
+        t += hold
+    seq.append(("00", round(t, 12)))
+    return tuple(seq), round(t + STEP_WINDOW + 20e-9, 12)
+
+
+CHECK_RUN, RUN_END = _check_run()
 
 FIT_SPAN = 1.0e-6       # each step's record taken into the fit
 FIT_GRID = 2e-9         # its sampling
 
 
-def changes():
-    """[(time, from, to)] of the sequence's changes of pre."""
-    return [(t, a, b) for (a, _), (b, t) in zip(SEQUENCE, SEQUENCE[1:])]
+def changes(seq=SEQUENCE):
+    """[(time, from, to)] of a sequence's changes of pre."""
+    return [(t, a, b) for (a, _), (b, t) in zip(seq, seq[1:])]
+
+
+def windows(seq=SEQUENCE, t_end=T_END):
+    """The count windows read after each change to a tie, as
+    [(time, from, to, name, start, end)]: "close", from CLOSE_WAIT for
+    STEP_WINDOW (a search step's count, and the loop's start after the
+    close), and "check", from WAIT for WINDOW; each where it ends before the
+    next change to a tie (or the ties opening, 00) and by t_end."""
+    out = []
+    moves = changes(seq)
+    for k, (tc, a, b) in enumerate(moves):
+        if b not in LEVEL:
+            continue
+        nxt = next((t for t, _, to in moves[k + 1:] if to in LEVEL), t_end)
+        for name, wait, span in (("close", CLOSE_WAIT, STEP_WINDOW), ("check", WAIT, WINDOW)):
+            lo, hi = tc + wait, tc + wait + span
+            if hi <= min(nxt, t_end) + 1e-12:
+                out.append((tc, a, b, name, lo, hi))
+    return out
+
+
+def seq_arg(seq):
+    """A sequence's changes as the model's tie case takes them (+seq):
+    `PRE@T_NS` joined by commas."""
+    return ",".join(f"{b}@{t * 1e9:.3f}" for t, _, b in changes(seq))
 
 
 # ---------------------------------------------------------------------------
@@ -85,12 +148,45 @@ def time_constants(r, c1, c2, rt, rz, rl):
 
 def response(t, x0, level, r, c1, c2, rt, rz, rl):
     """x(t) (rows vctl, vc1) from x0 at t = 0 under a tie to level D."""
-    a = system(r, c1, c2, rt, rz, rl)
+    return _evolve(system(r, c1, c2, rt, rz, rl), t, x0, level)
+
+
+def _evolve(a, t, x0, level):
     lam, vec = np.linalg.eig(a)
     lam, vec = lam.real, vec.real
     y0 = np.linalg.solve(vec, np.asarray(x0, dtype=float) - level)
     t = np.asarray(t, dtype=float)
     return level + vec @ (y0[:, None] * np.exp(np.outer(lam, t)))
+
+
+def run_sequence(t, seq, x0, pre_v, r, c1, c2, ties):
+    """vctl and C1's difference (rows) at times t (rising, from 0) through a
+    sequence of pre from the state x0 at time 0, as the model solves them:
+    ties (rt, rz, rl) for the two-node tie, or a time constant (s) for the
+    single-pole tie (both nodes follow the tie's level, the model without
+    pre_r_ohm and pre_rz_ohm); under 00 the filter alone, C1 and C2 joined
+    through R (the hold leak left out)."""
+
+    def segment(pre, x, s):
+        if pre not in LEVEL:
+            g = 1.0 / r
+            return _evolve(np.array([[-g / c2, g / c2], [g / c1, -g / c1]]), s, x, 0.0)
+        level = LEVEL[pre] * pre_v
+        if isinstance(ties, tuple):
+            rt, rz, rl = ties
+            return response(s, x, level, r, c1, c2, rt, rz, rl if level else 0.0)
+        return level + np.outer(x - level, np.exp(-np.asarray(s, dtype=float) / ties))
+
+    t = np.asarray(t, dtype=float)
+    out = np.empty((2, t.size))
+    state = np.asarray(x0, dtype=float)
+    for k, (pre, ts) in enumerate(seq):
+        te = seq[k + 1][1] if k + 1 < len(seq) else math.inf
+        m = (t >= ts) & (t < te)
+        out[:, m] = segment(pre, state, t[m] - ts)
+        if math.isfinite(te):
+            state = segment(pre, state, [te - ts])[:, 0]
+    return out
 
 
 # ---------------------------------------------------------------------------
@@ -296,16 +392,43 @@ def window_count(t, vctl, t_change, f_of_v, n, wait=WAIT, window=WINDOW):
     return float(trap(f, grid))
 
 
-def count_errors(model, transistors, f_of_v, n, moves=None):
-    """For each change of pre: (time, from, to, model's count, transistors'
-    count, model - transistors). model and transistors are (t, vctl)
-    records of the same sequence."""
-    moves = changes() if moves is None else moves
+def count_errors(model, transistors, f_of_v, n, wins=None):
+    """For each count window (windows()): (time, from, to, window, model's
+    count, transistors' count, model - transistors). model and transistors
+    are (t, vctl) records of the same sequence."""
+    wins = windows() if wins is None else wins
     out = []
-    for tc, a, b in moves:
-        cm = window_count(*model, tc, f_of_v, n)
-        ct = window_count(*transistors, tc, f_of_v, n)
-        out.append((tc, a, b, cm, ct, cm - ct))
+    for tc, a, b, name, lo, hi in wins:
+        cm = window_count(*model, tc, f_of_v, n, lo - tc, hi - lo)
+        ct = window_count(*transistors, tc, f_of_v, n, lo - tc, hi - lo)
+        out.append((tc, a, b, name, cm, ct, cm - ct))
+    if not out:
+        raise TieError("no count window to compare")
+    return out
+
+
+def worst(rows):
+    """The row of count_errors with the largest |model - transistors|."""
+    if not rows:
+        raise TieError("no count window to compare")
+    return max(rows, key=lambda row: abs(row[-1]))
+
+
+def vctl_errors(model, transistors, seq, after=CLOSE_WAIT):
+    """For each change to a tie: (time, from, to, model's vctl, transistors'
+    vctl, model - transistors) at `after` from the change (the close's
+    wait)."""
+    out = []
+    for tc, a, b in changes(seq):
+        if b not in LEVEL:
+            continue
+        vals = []
+        for t, v in (model, transistors):
+            t, v = check_record(t, v)
+            if not t[0] <= tc + after <= t[-1]:
+                raise TieError(f"the record does not cover {(tc + after) * 1e6:.3f} us")
+            vals.append(float(np.interp(tc + after, t, v)))
+        out.append((tc, a, b, vals[0], vals[1], vals[0] - vals[1]))
     return out
 
 

@@ -8,8 +8,9 @@ logic as doc/model.md gives, and runs one case:
 - a missing fit, an unknown key, an unparsed line, a band with one point and
   a missing key must each stop the run with a non-zero exit;
 - the tie case's vctl(t) follows hipq.tie's two-node equations for the
-  fitted tie resistances within 1 mV, with each tie's sign, and a tie
-  resistance that is not positive, or the ladder's alone, stops the run.
+  fitted tie resistances within 1 mV, with each tie's sign, through the
+  fit's sequence and the sequencer's run; a tie resistance that is not
+  positive, or the ladder's alone, and a garbled sequence stop the run.
 """
 import pathlib
 import shutil
@@ -135,6 +136,39 @@ def test_tie_case_follows_the_two_node_equations(sim, tmp_path):
     # 11 holds vctl at -pre_v, 10 at +pre_v
     assert v[np.searchsorted(t, tie.T0 + tie.HOLD - 10e-9)] == pytest.approx(-0.757, abs=1e-3)
     assert v[np.searchsorted(t, tie.T0 + 2 * tie.HOLD - 10e-9)] == pytest.approx(0.757, abs=1e-3)
+
+
+def test_tie_case_runs_the_sequencers_run(sim, tmp_path):
+    trace = tmp_path / "tie.txt"
+    r = run(sim, GOOD + TIES, tmp_path, "+case=tie", "+band=21", f"+trace={trace}",
+            f"+seq={tie.seq_arg(tie.CHECK_RUN)}", f"+pre={tie.CHECK_RUN[0][0]}",
+            f"+vctl={tie.V_START}", f"+t_end_ns={tie.RUN_END * 1e9:.3f}")
+    assert r.returncode == 0, r.stdout + r.stderr
+    t, v = tie.read_trace(trace)
+    assert t[-1] == pytest.approx(tie.RUN_END, abs=1e-9)
+    want = tie.run_sequence(t, tie.CHECK_RUN, (tie.V_START, tie.V_START), 0.757,
+                            29500.0, 26e-12, 0.891e-12, (3000.0, 600.0, 1100.0))[0]
+    # the hold leak (none in this fit) is all that the two leave apart
+    assert np.max(np.abs(v - want)) < 1e-3
+    # held at -pre_v, left there with the ties open, then 0 under the search's 01
+    assert v[np.searchsorted(t, 0.45e-6)] == pytest.approx(-0.757, abs=1e-3)
+    assert v[np.searchsorted(t, 1.4e-6)] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("args", [
+    ["+seq=01@300,11@200", "+pre=00", "+t_end_ns=1000"],     # times falling
+    ["+seq=01@300,1x@400", "+pre=00", "+t_end_ns=1000"],     # no such pre
+    ["+seq=01@300,11@4e2", "+pre=00", "+t_end_ns=1000"],     # not plain ns
+    ["+seq=01@300,,11@500", "+pre=00", "+t_end_ns=1000"],    # an empty change
+    ["+seq=01@", "+pre=00", "+t_end_ns=1000"],               # no time
+    ["+seq=01@300", "+t_end_ns=1000"],                       # no start
+    ["+seq=01@300", "+pre=00"],                              # no end
+    ["+seq=01@300", "+pre=00", "+t_end_ns=200"],             # ends before a change
+])
+def test_garbled_tie_sequence_stops(sim, tmp_path, args):
+    r = run(sim, GOOD + TIES, tmp_path, "+case=tie", "+band=21",
+            f"+trace={tmp_path / 'tie.txt'}", *args)
+    assert r.returncode != 0, r.stdout
 
 
 @pytest.mark.parametrize("bad", [

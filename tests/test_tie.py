@@ -138,11 +138,90 @@ def test_window_count_needs_the_whole_window():
 def test_count_errors_sign_both_orders():
     t = np.arange(0.0, tie.T_END, 1e-9)
     low, high = np.zeros_like(t), np.full_like(t, 0.01)
-    moves = [(0.1e-6, "01", "11")]
-    d1 = tie.count_errors((t, high), (t, low), ring, 16, moves)[0][-1]
-    d2 = tie.count_errors((t, low), (t, high), ring, 16, moves)[0][-1]
+    wins = [(0.1e-6, "01", "11", "check", 0.74e-6, 2.02e-6)]
+    d1 = tie.count_errors((t, high), (t, low), ring, 16, wins)[0][-1]
+    d2 = tie.count_errors((t, low), (t, high), ring, 16, wins)[0][-1]
     assert d1 == pytest.approx(0.064, rel=1e-6)
     assert d2 == pytest.approx(-0.064, rel=1e-6)
+    # a close window is half as long: half the count
+    wins = [(0.1e-6, "01", "11", "close", 0.26e-6, 0.9e-6)]
+    assert tie.count_errors((t, high), (t, low), ring, 16, wins)[0][-1] == \
+        pytest.approx(0.032, rel=1e-6)
+    with pytest.raises(tie.TieError):
+        tie.count_errors((t, high), (t, low), ring, 16, [])
+
+
+def test_windows_of_the_sequencers_run():
+    wins = tie.windows(tie.CHECK_RUN, tie.RUN_END)
+    got = [(a, b, name) for _, a, b, name, _, _ in wins]
+    assert got == [("00", "01", "close"),
+                   ("01", "11", "close"), ("01", "11", "check"),
+                   ("11", "10", "close"), ("11", "10", "check"),
+                   ("10", "11", "close"), ("10", "11", "check"),
+                   ("11", "10", "close"), ("11", "10", "check"),
+                   ("10", "01", "close")]
+    for tc, _, _, name, lo, hi in wins:
+        wait, span = (0.16e-6, 0.64e-6) if name == "close" else (0.64e-6, 1.28e-6)
+        assert (lo - tc, hi - lo) == pytest.approx((wait, span), abs=1e-12)
+    # the close's 01 lasts 8 cycles; its window runs on the open ties after it
+    tc = tie.CHECK_RUN[-2][1]
+    assert tie.CHECK_RUN[-2][0] == "01" and tie.CHECK_RUN[-1] == ("00", pytest.approx(tc + 0.16e-6))
+    assert wins[-1][4:] == pytest.approx((tc + 0.16e-6, tc + 0.8e-6))
+    assert tie.RUN_END >= wins[-1][5]
+    # the check's ties last T_PRESET + W_LAST + the handshake: 101 cycles
+    holds = [b[1] - a[1] for a, b in zip(tie.CHECK_RUN[3:], tie.CHECK_RUN[4:7])]
+    assert holds == pytest.approx([101 * 20e-9] * 3)
+    assert tie.seq_arg(tie.CHECK_RUN).startswith("00@200.000,01@500.000,11@1500.000,10@3520.000,")
+
+
+def test_windows_of_the_fits_sequence():
+    got = [(a, b, name) for _, a, b, name, _, _ in tie.windows()]
+    assert got == [("01", "11", "close"), ("01", "11", "check"), ("11", "10", "close"),
+                   ("11", "10", "check"), ("10", "01", "close"), ("10", "01", "check")]
+
+
+@pytest.mark.parametrize("rows", [
+    [(0, "01", "11", "close", 0, 0, 0.12), (1, "11", "10", "check", 0, 0, -0.31)],
+    [(1, "11", "10", "check", 0, 0, -0.31), (0, "01", "11", "close", 0, 0, 0.12)],
+])
+def test_worst_takes_the_largest_magnitude_in_either_order(rows):
+    assert tie.worst(rows)[-1] == -0.31
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(tie.TieError):
+        tie.worst([])
+
+
+def test_run_sequence_known_answers():
+    t = np.arange(0.0, 3e-6, 1e-9)
+    seq = (("11", 0.0), ("00", 1e-6), ("10", 2e-6))
+    # single pole: e^-1 of the step left after tau, both nodes
+    x = tie.run_sequence(t, seq, (0.0, 0.0), PRE_V, R, C1, C2, 100e-9)
+    assert x[0][100] == pytest.approx(-PRE_V * (1 - math.exp(-1)), rel=1e-9)
+    assert x[1][100] == pytest.approx(x[0][100])
+    # the open ties hold the filter's charge and join C1 and C2 through R
+    y0 = (0.3, -0.1)
+    x = tie.run_sequence(t, (("00", 0.0),), y0, PRE_V, R, C1, C2, (3e3, 600.0, 1.1e3))
+    q = (C1 * x[1] + C2 * x[0]) / (C1 + C2)
+    assert np.max(np.abs(q - (C1 * -0.1 + C2 * 0.3) / (C1 + C2))) < 1e-12
+    assert x[0][-1] == pytest.approx(x[1][-1], abs=1e-9)
+    # the two-node tie: as response() from each segment's start
+    x = tie.run_sequence(t, seq, (0.0, 0.0), PRE_V, R, C1, C2, (3e3, 600.0, 1.1e3))
+    want = tie.response(t[:1000], (0.0, 0.0), -PRE_V, R, C1, C2, 3e3, 600.0, 1.1e3)
+    assert np.max(np.abs(x[:, :1000] - want)) < 1e-12
+    assert x[0][-1] == pytest.approx(PRE_V, abs=1e-6)
+
+
+def test_vctl_errors_sign():
+    t = np.arange(0.0, tie.T_END, 1e-9)
+    low, high = np.zeros_like(t), np.full_like(t, 0.002)
+    rows = tie.vctl_errors((t, high), (t, low), tie.SEQUENCE)
+    assert [r[-1] for r in rows] == pytest.approx([0.002] * 3)
+    rows = tie.vctl_errors((t, low), (t, high), tie.SEQUENCE)
+    assert [r[-1] for r in rows] == pytest.approx([-0.002] * 3)
+    with pytest.raises(tie.TieError):
+        tie.vctl_errors((t[:1000], low[:1000]), (t, high), tie.SEQUENCE)
 
 
 def test_step_figures_known_answer_and_unsettled_tie():

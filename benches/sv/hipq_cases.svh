@@ -216,30 +216,87 @@
   endtask
 
   // ---------------------------------------------------------------- tie
-  // No sequencing, en low, the filter settled at vctl = 0 under pre 01; then
-  // the check's ties and a search's 01 after them, as the pump deck of the
-  // model's fit runs them (hipq.tie): 11 at t0_ns, 10 at t0_ns + hold_ns, 01
-  // at t0_ns + 2 hold_ns, to t0_ns + 3 hold_ns. Trace: `t_s vctl_v` every 5 ns,
-  // time from the start, vctl as the ring reads it. The ring runs band B
-  // (+band), which must be in the fit.
+  // No sequencing, en low, band B (+band), which must be in the fit. Without
+  // +seq, the fit's sequence (hipq.tie.SEQUENCE): the filter settled at
+  // vctl = 0 under pre 01; 11 at t0_ns, 10 at t0_ns + hold_ns, 01 at t0_ns +
+  // 2 hold_ns, to t0_ns + 3 hold_ns. With +seq=P@T,P@T,... (each change of
+  // pre, its time in ns, rising), +pre=P, +vctl=V and +t_end_ns=T, another
+  // (hipq.tie.CHECK_RUN): the filter settled at vctl V under pre P, then each
+  // change at its time, to T. Trace: `t_s vctl_v` every 5 ns, time from the
+  // start, vctl as the ring reads it.
+  logic [1:0] tie_pres[$];
+  real        tie_times[$];
+
+  function automatic logic [1:0] pre_code(input string p);
+    if (p == "00") return 2'b00;
+    if (p == "01") return 2'b01;
+    if (p == "10") return 2'b10;
+    if (p == "11") return 2'b11;
+    $fatal(1, "pre '%s' is not 00, 01, 10 or 11", p);
+  endfunction
+
+  // a time in ns: digits and one point, nothing else
+  function automatic real ns_value(input string x);
+    int i, dots;
+    dots = 0;
+    if (x.len() == 0) $fatal(1, "+seq: a change without its time");
+    for (i = 0; i < x.len(); i++)
+      if (x[i] == ".") dots++;
+      else if (x[i] < "0" || x[i] > "9") $fatal(1, "+seq: time '%s' is not a number of ns", x);
+    if (dots > 1) $fatal(1, "+seq: time '%s' is not a number of ns", x);
+    return x.atoreal();
+  endfunction
+
+  // +seq=P@T,P@T,... into tie_pres and tie_times (ns, rising, after 0)
+  task automatic parse_seq(input string s);
+    int i, j, k;
+    string item, t;
+    j = 0;
+    for (i = 0; i <= s.len(); i++) if (i == s.len() || s[i] == ",") begin
+      item = "";
+      if (i > j) item = s.substr(j, i - 1);
+      k = 0;
+      while (k < item.len() && item[k] != "@") k++;
+      if (k == 0 || k + 1 >= item.len()) $fatal(1, "+seq: '%s' is not PRE@T_NS", item);
+      tie_pres.push_back(pre_code(item.substr(0, k - 1)));
+      t = item.substr(k + 1, item.len() - 1);
+      tie_times.push_back(ns_value(t));
+      if (tie_times[$] <= (tie_times.size() > 1 ? tie_times[tie_times.size() - 2] : 0.0))
+        $fatal(1, "+seq: the times must rise from 0: %s", s);
+      j = i + 1;
+    end
+  endtask
+
   task automatic case_tie;
     int fd, k;
     real t_end;
+    string seq, p0;
     use_ctrl = 0;
     asserts_on = 0;
-    t_band = band_arg[4:0]; t_trim = 3'd2; t_en = 0; t_rstn = 0; t_bias_en = 1; t_pre = 2'b01;
+    if ($value$plusargs("seq=%s", seq)) begin
+      parse_seq(seq);
+      if (!$value$plusargs("pre=%s", p0)) $fatal(1, "+seq needs +pre=P, the pre it starts under");
+      if (!$value$plusargs("t_end_ns=%f", t_end)) $fatal(1, "+seq needs +t_end_ns=T");
+      if (t_end <= tie_times[$]) $fatal(1, "+t_end_ns=%.3f is not after the last change", t_end);
+      t_pre = pre_code(p0);
+      t_end = 1000.0 * t_end;
+    end else begin
+      tie_pres = '{2'b11, 2'b10, 2'b01};
+      tie_times = '{t0_ns, t0_ns + hold_ns, t0_ns + 2.0 * hold_ns};
+      t_pre = 2'b01;
+      t_end = 1000.0 * (t0_ns + 3.0 * hold_ns);
+    end
+    t_band = band_arg[4:0]; t_trim = 3'd2; t_en = 0; t_rstn = 0; t_bias_en = 1;
     vdd = fit_vdd;
     t_pu = $realtime;
-    a.lf.set_vctl(0.0);
+    a.lf.set_vctl(vctl_arg);
     if (trace_path == "") $fatal(1, "the tie case needs +trace=PATH");
     fd = $fopen(trace_path, "w");
     if (fd == 0) $fatal(1, "cannot write %s", trace_path);
-    t_end = 1000.0 * (t0_ns + 3.0 * hold_ns);
     fork
-      begin
-        #(1000.0 * t0_ns);             t_pre = 2'b11;
-        #(1000.0 * hold_ns);           t_pre = 2'b10;
-        #(1000.0 * hold_ns);           t_pre = 2'b01;
+      for (int i = 0; i < tie_times.size(); i++) begin
+        #(t_pu + 1000.0 * tie_times[i] - $realtime);
+        t_pre = tie_pres[i];
       end
       for (k = 0; 5000.0 * k <= t_end; k++) begin
         #(t_pu + 5000.0 * k - $realtime);

@@ -5,6 +5,7 @@
 //
 //   vvp -n sim.vvp +fit=PATH +case=NAME [+n=N] [+phase=F] [+band=B] [+vctl=V]
 //       [+pe_ns=P] [+df_ppm=D] [+fref_hz=F] [+trace=PATH] [+t0_ns=T] [+hold_ns=H]
+//       [+seq=P@T,... +pre=P +t_end_ns=T]
 //
 //   coldstart  power-up with bias off, the logic from reset, N = n
 //   relock     cold start, lock, 10 us without reference, return at phase F
@@ -13,7 +14,9 @@
 //              writes `k t_ref_s fb_minus_ref_s` a reference cycle for 2 us
 //   corner     the logic's cases that depend on the corner (every N, or N = n)
 //   tie        no sequencing, en low, band B: pre 01, then 11 at T ns, 10 at
-//              T + H, 01 at T + 2H, to T + 3H; writes `t_s vctl_v` every 5 ns
+//              T + H, 01 at T + 2H, to T + 3H; or from vctl V under pre P, each
+//              change of +seq at its time (ns), to +t_end_ns; writes `t_s vctl_v`
+//              every 5 ns
 //   logic      the logic's self-checking bench
 // The cases are in benches/sv/hipq_cases.svh and benches/sv/hipq_logic.svh,
 // included by their paths from the project's root (compile from there):
