@@ -163,21 +163,23 @@ def test_wide_threshold_overlap_near_the_threshold():
 
 # --- the pump deck's tie record ---------------------------------------------
 
-def tie_waves(vdd=1.8, drop=None):
-    """A record of the tie sequence as the pump deck writes it: pre pins with
-    100 ps edges, vcp above vcn under 10."""
+def tie_waves(vdd=1.8, drop=None, seq=None, t_end=None):
+    """A record of a tie sequence (the fit's by default) as the pump deck
+    writes it: pre pins with 100 ps edges, vcp above vcn under 10."""
     from hipq import tie
-    t = np.arange(0.0, tie.T_END, 1e-9)
+    seq = tie.SEQUENCE if seq is None else seq
+    t = np.arange(0.0, tie.T_END if t_end is None else t_end, 1e-9)
     p1 = np.zeros_like(t)
     p0 = np.zeros_like(t)
     level = np.zeros_like(t)
-    bits = {"01": (0, 1), "10": (1, 0), "11": (1, 1)}
-    for pre, ts in tie.SEQUENCE:
+    bits = {"00": (0, 0), "01": (0, 1), "10": (1, 0), "11": (1, 1)}
+    for pre, ts in seq:
         if pre == drop:
             continue
         m = t >= (ts + 1e-10 if ts > 0 else 0.0)
         p1[m], p0[m] = bits[pre][0] * vdd, bits[pre][1] * vdd
-        level[m] = tie.LEVEL[pre] * 0.4
+        if pre in tie.LEVEL:
+            level[m] = tie.LEVEL[pre] * 0.4
     return {"time": t, "v(bvcp)": 0.9 + level, "v(bvcn)": 0.9 - level,
             "v(bzp)": 0.9 + level, "v(bzn)": 0.9 - level,
             "v(bpre0)": p0, "v(bpre1)": p1}
@@ -203,3 +205,21 @@ def test_pre_record_garbled_fails():
         ft.pre_record(w, 1.8)
     with pytest.raises(ft.FitError):
         ft.pre_record(tie_waves(drop="10"), 1.8)
+
+
+def test_pre_record_of_the_sequencers_run():
+    from hipq import tie
+    w = tie_waves(seq=tie.CHECK_RUN, t_end=tie.RUN_END)
+    rec = ft.pre_record(w, 1.8, tie.CHECK_RUN)
+    assert [(a, b) for _, a, b in rec["changes"]] == [(a, b) for _, a, b in tie.changes(tie.CHECK_RUN)]
+    for (tc, _, _), (want, _, _) in zip(rec["changes"], tie.changes(tie.CHECK_RUN)):
+        assert tc == pytest.approx(want, abs=2e-9)
+    # the ties open (00) leave vctl where it was: -0.8 V after 11
+    i = np.searchsorted(rec["t"], 0.4e-6)
+    assert rec["vctl"][i] == pytest.approx(-0.8)
+    # read against the other sequence, or with a change missing, it fails
+    with pytest.raises(ft.FitError):
+        ft.pre_record(w, 1.8)
+    with pytest.raises(ft.FitError):
+        ft.pre_record(tie_waves(seq=tie.CHECK_RUN, t_end=tie.RUN_END, drop="00"), 1.8,
+                      tie.CHECK_RUN)

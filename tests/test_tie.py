@@ -2,6 +2,7 @@
 resistances and of a step's two time constants, and the counts a check
 window reads."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -263,3 +264,67 @@ def test_garbled_trace_fails(tmp_path, text):
 def test_missing_trace_fails(tmp_path):
     with pytest.raises(tie.TieError):
         tie.read_trace(tmp_path / "none.txt")
+
+
+# --- the row's case: a transistor record of the sequencer's run --------------
+# tests/cases/tie/: the tie deck's record of hipq.tie.CHECK_RUN from a model
+# bench run at tt, and that run's fit (scripts/tie_case.py; each file's
+# first line names the run).
+
+CASE = Path(__file__).resolve().parent / "cases" / "tie"
+LIMIT = 0.3     # the row tie_agreement's largest count error
+T2_TAU = 231.6e-9
+
+
+def case_fit():
+    from hipq import fit as ft
+    fit = ft.read_fit(CASE / "fit.txt")
+    assert len(fit.ring) == 1
+    return fit
+
+
+def count_error(record, ties):
+    """The row's figure for the model's equations with `ties` against a
+    transistor record (t, vctl) of the sequencer's run."""
+    from hipq import loopgain as lg
+    fit = case_fit()
+    table = fit.table(next(iter(fit.ring)))
+    t = np.arange(0.0, tie.RUN_END + 1e-12, 5e-9)
+    x = tie.run_sequence(t, tie.CHECK_RUN, (tie.V_START, tie.V_START), fit.pre_v,
+                         fit.r_ohm, fit.c1_f, fit.c2_f, ties)
+    rows = tie.count_errors((t, x[0]), record, lambda v: lg.freq_at(table, v, extrapolate=True),
+                            16, tie.windows(tie.CHECK_RUN, tie.RUN_END))
+    return abs(tie.worst(rows)[-1])
+
+
+def test_single_pole_tie_fails_the_row_on_the_recorded_run():
+    assert count_error(tie.read_trace(CASE / "record.txt"), T2_TAU) > LIMIT
+
+
+def test_two_node_tie_fitted_on_the_fits_record_passes_on_it():
+    fit = case_fit()
+    ties = (fit.pre_r_ohm, fit.pre_rz_ohm, fit.pre_rl_ohm)
+    assert count_error(tie.read_trace(CASE / "record.txt"), ties) < LIMIT
+
+
+def test_short_record_fails():
+    t, v = tie.read_trace(CASE / "record.txt")
+    m = t < tie.RUN_END - 1e-6
+    with pytest.raises(tie.TieError):
+        count_error((t[m], v[m]), T2_TAU)
+
+
+@pytest.mark.parametrize("edit", ["missing", "garbled", "nan", "truncated"])
+def test_missing_or_garbled_record_fails(tmp_path, edit):
+    lines = (CASE / "record.txt").read_text().splitlines()
+    path = tmp_path / "record.txt"
+    if edit == "garbled":
+        lines[500] = lines[500].replace("e", "x", 1)
+    elif edit == "nan":
+        lines[500] = lines[500].split()[0] + " nan"
+    elif edit == "truncated":
+        lines = lines[:50]
+    if edit != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(tie.TieError):
+        count_error(tie.read_trace(path), T2_TAU)
