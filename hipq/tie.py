@@ -455,3 +455,13 @@ def read_trace(path):
     t, v = (np.array(x) for x in zip(*rows))
     check_record(t, v)
     return t, v
+
+
+def equations_errors(record, f_of_v, pre_v, r, c1, c2, ties, n=16):
+    """count_errors over windows(CHECK_RUN, RUN_END) for the model's
+    equations (run_sequence, with ties as it takes them) against a
+    transistor record (t, vctl) of CHECK_RUN."""
+    t = np.arange(0.0, RUN_END + 1e-12, 5e-9)
+    x = run_sequence(t, CHECK_RUN, (V_START, V_START), pre_v, r, c1, c2, ties)
+    return count_errors((t, x[0]), record, f_of_v, n, windows(CHECK_RUN, RUN_END))
+

@@ -1,6 +1,7 @@
 """Tests of hipq.tie: the ties' two-node response, the fit of their
-resistances and of a step's two time constants, and the counts a check
-window reads."""
+resistances and of a step's two time constants, the sequences and their
+count windows, the counts a window reads, and the row tie_agreement's case
+on a recorded transistor run."""
 import math
 from pathlib import Path
 
@@ -289,11 +290,8 @@ def count_error(record, ties):
     from hipq import loopgain as lg
     fit = case_fit()
     table = fit.table(next(iter(fit.ring)))
-    t = np.arange(0.0, tie.RUN_END + 1e-12, 5e-9)
-    x = tie.run_sequence(t, tie.CHECK_RUN, (tie.V_START, tie.V_START), fit.pre_v,
-                         fit.r_ohm, fit.c1_f, fit.c2_f, ties)
-    rows = tie.count_errors((t, x[0]), record, lambda v: lg.freq_at(table, v, extrapolate=True),
-                            16, tie.windows(tie.CHECK_RUN, tie.RUN_END))
+    rows = tie.equations_errors(record, lambda v: lg.freq_at(table, v, extrapolate=True),
+                                fit.pre_v, fit.r_ohm, fit.c1_f, fit.c2_f, ties)
     return abs(tie.worst(rows)[-1])
 
 

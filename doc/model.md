@@ -23,7 +23,7 @@ design review's R1 to R5, L2, L10, P2 and P3.
 | `model/hipq_analog_m.sv` | the analog top |
 | `model/model.f` | the file list |
 | `benches/sv/hipq_tb.sv` | the harness: reference, supplies, logic, monitors, assertions |
-| `benches/sv/hipq_cases.svh` | cases coldstart, relock, step, corner (included by the harness) |
+| `benches/sv/hipq_cases.svh` | cases coldstart, relock, step, corner, tie (included by the harness) |
 | `benches/sv/hipq_logic.svh` | the logic's self-checking bench, case logic (included by the harness) |
 | `tests/test_model_fit.py` | the step case's known answer; missing and garbled fits must stop the run |
 
@@ -35,9 +35,11 @@ paths from there):
     iverilog -g2012 -o sim.vvp -f model/model.f rtl/*.sv benches/sv/hipq_tb.sv
     vvp -n sim.vvp +fit=PATH +case=NAME [+n=N] [+phase=F] [+band=B] [+vctl=V]
         [+pe_ns=P] [+df_ppm=D] [+fref_hz=F] [+t_us=T] [+trace=PATH]
+        [+t0_ns=T] [+hold_ns=H] [+seq=P@T,P@T,... +pre=P +t_end_ns=T]
 
 Defaults: n 16, phase 0, band 16, vctl 0, pe_ns 1, df_ppm 0, fref_hz 50e6,
-t_us 2 (the step case's length after the step).
+t_us 2 (the step case's length after the step), t0_ns 100, hold_ns 2000
+(the tie case's fit sequence).
 Each run prints `name = value` lines, `FAIL: text` for each failed assertion
 or check, `assert_failures = K`, and ends with `$finish` (exit 0). A fit that
 is missing or garbled stops the run with `$fatal` (exit 1) before time
@@ -268,7 +270,11 @@ it counts only with 20 cycles or more.
   `first_pulse_ns`: the first pulse of up or dn with en high after the
   return, from the earlier rise to the moment both are low (its longer
   output); a FAIL when it is not under two ring periods, 1/(N fref) each
-  (HIPQ design review R3). Also `relock_*` as for coldstart.
+  (HIPQ design review R3). Also `relock_*` as for coldstart. The model
+  bench prints the least and greatest `first_pulse_ns` of its 32 relock
+  runs (N = 10 and 16, 16 phases each) as `first_pulse_ns_min` and
+  `first_pulse_ns_max`, figures with no row, and logs each run's with its N
+  and phase.
 - **step** (+n, +band, +vctl, +pe_ns, +df_ppm, +trace): the bench drives the
   analog pins (no logic): trim 2, bias on at t_pu, the filter settled at
   vctl, the ring df_ppm off its table. With the ring's constant start
@@ -294,12 +300,17 @@ it counts only with 20 cycles or more.
   W, doc/logic.md); the leak (L2): the band override holds the band
   nearest N x fref_hz while the target sits at +0.7 and -0.7 V in it.
   `logic_failures` counts the failed checks and assertions.
-- **tie** (+band, +t0_ns, +hold_ns, +trace): the bench drives the analog
-  pins (no logic): en low, band B, the filter settled at vctl = 0 under
-  pre 01; pre 11 at t0, 10 at t0 + hold, 01 at t0 + 2 hold, to t0 + 3 hold.
-  The trace has `t_s vctl_v` every 5 ns from the start, vctl as the ring
-  reads it (the filter's published value). Also `tie_vctl_end_v` and
-  `tie_pre_v`.
+- **tie** (+band, +trace, then +t0_ns and +hold_ns, or +seq, +pre, +vctl
+  and +t_end_ns): the bench drives the analog pins (no logic): en low,
+  band B. Without +seq, the fit's sequence (hipq.tie.SEQUENCE): the filter
+  settled at vctl = 0 under pre 01; pre 11 at t0, 10 at t0 + hold, 01 at
+  t0 + 2 hold, to t0 + 3 hold. With +seq, any other (the model bench gives
+  hipq.tie.CHECK_RUN): the filter settled at vctl V under pre P, then each
+  change `P@T` (pre in binary, its time in ns, rising) at its time, to
+  t_end_ns; a garbled change, a falling time or a missing +pre or
+  +t_end_ns stops the run. The trace has `t_s vctl_v` every 5 ns from the
+  start, vctl as the ring reads it (the filter's published value). Also
+  `tie_vctl_end_v` and `tie_pre_v`.
 - **logic**: the logic's bench (below); `failures` counts failed checks and
   assertions.
 
@@ -314,57 +325,112 @@ that lead to the failure.
 
 ## The ties against the transistors
 
-The model bench's pump deck (hipq.fit) runs the transistors through the
-same sequence as the tie case (hipq.tie: pre 01 settled, then 11 at 0.1 us,
-10 at 2.1 us and 01 at 4.1 us, each held 2 us; hipq_cp into hipq_lf, en
-low). The fit takes R_t, R_z and R_l from that record: each change of pre
-from the record's own state at the change, 1 us of vctl and of C1's
-difference after it, least squares on the two-node equations above. The
-project's row `tie_agreement` then compares the model's tie case with the
-transistors' record where the check reads them: for each change (01 to 11
-and 11 to 10, the check's two counts, and 10 to 01, a search's 01 after a
-tie), fb's expected count over the check's window, from 0.64 to 1.92 us
-after the change (hipq_seq's T_PRESET and W_LAST), is the integral of
-f(vctl(t))/N, with f the fitted table of the band that calibration picks
-for N = 16 (800 MHz; Kvco/f near 0.1 per V). `tie_count_err` is the largest
-|model - transistors| of the three, in counts of that 64-cycle window
-(at most 0.3). At 0.1 per V a count is about 16 mV of vctl held over the
-window.
+Two records of hipq_cp driving hipq_lf with en low serve the ties. The
+model bench's pump deck (hipq.fit, copy B) runs the fit's sequence
+(hipq.tie.SEQUENCE: pre 01 settled, then 11 at 0.1 us, 10 at 2.1 us and 01
+at 4.1 us, each held 2 us), and the fit takes R_t, R_z and R_l from that
+record: each change of pre from the record's own state at the change, 1 us
+of vctl and of C1's difference after it, least squares on the two-node
+equations above. The tie deck (hipq.fit.tie_deck, the same copy alone, run
+by the model bench only) runs the sequencer's run (hipq.tie.CHECK_RUN),
+which no fit reads. It starts under the 11 tie from vctl = -0.8 V, opens
+the ties at 0.2 us and leaves the filter at the window's low end, then runs
+a search's 01 at 0.5 us held 1 us, the check's 11 and 10, the check's move
+to 11 again from the window's top end and 10, each held 2.02 us
+(hipq_seq's T_PRESET, W_LAST and 5 cycles of the count's handshake: CHECK
+lasts 202 reference cycles in the model around the logic), and the close's
+01 for 0.16 us (T_SETTLE), after which the ties open for 0.66 us. A start
+with the ties open gave ngspice a wrong operating point
+(doc/failures/tie-deck-open-ladder-op.md). The model's tie case runs the
+same sequence from the same start (+seq, +pre=11, +vctl=-0.8).
 
-Model bench runs of 2026-12-21 (`signoff sim`, the schematic blocks, the
-drawn ring extracted; the machine shared, load 6 to 7 on 8 cores):
+The row `tie_agreement` compares the model's tie case with the tie deck's
+record. For each change to a tie, fb's expected count is the integral of
+f(vctl(t))/N over two windows where each ends before the next change to a
+tie: a search step's window from the close's wait, 0.16 to 0.80 us after
+the change (T_SETTLE and W_STEP; after the close's 01 it runs on the open
+ties, where the loop starts), and the check's window, 0.64 to 1.92 us
+(T_PRESET and W_LAST). f is the fitted table of the band that calibration
+picks for N = 16 (800 MHz; Kvco/f near 0.1 per V), and at 0.1 per V a count
+is about 16 mV of vctl held over a 64-cycle window. `tie_count_err` is the
+largest |model - transistors| over the run's 6 close windows and 4 check
+windows (at most 0.3). The log also gives vctl's difference 0.16 us after
+each change, and the same figures on the fit's own record. The earlier row
+read the fit's own record over the check's window alone and read 0.0000 at
+every corner (HIPQ design review, U3).
 
-| corner | N = 16 band | counts 01 to 11 / 11 to 10 / 10 to 01 (model = transistors) | tie_count_err | coldstart_us | relock_us | logic_failures | wall time |
-|---|---|---|---|---|---|---|---|
-| tt | 27 | 57.169 / 67.564 / 62.240 | 0.0000 | 17.121 | 2.12 | 0 | 2474 s |
-| ss_hot | 31 | 57.136 / 65.744 / 61.451 | 0.0000 | **999** (N = 16: CAL_FAIL) | **999** (N = 16) | **19** | 1979 s |
-| ff_cold | 19 | 55.016 / 65.785 / 60.231 | 0.0000 | 12.821 | 1.76 | **1** | 2874 s |
+Model bench runs of 2026-12-22 (`signoff sim signoff/hipq.toml model
+--corner C --out build/model-C`, one at a time, the machine shared, load 1
+to 2.4; tt started 07:01 at f2e3c26, ss_hot 07:12 and ff_cold 07:24 at
+bbde87b; the model against the schematic pump and filter). Model minus
+transistors, close window in counts and vctl at 0.16 us in mV, for each
+change of the sequencer's run:
 
-Both records have settled by 0.64 us at every corner (the pump bench's
-tie_err_064_mv is 0.013 mV at most), so the counts agree to the fourth
-decimal. At ss_hot band 31 reads 65.74 counts at the +0.757 V tie, under the
-check's 66: N = 16 ends in CAL_FAIL, and with it every relock run at N = 16
-(doc/failures/model-ss-hot-n16-check-with-settled-ties.md; N = 10 to 15
-lock in 14.6 to 15.5 us, relock at N = 10 within 2.56 us). ff_cold's one
-failure is the corner case's target 2.5 % inside band 31's top.
+| corner | band | 00 to 01 | 01 to 11 | 11 to 10 | 10 to 11 | 11 to 10 | 10 to 01 (close) | check windows | tie_count_err |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | -0.0000 / -0.000 | +0.0005 / +2.428 | -0.0010 / -3.737 | +0.0009 / +3.688 | -0.0010 / -3.738 | -0.0000 / -0.001 | 0.0000 at most | 0.0010 |
+| ss_hot | 31 | +0.0000 / +0.003 | +0.0014 / +4.573 | -0.0020 / -4.751 | +0.0020 / +4.587 | -0.0020 / -4.750 | +0.0001 / +0.015 | 0.0000 at most | 0.0020 |
+| ff_cold | 19 | +0.0000 / +0.000 | +0.0000 / +0.565 | -0.0001 / -0.939 | +0.0001 / +0.930 | -0.0001 / -0.939 | -0.0000 / +0.001 | 0.0000 at most | 0.0001 |
 
-Those runs predate the check's end-code rule (HIPQ design review, T1;
-doc/logic.md, Check). With it, CI's clean-clone run of e5fd6e6 (2026-12-21
-23:47) read logic_failures 0 at every corner, and no N from 10 to 16 can
-end in CAL_FAIL at any window phase; the clean-clone runs of 9ca352f and
-c1cc01a read the same row figures: coldstart_us 17.181 / 16.161 / 12.821,
-relock_us 2.120 / 2.540 / 1.720, tie_count_err 0.0000 at tt / ss_hot /
-ff_cold. At ss_hot N = 16 (800 MHz) can use band 31 alone, whose frequency
-at the check's tie (+0.757 V) the fit puts at 821.8 MHz: 65.74 counts in
-64 reference cycles, where a full margin needs 66. Calibration closes on
-it through the end-code rule (an end code whose counts bracket the target
-closes; LOCKING's time-out judges it), and the model bench cold-starts
-N = 16 there in 15.2 us (run of e5fd6e6). The band has 2.7 % above
-800 MHz at the tie against the 6 % that the plan asks, listed in
-signoff/pending (ring_top_margin) for the ring's redesign. The model's tie
-settles as the circuit's does: the pump's ties drive the filter's C1 nodes
-too, the model's two-node tie is fitted from the pump's own run, and the
-two read the same counts over the window at every corner.
+On the fit's own record the same runs read 0.0010, 0.0020 and 0.0001
+counts at most (close windows of 11 to 10) and 3.738, 4.782 and 0.939 mV at
+0.16 us: the two records take the same ties through the same levels, and
+they differ in the starting states, the holds and the open ties after the
+close, which the two-node tie follows as well as the changes it was fitted
+on. Both records have settled by 0.64 us, so the check's windows agree to
+the fourth decimal; the close's windows carry the difference.
+
+The same records against other ties, from hipq.tie's equations (which the
+tie case matches within 1 mV, tests/test_model_fit.py), by
+`python3 scripts/tie_case.py build/model-C/spec/model/C BAND` on the
+runs above:
+
+| corner | two-node tie (the fit) | single pole of the same area (`pre_tau_s`) | single pole of 231.6 ns (T2), close windows / check windows |
+|---|---|---|---|
+| tt | 0.0010 | 0.0132 (30.0 ns) | **1.3655** / 0.1181 |
+| ss_hot | 0.0020 | 0.0340 (38.2 ns) | **1.1185** / 0.0938 |
+| ff_cold | 0.0001 | 0.0021 (22.2 ns) | **1.4208** / 0.1238 |
+
+T2's single pole, which the check's windows alone pass (0.09 to 0.12
+against 0.3), fails the row at every corner on the close's window after
+10 to 01, where it leaves vctl 0.4 V from 0 when the ties open.
+tests/test_tie.py keeps that as a case on a 5 ns copy of tt's record
+(tests/cases/tie/, made by scripts/tie_case.py from the run of 07:01):
+the single pole fails the row's limit, the two-node tie fitted on the fit's
+record passes, and a missing, short or garbled record fails.
+
+The tie deck costs 12.6 to 13.9 s a corner and the two tie cases about 2 s
+more: tie_agreement took 17.3, 17.6 and 16.2 s of the bench at tt, ss_hot
+and ff_cold (443, 446 and 506 s in all), against about 1.3 s for the one
+case before. The pump deck, and with it the pump bench and the loop
+bench's fits, is unchanged.
+
+At ss_hot N = 16 (800 MHz) can use band 31 alone, whose frequency at the
+check's tie (+0.757 V) the fit puts at 821.8 MHz: 65.74 counts in 64
+reference cycles, where a full margin needs 66. Calibration closes on it
+through the end-code rule (HIPQ design review, T1; doc/logic.md, Check: an
+end code whose counts bracket the target closes; LOCKING's time-out judges
+it). The band has 2.7 % above 800 MHz at the tie against the 6 % that the
+plan asks, listed in signoff/pending (ring_top_margin) for the ring's
+redesign; before the end-code rule N = 16 ended in CAL_FAIL there
+(doc/failures/model-ss-hot-n16-check-with-settled-ties.md).
+
+## The first pump pulse after a restart
+
+The relock cases' `first_pulse_ns` on each corner's fit, least and
+greatest over N = 10 and 16 and 16 return phases each (the model bench's
+`first_pulse_ns_min` and `first_pulse_ns_max`; the same runs as above,
+model figures on the corner's fit of the schematic blocks and the drawn
+ring). Two ring periods are 4.0 ns at N = 10 and 2.5 ns at N = 16.
+
+| corner | least | greatest | N = 10 | N = 16 | coldstart_us | relock_us |
+|---|---|---|---|---|---|---|
+| tt | 0.245 ns (N = 10, phase 0.5000) | 2.001 ns (N = 10, phase 0.1875) | 0.245 to 2.001 ns | 0.301 to 0.314 ns | 17.181 | 2.120 |
+| ss_hot | 0.350 ns (N = 10, phase 0.4375) | 1.974 ns (N = 10, phase 0.1250) | 0.350 to 1.974 ns | 0.783 to 0.792 ns | 16.161 | 2.540 |
+| ff_cold | 0.217 ns (N = 10, phase 0.3125) | 1.882 ns (N = 10, phase 0.0000) | 0.217 to 1.882 ns | 0.848 to 0.862 ns | 12.821 | 1.720 |
+
+The 0.29 to 1.90 ns of the results on the test fit (below) came from
+runs of 2026-12-20, before the two-node tie and the drawn ring's fits.
 
 ## Assertions (every case; counted in assert_failures)
 

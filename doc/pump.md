@@ -287,8 +287,10 @@ The deck's leak windows start 0.2 us after each 10 ns move of the held
 outputs, before the CMFB has settled; cp_leak, which waits 2 us, gives the
 leak in lock (tables above and below). The tie fit's largest misfit falls in
 the first nanoseconds after a change (the decoder's delay and the gates'
-turn-on); over the check's window the model's ties and the transistors'
-give the same counts (doc/model.md, "The ties against the transistors").
+turn-on). The model bench compares the model's ties with a transistor record
+that this fit never reads, the sequencer's own run of the ties, at the
+close's wait and over the check's window (doc/model.md, "The ties against
+the transistors").
 
 ### Corner crossings
 
@@ -321,8 +323,9 @@ loaded machine):
 The pump works at every crossing. The one miss met there, the middle tap's
 gates at ss_cold (97 mV still off at 0.16 us, 12 mV at 0.64 us), is mended
 with lvt nfets (doc/failures/cp-pre-middle-tap-ss-cold.md) and kept as a
-case: the model bench's tie_agreement row reads the same sequence at every
-corner, and cp_pre prints the 01 change's error at both waits. I x R falls
+case: the model bench's tie_agreement row reads the sequencer's run of the
+ties at every corner, two changes to 01 among them, from the close's wait
+on, and cp_pre prints the 01 change's error at both waits. I x R falls
 to -7.0 % at ss_cold, at the edge of its 7 % budget: the current follows
 vdda by design (Icp = k vdda / R), so the 1.71 V supply alone takes 5 %, and
 the filter's R is nominal there while the reference resistor is cold. At
@@ -356,8 +359,11 @@ R moves the other way (I x R above).
 - The ties' gates are not linear resistors: the model's two-node fit of
   them misses the transistors by up to 47 to 116 mV in the first
   nanoseconds after a change (the decoder's delay and the gates' turn-on;
-  5 to 12 mV rms over the first microsecond), and agrees once the ties have
-  settled (pump bench, model bench's tie_agreement).
+  5 to 12 mV rms over the first microsecond). On the sequencer's run, which
+  the fit never reads, it is 0.6 to 4.8 mV off 0.16 us after a change to
+  10 or 11 and within 0.002 counts of the transistors over each count
+  window at tt, ss_hot and ff_cold (model bench's tie_agreement, runs of
+  2026-12-22, doc/model.md).
 - The sense's linearity rests on kn = kp of the lvt inverters; the corners'
   n/p skew leaves a static common-mode error at vctl = +-0.8 V, largest at
   ss_hot (cp_hold, cp_leak above). sf and fs were not run.
