@@ -1,6 +1,7 @@
 # HIPQ: quadrature receive-clock PLL, SKY130, 1.8 V.
 #   make cells   netlist every xschem leaf cell into build/cells/
-#   make lock    run the loop bench (the split loop) at typical and print its figures
+#   make lock    the main job: build the cells and the drawn ring, then run the loop bench
+#                (the split loop) at typical and print its figures
 #   make loop-full  the whole transistor loop at tt, ss_hot and ff_cold (outside CI;
 #                make -j3 runs the corners at once), into build/loop-full/CORNER
 #   make test    the project's tests, then `signoff run` on each configuration
@@ -67,7 +68,8 @@ flow-png:
 seq-test:
 	$(PYTHON) rtl/tb/run.py
 
-lock: deps cells
+# signoff/hipq.toml simulates the ring as extracted from build/layout/hipq_ring.gds
+lock: deps cells layout
 	signoff sim signoff/hipq.toml loop --corner tt
 
 # The whole transistor loop, a corner a run; each corner's log and wall time
