@@ -5,6 +5,7 @@
 #   make loop-full  the whole transistor loop at tt, ss_hot and ff_cold (outside CI;
 #                make -j3 runs the corners at once), into build/loop-full/CORNER
 #   make test    the project's tests, then `signoff run` on each configuration
+#   make datasheet  write doc/datasheet.md from the signoff run in build/ (after make test)
 #   make plots   redraw the committed plots in doc/plots/ from fresh runs
 #   make synth   synthesise the logic (rtl/) to sky130_fd_sc_hd with Yosys
 #   make reset-test, make seq-test   the logic's reset test and unit bench
@@ -23,7 +24,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # cores for pytest's workers and for signoff/hipq.toml's benches
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps cells lock test pytest signoff plots clean synth reset-test seq-test layout loop-full flow flow-png
+.PHONY: all deps cells lock test pytest signoff datasheet plots clean synth reset-test seq-test layout loop-full flow flow-png
 all: cells
 
 cells: $(NETLISTS)
@@ -96,12 +97,16 @@ pytest: deps
 # drawn ring's, a few minutes of one core) on one beside it, so that its time
 # hides under hipq.toml's instead of adding to it. Each run's report goes to
 # build/signoff-NAME.log and is printed whole when the run ends, in order.
+# build/signoff-run.txt records the commit, the machine and each
+# configuration's time and exit for the datasheet.
+RUN_RECORD := build/signoff-run.txt
 signoff: cells layout
-	@mkdir -p build; pids=""; \
+	@mkdir -p build; $(PYTHON) scripts/run_record.py start $(RUN_RECORD) --jobs $(JOBS) || exit 1; pids=""; \
 	for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); j=1; [ $$n = hipq ] && j=$(JOBS); \
-	  ( t0=$$(date +%s); signoff run $$c -j $$j >build/signoff-$$n.log 2>&1; rc=$$?; \
-	    echo "== $$c took $$(( $$(date +%s) - t0 )) s (exit $$rc)" >>build/signoff-$$n.log; exit $$rc ) & \
+	  ( t0=$$(date +%s); signoff run $$c -j $$j >build/signoff-$$n.log 2>&1; rc=$$?; s=$$(( $$(date +%s) - t0 )); \
+	    echo "== $$c took $$s s (exit $$rc)" >>build/signoff-$$n.log; \
+	    $(PYTHON) scripts/run_record.py config $(RUN_RECORD) $$c $$s $$rc; exit $$rc ) & \
 	  pids="$$pids $$!"; \
 	done; \
 	fail=0; set -- $$pids; \
@@ -113,6 +118,9 @@ signoff: cells layout
 
 test: deps cells synth pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --out doc/datasheet.md
 
 plots: deps cells
 	signoff sim signoff/hipq.toml ring --corner tt

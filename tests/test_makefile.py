@@ -39,3 +39,17 @@ def test_the_forced_dry_run_in_the_work_tree_builds_the_layout():
     run = subprocess.run(["make", "-n", "-B", "lock"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert MAGIC.search(run.stdout)
+
+
+def test_signoff_writes_the_run_record_before_the_runs(tmp_path):
+    out = dry_run(tmp_path, (ROOT / "Makefile").read_text(), "signoff")
+    assert MAGIC.search(out)
+    start = out.index("scripts/run_record.py start build/signoff-run.txt")
+    assert start < out.index("signoff run $c")
+    assert "scripts/run_record.py config build/signoff-run.txt $c $s $rc" in out
+
+
+def test_datasheet_target_runs_the_script():
+    run = subprocess.run(["make", "-n", "datasheet"], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "scripts/datasheet.py --out doc/datasheet.md" in run.stdout
