@@ -153,17 +153,23 @@ def log_lines(text, key, where):
     return found
 
 
+def named_values(text, part, key, where):
+    """{name: value} from a log's list 'name value, name value' (part: one item's pattern)."""
+    out = {}
+    for item in text.split(", "):
+        m = re.fullmatch(part, item)
+        if not m or m[1] in out:
+            raise DatasheetError(f"garbled {key} part {item!r} in {where}")
+        out[m[1]] = float(m[2])
+    return out
+
+
 def power_by_block(text, where):
     """{block: mW} and the total from the loop bench's ten-cycle power line."""
     found = log_lines(text, "power_by_block", where)
     if len(found) > 1:
         raise DatasheetError(f"the power_by_block line appears {len(found)} times in {where}")
-    blocks = {}
-    for part in found[0]["blocks"].split(", "):
-        m = re.fullmatch(r"(\w+) ([0-9.]+)", part)
-        if not m or m[1] in blocks:
-            raise DatasheetError(f"garbled power_by_block part {part!r} in {where}")
-        blocks[m[1]] = float(m[2])
+    blocks = named_values(found[0]["blocks"], r"(\w+) ([0-9.]+)", "power_by_block", where)
     if sorted(blocks) != sorted(POWER_BLOCKS):
         raise DatasheetError(f"power_by_block in {where} names {sorted(blocks)}, not {sorted(POWER_BLOCKS)}")
     total = float(found[0]["total"])
@@ -178,13 +184,7 @@ def jitter_sources(text, rj_ps, where):
     lines = [d for d in log_lines(text, "jitter_sources", where) if abs(float(d["rj"]) - rj_ps) < 0.0051]
     if len(lines) != 1:
         raise DatasheetError(f"{where}: {len(lines)} jitter_sources lines give rj {rj_ps:.3f} ps, not one")
-    out = {}
-    for part in lines[0]["sources"].split(", "):
-        m = re.fullmatch(r"(.+) ([0-9.]+) ps", part)
-        if not m or m[1] in out:
-            raise DatasheetError(f"garbled jitter_sources part {part!r} in {where}")
-        out[m[1]] = float(m[2])
-    return out
+    return named_values(lines[0]["sources"], r"(.+) ([0-9.]+) ps", "jitter_sources", where)
 
 
 def flow_slacks(text, where):
@@ -302,7 +302,8 @@ class Run:
         self.items = {i["name"]: i for i in self.report["checks"]["spec"].get("items", [])}
         self.stretch = {}
         for note in self.report["checks"]["spec"].get("notes", []):
-            m = re.match(r"stretch row (\S+), ([^:]+):", note)
+            # signoff's words; the source column says what was simulated
+            m = re.match(r"stretch row (\S+), ([^:]+?)(?: on the schematic)?:", note)
             if m:
                 self.stretch[m[1]] = m[2]
 
@@ -414,7 +415,6 @@ class Sheet:
             raise DatasheetError("the models run did not read build/layout/hipq_ring.gds: "
                                  "its ring was not the extracted layout")
         self.used = {MODELS: set(), DRAWN: set()}
-        self.lines = []
 
     # a row of the characteristics table from a signoff row
     def row_line(self, label, run, row, values=None):

@@ -36,6 +36,13 @@ def record_text(commit, ci="clean-clone"):
             "config signoff/hipq.toml 2454 0\nconfig signoff/hipq_ring.toml 256 0\n")
 
 
+def recommit(root, path, text):
+    """A later commit that changes one file, and a record that names it."""
+    (root / path).write_text(text)
+    commit = commit_all(root, f"change {path}")
+    (root / "build/signoff-run.txt").write_text(record_text(commit))
+
+
 @pytest.fixture
 def project(tmp_path):
     """A work tree at a commit, its run folders and its run record."""
@@ -72,6 +79,13 @@ def edit(path, old, new, count=1):
     path.write_text(text.replace(old, new))
 
 
+def edit_report(root, change):
+    path = root / REPORT
+    report = json.loads(path.read_text())
+    change(report)
+    path.write_text(json.dumps(report))
+
+
 VALUES = "build/signoff/hipq/spec/values.csv"
 REPORT = "build/signoff/hipq/report.json"
 
@@ -97,6 +111,11 @@ def test_no_cell_of_a_table_is_blank(project):
     assert len(rows) > 60
     for line in rows:
         assert "|  |" not in line and "| |" not in line, line
+
+
+def test_a_stretch_verdict_on_the_schematic_keeps_its_word(project):
+    edit(project / REPORT, "stretch row jitter_stretch, missed:", "stretch row jitter_stretch, missed on the schematic:")
+    assert row(generate(project), "Random jitter, stretch")[-1] == "missed (stretch)"
 
 
 def test_figures_with_no_row_are_read_from_the_logs(project):
@@ -140,9 +159,7 @@ def test_every_pending_key_appears(project):
 
 
 def test_every_key_of_the_projects_pending_list_appears(project):
-    shutil.copy(ROOT / "signoff" / "pending", project / "signoff" / "pending")
-    commit = commit_all(project, "the project's pending list")
-    (project / "build/signoff-run.txt").write_text(record_text(commit))
+    recommit(project, "signoff/pending", (ROOT / "signoff/pending").read_text())
     page = generate(project)
     keys = [ln.split()[0] for ln in (ROOT / "signoff/pending").read_text().splitlines()
             if ln.strip() and not ln.startswith("#")]
@@ -174,35 +191,28 @@ def test_min_and_max_when_the_corners_swap(project):
 # ---- what must stop it --------------------------------------------------------------
 
 
-def test_a_missing_figure_stops_it(project):
-    edit(project / "build/signoff/hipq/spec/jitter/ss_hot/command.log", "ring_l1m_dbc = -92.36\n", "")
-    fails(project, "ring_l1m_dbc")
+LOGS = "build/signoff/hipq/spec/"
 
 
-def test_a_figure_printed_twice_stops_it(project):
-    log = project / "build/signoff/hipq/spec/model/ss_hot/command.log"
-    log.write_text(log.read_text() + "first_pulse_ns_max = 2.210\n")
-    fails(project, "first_pulse_ns_max is printed 2 times")
-
-
-def test_a_missing_first_pulse_stops_it(project):
-    edit(project / "build/signoff/hipq/spec/model/ff_cold/command.log", "first_pulse_ns_min = 0.180\n", "")
-    fails(project, "first_pulse_ns_min is missing from spec/model/ff_cold")
-
-
-def test_a_missing_log_line_stops_it(project):
-    edit(project / "build/signoff/hipq/spec/loop/ss_hot/command.log", "ten transistor cycles: spur", "spur")
-    fails(project, "power_by_block line is missing from spec/loop/ss_hot")
-
-
-def test_a_power_line_that_does_not_add_up_stops_it(project):
-    edit(project / "build/signoff/hipq/spec/loop/tt/command.log", "ring 2.074", "ring 4.074")
-    fails(project, "the blocks add to")
-
-
-def test_a_missing_flow_corner_stops_it(project):
-    edit(project / "build/signoff/hipq/spec/flow/tt/command.log", "fast: setup", "fats: setup")
-    fails(project, "flow_slack line of fast")
+@pytest.mark.parametrize("log, old, new, pattern", [
+    ("jitter/ss_hot", "ring_l1m_dbc = -92.36\n", "", "figure ring_l1m_dbc is missing"),
+    ("model/ss_hot", "first_pulse_ns_max = 2.210\n", "first_pulse_ns_max = 2.210\nfirst_pulse_ns_max = 2.210\n",
+     "first_pulse_ns_max is printed 2 times"),
+    ("model/ff_cold", "first_pulse_ns_min = 0.180\n", "", "first_pulse_ns_min is missing from spec/model/ff_cold"),
+    ("model/tt", "first_pulse_ns_max = 1.900", "first_pulse_ns_max = 0.100", "first_pulse_ns_min is above"),
+    ("loop/ss_hot", "ten transistor cycles: spur", "spur", "power_by_block line is missing from spec/loop/ss_hot"),
+    ("loop/tt", "ring 2.074", "ring 4.074", "the blocks add to"),
+    ("loop/tt", "ring 2.074", "ring 2.074 mW", "garbled power_by_block part"),
+    ("loop/tt", "power_mw = 16.501", "power_mw = 16.601", "is not the blocks' total"),
+    ("jitter/ss_hot", "bias 0.00 ps", "bias 0.00", "garbled jitter_sources part"),
+    ("jitter/ss_hot", "rj 9.46 ps", "rj 9.66 ps", "0 jitter_sources lines give rj 9.461"),
+    ("flow/tt", "fast: setup", "fats: setup", "flow_slack line of fast"),
+    ("flow/tt", "setup slack 0.3388", "setup slack 0.2388", "not the worst of its corners"),
+    ("quad/tt_sample_2", "err_deg = 4.2000", "err_deg = 2.1000", "do not give values.csv's"),
+])
+def test_a_log_that_lacks_or_garbles_a_figure_stops_it(project, log, old, new, pattern):
+    edit(project / LOGS / log / "command.log", old, new)
+    fails(project, pattern)
 
 
 def test_a_missing_log_stops_it(project):
@@ -219,11 +229,6 @@ def test_an_extra_sample_stops_it(project):
     shutil.copytree(project / "build/signoff/hipq/spec/quad/tt_sample_3",
                     project / "build/signoff/hipq/spec/quad/tt_sample_4")
     fails(project, "more samples than the row's 3")
-
-
-def test_samples_that_do_not_give_the_row_stop_it(project):
-    edit(project / "build/signoff/hipq/spec/quad/tt_sample_2/command.log", "err_deg = 4.2000", "err_deg = 2.1000")
-    fails(project, "do not give values.csv's")
 
 
 def test_a_missing_corner_value_stops_it(project):
@@ -254,26 +259,19 @@ def test_a_missing_values_table_stops_it(project):
 
 @pytest.mark.parametrize("section", ["inputs", "figures", "checks", "verdict"])
 def test_a_missing_report_section_stops_it(project, section):
-    path = project / REPORT
-    report = json.loads(path.read_text())
-    del report[section]
-    path.write_text(json.dumps(report))
+    edit_report(project, lambda report: report.pop(section))
     fails(project, f"no '{section}' section")
 
 
 def test_a_missing_goal_stops_it(project):
-    path = project / REPORT
-    report = json.loads(path.read_text())
-    del report["checks"]["goals"]
-    path.write_text(json.dumps(report))
+    edit_report(project, lambda report: report["checks"].pop("goals"))
     fails(project, "no verdict on goal total_power_mw")
 
 
 def test_a_missing_row_verdict_stops_it(project):
-    path = project / REPORT
-    report = json.loads(path.read_text())
-    report["checks"]["spec"]["items"] = [i for i in report["checks"]["spec"]["items"] if i["name"] != "peaking"]
-    path.write_text(json.dumps(report))
+    spec = lambda report: report["checks"]["spec"]                                  # noqa: E731
+    edit_report(project, lambda report: spec(report)["items"].remove(
+        next(i for i in spec(report)["items"] if i["name"] == "peaking")))
     fails(project, "no verdict on row peaking")
 
 
@@ -283,10 +281,7 @@ def test_a_missing_report_stops_it(project):
 
 
 def test_a_ring_that_was_not_extracted_stops_it(project):
-    path = project / REPORT
-    report = json.loads(path.read_text())
-    del report["inputs"]["build/layout/hipq_ring.gds"]
-    path.write_text(json.dumps(report))
+    edit_report(project, lambda report: report["inputs"].pop("build/layout/hipq_ring.gds"))
     fails(project, "was not the extracted layout")
 
 
@@ -297,9 +292,7 @@ def test_a_missing_run_record_stops_it(project):
 
 def test_a_record_of_another_commit_stops_it(project):
     # the run's input changes in a later commit, which the record names
-    (project / "tests/faults/made_up.patch").write_text("deliberate test bug: changed\n")
-    commit = commit_all(project, "a later commit")
-    (project / "build/signoff-run.txt").write_text(record_text(commit))
+    recommit(project, "tests/faults/made_up.patch", "deliberate test bug: changed\n")
     fails(project, "made_up.patch is not the one of the recorded commit")
 
 
@@ -320,9 +313,7 @@ def test_a_record_without_a_configuration_stops_it(project):
 
 
 def test_a_pending_row_without_its_reason_stops_it(project):
-    (project / "signoff/pending").write_text("ci_time\n")
-    commit = commit_all(project, "a pending row without its reason")
-    (project / "build/signoff-run.txt").write_text(record_text(commit))
+    recommit(project, "signoff/pending", "ci_time\n")
     fails(project, "ci_time has no reason")
 
 
@@ -401,8 +392,3 @@ def test_the_logic_timing_follows_the_corner_names(project):
     page = generate(project)
     assert row(page, "slow (")[1:] == ["1.6265", "0.1551"]
     assert row(page, "fast (")[1:] == ["0.3388", "0.2358"]
-
-
-def test_slack_rows_that_are_not_the_worst_corner_stop_it(project):
-    edit(project / "build/signoff/hipq/spec/flow/tt/command.log", "setup slack 0.3388", "setup slack 0.2388")
-    fails(project, "not the worst of its corners")
