@@ -86,7 +86,7 @@ loop --corner tt`) on one core. It prints the bench's figures on one line
 (lock_err_ps, agree_err_pct, start_ferr_pct, ref_spur_dbc, power_mw,
 count_errors, sign_errors, fit_ferr_pct), then one line a row with its
 limit and whether it is met, and ends with "Not a sign-off". From a fresh
-clone it takes about 5 minutes on an idle machine of this kind and up to
+clone it takes about 5 minutes on a lightly loaded machine of this kind and up to
 about 15 on a busy one; doc/loop.md gives the bench's wall times. Its run
 folder is build/signoff/hipq.sim.loop.
 
