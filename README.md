@@ -80,26 +80,26 @@ not signed off while signoff/pending holds a row.
     make datasheet  # doc/datasheet.md from the run that make test leaves in build/
     .ci/run         # CI: checks the tools, installs the Python packages, runs make test and prints each part's time
 
-`make lock` netlists the seven cells, draws the ring in Magic, and runs the
-loop bench (the specification's split loop, `signoff sim signoff/hipq.toml
-loop --corner tt`) on one core. It prints the bench's figures on one line
-(lock_err_ps, agree_err_pct, start_ferr_pct, ref_spur_dbc, power_mw,
-count_errors, sign_errors, fit_ferr_pct), then one line a row with its
-limit and whether it is met, and ends with "Not a sign-off". From a fresh
-clone it takes about 5 minutes on a lightly loaded machine of this kind and up to
-about 15 on a busy one; doc/loop.md gives the bench's wall times. Its run
-folder is build/signoff/hipq.sim.loop.
+`make lock` netlists the seven cells, draws the ring in Magic, and runs
+the loop bench (the specification's split loop, `signoff sim
+signoff/hipq.toml loop --corner tt`) on one core. It prints the bench's
+figures on one line (lock_err_ps, agree_err_pct, start_ferr_pct,
+ref_spur_dbc, power_mw, count_errors, sign_errors, fit_ferr_pct), then one
+line a row with its limit and whether it is met, and ends with "Not a
+sign-off". From a fresh clone it takes about 5 minutes on a lightly loaded
+machine of this kind and up to about 15 on a busy one; doc/loop.md gives
+the bench's wall times. Its run folder is build/signoff/hipq.sim.loop.
 
 `make test` runs pytest and the benches on every core (`JOBS` sets how
 many); doc/integration.md (CI's time) gives each bench's wall time. Both
-need ngspice, xschem, Magic,
-Icarus (iverilog, vvp), Yosys with read_slang, OpenROAD and KLayout,
-OpenROAD-flow-scripts under FLOW_HOME (/opt/orfs/flow unless set), the
-SKY130 kit under PDK_ROOT (/opt/pdk unless set) and `signoff` on the
-machine, and install the Python packages of requirements.txt; `.ci/run`
-stops with a message where one is missing and passes with an empty HOME.
-The Makefile's opening comment lists its other targets, and each page
-under doc/ gives the commands of its own benches.
+need ngspice, xschem, Magic, Icarus (iverilog, vvp), Yosys with
+read_slang, OpenROAD and KLayout, OpenROAD-flow-scripts under FLOW_HOME
+(/opt/orfs/flow unless set), the SKY130 kit under PDK_ROOT (/opt/pdk
+unless set) and `signoff` on the machine, and install the Python packages
+of requirements.txt; `.ci/run` stops with a message where one is missing
+and passes with an empty HOME. The Makefile's opening comment lists its
+other targets, and each page under doc/ gives the commands of its own
+benches.
 
 ## Sign-off
 
