@@ -134,7 +134,7 @@ counts are the logic's own, at 50 MHz.
 | search | SEARCH | five binary steps from band 16, each counting fb over 32 reference cycles (64 for the last bit) at vctl = 0 | about 281 cycles (5.6 us) |
 | check | CHECK | counts the chosen band at vctl = -0.8 V and +0.8 V over 64 cycles each, 32 cycles after each change of the ties; passes if the counts bracket 64 with 2 % to spare, else one move and a second check; an end band (0 or 31) closes if its counts bracket 64 | about 202 cycles (4.0 us), 8.1 us with the move |
 | lock | CLOSE, LOCKING, LOCKED | divider and pump released on one edge; LOCKED after 32 cycles in a row with wide low and fb alive | the loop's settling |
-| loss of lock | LOCKED to RESTART | wide in 4 of the last 8 cycles, or fb dead for 8 cycles: RESTART, CLOSE, LOCKING on the held band; after 400 cycles of LOCKING without lock, one more search, then CAL_FAIL | 4 to 8 cycles to detect |
+| loss of lock | LOCKED to RESTART | wide in 4 of the last 8 cycles, or fb dead for 8 cycles: RESTART, CLOSE, LOCKING on the held band; after 400 cycles of LOCKING without lock, one more search, then CAL_FAIL | 4 to 8 reference cycles after it starts, plus 2 of synchronisation |
 | loss of reference | FREEZE | the watch flags 8 fb cycles with no move of the reference's toggle; en and arm fall at once, with no clock; band and filter are held, the divider runs | 8 fb cycles without a move of the watch's toggle, which flips every second reference edge |
 | relock | FREEZE, RESTART, CLOSE, LOCKING | 4 clean reference edges after the reference returns, then RESTART and CLOSE on the held band, with no search | see relock below |
 
