@@ -44,6 +44,8 @@ LOG_LINES = {
     "flow_slack": r"^\[\s*[0-9.]+ s\] (?P<corner>slow|fast): setup slack (?P<setup>[-0-9.]+) ns, "
                   r"hold slack (?P<hold>[-0-9.]+) ns$",
 }
+# the routed logic's die, from the flow's own metrics in the flow bench's folder
+FLOW_METRICS = ("flow/logs/sky130hd/hipq_ctrl/base/6_report.json", "finish__design__die__area")
 # printed figures with no row
 JITTER_L1M = "ring_l1m_dbc"
 FIRST_PULSE = ("first_pulse_ns_min", "first_pulse_ns_max")
@@ -185,6 +187,18 @@ def jitter_sources(text, rj_ps, where):
     if len(lines) != 1:
         raise DatasheetError(f"{where}: {len(lines)} jitter_sources lines give rj {rj_ps:.3f} ps, not one")
     return named_values(lines[0]["sources"], r"(.+) ([0-9.]+) ps", "jitter_sources", where)
+
+
+def flow_die_area(run):
+    path = Path(run) / "spec" / "flow" / TYPICAL / FLOW_METRICS[0]
+    text = read_text(path, "flow metrics")
+    try:
+        value = json.loads(text)[FLOW_METRICS[1]]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise DatasheetError(f"{path}: no {FLOW_METRICS[1]}")
+    if not isinstance(value, (int, float)) or not value > 0:
+        raise DatasheetError(f"{path}: {FLOW_METRICS[1]} is {value!r}")
+    return float(value)
 
 
 def flow_slacks(text, where):
@@ -427,9 +441,9 @@ class Sheet:
         return [label, lo, typ, hi, limit_text(run.rows[row]), corners,
                 source, f"{run.name}, {how}", run.status(row)]
 
-    def figure_line(self, label, values, unit, limit, source, how, status="no row"):
+    def figure_line(self, label, values, unit, limit, source, how, status="no row", corners=None):
         lo, typ, hi = spread(values)
-        return [label, lo, typ, hi, f"{limit} {unit}".strip(), corner_list(values, self.models.corners),
+        return [label, lo, typ, hi, f"{limit} {unit}".strip(), corners or corner_list(values, self.models.corners),
                 source, f"{MODELS}, {how}", status]
 
     def quadrature(self, row="quadrature"):
@@ -550,6 +564,8 @@ class Sheet:
                       TYPICAL, SOURCES["goal"][0], f"{MODELS}, {SOURCES['goal'][1]}", status])
         lines += [
             self.row_line("Drawn ring area (um2)", d, "drawn_area", self.size_values(d, "drawn_area")),
+            self.figure_line("Logic die area, routed (um2)", {TYPICAL: flow_die_area(m.dir)}, "", "reported",
+                             "routed layout", "flow bench: the routed logic's die", corners=CORNER_TEXT["size"]),
             self.row_line("Ring devices, extracted netlist", m, "ring_devices"),
             self.row_line("Drawn ring devices", d, "drawn_devices"),
         ]

@@ -132,6 +132,22 @@ def test_figures_with_no_row_are_read_from_the_logs(project):
     assert row(page, "total")[1:] == ["16.501", "15.854", "17.507"]
     assert row(page, "Analog power in lock")[1:4] == ["15.854", "16.501", "17.507"]
     assert row(page, "Total power")[1:5] == ["17.929", "17.929", "17.929", "at most 20 mW"]
+    assert row(page, "Logic die area")[1:6] == ["26837", "26837", "26837", "reported", "none: layout"]
+
+
+@pytest.mark.parametrize("text, pattern", [
+    (None, "missing flow metrics"),
+    ('{"finish__design__core__area": 25399.4}', "no finish__design__die__area"),
+    ('{"finish__design__die__area": "big"}', "is 'big'"),
+    ('{"finish__design__die__area": 26837', "no finish__design__die__area"),
+])
+def test_a_missing_or_garbled_die_area_stops_it(project, text, pattern):
+    path = project / LOGS / "flow/tt/flow/logs/sky130hd/hipq_ctrl/base/6_report.json"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    fails(project, pattern)
 
 
 def test_the_header_names_the_run(project):
