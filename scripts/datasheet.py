@@ -78,6 +78,7 @@ SOURCES = {
 CORNER_TEXT = {
     "flow": "none: slow and fast Liberty, held at tt",
     "logic": "none: the model fitted at tt",
+    "logic.reset_unknowns": "none: Icarus",
     "size": "none: layout",
 }
 
@@ -436,8 +437,9 @@ class Sheet:
         self.used[run.name].add(row)
         source, how = run.source(row)
         lo, typ, hi = spread(values)
+        figure = run.rows[row]["figure"]
         corners = CORNER_TEXT["size"] if run.is_size(row) else \
-            CORNER_TEXT.get(run.bench(row), corner_list(values, run.corners))
+            CORNER_TEXT.get(figure, CORNER_TEXT.get(run.bench(row), corner_list(values, run.corners)))
         return [label, lo, typ, hi, limit_text(run.rows[row]), corners,
                 source, f"{run.name}, {how}", run.status(row)]
 
@@ -647,7 +649,7 @@ class Sheet:
             f"| the run | read from the record and the reports |\n|---|---|\n"
             f"| commit | {r['commit']} (tree {r['tree']}; {check}) |\n"
             f"| started | {r['started'].replace('T', ' ').replace('Z', ' UTC')} |\n"
-            f"| machine | {r['cpu']}, {r['cores']} cores, {r['jobs']} jobs for signoff/hipq.toml |\n"
+            f"| machine | {r['cpu']}, {r['cores']} cores; signoff/hipq.toml run with -j {r['jobs']} |\n"
             f"| kind of run | {ci}; HOME {r['home']} |\n"
             f"| wall time | {times} |\n"
             f"| verdict | {verdicts} |"

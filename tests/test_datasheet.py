@@ -155,6 +155,7 @@ def test_the_header_names_the_run(project):
     commit = git(project, "rev-parse", "HEAD").strip()
     assert f"| commit | {commit} (tree clean; 1 of the run's inputs" in page
     assert "| started | 2026-12-22 04:07:00 UTC |" in page
+    assert "| machine | AMD EPYC 7B13, 8 cores; signoff/hipq.toml run with -j 8 |" in page
     assert "CI's clean-clone run" in page
     assert "signoff/hipq.toml 2454 s (exit 0)" in page
     assert "signoff/hipq.toml SIGNOFF OPEN, signoff/hipq_ring.toml SIGNOFF PASS" in page
@@ -165,6 +166,8 @@ def test_every_other_row_is_listed(project):
     page = generate(project)
     for name in ("rail_stalls", "pump_current", "logic_bench", "logic_reset"):
         assert row(page, name + ":")
+    assert row(page, "logic_reset:")[5] == "none: Icarus"
+    assert row(page, "logic_bench:")[5] == "none: the model fitted at tt"
     assert row(page, "pump_current:")[1:6] == ["28.81", "28.81", "28.81", "25.9 to 31.6 uA", "tt"]
 
 
