@@ -260,10 +260,63 @@ def _square_coefficients(rise, fall, freqs, t0, t1):
     return np.array(out)
 
 
+# The slow phase trend's order: a cubic follows a phase ramp (a frequency
+# offset) and the loop's settling after a kick (40 ps decaying with 50 ns:
+# -64 dBc left by a quadratic, -85 dBc by a cubic, over ten cycles) and
+# takes at most 0.18 dB from a 50 MHz phase modulation over ten reference
+# cycles (0.011 dB over forty)
+DETREND_ORDER = 3
+
+
+def detrend_edges(rise, fall, f_out, t0, t1, order=None):
+    """The rising and falling edges about the window [t0, t1] with their
+    slow phase trend removed: each rise inside the window gets the index
+    k = round((t_k - t_first) f_out) of the ideal f_out grid, a polynomial
+    of `order` in time is fitted to the deviations t_k - t_first - k/f_out,
+    and its value at each edge's time is subtracted from every rise and
+    fall within two output periods of the window. Returns (rise, fall).
+    order: DETREND_ORDER unless given.
+
+    A window holding fewer rises than 90 % of (t1 - t0) f_out, a record that
+    does not reach both ends of the window, or consecutive rises not one
+    period of f_out apart (a missed or doubled edge, or a clock elsewhere)
+    raise MeasureError.
+    """
+    rise = _edges("rise", rise)
+    fall = _edges("fall", fall)
+    f_out = _positive("f_out", f_out)
+    t0, t1 = float(t0), float(t1)
+    if not t1 > t0:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is empty")
+    order = DETREND_ORDER if order is None else order
+    if int(order) != order or not 0 <= order <= 5:
+        raise MeasureError(f"order must be a whole number from 0 to 5, not {order}")
+    per = 1 / f_out
+    inside = rise[(rise >= t0) & (rise < t1)]
+    expected = (t1 - t0) * f_out
+    if inside.size < max(0.9 * expected, order + 2):
+        raise MeasureError(f"{inside.size} rises in the window, expected {expected:.0f}")
+    if inside[0] > t0 + 1.5 * per or inside[-1] < t1 - 1.5 * per:
+        raise MeasureError("the edges do not cover the window")
+    k = np.round((inside - inside[0]) * f_out)
+    if np.any(np.diff(k) != 1):
+        raise MeasureError("consecutive rises are not one period of f_out apart: "
+                           "a missed or doubled edge, or the clock is not at f_out")
+    span = t1 - t0
+    x = (inside - t0) / span
+    # deviations from the grid through the first rise
+    coef = np.polyfit(x, inside - inside[0] - k * per, int(order))
+    near = lambda e: e[(e >= t0 - 2 * per) & (e < t1 + 2 * per)]     # noqa: E731
+    rise, fall = near(rise), near(fall)
+    return (rise - np.polyval(coef, (rise - t0) / span),
+            fall - np.polyval(coef, (fall - t0) / span))
+
+
 def ref_sidebands_dbc(rise, fall, f_out, f_ref, t_end, n_ref=40):
     """(lower, upper): the output's sidebands at f_out - f_ref and
     f_out + f_ref in dBc, from its rising and falling edge times over the
-    window [t_end - n_ref/f_ref, t_end] (see ref_spur_dbc)."""
+    window [t_end - n_ref/f_ref, t_end], the edges' slow phase trend
+    removed first (see ref_spur_dbc)."""
     f_out = _positive("f_out", f_out)
     f_ref = _positive("f_ref", f_ref)
     n_ref = _positive("n_ref", n_ref)
@@ -271,6 +324,7 @@ def ref_sidebands_dbc(rise, fall, f_out, f_ref, t_end, n_ref=40):
         raise MeasureError("f_ref must lie below f_out")
     t1 = float(t_end)
     t0 = t1 - n_ref / f_ref
+    rise, fall = detrend_edges(rise, fall, f_out, t0, t1)
     lo, c, hi = np.abs(_square_coefficients(
         rise, fall, (f_out - f_ref, f_out, f_out + f_ref), t0, t1))
     ideal = 4 / np.pi
@@ -286,14 +340,21 @@ def ref_sidebands_dbc(rise, fall, f_out, f_ref, t_end, n_ref=40):
 def ref_spur_dbc(rise, fall, f_out, f_ref, t_end, n_ref=40) -> float:
     """Larger reference sideband of the output, in dBc.
 
-    The output is taken as a +-1 square wave that switches at its rising
-    and falling edge times; its Fourier coefficients at f_out and
+    The edges' slow phase trend over the window is removed first
+    (detrend_edges: a cubic fitted to the rises' deviations from the
+    ideal f_out grid, subtracted from every rise and fall): a window of a
+    few reference cycles would otherwise read the loop's own phase drift
+    as a spur (a 40 ps ramp over ten cycles at 800 MHz reads -49.9 dBc
+    with no spur at all). The output is then taken as a +-1 square wave
+    that switches at its edge times; its Fourier coefficients at f_out and
     f_out +- f_ref are the exact integrals over the last n_ref reference
-    cycles before t_end (a whole number of output cycles when locked, so an
-    ideal clock leaves nothing in the sidebands). Phase modulation of beta
-    radians at f_ref reads 20 log10(beta/2). Pass f_out = N f_ref, the
-    frequency the loop locks to, not a measured one. A carrier below half
-    an ideal square wave's (output not at f_out) raises MeasureError.
+    cycles before t_end (a whole number of output cycles, so an ideal
+    clock leaves nothing in the sidebands). Phase modulation of beta
+    radians at f_ref reads 20 log10(beta/2), less 0.18 dB at most over
+    ten cycles for the detrend. Pass f_out = N f_ref, the frequency the
+    loop locks to, not a measured one. Missed or doubled edges, a record
+    short of the window, or a carrier below half an ideal square wave's
+    (output not at f_out) raise MeasureError.
     """
     return max(ref_sidebands_dbc(rise, fall, f_out, f_ref, t_end, n_ref))
 

@@ -5,8 +5,9 @@ import pathlib
 import numpy as np
 import pytest
 
-from hipq.measure import (MeasureError, average_power, crossings, crossings_cubic, frequency,
-                          lock_error, read_wrdata,
+from hipq import measure
+from hipq.measure import (MeasureError, average_power, crossings, crossings_cubic,
+                          detrend_edges, frequency, lock_error, read_wrdata,
                           ref_sidebands_dbc, ref_spur_dbc)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -263,6 +264,92 @@ def test_ref_spur_rejects():
         ref_spur_dbc(r[r < 1e-6], f[f < 1e-6], F_OUT, F_REF, T_END)
     with pytest.raises(MeasureError):
         ref_spur_dbc(r, np.append(f, np.nan), F_OUT, F_REF, T_END)
+
+
+# --- the slow phase trend, over ten reference cycles at 800 MHz -------------
+
+F_TEN, T_TEN = 800e6, 400e-9            # the split loop's ten cycles end here
+
+
+def _ten_edges(ramp=0.0, beta=0.0, phase=0.0):
+    """Rises and falls of an 800 MHz square wave over [0, T_TEN + 2 ns]
+    whose edges move by a ramp of `ramp` s over the last ten reference
+    cycles (a frequency offset) and by a 50 MHz phase modulation of beta
+    rad starting at `phase` rad."""
+    def dev(t):
+        return (ramp * (t - (T_TEN - 10 / F_REF)) * F_REF / 10
+                + beta * np.sin(2 * np.pi * F_REF * t + phase) / (2 * np.pi * F_TEN))
+    k = np.arange(int(T_TEN * F_TEN) + 2)
+    r, f = 0.1e-9 + k / F_TEN, 0.1e-9 + (k + 0.5) / F_TEN
+    return r + dev(r), f + dev(f)
+
+
+@pytest.mark.parametrize("ramp, raw", [(20e-12, -55.9), (40e-12, -49.9), (60e-12, -46.3)])
+def test_ramp_reads_no_spur(ramp, raw, monkeypatch):
+    r, f = _ten_edges(ramp)
+    assert ref_spur_dbc(r, f, F_TEN, F_REF, T_TEN, 10) < -100
+    # without the detrend the ramp leaks into the sidebands
+    monkeypatch.setattr(measure, "DETREND_ORDER", 0)
+    assert ref_spur_dbc(r, f, F_TEN, F_REF, T_TEN, 10) == pytest.approx(raw, abs=0.1)
+
+
+@pytest.mark.parametrize("ramp", [0.0, 60e-12, -60e-12])
+@pytest.mark.parametrize("beta", [0.01, 0.002])
+@pytest.mark.parametrize("phase", [0.0, np.pi / 2, 2.0])
+def test_planted_modulation_survives_the_detrend(ramp, beta, phase):
+    r, f = _ten_edges(ramp, beta, phase)
+    want = 20 * math.log10(beta / 2)
+    assert ref_spur_dbc(r, f, F_TEN, F_REF, T_TEN, 10) == pytest.approx(want, abs=0.5)
+    lo, hi = ref_sidebands_dbc(r, f, F_TEN, F_REF, T_TEN, 10)
+    assert lo == pytest.approx(want, abs=0.5) and hi == pytest.approx(want, abs=0.5)
+    # twice the modulation reads 6 dB more
+    r2, f2 = _ten_edges(ramp, 2 * beta, phase)
+    assert (ref_spur_dbc(r2, f2, F_TEN, F_REF, T_TEN, 10)
+            - ref_spur_dbc(r, f, F_TEN, F_REF, T_TEN, 10)) == pytest.approx(6.02, abs=0.3)
+
+
+def test_detrend_removes_a_cubic_and_keeps_the_fall_s_place():
+    r, f = _ten_edges()
+    t0 = T_TEN - 10 / F_REF
+    bend = lambda t: 30e-12 * ((t - t0) / 200e-9) ** 3 - 10e-12 * (t - t0) / 200e-9  # noqa: E731
+    rd, fd = detrend_edges(r + bend(r), f + bend(f), F_TEN, t0, T_TEN)
+    near = (r >= t0 - 2 / F_TEN) & (r < T_TEN + 2 / F_TEN)
+    near_f = (f >= t0 - 2 / F_TEN) & (f < T_TEN + 2 / F_TEN)
+    # back on the grid up to one shift of every edge (the bend at the first
+    # rise), within 2 fs: the trend is read at the moved edge, not the ideal one
+    dr, df = rd - r[near], fd - f[near_f]
+    assert abs(dr[0]) < 0.1e-12
+    assert np.max(np.abs(dr - dr[0])) < 2e-15 and np.max(np.abs(df - dr[0])) < 2e-15
+    # a quadratic leaves the cubic's part in
+    rq, _ = detrend_edges(r + bend(r), f + bend(f), F_TEN, t0, T_TEN, 2)
+    assert np.ptp(rq - r[near]) > 1e-12
+
+
+def test_detrend_rejects_garbled_or_short_records():
+    r, f = _ten_edges(40e-12)
+    t0 = T_TEN - 10 / F_REF
+    bad = [
+        (r[r < T_TEN - 20e-9], f[f < T_TEN - 20e-9]),        # ends before the window
+        (r[r > t0 + 5e-9], f[f > t0 + 5e-9]),                # starts after it
+        (np.delete(r, 250), np.delete(f, 250)),              # a missed cycle
+        (np.sort(np.append(r, r[250] + 0.3e-9)), f),         # a doubled rise
+        (np.append(r, np.nan), f),
+        (r[::-1], f),
+        (r[:3], f[:3]),
+    ]
+    for rr, ff in bad:
+        with pytest.raises(MeasureError):
+            ref_spur_dbc(rr, ff, F_TEN, F_REF, T_TEN, 10)
+    # a clock 0.5 % off f_out slips a grid period within the window
+    k = np.arange(int(T_TEN * F_TEN * 1.01))
+    r1 = 0.1e-9 + k / (F_TEN * 1.005)
+    with pytest.raises(MeasureError):
+        ref_spur_dbc(r1, r1 + 0.5 / F_TEN, F_TEN, F_REF, T_TEN, 10)
+    for order in (-1, 1.5, 6):
+        with pytest.raises(MeasureError):
+            detrend_edges(r, f, F_TEN, t0, T_TEN, order)
+    with pytest.raises(MeasureError):
+        detrend_edges(r, f, F_TEN, T_TEN, t0)
 
 
 # --- average_power ---------------------------------------------------------
