@@ -47,12 +47,28 @@ loop   The specification's split loop. Block runs for N = 16 alone (the
                          frequency error against this run's fb - ref at
                          the PFD, as a share of the step
          start_ferr_pct  the transistor ring at the preset against 800 MHz
+       open start     the same whole deck open (en low) to its pause at
+                      25 ns, from the settling run's end: ck0's frequency
+                      and mean vctl from 16 ns give the transistor ring's
+                      offset at the preset and the correction dv =
+                      (800 MHz - f_open) / Kvco + (vctl_open - preset),
+                      Kvco the band table's slope there; dv goes to vcp,
+                      vcn and both C1 nodes differentially
        ten cycles     the whole hipq_analog deck on transistors, started
-                      from the settling run's end with fb 35 ps late:
+                      from the corrected preset with fb kicked late by
+                      HIPQ_KICK_PS (environment; default +35, a negative
+                      kick puts fb early) against the settling run's lock:
          count_errors    fb periods whose count of ck0 cycles is not 16
-         sign_errors     of the first cycle's filter charge and C1 move,
-                         those without the offset's sign
-         ref_spur_dbc, power_mw   over the ten cycles
+         sign_errors     of four checks, those that fail: the first cycle's
+                         filter charge and C1 move without the kick's sign
+                         (two); ck0's frequency over the last 4 of the ten
+                         cycles against the open cycles before the first
+                         pair moved by less than 20 ppm in the kick's
+                         direction; fb - ref after ten cycles against the
+                         lock not 5 ps closer to it than the kick
+         ref_spur_dbc    over the ten cycles, the edges' slow phase trend
+                         removed first
+         power_mw        over the ten cycles
          fit_ferr_pct    |fitted ring at the run's mean vctl / ck0's
                          frequency - 1| over the ten cycles
 loop-full  The whole transistor loop (make loop-full, outside CI): the same
@@ -65,6 +81,7 @@ figure go to stderr. Any failed simulation, missing tool or figure, or
 garbled output ends the bench with exit 1.
 """
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -92,6 +109,23 @@ NOMINAL_GAIN = 2 * 28.6e-6 * 29.5e3 * 80e6 / 16
 # process runs).
 GUESS16 = {"ss": 450e6, "ff": 820e6}
 T0 = time.monotonic()
+KICK_RANGE = (20e-12, 200e-12)   # a kick's magnitude: above the sign's least, within a ring period
+
+
+def kick():
+    """The ten-cycle run's kick (s) from HIPQ_KICK_PS, default +35 ps."""
+    from hipq import split
+    text = os.environ.get("HIPQ_KICK_PS")
+    if text is None:
+        return split.OFFSET
+    try:
+        value = float(text) * 1e-12
+    except ValueError:
+        raise bl.BenchError(f"HIPQ_KICK_PS={text!r} is not a number") from None
+    if not (math.isfinite(value) and KICK_RANGE[0] <= abs(value) <= KICK_RANGE[1]):
+        raise bl.BenchError(f"HIPQ_KICK_PS={text!r}: the kick's magnitude must lie in "
+                            f"{KICK_RANGE[0] * 1e12:.0f} to {KICK_RANGE[1] * 1e12:.0f} ps")
+    return value
 
 
 def log(msg):
@@ -359,10 +393,13 @@ def loop_fits(c):
 
 
 def loop_bench(c):
-    """The specification's split loop: the settling run, then ten reference
-    cycles on transistors alone started in lock."""
+    """The specification's split loop: the settling run, the open start,
+    then ten reference cycles on transistors alone from the corrected
+    preset with fb kicked."""
     from hipq import split, tloop
+    the_kick = kick()
     fit, band, chosen, _, f_start = loop_fits(c)
+    t_blocks = time.monotonic() - T0
     path = write(c, fit, "loop")
     points = fit.table(band)
     f_out = 16 * F_REF
@@ -389,16 +426,26 @@ def loop_bench(c):
         mo = next((x for kk, _, x in m.trace if kk == k), math.nan)
         log(f"  cycle {k:3d} {t * 1e6:7.3f} us  settling run {e * 1e12:+9.1f} ps  "
             f"model {mo * 1e12:+9.1f} ps")
-    # ten cycles on transistors from the settling run's end, fb a little late
+    # the open start: the transistor ring's own offset at the preset
     c1 = tloop.c1_nodes(c["netlist"])
     pe_lock = r["static_offset_s"]
-    log(f"ten transistor cycles start: band {band}, filter preset to the settling run's end, "
-        f"first fb edge {split.OFFSET * 1e12:.0f} ps late against its lock offset "
-        f"{pe_lock * 1e12:+.1f} ps")
-    w, wall = split.run_ten_cycles(c, band, r["end"], pe_lock + split.OFFSET)
+    t_open = time.monotonic()
+    o = split.run_open(c, band, r["end"], points)
+    split.report_open(o)
+    preset = split.corrected_preset(r["end"], c1, o["dv"])
+    # ten cycles on transistors from the corrected preset, fb kicked
+    log(f"ten transistor cycles start: band {band}, filter preset to the settling run's end "
+        f"moved by {o['dv'] * 1e3:+.3f} mV, first fb edge {the_kick * 1e12:+.0f} ps against its "
+        f"lock offset {pe_lock * 1e12:+.1f} ps")
+    w, wall = split.run_ten_cycles(c, band, preset, pe_lock + the_kick)
     ten = split.measure_ten(w, c["vdd"], points, c1, fit.c1_f, fit.c2_f, pe_lock)
     split.report_ten(ten)
-    log(f"ten transistor cycles: wall {wall:.0f} s")
+    log(f"ten transistor cycles: wall {wall:.0f} s; open start {o['wall_s']:.0f} s: the ring "
+        f"{o['offset_ppm']:+.1f} ppm at the preset, the corrected start's residual "
+        f"{(ten['f_open_hz'] / f_out - 1) * 1e6:+.1f} ppm (ck0 open before the first pair)")
+    log(f"wall by part: block runs {t_blocks:.0f} s, settling run {r['wall_s']:.0f} s, "
+        f"model step and readings {t_open - T0 - t_blocks - r['wall_s']:.0f} s, open start "
+        f"{o['wall_s']:.0f} s, ten cycles {wall:.0f} s, whole bench {time.monotonic() - T0:.0f} s")
     log(f"settling run: lock_err_ps {r['lock_err_ps']:.3f}, agree_err_pct {agree:.2f}, "
         f"start_ferr_pct {start_ferr:.4f}")
     log(f"ten transistor cycles: ref_spur_dbc {ten['ref_spur_dbc']:.2f}, power_mw "

@@ -4,7 +4,9 @@ The settling run keeps bias, PFD, pump and filter as transistors (hipq_analog
 less its ring, buffers and divider, cut from cells/hipq_analog.spice so that
 the instance lines stay in one place) and closes the loop through an XSPICE
 oscillator and divider fitted at the corner. The ten-cycle run is the whole
-hipq_analog deck of hipq.tloop, started in lock from the settling run's end.
+hipq_analog deck of hipq.tloop, started in lock from the settling run's end
+with the control corrected for the transistor ring's own offset, read from a
+short open run of the same deck.
 """
 from __future__ import annotations
 
@@ -33,8 +35,21 @@ CYCLES = 10              # the transistor run's closed reference cycles
 RSTN_RISE = 1e-9         # the transistor run's divider runs from here
 S_TEN = 25e-9            # its pause: ring settled since 16 ns, fb's first edge past
 T_PAIR_MAX = S_TEN + 21.6e-9  # its first pair: 1.5 to 21.5 ns after the pause
-OFFSET = 35e-12          # the transistor run's first fb edge, this late against the lock
+OFFSET = 35e-12          # the kick: the transistor run's first fb edge this late against
+                         # the lock (the bench's default; benches/pll.py reads another)
 SIGN_MIN = 10e-12        # a smaller first error has no sign to judge
+RING_OPEN = 32e-9        # the ring's first window: the open cycles before the first pair
+RING_LAST = 4            # its later window: the last reference cycles of the ten
+# The least move of ck0's frequency between the two windows, in the kick's
+# direction: about a fifth of the pump's answer to a 35 ps kick over the
+# last four of ten cycles (90 to 120 ppm from the loop's linear values at
+# a Kvco of 70 to 110 MHz/V), and far above the windows' reading scatter
+RING_MOVE_MIN = 20e-6
+# fb - ref after the ten cycles must have come this much closer to the lock
+# than the kick: the reading's scatter is well under 1 ps, and the loop's
+# linear values take a 35 ps kick to under 5 ps in ten cycles
+PHASE_MIN = 5e-12
+OPEN_MAX = 0.01          # an open ring further than this from f_out has no correction
 CORE = ("xbias", "xpfd", "xcp", "xlf")
 # gate capacitance of the ring's 01v8 control devices: toxe 4.23 nm
 COX = 3.9 * 8.854e-12 / 4.23e-9      # F/m2
@@ -498,6 +513,95 @@ def run_ten_cycles(c, band, end, phase_err, tag="tencycles"):
     return w, wall
 
 
+# ---------------------------------------------------------------------------
+# The open start: the ten-cycle deck to its pause, the ring's own offset
+
+
+def open_deck(c, band, end, wr):
+    """The ten-cycle run's circuit (ten_cycle_deck's loop_body, the same
+    preset) run open, en low, to S_TEN, its pause."""
+    vctl = end["xa.vcp"] - end["xa.vcn"]
+    d = tloop.loop_body(c, band, vctl, N, tloop.OPTIONS, preset=dict(end),
+                        rstn_rise=RSTN_RISE, title="HIPQ ten-cycle deck, open to its pause")
+    vecs = "v(ck0) v(xa.vcp) v(xa.vcn)"
+    d += f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {vecs}
+tran {tloop.T_STEP:.6g} {S_TEN:.6g} 0 {tloop.T_STEP:.6g}
+wrdata {wr} {vecs}
+.endc
+.end
+"""
+    return d
+
+
+def run_open(c, band, end, points, tag="openstart"):
+    """The open start (open_deck) and its reading (measure_open), with the
+    run's wall time under wall_s."""
+    wr = c["dir"] / f"{tag}.txt"
+    path = c["dir"] / f"{tag}.sp"
+    path.write_text(open_deck(c, band, end, wr))
+    t0 = time.monotonic()
+    tloop.run_paused(path, c["dir"] / f"{tag}.log", pauses=0)
+    wall = time.monotonic() - t0
+    w = ms.read_wrdata(wr)
+    log(f"{tag}: {w['time'][-1] * 1e9:.1f} ns simulated in {wall:.0f} s")
+    r = measure_open(w, c["vdd"], points, end["xa.vcp"] - end["xa.vcn"], N * F_REF)
+    r["wall_s"] = wall
+    return r
+
+
+def measure_open(w, vdd, points, vctl_preset, f_out, t_from=tloop.T_FOPEN):
+    """The transistor ring's offset at the preset from an open record: ck0's
+    frequency f_open over [t_from, end] (least squares on its rising edges,
+    cubic crossings) at the mean control vctl_open over the same edges;
+    Kvco is the slope of the band's table at the preset. The ring at the
+    preset runs f_open + Kvco (vctl_preset - vctl_open), and the control
+    that takes it to f_out is the preset plus
+    dv = (f_out - f_open) / Kvco + (vctl_open - vctl_preset).
+    The C2 node still relaxes from the ring's start in this window, which
+    the mean control accounts for."""
+    need = ["time", "v(ck0)", "v(xa.vcp)", "v(xa.vcn)"]
+    missing = [k for k in need if k not in w]
+    if missing:
+        raise ms.MeasureError("the open record lacks " + ", ".join(missing))
+    t = w["time"]
+    ck = ms.crossings_cubic(t, w["v(ck0)"], vdd / 2, "rise")
+    ck = ck[ck >= t_from]
+    f_open = ms.edge_frequency(ck, t_from, t[-1], min_cycles=5)
+    vctl = w["v(xa.vcp)"] - w["v(xa.vcn)"]
+    vctl_open = ms.time_average(t, vctl, ck[0], ck[-1])
+    try:
+        f_fit = lg.freq_at(points, vctl_preset)
+        kvco = lg.lock_point(points, f_fit)[1]
+    except lg.LoopError as exc:
+        raise ms.MeasureError(f"no Kvco at the preset {vctl_preset:+.4f} V: {exc}") from exc
+    f_preset = f_open + kvco * (vctl_preset - vctl_open)
+    if abs(f_preset / f_out - 1) > OPEN_MAX:
+        raise ms.MeasureError(f"the open ring runs {f_preset / 1e6:.3f} MHz at the preset, "
+                              f"more than {OPEN_MAX:.0%} from {f_out / 1e6:.1f} MHz")
+    return {"f_open_hz": f_open, "vctl_open": vctl_open, "vctl_preset": vctl_preset,
+            "kvco_hz_v": kvco, "f_preset_hz": f_preset, "f_fit_hz": f_fit,
+            "offset_ppm": (f_preset / f_out - 1) * 1e6,
+            "dv": (f_out - f_preset) / kvco, "cycles": int(ck.size - 1)}
+
+
+def corrected_preset(end, c1_nodes, dv):
+    """The preset moved by dv differentially: vcp and C1's plus side up by
+    dv/2, vcn and C1's minus side down by dv/2; the common mode stays."""
+    keys = ("xa.vcp", "xa.vcn", c1_nodes[0], c1_nodes[1])
+    missing = [k for k in keys if k not in end]
+    if missing or not math.isfinite(dv):
+        raise bl.BenchError(f"no preset to correct: missing {missing}, dv {dv}")
+    out = dict(end)
+    for k, sign in zip(keys, (1, -1, 1, -1)):
+        out[k] = end[k] + sign * dv / 2
+    return out
+
+
 def cycle_counts(clock_edges, fb_edges):
     """Rising clock edges in each fb period [fb_k, fb_k+1): one count for
     each pair of consecutive fb edges."""
@@ -550,13 +654,58 @@ def sign_errors(offset, dq, dc1, least=SIGN_MIN):
     return errors
 
 
+def span_frequency(edges, t_start, span, starts):
+    """ck0's mean frequency: span cycles over the mean time they take, from
+    each of `starts` consecutive rising edges, the first at or after
+    t_start. With span and starts whole reference cycles of edges the
+    starts cover whole reference cycles, so the pump's pattern in each
+    reference cycle cancels. Consecutive edges must be consecutive cycles
+    (edge_frequency's test)."""
+    e = ms._edges("edges", edges)
+    for name, x in (("span", span), ("starts", starts)):
+        if int(x) != x or x < 1:
+            raise ms.MeasureError(f"{name} must be a whole number >= 1, not {x}")
+    span, starts = int(span), int(starts)
+    e = e[e >= t_start][:span + starts]
+    if e.size < span + starts:
+        raise ms.MeasureError(f"{e.size} edges from {t_start:g} s, need {span + starts}")
+    ms.edge_frequency(e, e[0], e[-1], min_cycles=span)
+    return float(span / np.mean(e[span:] - e[:-span]))
+
+
+def ring_sign_errors(offset, f_first, f_last, pe_end, least=RING_MOVE_MIN,
+                     closer=PHASE_MIN):
+    """The correction judged at the ring: (errors, move). offset: the first
+    fb - ref against the lock (fb late: positive, the ring must speed up);
+    f_first, f_last: ck0's frequency over the open cycles before the first
+    pair and over the last cycles; pe_end: fb - ref against the lock after
+    the cycles. One error if the frequency moved by less than `least`
+    (a share) in the offset's direction, one if |pe_end| is not at least
+    `closer` (s) below |offset|."""
+    offset = float(offset)
+    if not (math.isfinite(offset) and abs(offset) >= SIGN_MIN):
+        raise ms.MeasureError(f"offset {offset * 1e12:.1f} ps is too small to judge a sign")
+    for name, x in (("f_first", f_first), ("f_last", f_last)):
+        ms._positive(name, x)
+    pe_end = float(pe_end)
+    if not math.isfinite(pe_end):
+        raise ms.MeasureError("fb - ref after the cycles is not finite")
+    move = float(f_last) / float(f_first) - 1
+    want = 1.0 if offset > 0 else -1.0
+    errors = int(want * move < least) + int(abs(pe_end) > abs(offset) - closer)
+    return errors, move
+
+
 def measure_ten(w, vdd, points, c1_nodes, c1, c2, pe_lock, f_ref=F_REF, n=N,
                 cycles=CYCLES):
     """The ten-cycle run's figures: the count in every fb period after the
-    close, the sign of the first cycle's correction against the offset
-    from the lock (pe_lock: the settling run's static offset), and the
-    reference spur, power and ring frequency over the `cycles` reference
-    cycles from the first pair at the PFD."""
+    close; the sign errors of the correction against the offset from the
+    lock (pe_lock: the settling run's static offset), at the pump (the
+    first cycle's filter charge and C1's move) and at the ring (ck0's
+    frequency over the last RING_LAST reference cycles against the open
+    cycles before the first pair, and fb - ref after `cycles` cycles); and
+    the reference spur, power and ring frequency over the `cycles`
+    reference cycles from the first pair at the PFD."""
     need = ["time", "v(ck0)", "v(ref)", "v(fb)", "v(en)", "v(xa.vcp)", "v(xa.vcn)",
             f"v({c1_nodes[0]})", f"v({c1_nodes[1]})"]
     need += [f"i(vdd_{sup})" for sup in tloop.SUPPLIES]
@@ -577,7 +726,7 @@ def measure_ten(w, vdd, points, c1_nodes, c1, c2, pe_lock, f_ref=F_REF, n=N,
     k, t_ref, pe = ms.phase_error_trace(ref_r, fb_r, t_close, f_ref)
     t0 = float(t_ref[0])
     t1 = t0 + cycles / f_ref
-    if t[-1] < t1 or k.size < cycles:
+    if t[-1] < t1 or k.size <= cycles:
         raise ms.MeasureError(f"the record ends {(t[-1] - t0) * 1e9:.1f} ns after the "
                               f"first pair, before {cycles} reference cycles")
     r = {"t_close_s": t_close, "t0_s": t0, "t1_s": t1, "first_pe_s": float(pe[0]),
@@ -591,39 +740,61 @@ def measure_ten(w, vdd, points, c1_nodes, c1, c2, pe_lock, f_ref=F_REF, n=N,
     t_b = min(t_ref[1], fb_in[1]) - 0.5e-9
     r["offset_s"] = r["first_pe_s"] - pe_lock
     r["dq_c"], r["dc1_v"] = correction(t, vctl, vctl_c1, c1, c2, t_a, t_b)
-    r["sign_errors"] = sign_errors(r["offset_s"], r["dq_c"], r["dc1_v"])
+    r["pump_errors"] = sign_errors(r["offset_s"], r["dq_c"], r["dc1_v"])
+    # the ring: the open cycles before the first pair, the last cycles
+    t_open = max(tloop.T_FOPEN, t_a - RING_OPEN)
+    ck_c = ms.crossings_cubic(t, w["v(ck0)"], vh, "rise")
+    r["f_open_hz"] = ms.edge_frequency(ck_c, t_open, t_a, min_cycles=5)
+    r["vctl_open"] = ms.time_average(t, vctl, t_open, t_a)
+    r["f_fit_open_hz"] = lg.freq_at(points, r["vctl_open"], extrapolate=True)
+    r["f_last_hz"] = span_frequency(ck_c, t1 - RING_LAST / f_ref - 0.5 / f_out,
+                                    n * (RING_LAST - 1), n)
+    r["pe_end_s"] = float(pe[cycles]) - pe_lock
+    r["ring_errors"], r["ring_move"] = ring_sign_errors(
+        r["offset_s"], r["f_open_hz"], r["f_last_hz"], r["pe_end_s"])
+    r["sign_errors"] = r["pump_errors"] + r["ring_errors"]
     r["ref_spur_dbc"] = ms.ref_spur_dbc(ck_r, ck_f, f_out, f_ref, t1, cycles)
     share = {sup: ms.average_power(t, vdd, -w[f"i(vdd_{sup})"], t0, t1) * 1e3
              for sup in tloop.SUPPLIES}
     r["power_share_mw"] = share
     r["power_mw"] = sum(share.values())
-    r["f_ring_hz"] = ms.edge_frequency(ck_r, t0, t1)
+    r["f_ring_hz"] = span_frequency(ck_c, t0 - 0.5 / f_out, n * (cycles - 1), n)
     r["vctl_mean"] = ms.time_average(t, vctl, t0, t1)
     r["f_fit_hz"] = lg.freq_at(points, r["vctl_mean"], extrapolate=True)
     r["fit_ferr_pct"] = abs(r["f_fit_hz"] / r["f_ring_hz"] - 1) * 100
-    t_open = max(tloop.T_FOPEN, t_close - 32e-9)
-    r["f_open_hz"] = ms.edge_frequency(ck_r, t_open, t_close, min_cycles=5)
-    r["vctl_open"] = ms.time_average(t, vctl, t_open, t_close)
-    r["f_fit_open_hz"] = lg.freq_at(points, r["vctl_open"], extrapolate=True)
     return r
 
 
-def report_ten(r):
+def report_ten(r, f_out=N * F_REF):
     lines = [
         f"closed at {r['t_close_s'] * 1e9:.3f} ns; first fb - ref {r['first_pe_s'] * 1e12:+.1f} ps, "
         f"{r['offset_s'] * 1e12:+.1f} ps against the settling run's lock",
         "ring cycles per fb period: " + " ".join(str(x) for x in r["counts"])
         + f" ({r['count_errors']} wrong)",
         f"first cycle's correction: filter charge {r['dq_c'] * 1e15:+.3f} fC, "
-        f"C1 {r['dc1_v'] * 1e6:+.2f} uV differential ({r['sign_errors']} of 2 of the wrong sign)",
+        f"C1 {r['dc1_v'] * 1e6:+.2f} uV differential ({r['pump_errors']} of 2 of the wrong sign)",
+        f"the ring: ck0 {r['f_open_hz'] / 1e6:.5f} MHz open before the first pair "
+        f"({(r['f_open_hz'] / f_out - 1) * 1e6:+.1f} ppm from {f_out / 1e6:.0f} MHz, the residual) "
+        f"at {r['vctl_open']:+.5f} V (the fit {r['f_fit_open_hz'] / 1e6:.5f} MHz), "
+        f"{r['f_last_hz'] / 1e6:.5f} MHz over the last {RING_LAST} cycles: "
+        f"{r['ring_move'] * 1e6:+.1f} ppm (least {RING_MOVE_MIN * 1e6:.0f} ppm in the kick's "
+        f"direction); fb - ref after {CYCLES} cycles {r['pe_end_s'] * 1e12:+.1f} ps against "
+        f"the lock ({r['ring_errors']} of 2 wrong)",
+        f"sign errors {r['sign_errors']}: pump {r['pump_errors']}, ring {r['ring_errors']}",
         "fb - ref at the PFD: " + " ".join(f"{e * 1e12:+.1f}" for _, _, e in r["trace"]) + " ps",
-        f"spur {r['ref_spur_dbc']:.2f} dBc; power " + ", ".join(
+        f"spur {r['ref_spur_dbc']:.2f} dBc (slow phase trend removed); power " + ", ".join(
             f"{k} {v:.3f}" for k, v in r["power_share_mw"].items())
         + f" mW; total {r['power_mw']:.3f} mW",
         f"ck0 {r['f_ring_hz'] / 1e6:.5f} MHz at vctl {r['vctl_mean']:+.5f} V, the fit "
-        f"{r['f_fit_hz'] / 1e6:.5f} MHz ({100 * (r['f_fit_hz'] / r['f_ring_hz'] - 1):+.4f} %); "
-        f"open, en low: {r['f_open_hz'] / 1e6:.5f} MHz at {r['vctl_open']:+.5f} V, the fit "
-        f"{r['f_fit_open_hz'] / 1e6:.5f} MHz",
+        f"{r['f_fit_hz'] / 1e6:.5f} MHz ({100 * (r['f_fit_hz'] / r['f_ring_hz'] - 1):+.4f} %)",
     ]
     for ln in lines:
         log("ten transistor cycles: " + ln)
+
+
+def report_open(r):
+    log(f"open start: ck0 {r['f_open_hz'] / 1e6:.5f} MHz over {r['cycles']} cycles at mean "
+        f"vctl {r['vctl_open']:+.5f} V (preset {r['vctl_preset']:+.5f} V); at the preset the "
+        f"ring runs {r['f_preset_hz'] / 1e6:.5f} MHz, {r['offset_ppm']:+.1f} ppm from 800 MHz "
+        f"(the fit says {r['f_fit_hz'] / 1e6:.5f} MHz); Kvco {r['kvco_hz_v'] / 1e6:.2f} MHz/V, "
+        f"correction dv {r['dv'] * 1e3:+.3f} mV; wall {r['wall_s']:.0f} s")

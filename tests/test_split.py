@@ -351,32 +351,52 @@ def test_measure_settling_rejects_missing_or_short_input():
 
 # --- the ten cycles' reading ------------------------------------------------------------------
 
-def _ten(offset=35e-12, drop_edge=False, dq_sign=1.0, t_close=81.3e-9):
+def _ten(offset=35e-12, drop_edge=False, dq_sign=None, t_close=81.3e-9, e_open=0.0,
+         move=None, pm=4e-12, t_end=None):
+    """A ten-cycle record. The ring runs at 800 MHz (1 + e_open) until just
+    before the first pair and at 800 MHz (1 + e_open + move) from there,
+    with `pm` of 50 MHz phase modulation from there on (the pump's); move
+    defaults to 100 ppm in the offset's direction (a ring that answers),
+    dq_sign, the filter's move over the first cycle, to the offset's sign.
+    fb is every 16th ring rise, 150 ps late, the first `offset` after its
+    ref edge, so fb - ref after k cycles is offset - k T_ref (e_open + move)."""
+    if move is None:
+        move = 100e-6 * np.sign(offset)
+    if dq_sign is None:
+        dq_sign = np.sign(offset)
     vdd = 1.8
-    t_end = t_close + 11 * T_REF + 2e-9
-    t = np.arange(0, t_end + 1e-15, 10e-12)
     f = 800e6
-    k = np.arange(int(t_end * f) + 2)
-    ideal = 0.3e-9 + k / f
-    rises = ideal + 4e-12 * np.sin(2 * np.pi * 50e6 * ideal)
-    falls = ideal + 0.5 / f + 4e-12 * np.sin(2 * np.pi * 50e6 * (ideal + 0.5 / f))
-    keep = rises < t_end - 1e-10
-    rises, falls = rises[keep], falls[falls < t_end - 1e-10]
-    ref_r = 1.05e-9 + np.arange(int(t_end / T_REF) + 1) * T_REF
-    ref_r = ref_r[ref_r < t_end - 1e-9]
-    # fb: every 16th ring rise after the close, 150 ps late; the first one
-    # placed `offset` after its ref edge (the ring's phase is built for it)
-    after = ref_r[ref_r > t_close]
-    fb_r = after + offset
+    ref0 = t_close + T_REF - 0.3e-9
+    fb0 = ref0 + offset
+    t_s = min(ref0, fb0) - 0.5e-9         # the frequency's step: the pump's first pulse
+    t_e = fb0 - 150e-12                   # the ring's rise that makes fb0
+    fa, fb_ = f * (1 + e_open), f * (1 + e_open + move)
+    if t_end is None:
+        t_end = t_close + 11 * T_REF + 2e-9
+    t = np.arange(0, t_end + 1e-15, 10e-12)
+    k0 = 100000
+    phi_s = k0 - (t_e - t_s) * fb_
+
+    def at(phase):
+        return np.where(phase >= phi_s, t_e + (phase - k0) / fb_, t_s + (phase - phi_s) / fa)
+    k = np.arange(int(np.ceil(phi_s - (t_s - 0.3e-9) * fa)), int(k0 + (t_end - t_e) * fb_) + 1)
+    rises, falls = at(k.astype(float)), at(k + 0.5)
+
+    def modulated(e):
+        return e + np.where(e > t_s, pm * np.sin(2 * np.pi * 50e6 * e), 0.0)
+    rises, falls = modulated(rises), modulated(falls)
+    ref_r = ref0 + np.arange(-int(ref0 / T_REF), 12) * T_REF
+    ref_r = ref_r[(ref_r > 0) & (ref_r < t_end - 1e-9)]
+    n_fb = int(np.sum(ref_r > t_close))
+    fb_r = t_e + 16 * np.arange(n_fb) / fb_ + 150e-12
     if drop_edge:
         # one period of 17 ring cycles: fb slips by a ring period from the sixth
-        fb_r[5:] += 1 / f
-    shift = fb_r[0] - (rises[rises < fb_r[0]][-1] + 150e-12)
-    rises, falls = rises + shift, falls + shift
-    t_a = min(after[0], fb_r[0]) - 0.5e-9
-    ramp = np.clip((t - t_a) / T_REF, 0, 1)
+        fb_r[5:] += 1 / fb_
+    fb_r = fb_r[fb_r < t_end - 1e-10]
+    ramp = np.clip((t - t_s) / T_REF, 0, 1)
+    keep = lambda e: e[e < t_end - 1e-10]         # noqa: E731
     w = {"time": t,
-         "v(ck0)": _wave(t, rises[rises < t_end - 1e-10], falls[falls < t_end - 1e-10]),
+         "v(ck0)": _wave(t, keep(rises), keep(falls)),
          "v(ref)": _wave(t, ref_r, ref_r + 10e-9),
          "v(fb)": _wave(t, fb_r, fb_r + 10e-9),
          "v(en)": _wave(t, [t_close], []),
@@ -389,60 +409,206 @@ def _ten(offset=35e-12, drop_edge=False, dq_sign=1.0, t_close=81.3e-9):
     return w, vdd
 
 
+def _measure(w, vdd, pe_lock=-10e-12):
+    return split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=pe_lock)
+
+
 def test_measure_ten_known_answers():
     w, vdd = _ten()
-    r = split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=-10e-12)
+    r = _measure(w, vdd)
     assert r["first_pe_s"] == pytest.approx(35e-12, abs=1e-13)
     assert r["offset_s"] == pytest.approx(45e-12, abs=1e-13)
     assert r["count_errors"] == 0 and len(r["counts"]) >= 10
     assert set(r["counts"]) == {16}
-    assert r["sign_errors"] == 0
+    assert r["sign_errors"] == 0 and r["pump_errors"] == 0 and r["ring_errors"] == 0
     # the first cycle's window is the whole 20 ns ramp
     assert r["dc1_v"] == pytest.approx(20e-6, rel=1e-6)
     assert r["dq_c"] == pytest.approx(0.87e-12 * 40e-6 + 26e-12 * 20e-6, rel=1e-6)
-    # 4 ps of phase modulation at 50 MHz: 20 log10(pi 800e6 4e-12) = -39.9 dBc
+    # the ring: 800 MHz open, 100 ppm faster after the first pair, which
+    # takes 2 ps a cycle off fb - ref: 35 - 20 ps after ten, +10 ps of lock
+    assert r["f_open_hz"] == pytest.approx(800e6, rel=1e-7)
+    assert r["ring_move"] == pytest.approx(100e-6, abs=0.5e-6)
+    assert r["pe_end_s"] == pytest.approx(35e-12 - 10 * T_REF * 100e-6 / 1.0001 + 10e-12,
+                                          abs=0.01e-12)
+    # 4 ps of phase modulation at 50 MHz: 20 log10(pi 800e6 4e-12) = -39.9 dBc,
+    # on the 100 ppm ramp, which the detrend takes out
     assert r["ref_spur_dbc"] == pytest.approx(-39.9, abs=0.3)
     # supplies 0.1 to 0.6 mA at 1.8 V: 2.1 mA, 3.78 mW
     assert r["power_mw"] == pytest.approx(3.78, rel=1e-6)
     assert r["power_share_mw"]["div"] == pytest.approx(1.08, rel=1e-6)
-    assert r["f_ring_hz"] == pytest.approx(800e6, rel=2e-5)
+    # over whole reference cycles: the 4 ps modulation cancels
+    assert r["f_ring_hz"] == pytest.approx(800.08e6, rel=1e-8)
     assert r["vctl_mean"] == pytest.approx(0.26 + 40e-6, abs=2e-6)
     assert r["fit_ferr_pct"] == pytest.approx(
         abs(_f(r["vctl_mean"]) / r["f_ring_hz"] - 1) * 100, rel=1e-6)
 
 
 def test_measure_ten_with_the_bench_s_short_open_part():
-    # the close at 25.5 ns: the open part's frequency from 16 ns on
-    w, vdd = _ten(t_close=25.5e-9)
-    r = split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=-10e-12)
-    # (4 ps of 50 MHz phase modulation moves a short window by up to 0.13 %)
-    assert r["f_open_hz"] == pytest.approx(800e6, rel=2e-3)
+    # the close at 25.5 ns: the open window from 16 ns on, 200 ppm fast
+    w, vdd = _ten(t_close=25.5e-9, e_open=200e-6)
+    r = _measure(w, vdd)
+    assert (r["f_open_hz"] / 800e6 - 1) == pytest.approx(200e-6, abs=1e-6)
+    assert r["ring_move"] == pytest.approx(100e-6, abs=1e-6)
     assert r["count_errors"] == 0 and r["sign_errors"] == 0
+
+
+@pytest.mark.parametrize("offset", [35e-12, -35e-12])
+def test_measure_ten_judges_the_ring_for_either_kick(offset):
+    sign = np.sign(offset)
+    pe_lock = 0.0
+    # a ring that answers: none
+    r = _measure(*_ten(offset), pe_lock=pe_lock)
+    assert (r["ring_errors"], r["sign_errors"]) == (0, 0)
+    assert r["ring_move"] == pytest.approx(sign * 100e-6, abs=1e-6)
+    # the wrong sign: its frequency moves away and fb - ref grows
+    r = _measure(*_ten(offset, move=-sign * 100e-6), pe_lock=pe_lock)
+    assert (r["ring_errors"], r["sign_errors"]) == (2, 2)
+    assert abs(r["pe_end_s"]) > abs(r["offset_s"])
+    # the wrong sign on a ring that runs 300 ppm off in the kick's
+    # direction: fb - ref shrinks all the same, the move counts one
+    r = _measure(*_ten(offset, e_open=sign * 300e-6, move=-sign * 100e-6), pe_lock=pe_lock)
+    assert abs(r["pe_end_s"]) < abs(r["offset_s"])
+    assert (r["ring_errors"], r["sign_errors"]) == (1, 1)
+    # a ring that does not move, or moves too little, while its own offset
+    # takes the phase back: one
+    for move in (0.0, sign * 15e-6):
+        r = _measure(*_ten(offset, e_open=sign * 150e-6, move=move), pe_lock=pe_lock)
+        assert abs(r["pe_end_s"]) < abs(r["offset_s"])
+        assert (r["ring_errors"], r["sign_errors"]) == (1, 1), move
+    # a ring that does not move at all: its phase stays too, two
+    r = _measure(*_ten(offset, move=0.0), pe_lock=pe_lock)
+    assert (r["ring_errors"], r["sign_errors"]) == (2, 2)
+
+
+def test_ring_sign_errors_known_answers():
+    f = 800e6
+    assert split.ring_sign_errors(35e-12, f, f * 1.0001, 20e-12) == (0, pytest.approx(1e-4))
+    assert split.ring_sign_errors(-35e-12, f, f * 0.9999, -20e-12)[0] == 0
+    # the move against the kick's direction, both orders of the windows
+    assert split.ring_sign_errors(35e-12, f * 1.0001, f, 20e-12)[0] == 1
+    assert split.ring_sign_errors(-35e-12, f, f * 1.0001, 20e-12)[0] == 1
+    # the least move: 20 ppm
+    assert split.ring_sign_errors(35e-12, f, f * (1 + 19e-6), 20e-12)[0] == 1
+    assert split.ring_sign_errors(35e-12, f, f * (1 + 21e-6), 20e-12)[0] == 0
+    # fb - ref after the cycles not 5 ps closer to the lock than the kick,
+    # of either sign
+    assert split.ring_sign_errors(35e-12, f, f * 1.0001, -35e-12)[0] == 1
+    assert split.ring_sign_errors(35e-12, f, f * 1.0001, 31e-12)[0] == 1
+    assert split.ring_sign_errors(35e-12, f, f * 1.0001, 29e-12)[0] == 0
+    assert split.ring_sign_errors(-35e-12, f, f * 0.9999, 36e-12)[0] == 1
+    assert split.ring_sign_errors(-35e-12, f, f * 0.9999, -31e-12)[0] == 1
+    assert split.ring_sign_errors(-35e-12, f, f * 0.9999, 29e-12)[0] == 0
+    for bad in ((5e-12, f, f, 0.0), (35e-12, 0.0, f, 0.0), (35e-12, f, float("nan"), 0.0),
+                (35e-12, f, f, float("nan")), (float("nan"), f, f, 0.0)):
+        with pytest.raises(MeasureError):
+            split.ring_sign_errors(*bad)
+
+
+def test_span_frequency_cancels_the_pump_s_pattern():
+    # a sawtooth of 3 ps a reference cycle on 800.08 MHz: the span reads
+    # the mean frequency, a least-squares slope over the same edges does not
+    f = 800.08e6
+    k = np.arange(200)
+    e = 1e-9 + k / f + 3e-12 * ((k % 16) / 16)
+    assert split.span_frequency(e, 1e-9, 48, 16) == pytest.approx(f, rel=1e-9)
+    lsq = split.ms.edge_frequency(e[:64], e[0], e[63])
+    assert abs(lsq / f - 1) > 5e-6
+    with pytest.raises(MeasureError):
+        split.span_frequency(e[:60], 1e-9, 48, 16)
+    with pytest.raises(MeasureError):
+        split.span_frequency(np.delete(e, 30), 1e-9, 48, 16)
+    with pytest.raises(MeasureError):
+        split.span_frequency(e, 1e-9, 0, 16)
 
 
 def test_measure_ten_catches_a_wrong_count_and_a_wrong_sign():
     w, vdd = _ten(drop_edge=True)
-    r = split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=-10e-12)
+    r = _measure(w, vdd)
     assert r["count_errors"] == 1
     w, vdd = _ten(dq_sign=-1.0)
-    r = split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=-10e-12)
-    assert r["sign_errors"] == 2
+    r = _measure(w, vdd)
+    assert (r["pump_errors"], r["sign_errors"]) == (2, 2)
     # fb early against the lock wants the control to fall: the rising one is wrong
-    w, vdd = _ten(offset=-35e-12)
-    r = split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=0.0)
-    assert r["sign_errors"] == 2
+    w, vdd = _ten(offset=-35e-12, dq_sign=1.0)
+    r = _measure(w, vdd, pe_lock=0.0)
+    assert (r["pump_errors"], r["ring_errors"], r["sign_errors"]) == (2, 0, 2)
 
 
 def test_measure_ten_rejects_missing_or_short_input():
     w, vdd = _ten()
     with pytest.raises(MeasureError):
-        split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=30e-12)
+        _measure(w, vdd, pe_lock=30e-12)
     short = {k: v[w["time"] < 250e-9] for k, v in w.items()}
     with pytest.raises(MeasureError):
-        split.measure_ten(short, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=0.0)
+        _measure(short, vdd, pe_lock=0.0)
+    # the record stops before the tenth pair
+    cut, vdd = _ten(t_end=81.3e-9 + 10.5 * T_REF)
+    with pytest.raises(MeasureError):
+        _measure(cut, vdd)
+    # no ring edges in the last cycles
+    dead = dict(w)
+    dead["v(ck0)"] = np.where(w["time"] > 230e-9, 0.0, w["v(ck0)"])
+    with pytest.raises(MeasureError):
+        _measure(dead, vdd)
     del w["i(vdd_cp)"]
     with pytest.raises(MeasureError):
-        split.measure_ten(w, vdd, TABLE, C1N, 26e-12, 0.87e-12, pe_lock=0.0)
+        _measure(w, vdd)
+
+
+# --- the open start -----------------------------------------------------------------------
+
+def _open(offset_ppm, t_end=25e-9, preset=0.2577, relax=-2e-3, f_scale=1.0):
+    """An open record: vctl relaxes from preset + relax to the preset with
+    26 ns (the C2 node after the ring's start), and the ring follows it at
+    the table's slope, offset_ppm from 800 MHz at the preset."""
+    t = np.arange(0, t_end + 1e-15, 5e-12)
+    vctl = preset + relax * np.exp(-t / 26e-9)
+    kvco = (812.2e6 - 778.0e6) / 0.4
+    f = f_scale * (800e6 * (1 + 1e-6 * offset_ppm) + kvco * (vctl - preset))
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    # rising through vdd/2 at each whole cycle
+    ck = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+    return {"time": t, "v(ck0)": ck, "v(xa.vcp)": 0.9 + vctl / 2, "v(xa.vcn)": 0.9 - vctl / 2}
+
+
+@pytest.mark.parametrize("offset_ppm", [250.0, -300.0])
+def test_measure_open_known_answer(offset_ppm):
+    r = split.measure_open(_open(offset_ppm), 1.8, TABLE, 0.2577, 800e6)
+    assert r["kvco_hz_v"] == pytest.approx(85.5e6, rel=1e-9)
+    assert r["offset_ppm"] == pytest.approx(offset_ppm, abs=1.0)
+    # the correction takes the ring at the preset to 800 MHz: -250 ppm of
+    # 800 MHz at 85.5 MHz/V is -2.339 mV
+    assert r["dv"] == pytest.approx(-offset_ppm * 800 / 85.5e6, abs=0.01e-3)
+    # the relaxing control is accounted for: the raw open frequency is off
+    assert r["vctl_open"] < 0.2577 - 0.5e-3
+    assert (r["f_open_hz"] / 800e6 - 1) * 1e6 < offset_ppm - 50
+
+
+def test_measure_open_rejects_missing_short_or_far_records():
+    w = _open(250.0)
+    with pytest.raises(MeasureError):
+        split.measure_open({k: v for k, v in w.items() if k != "v(xa.vcn)"}, 1.8, TABLE,
+                           0.2577, 800e6)
+    with pytest.raises(MeasureError):
+        split.measure_open(_open(250.0, t_end=19e-9), 1.8, TABLE, 0.2577, 800e6)
+    with pytest.raises(MeasureError):
+        split.measure_open(_open(250.0, f_scale=1.02), 1.8, TABLE, 0.2577, 800e6)
+    with pytest.raises(MeasureError):
+        split.measure_open(w, 1.8, TABLE, 0.95, 800e6)
+
+
+def test_corrected_preset_moves_the_difference_only():
+    end = {"xa.vcp": 1.03, "xa.vcn": 0.77, "xa.xlf.zp": 1.031, "xa.xlf.zn": 0.769}
+    out = split.corrected_preset(end, C1N, -2e-3)
+    assert out["xa.vcp"] - out["xa.vcn"] == pytest.approx(0.26 - 2e-3)
+    assert out["xa.xlf.zp"] - out["xa.xlf.zn"] == pytest.approx(0.262 - 2e-3)
+    assert out["xa.vcp"] + out["xa.vcn"] == pytest.approx(1.8)
+    assert out["xa.xlf.zp"] + out["xa.xlf.zn"] == pytest.approx(1.8)
+    assert end["xa.vcp"] == 1.03
+    with pytest.raises(BenchError):
+        split.corrected_preset({"xa.vcp": 1.0}, C1N, 1e-3)
+    with pytest.raises(BenchError):
+        split.corrected_preset(end, C1N, float("nan"))
 
 
 # --- calibration's choice from the fewest ring points (benches/pll.py) -------------------
@@ -497,3 +663,16 @@ def test_calibrated_band_matches_the_whole_table(f16):
     assert chosen and t.batches <= 5
     for b in chosen:
         assert all((b, v) in t.f for v in ft.WINDOW)
+
+
+def test_kick_from_the_environment(monkeypatch):
+    pll = _pll()
+    monkeypatch.delenv("HIPQ_KICK_PS", raising=False)
+    assert pll.kick() == split.OFFSET == 35e-12
+    for text, value in (("-35", -35e-12), ("+50", 50e-12), ("20", 20e-12)):
+        monkeypatch.setenv("HIPQ_KICK_PS", text)
+        assert pll.kick() == pytest.approx(value)
+    for text in ("", "35ps", "nan", "5", "-300", "inf"):
+        monkeypatch.setenv("HIPQ_KICK_PS", text)
+        with pytest.raises(BenchError):
+            pll.kick()
