@@ -49,11 +49,10 @@ loop   The specification's split loop. Block runs for N = 16 alone (the
          start_ferr_pct  the transistor ring at the preset against 800 MHz
        open start     the same whole deck open (en low) to its pause at
                       25 ns, from the settling run's end: ck0's frequency
-                      and mean vctl from 16 ns give the transistor ring's
-                      offset at the preset and the correction dv =
-                      (800 MHz - f_open) / Kvco + (vctl_open - preset),
-                      Kvco the band table's slope there; dv goes to vcp,
-                      vcn and both C1 nodes differentially
+                      f_open from 16 ns and the mean vctl there give the
+                      correction dv = (800 MHz - f_open) / Kvco, Kvco the
+                      band table's slope at that vctl; dv goes to vcp, vcn
+                      and both C1 nodes differentially
        ten cycles     the whole hipq_analog deck on transistors, started
                       from the corrected preset with fb kicked late by
                       HIPQ_KICK_PS (environment; default +35, a negative
@@ -440,8 +439,8 @@ def loop_bench(c):
     w, wall = split.run_ten_cycles(c, band, preset, pe_lock + the_kick)
     ten = split.measure_ten(w, c["vdd"], points, c1, fit.c1_f, fit.c2_f, pe_lock)
     split.report_ten(ten)
-    log(f"ten transistor cycles: wall {wall:.0f} s; open start {o['wall_s']:.0f} s: the ring "
-        f"{o['offset_ppm']:+.1f} ppm at the preset, the corrected start's residual "
+    log(f"ten transistor cycles: wall {wall:.0f} s; open start {o['wall_s']:.0f} s: the open "
+        f"ring {o['offset_ppm']:+.1f} ppm from 800 MHz, the corrected start's residual "
         f"{(ten['f_open_hz'] / f_out - 1) * 1e6:+.1f} ppm (ck0 open before the first pair)")
     log(f"wall by part: block runs {t_blocks:.0f} s, settling run {r['wall_s']:.0f} s, "
         f"model step and readings {t_open - T0 - t_blocks - r['wall_s']:.0f} s, open start "

@@ -555,15 +555,15 @@ def run_open(c, band, end, points, tag="openstart"):
 
 
 def measure_open(w, vdd, points, vctl_preset, f_out, t_from=tloop.T_FOPEN):
-    """The transistor ring's offset at the preset from an open record: ck0's
-    frequency f_open over [t_from, end] (least squares on its rising edges,
-    cubic crossings) at the mean control vctl_open over the same edges;
-    Kvco is the slope of the band's table at the preset. The ring at the
-    preset runs f_open + Kvco (vctl_preset - vctl_open), and the control
-    that takes it to f_out is the preset plus
-    dv = (f_out - f_open) / Kvco + (vctl_open - vctl_preset).
-    The C2 node still relaxes from the ring's start in this window, which
-    the mean control accounts for."""
+    """The transistor ring's offset from an open record: ck0's frequency
+    f_open over [t_from, end] (least squares on its rising edges, cubic
+    crossings) and the mean control vctl_open over the same edges; Kvco is
+    the slope of the band's table at vctl_open. The correction of the
+    preset is dv = (f_out - f_open) / Kvco. The control's own drift in
+    the open deck (vctl_open against the preset) is left in f_open: the
+    ten-cycle run's open part repeats it (tt, run of 2026-12-22 07:03: a
+    correction that took it out left +57 ppm at the first pair, where the
+    drift explained +62)."""
     need = ["time", "v(ck0)", "v(xa.vcp)", "v(xa.vcn)"]
     missing = [k for k in need if k not in w]
     if missing:
@@ -575,18 +575,18 @@ def measure_open(w, vdd, points, vctl_preset, f_out, t_from=tloop.T_FOPEN):
     vctl = w["v(xa.vcp)"] - w["v(xa.vcn)"]
     vctl_open = ms.time_average(t, vctl, ck[0], ck[-1])
     try:
-        f_fit = lg.freq_at(points, vctl_preset)
+        f_fit = lg.freq_at(points, vctl_open)
         kvco = lg.lock_point(points, f_fit)[1]
     except lg.LoopError as exc:
-        raise ms.MeasureError(f"no Kvco at the preset {vctl_preset:+.4f} V: {exc}") from exc
-    f_preset = f_open + kvco * (vctl_preset - vctl_open)
-    if abs(f_preset / f_out - 1) > OPEN_MAX:
-        raise ms.MeasureError(f"the open ring runs {f_preset / 1e6:.3f} MHz at the preset, "
-                              f"more than {OPEN_MAX:.0%} from {f_out / 1e6:.1f} MHz")
+        raise ms.MeasureError(f"no Kvco at the open control {vctl_open:+.4f} V: {exc}") from exc
+    if abs(f_open / f_out - 1) > OPEN_MAX:
+        raise ms.MeasureError(f"the open ring runs {f_open / 1e6:.3f} MHz, more than "
+                              f"{OPEN_MAX:.0%} from {f_out / 1e6:.1f} MHz")
     return {"f_open_hz": f_open, "vctl_open": vctl_open, "vctl_preset": vctl_preset,
-            "kvco_hz_v": kvco, "f_preset_hz": f_preset, "f_fit_hz": f_fit,
-            "offset_ppm": (f_preset / f_out - 1) * 1e6,
-            "dv": (f_out - f_preset) / kvco, "cycles": int(ck.size - 1)}
+            "kvco_hz_v": kvco, "f_fit_hz": f_fit,
+            "offset_ppm": (f_open / f_out - 1) * 1e6,
+            "fit_offset_ppm": (f_open / f_fit - 1) * 1e6,
+            "dv": (f_out - f_open) / kvco, "cycles": int(ck.size - 1)}
 
 
 def corrected_preset(end, c1_nodes, dv):
@@ -793,8 +793,8 @@ def report_ten(r, f_out=N * F_REF):
 
 
 def report_open(r):
-    log(f"open start: ck0 {r['f_open_hz'] / 1e6:.5f} MHz over {r['cycles']} cycles at mean "
-        f"vctl {r['vctl_open']:+.5f} V (preset {r['vctl_preset']:+.5f} V); at the preset the "
-        f"ring runs {r['f_preset_hz'] / 1e6:.5f} MHz, {r['offset_ppm']:+.1f} ppm from 800 MHz "
-        f"(the fit says {r['f_fit_hz'] / 1e6:.5f} MHz); Kvco {r['kvco_hz_v'] / 1e6:.2f} MHz/V, "
+    log(f"open start: ck0 {r['f_open_hz'] / 1e6:.5f} MHz over {r['cycles']} cycles, "
+        f"{r['offset_ppm']:+.1f} ppm from 800 MHz, at mean vctl {r['vctl_open']:+.5f} V "
+        f"(preset {r['vctl_preset']:+.5f} V), where the fit says {r['f_fit_hz'] / 1e6:.5f} MHz "
+        f"({r['fit_offset_ppm']:+.1f} ppm); Kvco {r['kvco_hz_v'] / 1e6:.2f} MHz/V, "
         f"correction dv {r['dv'] * 1e3:+.3f} mV; wall {r['wall_s']:.0f} s")

@@ -574,14 +574,19 @@ def _open(offset_ppm, t_end=25e-9, preset=0.2577, relax=-2e-3, f_scale=1.0):
 @pytest.mark.parametrize("offset_ppm", [250.0, -300.0])
 def test_measure_open_known_answer(offset_ppm):
     r = split.measure_open(_open(offset_ppm), 1.8, TABLE, 0.2577, 800e6)
+    # the control over the window, 16 to 25 ns: 2 mV below the preset
+    # relaxing with 26 ns, its mean -0.912 mV, and the ring with it
+    relax = -2e-3 * 26e-9 * (np.exp(-16e-9 / 26e-9) - np.exp(-25e-9 / 26e-9)) / 9e-9
+    assert r["vctl_open"] == pytest.approx(0.2577 + relax, abs=0.02e-3)
     assert r["kvco_hz_v"] == pytest.approx(85.5e6, rel=1e-9)
-    assert r["offset_ppm"] == pytest.approx(offset_ppm, abs=1.0)
-    # the correction takes the ring at the preset to 800 MHz: -250 ppm of
-    # 800 MHz at 85.5 MHz/V is -2.339 mV
-    assert r["dv"] == pytest.approx(-offset_ppm * 800 / 85.5e6, abs=0.01e-3)
-    # the relaxing control is accounted for: the raw open frequency is off
-    assert r["vctl_open"] < 0.2577 - 0.5e-3
-    assert (r["f_open_hz"] / 800e6 - 1) * 1e6 < offset_ppm - 50
+    f_open = 800e6 * (1 + 1e-6 * offset_ppm) + 85.5e6 * relax
+    # (least squares on the edges against the time average: 2 kHz)
+    assert r["f_open_hz"] == pytest.approx(f_open, abs=2e3)
+    assert r["offset_ppm"] == pytest.approx((f_open / 800e6 - 1) * 1e6, abs=2.5)
+    # the correction takes the open ring to 800 MHz: at +250 ppm and a
+    # control 0.912 mV low, -2.339 + 0.912 mV
+    assert r["dv"] == pytest.approx((800e6 - r["f_open_hz"]) / 85.5e6, rel=1e-9)
+    assert r["dv"] == pytest.approx(-offset_ppm * 800 / 85.5e6 - relax, abs=0.03e-3)
 
 
 def test_measure_open_rejects_missing_short_or_far_records():
@@ -593,8 +598,9 @@ def test_measure_open_rejects_missing_short_or_far_records():
         split.measure_open(_open(250.0, t_end=19e-9), 1.8, TABLE, 0.2577, 800e6)
     with pytest.raises(MeasureError):
         split.measure_open(_open(250.0, f_scale=1.02), 1.8, TABLE, 0.2577, 800e6)
+    # a control outside the band's table: no Kvco
     with pytest.raises(MeasureError):
-        split.measure_open(w, 1.8, TABLE, 0.95, 800e6)
+        split.measure_open(_open(250.0, preset=0.95), 1.8, TABLE, 0.95, 800e6)
 
 
 def test_corrected_preset_moves_the_difference_only():
