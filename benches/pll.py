@@ -48,11 +48,12 @@ loop   The specification's split loop. Block runs for N = 16 alone (the
                          the PFD, as a share of the step
          start_ferr_pct  the transistor ring at the preset against 800 MHz
        open start     the same whole deck open (en low) to its pause at
-                      25 ns, from the settling run's end: ck0's frequency
-                      f_open from 16 ns and the mean vctl there give the
-                      correction dv = (800 MHz - f_open) / Kvco, Kvco the
-                      band table's slope at that vctl; dv goes to vcp, vcn
-                      and both C1 nodes differentially
+                      45 ns, from the settling run's end: ck0's frequency
+                      f_open from 16 ns (over whole fb periods of starts)
+                      and the mean vctl there give the correction dv =
+                      (800 MHz - f_open) / Kvco, Kvco the band table's
+                      slope at that vctl; dv goes to vcp, vcn and both C1
+                      nodes differentially
        ten cycles     the whole hipq_analog deck on transistors, started
                       from the corrected preset with fb kicked late by
                       HIPQ_KICK_PS (environment; default +35, a negative

@@ -33,12 +33,12 @@ T_CLOSE_MAX = 61.5e-9    # the close lands between 41.3 and 61.3 ns
 T_SETTLE = tloop.T_LOOP  # settling plus 40 reference cycles, as the whole loop
 CYCLES = 10              # the transistor run's closed reference cycles
 RSTN_RISE = 1e-9         # the transistor run's divider runs from here
-S_TEN = 25e-9            # its pause: ring settled since 16 ns, fb's first edge past
+S_TEN = 45e-9            # its pause: ring settled since 16 ns; 23 cycles from there give
+                         # a frequency whose starts cover a whole fb period (open_frequency)
 T_PAIR_MAX = S_TEN + 21.6e-9  # its first pair: 1.5 to 21.5 ns after the pause
 OFFSET = 35e-12          # the kick: the transistor run's first fb edge this late against
                          # the lock (the bench's default; benches/pll.py reads another)
 SIGN_MIN = 10e-12        # a smaller first error has no sign to judge
-RING_OPEN = 32e-9        # the ring's first window: the open cycles before the first pair
 RING_LAST = 4            # its later window: the last reference cycles of the ten
 # The least move of ck0's frequency between the two windows, in the kick's
 # direction: about a fifth of the pump's answer to a 35 ps kick over the
@@ -50,6 +50,7 @@ RING_MOVE_MIN = 20e-6
 # linear values take a 35 ps kick to under 5 ps in ten cycles
 PHASE_MIN = 5e-12
 OPEN_MAX = 0.01          # an open ring further than this from f_out has no correction
+OPEN_SPAN_MIN = 4        # least span (cycles) of an open frequency reading
 CORE = ("xbias", "xpfd", "xcp", "xlf")
 # gate capacitance of the ring's 01v8 control devices: toxe 4.23 nm
 COX = 3.9 * 8.854e-12 / 4.23e-9      # F/m2
@@ -556,7 +557,7 @@ def run_open(c, band, end, points, tag="openstart"):
 
 def measure_open(w, vdd, points, vctl_preset, f_out, t_from=tloop.T_FOPEN):
     """The transistor ring's offset from an open record: ck0's frequency
-    f_open over [t_from, end] (least squares on its rising edges, cubic
+    f_open over [t_from, end] (open_frequency on its rising edges, cubic
     crossings) and the mean control vctl_open over the same edges; Kvco is
     the slope of the band's table at vctl_open. The correction of the
     preset is dv = (f_out - f_open) / Kvco. The control's own drift in
@@ -570,10 +571,9 @@ def measure_open(w, vdd, points, vctl_preset, f_out, t_from=tloop.T_FOPEN):
         raise ms.MeasureError("the open record lacks " + ", ".join(missing))
     t = w["time"]
     ck = ms.crossings_cubic(t, w["v(ck0)"], vdd / 2, "rise")
-    ck = ck[ck >= t_from]
-    f_open = ms.edge_frequency(ck, t_from, t[-1], min_cycles=5)
+    f_open, e0, e1 = open_frequency(ck, t_from, t[-1])
     vctl = w["v(xa.vcp)"] - w["v(xa.vcn)"]
-    vctl_open = ms.time_average(t, vctl, ck[0], ck[-1])
+    vctl_open = ms.time_average(t, vctl, e0, e1)
     try:
         f_fit = lg.freq_at(points, vctl_open)
         kvco = lg.lock_point(points, f_fit)[1]
@@ -586,7 +586,7 @@ def measure_open(w, vdd, points, vctl_preset, f_out, t_from=tloop.T_FOPEN):
             "kvco_hz_v": kvco, "f_fit_hz": f_fit,
             "offset_ppm": (f_open / f_out - 1) * 1e6,
             "fit_offset_ppm": (f_open / f_fit - 1) * 1e6,
-            "dv": (f_out - f_open) / kvco, "cycles": int(ck.size - 1)}
+            "dv": (f_out - f_open) / kvco, "cycles": int(round((e1 - e0) * f_open))}
 
 
 def corrected_preset(end, c1_nodes, dv):
@@ -600,6 +600,21 @@ def corrected_preset(end, c1_nodes, dv):
     for k, sign in zip(keys, (1, -1, 1, -1)):
         out[k] = end[k] + sign * dv / 2
     return out
+
+
+def open_frequency(edges, t0, t1, n=N):
+    """ck0's frequency over the open cycles in [t0, t1]: span_frequency with
+    n starts (a whole fb period of them, so that the divider's pattern,
+    which repeats every n ring cycles, cancels) and the rest of the edges
+    as the span. Returns (Hz, first edge, last edge). Fewer than
+    n + OPEN_SPAN_MIN edges raise MeasureError."""
+    e = ms._edges("edges", edges)
+    e = e[(e >= t0) & (e <= t1)]
+    span = e.size - n
+    if span < OPEN_SPAN_MIN:
+        raise ms.MeasureError(f"{e.size} open cycles in [{t0:g}, {t1:g}], "
+                              f"need {n + OPEN_SPAN_MIN}")
+    return span_frequency(e, t0, span, n), float(e[0]), float(e[-1])
 
 
 def cycle_counts(clock_edges, fb_edges):
@@ -703,7 +718,8 @@ def measure_ten(w, vdd, points, c1_nodes, c1, c2, pe_lock, f_ref=F_REF, n=N,
     lock (pe_lock: the settling run's static offset), at the pump (the
     first cycle's filter charge and C1's move) and at the ring (ck0's
     frequency over the last RING_LAST reference cycles against the open
-    cycles before the first pair, and fb - ref after `cycles` cycles); and
+    cycles from tloop.T_FOPEN to the first pair, and fb - ref after
+    `cycles` cycles); and
     the reference spur, power and ring frequency over the `cycles`
     reference cycles from the first pair at the PFD."""
     need = ["time", "v(ck0)", "v(ref)", "v(fb)", "v(en)", "v(xa.vcp)", "v(xa.vcn)",
@@ -742,10 +758,9 @@ def measure_ten(w, vdd, points, c1_nodes, c1, c2, pe_lock, f_ref=F_REF, n=N,
     r["dq_c"], r["dc1_v"] = correction(t, vctl, vctl_c1, c1, c2, t_a, t_b)
     r["pump_errors"] = sign_errors(r["offset_s"], r["dq_c"], r["dc1_v"])
     # the ring: the open cycles before the first pair, the last cycles
-    t_open = max(tloop.T_FOPEN, t_a - RING_OPEN)
     ck_c = ms.crossings_cubic(t, w["v(ck0)"], vh, "rise")
-    r["f_open_hz"] = ms.edge_frequency(ck_c, t_open, t_a, min_cycles=5)
-    r["vctl_open"] = ms.time_average(t, vctl, t_open, t_a)
+    r["f_open_hz"], e0, e1 = open_frequency(ck_c, tloop.T_FOPEN, t_a, n)
+    r["vctl_open"] = ms.time_average(t, vctl, e0, e1)
     r["f_fit_open_hz"] = lg.freq_at(points, r["vctl_open"], extrapolate=True)
     r["f_last_hz"] = span_frequency(ck_c, t1 - RING_LAST / f_ref - 0.5 / f_out,
                                     n * (RING_LAST - 1), n)

@@ -443,9 +443,11 @@ def test_measure_ten_known_answers():
         abs(_f(r["vctl_mean"]) / r["f_ring_hz"] - 1) * 100, rel=1e-6)
 
 
-def test_measure_ten_with_the_bench_s_short_open_part():
-    # the close at 25.5 ns: the open window from 16 ns on, 200 ppm fast
-    w, vdd = _ten(t_close=25.5e-9, e_open=200e-6)
+@pytest.mark.parametrize("t_close", [25.5e-9, split.S_TEN + 0.5e-9])
+def test_measure_ten_with_the_bench_s_open_part(t_close):
+    # the open window from 16 ns to the first pair, 200 ppm fast; a close
+    # 0.5 ns after the pause is the earliest the bench makes
+    w, vdd = _ten(t_close=t_close, e_open=200e-6)
     r = _measure(w, vdd)
     assert (r["f_open_hz"] / 800e6 - 1) == pytest.approx(200e-6, abs=1e-6)
     assert r["ring_move"] == pytest.approx(100e-6, abs=1e-6)
@@ -557,36 +559,53 @@ def test_measure_ten_rejects_missing_or_short_input():
 
 # --- the open start -----------------------------------------------------------------------
 
-def _open(offset_ppm, t_end=25e-9, preset=0.2577, relax=-2e-3, f_scale=1.0):
+def _open(offset_ppm, t_end=split.S_TEN, preset=0.2577, relax=-2e-3, f_scale=1.0,
+          pattern=0.0):
     """An open record: vctl relaxes from preset + relax to the preset with
     26 ns (the C2 node after the ring's start), and the ring follows it at
-    the table's slope, offset_ppm from 800 MHz at the preset."""
+    the table's slope, offset_ppm from 800 MHz at the preset; `pattern` s
+    of phase pattern repeating every 16 ring cycles (the divider's)."""
     t = np.arange(0, t_end + 1e-15, 5e-12)
     vctl = preset + relax * np.exp(-t / 26e-9)
     kvco = (812.2e6 - 778.0e6) / 0.4
     f = f_scale * (800e6 * (1 + 1e-6 * offset_ppm) + kvco * (vctl - preset))
     phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    phase = phase + pattern * 800e6 * np.sin(2 * np.pi * phase / 16)
     # rising through vdd/2 at each whole cycle
     ck = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
     return {"time": t, "v(ck0)": ck, "v(xa.vcp)": 0.9 + vctl / 2, "v(xa.vcn)": 0.9 - vctl / 2}
 
 
+def _relax_mean(t0, t1, relax=-2e-3):
+    return relax * 26e-9 * (np.exp(-t0 / 26e-9) - np.exp(-t1 / 26e-9)) / (t1 - t0)
+
+
 @pytest.mark.parametrize("offset_ppm", [250.0, -300.0])
-def test_measure_open_known_answer(offset_ppm):
-    r = split.measure_open(_open(offset_ppm), 1.8, TABLE, 0.2577, 800e6)
-    # the control over the window, 16 to 25 ns: 2 mV below the preset
-    # relaxing with 26 ns, its mean -0.912 mV, and the ring with it
-    relax = -2e-3 * 26e-9 * (np.exp(-16e-9 / 26e-9) - np.exp(-25e-9 / 26e-9)) / 9e-9
-    assert r["vctl_open"] == pytest.approx(0.2577 + relax, abs=0.02e-3)
+@pytest.mark.parametrize("pattern", [0.0, 2e-12])
+def test_measure_open_known_answer(offset_ppm, pattern):
+    w = _open(offset_ppm, pattern=pattern)
+    r = split.measure_open(w, 1.8, TABLE, 0.2577, 800e6)
+    # the control over the window, 16 to 45 ns: 2 mV below the preset
+    # relaxing with 26 ns, its mean -0.73 mV, and the ring with it
+    relax = _relax_mean(16e-9, 45e-9)
+    assert r["vctl_open"] == pytest.approx(0.2577 + relax, abs=0.05e-3)
     assert r["kvco_hz_v"] == pytest.approx(85.5e6, rel=1e-9)
-    f_open = 800e6 * (1 + 1e-6 * offset_ppm) + 85.5e6 * relax
-    # (least squares on the edges against the time average: 2 kHz)
-    assert r["f_open_hz"] == pytest.approx(f_open, abs=2e3)
-    assert r["offset_ppm"] == pytest.approx((f_open / 800e6 - 1) * 1e6, abs=2.5)
+    # (the span's weight against the time average's: 1.1 kHz)
+    f_open = 800e6 * (1 + 1e-6 * offset_ppm) + 85.5e6 * (r["vctl_open"] - 0.2577)
+    assert r["f_open_hz"] == pytest.approx(f_open, abs=1.5e3)
+    assert r["offset_ppm"] == pytest.approx((f_open / 800e6 - 1) * 1e6, abs=1.5)
     # the correction takes the open ring to 800 MHz: at +250 ppm and a
-    # control 0.912 mV low, -2.339 + 0.912 mV
+    # control 0.73 mV low, -2.339 + 0.73 mV
     assert r["dv"] == pytest.approx((800e6 - r["f_open_hz"]) / 85.5e6, rel=1e-9)
     assert r["dv"] == pytest.approx(-offset_ppm * 800 / 85.5e6 - relax, abs=0.03e-3)
+    if pattern:
+        # the divider's pattern cancels; a least-squares slope over the
+        # same edges reads it
+        plain = split.measure_open(_open(offset_ppm), 1.8, TABLE, 0.2577, 800e6)
+        assert r["f_open_hz"] == pytest.approx(plain["f_open_hz"], abs=20)
+        ck = split.ms.crossings(w["time"], w["v(ck0)"], 0.9, "rise")
+        lsq = split.ms.edge_frequency(ck, 16e-9, 45e-9)
+        assert abs(lsq - r["f_open_hz"]) > 1e3
 
 
 def test_measure_open_rejects_missing_short_or_far_records():
@@ -594,8 +613,9 @@ def test_measure_open_rejects_missing_short_or_far_records():
     with pytest.raises(MeasureError):
         split.measure_open({k: v for k, v in w.items() if k != "v(xa.vcn)"}, 1.8, TABLE,
                            0.2577, 800e6)
+    # 15 open cycles from 16 ns: fewer than a fb period and 4
     with pytest.raises(MeasureError):
-        split.measure_open(_open(250.0, t_end=19e-9), 1.8, TABLE, 0.2577, 800e6)
+        split.measure_open(_open(250.0, t_end=35e-9), 1.8, TABLE, 0.2577, 800e6)
     with pytest.raises(MeasureError):
         split.measure_open(_open(250.0, f_scale=1.02), 1.8, TABLE, 0.2577, 800e6)
     # a control outside the band's table: no Kvco
