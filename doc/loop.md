@@ -13,7 +13,9 @@ in its place:
   and the transistor ring's measured start frequency error, for 2.2 us after
   the close;
 - **ten reference cycles on transistors alone**: the whole hipq_analog deck,
-  started in lock from the settling run's end.
+  started from the settling run's end with the control corrected for the
+  transistor ring's own offset (read in a short open run of the same deck),
+  so that a kick of fb against the lock is the one disturbance.
 
 Each figure comes from one of the two runs, and the bench's log names the
 run beside each figure. The whole transistor loop stays as `make loop-full`
@@ -25,10 +27,10 @@ run beside each figure. The whole transistor loop stays as `make loop-full`
 | agree_err_pct | model_agreement | settling run | the largest difference of the model's step case (same band, control, first phase error and start frequency error) and this run's fb - ref at the PFD, a value a reference cycle, as a share of the step (hipq.modelrun.agreement) |
 | start_ferr_pct | (printed) | settling run's start | the transistor ring at the preset control (the divider's block run, the divider running on cdiv) against 800 MHz; the settling run's ring and the model start at that frequency |
 | count_errors | count_errors | ten cycles | fb periods after the close whose count of ck0's rising edges is not 16 |
-| sign_errors | sign_errors | ten cycles | of the filter's differential charge (C2 times the move of vcp - vcn, plus C1 times the move of C1's differential voltage) and of C1's move over the first reference cycle, those whose sign is not that of the first fb - ref less the settling run's lock offset |
-| ref_spur_dbc | ref_spur | ten cycles | the larger 50 MHz sideband of ck0 over the ten reference cycles from the first pair at the PFD |
+| sign_errors | sign_errors | ten cycles | the failed checks of four. At the pump: the filter's differential charge (C2 times the move of vcp - vcn, plus C1 times the move of C1's differential voltage) and C1's move over the first reference cycle, each without the sign of the first fb - ref less the settling run's lock offset (the kick). At the ring: ck0's frequency over the last 4 of the ten cycles against the open cycles from 16 ns to the first pair, moved by less than 20 ppm in the direction that takes the kick away; fb - ref after ten cycles less the lock offset, not at least 5 ps smaller in magnitude than the kick |
+| ref_spur_dbc | ref_spur | ten cycles | the larger 50 MHz sideband of ck0 over the ten reference cycles from the first pair at the PFD, after the edges' slow phase trend (a cubic) is removed (hipq.measure.detrend_edges) |
 | power_mw | power | ten cycles | the six analog supplies over the same ten cycles |
-| fit_ferr_pct | fit_freq | ten cycles | the fitted band's frequency at the mean control voltage of the ten cycles against ck0's frequency over them |
+| fit_ferr_pct | fit_freq | ten cycles | the fitted band's frequency at the mean control voltage of the ten cycles against ck0's frequency over them (the mean span of 144 cycles from 16 consecutive edges, so the pump's pattern in each reference cycle cancels) |
 
 ## The block runs
 
@@ -122,63 +124,130 @@ transistors, the lane loads, the reference through kit inverters) with the
 filter's nodes preset to the settling run's end: vcp, vcn and the two C1
 nodes, time averages over its last 20 reference cycles. The band is the
 settling run's. The ring starts from its kick, the divider is released at
-1 ns and runs on. At 25 ns the run pauses: ck0's period since 16 ns gives
-the fb edges ahead, the reference is moved so that the first fb edge at
-least 1.5 ns ahead comes after its ref edge by the settling run's lock
-offset (its mean fb - ref over the last 20 cycles) plus 35 ps, and en rises
-0.3 ns after the edges before that pair. The run stops ten reference cycles
-after the pair. Judging the correction's sign against the lock offset, not
-against zero, keeps the pump's own static offset out of it: at ss_hot and
-ff_cold the settling run locks with fb 49 and 51 ps late.
+1 ns and runs on, en stays low until the close.
 
-The readings are hipq.split.measure_ten, with tests on synthetic records
-(known counts, a period of 15 and of 17, both signs of the correction,
-known power and spur, missing or short records).
+**The open start.** The transistor ring runs 0.02 to 0.04 % from the fit
+in this deck, which over ten cycles drifts the phase by more than the kick
+(HIPQ design review, U2). A run of the same deck from the same preset goes
+open to the pause at 45 ns (hipq.split.open_deck). ck0's frequency f_open
+from 16 ns (the ring settled from its kick) and the mean vctl over the same
+edges give the correction
 
-## Results (runs of 2026-12-21)
+    dv = (N x 50 MHz - f_open) / Kvco
 
-`signoff sim signoff/hipq.toml loop --corner C` at each corner on this
-machine, the ring extracted from its layout and the other blocks
-schematic, with six to eight other simulations running (load about 7 on 8
-cores): tt started 18:02, ss_hot 18:06, ff_cold 18:24. Each figure names
-its run.
+with Kvco the fitted band's slope at that vctl (hipq.split.measure_open).
+dv goes to the preset differentially: vcp and C1's plus side up by dv/2,
+vcn and C1's minus side down by dv/2, the common mode unchanged. Every open
+frequency is the mean time of a span of cycles from each of 16 consecutive
+rising edges (hipq.split.open_frequency): the divider puts a phase pattern
+on ck0 that repeats every 16 ring cycles, and a least squares slope over a
+few cycles reads it as frequency (failure note
+loop-split-open-window-pattern). The control's own drift with en low
+(0.5 mV in 45 ns at tt) stays in f_open, since the ten-cycle run's open
+part repeats it (failure note loop-split-open-correction-drift).
 
-| figure | run | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| band (calibration can choose), preset vctl | block runs | 27 (27), +0.2577 V | 31 (31; some counts ended in calibration failure under the check as it stood before the end-code rule; none now, CI of 2026-12-21 23:47), +0.4374 V | 19 (19, 20), +0.5633 V |
-| start_ferr_pct: the transistor ring at the preset against 800 MHz | settling run's start (block runs) | +0.0032 | +0.0186 | +0.0398 |
-| first fb - ref at the PFD | settling run | +1000.6 ps | +1005.3 ps | +997.7 ps |
-| settled (lock error under 30 ps from then on) | settling run | 0.66 us after the close | 0.76 us | 0.84 us |
-| lock_err_ps (max 30) | settling run | 2.290 | 4.587 | 2.950 |
-| static offset, drift over the last 20 cycles | settling run | +9.3 ps, +4.2 ps | +48.5 ps, +8.3 ps | +50.9 ps, +5.4 ps |
-| up / dn width at the pump, last 20 cycles | settling run | 225 / 211 ps | 321 / 262 ps | 218 / 158 ps |
-| agree_err_pct (max 20) | settling run and the model's step | 6.84 | 11.76 | 11.16 |
-| first fb - ref, against the settling run's lock | ten cycles | +45.6 ps, +36.3 ps | +82.3 ps, +33.7 ps | +88.0 ps, +37.0 ps |
-| fb - ref after ten cycles | ten cycles | +5.4 ps | +76.0 ps | +64.2 ps |
-| count_errors (max 0): ck0 cycles per fb period | ten cycles | 0 (16 in each of 10) | 0 (16 in each of 10) | 0 (16 in each of 10) |
-| sign_errors (max 0): first cycle's filter charge, C1's move | ten cycles | 0 (+3.91 fC, +71.4 uV) | 0 (+2.04 fC, +19.0 uV) | 0 (+3.21 fC, +81.9 uV) |
-| ref_spur_dbc (max -32) | ten cycles | -49.15 | -59.93 | -52.75 |
-| power_mw (max 20 at tt) | ten cycles | 16.501 | 15.854 | 17.506 |
-| fit_ferr_pct (max 0.1) | ten cycles | 0.0260 | 0.0203 | 0.0147 |
+**The ten cycles.** At 45 ns the ten-cycle run pauses: ck0's period since
+16 ns gives the fb edges ahead, the reference is moved so that the first fb
+edge at least 1.5 ns ahead comes after its ref edge by the settling run's
+lock offset (its mean fb - ref over the last 20 cycles) plus the kick, and
+en rises 0.3 ns after the edges before that pair. The run stops ten
+reference cycles after the pair. The kick is +35 ps (fb late); the bench
+takes another from the environment, `HIPQ_KICK_PS=-35 signoff sim
+signoff/hipq.toml loop --corner tt` (20 to 200 ps either way), which CI
+does not set. Judging the correction against the lock offset, not against
+zero, keeps the pump's own static offset out of it: at ss_hot and ff_cold
+the settling run locks with fb 49 and 51 ps late.
 
-Power by block over the ten cycles at tt, mW: qbuf with the lane loads
-13.740, ring 2.074, divider 0.339, pump 0.185, bias 0.116, PFD 0.047. The
-whole loop at tt read 16.503 mW over its last 40 cycles (below): the ten
-cycles started in lock read the same power.
+**What sign_errors counts.** The pump's two first-cycle checks (the
+filter's charge and C1's move, each of the kick's sign) show a pump of the
+right polarity, which the settling run on the same pump already shows. The
+ring, the one block that the settling run replaces, is judged by two more:
 
-The spur over ten cycles reads higher than the whole loop's over 40 cycles
-in lock (-67.2 dBc at tt): the ten cycles hold the correction of the 35 ps
-offset, whose phase ramp leaks into the 50 MHz sidebands of a 200 ns
-window. The settling run locks with fb later than the whole loop does
-(+9.3 against -13.0 ps at tt, run below); its fb edge comes from kit
-inverters rather than the divider's output stage, but what moves the
-offset was not separated. At ss_hot and ff_cold the settling run's pump needs up
-pulses about 60 ps wider than dn in lock, and C1 still relaxes toward the
-control node with the filter's zero (about 1 us) at the run's end (drift
-+8.3 ps over the last 20 cycles at ss_hot); the lock error holds that
-drift. In the ten cycles at ss_hot fb - ref first grows to +90.2 ps: the
-transistor ring runs 0.033 % below the fit at the preset there (open,
-en low), and the pump takes three cycles to turn it.
+- ck0's frequency must move in the direction that takes the kick away (up
+  for fb late) by at least 20 ppm, from the open cycles before the first
+  pair (16 ns to 0.5 ns before the pair, with the pump still idle) to the
+  last 4 of the ten cycles (span frequency over whole reference cycles, so
+  the pump's pattern in each cycle cancels). The loop's linear values
+  (Icp 28.6 uA, R 29.5 kOhm, C1 26 pF, C2 0.87 pF, Kvco 70 to 110 MHz/V)
+  give 90 to 120 ppm for a 35 ps kick over those cycles; a ring that does
+  not move reads 0 and counts an error;
+- fb - ref after ten cycles, less the lock offset, must be at least 5 ps
+  smaller in magnitude than the kick.
+
+Each miss counts one. The readings are hipq.split.measure_ten, with tests
+on synthetic records (tests/test_split.py): known counts, a period of 15
+and of 17, both signs of the kick, a ring of the wrong sign (two errors,
+or one where its own offset takes the phase back), a ring that does not
+move or moves 15 ppm (one where its offset takes the phase back, two where
+nothing does), known power and spur, missing or short records; the open
+reading's known answer with and without a divider pattern.
+
+## Results (runs of 2026-12-22)
+
+`signoff sim signoff/hipq.toml loop --corner C --out build/loop-C` on
+commit 8722aea (schematic blocks, the ring extracted from its layout), one
+at a time with no other run of this bench: tt started 07:31 (238 s),
+ss_hot 07:41 (200 s), ff_cold 09:36 (300 s); the negative kick at tt
+(`HIPQ_KICK_PS=-35`) started 09:56 (242 s). The machine's load was low
+(0.2 before the ff_cold run) but not logged for each run. Every row is met.
+
+| figure | run | tt | ss_hot | ff_cold | tt, kick -35 ps |
+|---|---|---|---|---|---|
+| band, settled vctl | settling run | 27, +0.25718 V | 31, +0.43497 V | 19 (19, 20), +0.55897 V | as tt |
+| start_ferr_pct | block runs | 0.0011 | 0.0147 | 0.0434 | 0.0011 |
+| lock_err_ps (max 30) | settling run | 2.283 | 4.535 | 3.016 | 2.283 |
+| agree_err_pct (max 20) | settling run, model | 6.80 | 11.51 | 11.23 | 6.80 |
+| lock offset | settling run | +9.30 ps | +49.08 ps | +50.69 ps | +9.30 ps |
+| open ring against 800 MHz, against the fit | open start | -261.4, -303.7 ppm | -444.5, -368.0 ppm | -197.1, +209.2 ppm | as tt |
+| Kvco, correction dv | open start | 85.44 MHz/V, +2.447 mV | 68.16 MHz/V, +5.217 mV | 81.29 MHz/V, +1.940 mV | as tt |
+| open start's wall time | open start | 19 s | 14 s | 27 s | 17 s |
+| residual: ck0 open before the first pair | ten cycles | +42.3 ppm | +35.3 ppm | -15.4 ppm | +38.0 ppm |
+| first fb - ref, against the lock | ten cycles | +44.3, +35.0 ps | +82.2, +33.1 ps | +86.3, +35.7 ps | -24.7, -34.0 ps |
+| pump: first cycle's charge, C1's move | ten cycles | +3.80 fC, +71.7 uV | +1.93 fC, +22.0 uV | +2.93 fC, +76.1 uV | -1.66 fC, -34.4 uV |
+| ring's move, last 4 cycles against the open ones | ten cycles | +57.9 ppm | +191.1 ppm | +80.1 ppm | -78.9 ppm |
+| fb - ref after ten cycles, against the lock | ten cycles | -10.6, -19.9 ps | +24.0, -25.1 ps | +48.9, -1.8 ps | -4.1, -13.4 ps |
+| count_errors (max 0) | ten cycles | 0 | 0 | 0 | 0 |
+| sign_errors (max 0) | ten cycles | 0 | 0 | 0 | 0 |
+| ref_spur_dbc (max -32), detrended | ten cycles | -77.80 | -78.14 | -75.29 | -74.90 |
+| ref_spur_dbc, make loop-full (below) | whole loop, last 40 cycles | -71.03 | -85.06 | -68.59 | |
+| power_mw (max 20 at tt) | ten cycles | 16.502 | 15.857 | 17.509 | 16.497 |
+| fit_ferr_pct (max 0.1) | ten cycles | 0.0328 | 0.0247 | 0.0153 | 0.0359 |
+
+The open start moves the ten cycles' start from 197 to 445 ppm off 800 MHz
+to 15 to 42 ppm, 3 to 8 ps of drift over the ten cycles against the 35 ps
+kick. What is left at tt is the table's Kvco: in the same window of the two
+records (16 to 45 ns) the ring moved by 97.1 MHz/V of the preset's move,
+against the table's 85.44, so a correction by the table falls 12 % short.
+
+The phase check is the tighter of the ring's two: the settling run locks
+with fb later than the transistors do (tt +9.3 against -12.9 ps, ss_hot
++49.1 against +30.8, ff_cold +50.7 against +36.0 in make loop-full), so the
+ten cycles go toward their own lock, past the settling run's. At ss_hot fb
+- ref ended 25.1 ps from the settling run's lock, 3 ps inside the 28.1 ps
+the check allows; with the kick of the other sign at ss_hot that offset
+would help, and it was not run.
+
+The spurs of the ten cycles and of the whole loop differ by 6.7 to 6.9 dB
+(either way). Both lie at 0.03 to 0.1 ps of phase modulation, where the
+reading moves by that much with the window and the detrend's order (a
+development reading of the same records: the ten cycles at tt read -70.6,
+-73.9, -81.3 and -75.0 dBc with a trend of order 1, 2, 3 and 5; the whole
+loop at ss_hot -85.1 over its last 40 cycles and -93.3 over its last 10).
+Both are 36 to 53 dB under the row's -32 dBc. Before the detrend the ten
+cycles read -49.4 / -59.9 / -53.8 dBc (CI, below): the leak of their phase
+drift (failure note loop-split-spur-window-leak).
+
+### The runs of 2026-12-21 (before the open start and the detrend)
+
+The same bench before these changes (started in lock from the settling
+run's end without a correction, fb 35 ps late, spur without the detrend;
+runs of 18:02, 18:06 and 18:24 with six to eight other simulations) read
+at tt / ss_hot / ff_cold: ref_spur_dbc -49.15 / -59.93 / -52.75, fb - ref
+after ten cycles +5.4 / +76.0 / +64.2 ps, power 16.501 / 15.854 / 17.506 mW,
+fit_ferr_pct 0.0260 / 0.0203 / 0.0147, and sign_errors 0 on the pump's two
+checks alone. Power by block over the ten cycles at tt, mW: qbuf with the
+lane loads 13.740, ring 2.074, divider 0.339, pump 0.185, bias 0.116, PFD
+0.047.
 
 ### CI's figures, and the lock transient
 
@@ -190,7 +259,8 @@ ff_cold: lock_err_ps 2.283 / 4.535 / 3.016 and agree_err_pct 6.80 / 11.51
 / 11.23 (settling run); start_ferr_pct 0.0011 / 0.0147 / 0.0434 (block
 runs); ref_spur_dbc -49.44 / -59.88 / -53.84, power_mw 16.501 / 15.854 /
 17.507, fit_ferr_pct 0.0290 / 0.0230 / 0.0158, count_errors and
-sign_errors 0 (ten cycles).
+sign_errors 0 (ten cycles). Those runs predate the open start and the
+spur's detrend.
 
 ![lock transient, tt](plots/lock_tt.png)
 
@@ -204,14 +274,25 @@ now draws it from the settling run.
 
 ### Wall time
 
-Measured on this machine with the load of the Results runs above (the
-bench's own log):
+The bench's own log by part ("wall by part"), the runs of 2026-12-22 on
+8722aea (load low) against those of 2026-12-21 (load about 7 on 8 cores):
 
-| corner | block runs | settling run | ten cycles | whole bench |
-|---|---|---|---|---|
-| tt | 256 s | 256 s | 382 s | 895 s (15.0 min) |
-| ss_hot | 244 s | 249 s | 284 s | 779 s (13.0 min) |
-| ff_cold | 409 s | 307 s | 499 s | 1216 s (20.3 min) |
+| corner, run | block runs | settling run | open start | ten cycles | whole bench |
+|---|---|---|---|---|---|
+| tt, 2026-12-22 07:31 | 58 s | 60 s | 19 s | 101 s | 238 s |
+| ss_hot, 07:41 | 55 s | 56 s | 14 s | 74 s | 200 s |
+| ff_cold, 09:36 | 78 s | 66 s | 27 s | 129 s | 300 s |
+| tt, kick -35 ps, 09:56 | 56 s | 58 s | 17 s | 110 s | 242 s |
+| tt, 2026-12-21 18:02 | 256 s | 256 s | | 382 s | 895 s |
+| ss_hot, 18:06 | 244 s | 249 s | | 284 s | 779 s |
+| ff_cold, 18:24 | 409 s | 307 s | | 499 s | 1216 s |
+
+The open start (45 ns of the whole deck) costs 14 to 27 s here, 7 to 9 %
+of the bench; the ten cycles grew by 20 ns with the later pause (263 ns
+simulated at tt, 243 ns before). At the load of the runs of 2026-12-21,
+about four times slower, the open start would take about 1 to 2 minutes
+a corner (an estimate, not a run), which CI's time (near its 45-minute
+cap) must carry.
 
 An earlier ff_cold run of the same decks (17:41, before its open-part
 frequency reading was mended) took 22.0 minutes, and a rerun at tt after
