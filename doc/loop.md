@@ -323,43 +323,42 @@ build/loop-full/CORNER.log (`make -j3 loop-full` runs the three at once).
 The sections below say what the run does, what it measured and what it
 costs.
 
-`make -j3 loop-full` was run on commit 4f820f7 (2026-12-21, started
-22:27, the three corners at once in a clean clone, with two to five other
-simulations on the machine, load 4 to 9 on 8 cores). Each corner exited 0;
-its wall time is its own log's (build/loop-full/CORNER.log):
+`make -j3 loop-full` was run on commit 64e7b2f (the spur's detrend) in a
+worktree of its own, started 2026-12-22 06:57:54, the three corners at once
+with up to two other simulations on the machine. Each corner exited 0; its
+wall time is its own log's (build/loop-full/CORNER.log). Cells: bias
+1dd228ba33, pfd eb309f7c16, cp 66838bfae3, lf 8d7cc55245, ring 48a357b197,
+qbuf f8bbb77156, div cb91048156 (hipq_analog 011819cb66).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band (calibration can choose), preset vctl | 27 (27), +0.2577 V | 31 (31), +0.4376 V | 19 (19, 20), +0.5630 V |
-| start_ferr_pct | +0.0056 | -0.0086 | +0.0604 |
-| settled (lock error under 30 ps from then on) | 0.86 us after the close | 1.18 us | 1.20 us |
-| lock_err_ps (max 30), last 20 cycles | 1.709 | 3.808 | 5.018 |
-| static offset, drift over the last 20 cycles | -13.00 ps, +1.91 ps | +29.58 ps, +5.99 ps | +35.90 ps, +4.78 ps |
-| ref_spur_dbc (max -32), last 40 cycles | -67.61 | -68.68 | -66.23 |
-| power_mw (max 20 at tt), last 40 cycles | 16.503 | 15.858 | 17.509 |
-| fit_ferr_pct | 0.0301 | 0.0320 | 0.0153 |
-| agree_err_pct (max 20), the model's step against this run | 5.79 | 12.52 | 11.28 |
-| block runs (the bank's window points for N = 16, the chosen band's 40-cycle runs with the divider running, filter, pump, PFD, divider) | 311 s | 286 s | 574 s |
-| transistor run, 2.282 us | 2209 s (97 s per 100 ns) | 1693 s (74 s per 100 ns) | 2738 s (120 s per 100 ns) |
-| whole bench | 2525 s (42 min) | 1983 s (33 min) | 3317 s (55 min) |
+| band (calibration can choose), preset vctl | 27 (27), +0.2573 V | 31 (31), +0.4367 V | 19 (19, 20), +0.5635 V |
+| start_ferr_pct | +0.0025 | -0.0173 | +0.0691 |
+| settled (lock error under 30 ps from then on) | 0.80 us after the close | 1.18 us | 1.20 us |
+| lock_err_ps (max 30), last 20 cycles | 1.605 | 3.424 | 5.163 |
+| static offset, drift over the last 20 cycles | -12.94 ps, +0.78 ps | +30.77 ps, +5.32 ps | +36.04 ps, +4.42 ps |
+| ref_spur_dbc (max -32), last 40 cycles, detrended | -71.03 | -85.06 | -68.59 |
+| power_mw (max 20 at tt), last 40 cycles | 16.504 | 15.858 | 17.509 |
+| fit_ferr_pct | 0.0336 | 0.0396 | 0.0203 |
+| agree_err_pct (max 20), the model's step against this run | 5.69 | 12.33 | 11.39 |
+| block runs | 118 s | 115 s | 200 s |
+| transistor run, 2.28 us | 1116 s | 819 s | 1448 s |
+| whole bench | 1237 s (21 min) | 936 s (16 min) | 1651 s (28 min) |
 
 Every figure is the whole transistor loop's (schematic blocks, the ring
-extracted from its layout) except agree_err_pct, which sets the model's
-step response against it. Power at tt by block: qbuf with the lane loads
-13.738 mW, ring 2.074, divider 0.339, pump 0.190, bias 0.116, PFD 0.047.
-Each corner meets lock, spur and power as the split runs do (Results,
-above); the whole loop's spur over 40 cycles in lock reads 8 to 18 dB below
-the ten cycles' (the ten cycles carry the correction of their 35 ps start
-offset). The transistor run at ff_cold took 46 minutes at this load and
-the bench 55: past the 30 minutes a corner after which the specification
-allows the split loop, as the split's reason says. The bench's `minutes`
-(300) is more than five times the longest run here. These runs predate
-the fit's present ring points (5 cycles after 2, each point its own run;
-doc/model.md, "The ring's points"), which dropped the chosen band's
-40-cycle runs; `make loop-full` was not run again after that change. An earlier
-`make loop-full-tt` (18:24, before the pump's ties were changed, six to
-eight other simulations) took 4379 s and read lock_err_ps 2.292,
-ref_spur_dbc -67.22, power_mw 16.503, agree_err_pct 5.74.
+extracted) except agree_err_pct. Power at tt by block: qbuf with the lane
+loads 13.738 mW, ring 2.074, divider 0.339, pump 0.190, bias 0.116, PFD
+0.047. The same spurs read without the detrend (a development reading of
+the same records) -68.2 / -69.7 / -64.8 dBc, as the run of 4f820f7 below
+read; the detrend takes the loop's last settling out of the 40 cycles.
+The split runs' spurs are set against these in Results. The bench's
+`minutes` (300) is more than ten times the longest run here.
+
+The run before, on commit 4f820f7 (2026-12-21, started 22:27, load 4 to 9),
+read lock_err_ps 1.709 / 3.808 / 5.018, ref_spur_dbc -67.61 / -68.68 /
+-66.23 (no detrend), power_mw 16.503 / 15.858 / 17.509, agree_err_pct 5.79
+/ 12.52 / 11.28, and took 2525 / 1983 / 3317 s for the whole bench with the
+chosen band's 40-cycle runs that the fit has since dropped.
 
 ### The deck
 
