@@ -36,7 +36,8 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = r"^{name} = (?P<value>[-+0-9.eE]+|nan|inf)\s*$"
 LOG_LINES = {
     # loop bench, the ten transistor cycles (hipq.split.report_ten)
-    "power_by_block": r"^ten transistor cycles: spur \S+ dBc; power (?P<blocks>.+) mW; total (?P<total>[-0-9.]+) mW$",
+    "power_by_block": r"^ten transistor cycles: spur \S+ dBc \(slow phase trend removed\); power (?P<blocks>.+) mW; "
+                      r"total (?P<total>[-0-9.]+) mW$",
     # jitter bench, one line a band it estimates (benches/jitter.py)
     "jitter_sources": r"^loop: unity gain at (?P<fc>[0-9.]+) MHz; rj (?P<rj>[0-9.]+) ps rms, "
                       r"10 kHz to 25 MHz; alone: (?P<sources>.+)$",
