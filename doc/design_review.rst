@@ -485,6 +485,83 @@ Severity:
      - Read at the next review.
      - The results were read against CI line by line. This table replaces
        the two earlier review files.
+   * - U1
+     - The ten-cycle run's spur read its own phase drift: fb - ref moved 30
+       to 60 ps over the 200 ns window, and a rectangular transform of the
+       edges put that ramp into the 50 MHz sidebands (a noiseless 800 MHz
+       clock with a 40 ps ramp read -49.9 dBc). CI's -49.4 / -59.9 / -53.8
+       dBc were that leak; a real spur below about -50 dBc was invisible.
+     - medium
+     - ``hipq.measure.ref_spur_dbc`` removes the edges' slow phase trend (a
+       cubic fit of the edge-time deviations over the window) before the
+       sidebands are taken (``doc/failures/loop-split-spur-window-leak.md``).
+     - Loop bench row ref_spur. ``tests/test_measure.py``: a pure ramp
+       reads below -100 dBc; a planted 50 MHz phase modulation reads
+       20 log10(beta/2) within 0.5 dB alone and on a 60 ps ramp; a garbled
+       or short record fails.
+     - Met. CI: @U1@. Loop bench (8722aea, schematic blocks, extracted
+       ring): -77.80 / -78.14 / -75.29 dBc; ``make loop-full`` (64e7b2f):
+       -71.03 / -85.06 / -68.59 dBc. The 6.7 to 6.9 dB between them is
+       explained in ``doc/loop.md`` (Results).
+   * - U2
+     - The ten-cycle run started 35 ps off the settling run's lock with its
+       ring 0.02 to 0.03 % off the fit's, so the ring's offset drifted the
+       phase by more than the kick; sign_errors read only the pump's first
+       cycle, and the ring was never judged in the loop.
+     - medium
+     - An open start of the transistor ring (45 ns) measures its offset from
+       the fit, and the ten cycles start from the control corrected for it.
+       sign_errors counts four checks: the pump's two, ck0's frequency move
+       over the last 4 cycles against the open ones, and fb - ref after ten
+       cycles at least 5 ps closer than the kick (``hipq/split.py``,
+       ``doc/loop.md``).
+     - Loop bench row sign_errors. ``tests/test_split.py``: a ring that
+       answers with the wrong sign, and one that does not move, each count
+       a sign error, for either kick. Both kicks at tt (runs outside CI).
+     - Met. CI: @U2@. Runs of 8722aea: sign_errors 0 at tt, ss_hot,
+       ff_cold and with the kick of -35 ps at tt; the ring's move +57.9 /
+       +191.1 / +80.1 ppm and -78.9 ppm with the negative kick. At ss_hot
+       the phase check held by 3 ps, and the negative kick was run at tt
+       only.
+   * - U3
+     - tie_agreement compared the tie fit with the pump record it was fitted
+       to, over 0.64 to 1.92 us after each change, where both had settled:
+       0.0000 counts at every corner, and T2's single-pole tie would have
+       read about 0.11 against 0.3.
+     - medium
+     - The row reads the tie deck (``hipq.fit.tie_deck``), a transistor
+       record that the fit never reads: the sequencer's run of the ties
+       from the filter held at -0.8 V, a search's 01 held 1 us, the check's
+       11 and 10, the close's 01, with windows from the close's wait (0.16
+       to 0.80 us) and the check's (0.64 to 1.92 us).
+     - Row tie_agreement (model bench, every corner).
+       ``tests/test_tie.py``: the single-pole tie of 231.6 ns fails the
+       row's limit on a recorded tt sequence (``tests/cases/tie/``), the
+       two-node fit passes.
+     - Met. CI: @U3@. The single-pole tie reads 1.37 counts on the tt
+       record (1.12 to 1.42 at the corners, model bench runs of f2e3c26)
+       against 0.3.
+   * - U4
+     - R3's result cited first pump pulses from runs of 2026-12-20, before
+       the two-node tie and the drawn ring's fits.
+     - low
+     - The model bench prints the first pulse after restart at each corner
+       (first_pulse_ns_min and first_pulse_ns_max), and R3 cites CI's.
+     - Model bench, every corner.
+     - Done. R3 cites CI's figures.
+   * - U5
+     - ``make lock``, the main job, stopped after 6 s on a fresh clone with
+       "there is no file build/layout/hipq_ring.gds" on every row: its
+       target built the cells but not the layout that the loop's rows
+       read, and README's commands did not name it.
+     - high
+     - ``make lock`` depends on the layout's build; README's commands open
+       with it (``doc/failures/make-lock-fresh-clone-no-layout.md``).
+     - ``tests/test_makefile.py``: the dry run of ``make lock`` on a clean
+       tree includes the layout's build, and a Makefile without it is
+       caught. A fresh-clone run of ``make lock``.
+     - Met. Fresh clone of a51a6a8 with an empty HOME (2026-12-22 06:55):
+       ``make lock`` ended in 256 s, exit 0.
    * - D1
      - First cut, schematic, tt: band 19, kept at 1.89 V, -40 C for 800 MHz,
        reached 684.5 MHz at vctl = +0.8 V when held at 1.71 V, 125 C (14.4 %
