@@ -595,6 +595,9 @@ Severity:
      - Logic bench checks watch_healthy_ref_fb_20_170mhz and
        watch_stopped_ref_fb_20_170mhz. The planted fault
        ``tests/faults/logic_watch_toggle_every_edge.patch`` on row
-       logic_bench.
+       seq_bench (the logic's unit bench on the RTL and the netlist; on
+       row logic_bench up to the run of 35691b6, which reran a seven-minute
+       bench after the spec phase).
      - Met. CI: both checks pass (model at tt), and the fault makes
-       logic_bench fail.
+       seq_bench fail (@D3@). It made logic_bench fail in every clean-clone
+       run from e5fd6e6 to 35691b6.

@@ -63,6 +63,7 @@ SOURCES = {
     "model": ("model", "model bench: the model fitted at the corner, around the logic's RTL"),
     "logic": ("model", "logic bench: the logic's RTL around the model fitted at tt"),
     "logic.reset_unknowns": ("RTL and netlist", "reset test: RTL and synthesised netlist in Icarus"),
+    "seq": ("RTL and netlist", "seq bench: the logic's unit bench around a behavioural ring, RTL and synthesised netlist in Icarus"),
     "flow": ("routed layout", "flow bench: the routed logic, extracted RC, slow and fast Liberty"),
     "flow.power_mw": ("routed layout", "flow bench: the routed logic at typical Liberty, vectorless"),
     "jitter": ("estimate", "jitter bench: extracted ring, schematic pump, filter and bias; reference ideal"),
@@ -80,6 +81,7 @@ CORNER_TEXT = {
     "flow": "none: slow and fast Liberty, held at tt",
     "logic": "none: the model fitted at tt",
     "logic.reset_unknowns": "none: Icarus",
+    "seq": "none: Icarus",
     "size": "none: layout",
 }
 

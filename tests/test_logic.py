@@ -195,9 +195,11 @@ def test_sequence_bench_on_rtl(tmp_path):
     assert p.stdout.strip() == 'seq_failures = 0'
 
 
-def test_watch_fault_is_caught(tmp_path):
+@pytest.mark.parametrize('signoff', [False, True])
+def test_watch_fault_is_caught(tmp_path, signoff):
     """The planted fault (the watch's toggle on every ref edge) applied to a
-    copy of rtl/ must fail the sequence bench's watch cases."""
+    copy of rtl/ must fail the sequence bench's watch cases. Under --signoff
+    (signoff's seq bench) the count is printed and the exit is 0."""
     tools('iverilog', 'vvp', 'patch')
     shutil.copytree(ROOT / 'rtl', tmp_path / 'rtl')
     patch = ROOT / 'tests' / 'faults' / 'logic_watch_toggle_every_edge.patch'
@@ -205,11 +207,20 @@ def test_watch_fault_is_caught(tmp_path):
     assert a.returncode == 0, a.stdout + a.stderr
     work = tmp_path / 'work'
     work.mkdir()
-    p = run(['rtl/tb/run.py', '--rtl-only', '--rtl', str(tmp_path / 'rtl')],
+    p = run(['rtl/tb/run.py', '--rtl-only', '--rtl', str(tmp_path / 'rtl')] + (['--signoff'] if signoff else []),
             env={**os.environ, 'SIGNOFF_DIR': str(work)})
-    assert p.returncode != 0
+    assert (p.returncode == 0) == signoff
     assert 'ref healthy' in p.stderr
     assert p.stdout.strip().startswith('seq_failures = ') and p.stdout.strip() != 'seq_failures = 0'
+
+
+def test_signoff_run_that_cannot_be_made_fails(tmp_path):
+    """--signoff exits 0 only once a count is read: a missing netlist fails."""
+    tools('iverilog', 'vvp')
+    p = run(['rtl/tb/run.py', '--netlist', str(tmp_path / 'none.v'), '--signoff'],
+            env={**os.environ, 'SIGNOFF_DIR': str(tmp_path)})
+    assert p.returncode != 0
+    assert 'seq_failures' not in p.stdout
 
 
 def bench_on_edited_copy(tmp_path, file, old, new):

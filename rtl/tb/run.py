@@ -1,14 +1,16 @@
 """Unit bench of hipq_ctrl's sequence (rtl/tb/seq_tb.sv) in Icarus.
 
-    python3 rtl/tb/run.py [--rtl-only] [--netlist FILE]
+    python3 rtl/tb/run.py [--rtl-only] [--netlist FILE] [--signoff]
 
 Runs the bench on the RTL and on the netlist that rtl/synth.tcl makes (the
 kit's cell models, -DFUNCTIONAL -DUNIT_DELAY=#1), then the netlist beside the
 RTL with zero cell delays (rtl/tb/seq_cmp.sv), output for output at every
 falling ref edge. Prints `seq_failures = K`, the failed checks of both runs
 plus the cycles where netlist and RTL differ, and exits non-zero when K is not
-0 or a run could not be made or read. A design aid around a trivial
-behavioural ring, not the project's model.
+0 or a run could not be made or read. With --signoff (the seq bench of
+signoff/hipq.toml, which judges K itself) it exits 0 once K is read and
+non-zero only when a run could not be made or read. A design aid around a
+trivial behavioural ring, not the project's model.
 """
 import argparse
 import os
@@ -82,6 +84,8 @@ def main(argv=None):
     ap.add_argument('--netlist')
     ap.add_argument('--rtl', default=os.path.join(ROOT, 'rtl'),
                     help='folder of the RTL to run (a patched copy, for the fault)')
+    ap.add_argument('--signoff', action='store_true',
+                    help='exit 0 once the count is read: signoff judges it')
     args = ap.parse_args(argv)
     tmp = None if os.environ.get('SIGNOFF_DIR') else tempfile.TemporaryDirectory(prefix='hipq_seq_')
     work = os.environ.get('SIGNOFF_DIR') or tmp.name
@@ -130,7 +134,7 @@ def main(argv=None):
         if tmp is not None:
             tmp.cleanup()
     print(f'seq_failures = {total}')
-    return 1 if total else 0
+    return 1 if total and not args.signoff else 0
 
 
 if __name__ == '__main__':

@@ -411,7 +411,8 @@ slow and fast Liberty corners is in Place and route, above.
   por_n never asserted counts 94 unknown bits.
 - **Sequence bench** (`python3 rtl/tb/run.py` or `make seq-test`, 100 s with
   the comparison on the
-  shared machine), around a trivial
+  shared machine; signoff's bench seq and row seq_bench run it on the netlist
+  of make synth), around a trivial
   behavioural ring (rtl/tb/seq_tb.sv: f = 330 MHz x 1.0452^band x (1 + 0.1
   vctl), a toy loop, wide from the frequency error): 190 checks, 0 failed on
   the RTL and 0 on the netlist (unit delays). stuck is modelled as a PFD
@@ -586,8 +587,15 @@ After the fixes above it still applies (`patch -p1`, no offset) and, on a
 patched copy of the project with its cells netlisted, the logic bench at tt
 gives `failures = 2` (watch_healthy and watch_stopped at fb = 25 MHz).
 CI's clean-clone run of e5fd6e6 (2026-12-21 23:47) caught it (logic_bench,
-recorded as 1 failure), and the runs of 9ca352f and c1cc01a caught it
-again.
+recorded as 1 failure), and the runs of 9ca352f, c1cc01a, bc4a08c and
+35691b6 caught it again. Rerunning the logic bench under the fault took
+about seven minutes after the spec phase, the whole of CI's fault phase, so
+the fault is now aimed at the row seq_bench: the unit bench (`rtl/tb/run.py
+--netlist build/rtl/hipq_ctrl.syn.v --signoff`, signoff's bench seq) on the
+patched RTL and the netlist that make synth rebuilt from it, in about 100 s.
+A `signoff run --only faults` of the working tree (2026-12-22) caught it
+there in 100 s. The logic bench's watch case still holds the fault's cases
+in every CI run; it is no longer rerun under the fault.
 
 ## Open
 
