@@ -1,23 +1,28 @@
 HIPQ review table
 =================
 
-The design was reviewed four times by readers who had no part in it: the
+The design was reviewed five times by readers who had no part in it: the
 plan before any circuit (R1 to R10), the first loop once it locked (L1 to
-L10), the revised plan and its work orders (P1 to P5), and the drawn ring,
-the logic and the model after they landed (T1 to T7). These ids are those of
+L10), the revised plan and its work orders (P1 to P5), the drawn ring, the
+logic and the model after they landed (T1 to T7), and the split loop, the
+pump's ties, the flow and the documents beside a clean-clone CI run, with
+the main job tried from a fresh clone (U1 to U5). These ids are those of
 the HIPQ design review. D1 to D3 are the cases that held from a second
 reading of the plan and the specification within the project. Each row gives
 the failing case, the fix, and the bench row, test or run that covers it,
 with its latest result and the run that made it. Figures at three corners
 are given as tt / ss_hot / ff_cold. In the table "CI" is the clean-clone
-``.ci/run`` of commit e5fd6e6 (2026-12-21 23:47, 8 cores of a 2.0 GHz
+``.ci/run`` of commit 98cb8ba (2026-12-22 16:06, 8 cores of a 2.0 GHz
 machine of this kind, nothing else simulating), in which every bench
 simulates the ring as extracted from its layout and the other blocks as
 schematics, and cold start, relock, bandwidth and the logic's cases come
-from the real-number model fitted from those blocks. The clean-clone runs of
-c1cc01a (2026-12-22 01:21) and of bc4a08c (2026-12-22 04:07, the first with
-the logic's flow) read every figure the same, and the flow's figures come
-from the run of bc4a08c. An open item
+from the real-number model fitted from those blocks; ``doc/datasheet.md``
+is generated from it. Its figures of the ring, quad, jitter, bank, div,
+pump and flow benches, and the model's cold start, relock and bandwidth,
+are those of the clean-clone runs of e5fd6e6 (2026-12-21 23:47), c1cc01a
+and bc4a08c (2026-12-22 01:21 and 04:07); the loop's spur, sign errors and
+fit error and the model's tie agreement changed with U1 to U3, and their
+figures here are the run of 98cb8ba's. An open item
 is listed in ``signoff/pending`` under the key given, and CI prints it.
 
 Severity:
@@ -78,9 +83,10 @@ Severity:
      - The model harness asserts it in every case at every corner. The
        relock case fails when the first pump pulse after a return is not
        under two ring periods (first_pulse_ns). Both count in logic_failures.
-     - Met. CI (model): logic_failures 0 / 0 / 0. First pulse 0.29 to
-       1.90 ns against 4.0 ns at N = 10 and 0.58 to 0.59 ns against 2.5 ns
-       at N = 16 (model on the test fit, runs of 2026-12-20, ``doc/model.md``).
+     - Met. CI (model): logic_failures 0 / 0 / 0. First pulse after the
+       reference returns, least to greatest over N = 10 and 16 and 16
+       return phases: 0.245 to 2.001 / 0.350 to 1.974 / 0.217 to 1.882 ns
+       against two ring periods (4.0 ns at N = 10, 2.5 ns at N = 16).
    * - R4
      - N changed from 15 to 16 at 800 MHz into a running divider fired stuck,
        read as a loss of reference. The loop relocked on the old band 6.25 %
@@ -179,10 +185,14 @@ Severity:
        short benches, pytest on every core, both configurations at once, and
        minutes at least twice each bench's time.
      - CI's time, printed by ``.ci/run``.
-     - Open, listed (``ci_time``). The latest run, of bc4a08c (2026-12-22
-       04:07, with the logic's flow), took 2553 s, under the 45-minute cap
-       and over the 30-minute aim. Each bench's wall time is in ``doc/integration.md`` (CI's time),
-       earlier runs in ``doc/failures/ci-past-45-minutes-split-loop.md`` and
+     - Open, listed (``ci_time``). The run of 35691b6 (2026-12-22 14:59,
+       the first with the open start and the tie deck) took 2820 s, past the
+       45-minute cap: its fault phase reran the logic bench for 414 s. With
+       the watch's fault aimed at the short seq_bench, the run of 98cb8ba
+       (16:06) took 2223 s, under the cap and 7 minutes over the 30-minute
+       aim. Each bench's wall time is in ``doc/integration.md`` (CI's time),
+       earlier runs in ``doc/failures/ci-past-45-minutes-split-loop.md``,
+       ``doc/failures/ci-past-45-minutes-fault-phase.md`` and
        ``doc/failures/ring-bench-time.md``.
    * - L1
      - 10 mismatch samples at tt gave 7.3 deg at mean + 3 sigma against 5.
@@ -321,7 +331,8 @@ Severity:
      - Rows model_agreement and fit_freq (loop bench). The loop's log
        (settling, drift). ``make loop-full``.
      - Met. CI: agreement 6.80 / 11.51 / 11.23 % against 20, fit_ferr_pct
-       0.0290 / 0.0230 / 0.0158 against 0.1. ``make loop-full`` (22:27,
+       0.0328 / 0.0247 / 0.0153 against 0.1 (over the ten cycles started
+       from the corrected control, U2). ``make loop-full`` (22:27,
        4f820f7): settled 0.86 / 1.18 / 1.20 us after the close, drift +1.91
        / +5.99 / +4.78 ps over the last 20 cycles.
    * - P1
@@ -334,7 +345,8 @@ Severity:
        tt.
      - CI's time. The three faults in ``signoff/hipq.toml``.
      - Faults met. CI caught all three (on bank_bit_weights, pump_current
-       and logic_bench). CI's time is open (R10).
+       and seq_bench; the watch's fault on logic_bench up to the run of
+       35691b6). CI's time is open (R10).
    * - P2
      - The first cut settled 0.2 to 0.46 % of frequency from its preset. On a
        1 ns step that alone is 20 to 45 % of disagreement with the model,
@@ -415,9 +427,12 @@ Severity:
        A project row compares the two.
      - Row tie_agreement (model bench, every corner). Pump bench (row
        pump_current at tt). Pump deck cp_pre.
-     - Met. CI: tie_count_err 0.0000 counts at every corner against 0.3,
-       pump_current 28.81 uA (schematic). cp_pre (schematic, runs of
-       2026-12-21): a 10 to 11 step within 1 % in 0.156 us and 0.1 % in
+     - Met. CI: tie_count_err 0.0010 / 0.0020 / 0.0001 counts against 0.3
+       on the tie deck, a transistor record that the fit never reads (U3;
+       the row read 0.0000 on the fit's own record before),
+       pump_current 28.81 uA (schematic). T2's single-pole tie fails the
+       row on a recorded tt sequence (1.37 counts). cp_pre (schematic, runs
+       of 2026-12-21): a 10 to 11 step within 1 % in 0.156 us and 0.1 % in
        0.234 us at tt.
    * - T3
      - On a slow machine the transistor loop took 40 to 46 CPU minutes a
@@ -431,10 +446,11 @@ Severity:
        CI. Each bench's fits cut to the points its rows need.
      - Loop bench rows lock_typical, lock_corners, model_agreement,
        ref_spur, power, fit_freq, count_errors, sign_errors. CI's time.
-     - Met. CI: lock_err_ps 2.28 / 4.54 / 3.02, spur -49.4 / -59.9 /
-       -53.8 dBc, power 16.50 / 15.85 / 17.51 mW, count and sign errors 0.
-       ``make loop-full`` (22:27, 4f820f7): lock 1.71 / 3.81 / 5.02 ps, spur
-       -67.6 / -68.7 / -66.2 dBc. CI's time: R10.
+     - Met. CI: lock_err_ps 2.28 / 4.54 / 3.02, spur -77.80 / -78.14 /
+       -75.29 dBc (detrended, U1), power 16.50 / 15.86 / 17.51 mW, count
+       and sign errors 0. ``make -j3 loop-full`` (64e7b2f, 2026-12-22
+       06:57): lock 1.605 / 3.424 / 5.163 ps, spur -71.03 / -85.06 / -68.59
+       dBc. CI's time: R10.
    * - T4
      - 7.57 deg at mean + 3 sigma of 30 samples at tt on the drawn ring. The
        inverter pfets hold 56 % of the variance at little overdrive, and
@@ -489,8 +505,8 @@ Severity:
      - The ten-cycle run's spur read its own phase drift: fb - ref moved 30
        to 60 ps over the 200 ns window, and a rectangular transform of the
        edges put that ramp into the 50 MHz sidebands (a noiseless 800 MHz
-       clock with a 40 ps ramp read -49.9 dBc). CI's -49.4 / -59.9 / -53.8
-       dBc were that leak; a real spur below about -50 dBc was invisible.
+       clock with a 40 ps ramp read -49.9 dBc). The -49.4 / -59.9 / -53.8
+       dBc of CI's run of 4cc254f were that leak; a real spur below about -50 dBc was invisible.
      - medium
      - ``hipq.measure.ref_spur_dbc`` removes the edges' slow phase trend (a
        cubic fit of the edge-time deviations over the window) before the
@@ -499,9 +515,9 @@ Severity:
        reads below -100 dBc; a planted 50 MHz phase modulation reads
        20 log10(beta/2) within 0.5 dB alone and on a 60 ps ramp; a garbled
        or short record fails.
-     - Met. CI: @U1@. Loop bench (8722aea, schematic blocks, extracted
-       ring): -77.80 / -78.14 / -75.29 dBc; ``make loop-full`` (64e7b2f):
-       -71.03 / -85.06 / -68.59 dBc. The 6.7 to 6.9 dB between them is
+     - Met. CI: -77.80 / -78.14 / -75.29 dBc, detrended (ten cycles,
+       extracted ring, other blocks schematic), as the runs of 8722aea;
+       ``make loop-full`` (64e7b2f): -71.03 / -85.06 / -68.59 dBc. The 6.7 to 6.9 dB between them is
        explained in ``doc/loop.md`` (Results).
    * - U2
      - The ten-cycle run started 35 ps off the settling run's lock with its
@@ -518,7 +534,7 @@ Severity:
      - Loop bench row sign_errors. ``tests/test_split.py``: a ring that
        answers with the wrong sign, and one that does not move, each count
        a sign error, for either kick. Both kicks at tt (runs outside CI).
-     - Met. CI: @U2@. Runs of 8722aea: sign_errors 0 at tt, ss_hot,
+     - Met. CI: sign_errors 0 / 0 / 0. Runs of 8722aea: sign_errors 0 at tt, ss_hot,
        ff_cold and with the kick of -35 ps at tt; the ring's move +57.9 /
        +191.1 / +80.1 ppm and -78.9 ppm with the negative kick. At ss_hot
        the phase check held by 3 ps, and the negative kick was run at tt
@@ -538,7 +554,7 @@ Severity:
        ``tests/test_tie.py``: the single-pole tie of 231.6 ns fails the
        row's limit on a recorded tt sequence (``tests/cases/tie/``), the
        two-node fit passes.
-     - Met. CI: @U3@. The single-pole tie reads 1.37 counts on the tt
+     - Met. CI: tie_count_err 0.0010 / 0.0020 / 0.0001 counts against 0.3 on the tie deck. The single-pole tie reads 1.37 counts on the tt
        record (1.12 to 1.42 at the corners, model bench runs of f2e3c26)
        against 0.3.
    * - U4
@@ -599,5 +615,5 @@ Severity:
        row logic_bench up to the run of 35691b6, which reran a seven-minute
        bench after the spec phase).
      - Met. CI: both checks pass (model at tt), and the fault makes
-       seq_bench fail (@D3@). It made logic_bench fail in every clean-clone
+       seq_bench fail (run of 98cb8ba, 99 s). It made logic_bench fail in every clean-clone
        run from e5fd6e6 to 35691b6.

@@ -113,6 +113,8 @@ def read(record):
         raise RecordError(f"{record}: commit {values['commit']!r} is not a full git hash")
     if values["tree"] not in ("clean", "changed") or values["ci"] not in CI_STATES:
         raise RecordError(f"{record}: tree {values['tree']!r} or ci {values['ci']!r} is garbled")
+    if values["home"] not in ("empty", "not-empty"):
+        raise RecordError(f"{record}: home {values['home']!r} is garbled")
     try:
         datetime.datetime.strptime(values["started"], "%Y-%m-%dT%H:%M:%SZ")
     except ValueError:

@@ -156,7 +156,7 @@ def test_the_header_names_the_run(project):
     assert f"| commit | {commit} (tree clean; 1 of the run's inputs" in page
     assert "| started | 2026-12-22 04:07:00 UTC |" in page
     assert "| machine | AMD EPYC 7B13, 8 cores; signoff/hipq.toml run with -j 8 |" in page
-    assert "CI's clean-clone run" in page
+    assert "CI's clean-clone run (.ci/run in a fresh clone); HOME empty when signoff started |" in page
     assert "signoff/hipq.toml 2454 s (exit 0)" in page
     assert "signoff/hipq.toml SIGNOFF OPEN, signoff/hipq_ring.toml SIGNOFF PASS" in page
     assert not re.search(r"\{\{\w+\}\}", page)
@@ -382,6 +382,7 @@ def test_start_and_config_write_a_record(tmp_path, monkeypatch):
     ("config signoff/hipq.toml 2454 0", "config signoff/hipq.toml 2454 s 0", "garbled config line"),
     ("started 2026-12-22T04:07:00Z", "started yesterday", "not a UTC time"),
     ("jobs 8\n", "jobs 8\njobs 4\n", "recorded twice"),
+    ("home empty", "home none", "home 'none' is garbled"),
 ])
 def test_a_garbled_record_fails(tmp_path, old, new, pattern):
     path = tmp_path / "record.txt"

@@ -58,7 +58,12 @@ the schematic bias, PFD, pump and filter around a behavioural ring and
 divider fitted at the corner from the extracted ring, and gives the lock
 error and the model's agreement. Ten reference cycles on transistors alone
 (extracted ring, every other block schematic), started in lock, give the
-spur, the power, the cycle counts and the correction's sign.
+spur, the power, the cycle counts and the correction's sign: they start
+from the settling run's lock with fb 35 ps late, and with the control
+corrected for the transistor ring's offset from the fit, read in a 45 ns
+open start of the same deck, so that the kick is the one disturbance. The
+spur is read after the edges' slow phase trend (a cubic over the window)
+is removed.
 
 ## Pins
 
