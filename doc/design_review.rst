@@ -577,7 +577,9 @@ Severity:
        tree includes the layout's build, and a Makefile without it is
        caught. A fresh-clone run of ``make lock``.
      - Met. Fresh clone of a51a6a8 with an empty HOME (2026-12-22 06:55):
-       ``make lock`` ended in 256 s, exit 0.
+       ``make lock`` ended in 256 s, exit 0. Fresh clone of 98cb8ba with
+       an empty HOME (16:45, nothing else running): 510 s, exit 0, every
+       loop row met at tt.
    * - D1
      - First cut, schematic, tt: band 19, kept at 1.89 V, -40 C for 800 MHz,
        reached 684.5 MHz at vctl = +0.8 V when held at 1.71 V, 125 C (14.4 %

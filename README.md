@@ -86,9 +86,12 @@ signoff/hipq.toml loop --corner tt`) on one core. It prints the bench's
 figures on one line (lock_err_ps, agree_err_pct, start_ferr_pct,
 ref_spur_dbc, power_mw, count_errors, sign_errors, fit_ferr_pct), then one
 line a row with its limit and whether it is met, and ends with "Not a
-sign-off". From a fresh clone it takes about 5 minutes on a lightly loaded
-machine of this kind and up to about 15 on a busy one; doc/loop.md gives
-the bench's wall times. Its run folder is build/signoff/hipq.sim.loop.
+sign-off". From a fresh clone of 98cb8ba with an empty HOME it took 510 s
+(the bench 499 s of it) on 2026-12-22 16:45 with nothing else running, on
+a machine of this kind that ran the bench (on 8722aea) in 238 s that
+morning; on a
+busy machine allow about 15 minutes. doc/loop.md gives the bench's wall
+times. Its run folder is build/signoff/hipq.sim.loop.
 
 `make test` runs pytest and the benches on every core (`JOBS` sets how
 many); doc/integration.md (CI's time) gives each bench's wall time. Both

@@ -260,7 +260,14 @@ ff_cold: lock_err_ps 2.283 / 4.535 / 3.016 and agree_err_pct 6.80 / 11.51
 runs); ref_spur_dbc -49.44 / -59.88 / -53.84, power_mw 16.501 / 15.854 /
 17.507, fit_ferr_pct 0.0290 / 0.0230 / 0.0158, count_errors and
 sign_errors 0 (ten cycles). Those runs predate the open start and the
-spur's detrend.
+spur's detrend. CI's clean-clone run of 98cb8ba (2026-12-22 16:06), the
+first with them, read the Results above at every corner: ref_spur_dbc
+-77.80 / -78.14 / -75.29 (detrended), sign_errors 0 on the four checks,
+fit_ferr_pct 0.0328 / 0.0247 / 0.0153, power_mw 16.502 / 15.857 / 17.509,
+lock_err_ps and agree_err_pct as before. Its bench took 854 / 754 / 1063 s
+with eight benches at once (wall by part: block runs 220 / 209 / 309 s,
+settling run 210 / 207 / 230 s, open start 82 / 54 / 83 s, ten cycles
+341 / 282 / 439 s).
 
 ![lock transient, tt](plots/lock_tt.png)
 
@@ -291,8 +298,8 @@ The open start (45 ns of the whole deck) costs 14 to 27 s here, 7 to 9 %
 of the bench; the ten cycles grew by 20 ns with the later pause (263 ns
 simulated at tt, 243 ns before). At the load of the runs of 2026-12-21,
 about four times slower, the open start would take about 1 to 2 minutes
-a corner (an estimate, not a run), which CI's time (near its 45-minute
-cap) must carry.
+a corner (an estimate, not a run); in CI's run of 98cb8ba it took 54 to
+83 s (above), and CI's time is in doc/integration.md (CI's time).
 
 An earlier ff_cold run of the same decks (17:41, before its open-part
 frequency reading was mended) took 22.0 minutes, and a rerun at tt after

@@ -429,6 +429,12 @@ ring). Two ring periods are 4.0 ns at N = 10 and 2.5 ns at N = 16.
 | ss_hot | 0.350 ns (N = 10, phase 0.4375) | 1.974 ns (N = 10, phase 0.1250) | 0.350 to 1.974 ns | 0.783 to 0.792 ns | 16.161 | 2.540 |
 | ff_cold | 0.217 ns (N = 10, phase 0.3125) | 1.882 ns (N = 10, phase 0.0000) | 0.217 to 1.882 ns | 0.848 to 0.862 ns | 12.821 | 1.720 |
 
+CI's clean-clone run of 98cb8ba (2026-12-22 16:06) read the same least
+and greatest pulses, cold starts and relocks at every corner, with
+tie_count_err 0.0010 / 0.0020 / 0.0001 counts on the tie deck; its model
+bench took 1103 / 1113 / 1269 s with eight benches at once, the tie deck
+32 / 66 / 37 s of it.
+
 The 0.29 to 1.90 ns of the results on the test fit (below) came from
 runs of 2026-12-20, before the two-node tie and the drawn ring's fits.
 
