@@ -99,9 +99,9 @@ Severity:
      - Logic bench checks n_write_10_to_16, n_write_16_to_10,
        n_write_15_to_16, override_on, override_off and n17_refused. The
        sequence unit bench (``make seq-test``).
-     - Met. CI: logic bench 26 of 26 checks pass (model at tt). Unit bench:
-       0 of 190 checks fail on the RTL and on the netlist (Icarus,
-       ``doc/logic.md``).
+     - Met. CI: logic bench 26 of 26 checks pass (model at tt). Unit bench
+       (row seq_bench): 0 of 190 checks fail on the RTL and on the netlist,
+       and the two agree at every compared cycle (Icarus, ``doc/logic.md``).
    * - R5
      - A wrong band or an overshoot drives vctl past the window, where a
        latched ring can stop or fold back. fb stops, up stays on, and the
@@ -277,8 +277,9 @@ Severity:
        twice their time. Then the split loop (T3).
      - CI's time and each bench's wall time from its log (``doc/integration.md``,
        CI's time).
-     - Met. CI: the split loop bench took 611 / 560 / 753 s, within the 15
-       minutes a corner of the plan. The whole transistor loop took 42 / 33 /
+     - Met. CI: the split loop bench took 854 / 754 / 1063 s with eight
+       benches at once, within the 20 minutes a corner of the plan (HIPQ
+       architecture, CI's time); 611 / 560 / 753 s in the run of e5fd6e6. The whole transistor loop took 42 / 33 /
        55 minutes a corner outside CI (``make loop-full``, 22:27 on 4f820f7).
    * - L7
      - ``ring_power.sp`` and ``ring_drift.sp`` loaded each phase with one MIM
@@ -356,8 +357,8 @@ Severity:
        and the model starts from the same phase and frequency error. A
        project row on the fitted ring's frequency at the lock point.
      - Rows model_agreement and fit_freq (loop bench).
-     - Met. CI: agreement 6.80 / 11.51 / 11.23 %, fit_ferr_pct 0.0290 /
-       0.0230 / 0.0158 against 0.1.
+     - Met. CI: agreement 6.80 / 11.51 / 11.23 %, fit_ferr_pct 0.0328 /
+       0.0247 / 0.0153 against 0.1.
    * - P3
      - The logic bench runs at tt only, shares no results and commits no
        fits, yet R1 and L2 asked for cases on every corner's fit and on

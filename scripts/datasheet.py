@@ -86,11 +86,6 @@ CORNER_TEXT = {
 }
 
 
-# the record's HOME, read as make signoff starts (after pytest, whose tools
-# write to HOME, so a CI run begun with an empty HOME reads not-empty here)
-HOME_TEXT = {"empty": "empty", "not-empty": "not empty"}
-
-
 class DatasheetError(Exception):
     pass
 
@@ -658,7 +653,8 @@ class Sheet:
             f"| commit | {r['commit']} (tree {r['tree']}; {check}) |\n"
             f"| started | {r['started'].replace('T', ' ').replace('Z', ' UTC')} |\n"
             f"| machine | {r['cpu']}, {r['cores']} cores; signoff/hipq.toml run with -j {r['jobs']} |\n"
-            f"| kind of run | {ci}; HOME {HOME_TEXT[r['home']]} when signoff started |\n"
+            # HOME as make signoff starts: after pytest, whose tools write to it
+            f"| kind of run | {ci}; HOME {r['home'].replace('-', ' ')} when signoff started |\n"
             f"| wall time | {times} |\n"
             f"| verdict | {verdicts} |"
         )

@@ -188,18 +188,18 @@ def test_synthesis_is_clean(tmp_path):
     assert 'latches = 0' in c.stdout and 'warnings_unexplained = 0' in c.stdout
 
 
-def test_sequence_bench_on_rtl(tmp_path):
-    tools('iverilog', 'vvp')
-    p = run(['rtl/tb/run.py', '--rtl-only'], env={**os.environ, 'SIGNOFF_DIR': str(tmp_path)})
-    assert p.returncode == 0, p.stderr[-3000:]
-    assert p.stdout.strip() == 'seq_failures = 0'
+# The bench on the RTL and the netlist runs in make test as signoff's row
+# seq_bench; here only its faults and its exit.
 
 
-@pytest.mark.parametrize('signoff', [False, True])
-def test_watch_fault_is_caught(tmp_path, signoff):
+def test_exit_status_known_answers():
+    assert seq_run.exit_status(0, False) == 0 and seq_run.exit_status(0, True) == 0
+    assert seq_run.exit_status(2, False) == 1 and seq_run.exit_status(2, True) == 0
+
+
+def test_watch_fault_is_caught(tmp_path):
     """The planted fault (the watch's toggle on every ref edge) applied to a
-    copy of rtl/ must fail the sequence bench's watch cases. Under --signoff
-    (signoff's seq bench) the count is printed and the exit is 0."""
+    copy of rtl/ must fail the sequence bench's watch cases."""
     tools('iverilog', 'vvp', 'patch')
     shutil.copytree(ROOT / 'rtl', tmp_path / 'rtl')
     patch = ROOT / 'tests' / 'faults' / 'logic_watch_toggle_every_edge.patch'
@@ -207,9 +207,9 @@ def test_watch_fault_is_caught(tmp_path, signoff):
     assert a.returncode == 0, a.stdout + a.stderr
     work = tmp_path / 'work'
     work.mkdir()
-    p = run(['rtl/tb/run.py', '--rtl-only', '--rtl', str(tmp_path / 'rtl')] + (['--signoff'] if signoff else []),
+    p = run(['rtl/tb/run.py', '--rtl-only', '--rtl', str(tmp_path / 'rtl')],
             env={**os.environ, 'SIGNOFF_DIR': str(work)})
-    assert (p.returncode == 0) == signoff
+    assert p.returncode != 0
     assert 'ref healthy' in p.stderr
     assert p.stdout.strip().startswith('seq_failures = ') and p.stdout.strip() != 'seq_failures = 0'
 

@@ -93,7 +93,8 @@ def main(argv=None):
         hdl.need_tools(['iverilog', 'vvp'] + ([] if args.rtl_only or args.netlist else ['yosys']),
                        SeqBenchError)
         rtl = [os.path.join(args.rtl, m + '.sv') for m in RTL]
-        hdl.need_files(rtl, SeqBenchError)
+        hdl.need_files(rtl + ([args.netlist] if args.netlist and not args.rtl_only else []),
+                       SeqBenchError)
         total = simulate(rtl, [], work, 'rtl')
         if not args.rtl_only:
             if args.netlist:
@@ -134,7 +135,12 @@ def main(argv=None):
         if tmp is not None:
             tmp.cleanup()
     print(f'seq_failures = {total}')
-    return 1 if total and not args.signoff else 0
+    return exit_status(total, args.signoff)
+
+
+def exit_status(failures, signoff):
+    """Non-zero for failures, unless signoff judges the printed count."""
+    return 1 if failures and not signoff else 0
 
 
 if __name__ == '__main__':

@@ -594,7 +594,8 @@ the fault is now aimed at the row seq_bench: the unit bench (`rtl/tb/run.py
 --netlist build/rtl/hipq_ctrl.syn.v --signoff`, signoff's bench seq) on the
 patched RTL and the netlist that make synth rebuilt from it, in about 100 s.
 A `signoff run --only faults` of the working tree (2026-12-22) caught it
-there in 100 s. The logic bench's watch case still holds the fault's cases
+there in 100 s, and CI's clean-clone run of 98cb8ba in 99 s. The logic
+bench's watch case still holds the fault's cases
 in every CI run; it is no longer rerun under the fault.
 
 ## Open
