@@ -13,11 +13,12 @@ the failing case, the fix, and the bench row, test or run that covers it,
 with its latest result and the run that made it. Figures at three corners
 are given as tt / ss_hot / ff_cold. In the table "CI" is the clean-clone
 ``.ci/run`` of commit 98cb8ba (2026-12-22 16:06, 8 cores of a 2.0 GHz
-machine of this kind, nothing else simulating), in which every bench
+machine of this kind, nothing else simulating; the clean-clone run of
+79cdc82 at 17:01 read every value the same, and ``doc/datasheet.md`` is
+generated from that later run), in which every bench
 simulates the ring as extracted from its layout and the other blocks as
 schematics, and cold start, relock, bandwidth and the logic's cases come
-from the real-number model fitted from those blocks; ``doc/datasheet.md``
-is generated from it. Its figures of the ring, quad, jitter, bank, div,
+from the real-number model fitted from those blocks. Its figures of the ring, quad, jitter, bank, div,
 pump and flow benches, and the model's cold start, relock and bandwidth,
 are those of the clean-clone runs of e5fd6e6 (2026-12-21 23:47), c1cc01a
 and bc4a08c (2026-12-22 01:21 and 04:07); the loop's spur, sign errors and
@@ -190,7 +191,7 @@ Severity:
        45-minute cap: its fault phase reran the logic bench for 414 s. With
        the watch's fault aimed at the short seq_bench, the run of 98cb8ba
        (16:06) took 2223 s, under the cap and 7 minutes over the 30-minute
-       aim. Each bench's wall time is in ``doc/integration.md`` (CI's time),
+       aim, and the run of 79cdc82 (17:01) 2339 s. Each bench's wall time is in ``doc/integration.md`` (CI's time),
        earlier runs in ``doc/failures/ci-past-45-minutes-split-loop.md``,
        ``doc/failures/ci-past-45-minutes-fault-phase.md`` and
        ``doc/failures/ring-bench-time.md``.

@@ -167,8 +167,8 @@ core, then signoff/hipq.toml with one bench a core and
 signoff/hipq_ring.toml beside it on one core. The plan allows 45 minutes on
 the slowest machine of this kind and aims at 30. Clean-clone runs on 8
 cores of a 2.0 GHz machine of this kind, nothing else simulating (the first
-four read every figure the same; 35691b6 and 98cb8ba read the same figures
-as each other, with the loop's spur, sign errors and fit error and the
+four read every figure the same; 35691b6, 98cb8ba and 79cdc82 read the
+same figures as each other, with the loop's spur, sign errors and fit error and the
 model's tie agreement changed by the fourth review's repairs):
 
 | run | commit | whole | pytest | signoff/hipq.toml (spec, faults) | signoff/hipq_ring.toml |
@@ -179,29 +179,31 @@ model's tie agreement changed by the fourth review's repairs):
 | 2026-12-22 04:07 | bc4a08c | 2553 s | 83 s | 2454 s (2043 s, 410 s) | 256 s |
 | 2026-12-22 14:59 | 35691b6 | 2820 s | 84 s | 2706 s (2292 s, 414 s) | 307 s |
 | 2026-12-22 16:06 | 98cb8ba | 2223 s | 106 s | 2100 s (1996 s, 103 s) | 322 s |
+| 2026-12-22 17:01 | 79cdc82 | 2339 s | 79 s | 2247 s (2128 s, 118 s) | 315 s |
 
 Commits between e5fd6e6 and 9ca352f changed documents, pending text and the
 drawn bench's minutes only; c1cc01a's logic and loop benches count a
 calibration that can end in CAL_FAIL; bc4a08c adds the logic's flow bench;
 35691b6 adds the ten cycles' open start (U2), the model's tie deck (U3) and
 the detrended spur (U1); 98cb8ba aims the watch's fault at the short row
-seq_bench, whose bench seq it adds. Each bench's wall time in those runs
+seq_bench, whose bench seq it adds; 79cdc82 drops pytest's run of the unit
+bench's RTL pass, which seq runs. Each bench's wall time in those runs
 (tt / ss_hot / ff_cold where it runs at three corners), with its `minutes`:
 
-| bench (minutes) | e5fd6e6 | 9ca352f | c1cc01a | bc4a08c | 35691b6 | 98cb8ba |
-|---|---|---|---|---|---|---|
-| ring (48) | 954 / 736 / 977 s | 1164 / 773 / 1060 s | 1186 / 822 / 1036 s | 1044 / 839 / 1169 s | 1203 / 1030 / 1315 s | 938 / 848 / 1113 s |
-| model (60) | 855 / 916 / 1010 s | 973 / 1026 / 1260 s | 1053 / 1058 / 1257 s | 1109 / 1081 / 1080 s | 1175 / 1266 / 1366 s | 1103 / 1113 / 1269 s |
-| loop, split (90) | 611 / 560 / 753 s | 790 / 703 / 892 s | 767 / 668 / 923 s | 763 / 658 / 872 s | 975 / 782 / 1038 s | 854 / 754 / 1063 s |
-| jitter (60), ss_hot | 787 s | 1009 s | 1049 s | 1066 s | 1180 s | 1034 s |
-| logic (36), tt | 425 s (390 s again under the watch fault) | 462 s | 437 s | 508 s (405 s under the watch fault) | 561 s (408 s under the watch fault) | 451 s |
-| flow (50), tt | not built | not built | not built | 912 s | 901 s | 882 s |
-| seq (10), tt | not built | not built | not built | not built | not built | 109 s (99 s under the watch fault) |
-| quad (8), a sample of 30 | 23 s on average, 29 s at most | 28 s at most | 45 s at most | 53 s at most | 56 s at most of 24 recorded | 28 s on average, 47 s at most |
-| div (20) | 133 / 137 / 128 s | not recorded | not recorded | 161 / 166 / 175 s | 203 / 219 / 156 s | 165 / 141 / 149 s |
-| bank (8) | 51 / 45 / 73 s | not recorded | not recorded | 58 / 82 / 74 s | 59 / 60 / 105 s | 52 / 55 / 59 s |
-| pump (8), tt | 51 s | not recorded | not recorded | 57 s | 70 s | 48 s |
-| drawn (15), signoff/hipq_ring.toml | 87 / 155 / 136 s | 105 / 206 / 178 s | 265 / 105 / 89 s | 72 / 147 / 162 s | not recorded | 88 / 101 / 94 s |
+| bench (minutes) | e5fd6e6 | 9ca352f | c1cc01a | bc4a08c | 35691b6 | 98cb8ba | 79cdc82 |
+|---|---|---|---|---|---|---|---|
+| ring (48) | 954 / 736 / 977 s | 1164 / 773 / 1060 s | 1186 / 822 / 1036 s | 1044 / 839 / 1169 s | 1203 / 1030 / 1315 s | 938 / 848 / 1113 s | 1019 / 891 / 1253 s |
+| model (60) | 855 / 916 / 1010 s | 973 / 1026 / 1260 s | 1053 / 1058 / 1257 s | 1109 / 1081 / 1080 s | 1175 / 1266 / 1366 s | 1103 / 1113 / 1269 s | 1120 / 1064 / 1424 s |
+| loop, split (90) | 611 / 560 / 753 s | 790 / 703 / 892 s | 767 / 668 / 923 s | 763 / 658 / 872 s | 975 / 782 / 1038 s | 854 / 754 / 1063 s | 860 / 803 / 1061 s |
+| jitter (60), ss_hot | 787 s | 1009 s | 1049 s | 1066 s | 1180 s | 1034 s | 1023 s |
+| logic (36), tt | 425 s (390 s again under the watch fault) | 462 s | 437 s | 508 s (405 s under the watch fault) | 561 s (408 s under the watch fault) | 451 s | 562 s |
+| flow (50), tt | not built | not built | not built | 912 s | 901 s | 882 s | 874 s |
+| seq (10), tt | not built | not built | not built | not built | not built | 109 s (99 s under the watch fault) | 118 s (114 s under the watch fault) |
+| quad (8), a sample of 30 | 23 s on average, 29 s at most | 28 s at most | 45 s at most | 53 s at most | 56 s at most of 24 recorded | 28 s on average, 47 s at most | 28 s on average, 37 s at most |
+| div (20) | 133 / 137 / 128 s | not recorded | not recorded | 161 / 166 / 175 s | 203 / 219 / 156 s | 165 / 141 / 149 s | 173 / 134 / 170 s |
+| bank (8) | 51 / 45 / 73 s | not recorded | not recorded | 58 / 82 / 74 s | 59 / 60 / 105 s | 52 / 55 / 59 s | 58 / 53 / 103 s |
+| pump (8), tt | 51 s | not recorded | not recorded | 57 s | 70 s | 48 s | 64 s |
+| drawn (15), signoff/hipq_ring.toml | 87 / 155 / 136 s | 105 / 206 / 178 s | 265 / 105 / 89 s | 72 / 147 / 162 s | not recorded | 88 / 101 / 94 s | 82 / 97 / 95 s |
 
 What the fourth review's repairs cost, by the loop bench's own wall by part
 (tt / ss_hot / ff_cold) and the model bench's log in the run of 98cb8ba: the
@@ -223,8 +225,8 @@ R10 and T3). The clean-clone run before them, of 4f820f7 (2026-12-21
 (doc/failures/ci-past-45-minutes-split-loop.md,
 doc/failures/ring-bench-time.md). The runs of the morning of 2026-12-21,
 on a faster machine of this kind, took 2953, 2879 and 3291 s. CI stays 4.6
-to 12.6 minutes over its 30-minute aim in those runs, 7 minutes over it in
-the run of 98cb8ba (listed: ci_time).
+to 12.6 minutes over its 30-minute aim in those runs, 7 and 9 minutes over
+it in the runs of 98cb8ba and 79cdc82 (listed: ci_time).
 
 The flow bench added about 2 minutes to the run of bc4a08c (an estimate
 from the benches' start times). signoff starts benches in the order of the
