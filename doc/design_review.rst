@@ -202,11 +202,15 @@ Severity:
      - high
      - Devices sized for matching and the start stacks kept out of the
        crossing (now 0.4 % of the variance). Three resizings since
-       (``doc/ring.md``, Quadrature). The cell's change is T4.
-     - Quad bench (row quadrature), 30 samples at tt.
-     - Open, listed (``hipq:spec:quadrature``). 8.22 deg on the first cut,
-       9.21 on the redesigned schematic, 7.56 on the drawn ring in CI
-       (extracted).
+       (``doc/ring.md``, Quadrature). The cell's change is T4: the fourth
+       attempt.
+     - Quad bench (row quadrature), 30 samples at tt, and a second draw
+       (``--seed 2``).
+     - Open, listed (``hipq:spec:quadrature``), four attempts recorded.
+       8.22 deg on the first cut, 9.21 on the redesigned schematic, 7.56 on
+       the drawn ring in CI (extracted); 7.86 deg (mean 3.85, sigma 1.34; up to 7.24 at the ring's outputs and 2.43 from hipq_qbuf; run of 2026-12-22 20:55) with ``--seed 2``. The
+       fourth attempt's ring met the row on its own drawing (3.91 and 4.89
+       deg) but not Kvco/f, and was not adopted (T4).
    * - L2
      - The CMFB's 2 x 2 MOhm sense leaked 0.31 to 0.36 uA at the window's
        edge. At ff_cold the static offset of about 230 ps plus the reset
@@ -305,9 +309,15 @@ Severity:
      - ``benches/blocks/ring_drift.sp``. The sequence unit bench's loss of
        lock in LOCKED, and its lock held 10 us, then lost (the extra search
        granted again).
-     - Open, listed (``held_band_drift``). No bench yet calibrates at one
-       extreme and holds lock at the other. Figures in ``doc/ring.md`` (Held
-       band over supply and temperature).
+     - Open, listed (``hipq:spec:ring_drift``, ``held_band_drift``). The
+       ring_drift deck now reads the held band's drift (row ring_drift, at
+       most 5 % at tt): 11.40 % on the drawn ring (run of 2026-12-22
+       19:01), 14.57 % on the fourth quadrature attempt's. A native-pair
+       V-to-I held +-5.0 % at tt but lost Kvco/f over the poly corners
+       (``doc/failures/ring-vi-control-overdrive-thresholds.md``). No model
+       case yet calibrates at one end of the temperature range and holds
+       lock at the other. Figures in ``doc/ring.md`` (Held band over supply
+       and temperature).
    * - L9
      - Every cell was a Python device list with its schematic as a
        by-product. Block decks chose corners by commenting lines and named
@@ -458,13 +468,26 @@ Severity:
        inverter pfets hold 56 % of the variance at little overdrive, and
        sizes trade against Kvco/f, range and power.
      - high
-     - None yet. The delay cell changes with the ring's redesign
-       (``doc/failures/ring-quad-mismatch-delay-cells.md``).
-     - Quad bench (row quadrature), 30 samples at tt. A second draw of
-       samples has not been run.
+     - The fourth attempt (``doc/ring.md``, Quadrature, Fourth attempt):
+       candidates first, on the schematic with the drawing's node wiring
+       (sources split per cell 5.94 deg, a source a side starved, the cell
+       scaled by 3 4.79, interpolating first buffers 6.24 to 7.85, against
+       8.38 on the same bench), then the split cell scaled by 3, drawn (147
+       devices, DRC clean, LVS matched). Not adopted: its local Kvco/f left
+       0.08 to 0.12 at every corner, and a retune of gains, headroom and RB
+       did not bring it back. Kept as ``doc/ring-fourth-attempt.patch``.
+     - Quad bench, 30 samples at tt with seeds 1 to 30 and with
+       ``--seed 2``, on the drawn ring and on the fourth attempt's drawing;
+       ring bench at tt, ss_hot and ff_cold on the latter (runs of
+       2026-12-22 20:27 to 20:50).
      - Open, listed (``hipq:spec:quadrature``). CI (extracted): 7.56 deg
        (mean 3.20, sigma 1.45), up to 7.55 at the ring's outputs and 2.10
-       from qbuf.
+       from qbuf; 7.86 deg (mean 3.85, sigma 1.34; up to 7.24 at the ring's outputs and 2.43 from hipq_qbuf; run of 2026-12-22 20:55) with ``--seed 2``. The fourth attempt's drawing:
+       3.91 and 4.89 deg, local Kvco/f 0.0959 to 0.1425 (tt), 0.0902 to
+       0.1236 (ss_hot), 0.0930 to 0.1491 (ff_cold). Failure notes
+       ``ring-quad-interpolating-buffers.md``,
+       ``ring-split-source-per-side-starved.md``,
+       ``layout-ring-via-off-grid.md``.
    * - T5
      - At ss, 1.71 V, -40 C with high R and C the ring read fmax 737.7 MHz
        against 800, least local Kvco/f 0.0696 and -0.055 V of control

@@ -21,6 +21,11 @@
 * 2 pF of kit MIM, band pins through 1 kOhm.
 * Figures: cold_band and hot_hold_mhz (pass 1), hot_band and cold_hold_mhz
 * (pass 2); the search's steps are echoed as text.
+* Then the held band's drift: the same search at {vdd} and 25 C gives
+* nom_band and nom_mhz (vctl = 0); that band, vctl = 0, is run at the four
+* ends of the swing (vdd -5 % and +5 %, -40 and 125 C), and drift_pct is the
+* largest |f / nom_mhz - 1| of the four, in percent (the ring's row: at most
+* 5 %), drift_lo_pct and drift_hi_pct the least and greatest signed ones.
 
 vsup vdda 0 {vdd}
 vvcp vcp_s 0 {vdd/2}
@@ -176,6 +181,110 @@ foreach pass 1 2
   end
   destroy all
 end
+* the held band's drift: a search at the nominal supply and 25 C, then that
+* band at the four ends of the swing, vctl = 0
+alter vsup dc = $&vnom
+option temp = 25
+let vc = vnom / 2
+alter vvcp dc = $&vc
+alter vvcn dc = $&vc
+let code = 0
+let nom_mhz = 0
+foreach bit 16 8 4 2 1
+  let trial = code + $bit
+  let l0 = vnom * (trial - 2 * floor(trial / 2))
+  let l1 = vnom * (floor(trial / 2) - 2 * floor(trial / 4))
+  let l2 = vnom * (floor(trial / 4) - 2 * floor(trial / 8))
+  let l3 = vnom * (floor(trial / 8) - 2 * floor(trial / 16))
+  let l4 = vnom * floor(trial / 16)
+  alter vband0 dc = $&l0
+  alter vband1 dc = $&l1
+  alter vband2 dc = $&l2
+  alter vband3 dc = $&l3
+  alter vband4 dc = $&l4
+  tran 10p 60n 0 10p
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ck0)=$&vc rise=6
+  meas tran tb when v(ck0)=$&vc rise=22
+  let f = 16 / (tb - ta)
+  if ta < 0 | tb < 0
+    echo "search: fewer than 22 cycles at code $&trial"
+    let f = 0
+  end
+  echo "search nominal: code $&trial at $&vnom V, 25 C, vctl = 0: $&f Hz"
+  if f < 800e6
+    if f > 0
+      let code = trial
+      let nom_mhz = f / 1e6
+    end
+  end
+  destroy all
+end
+let nom_band = code
+* the kept band's own frequency at the nominal point (the search's last
+* kept trial is that band's reading, unless no trial was kept)
+if nom_mhz = 0
+  echo "drift: no band below 800 MHz at the nominal point"
+end
+let l0 = vnom * (code - 2 * floor(code / 2))
+let l1 = vnom * (floor(code / 2) - 2 * floor(code / 4))
+let l2 = vnom * (floor(code / 4) - 2 * floor(code / 8))
+let l3 = vnom * (floor(code / 8) - 2 * floor(code / 16))
+let l4 = vnom * floor(code / 16)
+let drift_lo_pct = 1e3
+let drift_hi_pct = -1e3
+foreach sv 0.95 1.05
+  foreach tv -40 125
+    let vh = $sv * vnom
+    alter vsup dc = $&vh
+    option temp = $tv
+    let vc = vh / 2
+    alter vvcp dc = $&vc
+    alter vvcn dc = $&vc
+    let b0 = vh * l0 / vnom
+    let b1 = vh * l1 / vnom
+    let b2 = vh * l2 / vnom
+    let b3 = vh * l3 / vnom
+    let b4 = vh * l4 / vnom
+    alter vband0 dc = $&b0
+    alter vband1 dc = $&b1
+    alter vband2 dc = $&b2
+    alter vband3 dc = $&b3
+    alter vband4 dc = $&b4
+    tran 10p 60n 0 10p
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ck0)=$&vc rise=6
+    meas tran tb when v(ck0)=$&vc rise=22
+    let f = 16 / (tb - ta)
+    if ta < 0 | tb < 0
+      echo "drift: fewer than 22 cycles at $&vh V, $tv C"
+      let f = 0
+    end
+    let d = 100 * (f / (nom_mhz * 1e6) - 1)
+    echo "drift: band $&code at $&vh V, $tv C, vctl = 0: $&f Hz, $&d %"
+    if d < drift_lo_pct
+      let drift_lo_pct = d
+    end
+    if d > drift_hi_pct
+      let drift_hi_pct = d
+    end
+    destroy all
+  end
+end
+let drift_pct = abs(drift_lo_pct)
+if abs(drift_hi_pct) > drift_pct
+  let drift_pct = abs(drift_hi_pct)
+end
+if nom_mhz = 0
+  let drift_pct = 1e3
+end
+echo "nom_band = $&nom_band"
+echo "nom_mhz = $&nom_mhz"
+echo "drift_lo_pct = $&drift_lo_pct"
+echo "drift_hi_pct = $&drift_hi_pct"
+echo "drift_pct = $&drift_pct"
 echo "cold_band = $&cold_band"
 echo "hot_hold_mhz = $&hot_hold_mhz"
 echo "hot_band = $&hot_band"

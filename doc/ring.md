@@ -457,6 +457,159 @@ Not run on it: ring power, the divider at 1.3 x its top, sf and fs.
 Moving its Kvco/f back inside the window at tt (RB's share, or the legs'
 headroom) needs another round of ring runs at three corners.
 
+### Fourth attempt: candidates (HIPQ design review, L1)
+
+Three resizings had missed the row (above): sizes alone cost the Kvco/f or
+the power rows. The fourth attempt changes the design. Each candidate was
+first built as a scratch netlist and run, before the schematic changed,
+with the ring nodes' wiring set to the drawn ring's extracted 33.5 fF in
+the wire estimates (the third drawing's figure), the rest as the schematic:
+the quad bench's 30 samples at tt (`signoff sim signoff/hipq.toml quad
+--corner tt --samples 30 --schematic`, signoff's fixed seeds; the seeds
+draw different devices on different netlists, so the candidates compare as
+samples, not sample by sample), short scratch transients for band 31 at
+ss_hot (+0.8 V), and the ring_power deck with the same wiring for power. On
+that bench the third sizing reads 8.36 to 8.38 degrees (two runs), against
+7.56 on its drawing: the figures below compare with 8.4, not 7.56. What was
+not run for a candidate is marked so. Runs of 2026-12-22, 18:55 to 20:25.
+
+| candidate | quad err_deg at mean + 3 sigma (mean, sigma) | band 31 at ss_hot, +0.8 V | ring power near 800 MHz, tt | devices | outcome |
+|---|---|---|---|---|---|
+| third sizing (the drawn ring before) | 8.38 (3.45, 1.64) | 796.4 MHz | 1.87 mW at 781 MHz | 149 (131 with the V-to-I's units as single gates) | |
+| (a1) sp split per cell, each cell with its own legs and RB at half width (legs and RB x 1.10 to keep the tuning curve) | 5.94 (2.64, 1.10) | 807.4 MHz | 1.98 mW at 788 MHz | 143 | start from the common-mode state at tt, bands 0 and 31, and Kvco/f near vctl = 0 (0.100 per V) as before (scratch runs) |
+| (a2) a long current source for each ring node, biased from the bank's legs through two mirrors | not run | | 1.9 mW at 326 MHz | 138 | starved: band 27 at 326 MHz (doc/failures/ring-split-source-per-side-starved.md) |
+| (a2') the same sources driven hard into triode (a supply node a side, 0.2 V above sp) | 5.42 (2.52, 0.97) | 862.0 MHz | 2.96 mW at 835 MHz | 138 | band 0 at ff_cold, -0.8 V, did not oscillate in 24 ns; not followed |
+| (b) pull-ups at a higher overdrive at the same current | | | | | covered by the three resizings above (What resizing buys) and by a2', the higher-overdrive case |
+| (c) the whole delay cell, its first buffers and start stacks, the legs, RB and the bank scaled by k = 3 | 4.79 (2.02, 0.92) | 1195.9 MHz | 3.90 mW at 793.5 MHz | 149 | +2.0 mW of ring power |
+| (d) first buffers averaging adjacent phases (two half inverters a phase), start inverters kept small | 7.85 / 6.24 / 7.36 (three interpolator sizes) | 781 / 721 / 752 MHz | 2.16 / 2.63 / 1.95 mW | 147 | averages the fast edges; its own mismatch and slow edges double qbuf's share (doc/failures/ring-quad-interpolating-buffers.md) |
+| (a1) and (c): sp split per cell, the cell scaled by 3 (built and drawn; not adopted, below) | 3.29 (1.47, 0.61) | 1278.5 MHz | 4.06 mW at 796.4 MHz | 147 | below |
+
+The V-to-I was taken apart as its own candidate (a current flat over
+temperature and supply, control devices well over threshold): no ordinary
+device keeps 0.15 V of overdrive at the window's weak end cold and slow;
+a native nfet pair held the ring within +-5.0 % over temperature and supply
+at tt (band 16, vctl = 0; +-5.5 % at ss, +-5.1 % at ff) but made Kvco/f
+follow the poly corner (0.043 to 0.160 per V over the corners and
+crossings) and needs 3.3 V devices the drawing does not have
+(doc/failures/ring-vi-control-overdrive-thresholds.md). It was not
+adopted: the V-to-I keeps its circuit, and the drift, the sf overdrive and
+the crossings stay listed.
+
+Why (a1) and (c) add. The spacings' errors at the ring's outputs are each
+edge's own (CI's 30 samples of the third drawing: adjacent spacings
+correlate at -0.46, as independent edge errors give -0.5). With one shared
+sp, two cells' rising edges overlap in time and divide its current, so a
+threshold step in one pull-up moves current, and time, between the cells'
+edges; with a source node for each cell, each cell's edge draws on its own
+reservoir (sp1 and sp2 swing about 90 mV a cycle against sp's 22 mV) and a
+pull-up's threshold moves only its own edge: sigma fell from 1.64 to 1.10.
+Scaling by k divides every device's threshold spread by sqrt(k) at the
+same frequencies (the ring nodes' fixed wiring then weighs less, so the
+ring runs faster and 800 MHz moves from band 27 to band 22 at tt): 8.38 to
+4.79 at k = 3, 0.57 of it, sqrt(1/3) being 0.58. Together 3.29 degrees,
+0.39 of the third sizing's figure on the same bench.
+
+What it costs: the ring's power at 800 MHz about doubles (1.87 to 4.06 mW
+on that bench), the drawing grows, and the tuning range widens at the top
+(band 31 at ss_hot 1278.5 MHz on that bench), so the upper bands' steps
+grow: the least overlap at ss_hot fell to 5.03 % on the schematic (ring
+bench, `--schematic`, run of 20:20, the wiring at 33.5 fF a node; bands 28
+to 30), against 8.77 % before. The V-to-I's units of seven devices became
+seven single gates (14 devices fewer), which paid for the second cell's
+legs (12 more): 147 devices.
+
+### Fourth attempt: the drawn ring, and why it was not adopted
+
+The design (a1 and c) was built as a schematic and drawn: each cell's
+pull-ups on their own node (sp1, sp2); inverters 12/0.15 and 9/0.15,
+latches 6/0.15 and 4.5/0.15, first buffers 12/0.15 and 6/0.15, start
+stacks 6/0.15 and 3/0.15; each cell's legs MPLa, MPLb 124.8/0.5 (lvt) and
+7.8 x 2^j um bit legs with switches as wide; RBa, RBb 0.69 x 6.67 um; MIMs
+2.68 to 10.74 um squares, plate switches 1.2 x 2^j um; the V-to-I's
+circuit unchanged, its units single gates but MCA and MCB. The layout
+script cut the core's sp track at the axis, drew the legs twice (a set on
+the bottom rail, b set above it, the same shape) with the channel carrying
+sp1 and sp2, and took the bank's row pitch from bit 4's switch (doc/
+failures/layout-ring-via-off-grid.md: one DRC slip on the way).
+signoff/hipq_ring.toml's run of 2026-12-22 20:26 on it: DRC clean in both
+decks, LVS matched, 147 devices, 14679.3 um2 (133.2 x 110.2 um, against
+8781.3), both faults caught (re-aimed); drawn bench fmax 1457.60 / 1158.18
+/ 1980.32 MHz and fmin 193.23 / 145.15 / 288.28 MHz (tt / ss_hot /
+ff_cold). The extraction puts 58.7 to 60.1 fF of wiring on each ring node
+(about 24 fF of it to the node's own MIM plates), 120.9 and 130.3 fF on
+sp1 and sp2, 115.4 fF on vbp; n1p and n2p carry 1.3 fF more than n1n and
+n2n (0.25 fF on the third drawing). Its sources are kept as a patch,
+doc/ring-fourth-attempt.patch (schematic, wire estimates, layout script
+and its README, the ring_power deck's band, the three ring faults), which
+applies to the commit that adds it.
+
+Runs on that drawing, extracted, in the models configuration (`signoff
+sim signoff/hipq.toml BENCH --corner C`, 2026-12-22 20:27 to 20:50, up to
+nine simulations at once):
+
+| bench | figures | against |
+|---|---|---|
+| quad, tt, 30 samples (seeds 1 to 30) | err_deg mean 1.76, sigma 0.715, mean + 3 sigma **3.91** deg (worst sample 3.18); at the ring's outputs 3.38; qbuf's change 1.97; bands 23 and 24, vctl -0.257 to +0.274 V | row 5 (met), aim 4 (met) |
+| quad, tt, 30 samples, `--seed 2` | mean 2.10, sigma 0.930, mean + 3 sigma **4.89** deg (worst 4.21); ring's outputs 4.01; qbuf's 1.91 | row 5 (met), aim 4 (missed) |
+| ring, tt | 193.4 to 1457.1 MHz, overlap 10.12 %, stalls 0, start fails 0, Kvco/f at vctl = 0 0.1094 to **0.1422**, local 0.0959 to **0.1425**, overdrive 0.184 V, 147 devices | Kvco rows 0.08 to 0.12: missed |
+| ring, ss_hot | 145.2 to 1156.8 MHz, overlap 6.75 %, stalls 0, start fails 0, Kvco/f 0.0942 to **0.1231**, local 0.0902 to **0.1236**, overdrive 0.189 V | missed |
+| ring, ff_cold | 288.2 to 1980.1 MHz, overlap 11.55 %, stalls 0, start fails 0, Kvco/f 0.1116 to **0.1486**, local 0.0930 to **0.1491**, overdrive 0.198 V | missed |
+| ring_power, tt (band 23, vctl = +0.40 V) | 807.5 MHz; ring 4.50 mW, qbuf with the lane loads 13.78 mW; ck90 90.46 degrees after ck0 | the loop's 16.5 mW would be about 19.0 (estimate): under 20, over the 18 aimed at |
+| ring_drift, tt | nominal band 23 (768.06 MHz), drift_pct **14.57** (-14.57 % at 1.71 V, -40 C; +11.71 % at 1.89 V, 125 C) | 5 (doc/failures/ring-drift-scaled-ring.md) |
+| div, ff_cold (schematic with the ring nodes at 33.5 fF, run of 20:16) | 0 wrong counts at 2985.5 MHz (1.3 x 2296.5 MHz, band 31 at the rail) | met |
+
+Band 31 at ss_hot reaches 1156.8 MHz at +0.8 V (44.6 % over 800 MHz,
+against the 6 % that calibration needs), and band 0 at ff_cold 288.2 MHz
+(at most 450). Not run on it: the model, loop, jitter and bank benches,
+sf, fs and the crossings; `make loop-full` was started and stopped once the
+Kvco/f figures were read.
+
+Why Kvco/f rose. The local Kvco/f peaks in the middle bands (tt: 0.1426 at
+band 12, 0 to +0.4 V) and is least at band 31's top segment (0.0959) and
+band 0's bottom one (0.1055): the third drawing's shape, 0.0925 to 0.1172,
+stretched from a band-to-band ratio of 1.27 to 1.49, with every corner's
+readings to match (0.0902 to 0.1491 over the three, a ratio of 1.65 against
+the window's 1.5). Each cell's rising edge now draws only on its own
+cell's legs and sp node, so the rises, which the legs' current sets, take
+a larger share of the period against the unstarved falls and the latches'
+fixed delays; the frequency then follows the current more closely, most in
+the middle bands, where neither RB's uncontrolled share (the low bands) nor
+the legs' headroom (the top bands) holds it down (the mechanism of doc/
+failures/ring-extracted-kvco-high.md, and in stronger form the starving of
+doc/failures/ring-split-source-per-side-starved.md).
+
+A retune was tried with scratch transients on the schematic with the
+drawing's extracted wiring on its nets (ring_power deck's single points at
+tt, 2026-12-22 20:50 to 20:55; band 12 from 0 to +0.4 V, band 31 from +0.4
+to +0.8 V): as drawn 0.1315 and 0.0831 per V (ratio 1.58 on the
+schematic); legs and MPR 1.5 times as wide (their overdrive lower, more
+headroom) with the V-to-I's gains at 0.85, 0.1100 and 0.0755 (1.46); RB
+1.5 times as long with the gains at 0.85, band 31 0.0784 (band 12 not
+read); both with the gains at 0.80, 0.1135 and 0.0761 (1.49); a MIM from
+each cell's source node to vss, as a reservoir for its edges (runs of 21:01
+to 21:03), 0.5 pF: 0.1247 and 0.0820 (1.52), 1 pF: 0.1185 and 0.0818
+(1.45), with band 12 at vctl = 0 3.8 and 9.7 % faster. None brought
+the ratio near the 1.27 of the third drawing, and none fits 0.08 to 0.12
+over the corners; rows met before must stay met, so the fourth attempt's
+ring was not adopted and the third drawing stays (quadrature listed).
+
+What it shows for a fifth attempt: the quadrature row is reachable (3.91
+and 4.89 degrees on two draws, extracted) with the cells' sources split and
+the cell scaled by 3, at about 19 mW; what is missing is a Kvco/f that
+holds over the bands with the split source: a V-to-I whose gain falls in
+the middle bands, or a fixed, uncontrolled share that follows the band
+(for example an RB a cell switched with the bits), to be found with the
+ring bench before the layout.
+
+### The third drawing's second draw of samples
+
+The drawn ring (third sizing), extracted, with a second draw of 30 samples
+(`signoff sim signoff/hipq.toml quad --corner tt --samples 30 --seed 2`,
+run of 2026-12-22 20:55, about 5 minutes with four samples at once): err_deg mean
+3.85, sigma 1.34, mean + 3 sigma 7.86 degrees (worst sample 6.48); at the
+ring's outputs 7.36 (up to 7.24); qbuf's change 2.93 (up to 2.43); bands
+27 and 28. Seeds 1 to 30 read 7.56 in CI.
+
 ## Results: the drawn ring in the models configuration (extracted)
 
 signoff/hipq.toml gives hipq_ring its layout (build/layout/hipq_ring.gds,
@@ -868,8 +1021,21 @@ review table, L7), read 684.5 MHz (given then as 14.5 % short) and
 880.7 MHz (10 % over). The ring moves about 14 % at a fixed band and
 control between the two ends of the swing, while a band's reach is 13 to
 16 %. Every row calibrates and runs at one corner, so none of them sees it,
-and a lock held through the whole swing leaves the window. No run of the
-deck on the redesigned or the drawn ring is recorded.
+and a lock held through the whole swing leaves the window.
+
+On the drawn ring (extracted; run of 2026-12-22 19:01, `signoff sim
+signoff/hipq.toml ring_drift --corner tt`) the deck's two passes read: the
+cold search keeps band 25 and the hot hold reads 732.54 MHz at +0.8 V (8.4 %
+short of 800); the hot search keeps band 28 and the cold hold reads 831.77
+MHz at -0.8 V (4.0 % over). Since 2026-12-22 the deck also reads the held
+band's drift itself (row ring_drift, at most 5 % at tt): the band that a
+search at 1.8 V and 25 C keeps (band 27, 778.05 MHz at vctl = 0), run at
+vctl = 0 at the four ends of the swing: 689.37 MHz at 1.71 V, -40 C
+(-11.40 %), 748.17 at 1.71 V, 125 C (-3.84 %), 847.38 at 1.89 V, -40 C
+(+8.91 %), 854.20 at 1.89 V, 125 C (+9.79 %): drift_pct 11.40 (run of
+19:01 to 19:07, 6 minutes). The supply moves it most (about 20 % for
+10 % of supply), the temperature about 8 % at 1.71 V. The fourth
+quadrature attempt's ring read 14.57 % (Quadrature, Fourth attempt).
 
 A fix needs a ring compensated for supply and temperature (a regulated ring
 supply, or control devices biased against the drift) or a reach several
@@ -880,17 +1046,18 @@ search (doc/logic.md, Lock).
 
 ## Still open
 
-- Quadrature (HIPQ design review, L1): missed. The quad bench reads 7.57
-  degrees at mean + 3 sigma of 30 samples at tt on the extracted ring (9.21
-  on the schematic of the previous sizing) against 5, and 7.563 in CI's
-  clean-clone runs of e5fd6e6, 9ca352f and c1cc01a (mean 3.20, sigma 1.45,
-  up to 7.55 at the ring's outputs and up to 2.10 from hipq_qbuf, as the
-  run of e5fd6e6 recorded them); the inverter pfets
-  hold 56 % of the variance, and sizes alone that reach 5 degrees cost the
-  upper bands' Kvco/f or about 6 mW of ring (Quadrature, above; three
-  resizings recorded). What is left: less starving of the pull-ups at the
-  same current (a change to the cell), or a correction of the phases after
-  the ring.
+- Quadrature (HIPQ design review, L1): missed on the drawn ring. The quad
+  bench reads 7.57 degrees at mean + 3 sigma of 30 samples at tt on the
+  extracted ring (9.21 on the schematic of the previous sizing) against 5,
+  and 7.563 in CI's clean-clone runs since e5fd6e6 (mean 3.20, sigma 1.45,
+  up to 7.55 at the ring's outputs and up to 2.10 from hipq_qbuf); a second
+  draw (`--seed 2`) reads 7.86 deg (mean 3.85, sigma 1.34; up to 7.24 at the ring's outputs and 2.43 from hipq_qbuf; run of 2026-12-22 20:55). Four attempts are recorded: three
+  resizings, and the fourth attempt's delay cell (sources split per cell,
+  the cell scaled by 3), which met the row on its own drawing (3.91 and
+  4.89 degrees on two draws) but took the local Kvco/f out of its window
+  at tt, ss_hot and ff_cold (0.0902 to 0.1491), so it was not adopted
+  (Quadrature, Fourth attempt; doc/ring-fourth-attempt.patch). What is
+  left: that cell with a Kvco/f that holds over the bands.
 - Phase noise: the ring's L(1 MHz) at ss_hot is -92.4 dBc/Hz against the
   -94 dBc/Hz budget (jitter bench on the extracted ring, estimate); the
   jitter row (12 ps) is met at 9.461 ps in CI's clean-clone runs of
@@ -900,12 +1067,15 @@ search (doc/logic.md, Lock).
   with 3 to 5 % to spare at each end (0.0836 and 0.1172). At sf it reads
   0.0788, with the vcn control pfet at 0.026 V of overdrive at the
   window's weak end (doc/failures/ring-sf-control-overdrive.md).
-- A held band moves about 14 % at a fixed band and control across the
-  supply and temperature swing, against a band's reach of 13 to 16 %
-  (benches/blocks/ring_drift.sp on the schematic, tt process;
-  doc/design_review.rst, Second review of the plan, case 1): the ring
+- A held band moves 11.40 % at a fixed band and control across the
+  supply and temperature swing on the drawn ring (ring_drift deck, row
+  ring_drift, at most 5 %), against a band's reach of 13 to 16 %: the ring
   needs supply and temperature compensation or a wider reach, listed in
-  signoff/pending (held_band_drift).
+  signoff/pending (hipq:spec:ring_drift, held_band_drift). No ordinary
+  device keeps the control devices 0.15 V over threshold at the window's
+  weak end cold and slow; a native-pair V-to-I that held +-5 % at tt lost
+  Kvco/f over the poly corners (doc/failures/
+  ring-vi-control-overdrive-thresholds.md).
 - Device count: 149 of 150. The legs and their switches are single gates
   up to 83.2 um wide, drawn as long strips.
 - The schematic with cells/hipq_ring_wires.spice's estimates (9 fF a ring
