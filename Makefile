@@ -95,7 +95,12 @@ pytest: deps
 
 # Every configuration at once: hipq.toml on all the cores, each other one (the
 # drawn ring's, a few minutes of one core) on one beside it, so that its time
-# hides under hipq.toml's instead of adding to it. Each run's report goes to
+# hides under hipq.toml's instead of adding to it. hipq.toml runs three
+# benches more than there are cores: signoff starts its benches in the
+# locked rows' order (the loop, flow, jitter and model benches first), and
+# the ring bench at its three corners, the spec phase's longest path, then
+# starts with them instead of waiting for three of them to end
+# (doc/failures/ci-past-45-minutes-ring-drift.md). Each run's report goes to
 # build/signoff-NAME.log and is printed whole when the run ends, in order.
 # build/signoff-run.txt records the commit, the machine and each
 # configuration's time and exit for the datasheet.
@@ -103,7 +108,7 @@ RUN_RECORD := build/signoff-run.txt
 signoff: cells layout
 	@mkdir -p build; $(PYTHON) scripts/run_record.py start $(RUN_RECORD) --jobs $(JOBS) || exit 1; pids=""; \
 	for c in $(CONFIGS); do \
-	  n=$$(basename $$c .toml); j=1; [ $$n = hipq ] && j=$(JOBS); \
+	  n=$$(basename $$c .toml); j=1; [ $$n = hipq ] && j=$$(( $(JOBS) + 3 )); \
 	  ( t0=$$(date +%s); signoff run $$c -j $$j >build/signoff-$$n.log 2>&1; rc=$$?; s=$$(( $$(date +%s) - t0 )); \
 	    echo "== $$c took $$s s (exit $$rc)" >>build/signoff-$$n.log; \
 	    $(PYTHON) scripts/run_record.py config $(RUN_RECORD) $$c $$s $$rc; exit $$rc ) & \
