@@ -191,7 +191,11 @@ Severity:
        45-minute cap: its fault phase reran the logic bench for 414 s. With
        the watch's fault aimed at the short seq_bench, the run of 98cb8ba
        (16:06) took 2223 s, under the cap and 7 minutes over the 30-minute
-       aim, and the run of 79cdc82 (17:01) 2339 s. Each bench's wall time is in ``doc/integration.md`` (CI's time),
+       aim, and the run of 79cdc82 (17:01) 2339 s. With the ring_drift row
+       the run of e896c7b (21:08) took 2782 s, past the cap; with the ring
+       bench's corners started with the first eight benches the run of
+       3b67f80 (21:57) took 2120 s
+       (``doc/failures/ci-past-45-minutes-ring-drift.md``). Each bench's wall time is in ``doc/integration.md`` (CI's time),
        earlier runs in ``doc/failures/ci-past-45-minutes-split-loop.md``,
        ``doc/failures/ci-past-45-minutes-fault-phase.md`` and
        ``doc/failures/ring-bench-time.md``.

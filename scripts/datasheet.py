@@ -71,6 +71,7 @@ SOURCES = {
     "loop.lock_err_ps": ("schematic", "loop bench, settling run: schematic bias, PFD, pump and filter around a ring fitted to the extracted ring"),
     "loop.agree_err_pct": ("model", "loop bench: the model's step against the settling run"),
     "drawn": ("extracted layout", "drawn bench: the ring extracted alone, loaded by schematic hipq_qbuf"),
+    "ring_drift": ("extracted layout", "ring_drift deck: the ring extracted, schematic hipq_qbuf into the lane loads, supply and temperature swung by the deck"),
     "hipq_ring.area_um2": ("layout", "the drawn ring's bounding box"),
     "goal": ("extracted and routed layouts", "the sum of the two rows above"),
 }
