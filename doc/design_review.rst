@@ -491,7 +491,7 @@ Severity:
        0.1236 (ss_hot), 0.0930 to 0.1491 (ff_cold). Failure notes
        ``ring-quad-interpolating-buffers.md``,
        ``ring-split-source-per-side-starved.md``,
-       ``layout-ring-via-off-grid.md``.
+       ``ring-split-cell-kvco.md``, ``layout-ring-via-off-grid.md``.
    * - T5
      - At ss, 1.71 V, -40 C with high R and C the ring read fmax 737.7 MHz
        against 800, least local Kvco/f 0.0696 and -0.055 V of control

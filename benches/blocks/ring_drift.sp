@@ -21,11 +21,13 @@
 * 2 pF of kit MIM, band pins through 1 kOhm.
 * Figures: cold_band and hot_hold_mhz (pass 1), hot_band and cold_hold_mhz
 * (pass 2); the search's steps are echoed as text.
-* Then the held band's drift: the same search at {vdd} and 25 C gives
-* nom_band and nom_mhz (vctl = 0); that band, vctl = 0, is run at the four
-* ends of the swing (vdd -5 % and +5 %, -40 and 125 C), and drift_pct is the
-* largest |f / nom_mhz - 1| of the four, in percent (the ring's row: at most
-* 5 %), drift_lo_pct and drift_hi_pct the least and greatest signed ones.
+* A third pass reads the held band's drift: the same search at {vdd} and
+* 25 C gives nom_band and nom_mhz (vctl = 0); that band, vctl = 0, is run at
+* the four ends of the swing (vdd -5 % and +5 %, -40 and 125 C), and
+* drift_pct is the largest |f / nom_mhz - 1| of the four, in percent (the
+* ring's row: at most 5 %), drift_lo_pct and drift_hi_pct the least and
+* greatest signed ones. drift_stalls counts that search's codes that did not
+* oscillate; any, or no band kept, sets drift_pct to 1000 (the row fails).
 
 vsup vdda 0 {vdd}
 vvcp vcp_s 0 {vdd/2}
@@ -91,28 +93,42 @@ let cold_band = -1
 let hot_band = -1
 let hot_hold_mhz = 0
 let cold_hold_mhz = 0
-* two passes: 1 searches cold and fast, holds hot and slow; 2 the reverse
-foreach pass 1 2
+let nom_band = -1
+let nom_mhz = 0
+let drift_stalls = 0
+let drift_lo_pct = 1e3
+let drift_hi_pct = -1e3
+* three passes, one search each: 1 searches cold and fast, holds hot and
+* slow; 2 the reverse; 3 searches at the nominal supply and 25 C and runs
+* the kept band at the four ends of the swing
+foreach pass 1 2 3
   if $pass = 1
     let vs = 1.05 * vnom
     let ts = -40
     let vh = 0.95 * vnom
     let th = 125
     let vctl = 0.8
-  else
+  end
+  if $pass = 2
     let vs = 0.95 * vnom
     let ts = 125
     let vh = 1.05 * vnom
     let th = -40
     let vctl = -0.8
   end
-  * the search
+  if $pass = 3
+    let vs = vnom
+    let ts = 25
+  end
+  * the search: a code that does not oscillate is never kept, and counts
+  * against the drift row when the nominal search meets it
   alter vsup dc = $&vs
   option temp = $&ts
   let vc = vs / 2
   alter vvcp dc = $&vc
   alter vvcn dc = $&vc
   let code = 0
+  let kept_mhz = 0
   foreach bit 16 8 4 2 1
     let trial = code + $bit
     let l0 = vs * (trial - 2 * floor(trial / 2))
@@ -130,15 +146,20 @@ foreach pass 1 2
     let tb = -1
     meas tran ta when v(ck0)=$&vc rise=6
     meas tran tb when v(ck0)=$&vc rise=22
-    let f = 16 / (tb - ta)
-    if ta < 0 | tb < 0
-      echo "search: fewer than 22 cycles at code $&trial"
-      let f = 0
+    let f = 0
+    if ta > 0 & tb > 0
+      let f = 16 / (tb - ta)
+    else
+      echo "search pass $pass: fewer than 22 cycles at code $&trial"
+      if $pass = 3
+        let drift_stalls = drift_stalls + 1
+      end
     end
     echo "search pass $pass: code $&trial at $&vs V, $&ts C, vctl = 0: $&f Hz"
     if f < 800e6
       if f > 0
         let code = trial
+        let kept_mhz = f / 1e6
       end
     end
     destroy all
@@ -146,129 +167,83 @@ foreach pass 1 2
   echo "pass $pass: kept band $&code"
   if $pass = 1
     let cold_band = code
-  else
+  end
+  if $pass = 2
     let hot_band = code
   end
-  * the hold at the other end
-  alter vsup dc = $&vh
-  option temp = $&th
-  let vp = vh / 2 + vctl / 2
-  let vn = vh / 2 - vctl / 2
-  alter vvcp dc = $&vp
-  alter vvcn dc = $&vn
-  let l0 = vh * (code - 2 * floor(code / 2))
-  let l1 = vh * (floor(code / 2) - 2 * floor(code / 4))
-  let l2 = vh * (floor(code / 4) - 2 * floor(code / 8))
-  let l3 = vh * (floor(code / 8) - 2 * floor(code / 16))
-  let l4 = vh * floor(code / 16)
-  alter vband0 dc = $&l0
-  alter vband1 dc = $&l1
-  alter vband2 dc = $&l2
-  alter vband3 dc = $&l3
-  alter vband4 dc = $&l4
-  let vc = vh / 2
-  tran 10p 60n 0 10p
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(ck0)=$&vc rise=6
-  meas tran tb when v(ck0)=$&vc rise=22
-  let f = 16 / (tb - ta)
-  echo "hold pass $pass: band $&code at $&vh V, $&th C, vctl = $&vctl: $&f Hz"
-  if $pass = 1
-    let hot_hold_mhz = f / 1e6
+  if $pass = 3
+    let nom_band = code
+    let nom_mhz = kept_mhz
+  end
+  * the runs at the other end: one hold at the window's edge (passes 1 and
+  * 2), or the four ends of the swing at vctl = 0 (pass 3)
+  * (pass 3's ends: 1 = vdd - 5 %, -40 C; 2 = vdd - 5 %, 125 C; 3 = vdd + 5 %,
+  * -40 C; 4 = vdd + 5 %, 125 C)
+  if $pass = 3
+    set ends = ( 1 2 3 4 )
   else
-    let cold_hold_mhz = f / 1e6
+    set ends = ( 0 )
   end
-  destroy all
-end
-* the held band's drift: a search at the nominal supply and 25 C, then that
-* band at the four ends of the swing, vctl = 0
-alter vsup dc = $&vnom
-option temp = 25
-let vc = vnom / 2
-alter vvcp dc = $&vc
-alter vvcn dc = $&vc
-let code = 0
-let nom_mhz = 0
-foreach bit 16 8 4 2 1
-  let trial = code + $bit
-  let l0 = vnom * (trial - 2 * floor(trial / 2))
-  let l1 = vnom * (floor(trial / 2) - 2 * floor(trial / 4))
-  let l2 = vnom * (floor(trial / 4) - 2 * floor(trial / 8))
-  let l3 = vnom * (floor(trial / 8) - 2 * floor(trial / 16))
-  let l4 = vnom * floor(trial / 16)
-  alter vband0 dc = $&l0
-  alter vband1 dc = $&l1
-  alter vband2 dc = $&l2
-  alter vband3 dc = $&l3
-  alter vband4 dc = $&l4
-  tran 10p 60n 0 10p
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(ck0)=$&vc rise=6
-  meas tran tb when v(ck0)=$&vc rise=22
-  let f = 16 / (tb - ta)
-  if ta < 0 | tb < 0
-    echo "search: fewer than 22 cycles at code $&trial"
-    let f = 0
-  end
-  echo "search nominal: code $&trial at $&vnom V, 25 C, vctl = 0: $&f Hz"
-  if f < 800e6
-    if f > 0
-      let code = trial
-      let nom_mhz = f / 1e6
+  foreach e $ends
+    if $pass = 3
+      let vh = 0.95 * vnom
+      let th = -40
+      if $e > 2
+        let vh = 1.05 * vnom
+      end
+      if $e = 2 | $e = 4
+        let th = 125
+      end
+      let vctl = 0
     end
-  end
-  destroy all
-end
-let nom_band = code
-* the kept band's own frequency at the nominal point (the search's last
-* kept trial is that band's reading, unless no trial was kept)
-if nom_mhz = 0
-  echo "drift: no band below 800 MHz at the nominal point"
-end
-let l0 = vnom * (code - 2 * floor(code / 2))
-let l1 = vnom * (floor(code / 2) - 2 * floor(code / 4))
-let l2 = vnom * (floor(code / 4) - 2 * floor(code / 8))
-let l3 = vnom * (floor(code / 8) - 2 * floor(code / 16))
-let l4 = vnom * floor(code / 16)
-let drift_lo_pct = 1e3
-let drift_hi_pct = -1e3
-foreach sv 0.95 1.05
-  foreach tv -40 125
-    let vh = $sv * vnom
     alter vsup dc = $&vh
-    option temp = $tv
+    option temp = $&th
+    let vp = vh / 2 + vctl / 2
+    let vn = vh / 2 - vctl / 2
+    alter vvcp dc = $&vp
+    alter vvcn dc = $&vn
+    let l0 = vh * (code - 2 * floor(code / 2))
+    let l1 = vh * (floor(code / 2) - 2 * floor(code / 4))
+    let l2 = vh * (floor(code / 4) - 2 * floor(code / 8))
+    let l3 = vh * (floor(code / 8) - 2 * floor(code / 16))
+    let l4 = vh * floor(code / 16)
+    alter vband0 dc = $&l0
+    alter vband1 dc = $&l1
+    alter vband2 dc = $&l2
+    alter vband3 dc = $&l3
+    alter vband4 dc = $&l4
     let vc = vh / 2
-    alter vvcp dc = $&vc
-    alter vvcn dc = $&vc
-    let b0 = vh * l0 / vnom
-    let b1 = vh * l1 / vnom
-    let b2 = vh * l2 / vnom
-    let b3 = vh * l3 / vnom
-    let b4 = vh * l4 / vnom
-    alter vband0 dc = $&b0
-    alter vband1 dc = $&b1
-    alter vband2 dc = $&b2
-    alter vband3 dc = $&b3
-    alter vband4 dc = $&b4
     tran 10p 60n 0 10p
     let ta = -1
     let tb = -1
     meas tran ta when v(ck0)=$&vc rise=6
     meas tran tb when v(ck0)=$&vc rise=22
-    let f = 16 / (tb - ta)
-    if ta < 0 | tb < 0
-      echo "drift: fewer than 22 cycles at $&vh V, $tv C"
-      let f = 0
+    let f = 0
+    if ta > 0 & tb > 0
+      let f = 16 / (tb - ta)
+    else
+      echo "pass $pass: fewer than 22 cycles at $&vh V, $&th C"
     end
-    let d = 100 * (f / (nom_mhz * 1e6) - 1)
-    echo "drift: band $&code at $&vh V, $tv C, vctl = 0: $&f Hz, $&d %"
-    if d < drift_lo_pct
-      let drift_lo_pct = d
+    echo "hold pass $pass: band $&code at $&vh V, $&th C, vctl = $&vctl: $&f Hz"
+    if $pass = 1
+      let hot_hold_mhz = f / 1e6
     end
-    if d > drift_hi_pct
-      let drift_hi_pct = d
+    if $pass = 2
+      let cold_hold_mhz = f / 1e6
+    end
+    if $pass = 3
+      * a run that does not oscillate reads -100 %, so it fails the row
+      let d = -100
+      if nom_mhz > 0
+        let d = 100 * (f / (nom_mhz * 1e6) - 1)
+      end
+      echo "drift: band $&code at $&vh V, $&th C, vctl = 0: $&f Hz, $&d %"
+      if d < drift_lo_pct
+        let drift_lo_pct = d
+      end
+      if d > drift_hi_pct
+        let drift_hi_pct = d
+      end
     end
     destroy all
   end
@@ -277,11 +252,14 @@ let drift_pct = abs(drift_lo_pct)
 if abs(drift_hi_pct) > drift_pct
   let drift_pct = abs(drift_hi_pct)
 end
-if nom_mhz = 0
+* no band kept at the nominal point, or a band of the search that did not
+* oscillate: the row fails
+if nom_mhz = 0 | drift_stalls > 0
   let drift_pct = 1e3
 end
 echo "nom_band = $&nom_band"
 echo "nom_mhz = $&nom_mhz"
+echo "drift_stalls = $&drift_stalls"
 echo "drift_lo_pct = $&drift_lo_pct"
 echo "drift_hi_pct = $&drift_hi_pct"
 echo "drift_pct = $&drift_pct"

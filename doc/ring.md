@@ -590,7 +590,8 @@ each cell's source node to vss, as a reservoir for its edges (runs of 21:01
 to 21:03), 0.5 pF: 0.1247 and 0.0820 (1.52), 1 pF: 0.1185 and 0.0818
 (1.45), with band 12 at vctl = 0 3.8 and 9.7 % faster. None brought
 the ratio near the 1.27 of the third drawing, and none fits 0.08 to 0.12
-over the corners; rows met before must stay met, so the fourth attempt's
+over the corners (doc/failures/ring-split-cell-kvco.md); rows met before
+must stay met, so the fourth attempt's
 ring was not adopted and the third drawing stays (quadrature listed).
 
 What it shows for a fifth attempt: the quadrature row is reachable (3.91

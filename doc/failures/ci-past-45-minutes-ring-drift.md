@@ -18,7 +18,8 @@ machine ran the other ring corners 25 to 30 % slower than in that run
 **Fix.** `make signoff` runs signoff/hipq.toml with three benches more
 than there are cores (`-j` JOBS + 3), so that the ring bench's three
 corners start at once with the first eight instead of after them; its
-`minutes` rose from 48 to 60 and the model bench's from 60 to 72, so that
-each stays at least about twice its wall time with eleven simulations on
-eight cores. The next clean-clone run's times are in doc/integration.md
+`minutes` rose from 48 to 60 and the model bench's from 60 to 72. The run
+of 3b67f80 (2120 s) took the ring bench at ff_cold 1828 s, 0.51 of its 60
+minutes, so its minutes rose again to 64, and the ring_drift deck (599 s
+at most) got 24 of its own: every bench at least twice its wall time. The next clean-clone run's times are in doc/integration.md
 (CI's time).
