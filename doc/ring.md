@@ -1029,7 +1029,9 @@ signoff/hipq.toml ring_drift --corner tt`) the deck's two passes read: the
 cold search keeps band 25 and the hot hold reads 732.54 MHz at +0.8 V (8.4 %
 short of 800); the hot search keeps band 28 and the cold hold reads 831.77
 MHz at -0.8 V (4.0 % over). Since 2026-12-22 the deck also reads the held
-band's drift itself (row ring_drift, at most 5 % at tt): the band that a
+band's drift itself, in a third pass that shares the passes' search (row
+ring_drift, at most 5 % at tt; a code of that search that does not
+oscillate counts as drift_stalls and fails the row): the band that a
 search at 1.8 V and 25 C keeps (band 27, 778.05 MHz at vctl = 0), run at
 vctl = 0 at the four ends of the swing: 689.37 MHz at 1.71 V, -40 C
 (-11.40 %), 748.17 at 1.71 V, 125 C (-3.84 %), 847.38 at 1.89 V, -40 C
