@@ -34,7 +34,7 @@ runs the bench at. The decks:
          input: the reset pulse (up and dn both high), the wide threshold
          as the offset |fb - ref| at its inputs (fb late and early by 0.02
          to 0.77 ns, then 10 ps steps around each transition) and the stuck
-         threshold (arm high, one fb edge missing: up's rise to stuck's).
+         delay (arm high, one fb edge missing: up's rise to stuck's).
   div    hipq_div at N = 16 clocked through hipq_qbuf's cdiv by the ring at
          the band and vctl given: clock edge to fb edge.
 

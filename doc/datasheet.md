@@ -94,7 +94,7 @@ hipq_ctrl's pins (0 / 1.8 V levels; ref_clk is hipq_analog's `ref`):
 | por_n | in | chip | asynchronous reset, active low |
 | ok | in | hipq_bias | bias core current within 20 % of final |
 | wide | in | hipq_pfd | the last up-dn difference outlasted 0.4 ns |
-| stuck | in | hipq_pfd | with arm high, up or dn outlasted 3 ns |
+| stuck | in | hipq_pfd | with arm high, rises 2.3 to 3.8 ns after an up or dn pulse begins; a single shorter pulse can set it |
 | bias_en | out | hipq_bias | bias on |
 | en | out | hipq_pfd, hipq_cp | pump and PFD enabled; falls at once on stuck or loss of reference |
 | arm | out | hipq_pfd | stuck detection armed (LOCKED) |

@@ -81,7 +81,7 @@ power-on reset).
 | por_n | in | chip | asynchronous reset, active low |
 | ok | in | hipq_bias | bias core current within 20 % of final |
 | wide | in | hipq_pfd | the last up-dn difference (XOR) outlasted 0.4 ns |
-| stuck | in | hipq_pfd | with arm high, up or dn outlasted 3 ns |
+| stuck | in | hipq_pfd | with arm high, rises 2.3 to 3.8 ns after an up or dn pulse begins; a single shorter pulse can set it |
 | bias_en | out | hipq_bias | bias on |
 | en | out | hipq_pfd, hipq_cp | pump and PFD enabled; falls at once (asynchronously) on stuck or the watch's flag |
 | arm | out | hipq_pfd | stuck detection armed (LOCKED) |
@@ -126,7 +126,7 @@ a line, `#` starts a comment, SI units:
     pre_v 0.797            # the level the pre ties give vctl (10: +pre_v, 11: -pre_v)
     pfd_reset_s 2.2e-10    # PFD reset pulse (both outputs high)
     pfd_wide_s 4.0e-10     # wide threshold on the XOR of up and dn
-    pfd_stuck_s 3.0e-9     # stuck threshold
+    pfd_stuck_s 3.0e-9     # PFD: up's rise to stuck with fb missing
     div_delay_s 3.5e-10    # divider: clock edge to fb edge
     bias_start_s 1.1e-7    # bias: en to ok
     pre_tau_s 3.0e-8       # pre: the single pole with the area of the 11 to 10 step's response

@@ -58,8 +58,11 @@ clear together `pfd_reset_s` later (both high for that long). `wide` is
 decided each time p = up | dn falls: the XOR of up and dn in that pulse
 lasted longer than `pfd_wide_s`. `stuck`: with arm high, p lasted longer than
 `pfd_stuck_s`; it holds the reset (up = dn = 0) until en falls. en low clears
-everything. No dead zone and unit gain: the circuit's gain of 1.2 to 1.4
-within +-0.1 ns of zero (doc/pfd-bias.md) is not modelled.
+everything. `pfd_stuck_s` is the circuit's delay from up's rise to stuck with
+fb missing; the model's stuck fires only on a pulse longer than that, and the
+circuit's also fires on shorter single pulses (doc/pfd-bias.md). No dead
+zone and unit gain: the circuit's gain of 1.2 to 1.4 within +-0.1 ns of zero
+(doc/pfd-bias.md) is not modelled.
 
 **Pump.** A side's current I drives its filter: up only +I_up(trim) into vcp
 and out of vcn, dn only -I_dn(trim), both I_up - I_dn (the mismatch over the

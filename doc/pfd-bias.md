@@ -98,11 +98,16 @@ reference edge. A dn-led difference longer than the threshold can set it
 before that cycle's reference edge.
 
 **stuck.** ts follows wd through 11 um of xhigh_po (about 35 kOhm) onto a 4/3
-um nfet gate, so it charges only once the XOR has passed wide's threshold
-and empties through the same resistor between pulses. With arm high, ts at
-the AOI's trip level sets sl = !(ts arm + stuck) low and stuck =
-!(sl + enb) high; sl low holds the reset (up and dn end within a reset
-pulse) until en falls, which clears the latch.
+um nfet gate, so it charges only once the XOR has passed wide's threshold.
+With arm high, ts at the AOI's trip level sets sl = !(ts arm + stuck) low
+and stuck = !(sl + enb) high; sl low holds the reset (up and dn end within a
+reset pulse) until en falls, which clears the latch. stuck_ns and
+stuck_dn_ns below are delays from the edge of a pulse that lasts (fb 6 ns
+late or early in the deck, so stuck ends the pulse first). tw is recharged
+only through its two 0.42 um pfets in series, and only once both flops are
+clear, so wd stays high for a while after a pulse has ended and ts keeps
+charging before it empties through the resistor: a single pulse shorter
+than these delays can set stuck.
 
 | figure (bench pfd_phase, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -138,5 +143,7 @@ with gain 1.00 beyond.
 - The kit's mismatch models were not run on either cell; the up/dn symmetry
   and ok's accuracy above are without mismatch.
 - wide's threshold spreads from 0.31 ns (ff_cold) to 0.47 ns (ss_hot) around
-  0.4 ns, stuck's from 2.3 to 3.8 ns around 3 ns: the model takes each
-  corner's own values.
+  0.4 ns, and stuck_ns (from the edge of a pulse that lasts) from 2.3 to
+  3.8 ns around 3 ns: the model takes each corner's own values.
+- The shortest single up or dn pulse that sets stuck is shorter than
+  stuck_ns (see stuck above) and was not measured: no bench here runs it.
