@@ -195,7 +195,10 @@ Severity:
        the run of e896c7b (21:08) took 2782 s, past the cap; with the ring
        bench's corners started with the first eight benches the run of
        3b67f80 (21:57) took 2120 s
-       (``doc/failures/ci-past-45-minutes-ring-drift.md``). Each bench's wall time is in ``doc/integration.md`` (CI's time),
+       (``doc/failures/ci-past-45-minutes-ring-drift.md``). The run of
+       8d12399 (2026-12-23 09:09, an Intel Xeon 2.0 GHz machine) took
+       2584 s, its ring bench at ff_cold 2025 s of 64 minutes, now 72
+       (``doc/failures/ci-ring-bench-minutes-slower-machine.md``). Each bench's wall time is in ``doc/integration.md`` (CI's time),
        earlier runs in ``doc/failures/ci-past-45-minutes-split-loop.md``,
        ``doc/failures/ci-past-45-minutes-fault-phase.md`` and
        ``doc/failures/ring-bench-time.md``.

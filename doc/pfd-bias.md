@@ -143,7 +143,7 @@ with gain 1.00 beyond.
 - The kit's mismatch models were not run on either cell; the up/dn symmetry
   and ok's accuracy above are without mismatch.
 - wide's threshold spreads from 0.31 ns (ff_cold) to 0.47 ns (ss_hot) around
-  0.4 ns, and stuck_ns (from the edge of a pulse that lasts) from 2.3 to
-  3.8 ns around 3 ns: the model takes each corner's own values.
+  0.4 ns, and stuck_ns from 2.3 to 3.8 ns around 3 ns: the model takes each
+  corner's own values.
 - The shortest single up or dn pulse that sets stuck is shorter than
   stuck_ns (see stuck above) and was not measured: no bench here runs it.
