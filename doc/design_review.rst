@@ -198,7 +198,9 @@ Severity:
        (``doc/failures/ci-past-45-minutes-ring-drift.md``). The run of
        8d12399 (2026-12-23 09:09, an Intel Xeon 2.0 GHz machine) took
        2584 s, its ring bench at ff_cold 2025 s of 64 minutes, now 72
-       (``doc/failures/ci-ring-bench-minutes-slower-machine.md``). Each bench's wall time is in ``doc/integration.md`` (CI's time),
+       (``doc/failures/ci-ring-bench-minutes-slower-machine.md``); the run
+       of 6ecfd5c (10:06, the same machine) 2329 s, the ring bench at
+       ff_cold 1888 s. Each bench's wall time is in ``doc/integration.md`` (CI's time),
        earlier runs in ``doc/failures/ci-past-45-minutes-split-loop.md``,
        ``doc/failures/ci-past-45-minutes-fault-phase.md`` and
        ``doc/failures/ring-bench-time.md``.
@@ -611,7 +613,9 @@ Severity:
      - Met. Fresh clone of a51a6a8 with an empty HOME (2026-12-22 06:55):
        ``make lock`` ended in 256 s, exit 0. Fresh clone of 98cb8ba with
        an empty HOME (16:45, nothing else running): 510 s, exit 0, every
-       loop row met at tt.
+       loop row met at tt. Fresh clone of 6ecfd5c with an empty HOME
+       (2026-12-23 09:53, nothing else running): 755 s, exit 0, every loop
+       row met at tt.
    * - D1
      - First cut, schematic, tt: band 19, kept at 1.89 V, -40 C for 800 MHz,
        reached 684.5 MHz at vctl = +0.8 V when held at 1.71 V, 125 C (14.4 %

@@ -184,6 +184,7 @@ model's tie agreement changed by the fourth review's repairs):
 | 2026-12-22 21:57 | 3b67f80 | 2120 s | 83 s | 2020 s (1876 s, 143 s) | 291 s |
 | 2026-12-22 22:39 | 19783ae | 2150 s | 90 s | 2044 s (not recorded) | 426 s |
 | 2026-12-23 09:09 | 8d12399 | 2584 s | 133 s | 2416 s (2267 s, 148 s) | 381 s |
+| 2026-12-23 10:06 | 6ecfd5c | 2329 s | 131 s | 2179 s (2008 s, 169 s) | 455 s |
 
 Commits between e5fd6e6 and 9ca352f changed documents, pending text and the
 drawn bench's minutes only; c1cc01a's logic and loop benches count a
@@ -200,26 +201,27 @@ bench's minutes to 60 and the model bench's to 72; 19783ae raises the
 ring bench's to 64 and gives the ring_drift deck 24; 8d12399 changes
 documents only and ran on an Intel Xeon 2.0 GHz machine, slower than the
 AMD EPYC of 19783ae's run, after which the ring bench's minutes rose to 72
-(doc/failures/ci-ring-bench-minutes-slower-machine.md). The bench times of
-e896c7b, 3b67f80 and 8d12399 are read from the first and last file times of
+(doc/failures/ci-ring-bench-minutes-slower-machine.md); 6ecfd5c, on the
+same machine, has those minutes and documents. The bench times of e896c7b,
+3b67f80, 8d12399 and 6ecfd5c are read from the first and last file times of
 each bench's run folder; those of 19783ae were not recorded. Each bench's wall time in those runs
 (tt / ss_hot / ff_cold where it runs at three corners), with its `minutes`:
 
-| bench (minutes) | e5fd6e6 | 9ca352f | c1cc01a | bc4a08c | 35691b6 | 98cb8ba | 79cdc82 | e896c7b | 3b67f80 | 8d12399 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ring (48; 60 since 3b67f80, 64 since 19783ae, 72 after 8d12399) | 954 / 736 / 977 s | 1164 / 773 / 1060 s | 1186 / 822 / 1036 s | 1044 / 839 / 1169 s | 1203 / 1030 / 1315 s | 938 / 848 / 1113 s | 1019 / 891 / 1253 s | 1323 / 1136 / 1620 s | 1496 / 1394 / 1828 s | 1725 / 1592 / 2025 s |
-| model (60; 72 since 3b67f80) | 855 / 916 / 1010 s | 973 / 1026 / 1260 s | 1053 / 1058 / 1257 s | 1109 / 1081 / 1080 s | 1175 / 1266 / 1366 s | 1103 / 1113 / 1269 s | 1120 / 1064 / 1424 s | 1256 / 1369 / 1448 s | 1394 / 1339 / 1612 s | 1609 / 1622 / 1866 s |
-| loop, split (90) | 611 / 560 / 753 s | 790 / 703 / 892 s | 767 / 668 / 923 s | 763 / 658 / 872 s | 975 / 782 / 1038 s | 854 / 754 / 1063 s | 860 / 803 / 1061 s | 893 / 790 / 1148 s | 1038 / 923 / 1254 s | 1157 / 1012 / 1523 s |
-| jitter (60), ss_hot | 787 s | 1009 s | 1049 s | 1066 s | 1180 s | 1034 s | 1023 s | 1103 s | 1279 s | 1482 s |
-| logic (36), tt | 425 s (390 s again under the watch fault) | 462 s | 437 s | 508 s (405 s under the watch fault) | 561 s (408 s under the watch fault) | 451 s | 562 s | 694 s | 535 s | 700 s |
-| flow (50), tt | not built | not built | not built | 912 s | 901 s | 882 s | 874 s | 912 s | 1094 s | 1297 s |
-| seq (10), tt | not built | not built | not built | not built | not built | 109 s (99 s under the watch fault) | 118 s (114 s under the watch fault) | 164 s | 148 s | 158 s |
-| quad (8), a sample of 30 | 23 s on average, 29 s at most | 28 s at most | 45 s at most | 53 s at most | 56 s at most of 24 recorded | 28 s on average, 47 s at most | 28 s on average, 37 s at most | 34 s on average, 51 s at most | 41 s on average, 52 s at most | 49 s on average, 68 s at most |
-| div (20) | 133 / 137 / 128 s | not recorded | not recorded | 161 / 166 / 175 s | 203 / 219 / 156 s | 165 / 141 / 149 s | 173 / 134 / 170 s | 207 / 166 / 198 s | 178 / 176 / 175 s | 222 / 215 / 230 s |
-| bank (8) | 51 / 45 / 73 s | not recorded | not recorded | 58 / 82 / 74 s | 59 / 60 / 105 s | 52 / 55 / 59 s | 58 / 53 / 103 s | 79 / 104 / 108 s | 70 / 63 / 104 s | 93 / 61 / 115 s |
-| pump (8), tt | 51 s | not recorded | not recorded | 57 s | 70 s | 48 s | 64 s | 63 s | 75 s | 88 s |
-| drawn (15), signoff/hipq_ring.toml | 87 / 155 / 136 s | 105 / 206 / 178 s | 265 / 105 / 89 s | 72 / 147 / 162 s | not recorded | 88 / 101 / 94 s | 82 / 97 / 95 s | not recorded | 173 / 77 / 175 s | 240 / 133 / 221 s |
-| ring_drift (24 since 19783ae), tt | not built | not built | not built | not built | not built | not built | not built | 599 s | 414 s | 613 s |
+| bench (minutes) | e5fd6e6 | 9ca352f | c1cc01a | bc4a08c | 35691b6 | 98cb8ba | 79cdc82 | e896c7b | 3b67f80 | 8d12399 | 6ecfd5c |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ring (48; 60 since 3b67f80, 64 since 19783ae, 72 after 8d12399) | 954 / 736 / 977 s | 1164 / 773 / 1060 s | 1186 / 822 / 1036 s | 1044 / 839 / 1169 s | 1203 / 1030 / 1315 s | 938 / 848 / 1113 s | 1019 / 891 / 1253 s | 1323 / 1136 / 1620 s | 1496 / 1394 / 1828 s | 1725 / 1592 / 2025 s | 1556 / 1417 / 1888 s |
+| model (60; 72 since 3b67f80) | 855 / 916 / 1010 s | 973 / 1026 / 1260 s | 1053 / 1058 / 1257 s | 1109 / 1081 / 1080 s | 1175 / 1266 / 1366 s | 1103 / 1113 / 1269 s | 1120 / 1064 / 1424 s | 1256 / 1369 / 1448 s | 1394 / 1339 / 1612 s | 1609 / 1622 / 1866 s | 1414 / 1440 / 1695 s |
+| loop, split (90) | 611 / 560 / 753 s | 790 / 703 / 892 s | 767 / 668 / 923 s | 763 / 658 / 872 s | 975 / 782 / 1038 s | 854 / 754 / 1063 s | 860 / 803 / 1061 s | 893 / 790 / 1148 s | 1038 / 923 / 1254 s | 1157 / 1012 / 1523 s | 1114 / 960 / 1376 s |
+| jitter (60), ss_hot | 787 s | 1009 s | 1049 s | 1066 s | 1180 s | 1034 s | 1023 s | 1103 s | 1279 s | 1482 s | 1309 s |
+| logic (36), tt | 425 s (390 s again under the watch fault) | 462 s | 437 s | 508 s (405 s under the watch fault) | 561 s (408 s under the watch fault) | 451 s | 562 s | 694 s | 535 s | 700 s | 629 s |
+| flow (50), tt | not built | not built | not built | 912 s | 901 s | 882 s | 874 s | 912 s | 1094 s | 1297 s | 1173 s |
+| seq (10), tt | not built | not built | not built | not built | not built | 109 s (99 s under the watch fault) | 118 s (114 s under the watch fault) | 164 s | 148 s | 158 s | 179 s |
+| quad (8), a sample of 30 | 23 s on average, 29 s at most | 28 s at most | 45 s at most | 53 s at most | 56 s at most of 24 recorded | 28 s on average, 47 s at most | 28 s on average, 37 s at most | 34 s on average, 51 s at most | 41 s on average, 52 s at most | 49 s on average, 68 s at most | 34 s on average, 49 s at most |
+| div (20) | 133 / 137 / 128 s | not recorded | not recorded | 161 / 166 / 175 s | 203 / 219 / 156 s | 165 / 141 / 149 s | 173 / 134 / 170 s | 207 / 166 / 198 s | 178 / 176 / 175 s | 222 / 215 / 230 s | 194 / 196 / 190 s |
+| bank (8) | 51 / 45 / 73 s | not recorded | not recorded | 58 / 82 / 74 s | 59 / 60 / 105 s | 52 / 55 / 59 s | 58 / 53 / 103 s | 79 / 104 / 108 s | 70 / 63 / 104 s | 93 / 61 / 115 s | 63 / 58 / 95 s |
+| pump (8), tt | 51 s | not recorded | not recorded | 57 s | 70 s | 48 s | 64 s | 63 s | 75 s | 88 s | 74 s |
+| drawn (15), signoff/hipq_ring.toml | 87 / 155 / 136 s | 105 / 206 / 178 s | 265 / 105 / 89 s | 72 / 147 / 162 s | not recorded | 88 / 101 / 94 s | 82 / 97 / 95 s | not recorded | 173 / 77 / 175 s | 240 / 133 / 221 s | 171 / 427 / 135 s |
+| ring_drift (24 since 19783ae), tt | not built | not built | not built | not built | not built | not built | not built | 599 s | 414 s | 613 s | 504 s |
 
 What the fourth review's repairs cost, by the loop bench's own wall by part
 (tt / ss_hot / ff_cold) and the model bench's log in the run of 98cb8ba: the
@@ -236,7 +238,7 @@ the flow ended) and ended the phase at 1996 s.
 Every bench with a recorded time took under half its minutes in each run
 (drawn's minutes were 6 in the first run and 10 in the next two), but for
 the ring bench at ff_cold in the run of 8d12399: 2025 s, 0.53 of its 64
-minutes, now 72. The cuts
+minutes, now 72 (1888 s, 0.44, in the run of 6ecfd5c). The cuts
 that brought CI here are in the HIPQ review table (doc/design_review.rst,
 R10 and T3). The clean-clone run before them, of 4f820f7 (2026-12-21
 20:50), spent 2481 s in its spec phase alone

@@ -13,4 +13,6 @@ them slower (signoff/hipq.toml 2416 s against 2044). The ring bench's
 minutes had been set at twice its time on the faster machine.
 
 **Fix.** The ring bench's `minutes` rose from 64 to 72, 2.1 times its
-2025 s. Each bench's time in that run is in doc/integration.md (CI's time).
+2025 s. In the clean-clone run of 6ecfd5c on the same machine it took
+1888 s, 0.44 of them. Each bench's time in both runs is in
+doc/integration.md (CI's time).
